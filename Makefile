@@ -98,3 +98,6 @@ test: all dco tdc
 
 clean:
 	rm -rf build
+
+# views, characterisation and the demo block add their rules here
+include $(sort $(wildcard mk/*.mk))
