@@ -8,6 +8,7 @@ that column. X is the middle output contact column, leaving on track 3 between t
 """
 KIT = "buf_2"  # nearest kit cell, for comparisons
 SITES = 5
+FUNCTION = {"X": "A"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN1, WP1 = 0.42, 0.84  # input stage
 WN, WP = 0.42, 0.84    # output stage, per finger
 

@@ -12,6 +12,7 @@ li.3 above the n contacts (level with the bar, right of the XB contact), pin on 
 """
 KIT = "clkbuf_4"  # nearest kit cell, for comparisons
 SITES = 7
+FUNCTION = {"X": "A"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN, WP = 0.42, 0.84
 
 

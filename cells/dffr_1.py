@@ -11,6 +11,8 @@ _dff = shared("dff")
 
 KIT = "dfrtp_1"  # nearest kit cell, for comparisons
 SITES = 26
+FUNCTION = {"Q": "IQ"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
+FLOP = {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}  # Liberty ff group (state IQ)
 
 
 def draw(c):

@@ -21,6 +21,7 @@ higher, dropping to the pads at its ends.
 """
 KIT = "nand2_1"  # nearest kit cell, for comparisons
 SITES = 15
+FUNCTION = {"OUT": "!(IN & EN)", "RETO": "!(RET & !(IN & !EN))"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN = 0.42            # every nfet
 WP_INV = 0.84        # inverter pull-up
 WP_NAND = 0.67       # parallel NAND2 pull-ups

@@ -13,6 +13,7 @@ from witrack.cells import shared
 
 KIT = "buf_2"  # nearest kit cell, for comparisons
 SITES = 7
+FUNCTION = {"X": "A"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN, WP = 0.42, 0.84  # inverters
 WS = 0.42            # T0 switch
 WC = 0.42            # load capacitor (nfet gate on C, source/drain on VGND)

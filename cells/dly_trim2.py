@@ -14,6 +14,7 @@ from witrack.cells import shared
 
 KIT = "buf_2"  # nearest kit cell, for comparisons
 SITES = 11
+FUNCTION = {"X": "A"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN, WP = 0.42, 0.84  # inverters
 WS = 0.42            # T0 and T1 switches
 WC = 0.42            # load capacitor fingers: 1x for T0, 2 x 1x for T1

@@ -12,6 +12,8 @@ Stacks: n VGND-TE-A-Z, p VPWR-TEB-A-Z.
 """
 KIT = "einvp_1"  # nearest kit cell, for comparisons
 SITES = 6
+FUNCTION = {"Z": "!A"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
+THREE_STATE = {"Z": "!TE"}  # Liberty three_state: Z is high impedance while TE = 0
 WN, WP = 0.42, 0.84
 
 

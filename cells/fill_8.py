@@ -3,6 +3,7 @@
 No li1 rail: a filler has nothing to strap to its rails."""
 KIT = "fill_8"  # nearest kit cell, for comparisons
 SITES = 8
+FUNCTION = {}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 
 
 def draw(c):

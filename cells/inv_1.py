@@ -1,6 +1,7 @@
 """INV_1: Y = !A. One gate column; A enters on track 1 above the n row, Y leaves on track 2."""
 KIT = "inv_1"  # nearest kit cell, for comparisons
 SITES = 3
+FUNCTION = {"Y": "!A"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN, WP = 0.42, 0.84  # least-energy sizes at 1.8 V within the delay and balance bounds (docs/sizing.md)
 
 

@@ -6,6 +6,7 @@ poly contact sits on track 2 between the rows, where the right rail contacts lea
 """
 KIT = "inv_2"  # nearest kit cell, for comparisons
 SITES = 4
+FUNCTION = {"Y": "!A"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN, WP = 0.42, 0.84  # per finger
 
 

@@ -8,6 +8,7 @@ Y leaves on track 1.
 """
 KIT = "inv_4"  # nearest kit cell, for comparisons
 SITES = 5
+FUNCTION = {"Y": "!A"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN, WP = 0.42, 0.84  # per finger
 
 

@@ -19,6 +19,7 @@ the pin on track 9.
 """
 KIT = "mux2_1"  # nearest kit cell, for comparisons
 SITES = 10
+FUNCTION = {"X": "(A0 & !S) | (A1 & S)"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN, WP = 0.42, 0.84
 
 

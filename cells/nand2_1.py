@@ -4,6 +4,7 @@ A on track 0, B on track 2, Y on track 3; the shared p drain drops below the p r
 """
 KIT = "nand2_1"  # nearest kit cell, for comparisons
 SITES = 4
+FUNCTION = {"Y": "!(A & B)"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN, WP = 0.42, 0.67  # least-energy sizes at 1.8 V within the delay and balance bounds (docs/sizing.md)
 
 

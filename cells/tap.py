@@ -6,6 +6,7 @@ enclosure; the n+ tap keeps difftap.10 inside the nwell.
 """
 KIT = "tapvpwrvgnd_1"  # nearest kit cell, for comparisons
 SITES = 1
+FUNCTION = {}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 
 
 def draw(c):

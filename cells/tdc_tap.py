@@ -14,6 +14,8 @@ _dff = shared("dff")
 
 KIT = "dfrtp_1"  # nearest kit cell, for comparisons
 SITES = 30
+FUNCTION = {"DO": "D", "Q": "IQ"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
+FLOP = {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}  # samples DO = D (buffered); state IQ
 
 
 def draw(c):

@@ -1,6 +1,7 @@
 """TIEHI: HI = 1 through a pfet whose gate is strapped to VGND, so no logic gate sees the rail."""
 KIT = "conb_1"  # nearest kit cell, for comparisons
 SITES = 3
+FUNCTION = {"HI": "1"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WP = 0.42
 
 

@@ -1,6 +1,7 @@
 """TIELO: LO = 0 through an nfet whose gate is strapped to VPWR, so no logic gate sees the rail."""
 KIT = "conb_1"  # nearest kit cell, for comparisons
 SITES = 3
+FUNCTION = {"LO": "0"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN = 0.42
 
 

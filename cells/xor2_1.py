@@ -16,6 +16,7 @@ along the bottom brings the AOI n drain to the pin.
 """
 KIT = "xor2_1"  # nearest kit cell, for comparisons
 SITES = 8
+FUNCTION = {"X": "A ^ B"}  # each output in Liberty syntax (views: Liberty, Verilog, logic check)
 WN, WP = 0.42, 0.84
 
 

@@ -49,6 +49,18 @@ def kit_name(name: str) -> str:
     return getattr(_script(name), "KIT", name)
 
 
+def logic(name: str) -> dict:
+    """A cell's logic, written once in its script for every view that needs it (Liberty,
+    Verilog, the extracted-vs-Verilog check): FUNCTION maps each output to a Liberty
+    expression; THREE_STATE (tri-state outputs) and FLOP (a Liberty ff group whose state is IQ)
+    are present only where they apply."""
+    mod = _script(name)
+    if not hasattr(mod, "FUNCTION"):
+        raise AttributeError(f"cells/{name}.py defines no FUNCTION")
+    return {"function": dict(mod.FUNCTION), "three_state": dict(getattr(mod, "THREE_STATE", {})),
+            "flop": dict(getattr(mod, "FLOP", {}))}
+
+
 def draw(name: str, template: str = "wt272", rules_path: Path | str = rules_mod.DEFAULT) -> CellDraw:
     r = rules_mod.load(rules_path)
     t = template_mod.load(template, r)
