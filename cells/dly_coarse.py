@@ -16,8 +16,9 @@ Drawing: four blocks side by side, each a complete one-diffusion gate on whole s
 Each NAND: series n stack VGND - g0 - g1 - Y, parallel p pair VPWR - g0 - Y - g1 - VPWR, poly
 contacts low between the rows pushed apart for poly.2, the shared p drain dropping to an li1 strap
 below the p row that joins the Y column. ENB and T reach the next block's first gate pad by an li1
-jog at pad height. IN (N2 -> N1) runs on met1 at pad height; EN (INV -> N1) on met1 one m1.2
-higher, dropping to the pads at its ends.
+jog at pad height. IN (N2 -> N1) runs on met1 low, m1.2 over the VGND rail, rising to the pads
+at its ends (it passes under the RET pin, which keeps a via row free); EN (INV -> N1) on met1
+one m1.2 above the pads, dropping to the pads at its ends.
 """
 KIT = "nand2_1"  # nearest kit cell, for comparisons
 SITES = 15
@@ -101,12 +102,18 @@ def draw(c):
     for col, pad in ((enb, l_enb), (ycol_t, l_t)):
         c.li(col.x1, pad.y1, pad.x2, pad.y2)
 
-    # IN on met1 at pad height: N2 second pad -> N1 first pad
+    # IN on met1: N2 second pad down to a low run under the pad band, across N3 (below the RET
+    # pin, so the router's via on RET has room between IN and EN) and up to N1 first pad
     def via(li):
         return c.mcon(round((li.x1 + li.x2) / 2, 6), round((li.y1 + li.y2) / 2, 6))[1]
 
     a, b = via(l_in2), via(l_in1)
-    c.met1(a.x1, a.y1, b.x2, a.y2)
+    ly1 = round(t.rail_width / 2 + r["m1.2"], 6)      # low run, m1.2 over the VGND rail
+    ly2 = round(ly1 + r["ct.1"] + 2 * r["m1.4"], 6)
+    assert ly2 + r["m1.2"] <= a.y1 + 1e-9
+    c.met1(a.x1, ly1, b.x2, ly2)
+    for m in (a, b):
+        c.met1(m.x1, ly1, m.x2, m.y2)
     # EN on met1, one m1.2 above: inverter pad -> N1 second pad
     e0, e1 = via(l_en), via(l_en1)
     hy1 = round(e0.y2 + r["m1.2"], 6)

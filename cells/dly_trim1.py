@@ -7,7 +7,8 @@ T0 gates the nfet switch N-C; when T0 = 1 the gate capacitance of the load nfet 
 Every poly contact sits high between the rows (poly_contact_yc_top), pad flush with the left
 edge of its gate; the n-only gates (T0, Cap) rise from their endcap to their pad. X is the left
 li1 column (pin track 0). N and C run on met1: N from its n and p drains to the gN pad, C from
-its n contact to the Cap pad. A and T0 pins rise from their pads on the nearest track.
+its n contact to the Cap pad; N goes round the A pin (low run, riser at the gN pad, run at the
+p drain) so that no foreign met1 covers it. A and T0 pins rise from their pads on the nearest track.
 """
 from witrack.cells import shared
 
@@ -63,10 +64,13 @@ def draw(c):
     pin_near("A", lA, top)
     pin_near("T0", lT, top)
 
-    # N on met1: n drain, p drain, gN pad
+    # N on met1 around the A pin (its drains sit right above and below it): a low run from
+    # the n drain left to the gN pad, a riser there, a run at the p drain back to it; nothing
+    # of N crosses the A pin at the pin's height, so the router's via on A has room
     mn, mp, mg = via(n.contacts[2], "n"), via(p.contacts[2], "p"), via(lN, "c")
-    c.met1(mn.x1, mn.y1, mn.x2, mp.y2)
-    c.met1(mg.x1, mg.y1, mn.x2, mg.y2)
+    c.met1(mg.x1, mn.y1, mn.x2, mn.y2)
+    c.met1(mg.x1, mn.y1, mg.x2, mp.y2)
+    c.met1(mg.x1, mp.y1, mp.x2, mp.y2)
     # C on met1: switch contact up to the Cap pad
     mc, mk = via(n.contacts[3], "n"), via(lC, "c")
     c.met1(mc.x1, mc.y1, mc.x2, mk.y2)

@@ -7,7 +7,8 @@ Drawing (left to right), four n diffusions and one p diffusion:
 The load nfets have their gate on C0 / C1 and source and drain on VGND. Poly contacts sit high
 between the rows, pads flush with the left edge of their gate (gate pitch pad + poly.2), the
 n-only gates rising from their endcap. X is the left li1 column (pin track 0). On met1: N from
-its n and p drains to the gN pad, and along a high strap (above the pad band) to the T1 switch;
+its n drain in a low run left to the gN pad, up a riser there and back along the p drain's height
+to its p drain and on to the T1 switch (round the A pin, above every pin); the T1 pin sits one track left of its pad, away from that riser;
 C0 and C1 along the pad band from their switch contacts to the load pads.
 """
 from witrack.cells import shared
@@ -70,17 +71,17 @@ def draw(c):
     top = round(p.contacts[0].y1 - r["li.3"], 6)
     pin_near("A", lA, top)
     pin_near("T0", lT0, top)
-    pin_near("T1", lT1, top)
+    pin_near("T1", lT1, top, step=-1)                # left of the pad: clear of N's riser at the switch
 
-    # N on met1: n drain, p drain, gN pad; high strap over to the T1 switch's N contact
+    # N on met1 around the A pin (its drains sit right above and below it): a low run from
+    # the n drain left to the gN pad, a riser there, and a run at the p drain's height (above
+    # every pin) over to the T1 switch's N contact; nothing of N crosses a pin at its height
     mn, mp, mg = via(n.contacts[2], "n"), via(p.contacts[2], "p"), via(lN, "c")
-    c.met1(mn.x1, mn.y1, mn.x2, mp.y2)
-    c.met1(mg.x1, mg.y1, mn.x2, mg.y2)
     mb = via(sw.contacts[1], "n")
-    hy1 = round(mg.y2 + r["m1.2"], 6)
-    hy2 = round(hy1 + r["ct.1"] + 2 * r["m1.4"], 6)
-    c.met1(mn.x1, hy1, mb.x2, hy2)
-    c.met1(mb.x1, mb.y1, mb.x2, hy2)
+    c.met1(mg.x1, mn.y1, mn.x2, mn.y2)
+    c.met1(mg.x1, mn.y1, mg.x2, mp.y2)
+    c.met1(mg.x1, mp.y1, mb.x2, mp.y2)
+    c.met1(mb.x1, mb.y1, mb.x2, mp.y2)
     # C0: T0 switch contact to the first load pad; C1: the T1 switch contact to the other two
     m0, k0 = via(n.contacts[3], "n"), via(lc_[0], "c")
     c.met1(m0.x1, m0.y1, m0.x2, k0.y2)

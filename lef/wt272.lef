@@ -374,7 +374,9 @@ MACRO wt272__dly_coarse
       LAYER met1 ;
         RECT 2.215 0.800 2.445 1.090 ;
         RECT 5.415 0.800 5.645 1.090 ;
-        RECT 2.215 0.800 5.645 1.090 ;
+        RECT 2.215 0.380 5.645 0.610 ;
+        RECT 2.215 0.380 2.445 1.090 ;
+        RECT 5.415 0.380 5.645 1.090 ;
     END
   END IN
   PIN EN
@@ -594,11 +596,12 @@ MACRO wt272__dly_trim1
       RECT 2.640 0.000 2.810 0.610 ;
       RECT 2.640 0.280 2.810 0.610 ;
     LAYER met1 ;
+      RECT 0.505 0.380 0.735 1.940 ;
+      RECT 0.505 0.380 1.420 0.670 ;
       RECT 0.505 1.015 0.735 1.305 ;
-      RECT 0.505 1.015 1.420 1.305 ;
+      RECT 0.505 1.650 1.370 1.940 ;
       RECT 1.140 1.650 1.370 1.940 ;
       RECT 1.190 0.380 1.420 0.670 ;
-      RECT 1.190 0.380 1.420 1.940 ;
       RECT 1.620 0.380 1.850 0.670 ;
       RECT 1.620 0.380 1.850 1.305 ;
       RECT 1.620 1.015 2.685 1.305 ;
@@ -638,9 +641,9 @@ MACRO wt272__dly_trim2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.285 0.995 4.455 1.540 ;
+        RECT 3.825 0.995 3.995 1.540 ;
         RECT 4.435 0.995 4.605 1.325 ;
-        RECT 4.285 0.995 4.605 1.325 ;
+        RECT 3.825 0.995 4.605 1.325 ;
     END
   END T1
   PIN X
@@ -713,12 +716,12 @@ MACRO wt272__dly_trim2
       RECT 4.160 0.280 4.330 0.610 ;
       RECT 4.590 0.280 4.760 0.610 ;
     LAYER met1 ;
+      RECT 0.505 0.380 0.735 1.940 ;
+      RECT 0.505 0.380 1.420 0.670 ;
       RECT 0.505 1.015 0.735 1.305 ;
-      RECT 0.505 1.015 1.420 1.305 ;
+      RECT 0.505 1.650 4.790 1.940 ;
       RECT 1.140 1.650 1.370 1.940 ;
       RECT 1.190 0.380 1.420 0.670 ;
-      RECT 1.190 0.380 1.420 1.940 ;
-      RECT 1.190 1.445 4.790 1.675 ;
       RECT 1.620 0.380 1.850 0.670 ;
       RECT 1.620 0.380 1.850 1.305 ;
       RECT 1.620 1.015 2.685 1.305 ;
@@ -729,7 +732,7 @@ MACRO wt272__dly_trim2
       RECT 4.130 0.380 4.360 0.670 ;
       RECT 4.130 0.380 4.360 1.305 ;
       RECT 4.560 0.380 4.790 0.670 ;
-      RECT 4.560 0.380 4.790 1.675 ;
+      RECT 4.560 0.380 4.790 1.940 ;
   END
 END wt272__dly_trim2
 

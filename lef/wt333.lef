@@ -196,8 +196,8 @@ MACRO wt333__dffr_1
         RECT 3.915 2.745 4.085 3.075 ;
         RECT 3.915 0.860 4.085 3.075 ;
       LAYER met1 ;
-        RECT 0.070 0.830 2.305 1.060 ;
-        RECT 0.070 0.830 4.145 1.060 ;
+        RECT 0.975 0.830 2.305 1.060 ;
+        RECT 0.975 0.830 4.145 1.060 ;
     END
   END D
   PIN RESET_B
@@ -291,58 +291,59 @@ MACRO wt333__dffr_1
       RECT 5.495 0.280 5.755 0.610 ;
       RECT 5.495 2.745 5.755 3.075 ;
       RECT 5.495 2.745 5.755 3.330 ;
-      RECT 6.255 0.860 6.425 3.075 ;
-      RECT 6.255 2.745 6.425 3.075 ;
-      RECT 6.595 0.780 6.765 1.110 ;
-      RECT 6.595 0.780 6.765 2.425 ;
-      RECT 6.595 2.255 8.640 2.425 ;
-      RECT 6.595 2.745 6.855 3.075 ;
-      RECT 6.595 2.745 6.855 3.330 ;
-      RECT 6.935 0.280 7.105 0.610 ;
-      RECT 6.935 0.280 7.105 1.030 ;
+      RECT 6.255 0.860 6.485 3.075 ;
+      RECT 6.255 2.745 6.485 3.075 ;
+      RECT 6.655 0.780 6.825 1.110 ;
+      RECT 6.655 0.780 6.825 2.425 ;
+      RECT 6.655 2.255 8.700 2.425 ;
+      RECT 6.655 2.745 6.855 3.075 ;
+      RECT 6.655 2.745 6.855 3.330 ;
+      RECT 6.995 0.280 7.165 0.610 ;
+      RECT 6.995 0.280 7.165 1.030 ;
       RECT 7.025 2.745 7.415 3.075 ;
-      RECT 7.275 0.000 7.665 0.610 ;
-      RECT 7.275 0.280 7.665 0.610 ;
-      RECT 7.275 0.780 7.445 1.110 ;
-      RECT 7.275 0.780 7.445 2.085 ;
-      RECT 7.585 2.255 8.095 3.075 ;
-      RECT 7.585 2.745 8.095 3.075 ;
-      RECT 7.835 0.410 8.300 1.110 ;
-      RECT 7.835 0.780 8.300 1.110 ;
-      RECT 8.265 2.745 9.070 3.075 ;
-      RECT 8.265 2.745 9.070 3.330 ;
-      RECT 8.470 0.280 8.640 0.610 ;
-      RECT 8.470 0.280 8.640 2.425 ;
-      RECT 8.810 0.000 9.615 0.610 ;
-      RECT 8.810 0.280 9.615 0.610 ;
-      RECT 8.810 0.780 8.980 1.110 ;
-      RECT 8.810 0.780 8.980 2.455 ;
-      RECT 9.150 0.780 9.460 1.110 ;
-      RECT 9.240 2.745 9.615 3.075 ;
-      RECT 9.630 0.780 9.940 1.110 ;
-      RECT 9.785 2.745 10.175 3.075 ;
-      RECT 9.785 2.745 10.175 3.330 ;
+      RECT 7.335 0.000 7.725 0.610 ;
+      RECT 7.335 0.280 7.725 0.610 ;
+      RECT 7.335 0.780 7.505 1.110 ;
+      RECT 7.335 0.780 7.505 2.085 ;
+      RECT 7.585 2.255 8.155 3.075 ;
+      RECT 7.585 2.745 8.155 3.075 ;
+      RECT 7.895 0.410 8.360 1.110 ;
+      RECT 7.895 0.780 8.360 1.110 ;
+      RECT 8.325 2.745 9.130 3.075 ;
+      RECT 8.325 2.745 9.130 3.330 ;
+      RECT 8.530 0.280 8.700 0.610 ;
+      RECT 8.530 0.280 8.700 2.425 ;
+      RECT 8.870 0.000 9.675 0.610 ;
+      RECT 8.870 0.280 9.675 0.610 ;
+      RECT 8.870 0.780 9.040 1.110 ;
+      RECT 8.870 0.780 9.040 2.455 ;
+      RECT 9.210 0.780 9.520 1.110 ;
+      RECT 9.300 2.745 9.675 3.075 ;
+      RECT 9.690 0.780 10.000 1.110 ;
+      RECT 9.845 2.745 10.235 3.075 ;
+      RECT 9.845 2.745 10.235 3.330 ;
     LAYER met1 ;
-      RECT 0.070 0.380 3.325 0.610 ;
-      RECT 0.070 0.380 4.300 0.610 ;
-      RECT 0.070 0.380 5.385 0.610 ;
-      RECT 0.070 0.380 8.065 0.610 ;
-      RECT 0.070 1.885 1.685 2.115 ;
-      RECT 0.070 1.885 3.665 2.115 ;
-      RECT 0.070 1.885 7.505 2.115 ;
       RECT 0.070 2.255 0.360 2.485 ;
       RECT 0.070 2.255 1.205 2.485 ;
       RECT 0.070 2.255 2.645 2.485 ;
-      RECT 0.070 2.255 9.040 2.485 ;
+      RECT 0.070 2.255 9.100 2.485 ;
       RECT 0.070 2.720 2.985 2.950 ;
       RECT 0.070 2.720 3.345 2.950 ;
       RECT 0.070 2.720 5.045 2.950 ;
-      RECT 4.285 0.830 6.485 1.060 ;
-      RECT 4.285 0.830 7.165 1.060 ;
-      RECT 4.285 0.830 9.380 1.060 ;
-      RECT 4.285 0.830 9.860 1.060 ;
+      RECT 0.975 1.885 1.685 2.115 ;
+      RECT 0.975 1.885 3.665 2.115 ;
+      RECT 0.975 1.885 7.565 2.115 ;
+      RECT 2.415 0.380 3.325 0.610 ;
+      RECT 2.415 0.380 4.300 0.610 ;
+      RECT 2.415 0.380 5.385 0.610 ;
+      RECT 2.415 0.380 8.125 0.610 ;
       RECT 5.185 2.720 7.255 2.950 ;
-      RECT 5.185 2.720 9.470 2.950 ;
+      RECT 5.185 2.720 9.530 2.950 ;
+      RECT 6.255 0.830 6.545 1.060 ;
+      RECT 6.255 0.830 7.225 1.060 ;
+      RECT 6.255 0.830 9.440 1.060 ;
+      RECT 6.255 0.830 9.920 1.060 ;
+      RECT 6.255 1.885 7.565 2.115 ;
   END
 END wt333__dffr_1
 
@@ -361,10 +362,13 @@ MACRO wt333__dly_coarse
         RECT 2.075 0.780 2.245 1.285 ;
         RECT 1.455 0.780 2.140 1.110 ;
         RECT 1.455 0.780 2.245 1.110 ;
-        RECT 4.335 0.780 4.505 1.110 ;
+        RECT 4.335 0.780 4.535 1.110 ;
       LAYER met1 ;
         RECT 0.975 0.800 1.655 1.090 ;
-        RECT 0.975 0.800 4.535 1.090 ;
+        RECT 4.335 0.800 4.565 1.090 ;
+        RECT 0.975 0.380 4.565 0.610 ;
+        RECT 0.975 0.380 1.655 1.090 ;
+        RECT 4.335 0.380 4.565 1.090 ;
     END
   END IN
   PIN EN
@@ -374,13 +378,13 @@ MACRO wt333__dly_coarse
       LAYER li1 ;
         RECT 0.635 0.780 0.805 2.150 ;
         RECT 0.635 0.780 0.805 1.110 ;
-        RECT 4.675 0.780 5.160 1.110 ;
+        RECT 4.705 0.780 5.160 1.110 ;
       LAYER met1 ;
         RECT 0.070 0.800 0.835 1.090 ;
-        RECT 4.675 0.800 4.905 1.090 ;
-        RECT 0.070 1.230 4.905 2.070 ;
+        RECT 4.705 0.800 4.935 1.090 ;
+        RECT 0.070 1.230 4.935 2.070 ;
         RECT 0.070 0.800 0.835 2.070 ;
-        RECT 4.675 0.800 4.905 2.070 ;
+        RECT 4.705 0.800 4.935 2.070 ;
     END
   END EN
   PIN RET
@@ -506,8 +510,8 @@ MACRO wt333__dly_trim1
     PORT
       LAYER li1 ;
         RECT 1.115 0.995 1.285 2.150 ;
-        RECT 0.835 0.995 1.145 1.325 ;
-        RECT 0.835 0.995 1.285 1.325 ;
+        RECT 0.865 0.995 1.145 1.325 ;
+        RECT 0.865 0.995 1.285 1.325 ;
     END
   END A
   PIN T0
@@ -566,7 +570,7 @@ MACRO wt333__dly_trim1
     LAYER li1 ;
       RECT 0.000 -0.085 3.360 0.085 ;
       RECT 0.000 3.245 3.360 3.415 ;
-      RECT 0.495 0.995 0.665 1.325 ;
+      RECT 0.495 0.995 0.695 1.325 ;
       RECT 0.535 0.000 0.795 0.610 ;
       RECT 0.535 0.280 0.795 0.610 ;
       RECT 0.535 2.320 0.795 2.990 ;
@@ -580,14 +584,14 @@ MACRO wt333__dly_trim1
       RECT 2.510 0.000 2.770 0.610 ;
       RECT 2.510 0.280 2.770 0.610 ;
     LAYER met1 ;
-      RECT 0.070 0.380 1.165 0.670 ;
-      RECT 0.070 0.380 1.165 2.550 ;
-      RECT 0.070 1.015 0.695 1.305 ;
-      RECT 0.070 1.015 1.165 1.305 ;
-      RECT 0.070 2.260 1.165 2.550 ;
-      RECT 1.305 0.380 1.670 0.670 ;
-      RECT 1.305 0.380 1.670 1.305 ;
-      RECT 1.305 1.015 2.135 1.305 ;
+      RECT 0.495 0.380 0.725 2.550 ;
+      RECT 0.495 0.380 1.165 0.670 ;
+      RECT 0.495 1.015 0.725 1.305 ;
+      RECT 0.495 2.260 1.165 2.550 ;
+      RECT 1.455 0.380 1.685 0.670 ;
+      RECT 1.455 0.380 1.685 1.305 ;
+      RECT 1.455 1.015 2.165 1.305 ;
+      RECT 1.935 1.015 2.165 1.305 ;
   END
 END wt333__dly_trim1
 
@@ -604,8 +608,8 @@ MACRO wt333__dly_trim2
     PORT
       LAYER li1 ;
         RECT 1.115 0.995 1.285 2.150 ;
-        RECT 0.835 0.995 1.145 1.325 ;
-        RECT 0.835 0.995 1.285 1.325 ;
+        RECT 0.865 0.995 1.145 1.325 ;
+        RECT 0.865 0.995 1.285 1.325 ;
     END
   END A
   PIN T0
@@ -673,7 +677,7 @@ MACRO wt333__dly_trim2
     LAYER li1 ;
       RECT 0.000 -0.085 5.280 0.085 ;
       RECT 0.000 3.245 5.280 3.415 ;
-      RECT 0.495 0.995 0.665 1.325 ;
+      RECT 0.495 0.995 0.695 1.325 ;
       RECT 0.535 0.000 0.795 0.610 ;
       RECT 0.535 0.280 0.795 0.610 ;
       RECT 0.535 2.320 0.795 2.990 ;
@@ -695,22 +699,22 @@ MACRO wt333__dly_trim2
       RECT 3.900 0.280 4.290 0.610 ;
       RECT 4.460 0.280 4.720 0.610 ;
     LAYER met1 ;
-      RECT 0.070 0.380 1.165 0.670 ;
-      RECT 0.070 0.380 1.165 2.550 ;
-      RECT 0.070 1.015 0.695 1.305 ;
-      RECT 0.070 1.015 1.165 1.305 ;
-      RECT 0.070 2.055 4.660 2.285 ;
-      RECT 0.070 2.260 1.165 2.550 ;
-      RECT 1.305 0.380 1.670 0.670 ;
-      RECT 1.305 0.380 1.670 1.305 ;
-      RECT 1.305 1.015 2.135 1.305 ;
-      RECT 2.275 0.380 4.100 0.670 ;
-      RECT 2.275 0.380 4.100 1.305 ;
-      RECT 2.275 1.015 2.985 1.305 ;
-      RECT 2.275 1.015 3.465 1.305 ;
-      RECT 2.275 1.015 4.100 1.305 ;
-      RECT 4.240 0.380 4.660 0.670 ;
-      RECT 4.240 0.380 4.660 2.285 ;
+      RECT 0.495 0.380 0.725 2.550 ;
+      RECT 0.495 0.380 1.165 0.670 ;
+      RECT 0.495 1.015 0.725 1.305 ;
+      RECT 0.495 2.260 1.165 2.550 ;
+      RECT 0.495 2.260 4.660 2.550 ;
+      RECT 1.455 0.380 1.685 0.670 ;
+      RECT 1.455 0.380 1.685 1.305 ;
+      RECT 1.455 1.015 2.165 1.305 ;
+      RECT 1.935 1.015 2.165 1.305 ;
+      RECT 2.305 0.380 4.100 0.670 ;
+      RECT 2.305 0.380 4.100 1.305 ;
+      RECT 2.305 1.015 2.985 1.305 ;
+      RECT 2.305 1.015 3.465 1.305 ;
+      RECT 2.305 1.015 4.100 1.305 ;
+      RECT 4.335 0.380 4.660 0.670 ;
+      RECT 4.335 0.380 4.660 2.550 ;
   END
 END wt333__dly_trim2
 
@@ -1463,9 +1467,10 @@ MACRO wt333__tdc_tap
         RECT 3.715 0.280 4.105 1.030 ;
         RECT 5.775 0.860 5.945 3.075 ;
       LAYER met1 ;
-        RECT 0.070 0.830 1.825 1.060 ;
-        RECT 0.070 0.830 3.945 1.060 ;
-        RECT 0.070 0.830 6.005 1.060 ;
+        RECT 0.975 0.830 1.825 1.060 ;
+        RECT 2.895 0.830 3.945 1.060 ;
+        RECT 2.895 0.830 6.005 1.060 ;
+        RECT 0.975 0.830 6.005 1.060 ;
     END
   END DO
   PIN CLK
@@ -1611,26 +1616,27 @@ MACRO wt333__tdc_tap
     LAYER met1 ;
       RECT 0.070 0.380 0.360 0.610 ;
       RECT 0.070 0.380 1.205 0.610 ;
-      RECT 0.070 1.885 3.605 2.115 ;
-      RECT 0.070 1.885 5.525 2.115 ;
-      RECT 0.070 1.885 9.125 2.115 ;
-      RECT 0.070 2.255 2.165 2.485 ;
-      RECT 0.070 2.255 3.125 2.485 ;
-      RECT 0.070 2.255 4.505 2.485 ;
-      RECT 0.070 2.255 10.660 2.485 ;
-      RECT 0.070 2.720 4.845 2.950 ;
-      RECT 0.070 2.720 5.205 2.950 ;
-      RECT 0.070 2.720 6.905 2.950 ;
-      RECT 1.345 0.380 5.185 0.610 ;
-      RECT 1.345 0.380 6.160 0.610 ;
-      RECT 1.345 0.380 7.245 0.610 ;
-      RECT 1.345 0.380 9.685 0.610 ;
-      RECT 6.145 0.830 8.015 1.060 ;
-      RECT 6.145 0.830 8.785 1.060 ;
-      RECT 6.145 0.830 11.000 1.060 ;
-      RECT 6.145 0.830 11.480 1.060 ;
+      RECT 1.935 0.380 5.185 0.610 ;
+      RECT 1.935 0.380 6.160 0.610 ;
+      RECT 1.935 0.380 7.245 0.610 ;
+      RECT 1.935 0.380 9.685 0.610 ;
+      RECT 1.935 2.255 2.225 2.485 ;
+      RECT 1.935 2.255 3.125 2.485 ;
+      RECT 1.935 2.255 4.505 2.485 ;
+      RECT 1.935 2.255 10.660 2.485 ;
+      RECT 1.935 2.720 4.845 2.950 ;
+      RECT 1.935 2.720 5.205 2.950 ;
+      RECT 1.935 2.720 6.905 2.950 ;
+      RECT 2.895 1.885 3.605 2.115 ;
+      RECT 2.895 1.885 5.525 2.115 ;
+      RECT 2.895 1.885 9.125 2.115 ;
       RECT 7.045 2.720 8.875 2.950 ;
       RECT 7.045 2.720 11.090 2.950 ;
+      RECT 7.695 0.830 8.015 1.060 ;
+      RECT 7.695 0.830 8.785 1.060 ;
+      RECT 7.695 0.830 11.000 1.060 ;
+      RECT 7.695 0.830 11.480 1.060 ;
+      RECT 7.695 1.885 9.125 2.115 ;
   END
 END wt333__tdc_tap
 
@@ -1770,7 +1776,8 @@ MACRO wt333__xor2_1
         RECT 1.935 0.780 2.420 2.150 ;
       LAYER met1 ;
         RECT 0.070 1.950 0.385 2.180 ;
-        RECT 0.070 1.950 2.165 2.180 ;
+        RECT 1.935 1.950 2.225 2.180 ;
+        RECT 0.070 1.950 2.225 2.180 ;
     END
   END A
   PIN B
@@ -1792,8 +1799,8 @@ MACRO wt333__xor2_1
         RECT 2.815 2.320 3.075 2.990 ;
         RECT 2.815 2.320 3.685 2.990 ;
       LAYER met1 ;
-        RECT 1.335 0.380 2.185 0.610 ;
-        RECT 1.335 0.380 3.745 0.610 ;
+        RECT 2.215 0.380 2.505 0.610 ;
+        RECT 2.215 0.380 3.745 0.610 ;
     END
   END X
   PIN VGND
@@ -1852,10 +1859,11 @@ MACRO wt333__xor2_1
     LAYER met1 ;
       RECT 0.070 0.380 0.360 0.610 ;
       RECT 0.070 0.380 1.195 0.610 ;
-      RECT 0.070 0.380 1.195 1.060 ;
-      RECT 0.070 0.830 2.820 1.060 ;
+      RECT 0.070 0.380 2.075 0.610 ;
       RECT 0.070 2.720 1.625 2.950 ;
       RECT 0.070 2.720 2.615 2.950 ;
+      RECT 1.935 0.380 2.075 1.060 ;
+      RECT 1.935 0.830 2.820 1.060 ;
   END
 END wt333__xor2_1
 

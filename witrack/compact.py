@@ -228,6 +228,8 @@ def build(rects: list[Rect], rules: Rules) -> Graph:
             d = s if dy <= EPS else snap(math.sqrt(s * s - dy * dy))
             G.add((i, 1), (j, 0), d, rule)
 
+    _pin_access(G, rules)
+
     # a gate keeps poly.7 of diffusion on both sides
     for p in gate:
         for d in diffs:
@@ -235,6 +237,55 @@ def build(rects: list[Rect], rules: Rules) -> Graph:
                 G.add((d, 0), (p, 0), rules["poly.7"], "poly.7")
                 G.add((p, 1), (d, 1), rules["poly.7"], "poly.7")
     return G
+
+
+def _nets(rects: list[Rect]) -> list[int]:
+    """Net of every li1/mcon/met1 shape: same-layer shapes that touch, and a cut that overlaps
+    li1 or met1, are one conductor (other layers get their own index)."""
+    net = list(range(len(rects)))
+
+    def find(k: int) -> int:
+        while net[k] != k:
+            net[k] = net[net[k]]
+            k = net[k]
+        return k
+
+    wires = [i for i, r in enumerate(rects) if r.layer in ("li1", "mcon", "met1") and not r.span]
+    for a in wires:
+        for b in wires:
+            ra, rb = rects[a], rects[b]
+            if a < b and ((ra.layer == rb.layer and _touch(ra, rb))
+                          or ("mcon" in (ra.layer, rb.layer) and ra.layer != rb.layer and _overlap(ra, rb))):
+                net[find(a)] = find(b)
+    return [find(k) for k in range(len(rects))]
+
+
+def _pin_access(G: Graph, rules: Rules) -> None:
+    """Keep foreign met1 off the router's via landing on every li1 pin strip.
+
+    The router reaches an li1 pin through an li1-met1 via centred on the pin's track; its
+    narrowest met1 pad is ct.1 + 2 m1.4 wide, and other nets' met1 must stay m1.2 from it.
+    Leftmost compaction slides a met1 edge that has no met1 of its own layer to its left all
+    the way to the cell edge, over any pin in between (DRT-0073: no access point). So every
+    foreign met1 that faces a pin strip (less than m1.2 apart vertically) and keeps that
+    clearance beside the landing in the source keeps it in the target, on the same side.
+    Since y never changes in compaction, every via row that was free in the source stays free."""
+    rects = G.rects
+    net = _nets(rects)
+    s = rules["m1.2"]
+    half = rules["ct.1"] / 2 + rules["m1.4"]
+    for i, p in enumerate(rects):
+        if not (p.layer == "li1" and p.pin):
+            continue
+        xc = (p.x1 + p.x2) / 2
+        lo, hi = xc - half, xc + half  # landing, whose offsets from the strip's edges are fixed
+        for j, m in enumerate(rects):
+            if m.layer != "met1" or m.span or net[j] == net[i] or _y_gap(m, p) >= s - EPS:
+                continue
+            if m.x2 + s <= lo + EPS:
+                G.add((j, 1), (i, 0), s + (p.x1 - lo), f"pin {p.pin} via landing (m1.2)")
+            elif hi + s <= m.x1 + EPS:
+                G.add((i, 1), (j, 0), s + (hi - p.x2), f"pin {p.pin} via landing (m1.2)")
 
 
 def solve(G: Graph, cell: str) -> dict:

@@ -29,9 +29,11 @@ def helpers(c):
             y = round((b.y1 + b.y2) / 2, 6)
         return c.mcon(x, y)[1]
 
-    def pin_near(net, li, y2):
-        """Pin on the track nearest the li1 pad, from the pad up to y2, joined to the pad."""
-        k = round((li.xc - t.track_x(0)) / t.x_pitch)
+    def pin_near(net, li, y2, step=0):
+        """Pin on the track nearest the li1 pad (or `step` tracks from it: a pin whose nearest
+        track has another net's met1 riser beside it moves away, so the router can reach it),
+        from the pad up to y2, joined to the pad."""
+        k = round((li.xc - t.track_x(0)) / t.x_pitch) + step
         p = c.pin(net, k, li.y1, y2)
         c.li(min(p.x1, li.x1), li.y1, max(p.x2, li.x2), li.y2)
         return p
