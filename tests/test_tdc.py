@@ -1,5 +1,5 @@
 """TDC proof (witrack.characterise.tdc): runs the real ngspice sweep of the extracted 8-tap line at
-tt and ss and checks the thermometer code; planted faults must fail the check function."""
+tt_025C_1v80 and ss_100C_1v60 and checks the thermometer code; planted faults must fail the check function."""
 import copy
 import shutil
 import time
@@ -7,6 +7,7 @@ import time
 import pytest
 
 from witrack.characterise import tdc as T
+from witrack.characterise.corners import SS, TT
 
 LIB = "wt333"
 
@@ -55,7 +56,7 @@ def test_resolution_plausible(analyses, corner):
 
 
 def test_ss_coarser_than_tt(analyses):
-    assert analyses["ss"].lsb > analyses["tt"].lsb
+    assert analyses[SS].lsb > analyses[TT].lsb
 
 
 @pytest.mark.parametrize("corner", T.CORNERS)
@@ -83,7 +84,7 @@ def _mid_index(r):
 @pytest.mark.parametrize("corner", T.CORNERS)
 def test_real_result_passes_check(sweep, corner):
     r = sweep[0][corner]
-    assert T.check(r.dts, r.bits, r.levels).ok
+    assert T.check(r.dts, r.bits, r.levels, r.vdd).ok
 
 
 @pytest.mark.parametrize("corner", T.CORNERS)
@@ -111,13 +112,13 @@ def test_planted_decreasing_step_fails(sweep, corner):
 
 def test_planted_coarse_step_fails(sweep):
     """Keeping every fourth point makes the step exceed a third of a tap: the check must refuse."""
-    r = sweep[0]["tt"]
+    r = sweep[0][TT]
     a = T.check(r.dts[::4], r.bits[::4])
     assert not a.ok and not a.step_ok
 
 
 def test_planted_unresolved_level_fails(sweep):
-    r = sweep[0]["tt"]
+    r = sweep[0][TT]
     levels = copy.deepcopy(r.levels)
-    levels[_mid_index(r)][0] = T.VDD / 2 + 0.05
-    assert not T.check(r.dts, r.bits, levels).ok
+    levels[_mid_index(r)][0] = r.vdd / 2 + 0.05
+    assert not T.check(r.dts, r.bits, levels, r.vdd).ok

@@ -38,8 +38,6 @@ class PinAccessError(RuntimeError):
 class Macro:
     name: str
     width: float
-    height: float
-    cls: str
     signals: tuple[str, ...]
 
 
@@ -56,7 +54,7 @@ def read_macros(lef: Path) -> list[Macro]:
         sig = tuple(p for p, use in re.findall(r"^  PIN (\S+)\n(?:(?!  END).*\n)*?\s+USE (\w+) ;", body, re.M)
                     if use == "SIGNAL")
         if cls.group(1) not in SKIP_CLASSES:
-            out.append(Macro(m.group(1), float(size.group(1)), float(size.group(2)), cls.group(1), sig))
+            out.append(Macro(m.group(1), float(size.group(1)), sig))
     if not out:
         raise PinAccessError(f"{lef}: no row cells")
     return out

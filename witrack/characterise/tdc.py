@@ -34,22 +34,23 @@ from pathlib import Path
 
 from witrack import ROOT
 from witrack.characterise import pex_netlist, pex_ports
-from witrack.characterise.sizing import VDD, TEMP, SRC_EDGE, pdk_lib
+from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
+from witrack.characterise.sizing import SRC_EDGE, pdk_lib
 
 N_TAPS = 8
-CORNERS = ("tt", "ss")
+CORNERS = PROOF_CORNERS
 # dt sweep per corner (s): start, stop, step.  Fixed before the run; check() verifies afterwards
 # that the step is below a third of the measured LSB and that the range spans code 0 .. 8.
 SWEEP = {
-    "tt": (0.0, 2250e-12, 50e-12),
-    "ss": (0.0, 2800e-12, 60e-12),
+    TT: (0.0, 2250e-12, 50e-12),
+    SS: (0.0, 4200e-12, 80e-12),
 }
 STEP_FRACTION = 1 / 3            # sweep step must be < this x LSB
 T_RESET = 0.2e-9                 # RESET_B pulse: low from 20 ps, rising again here
 T_START = 0.4e-9                 # START 50 % point
 T_SETTLE = 1.5e-9                # Q read this long after the CLK edge (near the setup boundary
                                  # the flops resolve slowly: 0.6 ns left Q at 0.3-1.4 V)
-LEVEL_LO, LEVEL_HI = 0.2 * VDD, 0.8 * VDD   # a Q between these is unresolved (metastable)
+LEVEL_LO, LEVEL_HI = 0.2, 0.8             # a Q between these x VDD is unresolved (metastable)
 TSTEP = 20e-12                   # transient max step (5 ps gives the same DO crossings to 0.5 ps)
 
 
@@ -77,27 +78,29 @@ def deck(corner: str, lib: str, points: list[float]) -> str:
     once per dt, moving the CLK edge with `alter` (one model load for the whole corner)."""
     name, ports = pex_subckt(lib)
     e = SRC_EDGE
-    L = [f"* TDC line sweep: {N_TAPS}-tap {name} line, {len(points)} CLK offsets, {corner}, "
-         f"{VDD} V, {TEMP} C",
-         f".lib {pdk_lib()} {corner}", f".temp {TEMP}", ".option nomod",
+    p = pvt(corner)
+    vdd = p.vdd
+    L = [f"* TDC line sweep: {N_TAPS}-tap {name} line, {len(points)} CLK offsets, {corner}: "
+         f"{p.section} models, {vdd} V, {p.temp:g} C",
+         f".lib {pdk_lib()} {p.section}", f".temp {p.temp:g}", ".option nomod",
          f".include {pex_path(lib)}",
-         f"Vdd vpwr 0 {VDD}",
+         f"Vdd vpwr 0 {vdd}",
          # reset pulse: high, low from 20 ps to T_RESET, high again
-         f"Vrst rstb 0 PWL(0 {VDD} 20p {VDD} {20e-12 + e:.4e} 0 {T_RESET:.4e} 0 "
-         f"{T_RESET + e:.4e} {VDD})",
-         f"Vstart start 0 PWL(0 0 {_edge_td(T_START):.4e} 0 {_edge_td(T_START) + e:.4e} {VDD})",
-         f"Vclk clk 0 PULSE(0 {VDD} {_edge_td(T_START + points[0]):.4e} {e:.4e} {e:.4e} 1u 2u)"]
+         f"Vrst rstb 0 PWL(0 {vdd} 20p {vdd} {20e-12 + e:.4e} 0 {T_RESET:.4e} 0 "
+         f"{T_RESET + e:.4e} {vdd})",
+         f"Vstart start 0 PWL(0 0 {_edge_td(T_START):.4e} 0 {_edge_td(T_START) + e:.4e} {vdd})",
+         f"Vclk clk 0 PULSE(0 {vdd} {_edge_td(T_START + points[0]):.4e} {e:.4e} {e:.4e} 1u 2u)"]
     for k in range(N_TAPS + 1):          # tap N_TAPS: dummy load on the last DO
         conn = {"D": "start" if k == 0 else f"do{k - 1}", "DO": f"do{k}", "CLK": "clk",
                 "RESET_B": "rstb", "Q": f"q{k}", "VGND": "0", "VNB": "0", "VPB": "vpwr",
                 "VPWR": "vpwr"}
         L.append(f"X{k} {' '.join(conn[p] for p in ports)} {name}")
     ctl = [".control", "set noaskquit"]
-    mid = VDD / 2
+    mid = vdd / 2
     for c, dt in enumerate(points):
         t_clk = T_START + dt
         t_end = t_clk + T_SETTLE
-        ctl += [f"alter @vclk[pulse] = [ 0 {VDD} {_edge_td(t_clk):.4e} {e:.4e} {e:.4e} 1e-6 2e-6 ]",
+        ctl += [f"alter @vclk[pulse] = [ 0 {vdd} {_edge_td(t_clk):.4e} {e:.4e} {e:.4e} 1e-6 2e-6 ]",
                 f"tran {TSTEP:.4e} {t_end + 10e-12:.4e}"]
         ctl += [f"meas tran q_{c}_{k} find v(q{k}) at={t_end:.4e}" for k in range(N_TAPS)]
         if c == len(points) - 1:      # latest edge: DO crossings with CLK still low
@@ -118,8 +121,12 @@ class Corner:
     runtime: float = 0.0
 
     @property
+    def vdd(self) -> float:
+        return pvt(self.corner).vdd
+
+    @property
     def bits(self) -> list[list[int]]:
-        return [[int(v > VDD / 2) for v in lv] for lv in self.levels]
+        return [[int(v > self.vdd / 2) for v in lv] for lv in self.levels]
 
     @property
     def codes(self) -> list[int]:
@@ -231,15 +238,19 @@ class Analysis:
         return p
 
 
-def check(dt: list[float], bits: list[list[int]], levels: list[list[float]] | None = None) -> Analysis:
-    """Monotonic-thermometer check and resolution of one corner's sweep (dt ascending)."""
+def check(dt: list[float], bits: list[list[int]], levels: list[list[float]] | None = None,
+          vdd: float | None = None) -> Analysis:
+    """Monotonic-thermometer check and resolution of one corner's sweep (dt ascending); Q
+    levels (if given) are judged against that corner's supply `vdd`."""
+    if levels is not None and vdd is None:
+        raise ValueError("Q levels need the corner's supply (vdd) to be judged")
     codes = [sum(b) for b in bits]
     bubbles = [(d, b) for d, b in zip(dt, bits) if not is_thermometer(b)]
     decreasing = [(dt[i], codes[i - 1], codes[i]) for i in range(1, len(codes))
                   if codes[i] < codes[i - 1]]
     unresolved = []
     for d, lv in zip(dt, levels or []):
-        unresolved += [(d, k, v) for k, v in enumerate(lv) if LEVEL_LO < v < LEVEL_HI]
+        unresolved += [(d, k, v) for k, v in enumerate(lv) if LEVEL_LO * vdd < v < LEVEL_HI * vdd]
     full = bool(codes) and codes[0] == 0 and codes[-1] == N_TAPS
     tr = transitions(dt, codes) if not decreasing else {}
     step = max(b - a for a, b in zip(dt, dt[1:]))
@@ -256,7 +267,7 @@ def check(dt: list[float], bits: list[list[int]], levels: list[list[float]] | No
 
 
 def analyse(r: Corner) -> Analysis:
-    return check(r.dts, r.bits, r.levels)
+    return check(r.dts, r.bits, r.levels, r.vdd)
 
 
 # ---- report --------------------------------------------------------------------------------
@@ -272,14 +283,16 @@ def report(res: dict[str, Corner], lib: str, wall: float) -> str:
          f"- Line: {N_TAPS} taps of `{name}` from {pex_path(lib).relative_to(ROOT)} (Magic "
          "extraction with parasitic C, no R); DO of tap k -> D of tap k+1; a ninth tap loads the "
          "last DO like every other DO; all CLK pins on one sampling clock; RESET_B pulsed low from "
-         f"20 ps to {T_RESET * 1e9:.1f} ns; VPB = VPWR = {VDD} V, VNB = VGND = 0.",
+         f"20 ps to {T_RESET * 1e9:.1f} ns; VPB = VPWR = the corner's VDD, VNB = VGND = 0.",
+         "- Corners (named as in the Liberty): " + "; ".join(
+             f"{c}: {pvt(c).section} models, {pvt(c).temp:g} C, VDD {pvt(c).vdd:.2f} V" for c in res) + ".",
          f"- Stimulus: ideal sources, {SRC_EDGE * 1e12:.0f} ps 0-100 % edges; START rises at "
          f"{T_START * 1e9:.1f} ns (50 %); CLK rises dt later (50 % to 50 %).",
          f"- Read-out: Q[0..7] levels {T_SETTLE * 1e9:.1f} ns after the latest CLK edge; a 1 is "
-         f"> {VDD / 2} V; a level between {LEVEL_LO:.2f} and {LEVEL_HI:.2f} V counts as unresolved. "
+         f"> VDD / 2; a level between {LEVEL_LO:.1f} and {LEVEL_HI:.1f} x VDD counts as unresolved. "
          "Code = number of ones; it must be a thermometer code (Q0 first: ones then zeros) and "
          "non-decreasing in dt.",
-         f"- Models: {pdk_lib()} sections {', '.join(res)}, {TEMP} C; transient step {TSTEP * 1e12:.0f} ps.",
+         f"- Models: {pdk_lib()}; transient step {TSTEP * 1e12:.0f} ps.",
          "- Batching: one deck per corner holding one line; its control block moves the CLK edge "
          "with `alter` and re-runs the transient (to CLK + read-out time) once per dt, so each "
          "corner is one ngspice process with one model load; the corners run in parallel. (A deck "

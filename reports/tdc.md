@@ -2,10 +2,11 @@
 
 ## Setup
 
-- Line: 8 taps of `wt333__tdc_tap` from build/wt333/pex/wt333__tdc_tap.spice (Magic extraction with parasitic C, no R); DO of tap k -> D of tap k+1; a ninth tap loads the last DO like every other DO; all CLK pins on one sampling clock; RESET_B pulsed low from 20 ps to 0.2 ns; VPB = VPWR = 1.8 V, VNB = VGND = 0.
+- Line: 8 taps of `wt333__tdc_tap` from build/wt333/pex/wt333__tdc_tap.spice (Magic extraction with parasitic C, no R); DO of tap k -> D of tap k+1; a ninth tap loads the last DO like every other DO; all CLK pins on one sampling clock; RESET_B pulsed low from 20 ps to 0.2 ns; VPB = VPWR = the corner's VDD, VNB = VGND = 0.
+- Corners (named as in the Liberty): tt_025C_1v80: tt models, 25 C, VDD 1.80 V; ss_100C_1v60: ss models, 100 C, VDD 1.60 V.
 - Stimulus: ideal sources, 50 ps 0-100 % edges; START rises at 0.4 ns (50 %); CLK rises dt later (50 % to 50 %).
-- Read-out: Q[0..7] levels 1.5 ns after the latest CLK edge; a 1 is > 0.9 V; a level between 0.36 and 1.44 V counts as unresolved. Code = number of ones; it must be a thermometer code (Q0 first: ones then zeros) and non-decreasing in dt.
-- Models: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice sections tt, ss, 25 C; transient step 20 ps.
+- Read-out: Q[0..7] levels 1.5 ns after the latest CLK edge; a 1 is > VDD / 2; a level between 0.2 and 0.8 x VDD counts as unresolved. Code = number of ones; it must be a thermometer code (Q0 first: ones then zeros) and non-decreasing in dt.
+- Models: /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice; transient step 20 ps.
 - Batching: one deck per corner holding one line; its control block moves the CLK edge with `alter` and re-runs the transient (to CLK + read-out time) once per dt, so each corner is one ngspice process with one model load; the corners run in parallel. (A deck with one line copy per dt was tried first: every copy then runs to the latest edge with the shared time step, and 11 copies took longer than 31 alter runs.)
 - Tap delays from the code are multiples of the sweep step (transition uncertainty +- step/2), so the DNL column is dominated by that quantisation (|DNL| <= step/LSB); the analog DO delays are the fine-grained figure.
 - Transition dt_k (code reaches k): midpoint of the two sweep points around it (uncertainty +- step/2). LSB = (dt_8 - dt_1) / 7 = mean delay of taps 1..7 (tap 0's delay is merged with the flop's setup offset in dt_1). DNL_k = (dt_(k+1) - dt_k) / LSB - 1 (codes 1..7), INL_k = (dt_k - dt_1) / LSB - (k - 1) (transitions 1..8), in LSB.
@@ -15,42 +16,42 @@
 
 | corner | dt sweep ps | step ps | points | LSB ps/tap | step/LSB | monotonic | bubbles | unresolved | max abs DNL | max abs INL | ngspice s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.0 .. 2250.0 | 50.0 | 46 | 192.9 | 0.26 | yes | none | none | 0.22 | 0.19 | 119.0 |
-| ss | 0.0 .. 2820.0 | 60.0 | 48 | 248.6 | 0.24 | yes | none | none | 0.21 | 0.17 | 124.0 |
+| tt_025C_1v80 | 0.0 .. 2250.0 | 50.0 | 46 | 185.7 | 0.27 | yes | none | none | 0.19 | 0.15 | 33.4 |
+| ss_100C_1v60 | 0.0 .. 4240.0 | 80.0 | 54 | 285.7 | 0.28 | yes | none | none | 0.16 | 0.20 | 36.2 |
 
-Wall time for both corners (parallel): 124.1 s.
+Wall time for both corners (parallel): 36.2 s.
 
 Verdict: PASS - every corner's code is a monotonic thermometer code over the full range, sampled with a step below a third of an LSB.
 
-## tt
+## tt_025C_1v80
 
 ### Tap delays (CLK low, as while START propagates)
 
 | tap | analog DO delay ps | from code transitions ps | DNL LSB |
 |---|---|---|---|
-| 0 | 156.5 | - | - |
-| 1 | 194.5 | 200.0 | +0.04 |
-| 2 | 194.5 | 200.0 | +0.04 |
-| 3 | 194.5 | 200.0 | +0.04 |
-| 4 | 194.6 | 200.0 | +0.04 |
-| 5 | 194.6 | 200.0 | +0.04 |
-| 6 | 194.5 | 150.0 | -0.22 |
-| 7 | 194.5 | 200.0 | +0.04 |
+| 0 | 147.8 | - | - |
+| 1 | 183.6 | 200.0 | +0.08 |
+| 2 | 183.5 | 150.0 | -0.19 |
+| 3 | 183.6 | 200.0 | +0.08 |
+| 4 | 183.7 | 200.0 | +0.08 |
+| 5 | 183.7 | 150.0 | -0.19 |
+| 6 | 183.7 | 200.0 | +0.08 |
+| 7 | 183.6 | 200.0 | +0.08 |
 
-Mean analog delay of taps 1..7: 194.5 ps; resolution from the code: **192.9 ps/tap**.
+Mean analog delay of taps 1..7: 183.6 ps; resolution from the code: **185.7 ps/tap**.
 
 ### Transitions
 
 | k | dt_k ps | INL LSB |
 |---|---|---|
 | 1 | 175.0 | +0.00 |
-| 2 | 375.0 | +0.04 |
-| 3 | 575.0 | +0.07 |
-| 4 | 775.0 | +0.11 |
-| 5 | 975.0 | +0.15 |
-| 6 | 1175.0 | +0.19 |
-| 7 | 1325.0 | -0.04 |
-| 8 | 1525.0 | +0.00 |
+| 2 | 375.0 | +0.08 |
+| 3 | 525.0 | -0.12 |
+| 4 | 725.0 | -0.04 |
+| 5 | 925.0 | +0.04 |
+| 6 | 1075.0 | -0.15 |
+| 7 | 1275.0 | -0.08 |
+| 8 | 1475.0 | +0.00 |
 
 ### dt -> code
 
@@ -67,26 +68,26 @@ Mean analog delay of taps 1..7: 194.5 ps; resolution from the code: **192.9 ps/t
 | 400.0 | 11000000 | 2 |
 | 450.0 | 11000000 | 2 |
 | 500.0 | 11000000 | 2 |
-| 550.0 | 11000000 | 2 |
+| 550.0 | 11100000 | 3 |
 | 600.0 | 11100000 | 3 |
 | 650.0 | 11100000 | 3 |
 | 700.0 | 11100000 | 3 |
-| 750.0 | 11100000 | 3 |
+| 750.0 | 11110000 | 4 |
 | 800.0 | 11110000 | 4 |
 | 850.0 | 11110000 | 4 |
 | 900.0 | 11110000 | 4 |
-| 950.0 | 11110000 | 4 |
+| 950.0 | 11111000 | 5 |
 | 1000.0 | 11111000 | 5 |
 | 1050.0 | 11111000 | 5 |
-| 1100.0 | 11111000 | 5 |
-| 1150.0 | 11111000 | 5 |
+| 1100.0 | 11111100 | 6 |
+| 1150.0 | 11111100 | 6 |
 | 1200.0 | 11111100 | 6 |
 | 1250.0 | 11111100 | 6 |
-| 1300.0 | 11111100 | 6 |
+| 1300.0 | 11111110 | 7 |
 | 1350.0 | 11111110 | 7 |
 | 1400.0 | 11111110 | 7 |
 | 1450.0 | 11111110 | 7 |
-| 1500.0 | 11111110 | 7 |
+| 1500.0 | 11111111 | 8 |
 | 1550.0 | 11111111 | 8 |
 | 1600.0 | 11111111 | 8 |
 | 1650.0 | 11111111 | 8 |
@@ -103,85 +104,91 @@ Mean analog delay of taps 1..7: 194.5 ps; resolution from the code: **192.9 ps/t
 | 2200.0 | 11111111 | 8 |
 | 2250.0 | 11111111 | 8 |
 
-## ss
+## ss_100C_1v60
 
 ### Tap delays (CLK low, as while START propagates)
 
 | tap | analog DO delay ps | from code transitions ps | DNL LSB |
 |---|---|---|---|
-| 0 | 192.4 | - | - |
-| 1 | 247.9 | 240.0 | -0.03 |
-| 2 | 247.9 | 300.0 | +0.21 |
-| 3 | 248.1 | 240.0 | -0.03 |
-| 4 | 247.9 | 240.0 | -0.03 |
-| 5 | 248.0 | 240.0 | -0.03 |
-| 6 | 248.0 | 240.0 | -0.03 |
-| 7 | 247.9 | 240.0 | -0.03 |
+| 0 | 212.0 | - | - |
+| 1 | 286.5 | 240.0 | -0.16 |
+| 2 | 286.6 | 320.0 | +0.12 |
+| 3 | 286.6 | 240.0 | -0.16 |
+| 4 | 286.6 | 320.0 | +0.12 |
+| 5 | 286.6 | 320.0 | +0.12 |
+| 6 | 286.6 | 240.0 | -0.16 |
+| 7 | 286.6 | 320.0 | +0.12 |
 
-Mean analog delay of taps 1..7: 248.0 ps; resolution from the code: **248.6 ps/tap**.
+Mean analog delay of taps 1..7: 286.6 ps; resolution from the code: **285.7 ps/tap**.
 
 ### Transitions
 
 | k | dt_k ps | INL LSB |
 |---|---|---|
-| 1 | 210.0 | +0.00 |
-| 2 | 450.0 | -0.03 |
-| 3 | 750.0 | +0.17 |
-| 4 | 990.0 | +0.14 |
-| 5 | 1230.0 | +0.10 |
-| 6 | 1470.0 | +0.07 |
-| 7 | 1710.0 | +0.03 |
-| 8 | 1950.0 | +0.00 |
+| 1 | 280.0 | +0.00 |
+| 2 | 520.0 | -0.16 |
+| 3 | 840.0 | -0.04 |
+| 4 | 1080.0 | -0.20 |
+| 5 | 1400.0 | -0.08 |
+| 6 | 1720.0 | +0.04 |
+| 7 | 1960.0 | -0.12 |
+| 8 | 2280.0 | +0.00 |
 
 ### dt -> code
 
 | dt ps | Q0..Q7 | code |
 |---|---|---|
 | 0.0 | 00000000 | 0 |
-| 60.0 | 00000000 | 0 |
-| 120.0 | 00000000 | 0 |
-| 180.0 | 00000000 | 0 |
-| 240.0 | 10000000 | 1 |
-| 300.0 | 10000000 | 1 |
-| 360.0 | 10000000 | 1 |
-| 420.0 | 10000000 | 1 |
-| 480.0 | 11000000 | 2 |
-| 540.0 | 11000000 | 2 |
-| 600.0 | 11000000 | 2 |
-| 660.0 | 11000000 | 2 |
+| 80.0 | 00000000 | 0 |
+| 160.0 | 00000000 | 0 |
+| 240.0 | 00000000 | 0 |
+| 320.0 | 10000000 | 1 |
+| 400.0 | 10000000 | 1 |
+| 480.0 | 10000000 | 1 |
+| 560.0 | 11000000 | 2 |
+| 640.0 | 11000000 | 2 |
 | 720.0 | 11000000 | 2 |
-| 780.0 | 11100000 | 3 |
-| 840.0 | 11100000 | 3 |
-| 900.0 | 11100000 | 3 |
+| 800.0 | 11000000 | 2 |
+| 880.0 | 11100000 | 3 |
 | 960.0 | 11100000 | 3 |
-| 1020.0 | 11110000 | 4 |
-| 1080.0 | 11110000 | 4 |
-| 1140.0 | 11110000 | 4 |
+| 1040.0 | 11100000 | 3 |
+| 1120.0 | 11110000 | 4 |
 | 1200.0 | 11110000 | 4 |
-| 1260.0 | 11111000 | 5 |
-| 1320.0 | 11111000 | 5 |
-| 1380.0 | 11111000 | 5 |
+| 1280.0 | 11110000 | 4 |
+| 1360.0 | 11110000 | 4 |
 | 1440.0 | 11111000 | 5 |
-| 1500.0 | 11111100 | 6 |
-| 1560.0 | 11111100 | 6 |
-| 1620.0 | 11111100 | 6 |
-| 1680.0 | 11111100 | 6 |
-| 1740.0 | 11111110 | 7 |
-| 1800.0 | 11111110 | 7 |
-| 1860.0 | 11111110 | 7 |
-| 1920.0 | 11111110 | 7 |
-| 1980.0 | 11111111 | 8 |
-| 2040.0 | 11111111 | 8 |
-| 2100.0 | 11111111 | 8 |
-| 2160.0 | 11111111 | 8 |
-| 2220.0 | 11111111 | 8 |
-| 2280.0 | 11111111 | 8 |
-| 2340.0 | 11111111 | 8 |
+| 1520.0 | 11111000 | 5 |
+| 1600.0 | 11111000 | 5 |
+| 1680.0 | 11111000 | 5 |
+| 1760.0 | 11111100 | 6 |
+| 1840.0 | 11111100 | 6 |
+| 1920.0 | 11111100 | 6 |
+| 2000.0 | 11111110 | 7 |
+| 2080.0 | 11111110 | 7 |
+| 2160.0 | 11111110 | 7 |
+| 2240.0 | 11111110 | 7 |
+| 2320.0 | 11111111 | 8 |
 | 2400.0 | 11111111 | 8 |
-| 2460.0 | 11111111 | 8 |
-| 2520.0 | 11111111 | 8 |
-| 2580.0 | 11111111 | 8 |
+| 2480.0 | 11111111 | 8 |
+| 2560.0 | 11111111 | 8 |
 | 2640.0 | 11111111 | 8 |
-| 2700.0 | 11111111 | 8 |
-| 2760.0 | 11111111 | 8 |
-| 2820.0 | 11111111 | 8 |
+| 2720.0 | 11111111 | 8 |
+| 2800.0 | 11111111 | 8 |
+| 2880.0 | 11111111 | 8 |
+| 2960.0 | 11111111 | 8 |
+| 3040.0 | 11111111 | 8 |
+| 3120.0 | 11111111 | 8 |
+| 3200.0 | 11111111 | 8 |
+| 3280.0 | 11111111 | 8 |
+| 3360.0 | 11111111 | 8 |
+| 3440.0 | 11111111 | 8 |
+| 3520.0 | 11111111 | 8 |
+| 3600.0 | 11111111 | 8 |
+| 3680.0 | 11111111 | 8 |
+| 3760.0 | 11111111 | 8 |
+| 3840.0 | 11111111 | 8 |
+| 3920.0 | 11111111 | 8 |
+| 4000.0 | 11111111 | 8 |
+| 4080.0 | 11111111 | 8 |
+| 4160.0 | 11111111 | 8 |
+| 4240.0 | 11111111 | 8 |
