@@ -1,4 +1,5 @@
-"""DCO proof (witrack.characterise.dco): ring of extracted wt333 cells, every code at tt and ss.
+"""DCO proof (witrack.characterise.dco): ring of extracted wt333 cells, every code at the Liberty
+corners tt_025C_1v80 and ss_100C_1v60, each step larger than twice the measured simulation noise.
 
 Uses build/dco/results.json when it is newer than dco.py, sizing.py and the extracted netlists it
 simulates; otherwise runs ngspice (both corners, ~minutes)."""
@@ -7,6 +8,7 @@ import shutil
 import pytest
 
 from witrack.characterise import dco as D
+from witrack.characterise.corners import SS, TT, pvt
 
 needs_pex = pytest.mark.skipif(not all(D.pex_file(c).exists() for c in D.CELLS),
                                reason="no extracted netlists: python -m witrack signoff pex --lib wt333")
@@ -23,7 +25,7 @@ def data():
 def test_code_mapping_adds_one_load_every_fine_step():
     for f in range(1, 1 << D.FINE_BITS):
         a, b = D.fine_bits(f - 1), D.fine_bits(f)
-        assert all(b[k] >= a[k] for k in a) and sum(b.values()) == sum(a.values()) + 1
+        assert all(b[k] >= a[k] for k in a) and sum(b.values()) > sum(a.values())
     for code in range(D.N_CODES):
         c, f = D.split(code)
         assert code == (c << D.FINE_BITS) + f
@@ -45,14 +47,18 @@ def test_monotonic_check_catches_swapped_codes():
 
 @needs_pex
 def test_deck_instantiates_extracted_cells():
-    sp = D.deck("tt")
+    sp = D.deck(TT)
+    assert ".lib " in sp and sp.split(".lib ")[1].split()[1] == "tt" and ".temp 25" in sp
+    assert "\nVdd vdd 0 1.8\n" in sp
+    ss = D.deck(SS)
+    assert ss.split(".lib ")[1].split()[1] == "ss" and ".temp 100" in ss and "\nVdd vdd 0 1.6\n" in ss
     for c in D.CELLS:
         assert f".include {D.pex_file(c)}" in sp
     assert sp.count(" wt333__nand2_1\n") == 1
     assert sp.count(" wt333__dly_trim2\n") == D.N_TRIM
     assert sp.count(" wt333__inv_1\n") == D.N_TRIM
     assert sp.count(" wt333__dly_coarse\n") == D.N_COARSE
-    assert sp.count("\ntran ") == D.N_CODES
+    assert sp.count("\ntran ") == D.N_CODES * len(D.TMAXES)
 
 
 # ---- simulated results -------------------------------------------------------------------
@@ -86,7 +92,7 @@ def test_planted_swap_in_real_table_fails(data, corner):
 @needs_pex
 @needs_ngspice
 def test_ss_slower_than_tt(data):
-    tt, ss = D.freqs(data, "tt"), D.freqs(data, "ss")
+    tt, ss = D.freqs(data, TT), D.freqs(data, SS)
     slow = [k for k in range(D.N_CODES) if not ss[k] < tt[k]]
     assert not slow, f"ss not slower than tt at codes {slow}"
 
@@ -99,4 +105,45 @@ def test_plausible(data, corner):
     for p in data["corners"][corner]:
         assert lo < p["freq"] < hi, p
         # per cycle at least the 7 NAND/INV outputs swing once: > 7 x 1 fF x VDD^2
-        assert 7 * 1e-15 * D.VDD ** 2 < p["energy"] < 10e-12, p
+        assert 7 * 1e-15 * pvt(corner).vdd ** 2 < p["energy"] < 10e-12, p
+
+
+def test_corner_names_parse():
+    assert pvt("ss_100C_1v60") == pvt(SS) and (pvt(SS).section, pvt(SS).temp, pvt(SS).vdd) == ("ss", 100, 1.6)
+    assert (pvt(TT).section, pvt(TT).temp, pvt(TT).vdd) == ("tt", 25, 1.8)
+    with pytest.raises(ValueError):
+        pvt("ss")
+
+
+@needs_pex
+@needs_ngspice
+@pytest.mark.parametrize("corner", D.CORNERS)
+def test_noise_is_measured(data, corner):
+    """The second max-step run is real (it differs) and its difference is small against f."""
+    n = D.noise(data, corner)
+    f = D.freqs(data, corner)
+    assert 0 < n < 0.01 * min(f), n
+
+
+@needs_pex
+@needs_ngspice
+@pytest.mark.parametrize("corner", D.CORNERS)
+def test_every_step_exceeds_twice_the_noise(data, corner):
+    f = D.freqs(data, corner)
+    need = D.margin(data, corner)
+    weak = D.weak_steps(f, need)
+    assert not weak, (f"{corner}: steps at codes {weak} not above 2 x noise = {need / 1e6:.3f} MHz: "
+                      f"{[round(D.steps(f)[k] / 1e6, 3) for k in weak]}")
+
+
+@needs_pex
+@needs_ngspice
+@pytest.mark.parametrize("corner", D.CORNERS)
+def test_planted_small_step_fails(data, corner):
+    """A step shrunk to the noise (still monotonic) is refused by the noise margin."""
+    f = D.freqs(data, corner)
+    n = D.noise(data, corner)
+    k = 1
+    bad = list(f)
+    bad[k + 1] = bad[k] - n
+    assert D.is_monotonic(bad[: k + 2]) and k in D.weak_steps(bad, D.margin(data, corner))

@@ -1,5 +1,5 @@
 """DCO proof: a 7-stage ring oscillator of wt333 cells (Magic-extracted netlists with parasitic C),
-simulated in ngspice at tt and ss over every control word.
+simulated in ngspice at the Liberty's corners tt_025C_1v80 and ss_100C_1v60 over every control word.
 
 `python -m witrack.characterise.dco [--out reports/dco.md] [--cached]`
 
@@ -15,20 +15,27 @@ DLY_TRIM2 (non-inverting buffer with 2 switched loads on its internal node) foll
 The coarse segment is a DLY_COARSE delay line, which is non-inverting for every setting (2k + 2
 NAND gates on the path), so the ring always has an odd number (7) of inversions.
 
-Control word (5 bits) = coarse C (2 bits, MSBs) x fine F (3 bits, LSBs), code = 8 C + F:
+Control word (4 bits) = coarse C (2 bits, MSBs) x fine F (2 bits, LSBs), code = 4 C + F:
 - coarse C in 0..3: DLY_COARSE cells 0..C-1 have EN = 1, cell C turns the edge around (EN = 0),
   cells > C have EN = 0 (thermometer EN; cell 3's EN is always 0).  Each coarse step adds two
   NAND gates (forward OUT and return RETO) to the loop.
-- fine F in 0..7: thermometer over the 12 trim bits in the order T0 of cells 0..5, then T1 of
-  cells 0..5: F bits are on.  Every fine step switches one more load (1x, then 2x) onto one
-  DLY_TRIM2 internal node and switches none off, so the delay can only grow.  (A first version
-  filled load units round-robin, swapping T0 for T1 inside a cell; those steps added little
-  effective load - the switch's own capacitance dominates - and gave steps down to 0.2 %.)
+- fine F in 0..3: thermometer over three groups of trim bits (FINE_GROUPS): T0 of cells 0..2,
+  T0 of cells 3..5, T1 of cells 0..1; F groups are on.  Every fine step switches three 1x loads
+  (or two 2x loads) more onto DLY_TRIM2 internal nodes and none off, so the delay can only grow,
+  by ~2 % of the period per step.  (The earlier 3-bit fine code switched one load per step:
+  steps of 0.25 % of f, the same size as the simulation's own error - changing the transient
+  max step from 10 to 40 ps moved neighbouring-code differences by ~0.3 % and one step went
+  the wrong way.)
 The fine range must stay below one coarse step for the whole code to be monotonic; the
 simulation checks that.
 
+Numerical noise is measured, not assumed: every code is simulated twice, with transient max
+steps TMAXES (the finer one is the result); the largest frequency difference between the two
+runs over all codes of a corner is that corner's noise.  A step counts only if it exceeds twice
+the noise (both neighbours could be off by the noise in opposite directions).
+
 One ngspice process per corner (both in parallel): one ring, the control-bit sources are `alter`ed
-and a transient is run for each of the 32 codes.  EN rises at T_EN; the period is averaged over
+and a transient is run for each of the 16 codes and each max step.  EN rises at T_EN; the period is averaged over
 N_PER period(s) from rising edge SETTLE at the NAND output; the energy per cycle is the supply
 energy over those periods divided by N_PER.
 """
@@ -46,22 +53,24 @@ from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from witrack.characterise import pex_netlist, pex_ports
-from witrack.characterise.sizing import ROOT, VDD, TEMP, pdk_lib
+from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
+from witrack.characterise.sizing import ROOT, pdk_lib
 
 LIB = "wt333"
-CORNERS = ("tt", "ss")
+CORNERS = PROOF_CORNERS
 N_TRIM = 6                 # DLY_TRIM2 + INV_1 stages (stages 2..7)
 N_COARSE = 4               # DLY_COARSE cells (the last one always turns the edge around)
-COARSE_BITS, FINE_BITS = 2, 3
+COARSE_BITS, FINE_BITS = 2, 2
 N_CODES = 1 << (COARSE_BITS + FINE_BITS)
 CELLS = ("nand2_1", "dly_trim2", "inv_1", "dly_coarse")
 T_EN = 0.1e-9              # EN rises (100 ps edge)
 SETTLE = 2                 # the measurement starts at this rising edge of s0
-N_PER = 1                  # periods averaged
-TSTEP, TMAX = 10e-12, 40e-12
+N_PER = 2                  # periods averaged
+TSTEP = 5e-12
+TMAXES = (5e-12, 10e-12)   # transient max steps: the first gives the result, the second the noise
 # transient length per corner: SETTLE + N_PER + margin periods of the slowest code; checked: a
 # missing measurement raises (the run never silently reports a truncated window)
-TSTOP = {"tt": (8e-9, 9e-9, 10e-9, 11.5e-9), "ss": (11e-9, 12.5e-9, 14e-9, 16e-9)}  # per coarse C
+TSTOP = {TT: (11e-9, 12.5e-9, 14.5e-9, 16.5e-9), SS: (20e-9, 23e-9, 26e-9, 29e-9)}  # per coarse C
 OPTIONS = ".option nomod klu"
 F_RANGE = (100e6, 5e9)     # plausible frequency range (Hz)
 
@@ -88,14 +97,16 @@ def split(code: int) -> tuple[int, int]:
     return code >> FINE_BITS, code & ((1 << FINE_BITS) - 1)
 
 
-FINE_ORDER = [("t0", i) for i in range(N_TRIM)] + [("t1", i) for i in range(N_TRIM)]
+FINE_GROUPS = ([("t0", 0), ("t0", 1), ("t0", 2)], [("t0", 3), ("t0", 4), ("t0", 5)], [("t1", 0), ("t1", 1)])
+"""Trim bits switched on by fine steps 1, 2, 3: three 1x loads, three more, two 2x loads."""
 
 
 def fine_bits(fine: int) -> dict[str, int]:
-    """Trim bits for fine code F: the first F bits of FINE_ORDER on (thermometer)."""
-    if not 0 <= fine <= len(FINE_ORDER):
+    """Trim bits for fine code F: the first F groups of FINE_GROUPS on (thermometer)."""
+    if not 0 <= fine <= len(FINE_GROUPS) or len(FINE_GROUPS) != (1 << FINE_BITS) - 1:
         raise ValueError(f"fine code {fine} out of range")
-    return {f"{t}_{i}": int(k < fine) for k, (t, i) in enumerate(FINE_ORDER)}
+    on = {b for g in FINE_GROUPS[:fine] for b in g}
+    return {f"{t}_{i}": int((t, i) in on) for t in ("t0", "t1") for i in range(N_TRIM)}
 
 
 def bits(code: int) -> dict[str, int]:
@@ -120,13 +131,16 @@ def coarse_word(code: int) -> str:
 
 # ---- deck --------------------------------------------------------------------------------
 def deck(corner: str, codes=range(N_CODES)) -> str:
-    L = [f"* DCO ring, {LIB} extracted cells, {corner}, {VDD} V, {TEMP} C, {len(codes)} codes",
-         f".lib {pdk_lib()} {corner}", f".temp {TEMP}", OPTIONS]
+    p = pvt(corner)
+    vdd = p.vdd
+    L = [f"* DCO ring, {LIB} extracted cells, {corner}: {p.section} models, {vdd} V, {p.temp:g} C, "
+         f"{len(codes)} codes x max steps {', '.join(f'{t * 1e12:g} ps' for t in TMAXES)}",
+         f".lib {pdk_lib()} {p.section}", f".temp {p.temp:g}", OPTIONS]
     L += [f".include {pex_file(c)}" for c in CELLS]
-    L += [f"Vdd vdd 0 {VDD}",
-          f"Ven en 0 PWL(0 0 {T_EN} 0 {T_EN + 100e-12} {VDD})"]
+    L += [f"Vdd vdd 0 {vdd}",
+          f"Ven en 0 PWL(0 0 {T_EN} 0 {T_EN + 100e-12} {vdd})"]
     b0 = bits(codes[0])
-    L += [f"V{k} {k} 0 {VDD * v}" for k, v in b0.items()]
+    L += [f"V{k} {k} 0 {vdd * v}" for k, v in b0.items()]
     L.append(inst("nand", "nand2_1", {"A": "en", "B": "fb", "Y": "s0"}))
     for i in range(N_TRIM):
         L.append(inst(f"trim{i}", "dly_trim2", {"A": f"s{i}", "X": f"m{i}",
@@ -139,15 +153,16 @@ def deck(corner: str, codes=range(N_CODES)) -> str:
             "RETO": "fb" if j == 0 else f"cr{j}"}))
     ctl = [".control", "set noaskquit", "save v(s0) i(vdd)"]
     a, z = SETTLE, SETTLE + N_PER
-    for code in codes:
-        for k, v in bits(code).items():
-            ctl.append(f"alter v{k} dc={VDD * v}")
-        ctl += [f"tran {TSTEP} {TSTOP[corner][split(code)[0]]} 0 {TMAX}",
-                f"meas tran t0_c{code} when v(s0)={VDD / 2} rise={a}",
-                f"meas tran t1_c{code} when v(s0)={VDD / 2} rise={z}",
-                f"let p_c{code} = -{VDD}*i(vdd)",
-                f"meas tran e_c{code} integ p_c{code} from=t0_c{code} to=t1_c{code}",
-                "destroy all"]
+    for j, tmax in enumerate(TMAXES):
+        for code in codes:
+            for k, v in bits(code).items():
+                ctl.append(f"alter v{k} dc={vdd * v}")
+            ctl += [f"tran {TSTEP} {TSTOP[corner][split(code)[0]]} 0 {tmax}",
+                    f"meas tran t0_c{code}_s{j} when v(s0)={vdd / 2} rise={a}",
+                    f"meas tran t1_c{code}_s{j} when v(s0)={vdd / 2} rise={z}",
+                    f"let p_c{code} = -{vdd}*i(vdd)",
+                    f"meas tran e_c{code}_s{j} integ p_c{code} from=t0_c{code}_s{j} to=t1_c{code}_s{j}",
+                    "destroy all"]
     ctl += ["quit", ".endc", ".end", ""]
     return "\n".join(L + ctl)
 
@@ -157,11 +172,12 @@ class Point:
     code: int
     coarse: int
     fine: int
-    freq: float     # Hz
+    freq: float     # Hz, at the finest max step (TMAXES[0])
     energy: float   # J per cycle (supply of the whole ring)
+    freq_alt: float  # Hz, at the other max step (TMAXES[1]): the noise reference
 
 
-MEAS_RE = re.compile(r"^\s*(t0|t1|e)_c(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
+MEAS_RE = re.compile(r"^\s*(t0|t1|e)_c(\d+)_s(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def start(corner: str, outdir: Path):
@@ -179,21 +195,23 @@ def finish(corner: str, proc, log, outdir: Path) -> list[Point]:
     log.close()
     text = (outdir / f"dco_{corner}.log").read_text()
     m = {}
-    for key, code, val in MEAS_RE.findall(text):
-        m[key, int(code)] = float(val)
-    missing = [f"{k}_c{c}" for c in range(N_CODES) for k in ("t0", "t1", "e") if (k, c) not in m]
+    for key, code, j, val in MEAS_RE.findall(text):
+        m[key, int(code), int(j)] = float(val)
+    missing = [f"{k}_c{c}_s{j}" for j in range(len(TMAXES)) for c in range(N_CODES)
+               for k in ("t0", "t1", "e") if (k, c, j) not in m]
     if rc != 0 or missing:
         raise RuntimeError(f"ngspice dco {corner}: rc={rc}, missing {missing[:6]} "
                            f"(see {outdir / f'dco_{corner}.log'})")
     pts = []
     for c in range(N_CODES):
-        span = m["t1", c] - m["t0", c]
-        pts.append(Point(c, *split(c), N_PER / span, m["e", c] / N_PER))
+        f = [N_PER / (m["t1", c, j] - m["t0", c, j]) for j in range(len(TMAXES))]
+        pts.append(Point(c, *split(c), f[0], m["e", c, 0] / N_PER, f[1]))
     return pts
 
 
 def inputs() -> list[Path]:
-    return [Path(__file__), ROOT / "witrack/characterise/sizing.py"] + [pex_file(c) for c in CELLS]
+    return [Path(__file__), ROOT / "witrack/characterise/sizing.py", ROOT / "witrack/characterise/corners.py"] \
+        + [pex_file(c) for c in CELLS]
 
 
 def cache_file() -> Path:
@@ -247,15 +265,48 @@ def steps(f: list[float]) -> list[float]:
     return [f[k] - f[k + 1] for k in range(len(f) - 1)]
 
 
+def freqs_alt(data: dict, corner: str) -> list[float]:
+    pts = sorted(data["corners"][corner], key=lambda p: p["code"])
+    return [p["freq_alt"] for p in pts]
+
+
+def noise(data: dict, corner: str) -> float:
+    """Largest change of a neighbouring-code step f(k) - f(k+1) between the runs at max step
+    TMAXES[0] and TMAXES[1] (Hz): the simulation's own error on a step, measured, against which
+    every step is judged. (A coarser max step also shifts every frequency by about the same
+    amount - a bias that cancels in a step and is reported separately.)"""
+    return max(abs(a - b) for a, b in zip(steps(freqs(data, corner)), steps(freqs_alt(data, corner))))
+
+
+def bias(data: dict, corner: str) -> float:
+    """Largest |f(TMAXES[0]) - f(TMAXES[1])| over the codes (Hz): the common shift."""
+    return max(abs(a - b) for a, b in zip(freqs(data, corner), freqs_alt(data, corner)))
+
+
+def margin(data: dict, corner: str) -> float:
+    """A step must exceed twice the measured step noise, so that it keeps its sign even if the
+    result's own error is twice the change seen between the two max steps."""
+    return 2 * noise(data, corner)
+
+
+def weak_steps(f: list[float], need: float) -> list[int]:
+    """Codes k whose step f(k) - f(k+1) is not above `need` (Hz)."""
+    return [k for k, d in enumerate(steps(f)) if not d > need]
+
+
 # ---- report ------------------------------------------------------------------------------
 def _mhz(x):
     return f"{x / 1e6:.1f}"
 
 
+def _mhz2(x):
+    return f"{x / 1e6:.2f}"
+
+
 def report(data: dict) -> str:
     cs = list(data["corners"])
+    pts = {c: sorted(data["corners"][c], key=lambda p: p["code"]) for c in cs}
     F = {c: freqs(data, c) for c in cs}
-    E = {c: [p["energy"] for p in sorted(data["corners"][c], key=lambda p: p["code"])] for c in cs}
     o = ["# DCO proof (generated by `python -m witrack.characterise.dco`; do not edit)", "",
          "## Topology", "",
          f"Ring of {LIB} cells, each instantiated as its Magic-extracted subcircuit with parasitic "
@@ -275,16 +326,15 @@ def report(data: dict) -> str:
          "forward through the enabled cells' OUT NANDs, turns around in the first disabled cell and "
          "returns through the RETO NANDs), so the loop always has 7 inversions.", "",
          "## Code mapping", "",
-         f"Control word: {COARSE_BITS + FINE_BITS} bits, code = {1 << FINE_BITS} x C + F (C coarse, {COARSE_BITS} bits; F fine, "
-         f"{FINE_BITS} bits). Frequency falls as the code rises.", "",
+         f"Control word: {COARSE_BITS + FINE_BITS} bits, code = {1 << FINE_BITS} x C + F (C coarse, "
+         f"{COARSE_BITS} bits; F fine, {FINE_BITS} bits). Frequency falls as the code rises.", "",
          "- Coarse C = 0..3: DLY_COARSE EN = thermometer, cells 0..C-1 enabled, cell C turns the "
          "edge around (cell 3's EN is tied 0). Each step adds 2 NAND delays per traversal.",
-f"- Fine F = 0..{(1 << FINE_BITS) - 1}: thermometer over the trim bits in the order T0 of "
-         "DLY_TRIM2 cells 0..5 (1x load each), then T1 of cells 0..5 (2x load): F bits on. Every "
-         "fine step switches one more load onto one cell's internal node and none off. (A first "
-         "version spread load units round-robin, replacing T0 by T1 inside a cell; those steps "
-         "added little effective load, since each switch's own capacitance is a large part of a "
-         "load, and the smallest step was 0.2 % of f - within reach of the simulation error.)", "",
+         f"- Fine F = 0..{(1 << FINE_BITS) - 1}: thermometer over groups of trim bits: F = 1 switches "
+         "T0 of DLY_TRIM2 cells 0..2 (three 1x loads), F = 2 adds T0 of cells 3..5, F = 3 adds T1 "
+         "of cells 0..1 (two 2x loads). Every fine step switches loads on and none off. (The "
+         "earlier 3-bit fine code switched one 1x load per step: ~0.25 % steps, no larger than "
+         "the simulation error, and one step came out the wrong way after a re-route.)", "",
          "| F | trim bits T1T0, cell 0..5 |", "|---|---|"]
     for f in range(1 << FINE_BITS):
         o.append(f"| {f} | {trim_word(f)} |")
@@ -292,38 +342,52 @@ f"- Fine F = 0..{(1 << FINE_BITS) - 1}: thermometer over the trim bits in the or
     for c in range(1 << COARSE_BITS):
         o.append(f"| {c} | {coarse_word(c << FINE_BITS)} |")
     o += ["", "## Method", "",
-          f"- ngspice, {pdk_lib()} sections {', '.join(cs)}; {VDD} V, {TEMP} C.",
-          f"- One ngspice process per corner (in parallel); all {N_CODES} codes in it: the "
-          "control sources are `alter`ed and a transient run per code "
-          f"(step {TSTEP * 1e12:.0f} ps, max step {TMAX * 1e12:.0f} ps; stop time per coarse C = 0..3: "
+          f"- ngspice, {pdk_lib()}; corners named as in the Liberty: " + "; ".join(
+              f"{c} = {pvt(c).section} models, {pvt(c).temp:g} C, VDD {pvt(c).vdd:.2f} V" for c in cs) + ".",
+          f"- One ngspice process per corner (in parallel); all {N_CODES} codes in it, twice: the "
+          "control sources are `alter`ed and a transient run per code and max step "
+          f"(step {TSTEP * 1e12:.0f} ps; max step {TMAXES[0] * 1e12:.0f} ps for the result, "
+          f"{TMAXES[1] * 1e12:.0f} ps for the noise; stop time per coarse C = 0..3: "
           + "; ".join(f"{c} " + ", ".join(f"{t * 1e9:g}" for t in TSTOP[c]) + " ns" for c in cs)
           + "; a code whose measurement window does not fit raises an error).",
           f"- EN rises at {T_EN * 1e9:.1f} ns; f = {N_PER} / (time from rising edge {SETTLE} to "
           f"rising edge {SETTLE + N_PER} of s0 at VDD/2); energy per cycle = supply energy over "
           f"the same window / {N_PER} (whole ring incl. the idle DLY_COARSE cells).",
+          f"- Noise = the largest change of a step f(k) - f(k+1) between max step {TMAXES[0] * 1e12:.0f} ps "
+          f"and {TMAXES[1] * 1e12:.0f} ps over a corner's codes (the common shift of all frequencies, "
+          "which cancels in a step, is the bias column). Robust: every step > 2 x noise. (With 10 "
+          "and 40 ps the tt noise was 4.8 MHz, above the smallest step: a 40 ps max step is too "
+          "coarse to be the reference for a 2.4 ns period.)",
           f"- Wall time, both corners in parallel: {data['runtime_s']:.1f} s (ngspice CPU time, both "
           f"processes: {data.get('cpu_s', float('nan')):.1f} s; host load average at start "
           f"{data.get('load', float('nan')):.1f} on {os.cpu_count()} CPUs, shared with other jobs).", "",
           "## Results", "",
-          "| code | C | F | " + " | ".join(f"f {c} MHz | E {c} fJ" for c in cs) + " |",
-          "|---|---|---|" + "---|---|" * len(cs)]
+          "| code | C | F | " + " | ".join(
+              f"f {c} MHz | f {c} @{TMAXES[1] * 1e12:.0f} ps MHz | E {c} fJ" for c in cs) + " |",
+          "|---|---|---|" + "---|---|---|" * len(cs)]
     for k in range(N_CODES):
         c, f = split(k)
         o.append(f"| {k} | {c} | {f} | " + " | ".join(
-            f"{_mhz(F[x][k])} | {E[x][k] * 1e15:.1f}" for x in cs) + " |")
-    o += ["", f"| corner | f max MHz (code 0) | f min MHz (code {N_CODES - 1}) | ratio | min step MHz | "
-          "max step MHz | max fine step MHz | coarse steps MHz | monotonic |",
-          "|---|---|---|---|---|---|---|---|---|"]
+            f"{_mhz2(pts[x][k]['freq'])} | {_mhz2(pts[x][k]['freq_alt'])} | {pts[x][k]['energy'] * 1e15:.1f}"
+            for x in cs) + " |")
+    o += ["", f"| corner | f max MHz (code 0) | f min MHz (code {N_CODES - 1}) | ratio | bias MHz | noise MHz | "
+          "min step MHz (%) | min step / noise | max fine step MHz | coarse boundary steps MHz | "
+          "monotonic | every step > 2 x noise |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cs:
         f, s = F[c], steps(F[c])
-        fine = [s[k] for k in range(len(s)) if (k + 1) % (1 << FINE_BITS)]
-        coarse = [s[k] for k in range(len(s)) if (k + 1) % (1 << FINE_BITS) == 0]
-        v = monotonic_violations(f)
-        o.append(f"| {c} | {_mhz(f[0])} | {_mhz(f[-1])} | {f[0] / f[-1]:.2f} | {_mhz(min(s))} | "
-                 f"{_mhz(max(s))} | {_mhz(max(fine))} | {', '.join(_mhz(x) for x in coarse)} | "
-                 + ("yes (strictly decreasing)" if not v else f"NO at codes {v}") + " |")
-    slower = all(F["ss"][k] < F["tt"][k] for k in range(N_CODES)) if {"tt", "ss"} <= set(cs) else None
-    o += ["", f"ss slower than tt at every code: {'yes' if slower else 'NO'}.", ""]
+        n = noise(data, c)
+        k = min(range(len(s)), key=lambda i: s[i])
+        fine = [s[i] for i in range(len(s)) if (i + 1) % (1 << FINE_BITS)]
+        coarse = [s[i] for i in range(len(s)) if (i + 1) % (1 << FINE_BITS) == 0]
+        v, w = monotonic_violations(f), weak_steps(f, margin(data, c))
+        o.append(f"| {c} | {_mhz(f[0])} | {_mhz(f[-1])} | {f[0] / f[-1]:.2f} | {_mhz2(bias(data, c))} | {_mhz2(n)} | "
+                 f"{_mhz2(s[k])} ({100 * s[k] / f[k]:.2f} %, code {k} -> {k + 1}) | "
+                 f"{s[k] / n:.1f} | {_mhz(max(fine))} | {', '.join(_mhz(x) for x in coarse)} | "
+                 + ("yes (strictly decreasing)" if not v else f"NO at codes {v}") + " | "
+                 + ("yes" if not w else f"NO at codes {w}") + " |")
+    slower = all(F[SS][k] < F[TT][k] for k in range(N_CODES)) if {TT, SS} <= set(cs) else None
+    o += ["", f"{SS} slower than {TT} at every code: {'yes' if slower else 'NO'}.", ""]
     return "\n".join(o)
 
 
@@ -340,7 +404,8 @@ def main(argv=None):
     for c in data["corners"]:
         f = freqs(data, c)
         print(f"dco: {c}: {f[-1] / 1e6:.1f} .. {f[0] / 1e6:.1f} MHz, "
-              f"monotonic {'yes' if is_monotonic(f) else 'NO'}")
+              f"monotonic {'yes' if is_monotonic(f) else 'NO'}, min step {min(steps(f)) / 1e6:.2f} MHz, "
+              f"noise {noise(data, c) / 1e6:.2f} MHz")
 
 
 if __name__ == "__main__":

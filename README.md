@@ -31,7 +31,8 @@ Python packages (klayout, networkx, PyYAML, pytest) install into `.venv` from `p
 | `witrack/cells.py` | draws cell scripts into `build/<lib>/gds/<lib>__<name>.gds` |
 | `witrack/retarget.py`, `witrack/compact.py` | the retargeter and its constraint-graph compactor |
 | `witrack/views.py` | SITE LEFs and library LEFs (`lef/`), read from the layouts and the hand CDLs |
-| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells |
+| `witrack/pin_access.py` | OpenROAD `pin_access` on every wt333 row cell (sky130hs tech LEF, our SITE and LEF; every met1-track alignment, N and FS): each signal pin must have an access point (`make pin_access`, part of `make`) |
+| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells at the Liberty corners `tt_025C_1v80` and `ss_100C_1v60` (`corners.py` reads models, temperature and supply from the name) |
 | `witrack/signoff/` | DRC (Magic, KLayout), extraction, LVS, XOR, tapped rows and arrays, report |
 | `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md` (written by `make`, committed) |
 | `docs/sizing.md` | the sizing study and the library sizing rule (written by `make`) |
@@ -57,5 +58,8 @@ Commands (inside the venv, or `.venv/bin/python -m witrack ...`):
    pull-ups); `tests/test_sizing.py` checks every CDL. An input that enters through a
    transmission gate needs a `*.PININFO` line so that the LEF calls it an input.
 3. `make`: the cell is built, retargeted, signed off in both libraries and in both arrays, and
-   appears in the reports and the LEFs. `make` fails if any check fails. Keep wt272 cells under
+   appears in the reports and the LEFs. `make` fails if any check fails, including router pin
+   access: the compactor keeps other nets' met1 off each li1 pin's via landing only where the
+   source drawing already did, so draw every pin with at least one via row free of foreign met1
+   (m1.2 beside a 0.23 um wide landing on the pin's track). Keep wt272 cells under
    about 14.5 um: the array puts a cell beside its own mirror with no tap between (LU.2/LU.3).

@@ -17,21 +17,17 @@ fb -> B [NAND2_1]
 
 ## Code mapping
 
-Control word: 5 bits, code = 8 x C + F (C coarse, 2 bits; F fine, 3 bits). Frequency falls as the code rises.
+Control word: 4 bits, code = 4 x C + F (C coarse, 2 bits; F fine, 2 bits). Frequency falls as the code rises.
 
 - Coarse C = 0..3: DLY_COARSE EN = thermometer, cells 0..C-1 enabled, cell C turns the edge around (cell 3's EN is tied 0). Each step adds 2 NAND delays per traversal.
-- Fine F = 0..7: thermometer over the trim bits in the order T0 of DLY_TRIM2 cells 0..5 (1x load each), then T1 of cells 0..5 (2x load): F bits on. Every fine step switches one more load onto one cell's internal node and none off. (A first version spread load units round-robin, replacing T0 by T1 inside a cell; those steps added little effective load, since each switch's own capacitance is a large part of a load, and the smallest step was 0.2 % of f - within reach of the simulation error.)
+- Fine F = 0..3: thermometer over groups of trim bits: F = 1 switches T0 of DLY_TRIM2 cells 0..2 (three 1x loads), F = 2 adds T0 of cells 3..5, F = 3 adds T1 of cells 0..1 (two 2x loads). Every fine step switches loads on and none off. (The earlier 3-bit fine code switched one 1x load per step: ~0.25 % steps, no larger than the simulation error, and one step came out the wrong way after a re-route.)
 
 | F | trim bits T1T0, cell 0..5 |
 |---|---|
 | 0 | 00 00 00 00 00 00 |
-| 1 | 01 00 00 00 00 00 |
-| 2 | 01 01 00 00 00 00 |
-| 3 | 01 01 01 00 00 00 |
-| 4 | 01 01 01 01 00 00 |
-| 5 | 01 01 01 01 01 00 |
-| 6 | 01 01 01 01 01 01 |
-| 7 | 11 01 01 01 01 01 |
+| 1 | 01 01 01 00 00 00 |
+| 2 | 01 01 01 01 01 01 |
+| 3 | 11 11 01 01 01 01 |
 
 | C | EN cell 0..3 |
 |---|---|
@@ -42,51 +38,36 @@ Control word: 5 bits, code = 8 x C + F (C coarse, 2 bits; F fine, 3 bits). Frequ
 
 ## Method
 
-- ngspice, /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice sections tt, ss; 1.8 V, 25 C.
-- One ngspice process per corner (in parallel); all 32 codes in it: the control sources are `alter`ed and a transient run per code (step 10 ps, max step 40 ps; stop time per coarse C = 0..3: tt 8, 9, 10, 11.5 ns; ss 11, 12.5, 14, 16 ns; a code whose measurement window does not fit raises an error).
-- EN rises at 0.1 ns; f = 1 / (time from rising edge 2 to rising edge 3 of s0 at VDD/2); energy per cycle = supply energy over the same window / 1 (whole ring incl. the idle DLY_COARSE cells).
-- Wall time, both corners in parallel: 119.9 s (ngspice CPU time, both processes: 228.2 s; host load average at start 3.3 on 4 CPUs, shared with other jobs).
+- ngspice, /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice; corners named as in the Liberty: tt_025C_1v80 = tt models, 25 C, VDD 1.80 V; ss_100C_1v60 = ss models, 100 C, VDD 1.60 V.
+- One ngspice process per corner (in parallel); all 16 codes in it, twice: the control sources are `alter`ed and a transient run per code and max step (step 5 ps; max step 5 ps for the result, 10 ps for the noise; stop time per coarse C = 0..3: tt_025C_1v80 11, 12.5, 14.5, 16.5 ns; ss_100C_1v60 20, 23, 26, 29 ns; a code whose measurement window does not fit raises an error).
+- EN rises at 0.1 ns; f = 2 / (time from rising edge 2 to rising edge 4 of s0 at VDD/2); energy per cycle = supply energy over the same window / 2 (whole ring incl. the idle DLY_COARSE cells).
+- Noise = the largest change of a step f(k) - f(k+1) between max step 5 ps and 10 ps over a corner's codes (the common shift of all frequencies, which cancels in a step, is the bias column). Robust: every step > 2 x noise. (With 10 and 40 ps the tt noise was 4.8 MHz, above the smallest step: a 40 ps max step is too coarse to be the reference for a 2.4 ns period.)
+- Wall time, both corners in parallel: 147.0 s (ngspice CPU time, both processes: 346.5 s; host load average at start 10.8 on 8 CPUs, shared with other jobs).
 
 ## Results
 
-| code | C | F | f tt MHz | E tt fJ | f ss MHz | E ss fJ |
-|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 404.2 | 323.5 | 314.4 | 320.2 |
-| 1 | 0 | 1 | 401.5 | 326.0 | 311.5 | 324.2 |
-| 2 | 0 | 2 | 396.8 | 323.4 | 309.6 | 325.8 |
-| 3 | 0 | 3 | 392.5 | 327.1 | 307.1 | 329.8 |
-| 4 | 0 | 4 | 390.7 | 328.9 | 304.7 | 330.6 |
-| 5 | 0 | 5 | 387.5 | 335.5 | 302.4 | 333.8 |
-| 6 | 0 | 6 | 384.8 | 337.2 | 300.5 | 336.3 |
-| 7 | 0 | 7 | 380.3 | 341.5 | 297.8 | 339.4 |
-| 8 | 1 | 0 | 352.1 | 356.0 | 273.0 | 357.7 |
-| 9 | 1 | 1 | 348.0 | 360.7 | 270.5 | 358.8 |
-| 10 | 1 | 2 | 347.2 | 361.7 | 268.7 | 362.2 |
-| 11 | 1 | 3 | 344.8 | 366.0 | 267.5 | 363.7 |
-| 12 | 1 | 4 | 342.2 | 370.2 | 266.0 | 366.0 |
-| 13 | 1 | 5 | 338.6 | 372.3 | 263.2 | 370.6 |
-| 14 | 1 | 6 | 336.8 | 369.8 | 261.4 | 374.1 |
-| 15 | 1 | 7 | 333.4 | 375.3 | 260.1 | 377.0 |
-| 16 | 2 | 0 | 311.5 | 397.7 | 240.7 | 393.3 |
-| 17 | 2 | 1 | 308.3 | 395.6 | 239.3 | 394.4 |
-| 18 | 2 | 2 | 306.1 | 398.9 | 237.7 | 397.8 |
-| 19 | 2 | 3 | 304.9 | 400.1 | 236.2 | 399.9 |
-| 20 | 2 | 4 | 302.7 | 406.8 | 235.6 | 404.3 |
-| 21 | 2 | 5 | 301.2 | 406.3 | 233.4 | 407.5 |
-| 22 | 2 | 6 | 300.0 | 411.2 | 232.4 | 410.8 |
-| 23 | 2 | 7 | 297.7 | 409.7 | 230.6 | 412.3 |
-| 24 | 3 | 0 | 279.8 | 428.6 | 215.4 | 429.9 |
-| 25 | 3 | 1 | 277.7 | 431.5 | 214.3 | 431.0 |
-| 26 | 3 | 2 | 275.3 | 431.8 | 213.3 | 435.4 |
-| 27 | 3 | 3 | 273.7 | 442.3 | 211.9 | 436.0 |
-| 28 | 3 | 4 | 272.6 | 437.6 | 211.1 | 440.5 |
-| 29 | 3 | 5 | 271.6 | 441.9 | 210.1 | 443.3 |
-| 30 | 3 | 6 | 269.0 | 447.7 | 208.7 | 447.3 |
-| 31 | 3 | 7 | 267.8 | 446.8 | 207.9 | 449.5 |
-
-| corner | f max MHz (code 0) | f min MHz (code 31) | ratio | min step MHz | max step MHz | max fine step MHz | coarse steps MHz | monotonic |
+| code | C | F | f tt_025C_1v80 MHz | f tt_025C_1v80 @10 ps MHz | E tt_025C_1v80 fJ | f ss_100C_1v60 MHz | f ss_100C_1v60 @10 ps MHz | E ss_100C_1v60 fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | 404.2 | 267.8 | 1.51 | 0.9 | 28.3 | 4.7 | 28.3, 21.9, 17.9 | yes (strictly decreasing) |
-| ss | 314.4 | 207.9 | 1.51 | 0.7 | 24.8 | 2.9 | 24.8, 19.4, 15.2 | yes (strictly decreasing) |
+| 0 | 0 | 0 | 426.36 | 425.72 | 309.9 | 261.75 | 261.62 | 248.1 |
+| 1 | 0 | 1 | 415.08 | 414.44 | 319.3 | 255.81 | 255.67 | 255.0 |
+| 2 | 0 | 2 | 404.46 | 403.85 | 328.6 | 250.17 | 250.04 | 261.8 |
+| 3 | 0 | 3 | 396.34 | 395.76 | 336.3 | 245.97 | 245.84 | 267.3 |
+| 4 | 1 | 0 | 368.12 | 367.59 | 346.7 | 224.90 | 224.79 | 277.3 |
+| 5 | 1 | 1 | 359.66 | 359.15 | 356.1 | 220.48 | 220.37 | 284.2 |
+| 6 | 1 | 2 | 351.65 | 351.16 | 365.6 | 216.27 | 216.16 | 291.1 |
+| 7 | 1 | 3 | 345.48 | 345.02 | 373.3 | 213.11 | 213.01 | 296.6 |
+| 8 | 2 | 0 | 323.86 | 323.41 | 383.8 | 197.14 | 197.05 | 306.7 |
+| 9 | 2 | 1 | 317.29 | 316.87 | 393.2 | 193.72 | 193.64 | 313.6 |
+| 10 | 2 | 2 | 311.02 | 310.62 | 402.7 | 190.46 | 190.37 | 320.5 |
+| 11 | 2 | 3 | 306.18 | 305.79 | 410.4 | 188.00 | 187.91 | 326.1 |
+| 12 | 3 | 0 | 289.22 | 288.85 | 420.8 | 175.56 | 175.49 | 336.1 |
+| 13 | 3 | 1 | 283.96 | 283.60 | 430.3 | 172.84 | 172.77 | 343.0 |
+| 14 | 3 | 2 | 278.92 | 278.58 | 439.8 | 170.23 | 170.16 | 350.0 |
+| 15 | 3 | 3 | 275.01 | 274.68 | 447.6 | 168.26 | 168.19 | 355.6 |
 
-ss slower than tt at every code: yes.
+| corner | f max MHz (code 0) | f min MHz (code 15) | ratio | bias MHz | noise MHz | min step MHz (%) | min step / noise | max fine step MHz | coarse boundary steps MHz | monotonic | every step > 2 x noise |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 426.4 | 275.0 | 1.55 | 0.64 | 0.05 | 3.91 (1.40 %, code 14 -> 15) | 81.5 | 11.3 | 28.2, 21.6, 17.0 | yes (strictly decreasing) | yes |
+| ss_100C_1v60 | 261.8 | 168.3 | 1.56 | 0.14 | 0.02 | 1.97 (1.16 %, code 14 -> 15) | 124.0 | 5.9 | 21.1, 16.0, 12.4 | yes (strictly decreasing) | yes |
+
+ss_100C_1v60 slower than tt_025C_1v80 at every code: yes.
