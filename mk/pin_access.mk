@@ -2,5 +2,6 @@
 .PHONY: pin_access
 pin_access: build/wt333/pin_access/result.txt
 build/wt333/pin_access/result.txt: lef/wt333.lef lef/wt333_site.lef witrack/pin_access.py | $(STAMP)
+	mkdir -p $(@D)
 	$(PY) -m witrack.pin_access --lib wt333 > $@.tmp && mv $@.tmp $@ || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 all: pin_access
