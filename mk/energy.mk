@@ -1,0 +1,33 @@
+# Energy per transition and leakage (issue 5 item 6) and the wt333 datasheets (item 7).
+# One ngspice run per cell x library x corner: build/energy/<lib>/<corner>/<cell>.json, then
+# reports/energy.md from those results and the kit Liberty files.
+
+# cells with logic (an output that depends on an input): not TAP/FILL (empty FUNCTION) nor
+# TIEHI/TIELO (a constant); the report generator checks this list against the cell scripts
+ENERGY_CELLS   := $(sort $(basename $(notdir $(shell grep -LE '^FUNCTION = \{(\}|"\w+": "[01]"\})' $(filter-out cells/_%,$(wildcard cells/*.py))))))
+ENERGY_CORNERS := tt ss ss18
+ENERGY_SRC     := witrack/characterise/energy.py witrack/characterise/sizing.py witrack/cells.py
+ENERGY_RESULTS := $(foreach l,$(LIBS),$(foreach k,$(ENERGY_CORNERS),$(foreach c,$(ENERGY_CELLS),build/energy/$(l)/$(k)/$(c).json)))
+
+.PHONY: energy
+
+# extracted netlists with parasitic C of the source library (the top Makefile has wt333's)
+build/$(SRC)/pex/$(SRC)__%.spice: build/$(SRC)/gds/$(SRC)__%.gds $(SIGNOFF)
+	$(PY) -m witrack signoff pex --lib $(SRC) --cell $(SRC)__$*
+
+define ENERGYRULE
+build/energy/$(1)/$(2)/%.json: build/$(1)/pex/$(1)__%.spice cells/%.py $(ENERGY_SRC) | $(STAMP)
+	@mkdir -p $$(@D)
+	$$(PY) -m witrack.characterise.energy run --lib $(1) --cell $$* --corner $(2) --out $$@
+endef
+$(foreach l,$(LIBS),$(foreach k,$(ENERGY_CORNERS),$(eval $(call ENERGYRULE,$(l),$(k)))))
+
+reports/energy.md: $(ENERGY_RESULTS) witrack/characterise/energy_report.py witrack/liberty.py
+	$(PY) -m witrack.characterise.energy_report --out $@
+
+energy: reports/energy.md
+all: energy
+test: energy
+
+# the extracted netlists are inputs other rules read too: keep them
+.SECONDARY: $(foreach l,$(LIBS),$(foreach c,$(ENERGY_CELLS),build/$(l)/pex/$(l)__$(c).spice))

@@ -1,0 +1,318 @@
+"""Energy per transition and leakage of one extracted cell at one corner (ngspice).
+
+`python -m witrack.characterise.energy run --lib wt333 --cell inv_1 --corner tt --out X.json`
+
+The bench drives the Magic-extracted netlist with parasitic C (build/<lib>/pex/) the way a
+Liberty characteriser does: an ideal ramp on one input (20-80 % time SLEW), the other inputs
+held at a value that makes the output follow that input, every output loaded with LOAD, VPWR
+and VPB on one supply source whose current is integrated.  Which input and which side values
+are derived from the cell's logic (witrack.cells.logic), so the arc of a new cell needs no
+table here:
+
+- combinational cells: the first input (CDL port order) of the first output, side inputs at
+  the first assignment (binary order) that sensitises it; tri-state outputs enabled.
+- flops (FLOP): CLK -> Q, D set up 1 ns before each clock edge, RESET_B pulsed low at the start.
+
+One ngspice process per cell x library x corner: leakage operating points (combinational:
+every input vector by `alter`, then `op`) and one transient with a rising and a falling
+output edge, each in its own energy window.  Flops have no unambiguous DC state, so their
+leakage is the mean supply power over quiet windows in six settled (D, CLK, Q) states of the
+transient.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, asdict, field
+from pathlib import Path
+
+from witrack.cells import CELLS as CELLS_DIR, logic
+from witrack.characterise import pex_netlist
+from witrack.characterise.sizing import pdk_lib
+from witrack.views import cdl_pins
+
+SLEW = 100e-12            # input transition, 20-80 % (the kit Liberty slew thresholds)
+RAMP = SLEW / 0.6         # 0-100 % time of the linear ramp that has that 20-80 % time
+LOAD = 5e-15              # lumped capacitor on every output
+SUPPLIES = ("VPWR", "VPB")
+# gear integration: trapezoidal ringing made the flops' quiet-window supply current swing by
+# +-1 uA; gmin 1e-15 S: at ngspice's default 1e-12 S the junction gmin conductances carry more
+# current than the devices leak (measured on inv_1, output high, tt 25 C: 3.3 pW at 1e-12,
+# 0.059 pW at 1e-15, 0.055 pW at 1e-18)
+OPTIONS = ".option nomod klu method=gear gmin=1e-15"
+GROUNDS = ("VGND", "VNB")
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A process/temperature/voltage point; `kit` names the kit Liberty corner it matches."""
+    name: str
+    models: str
+    temp: float
+    vdd: float
+    kit: str | None
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 25, 1.80, "tt_025C_1v80"),
+    "ss": Corner("ss", "ss", 100, 1.60, "ss_100C_1v60"),
+    "ss18": Corner("ss18", "ss", 100, 1.80, None),   # ss at 1.8 V: no kit Liberty there
+}
+
+# combinational timing (s): ramp on the input at T1 and T2, windows [T - LEAD, T + WIN)
+T1, WIN, LEAD = 0.5e-9, 4e-9, 50e-12
+T2 = T1 + WIN
+# flop timing (s): RESET_B released at T_RB, then one stimulus edge every HOLD.  Some internal
+# nodes of the flops settle through subthreshold currents long after an edge (measured on
+# dffr_1: 35 nA 1 ns after D rises, still 1.3 nA after 20 ns, and a 1 us hold made the run take
+# minutes), so the flop leakage is the mean supply power over [t - QUIET[0], t - QUIET[1]]
+# before each next edge, HOLD after the previous one: an upper bound of the DC leakage.
+# The energy windows are [edge - LEAD, edge + WIN) as for combinational cells.
+T_RB, HOLD = 0.2e-9, 50e-9
+D_R, CLK_R1, CLK_F1, D_F, CLK_R2, CLK_F2, T_FSTOP = (k * HOLD for k in range(1, 8))
+QUIET = (5e-9, 0.5e-9)
+
+
+@dataclass
+class Arc:
+    """The measured arc: input `pin` switches, `side` inputs held, `out` follows."""
+    pin: str
+    out: str
+    side: dict[str, int]
+    inverting: bool
+    flop: bool = False
+
+
+@dataclass
+class Result:
+    lib: str
+    cell: str
+    corner: str
+    vdd: float
+    temp: float
+    slew: float
+    load: float
+    arc: dict
+    e_rise: float            # J from the supply over the output-rising window
+    e_fall: float            # J over the output-falling window
+    leak_states: dict[str, float] = field(default_factory=dict)   # W per input state
+
+    @property
+    def e_mean(self) -> float:
+        return (self.e_rise + self.e_fall) / 2
+
+    def internal(self) -> tuple[float, float, float]:
+        """(rise, fall, mean) internal energy, the kit Liberty convention: each edge minus
+        half the load's C V^2 (the rising edge draws C V^2 from the supply, half of it is the
+        load's stored energy; the kit's fall tables go to -C V^2 / 2 at large loads)."""
+        h = 0.5 * self.load * self.vdd ** 2
+        r, f = self.e_rise - h, self.e_fall - h
+        return r, f, (r + f) / 2
+
+    @property
+    def leakage(self) -> float:
+        return sum(self.leak_states.values()) / len(self.leak_states)
+
+    def to_json(self) -> dict:
+        return asdict(self)
+
+
+def evaluate(expr: str, values: dict[str, int]) -> int:
+    """Value (0/1) of a Liberty boolean expression with !, &, |, ^ and parentheses."""
+    if not re.fullmatch(r"[\w\s!&|^()]*", expr):
+        raise ValueError(f"unsupported Liberty expression {expr!r}")
+    py = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: f"v[{m.group(1)!r}]", expr.replace("!", "~"))
+    try:
+        return eval(py, {"__builtins__": {}}, {"v": values}) & 1   # noqa: S307 (checked above)
+    except KeyError as e:
+        raise ValueError(f"expression {expr!r} uses unknown pin {e}") from None
+
+
+def netlist_ports(path: Path, subckt: str) -> list[str]:
+    m = re.search(rf"^\.subckt\s+{subckt}\s+(.*)$", path.read_text(), re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {subckt} in {path}")
+    return m.group(1).split()
+
+
+def signal_pins(cell: str, ports: list[str]) -> tuple[list[str], list[str]]:
+    """(inputs, outputs) of a cell: outputs are the FUNCTION keys, inputs the other signals,
+    in the hand CDL's port order (the extracted netlist's order is Magic's, not the designer's:
+    the arc must not depend on it)."""
+    outs = list(logic(cell)["function"])
+    cdl = list(cdl_pins(CELLS_DIR / f"{cell}.cdl", cell))
+    ins = [p for p in cdl if p not in outs and p not in SUPPLIES + GROUNDS]
+    if sorted(ins + outs) != sorted(p for p in ports if p not in SUPPLIES + GROUNDS):
+        raise ValueError(f"{cell}: extracted ports {ports} do not match the CDL pins {cdl}")
+    return ins, outs
+
+
+def is_logic(cell: str) -> bool:
+    """A cell with an output that depends on an input (not TAP, FILL, TIEHI, TIELO)."""
+    lg = logic(cell)
+    return bool(lg["flop"]) or any(re.search(r"[A-Za-z_]", e) for e in lg["function"].values())
+
+
+def find_arc(cell: str, ins: list[str]) -> Arc:
+    lg = logic(cell)
+    if lg["flop"]:
+        fl = lg["flop"]
+        out = next(o for o, e in lg["function"].items() if e == "IQ")
+        side = {p: 1 for p in ins if p not in (fl["clocked_on"], fl["next_state"])}
+        return Arc(fl["clocked_on"], out, side, False, True)
+    out, expr = next(iter(lg["function"].items()))
+    for pin in ins:
+        others = [p for p in ins if p != pin]
+        for vals in itertools.product((0, 1), repeat=len(others)):
+            v = dict(zip(others, vals))
+            if out in lg["three_state"] and evaluate(lg["three_state"][out], v | {pin: 0}):
+                continue                              # output in high impedance
+            lo, hi = evaluate(expr, v | {pin: 0}), evaluate(expr, v | {pin: 1})
+            if lo != hi:
+                return Arc(pin, out, v, bool(lo))
+    raise ValueError(f"{cell}: no input sensitises output {out}")
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in points) + ")"
+
+
+def ramp(edges: list[tuple[float, int]], vdd: float, init: int = 0) -> str:
+    """A PWL source: starts at `init`, each (t, level) edge a linear RAMP starting at t."""
+    pts, lvl = [(0.0, init * vdd)], init
+    for t, new in edges:
+        pts += [(t, lvl * vdd), (t + RAMP, new * vdd)]
+        lvl = new
+    return pwl(pts)
+
+
+def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, list[str], tuple]:
+    """The ngspice deck; returns (text, arc, leakage state labels, (rise window, fall window))."""
+    sub = f"{lib}__{cell}"
+    ports = netlist_ports(netlist, sub)
+    ins, outs = signal_pins(cell, ports)
+    arc = find_arc(cell, ins)
+    v = corner.vdd
+    L = [f"* energy bench {sub}, corner {corner.name} ({corner.models}, {corner.temp} C, {v} V)",
+         f"* arc {arc.pin} -> {arc.out}, side {arc.side}, slew {SLEW * 1e12:.0f} ps 20-80 %, "
+         f"load {LOAD * 1e15:.1f} fF",
+         f".lib {pdk_lib()} {corner.models}", f".temp {corner.temp}", OPTIONS,
+         f".include {netlist}", f"Vdd vdd 0 {v}"]
+    conn = {p: "vdd" for p in SUPPLIES} | {p: "0" for p in GROUNDS}
+    conn |= {p: f"n_{p}" for p in ins} | {o: f"y_{o}" for o in outs}
+    L.append(f"Xdut {' '.join(conn[p] for p in ports)} {sub}")
+    L += [f"Cl_{o} y_{o} 0 {LOAD}" for o in outs]
+    ctl = [".control", "set noaskquit", f"save i(vdd) v(y_{arc.out})"]
+    labels: list[str] = []
+    y, mid = f"v(y_{arc.out})", v / 2
+    if arc.flop:
+        fl = logic(cell)["flop"]
+        clk, d = fl["clocked_on"], fl["next_state"]
+        for p in ins:
+            if p == clk:
+                src = ramp([(CLK_R1, 1), (CLK_F1, 0), (CLK_R2, 1), (CLK_F2, 0)], v)
+            elif p == d:
+                src = ramp([(D_R, 1), (D_F, 0)], v)
+            else:   # asynchronous clear: active during the first T_RB, then inactive
+                src = ramp([(T_RB, arc.side[p])], v, init=1 - arc.side[p])
+            L.append(f"V_{p} n_{p} 0 {src}")
+        ctl.append(f"tran 1p {T_FSTOP} 0 100p")
+        win_r, win_f = (CLK_R1 - LEAD, CLK_R1 + WIN), (CLK_R2 - LEAD, CLK_R2 + WIN)
+        ctl += [f"meas tran tq_r when {y}={mid} rise=1", f"meas tran tq_f when {y}={mid} fall=1"]
+        states = {"D1_CLK0_Q0": CLK_R1, "D1_CLK1_Q1": CLK_F1, "D1_CLK0_Q1": D_F,
+                  "D0_CLK0_Q1": CLK_R2, "D0_CLK1_Q0": CLK_F2, "D0_CLK0_Q0": D_R}
+        ctl.append(f"let p = -{v}*i(vdd)")
+        for k, (lab, t) in enumerate(states.items()):
+            ctl.append(f"meas tran leak_{k} avg p from={t - QUIET[0]:.4g} to={t - QUIET[1]:.4g}")
+            labels.append(lab)
+    else:
+        # every input: a DC offset source (leakage vectors) in series with its stimulus
+        for p in ins:
+            if p == arc.pin:
+                src = ramp([(T1, 1), (T2, 0)], v)
+            else:
+                src = f"DC {arc.side[p] * v}"
+            L += [f"Voff_{p} n_{p} s_{p} 0", f"V_{p} s_{p} 0 {src}"]
+        base = {p: (0 if p == arc.pin else arc.side[p]) for p in ins}
+        for k, vec in enumerate(itertools.product((0, 1), repeat=len(ins))):
+            for p, b in zip(ins, vec):
+                ctl.append(f"alter voff_{p} dc={(b - base[p]) * v}")
+            ctl += ["op", f"let leak_{k} = -{v}*i(vdd)", f"print leak_{k}"]
+            labels.append(" ".join(f"{p}={b}" for p, b in zip(ins, vec)))
+        ctl += [f"alter voff_{p} dc=0" for p in ins]
+        ctl.append(f"tran 1p {T2 + WIN}")
+        first, second = (T1 - LEAD, T2 - LEAD), (T2 - LEAD, T2 + WIN - LEAD)
+        win_f, win_r = (first, second) if arc.inverting else (second, first)
+        ctl += [f"meas tran tq_r when {y}={mid} rise=1", f"meas tran tq_f when {y}={mid} fall=1"]
+        ctl.append(f"let p = -{v}*i(vdd)")
+    ctl += [f"meas tran erise integ p from={win_r[0]:.4g} to={win_r[1]:.4g}",
+            f"meas tran efall integ p from={win_f[0]:.4g} to={win_f[1]:.4g}",
+            "quit", ".endc", ".end", ""]
+    # the output edges must fall inside their windows (checked after the run)
+    return "\n".join(L + ctl), arc, labels, (win_r, win_f)
+
+
+MEAS_RE = re.compile(r"^\s*(erise|efall|tq_r|tq_f|leak_\d+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def measure(netlist: Path, lib: str, cell: str, corner: str, workdir: Path) -> Result:
+    """Run the bench on `netlist` (normally the cell's extracted netlist) and parse it."""
+    c = CORNERS[corner]
+    text, arc, labels, (win_r, win_f) = deck(netlist, lib, cell, c)
+    workdir.mkdir(parents=True, exist_ok=True)
+    sp = (workdir / f"{lib}__{cell}.{corner}.sp").resolve()
+    log = sp.with_suffix(".log")
+    sp.write_text(text)
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise FileNotFoundError("ngspice not on PATH")
+    with open(log, "w") as fh:
+        rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
+                            cwd=workdir).returncode
+    m = {k: float(val) for k, val in MEAS_RE.findall(log.read_text())}
+    need = ["erise", "efall", "tq_r", "tq_f"] + [f"leak_{k}" for k in range(len(labels))]
+    missing = [k for k in need if k not in m]
+    if rc or missing:
+        raise RuntimeError(f"ngspice {lib}__{cell} {corner}: rc={rc}, missing {missing} (see {log})")
+    for name, t, (a, b) in (("rising", m["tq_r"], win_r), ("falling", m["tq_f"], win_f)):
+        if not a <= t < b:
+            raise RuntimeError(f"{lib}__{cell} {corner}: {name} output edge at {t:.3g} s outside "
+                               f"its energy window [{a:.3g}, {b:.3g}) (see {log})")
+    return Result(lib, cell, corner, c.vdd, c.temp, SLEW, LOAD, asdict(arc), m["erise"],
+                  m["efall"], {lab: m[f"leak_{k}"] for k, lab in enumerate(labels)})
+
+
+def load(path: Path) -> Result:
+    d = json.loads(path.read_text())
+    return Result(**d)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="witrack.characterise.energy", description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run", help="measure one cell of one library at one corner")
+    r.add_argument("--lib", required=True)
+    r.add_argument("--cell", required=True)
+    r.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    r.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    if not is_logic(a.cell):
+        raise SystemExit(f"{a.cell}: no logic (no input reaches an output): nothing to measure")
+    out = Path(a.out)
+    res = measure(pex_netlist(a.lib, a.cell).resolve(), a.lib, a.cell, a.corner, out.parent / "spice")
+    out.write_text(json.dumps(res.to_json(), indent=1) + "\n")
+    print(f"energy: {a.lib}__{a.cell} {a.corner}: E rise {res.e_rise * 1e15:.2f} fJ, "
+          f"E fall {res.e_fall * 1e15:.2f} fJ, leakage {res.leakage * 1e12:.1f} pW "
+          f"({time.monotonic() - t0:.1f} s)", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
