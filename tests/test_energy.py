@@ -1,0 +1,97 @@
+"""Energy report: complete, plausible, reproducible, and a bench that can fail.
+
+Needs the results of `make energy` (build/energy/); the planted-fault test runs ngspice once.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from witrack import ROOT
+from witrack.characterise import energy, energy_report as er
+from witrack.characterise import pex_netlist
+
+RESULTS = ROOT / "build" / "energy"
+
+
+@pytest.fixture(scope="module")
+def res():
+    return er.results(RESULTS)
+
+
+def test_logic_cells_are_the_switching_ones():
+    cells = er.logic_cells()
+    assert {"inv_1", "nand2_1", "dffr_1", "tdc_tap", "einv_1", "dly_coarse"} <= set(cells)
+    assert not {"tap", "fill_1", "tiehi", "tielo"} & set(cells)
+
+
+def test_arcs_follow_the_cell_logic():
+    ports = ["VPB", "VNB", "A", "B", "Y", "VGND", "VPWR"]
+    a = energy.find_arc("nand2_1", energy.signal_pins("nand2_1", ports)[0])
+    assert (a.pin, a.out, a.side, a.inverting) == ("A", "Y", {"B": 1}, True)
+    ins = ["A", "TE"]
+    a = energy.find_arc("einv_1", ins)
+    assert a.side == {"TE": 1} and a.inverting
+
+
+def test_every_logic_cell_has_all_columns_at_both_corners(res):
+    text = (ROOT / "reports" / "energy.md").read_text()
+    hs_ss = er.kit_lib("hs", energy.CORNERS["ss"].kit)
+    assert not hs_ss.exists(), f"{hs_ss} exists now: report the hs column at ss"
+    for corner in er.REPORT_CORNERS:
+        sec = text.split(f"## {corner}:")[1].split("\n## ")[0]
+        internal = sec.split("Internal energy")[1].split("Leakage")[0]
+        for cell in er.logic_cells():
+            row = re.search(rf"^\| {cell} \| [^|]+ \|(.*)\|$", internal, re.M)
+            assert row, f"{corner}: no internal-energy row for {cell}"
+            cols = [c.strip() for c in row.group(1).split("|")]
+            assert len(cols) == 4, (corner, cell, cols)
+            want_na = [False, False, False, corner != "tt"]
+            for c, na in zip(cols, want_na):
+                assert (c == "n/a") == na, (corner, cell, cols)
+                if not na:
+                    assert re.fullmatch(r"-?[\d.]+ / -?[\d.]+ / \*\*[\d.]+\*\*", c), (cell, c)
+
+
+def test_figures_positive(res):
+    for (lib, corner, cell), r in res.items():
+        assert r.e_mean > 0 and r.e_rise > 0, (lib, corner, cell)
+        assert r.internal()[2] > 0, (lib, corner, cell)
+        assert all(v > 0 for v in r.leak_states.values()), (lib, corner, cell, r.leak_states)
+        for fam in ("hd", "hs"):
+            if energy.CORNERS[corner].kit:
+                k = er.kit_figure(cell, fam, energy.CORNERS[corner].kit, r.arc)
+                assert k is None or (k.mean > 0 and k.leakage > 0), (fam, corner, cell)
+
+
+def test_wt333_close_to_wt272(res):
+    for corner in energy.CORNERS:
+        for cell, q in er.ratios(res, corner).items():
+            assert 1 / er.FAIR_RATIO <= q <= er.FAIR_RATIO, (corner, cell, q)
+
+
+def test_report_is_fresh(res):
+    assert (ROOT / "reports" / "energy.md").read_text() == er.report(res), \
+        "reports/energy.md differs from the results: run `make reports/energy.md`"
+
+
+def doubled_devices(src: Path, dst: Path) -> Path:
+    """A copy of an extracted netlist with every transistor instantiated twice."""
+    out = []
+    for line in src.read_text().splitlines():
+        out.append(line)
+        if re.match(r"^X\d+\s", line):
+            out.append(line.replace(line.split()[0], line.split()[0] + "_dup", 1))
+    dst.write_text("\n".join(out) + "\n")
+    return dst
+
+
+def test_planted_fault_moves_the_energy(tmp_path, res):
+    """A netlist with doubled devices (twice the self-load) must measure clearly higher."""
+    bad = doubled_devices(pex_netlist("wt333", "inv_1"), tmp_path / "wt333__inv_1.spice")
+    assert bad.read_text().count("_dup ") == 2
+    r = energy.measure(bad, "wt333", "inv_1", "tt", tmp_path)
+    good = res["wt333", "tt", "inv_1"]
+    assert r.internal()[2] > 1.3 * good.internal()[2], (r.internal(), good.internal())
