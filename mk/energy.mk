@@ -31,3 +31,12 @@ test: energy
 
 # the extracted netlists are inputs other rules read too: keep them
 .SECONDARY: $(foreach l,$(LIBS),$(foreach c,$(ENERGY_CELLS),build/$(l)/pex/$(l)__$(c).spice))
+
+# ---- datasheets: one page per wt333 cell (reads our Liberty, LEF and the energy results) -------
+DS_PAGES := $(foreach c,$(CELLS),docs/datasheets/$(c).md)
+DS_LIBS  := $(foreach k,tt_025C_1v80 ss_100C_1v60,lib/$(TGT)__$(k).lib)
+.PHONY: datasheets
+datasheets: $(DS_PAGES)
+$(DS_PAGES) &: $(DS_LIBS) lef/$(TGT).lef lef/$(TGT)_site.lef $(ENERGY_RESULTS) $(call gds,$(TGT)) \
+               witrack/datasheets.py witrack/liberty.py witrack/characterise/energy_report.py
+	$(PY) -m witrack.datasheets

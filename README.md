@@ -31,9 +31,10 @@ Python packages (klayout, networkx, PyYAML, pytest) install into `.venv` from `p
 | `witrack/cells.py` | draws cell scripts into `build/<lib>/gds/<lib>__<name>.gds` |
 | `witrack/retarget.py`, `witrack/compact.py` | the retargeter and its constraint-graph compactor |
 | `witrack/views.py` | SITE LEFs and library LEFs (`lef/`), read from the layouts and the hand CDLs |
-| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells |
+| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells; energy per transition and leakage of both libraries' extracted cells beside the kit (`energy.py`, `energy_report.py` -> `reports/energy.md`) |
+| `witrack/liberty.py`, `witrack/datasheets.py` | small Liberty reader (kit and our files); datasheet pages `docs/datasheets/<cell>.md` (layout PNGs rendered under `build/datasheets/`) |
 | `witrack/signoff/` | DRC (Magic, KLayout), extraction, LVS, XOR, tapped rows and arrays, report |
-| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md` (written by `make`, committed) |
+| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `energy.md` (written by `make`, committed) |
 | `docs/sizing.md` | the sizing study and the library sizing rule (written by `make`) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files from elsewhere |
 | `build/` | everything generated (GDS, netlists, DRC databases): never committed |
