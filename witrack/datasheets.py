@@ -181,7 +181,7 @@ def page(cell: str, libs: dict[str, Path], energy_res: dict, png_rel: str) -> st
     for c in CORNERS:
         unit = er._unit(heads[c].attrs["leakage_power_unit"])
         lk = groups[c].attrs.get("cell_leakage_power")
-        o.append(f"| {c} | {'-' if lk is None else f'{float(lk) * unit * 1e12:.1f}'} |")
+        o.append(f"| {c} | {'-' if lk is None else pw(float(lk) * unit)} |")
     o.append("")
     # kit comparison
     o += ["## Kit comparison", "", f"Nearest kit cell: {kit} (KIT in cells/{cell}.py). Widths "
@@ -199,14 +199,19 @@ def page(cell: str, libs: dict[str, Path], energy_res: dict, png_rel: str) -> st
         kh = liberty.read_header(path)
         kw = float(kg.attrs["area"]) / KIT_HEIGHT[fam]
         lk = float(kg.attrs.get("cell_leakage_power", 0)) * er._unit(kh.attrs["leakage_power_unit"])
-        o.append(f"| sky130_fd_sc_{fam}__{kit} | {fmt(kw, 3)} | {lk * 1e12:.1f} |")
+        o.append(f"| sky130_fd_sc_{fam}__{kit} | {fmt(kw, 3)} | {pw(lk)} |")
     o.append("")
     return "\n".join(o)
 
 
+def pw(x: float) -> str:
+    """pW with one decimal; a value that rounds to zero prints as 0.0, not -0.0."""
+    return f"{x * 1e12:.1f}" if round(x * 1e12, 1) != 0 else "0.0"
+
+
 def _our_leak(g: liberty.Group, head: liberty.Group) -> str:
     lk = g.attrs.get("cell_leakage_power")
-    return "-" if lk is None else f"{float(lk) * er._unit(head.attrs['leakage_power_unit']) * 1e12:.1f}"
+    return "-" if lk is None else pw(float(lk) * er._unit(head.attrs["leakage_power_unit"]))
 
 
 def png_link(cell: str, out: Path, png_dir: Path) -> str:

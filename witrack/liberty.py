@@ -137,7 +137,7 @@ def read_header(path: Path) -> Group:
     t = _text(path)
     first = re.search(r"^\s*cell\s*\(", t, re.M)
     head = t[:first.start()] if first else t
-    return parse(head.rstrip().rstrip("}") + "}")
+    return parse(head + "\n}")   # close the library group the cells would have continued
 
 
 def read_cell(path: Path, cell: str) -> Group:

@@ -24,6 +24,7 @@ from __future__ import annotations
 import argparse
 import itertools
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -269,12 +270,14 @@ def measure(netlist: Path, lib: str, cell: str, corner: str, workdir: Path) -> R
     sp = (workdir / f"{lib}__{cell}.{corner}.sp").resolve()
     log = sp.with_suffix(".log")
     sp.write_text(text)
+    # one thread per ngspice: make runs the cells in parallel, and OpenMP threads of several
+    # ngspice processes pinned to the same cores slowed each run from ~5 s to ~40 s (measured)
     exe = shutil.which("ngspice")
     if not exe:
         raise FileNotFoundError("ngspice not on PATH")
     with open(log, "w") as fh:
         rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
-                            cwd=workdir).returncode
+                            cwd=workdir, env=os.environ | {"OMP_NUM_THREADS": "1"}).returncode
     m = {k: float(val) for k, val in MEAS_RE.findall(log.read_text())}
     need = ["erise", "efall", "tq_r", "tq_f"] + [f"leak_{k}" for k in range(len(labels))]
     missing = [k for k in need if k not in m]
