@@ -1,0 +1,465 @@
+"""ngspice benches for the Liberty characterisation of one wt333 cell at one corner.
+
+Every bench is ONE ngspice deck (one model load) holding many instances of the extracted cell
+(build/wt333/pex/, parasitic C): one instance per table point and sensitising condition, each
+with its own supply source (VPWR and VPB on it) so its energy is measured alone, its own input
+source and its own lumped load. A `.control` block runs one transient and prints `meas`
+results, which `run_deck` parses. The constraint searches (setup, hold, ...) live in
+`witrack.characterise.seqbench`; this module holds the shared pieces and the combinational,
+tri-state, input-capacitance and leakage benches.
+
+Conventions (written into the Liberty header by `witrack.characterise.liberty`):
+- input ramps are linear, 0-100 % in slew / 0.6, so the 20-80 % time equals the table slew;
+- delays 50 % in to 50 % out; transitions 20-80 % of VDD;
+- internal energy of an output edge = energy drawn from VPWR in the edge's window minus
+  C_load * VDD^2 on a rising output (the load's switching energy, which the STA tool adds back
+  as C * VDD^2 / 2 per transition), minus nothing on a falling output;
+- input capacitance = charge drawn from the input source over the edge / VDD (Miller included).
+"""
+from __future__ import annotations
+
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from witrack.characterise import pex_netlist, pex_ports
+from witrack.characterise.sizing import pdk_lib
+
+LIB = "wt333"
+POWER = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A kit process corner at a voltage and temperature; `name` is the kit's corner name."""
+    name: str
+    section: str      # section of sky130.lib.spice
+    vdd: float        # V
+    temp: float       # C
+    window: float     # s: time allowed per edge (slowest delay + settling, checked by meas)
+
+
+CORNERS = {
+    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 25.0, 3.5e-9),
+    "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 1.60, 100.0, 5e-9),
+}
+
+# 7 input slews (20-80 %, ns) for every cell; 7 loads (pF) for a 1x output, scaled by drive
+SLEWS = (0.01, 0.023, 0.05, 0.11, 0.25, 0.55, 1.2)
+LOADS_1X = (0.0005, 0.0011, 0.0024, 0.0053, 0.0118, 0.0262, 0.058)
+T0 = 0.2e-9           # first input edge starts here
+CAP_SLEW = 2          # input capacitance measured at SLEWS[CAP_SLEW], smallest load
+OPTIONS = ".option nomod klu"
+TSTEP, TMAX = "2p", "5p"  # print step, largest internal step (accuracy check in the report)
+
+
+def ramp(slew_ns: float) -> float:
+    """0-100 % time (s) of a linear ramp whose 20-80 % time is slew_ns."""
+    return slew_ns * 1e-9 / 0.6
+
+
+def fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+# ---- Boolean functions in Liberty syntax --------------------------------------------------
+_TOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def evaluate(expr: str, values: dict[str, int]) -> int:
+    """Value (0/1) of a Liberty expression (! ' & * | + ^, parentheses, constants)."""
+    toks = [t for t in _TOK.findall(expr) if any(t)]
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else ("", "", "")
+
+    def atom() -> int:
+        nonlocal pos
+        name, const, op = peek()
+        pos += 1
+        if op == "!":
+            v = 1 - atom()
+        elif op == "(":
+            v = orx()
+            if peek()[2] != ")":
+                raise ValueError(f"unbalanced parentheses in {expr!r}")
+            pos += 1
+        elif name:
+            if name not in values:
+                raise ValueError(f"{expr!r}: no value for {name}")
+            v = values[name]
+        elif const:
+            v = int(const)
+        else:
+            raise ValueError(f"bad token {op!r} in {expr!r}")
+        while peek()[2] == "'":
+            pos += 1
+            v = 1 - v
+        return v
+
+    def xorx() -> int:
+        nonlocal pos
+        v = atom()
+        while peek()[2] == "^":
+            pos += 1
+            v ^= atom()
+        return v
+
+    def andx() -> int:
+        nonlocal pos
+        v = xorx()
+        while peek()[2] in ("&", "*"):
+            pos += 1
+            v &= xorx()
+        return v
+
+    def orx() -> int:
+        nonlocal pos
+        v = andx()
+        while peek()[2] in ("|", "+"):
+            pos += 1
+            v |= andx()
+        return v
+
+    v = orx()
+    if pos != len(toks):
+        raise ValueError(f"trailing tokens in {expr!r}")
+    return v
+
+
+def support(expr: str) -> list[str]:
+    return sorted({t[0] for t in _TOK.findall(expr) if t[0]})
+
+
+@dataclass(frozen=True)
+class Cond:
+    """One sensitising condition of an arc: side-input values and the arc's sense under it."""
+    side: tuple[tuple[str, int], ...]
+    positive: bool
+
+
+@dataclass
+class Arc:
+    pin: str                  # related (switching) input
+    out: str
+    conds: list[Cond]
+    kind: str = "combinational"
+
+    @property
+    def sense(self) -> str:
+        s = {c.positive for c in self.conds}
+        return "non_unate" if len(s) == 2 else ("positive_unate" if True in s else "negative_unate")
+
+
+def arcs(function: dict[str, str], inputs: list[str], three_state: dict[str, str]) -> list[Arc]:
+    """Every input->output arc of a combinational function with all its sensitising conditions:
+    side-input vectors under which the output follows the input (and a tri-state output is
+    enabled)."""
+    out = []
+    for o, expr in function.items():
+        en = three_state.get(o)
+        for p in inputs:
+            conds = []
+            others = [q for q in inputs if q != p]
+            for vec in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, vec))
+                if en and any(evaluate(en, {**side, p: v}) for v in (0, 1)):
+                    continue
+                lo, hi = evaluate(expr, {**side, p: 0}), evaluate(expr, {**side, p: 1})
+                if lo != hi:
+                    conds.append(Cond(tuple(sorted(side.items())), hi > lo))
+            if conds:
+                out.append(Arc(p, o, conds))
+    return out
+
+
+# ---- instances and decks ----------------------------------------------------------------------
+def instance(cell: str, k: str, conn: dict[str, str]) -> str:
+    """An extracted-cell instance; unlisted signal ports float on their own node."""
+    conn = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0", **conn}
+    nodes = [conn.get(p, f"nc{k}_{p}") for p in pex_ports(LIB, cell)]
+    return f"X{k} {' '.join(nodes)} {LIB}__{cell}"
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{fmt(t)} {fmt(v)}" for t, v in points) + ")"
+
+
+def edges(v0: float, times: list[tuple[float, float]], vdd: float) -> list[tuple[float, float]]:
+    """PWL points for a signal starting at v0 (0 or vdd) that toggles at each (start, ramp)."""
+    pts, v = [(0.0, v0)], v0
+    for t, r in times:
+        pts.append((t, v))
+        v = vdd - v
+        pts.append((t + r, v))
+    return pts
+
+
+@dataclass
+class Deck:
+    """Lines of one ngspice deck plus the control-block measurements it prints."""
+    cell: str
+    corner: Corner
+    title: str
+    body: list[str] = field(default_factory=list)
+    meas: list[str] = field(default_factory=list)
+    control: list[str] = field(default_factory=list)     # full control text (seqbench)
+    tstop: float = 0.0
+
+    def text(self) -> str:
+        c = self.corner
+        head = [f"* {self.title}: {LIB}__{self.cell}, {c.name}",
+                f".lib {pdk_lib()} {c.section}", f".temp {c.temp}", OPTIONS,
+                f".include {pex_netlist(LIB, self.cell)}", f"Vhi vhi 0 {c.vdd}"]
+        ctl = self.control or ["set noaskquit", f"tran {TSTEP} {fmt(self.tstop)} 0 {TMAX}", *self.meas]
+        return "\n".join(head + self.body + [".control", *ctl, "quit", ".endc", ".end", ""])
+
+
+def merge(decks: list[Deck], title: str = "all") -> Deck:
+    """One deck holding the instances and measurements of several (one model load, one
+    transient as long as the longest)."""
+    if len({(d.cell, d.corner) for d in decks}) != 1:
+        raise ValueError("merge: decks of different cells or corners")
+    out = Deck(decks[0].cell, decks[0].corner, title)
+    for d in decks:
+        if d.control:
+            raise ValueError("merge: a deck with its own control block cannot be merged")
+        out.body += d.body
+        out.meas += d.meas
+        out.tstop = max(out.tstop, d.tstop)
+    return out
+
+
+MEAS_RE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
+    """Run one deck in ngspice; return every `name = value` it printed. Raises with the log
+    path if ngspice fails."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    stem = f"{deck.cell}_{deck.title.replace(' ', '_')}"
+    sp, log = workdir / f"{stem}.sp", workdir / f"{stem}.log"
+    sp.write_text(deck.text())
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise FileNotFoundError("ngspice not on PATH")
+    # one thread per ngspice: the pool already runs one process per core, and ngspice's
+    # OpenMP device evaluation on a shared machine made a deck 2x slower in wall time
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    with open(log, "w") as fh:
+        rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
+                            cwd=workdir, env=env).returncode
+    if rc != 0:
+        raise RuntimeError(f"ngspice failed (rc={rc}) on {sp}: see {log}")
+    return {k: float(v) for k, v in MEAS_RE.findall(log.read_text())}
+
+
+class MissingMeasurement(RuntimeError):
+    """A measurement ngspice did not print: an edge outside the window, or a dead arc."""
+
+
+def need(m: dict[str, float], key: str, deck: str) -> float:
+    """A measurement that must exist."""
+    key = key.lower()   # ngspice prints measurement names in lower case
+    if key not in m:
+        raise MissingMeasurement(f"{deck}: measurement {key} missing (see the deck's log)")
+    return m[key]
+
+
+# ---- combinational arcs -------------------------------------------------------------------------
+def edge_meas(k: str, vin: str, vout: str, rise_in: bool, rise_out: bool, nth: int,
+              vdd: float, t_from: float, t_to: float, load: float) -> list[str]:
+    """Delay, transition and VPWR energy of the nth input edge of instance k."""
+    ei, eo = ("rise" if rise_in else "fall"), ("rise" if rise_out else "fall")
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    a, b = (lo, hi) if rise_out else (hi, lo)
+    return [f"meas tran d{nth}_{k} trig v({vin}) val={fmt(vdd / 2)} {ei}={1 + (nth - 1) // 2} "
+            f"targ v({vout}) val={fmt(vdd / 2)} {eo}=1 td={fmt(t_from)}",
+            f"meas tran t{nth}_{k} trig v({vout}) val={fmt(a)} {eo}=1 td={fmt(t_from)} "
+            f"targ v({vout}) val={fmt(b)} {eo}=1 td={fmt(t_from)}",
+            f"meas tran e{nth}_{k} integ i(vdd{k}) from={fmt(t_from)} to={fmt(t_to)}"]
+
+
+@dataclass
+class Table:
+    """Per-point values of one arc (lists of 7 x 7, slew-major)."""
+    delay: list[list[float]]
+    trans: list[list[float]]
+    energy: list[list[float]]
+
+
+def comb_decks(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, tuple[float, ...]]
+               ) -> tuple[list[Deck], dict]:
+    """One deck per arc and sensitising condition (49 instances: one per slew x load; a
+    single circuit with every instance costs more than the extra model loads, since all
+    instances share the time steps of all edges). In each instance the input rises at T0 and
+    falls one window later; the output edges of both directions are measured."""
+    w, vdd = corner.window, corner.vdd
+    keys, decks = {}, []
+    for ai, arc in enumerate(arc_list):
+        for ci, cond in enumerate(arc.conds):
+            d = Deck(cell, corner, f"comb a{ai}c{ci}")
+            for si, s in enumerate(SLEWS):
+                for li, cl in enumerate(loads[arc.out]):
+                    k = f"a{ai}c{ci}s{si}l{li}"
+                    keys[ai, ci, si, li] = k
+                    r = ramp(s)
+                    side = {p: ("vhi" if v else "0") for p, v in cond.side}
+                    d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+                               f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
+                               instance(cell, k, {arc.pin: f"in{k}", arc.out: f"out{k}", **side}),
+                               f"C{k} out{k} 0 {fmt(cl * 1e-12)}"]
+                    d.meas += edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd,
+                                        T0, T0 + w, cl)
+                    d.meas += edge_meas(k, f"in{k}", f"out{k}", False, not cond.positive, 2, vdd,
+                                        T0 + w, T0 + 2 * w, cl)
+            d.tstop = T0 + 2 * w
+            decks.append(d)
+    return decks, keys
+
+
+def comb_tables(m: dict[str, float], deck: Deck, arc: Arc, ai: int, keys: dict,
+                loads: tuple[float, ...]) -> dict[str, Table]:
+    """{'rise': Table, 'fall': Table} of the output edge; the worst (largest) value over the
+    arc's sensitising conditions at every point, for delay, transition and internal energy."""
+    vdd = deck.corner.vdd
+    out = {}
+    for edge in ("rise", "fall"):
+        tab = Table([], [], [])
+        for si in range(len(SLEWS)):
+            rd, rt, re_ = [], [], []
+            for li, cl in enumerate(loads):
+                vals = []
+                for ci, cond in enumerate(arc.conds):
+                    k = keys[ai, ci, si, li]
+                    nth = 1 if (cond.positive == (edge == "rise")) else 2
+                    e = -vdd * need(m, f"e{nth}_{k}", deck.title)
+                    if edge == "rise":
+                        e -= cl * 1e-12 * vdd * vdd
+                    vals.append((need(m, f"d{nth}_{k}", deck.title), need(m, f"t{nth}_{k}", deck.title), e))
+                rd.append(max(v[0] for v in vals))
+                rt.append(max(v[1] for v in vals))
+                re_.append(max(v[2] for v in vals))
+            tab.delay.append(rd)
+            tab.trans.append(rt)
+            tab.energy.append(re_)
+        out[edge] = tab
+    return out
+
+
+# ---- EINV tri-state enable / disable ----------------------------------------------------------
+R_PULL = 10e3      # disable bench: pull resistor from Z to VDD/2 (sets the on current)
+I_FRAC = 0.1       # disable delay: TE 50 % until |I(Z)| falls to this fraction of its on value
+
+
+def tristate_deck(cell: str, corner: Corner, data: str, en: str, out: str,
+                  loads: tuple[float, ...]) -> Deck:
+    """Enable instances (e*): DATA and EN toggle so that enabling drives OUT up, then down,
+    from a held opposite value: EN 1->0 at T0, DATA 1->0, EN 0->1 (Z rises), EN 1->0,
+    DATA 0->1, EN 0->1 (Z falls).
+    Disable instances (z*): OUT loaded by C and R_PULL to VDD/2 through a 0 V sense source;
+    DATA=0, EN 1->0 at T0 (1->Z), EN 0->1, DATA 0->1, EN 1->0 (0->Z). Delay = EN 50 % until
+    the current out of Z has fallen to I_FRAC of its on value (measured just before EN falls):
+    the driver is then off whatever the RC of the test load, so the figure is positive and
+    grows with EN slew."""
+    d = Deck(cell, corner, "tristate")
+    w, vdd = corner.window, corner.vdd
+    fast = ramp(SLEWS[0])
+    d.body.append(f"Vmid vmid 0 {vdd / 2}")
+    ctl = []
+    for si, s in enumerate(SLEWS):
+        r = ramp(s)
+        t = [T0 + i * w for i in range(6)]
+        for li, cl in enumerate(loads):
+            k = f"e{si}l{li}"
+            d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+                       f"Ven{k} en{k} 0 {pwl(edges(vdd, [(t[0], r), (t[2], r), (t[3], r), (t[5], r)], vdd))}",
+                       f"Vd{k} d{k} 0 {pwl(edges(vdd, [(t[1], fast), (t[4], fast)], vdd))}",
+                       instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"out{k}"}),
+                       f"C{k} out{k} 0 {fmt(cl * 1e-12)}"]
+            ctl += edge_meas(k, f"en{k}", f"out{k}", True, True, 1, vdd, t[2], t[3], cl)
+            ctl += edge_meas(k, f"en{k}", f"out{k}", True, False, 3, vdd, t[5], t[5] + w, cl)
+            k = f"z{si}l{li}"
+            d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+                       f"Ven{k} en{k} 0 {pwl(edges(vdd, [(t[0], r), (t[1], r), (t[3], r)], vdd))}",
+                       f"Vd{k} d{k} 0 {pwl(edges(0, [(t[2], fast)], vdd))}",
+                       instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"zc{k}"}),
+                       f"Vz{k} zc{k} out{k} 0",
+                       f"R{k} out{k} vmid {fmt(R_PULL)}",
+                       f"C{k} out{k} 0 {fmt(cl * 1e-12)}"]
+            for nth, (tdis, tprev) in enumerate(((t[0], t[0] - 0.05e-9), (t[3], t[3] - 0.05e-9))):
+                ctl += [f"meas tran ion{nth}_{k} find i(vz{k}) at={fmt(tprev)}",
+                        f"let thr{nth}_{k} = {I_FRAC} * ion{nth}_{k}",
+                        f"meas tran z{nth}_{k} trig v(en{k}) val={fmt(vdd / 2)} fall={nth + 1} "
+                        f"targ i(vz{k}) val=$&thr{nth}_{k} {'fall' if nth == 0 else 'rise'}=1 "
+                        f"td={fmt(tdis)}"]
+    d.meas = ctl
+    d.tstop = T0 + 6 * w
+    return d
+
+
+# ---- input capacitance ------------------------------------------------------------------------
+def cap_deck(cell: str, corner: Corner, inputs: list[str], state: dict[str, dict[str, int]],
+             outputs: list[str], loads: dict[str, tuple[float, ...]]) -> Deck:
+    """One instance per input pin: the pin rises at T0 and falls one window later at
+    SLEWS[CAP_SLEW]; the other inputs sit at state[pin]; outputs carry the smallest load."""
+    d = Deck(cell, corner, "cap")
+    w, vdd, r = corner.window, corner.vdd, ramp(SLEWS[CAP_SLEW])
+    for p in inputs:
+        k = f"p{p}"
+        side = {q: ("vhi" if v else "0") for q, v in state[p].items()}
+        d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+                   f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
+                   instance(cell, k, {p: f"in{k}", **side, **{o: f"o{k}_{o}" for o in outputs}})]
+        d.body += [f"C{k}_{o} o{k}_{o} 0 {fmt(loads[o][0] * 1e-12)}" for o in outputs]
+        d.meas += [f"meas tran qr_{k} integ i(vin{k}) from={fmt(T0)} to={fmt(T0 + w)}",
+                   f"meas tran qf_{k} integ i(vin{k}) from={fmt(T0 + w)} to={fmt(T0 + 2 * w)}"]
+    d.tstop = T0 + 2 * w
+    return d
+
+
+def pin_caps(m: dict[str, float], deck: Deck, inputs: list[str]) -> dict[str, tuple[float, float]]:
+    """(rise, fall) capacitance in pF of each input pin."""
+    v = deck.corner.vdd
+    return {p: (-need(m, f"qr_p{p}", "cap") / v * 1e12, need(m, f"qf_p{p}", "cap") / v * 1e12)
+            for p in inputs}
+
+
+# ---- leakage ----------------------------------------------------------------------------------
+def leak_deck(cell: str, corner: Corner, inputs: list[str]) -> tuple[Deck, list[dict[str, int]]]:
+    """One instance per input vector, static; leakage = VDD x mean VPWR current."""
+    d = Deck(cell, corner, "leak")
+    vecs = [dict(zip(inputs, v)) for v in itertools.product((0, 1), repeat=len(inputs))]
+    tstop = 2e-9
+    for i, vec in enumerate(vecs):
+        k = f"v{i}"
+        d.body += [f"Vdd{k} vdd{k} 0 {corner.vdd}",
+                   instance(cell, k, {p: ("vhi" if v else "0") for p, v in vec.items()})]
+        d.meas.append(f"meas tran l_{k} avg i(vdd{k}) from={fmt(tstop / 2)} to={fmt(tstop)}")
+    d.tstop = tstop
+    return d, vecs
+
+
+def when(vec: dict[str, int]) -> str:
+    return "&".join(p if v else f"!{p}" for p, v in vec.items())
+
+
+def leakages(m: dict[str, float], deck: Deck, vecs: list[dict[str, int]], prefix: str = "l_v"
+             ) -> list[tuple[str, float]]:
+    """(when, leakage nW) per state."""
+    return [(when(vec), -deck.corner.vdd * need(m, f"{prefix}{i}", deck.title) * 1e9)
+            for i, vec in enumerate(vecs)]
+
+
+def timed(label: str, fn, *a, **kw):
+    """Run fn and print how long it took (long runs report progress)."""
+    t = time.monotonic()
+    out = fn(*a, **kw)
+    print(f"[liberty] {label} {time.monotonic() - t:.1f} s", flush=True)
+    return out
