@@ -324,6 +324,47 @@ def comb_decks(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, 
     return decks, keys
 
 
+SCREEN = (3, 3)   # (slew, load) index where sensitising vectors are compared
+
+
+def screen_deck(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, tuple[float, ...]]
+                ) -> Deck:
+    """Every arc x sensitising condition at one mid table point (SCREEN), to find the slowest
+    condition of each sense before the full tables are simulated."""
+    w, vdd = corner.window, corner.vdd
+    d = Deck(cell, corner, "screen")
+    si, li = SCREEN
+    r = ramp(SLEWS[si])
+    for ai, arc in enumerate(arc_list):
+        for ci, cond in enumerate(arc.conds):
+            k = f"x{ai}c{ci}"
+            side = {p: ("vhi" if v else "0") for p, v in cond.side}
+            d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+                       f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
+                       instance(cell, k, {arc.pin: f"in{k}", arc.out: f"out{k}", **side}),
+                       f"C{k} out{k} 0 {fmt(loads[arc.out][li] * 1e-12)}"]
+            d.meas += edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd, T0, T0 + w, 0)[:1]
+            d.meas += edge_meas(k, f"in{k}", f"out{k}", False, not cond.positive, 2, vdd,
+                                T0 + w, T0 + 2 * w, 0)[:1]
+    d.tstop = T0 + 2 * w
+    return d
+
+
+def slowest(m: dict[str, float], arc_list: list[Arc]) -> list[Arc]:
+    """The arcs with, per sense, only the condition whose rise + fall delay is largest at the
+    screening point."""
+    out = []
+    for ai, arc in enumerate(arc_list):
+        keep = []
+        for pos in (True, False):
+            cs = [(ci, c) for ci, c in enumerate(arc.conds) if c.positive == pos]
+            if cs:
+                keep.append(max(cs, key=lambda x: need(m, f"d1_x{ai}c{x[0]}", "screen")
+                                + need(m, f"d2_x{ai}c{x[0]}", "screen"))[1])
+        out.append(Arc(arc.pin, arc.out, keep, arc.kind))
+    return out
+
+
 def comb_tables(m: dict[str, float], deck: Deck, arc: Arc, ai: int, keys: dict,
                 loads: tuple[float, ...]) -> dict[str, Table]:
     """{'rise': Table, 'fall': Table} of the output edge; the worst (largest) value over the
@@ -363,11 +404,15 @@ def tristate_deck(cell: str, corner: Corner, data: str, en: str, out: str,
     """Enable instances (e*): DATA and EN toggle so that enabling drives OUT up, then down,
     from a held opposite value: EN 1->0 at T0, DATA 1->0, EN 0->1 (Z rises), EN 1->0,
     DATA 0->1, EN 0->1 (Z falls).
-    Disable instances (z*): OUT loaded by C and R_PULL to VDD/2 through a 0 V sense source;
+    Disable instances (z*, one per EN slew): OUT loaded only by R_PULL to VDD/2 through a 0 V
+    sense source (no load C: the driver turning off is a gate event, and with a load C the
+    figure fell with load as the held Z voltage starved the driver's current; the Liberty
+    repeats it along the load index);
     DATA=0, EN 1->0 at T0 (1->Z), EN 0->1, DATA 0->1, EN 1->0 (0->Z). Delay = EN 50 % until
-    the current out of Z has fallen to I_FRAC of its on value (measured just before EN falls):
-    the driver is then off whatever the RC of the test load, so the figure is positive and
-    grows with EN slew."""
+    the current out of Z has fallen to I_FRAC of its value at EN 50 %. (Referred to the
+    steady on current instead, the delay went negative at ss with slow EN: the weak series
+    driver is below 10 % of the pull's current before EN reaches 50 %.) Referred to the current
+    at EN 50 %, the figure is positive by construction and grows with the EN slew."""
     d = Deck(cell, corner, "tristate")
     w, vdd = corner.window, corner.vdd
     fast = ramp(SLEWS[0])
@@ -385,20 +430,20 @@ def tristate_deck(cell: str, corner: Corner, data: str, en: str, out: str,
                        f"C{k} out{k} 0 {fmt(cl * 1e-12)}"]
             ctl += edge_meas(k, f"en{k}", f"out{k}", True, True, 1, vdd, t[2], t[3], cl)
             ctl += edge_meas(k, f"en{k}", f"out{k}", True, False, 3, vdd, t[5], t[5] + w, cl)
-            k = f"z{si}l{li}"
-            d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
-                       f"Ven{k} en{k} 0 {pwl(edges(vdd, [(t[0], r), (t[1], r), (t[3], r)], vdd))}",
-                       f"Vd{k} d{k} 0 {pwl(edges(0, [(t[2], fast)], vdd))}",
-                       instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"zc{k}"}),
-                       f"Vz{k} zc{k} out{k} 0",
-                       f"R{k} out{k} vmid {fmt(R_PULL)}",
-                       f"C{k} out{k} 0 {fmt(cl * 1e-12)}"]
-            for nth, (tdis, tprev) in enumerate(((t[0], t[0] - 0.05e-9), (t[3], t[3] - 0.05e-9))):
-                ctl += [f"meas tran ion{nth}_{k} find i(vz{k}) at={fmt(tprev)}",
-                        f"let thr{nth}_{k} = {I_FRAC} * ion{nth}_{k}",
-                        f"meas tran z{nth}_{k} trig v(en{k}) val={fmt(vdd / 2)} fall={nth + 1} "
-                        f"targ i(vz{k}) val=$&thr{nth}_{k} {'fall' if nth == 0 else 'rise'}=1 "
-                        f"td={fmt(tdis)}"]
+        k = f"z{si}"
+        d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+                   f"Ven{k} en{k} 0 {pwl(edges(vdd, [(t[0], r), (t[1], r), (t[3], r)], vdd))}",
+                   f"Vd{k} d{k} 0 {pwl(edges(0, [(t[2], fast)], vdd))}",
+                   instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"zc{k}"}),
+                   f"Vz{k} zc{k} out{k} 0",
+                   f"R{k} out{k} vmid {fmt(R_PULL)}"]
+        for nth, tdis in enumerate((t[0], t[3])):
+            ctl += [f"meas tran ion{nth}_{k} find i(vz{k}) when v(en{k})={fmt(vdd / 2)} "
+                    f"fall={nth + 1}",
+                    f"let thr{nth}_{k} = {I_FRAC} * ion{nth}_{k}",
+                    f"meas tran z{nth}_{k} trig v(en{k}) val={fmt(vdd / 2)} fall={nth + 1} "
+                    f"targ i(vz{k}) val=$&thr{nth}_{k} {'fall' if nth == 0 else 'rise'}=1 "
+                    f"td={fmt(tdis)}"]
     d.meas = ctl
     d.tstop = T0 + 6 * w
     return d

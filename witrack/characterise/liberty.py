@@ -34,6 +34,9 @@ from witrack.views import cdl_pins
 LIB = "wt333"
 HEIGHT = 3.33
 LEF = ROOT / "lef" / f"{LIB}.lef"
+# delay-line and TDC cells are instantiated by hand, never by synthesis (dont_use; this also
+# keeps ABC from seeing their second outputs)
+DONT_USE = ("dly_coarse", "dly_trim1", "dly_trim2", "tdc_tap")
 WINDOW_STRETCH = (1, 2, 4)   # a cell whose slowest edges outlast the window is rerun longer
 
 
@@ -124,6 +127,11 @@ def measure(cell: str, corner: B.Corner, ins: list[str], outs: list[str], logic:
             # tri-state enable pins: their arcs are the enable/disable benches, not comb arcs
             en_pins = {p for e in tri.values() for p in B.support(e)}
             comb = [a for a in arc_list if a.pin not in en_pins]
+            if any(len(a.conds) > 1 for a in comb):
+                d = B.screen_deck(cell, corner, comb, loads)
+                comb = B.slowest(B.timed(f"{cell} {corner_name} screening "
+                                         f"{sum(len(a.conds) for a in comb)} conditions",
+                                         B.run_deck, d, work), comb)
             comb_decks, keys = B.comb_decks(cell, corner, comb, loads)
             decks += comb_decks
             for o, en in tri.items():
@@ -181,9 +189,8 @@ def tristate_arcs(m: dict, d: B.Deck, te: str, out: str, loads: tuple[float, ...
                 t.trans[-1].append(B.need(m, f"t{nth}_{k}", "tristate"))
                 e = -vdd * B.need(m, f"e{nth}_{k}", "tristate")
                 t.energy[-1].append(e - (cl * 1e-12 * vdd * vdd if edge == "rise" else 0.0))
-            k = f"z{si}l{li}"
-            dis["fall"][-1].append(B.need(m, f"z0_{k}", "tristate"))   # 1 -> Z
-            dis["rise"][-1].append(B.need(m, f"z1_{k}", "tristate"))   # 0 -> Z
+            dis["fall"][-1].append(B.need(m, f"z0_z{si}", "tristate"))   # 1 -> Z
+            dis["rise"][-1].append(B.need(m, f"z1_z{si}", "tristate"))   # 0 -> Z
     return [{"pin": te, "out": out, "sense": "positive_unate", "type": "three_state_enable",
              "conds": [], **{e: vars(t) for e, t in en.items()}},
             {"pin": te, "out": out, "sense": "negative_unate", "type": "three_state_disable",
@@ -209,18 +216,21 @@ HEADER = """/* {lib}: witrack wt333 standard cells (SKY130, 3.33 um template), c
  *    delays from 50 % in to 50 % out; transitions 20-80 % of VDD (slew_derate 1.0);
  *  - loads are lumped capacitors; index_2 of each output scaled by its drive (nfet width
  *    on the output / 0.42 um);
- *  - arcs on multi-input cells: every sensitising side-input vector is simulated and each
- *    table entry is the worst (largest) over them (for DLY_TRIM1/2 that is the slowest trim
- *    setting, the trim pins being side inputs of the A->X arc);
+ *  - arcs on multi-input cells: every sensitising side-input vector is simulated at one mid
+ *    point (input_net_transition index 4, load index 4); the slowest vector (rise + fall
+ *    delay) of each sense is then simulated over the whole table, and a non-unate arc's
+ *    entries are the worse of its two senses. For DLY_TRIM1/2 (T0/T1 are side inputs of
+ *    A->X) this is the slowest trim setting;
  *  - internal_power (pJ per edge) = energy drawn from VPWR over the edge - C_load*VDD^2 on a
  *    rising output (the load's switching energy), unchanged on a falling output;
  *  - leakage_power (nW) = VDD x VPWR current per static input state (flops: per D, CLK,
  *    RESET_B and stored state); cell_leakage_power = mean over the states;
  *  - input capacitance = charge from the input source over one edge / VDD, at input slew
  *    {capslew} ns, smallest load (rise/fall separately);
- *  - three_state_disable (EINV_1 TE->Z): Z loaded by C and {rpull:g} kOhm to VDD/2 through a
- *    0 V sense source; delay = TE 50 % until the current out of Z has fallen to {ifrac:g} % of
- *    its on value (cell_rise: 0->Z, cell_fall: 1->Z);
+ *  - three_state_disable (EINV_1 TE->Z): Z loaded by {rpull:g} kOhm to VDD/2 through a 0 V
+ *    sense source, no load C; delay = TE 50 % until the current out of Z has fallen to
+ *    {ifrac:g} % of its value at TE 50 % (cell_rise: 0->Z, cell_fall: 1->Z); the same value
+ *    for every load (a disable is a gate event);
  *  - flops: see the constraint note in each flop cell.
  */
 """
@@ -285,6 +295,9 @@ def related(w: W):
 
 def arc_group(w: W, arc: dict, slews, loads):
     w.open("timing ()")
+    if any(arc["conds"]):
+        w("/* side inputs: " + "; ".join(" ".join(f"{p}={v}" for p, v in sorted(c.items()))
+                                          for c in arc["conds"]) + " */")
     w(f"related_pin : \"{arc['pin']}\";")
     w(f"timing_sense : \"{arc['sense']}\";")
     w(f"timing_type : \"{arc['type']}\";")
@@ -295,6 +308,10 @@ def arc_group(w: W, arc: dict, slews, loads):
             table(w, f"cell_{edge}", "del_7_7", s, loads, [[v * 1e9 for v in r] for r in t["delay"]])
             if "trans" in t:
                 table(w, f"{edge}_transition", "del_7_7", s, loads, [[v * 1e9 for v in r] for r in t["trans"]])
+            else:   # a released (high-impedance) output has no driven transition
+                w.open(f"{edge}_transition (\"scalar\")")
+                w("values (\"0\");")
+                w.close()
     w.close()
 
 
@@ -312,6 +329,8 @@ def cell_group(w: W, r: dict, width: float):
     cell, logic = r["cell"], r["logic"]
     w.open(f"cell (\"{LIB}__{cell}\")")
     w(f"area : {n(width * HEIGHT)};")
+    if cell in DONT_USE:
+        w("dont_use : true;")
     if r["kind"] == "tie":
         w("dont_touch : true;")
         w("dont_use : true;")

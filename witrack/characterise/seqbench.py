@@ -3,10 +3,8 @@ with an active-low clear RESET_B (from `witrack.cells.logic`).
 
 Two decks per cell and corner, each one ngspice run:
 
-1. timing: one instance per CLK slew x Q load (7 x 7). RESET_B is released at T0; D rises;
-   CLK pulses at t1, t2, t3 (period w, high w/2) capture 1, 0, 1 (CLK->Q rise, fall, rise); D
-   changes as CLK falls; RESET_B falls one period after t3 (clear arc RESET_B->Q). CLK, D and
-   RESET_B all use the instance's slew. A combinational output of D (TDC_TAP's DO) gets a
+1. timing: two instances per CLK slew x Q load (7 x 7), see `timing_deck` (CLK->Q rise and
+   the RESET_B clear in one, CLK->Q fall in the other). A combinational output of D (TDC_TAP's DO) gets a
    combinational bench (CLK low, RESET_B high). The deck also holds the capacitance and
    per-state leakage instances.
 2. constraints: every constraint is a pass/fail search on one time parameter p of one
@@ -29,36 +27,48 @@ from witrack.characterise import bench as B
 
 SLEWS3 = (B.SLEWS[0], B.SLEWS[3], B.SLEWS[6])   # constraint index (ns)
 ITERS = 12                                      # halvings per search
-TMAX_SEARCH = "10p"                             # constraint deck: largest internal step
+TMAX_SEARCH = "20p"                             # constraint deck: largest internal step
 PUSH = 1.1                                      # allowed CLK->Q push-out (10 %)
-FLOP_WINDOW = 2                                 # timing deck: CLK period / comb window
+T_EDGE = 2.4e-9                                 # measured CLK edge starts (presets done)
 
 
 def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], flop: dict,
                 loads: dict[str, tuple[float, ...]]) -> tuple[B.Deck, dict]:
+    """Two instances per CLK slew x Q load. 'r': RESET_B and D rise fast at the start, CLK
+    rises at T_EDGE (CLK->Q rise), RESET_B falls half a window later (clear). 'f': a fast CLK
+    pulse captures D = 1, D falls, CLK rises at T_EDGE (CLK->Q fall). Only the measured edges
+    use the table slew; the presets use the fastest slew so the run stays short."""
     clk, d_pin, rb = flop["clocked_on"], flop["next_state"], _clear_pin(flop)
     q = _q(outs)
     d = B.Deck(cell, corner, "flop timing")
-    w, vdd, h = FLOP_WINDOW * corner.window, corner.vdd, corner.vdd / 2
-    t1, t2, t3 = B.T0 + w, B.T0 + 2 * w, B.T0 + 3 * w
+    w, vdd, h = corner.window, corner.vdd, corner.vdd / 2
+    fast = B.ramp(B.SLEWS[0])
+    t1 = T_EDGE
     for si, s in enumerate(B.SLEWS):
         r = B.ramp(s)
         for li in range(len(B.SLEWS)):
+            for kind in "rf":
+                k = f"{kind}s{si}l{li}"
+                conn = {clk: f"c{k}", d_pin: f"d{k}", rb: f"r{k}"}
+                conn.update({o: f"o{k}_{o}" for o in outs})
+                if kind == "r":
+                    c = B.edges(0, [(t1, r)], vdd)
+                    dd = B.edges(0, [(0.05e-9, fast)], vdd)
+                    rr = B.edges(0, [(0.05e-9, fast), (t1 + w, r)], vdd)
+                else:
+                    c = B.edges(0, [(0.3e-9, fast), (0.8e-9, fast), (t1, r)], vdd)
+                    dd = B.edges(0, [(0.05e-9, fast), (1.0e-9, fast)], vdd)
+                    rr = B.edges(0, [(0.05e-9, fast)], vdd)
+                d.body += [f"Vdd{k} vdd{k} 0 {vdd}", f"Vc{k} c{k} 0 {B.pwl(c)}",
+                           f"Vd{k} d{k} 0 {B.pwl(dd)}", f"Vr{k} r{k} 0 {B.pwl(rr)}",
+                           B.instance(cell, k, conn)]
+                d.body += [f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][li] * 1e-12)}" for o in outs]
             k = f"s{si}l{li}"
-            conn = {clk: f"c{k}", d_pin: f"d{k}", rb: f"r{k}"}
-            conn.update({o: f"o{k}_{o}" for o in outs})
-            d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
-                       f"Vc{k} c{k} 0 {B.pwl(B.edges(0, [(t, r) for tt in (t1, t2, t3) for t in (tt, tt + w / 2)], vdd))}",
-                       f"Vd{k} d{k} 0 {B.pwl(B.edges(0, [(B.T0 + 0.1 * w, r), (t1 + w / 2, r), (t2 + w / 2, r)], vdd))}",
-                       f"Vr{k} r{k} 0 {B.pwl(B.edges(0, [(B.T0, r), (t3 + w, r)], vdd))}",
-                       B.instance(cell, k, conn)]
-            d.body += [f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][li] * 1e-12)}" for o in outs]
-            oq = f"o{k}_{q}"
-            for name, trig, edge_out, a, b in (
-                    ("qr", f"v(c{k}) val={h} rise=1", "rise", t1, t1 + w / 2),
-                    ("qf", f"v(c{k}) val={h} rise=2", "fall", t2, t2 + w / 2),
-                    ("cl", f"v(r{k}) val={h} fall=1", "fall", t3 + w, t3 + 1.5 * w)):
-                d.meas += _edge(name, k, trig, oq, edge_out, vdd, a, b)
+            for name, kind, trig, edge_out, a, b in (
+                    ("qr", "r", f"v(cr{k}) val={h} rise=1", "rise", t1, t1 + w),
+                    ("cl", "r", f"v(rr{k}) val={h} fall=1", "fall", t1 + w, t1 + 2 * w),
+                    ("qf", "f", f"v(cf{k}) val={h} rise=2", "fall", t1, t1 + w)):
+                d.meas += _edge(name, k, trig, f"o{kind}{k}_{q}", edge_out, vdd, a, b, f"vdd{kind}{k}")
     # leakage: static states (D, CLK, RESET_B, stored Q); RESET_B = 0 forces Q = 0
     states = [dict(zip((d_pin, clk, rb, q), v)) for v in itertools.product((0, 1), repeat=4)
               if v[2] or not v[3]]
@@ -73,19 +83,19 @@ def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], fl
         d.body += [f"Vdd{k} vdd{k} 0 {vdd}", f"Vd{k} d{k} 0 {B.pwl(dpts)}",
                    f"Vc{k} c{k} 0 {B.pwl(cpts)}", f"Vr{k} r{k} 0 {B.pwl(rpts)}",
                    B.instance(cell, k, {clk: f"c{k}", d_pin: f"d{k}", rb: f"r{k}"})]
-    d.tstop = t3 + 1.5 * w
+    d.tstop = t1 + 2 * w
     d.meas += [f"meas tran l_v{i} avg i(vddv{i}) from={B.fmt(d.tstop - 1e-9)} to={B.fmt(d.tstop)}"
                for i in range(len(states))]
     return d, {"states": states}
 
 
-def _edge(name, k, trig, out, edge, vdd, a, b) -> list[str]:
+def _edge(name, k, trig, out, edge, vdd, a, b, supply) -> list[str]:
     lo, hi = 0.2 * vdd, 0.8 * vdd
     x, y = (lo, hi) if edge == "rise" else (hi, lo)
     return [f"meas tran {name}d_{k} trig {trig} targ v({out}) val={vdd / 2} {edge}=1 td={B.fmt(a)}",
             f"meas tran {name}t_{k} trig v({out}) val={x} {edge}=1 td={B.fmt(a)} "
             f"targ v({out}) val={y} {edge}=1 td={B.fmt(a)}",
-            f"meas tran {name}e_{k} integ i(vdd{k}) from={B.fmt(a)} to={B.fmt(b)}"]
+            f"meas tran {name}e_{k} integ i({supply}) from={B.fmt(a)} to={B.fmt(b)}"]
 
 
 def _clear_pin(flop: dict) -> str:
@@ -129,11 +139,12 @@ def constraint_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str]
     clk, d_pin, rb = flop["clocked_on"], flop["next_state"], _clear_pin(flop)
     q = _q(outs)
     vdd, h = corner.vdd, corner.vdd / 2
-    span = 2 * corner.window / 3      # search range; also CLK high/low time (> slowest ramp)
+    span = corner.window / 2           # search range (generous bound)
     fast = B.ramp(B.SLEWS[0])
-    ta = B.T0 + 1e-9                   # preset capture edge (CLK 50 %)
-    tb = ta + 3 * span                 # test edge: CLK 50 % here
-    tend = tb + 2 * span
+    ta, ta_off, t_pre = 0.4e-9, 0.9e-9, 1.1e-9   # fast preset: CLK pulse, then D changes
+    half = B.ramp(SLEWS3[-1]) / 2
+    tb = t_pre + 0.3e-9 + span + half  # test edge (CLK 50 %): after the presets
+    tend = tb + span + half + 0.6e-9
     d = B.Deck(cell, corner, "flop constraints")
     searches: list[Search] = []
 
@@ -155,31 +166,31 @@ def constraint_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str]
         d.body += [f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][2 if o == q else 0] * 1e-12)}" for o in outs]
         searches.append(s)
 
-    rb_up = (0.0, [(B.T0, fast)])
-    d_up = (0.0, [(B.T0, fast)])
+    rb_up = (0.0, [(0.05e-9, fast)])
+    d_up = (0.0, [(0.05e-9, fast)])
     for i, cs in enumerate(SLEWS3):
         rc = B.ramp(cs)
-        clk_std = (0.0, [(ta, rc), (ta + span, rc), (tb, rc), (tb + span, rc)])
+        clk_std = (0.0, [(ta, fast), (ta_off, fast), (tb, rc)])
         for j, ds in enumerate(SLEWS3):
             rd = B.ramp(ds)
             # setup: the D edge p before the test edge; hold: p after it
             add("setup_rise", i, j, {"c": clk_std, "r": rb_up}, ("d", tb, -1, rd, True), True, True)
             add("setup_fall", i, j, {"c": clk_std, "r": rb_up, "d": (vdd, [])},
                 ("d", tb, -1, rd, False), False, True)
-            add("hold_rise", i, j, {"c": clk_std, "r": rb_up, "d": (vdd, [(ta + span, fast)])},
+            add("hold_rise", i, j, {"c": clk_std, "r": rb_up, "d": (vdd, [(t_pre, fast)])},
                 ("d", tb, 1, rd, True), False, True)
-            add("hold_fall", i, j, {"c": clk_std, "r": rb_up, "d": (0.0, [(ta + span, fast)])},
+            add("hold_fall", i, j, {"c": clk_std, "r": rb_up, "d": (0.0, [(t_pre, fast)])},
                 ("d", tb, 1, rd, False), True, True)
             add("recovery", i, j, {"c": clk_std, "d": d_up}, ("r", tb, -1, rd, True), True, True)
             add("removal", i, j, {"c": clk_std, "d": d_up}, ("r", tb, 1, rd, True), False, False)
         lo_w, hi_w = 0.02e-9, span
         add("mpw_clk_high", i, 0, {"c": (0.0, [(tb, rc)]), "d": d_up, "r": rb_up},
             ("c", tb, 1, rc, False), True, False, lo_w, hi_w)
-        add("mpw_clk_low", i, 0, {"c": (0.0, [(ta, rc), (tb, rc)]), "r": rb_up,
-                                  "d": (0.0, [(B.T0, fast), (ta + span, fast)])},
+        add("mpw_clk_low", i, 0, {"c": (0.0, [(ta, fast), (tb, rc)]), "r": rb_up,
+                                  "d": (0.0, [(0.05e-9, fast), (t_pre, fast)])},
             ("c", tb, 1, rc, True), False, False, lo_w, hi_w)
-        add("mpw_reset_low", i, 0, {"c": (0.0, [(ta, fast), (ta + span, fast)]), "d": d_up,
-                                    "r": (0.0, [(B.T0, fast), (tb, rc)])},
+        add("mpw_reset_low", i, 0, {"c": (0.0, [(ta, fast), (ta_off, fast)]), "d": d_up,
+                                    "r": (0.0, [(0.05e-9, fast), (tb, rc)])},
             ("r", tb, 1, rc, True), False, False, lo_w, hi_w)
     d.control = _control(searches, q, h, tend, vdd)
     return d, searches
