@@ -218,21 +218,32 @@ endmodule
 """
 
 
+# ABC script for the mapping: Yosys's default liberty script minus `scorr` and `dretime`, which
+# only act on latches and print "The network is combinational" for every network Yosys hands
+# to ABC (whatever the library, the kit's included); `synth -noabc` likewise skips the generic
+# ABC pass that prints the same.
+ABC_SCRIPT = "strash\n&get -n\n&fraig -x\n&put\ndc2\nstrash\n&get -n\n&dch -f\n&nf\n&put\n"
+
+
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_yosys_maps_without_warning(corner, tmp_path):
     v = tmp_path / "top.v"
     v.write_text(DESIGN)
+    script = tmp_path / "map.abc"
+    script.write_text(ABC_SCRIPT)
     lib = COMMITTED[corner]
-    ys = (f"read_liberty -lib {lib}; read_verilog {v}; synth -top top; dfflibmap -liberty {lib}; "
-          f"abc -liberty {lib}; opt_clean; stat -liberty {lib}")
+    ys = (f"read_liberty -lib {lib}; read_verilog {v}; synth -top top -noabc; "
+          f"dfflibmap -liberty {lib}; abc -liberty {lib} -script {script}; opt_clean; "
+          f"stat -liberty {lib}")
     r = subprocess.run(["yosys", "-q", "-l", str(tmp_path / "y.log"), "-p", ys],
                        capture_output=True, text=True)
     log = (tmp_path / "y.log").read_text() if (tmp_path / "y.log").exists() else r.stdout + r.stderr
     assert r.returncode == 0, r.stderr[-3000:]
     assert "warning" not in log.lower(), "\n".join(l for l in log.splitlines() if "arning" in l)
-    used = set(re.findall(rf"\b({LIB}__\w+)\s+\d+", log))
-    assert f"{LIB}__dffr_1" in used, used
-    assert not re.search(r"\$_\w+_\s+\d+", log), "unmapped internal cells remain"
+    final = log.rsplit("Printing statistics", 1)[-1]          # the last `stat`
+    cells = re.findall(r"^\s+\d+\s+(?:[\d.]+\s+)?(\S+)\s*$", final, re.M)
+    assert f"{LIB}__dffr_1" in cells, final
+    assert cells and all(c.startswith(f"{LIB}__") for c in cells), f"unmapped cells: {cells}"
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))

@@ -211,13 +211,14 @@ class Deck:
     meas: list[str] = field(default_factory=list)
     control: list[str] = field(default_factory=list)     # full control text (seqbench)
     tstop: float = 0.0
+    tmax: str = ""                                       # largest step (default TMAX)
 
     def text(self) -> str:
         c = self.corner
         head = [f"* {self.title}: {LIB}__{self.cell}, {c.name}",
                 f".lib {pdk_lib()} {c.section}", f".temp {c.temp}", OPTIONS,
                 f".include {pex_netlist(LIB, self.cell)}", f"Vhi vhi 0 {c.vdd}"]
-        ctl = self.control or ["set noaskquit", f"tran {TSTEP} {fmt(self.tstop)} 0 {TMAX}", *self.meas]
+        ctl = self.control or ["set noaskquit", f"tran {TSTEP} {fmt(self.tstop)} 0 {self.tmax or TMAX}", *self.meas]
         return "\n".join(head + self.body + [".control", *ctl, "quit", ".endc", ".end", ""])
 
 
@@ -226,7 +227,7 @@ def merge(decks: list[Deck], title: str = "all") -> Deck:
     transient as long as the longest)."""
     if len({(d.cell, d.corner) for d in decks}) != 1:
         raise ValueError("merge: decks of different cells or corners")
-    out = Deck(decks[0].cell, decks[0].corner, title)
+    out = Deck(decks[0].cell, decks[0].corner, title, tmax=decks[0].tmax)
     for d in decks:
         if d.control:
             raise ValueError("merge: a deck with its own control block cannot be merged")

@@ -28,6 +28,7 @@ from witrack.characterise import bench as B
 SLEWS3 = (B.SLEWS[0], B.SLEWS[3], B.SLEWS[6])   # constraint index (ns)
 ITERS = 12                                      # halvings per search
 TMAX_SEARCH = "20p"                             # constraint deck: largest internal step
+TMAX_TIMING = "10p"                             # flop timing deck (~100 flops): cost vs accuracy
 PUSH = 1.1                                      # allowed CLK->Q push-out (10 %)
 T_EDGE = 2.4e-9                                 # measured CLK edge starts (presets done)
 
@@ -286,6 +287,7 @@ def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], l
             for o in outs if o != q]
     comb_decks, keys = B.comb_decks(cell, corner, comb, loads)
     deck = B.merge([td, cd, *comb_decks], "flop timing")
+    deck.tmax = TMAX_TIMING
     m = B.timed(f"{cell} {corner.name} timing deck", B.run_deck, deck, work)
     cdeck, searches = constraint_deck(cell, corner, ins, outs, flop, loads)
     mc = B.timed(f"{cell} {corner.name} constraint searches ({len(searches)} x {ITERS + 2} runs)",
