@@ -77,12 +77,13 @@ def timing(cell_body: str, out: str, related: str, ttype: str) -> str:
 
 
 # ---- the arc re-simulated per cell ------------------------------------------------------------
-def chosen_arc(cell: str) -> tuple[str, str, str, list[dict[str, int]], bool] | None:
-    """(related pin, output, timing_type, side-input conditions, input rises for Q/out rise)
-    for cell_rise, or None for a cell without timing arcs (tie, tap, fill)."""
+def chosen_arc(cell: str) -> tuple[str, str, str, list[dict[str, int]]] | None:
+    """(related pin, output, timing_type, side-input conditions) of the arc whose cell_rise is
+    re-simulated, or None for a cell without timing arcs (tie, tap, fill). The Liberty entry
+    is the worst over the sensitising conditions, so the check takes the worst of them too."""
     lg = cells_mod.logic(cell)
     if lg["flop"]:
-        return lg["flop"]["clocked_on"], "Q", "rising_edge", [], True
+        return lg["flop"]["clocked_on"], "Q", "rising_edge", []
     f = {o: e for o, e in lg["function"].items() if e.strip() not in ("0", "1")}
     if not f:
         return None
@@ -91,7 +92,7 @@ def chosen_arc(cell: str) -> tuple[str, str, str, list[dict[str, int]], bool] | 
     tri = {p for e in lg["three_state"].values() for p in bench.support(e)}
     arcs = [a for a in bench.arcs(f, ins, lg["three_state"]) if a.pin not in tri]
     a = arcs[0]
-    return a.pin, a.out, "combinational", [dict(c.side) for c in a.conds], None
+    return a.pin, a.out, "combinational", [dict(c.side) for c in a.conds]
 
 
 def resim_deck(corner: str, points: dict[str, tuple[float, float]]) -> str:
@@ -103,7 +104,7 @@ def resim_deck(corner: str, points: dict[str, tuple[float, float]]) -> str:
     meas = []
     for cell, (slew, load) in points.items():
         L.append(f".include {pex_netlist(LIB, cell)}")
-        pin, out, ttype, conds, _ = chosen_arc(cell)
+        pin, out, ttype, conds = chosen_arc(cell)
         r = slew * 1e-9 / 0.6
         t0 = 1.0e-9
         lg = cells_mod.logic(cell)
@@ -140,7 +141,7 @@ def check(lib_text: str, sim: dict[str, dict[str, float]]) -> list[str]:
     bad = []
     cells = cells_of(lib_text)
     for cell, ds in sim.items():
-        pin, out, ttype, _, _ = chosen_arc(cell)
+        pin, out, ttype, _ = chosen_arc(cell)
         _, _, rows = table(timing(cells[cell], out, pin, ttype), "cell_rise")
         lib = rows[POINT[0]][POINT[1]]
         got = max(ds.values()) * 1e9

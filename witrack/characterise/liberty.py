@@ -18,6 +18,8 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import hashlib
+import inspect
 import json
 import os
 import re
@@ -478,8 +480,35 @@ def jobs_cap() -> int:
     return max(1, min(caps))
 
 
+def job_key(cell: str, corner_name: str) -> str:
+    """Hash of everything a (cell, corner) result depends on: the extracted netlist, the cell
+    script and CDL, and the characterisation code."""
+    from witrack.characterise import pex_netlist, seqbench, sizing
+    h = hashlib.sha256(corner_name.encode())
+    for f in (pex_netlist(LIB, cell), ROOT / "cells" / f"{cell}.py", ROOT / "cells" / f"{cell}.cdl"):
+        h.update(f.read_bytes())
+    for mod in (B, seqbench, sizing):
+        h.update(inspect.getsource(mod).encode())
+    for fn in (characterise, measure, first_state, tristate_arcs, pins, kind, loads_for, drive):
+        h.update(inspect.getsource(fn).encode())   # not the Liberty writer: it reads results
+    return h.hexdigest()
+
+
 def _job(args):
-    return characterise(*args)
+    """One (cell, corner); the result is kept beside its decks under a hash of its inputs, so a
+    rerun after a failure elsewhere redoes only what changed."""
+    cell, corner_name, workroot = args
+    cache = workroot / corner_name / cell / "result.json"
+    key = job_key(cell, corner_name)
+    if cache.exists():
+        saved = json.loads(cache.read_text())
+        if saved.get("key") == key:
+            print(f"[liberty] {cell} {corner_name}: unchanged inputs, result reused", flush=True)
+            return saved["result"]
+    res = characterise(cell, corner_name, workroot)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"key": key, "result": res}))
+    return res
 
 
 # slowest first, so the pool finishes evenly

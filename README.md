@@ -31,7 +31,8 @@ Python packages (klayout, networkx, PyYAML, pytest) install into `.venv` from `p
 | `witrack/cells.py` | draws cell scripts into `build/<lib>/gds/<lib>__<name>.gds` |
 | `witrack/retarget.py`, `witrack/compact.py` | the retargeter and its constraint-graph compactor |
 | `witrack/views.py` | SITE LEFs and library LEFs (`lef/`), read from the layouts and the hand CDLs |
-| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells |
+| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells; Liberty characterisation (`liberty.py`, `bench.py`, `seqbench.py`) |
+| `lib/` | `wt333__tt_025C_1v80.lib`, `wt333__ss_100C_1v60.lib`: NLDM Liberty from our own ngspice runs (built into `build/wt333/lib/` by `mk/liberty.mk`; `make update-lib` copies a deliberate change here; a test checks they are equal) |
 | `witrack/signoff/` | DRC (Magic, KLayout), extraction, LVS, XOR, tapped rows and arrays, report |
 | `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md` (written by `make`, committed) |
 | `docs/sizing.md` | the sizing study and the library sizing rule (written by `make`) |
