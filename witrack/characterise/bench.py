@@ -246,18 +246,22 @@ def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
     workdir.mkdir(parents=True, exist_ok=True)
     stem = f"{deck.cell}_{deck.title.replace(' ', '_')}"
     sp, log = workdir / f"{stem}.sp", workdir / f"{stem}.log"
-    sp.write_text(deck.text())
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise FileNotFoundError("ngspice not on PATH")
-    # one thread per ngspice: the pool already runs one process per core, and ngspice's
-    # OpenMP device evaluation on a shared machine made a deck 2x slower in wall time
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    with open(log, "w") as fh:
-        rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
-                            cwd=workdir, env=env).returncode
-    if rc != 0:
-        raise RuntimeError(f"ngspice failed (rc={rc}) on {sp}: see {log}")
+    text = deck.text()
+    # the same deck already run to completion: its log is the result (ngspice is deterministic)
+    if not (sp.exists() and sp.read_text() == text and log.exists()
+            and log.read_text().rstrip().endswith(" done")):
+        sp.write_text(text)
+        exe = shutil.which("ngspice")
+        if not exe:
+            raise FileNotFoundError("ngspice not on PATH")
+        # one thread per ngspice: the pool already runs one process per core, and ngspice's
+        # OpenMP device evaluation on a shared machine made a deck 2x slower in wall time
+        env = {**os.environ, "OMP_NUM_THREADS": "1"}
+        with open(log, "w") as fh:
+            rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
+                                cwd=workdir, env=env).returncode
+        if rc != 0:
+            raise RuntimeError(f"ngspice failed (rc={rc}) on {sp}: see {log}")
     return {k: float(v) for k, v in MEAS_RE.findall(log.read_text())}
 
 

@@ -208,7 +208,7 @@ def _control(searches: list[Search], q: str, h: float, tend: float, vdd: float) 
     L = ["set noaskquit"]
     for s in searches:
         L += [f"let lo_{s.key} = {B.fmt(s.lo)}", f"let hi_{s.key} = {B.fmt(s.hi)}",
-              f"let chk_{s.key} = {B.fmt(tend)}"]
+              f"let chk_{s.key} = {B.fmt(tend - 1e-12)}"]
 
     def set_p(expr: str) -> list[str]:
         out = []
