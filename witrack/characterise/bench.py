@@ -237,7 +237,8 @@ def merge(decks: list[Deck], title: str = "all") -> Deck:
     return out
 
 
-MEAS_RE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
+# a whole number only: a model warning on stderr once cut a value line in two
+MEAS_RE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)", re.M)
 
 
 def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
@@ -257,8 +258,8 @@ def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
         # one thread per ngspice: the pool already runs one process per core, and ngspice's
         # OpenMP device evaluation on a shared machine made a deck 2x slower in wall time
         env = {**os.environ, "OMP_NUM_THREADS": "1"}
-        with open(log, "w") as fh:
-            rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
+        with open(log, "w") as fh, open(log.with_suffix(".err"), "w") as fe:
+            rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=fe,
                                 cwd=workdir, env=env).returncode
         if rc != 0:
             raise RuntimeError(f"ngspice failed (rc={rc}) on {sp}: see {log}")
