@@ -242,9 +242,9 @@ def test_yosys_maps_without_warning(corner, tmp_path):
     assert r.returncode == 0, r.stderr[-3000:]
     assert "warning" not in log.lower(), "\n".join(l for l in log.splitlines() if "arning" in l)
     final = log.rsplit("Printing statistics", 1)[-1]          # the last `stat`
-    cells = re.findall(r"^\s+\d+\s+(?:[\d.]+\s+)?(\S+)\s*$", final, re.M)
+    cells = re.findall(rf"^\s+\d+\s+(?:[\d.]+\s+)?((?:\$|{LIB}__)\S+)\s*$", final, re.M)
     assert f"{LIB}__dffr_1" in cells, final
-    assert cells and all(c.startswith(f"{LIB}__") for c in cells), f"unmapped cells: {cells}"
+    assert all(c.startswith(f"{LIB}__") for c in cells), f"unmapped cells: {cells}"
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))

@@ -233,16 +233,16 @@ HEADER = """/* {lib}: witrack wt333 standard cells (SKY130, 3.33 um template), c
  *    sense source, no load C; delay = TE 50 % until the current out of Z has fallen to
  *    {ifrac:g} % of its value at TE 50 % (cell_rise: 0->Z, cell_fall: 1->Z); the same value
  *    for every load (a disable is a gate event);
- *  - flops: see the constraint note in each flop cell.
+ *  - flops: CLK->Q and RESET_B->Q (clear) from 7 x 7 tables; constraints as noted in each
+ *    flop cell.
  */
 """
 
-SEQ_NOTE = """        /* constraints: 3 x 3 (CLK slew x data/reset slew), each found by bisection
-         * ({iters} halvings, {res:.2g} ps) in one ngspice run per cell and corner; pass = Q
-         * crosses 50 % before CLK 50 % + 1.1 x its unconstrained CLK->Q delay (setup, hold,
-         * recovery), Q stays low (removal), Q ends at the captured/cleared value (min pulse
-         * width). */
-"""
+SEQ_NOTE = ("/* constraints: 3 x 3 (CLK slew x D / RESET_B slew; pulse widths: 3 slews), each "
+            "found by bisection ({iters} halvings, all searches of a cell and corner inside one "
+            "ngspice run). Pass: Q crosses 50 % before CLK 50 % + {push} x its unconstrained "
+            "CLK->Q delay (setup, hold, recovery) and ends right (hold); Q stays low (removal); Q "
+            "ends at the captured / cleared value (minimum pulse widths, 50 %-50 % width). */")
 
 
 class W:
@@ -351,6 +351,8 @@ def cell_group(w: W, r: dict, width: float):
     pg_pins(w, r["power"])
     if r["kind"] == "flop":
         f = logic["flop"]
+        from witrack.characterise import seqbench
+        w(SEQ_NOTE.format(iters=seqbench.ITERS, push=seqbench.PUSH))
         w.open("ff (\"IQ\", \"IQN\")")
         for key in ("clocked_on", "next_state", "clear", "preset"):
             if key in f:
