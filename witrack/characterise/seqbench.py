@@ -63,7 +63,10 @@ def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], fl
                 d.body += [f"Vdd{k} vdd{k} 0 {vdd}", f"Vc{k} c{k} 0 {B.pwl(c)}",
                            f"Vd{k} d{k} 0 {B.pwl(dd)}", f"Vr{k} r{k} 0 {B.pwl(rr)}",
                            B.instance(cell, k, conn)]
-                d.body += [f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][li] * 1e-12)}" for o in outs]
+                # only Q carries the table load: a heavy load on TDC_TAP's DO (the flop's own
+                # D) made the fast preset capture miss (its DO arc has its own bench)
+                d.body += [f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][li if o == q else 0] * 1e-12)}"
+                           for o in outs]
             k = f"s{si}l{li}"
             for name, kind, trig, edge_out, a, b in (
                     ("qr", "r", f"v(cr{k}) val={h} rise=1", "rise", t1, t1 + w),
