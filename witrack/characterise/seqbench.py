@@ -57,8 +57,11 @@ def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], fl
                     dd = B.edges(0, [(0.05e-9, fast)], vdd)
                     rr = B.edges(0, [(0.05e-9, fast), (t1 + w, r)], vdd)
                 else:
-                    c = B.edges(0, [(0.3e-9, fast), (0.8e-9, fast), (t1, r)], vdd)
-                    dd = B.edges(0, [(0.05e-9, fast), (1.0e-9, fast)], vdd)
+                    # a flop behind a D buffer (TDC_TAP: an extra output DO) captures later: at
+                    # ss its preset at 0.3 ns missed the buffered D
+                    tp = 0.3e-9 if len(outs) == 1 else 0.8e-9
+                    c = B.edges(0, [(tp, fast), (tp + 0.5e-9, fast), (t1, r)], vdd)
+                    dd = B.edges(0, [(0.05e-9, fast), (tp + 0.7e-9, fast)], vdd)
                     rr = B.edges(0, [(0.05e-9, fast)], vdd)
                 d.body += [f"Vdd{k} vdd{k} 0 {vdd}", f"Vc{k} c{k} 0 {B.pwl(c)}",
                            f"Vd{k} d{k} 0 {B.pwl(dd)}", f"Vr{k} r{k} 0 {B.pwl(rr)}",
