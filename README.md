@@ -34,6 +34,8 @@ Python packages (klayout, networkx, PyYAML, pytest) install into `.venv` from `p
 | `witrack/pin_access.py` | OpenROAD `pin_access` on every wt333 row cell (sky130hs tech LEF, our SITE and LEF; every met1-track alignment, N and FS): each signal pin must have an access point (`make pin_access`, part of `make`) |
 | `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells at the Liberty corners `tt_025C_1v80` and `ss_100C_1v60` (`corners.py` reads models, temperature and supply from the name); energy per transition and leakage of both libraries' extracted cells beside the kit (`energy.py`, `energy_report.py` -> `reports/energy.md`) |
 | `witrack/liberty.py`, `witrack/datasheets.py` | small Liberty reader (kit and our files); datasheet pages `docs/datasheets/<cell>.md` (layout PNGs rendered under `build/datasheets/`) |
+| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells; Liberty characterisation (`liberty.py`, `bench.py`, `seqbench.py`) |
+| `lib/` | `wt333__tt_025C_1v80.lib`, `wt333__ss_100C_1v60.lib`: NLDM Liberty from our own ngspice runs (built into `build/wt333/lib/` by `mk/liberty.mk`; `make update-lib` copies a deliberate change here; a test checks they are equal) |
 | `witrack/signoff/` | DRC (Magic, KLayout), extraction, LVS, XOR, tapped rows and arrays, report |
 | `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `energy.md` (written by `make`, committed) |
 | `docs/sizing.md` | the sizing study and the library sizing rule (written by `make`) |
