@@ -1,0 +1,27 @@
+# Verilog view (verilog/wt333.v, committed) and the extracted-vs-Verilog logic check.
+# The Verilog's specify values come from the committed tt Liberty; the logic check runs one
+# ngspice process per cell and corner (build/logic/<corner>/<cell>.json), so make -j spreads it.
+
+VERILOG_LIBERTY := lib/$(TGT)__tt_025C_1v80.lib
+LOGIC_CORNERS   := tt ss
+LOGIC_JSON      := $(foreach k,$(LOGIC_CORNERS),$(foreach c,$(CELLS),build/logic/$(k)/$(c).json))
+
+.PHONY: verilog logic
+
+verilog: verilog/$(TGT).v
+verilog/$(TGT).v: $(VERILOG_LIBERTY) witrack/verilog.py witrack/libread.py witrack/cells.py $(wildcard cells/*.py) $(wildcard cells/*.cdl) | $(STAMP)
+	$(PY) -m witrack.verilog --lib $(TGT) --liberty $< --out $@
+
+# a logic mismatch still writes its JSON (and fails in the report's test); a tool error fails here
+define LOGICRULE
+build/logic/$(1)/%.json: build/$(TGT)/pex/$(TGT)__%.spice verilog/$(TGT).v witrack/characterise/logic.py witrack/verilog.py cells/%.py cells/%.cdl | $(STAMP)
+	$$(PY) -m witrack.characterise.logic run --cell $$* --corner $(1)
+endef
+$(foreach k,$(LOGIC_CORNERS),$(eval $(call LOGICRULE,$(k))))
+
+logic: reports/logic.md
+reports/logic.md: $(LOGIC_JSON)
+	$(PY) -m witrack.characterise.logic report --out $@
+
+all: verilog/$(TGT).v
+test: reports/logic.md
