@@ -364,9 +364,9 @@ def check_tie(cell: str, corner: Corner, workdir: Path) -> dict:
             "sweep": [{"load_a": i, "v": v, "error_frac": e} for i, v, e in zip(I_TIE_SWEEP, vs, errs)]}
 
 
-def check_physical(cell: str, corner: Corner) -> dict:
+def check_physical(cell: str, corner: Corner, netlist: Path | None = None) -> dict:
     """No devices, and every CDL power port its own extracted port (none shorted together)."""
-    netlist = pex_netlist(LIB, cell)
+    netlist = netlist or pex_netlist(LIB, cell)
     text = netlist.read_text()
     devices = [ln for ln in text.splitlines() if re.match(r"^[XMRDQ]", ln, re.I)]
     ports = pex_ports_of(netlist, cell)
