@@ -32,6 +32,8 @@ Python packages (klayout, networkx, PyYAML, pytest) install into `.venv` from `p
 | `witrack/retarget.py`, `witrack/compact.py` | the retargeter and its constraint-graph compactor |
 | `witrack/views.py` | SITE LEFs and library LEFs (`lef/`), read from the layouts and the hand CDLs |
 | `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells |
+| `witrack/verilog.py`, `witrack/libread.py` | `verilog/wt333.v`: one module per cell (model from the cell script's FUNCTION/THREE_STATE/FLOP, ports in CDL order, power pins under `USE_POWER_PINS`), specify values read from `lib/wt333__tt_025C_1v80.lib` (`make verilog`) |
+| `witrack/characterise/logic.py` | extracted-vs-Verilog check: every cell's extracted netlist in ngspice vs its Verilog in Icarus, tt and ss (`make logic` -> `build/logic/`, `reports/logic.md`) |
 | `witrack/signoff/` | DRC (Magic, KLayout), extraction, LVS, XOR, tapped rows and arrays, report |
 | `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md` (written by `make`, committed) |
 | `docs/sizing.md` | the sizing study and the library sizing rule (written by `make`) |
