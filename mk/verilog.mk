@@ -23,7 +23,5 @@ logic: reports/logic.md
 reports/logic.md: $(LOGIC_JSON)
 	$(PY) -m witrack.characterise.logic report --out $@
 
-# Not yet in `all:`/`test:`: the committed Liberty has no flops yet (the Verilog generator refuses
-# a Liberty that lacks a cell). Once lib/$(TGT)__tt_025C_1v80.lib covers every cell, add:
-#   all: verilog/$(TGT).v
-#   test: reports/logic.md
+all: verilog/$(TGT).v
+test: reports/logic.md
