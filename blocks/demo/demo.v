@@ -1,0 +1,111 @@
+// witrack demo block: a 7-stage DCO, an 8-tap TDC and a counter of DCO cycles, built from
+// wt333 cells. The DCO, the TDC line and the readout are structural instances (named k_*),
+// kept from optimisation by (* keep *) here and set_dont_touch in OpenROAD (dont_touch.tcl);
+// the counter and the control-word decoders are behavioural and synthesised by Yosys.
+// Every row cell of the library is used at least once (tap/fill are placed by the flow).
+
+// DCO ring, the topology proven in reports/dco.md: NAND2_1 enable stage, six DLY_TRIM2 + INV_1
+// stages, then a DLY_COARSE line whose last cell turns the edge around (EN tied 0, RET tied 1).
+module demo_dco (
+    input  wire       en,       // ring runs while 1
+    input  wire [2:0] fine,     // F: thermometer over the trim loads (reports/dco.md)
+    input  wire [1:0] coarse,   // C: number of enabled DLY_COARSE cells
+    output wire       osc       // ring node s0
+);
+    (* keep *) wire [6:0] ring_s;   // inverting-stage outputs
+    (* keep *) wire [5:0] ring_x;   // trim-stage outputs
+    (* keep *) wire [3:0] ring_out; // coarse forward path
+    (* keep *) wire [3:0] ring_ret; // coarse return path
+    wire [5:0] t0, t1;
+    wire [3:0] cen;
+
+    // fine code F -> trim bits: T0 of cells 0..5 for F = 1..6, then T1 of cell 0 for F = 7
+    assign t0 = {fine > 3'd5, fine > 3'd4, fine > 3'd3, fine > 3'd2, fine > 3'd1, fine > 3'd0};
+    assign t1 = {5'b00000, fine == 3'd7};
+    // coarse code C -> cells 0..C-1 enabled; cell 3 is always the turn-around
+    assign cen = {1'b0, coarse > 2'd2, coarse > 2'd1, coarse > 2'd0};
+
+    (* keep *) wt333__nand2_1 k_dco_nand (.A(en), .B(ring_ret[0]), .Y(ring_s[0]));
+    genvar i;
+    generate
+        for (i = 0; i < 6; i = i + 1) begin : stage
+            (* keep *) wt333__dly_trim2 k_dco_trim (.A(ring_s[i]), .T0(t0[i]), .T1(t1[i]), .X(ring_x[i]));
+            (* keep *) wt333__inv_1     k_dco_inv  (.A(ring_x[i]), .Y(ring_s[i+1]));
+        end
+        for (i = 0; i < 4; i = i + 1) begin : coarse_line
+            (* keep *) wt333__dly_coarse k_dco_coarse (
+                .IN(i == 0 ? ring_s[6] : ring_out[i-1]), .EN(cen[i]),
+                .RET(i == 3 ? 1'b1 : ring_ret[i+1]), .OUT(ring_out[i]), .RETO(ring_ret[i]));
+        end
+    endgenerate
+    assign osc = ring_s[0];
+endmodule
+
+// TDC: START, delayed by a DLY_TRIM1 (offset trim), runs down 8 TDC_TAP cells; each samples
+// its D on the sampling clock: Q is a thermometer code of START's arrival.
+module demo_tdc (
+    input  wire       start,
+    input  wire       start_trim,
+    input  wire       sclk,
+    input  wire       rst_n,
+    output wire [7:0] q
+);
+    (* keep *) wire [8:0] tdc_d;
+    (* keep *) wt333__dly_trim1 k_tdc_trim (.A(start), .T0(start_trim), .X(tdc_d[0]));
+    genvar i;
+    generate
+        for (i = 0; i < 8; i = i + 1) begin : tap
+            (* keep *) wt333__tdc_tap k_tdc_tap (.D(tdc_d[i]), .DO(tdc_d[i+1]), .CLK(sclk),
+                                                 .RESET_B(rst_n), .Q(q[i]));
+        end
+    endgenerate
+endmodule
+
+module demo (
+    input  wire       en,
+    input  wire [2:0] fine,
+    input  wire [1:0] coarse,
+    input  wire       rst_n,
+    input  wire       start,
+    input  wire       start_trim,
+    input  wire       sclk,
+    input  wire       sel,        // readout: 0 = counter, 1 = TDC edge code
+    input  wire       oe,         // tri-state bus enable
+    output wire [7:0] dout,       // readout, buffered
+    output wire [3:0] bus,        // inverted low nibble of the readout on a tri-state bus
+    output wire       dco_clk     // DCO clock, buffered
+);
+    wire osc, osc_n;
+    (* keep *) wire dco_buf;
+    wire [7:0] q, edge_code, rd;
+    reg  [7:0] count;
+
+    demo_dco dco (.en(en), .fine(fine), .coarse(coarse), .osc(osc));
+    // clock path: INV_2 isolates the ring node, INV_4 drives the CLKBUF_4 of the counter clock
+    (* keep *) wt333__inv_2    k_clk_inv2 (.A(osc), .Y(osc_n));
+    (* keep *) wt333__inv_4    k_clk_inv4 (.A(osc_n), .Y(dco_buf));
+    (* keep *) wt333__clkbuf_4 k_clk_buf  (.A(dco_buf), .X(dco_clk));
+
+    // counter of DCO cycles (behavioural: DFFR_1 and logic from synthesis)
+    always @(posedge dco_clk or negedge rst_n)
+        if (!rst_n) count <= 8'd0;
+        else        count <= count + 8'd1;
+
+    demo_tdc tdc (.start(start), .start_trim(start_trim), .sclk(sclk), .rst_n(rst_n), .q(q));
+
+    // thermometer -> one-hot edge code: XOR2_1 of neighbouring taps (bit 7: last tap alone)
+    genvar i;
+    generate
+        for (i = 0; i < 7; i = i + 1) begin : enc
+            (* keep *) wt333__xor2_1 k_enc_xor (.A(q[i]), .B(q[i+1]), .X(edge_code[i]));
+        end
+        for (i = 0; i < 8; i = i + 1) begin : rdo
+            (* keep *) wt333__mux2_1 k_rd_mux (.A0(count[i]), .A1(edge_code[i]), .S(sel), .X(rd[i]));
+            (* keep *) wt333__buf_2  k_rd_buf (.A(rd[i]), .X(dout[i]));
+        end
+        for (i = 0; i < 4; i = i + 1) begin : bus_drv
+            (* keep *) wt333__einv_1 k_bus_einv (.A(rd[i]), .TE(oe), .Z(bus[i]));
+        end
+    endgenerate
+    assign edge_code[7] = q[7];
+endmodule

@@ -1,0 +1,360 @@
+"""The demo block (blocks/demo) through Yosys + OpenROAD (ORFS, PLATFORM sky130hs) and its
+sign-off with our own harness: ORFS has no DRC/LVS deck on sky130hs, so the merged GDS is
+checked by Magic full DRC and the kit KLayout deck, netgen compares the Magic-extracted block
+with the powered final Verilog plus our CDLs, and OpenSTA reads our Liberty at both corners.
+
+    python -m witrack.block flow     [--lib LIB]   # ORFS, stage by stage -> build/block/flow.json
+    python -m witrack.block signoff                # checks            -> build/block/signoff.json
+    python -m witrack.block report                 # reports/block.md
+
+Every step prints what it runs and how long it took; the JSON files keep the figures so the
+reports and tests read them without rerunning a tool.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from witrack import ROOT
+from witrack.signoff import klayout_drc, magic
+from witrack.signoff.lvs import setup as netgen_setup
+from witrack.signoff.result import run, write_json
+from witrack.signoff.tools import ToolError, require
+
+LIB = "wt333"
+DESIGN = "demo"
+SRC = ROOT / "blocks" / DESIGN
+OUT = ROOT / "build" / "block"
+WORK = OUT / "orfs"
+RESULTS = WORK / "results" / "sky130hs" / DESIGN / "base"
+REPORTS = WORK / "reports" / "sky130hs" / DESIGN / "base"
+LOGS = WORK / "logs" / "sky130hs" / DESIGN / "base"
+CORNERS = {"tt_025C_1v80": ROOT / "lib" / f"{LIB}__tt_025C_1v80.lib",
+           "ss_100C_1v60": ROOT / "lib" / f"{LIB}__ss_100C_1v60.lib"}
+STAGE_TIMEOUT = 900
+"""Seconds one ORFS stage may take: the whole block runs in a few minutes, a stage past this hangs."""
+STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
+ROUTE_LAYERS = {(66, 20): "poly", (67, 20): "li1", (68, 20): "met1", (69, 20): "met2",
+                (70, 20): "met3", (71, 20): "met4", (72, 20): "met5"}
+"""GDS layers a correctly merged block must carry its routing on (drawing datatype 20)."""
+
+
+def log(msg: str) -> None:
+    print(f"[block] {msg}", flush=True)
+
+
+def site_lef() -> Path:
+    """SC_LEF with our SITE first: ORFS reads one SC_LEF, and its MACROs name SITE wt333_site,
+    which the sky130hs tech LEF does not define."""
+    site = (ROOT / "lef" / f"{LIB}_site.lef").read_text()
+    lib = (ROOT / "lef" / f"{LIB}.lef").read_text()
+    site_body = site[site.index("SITE "):site.index("END LIBRARY")]
+    head_end = lib.index("MACRO ")
+    out = OUT / f"{LIB}_with_site.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(lib[:head_end] + site_body + "\n" + lib[head_end:])
+    return out
+
+
+def orfs_env(lib: Path) -> list[str]:
+    """make variables for the design config (blocks/demo/config.mk reads them)."""
+    return [f"WITRACK_ROOT={ROOT}", f"WITRACK_LEF={site_lef()}", f"WITRACK_LIB={lib.resolve()}"]
+
+
+def flow(lib: Path, cores: int) -> dict:
+    """Run ORFS stage by stage from scratch (a stale run dir could mask a changed input)."""
+    if not lib.exists():
+        raise FileNotFoundError(f"Liberty {lib} missing: the flow maps to our own Liberty only")
+    require("yosys", "openroad", "klayout")
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise ToolError("FLOW_HOME is not set (OpenROAD-flow-scripts/flow)")
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    base = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={SRC / 'config.mk'}",
+            f"WORK_HOME={WORK}", f"NUM_CORES={cores}", *orfs_env(lib)]
+    times: dict[str, float] = {}
+    for stage in STAGES:
+        log(f"ORFS {stage} ...")
+        t0 = time.monotonic()
+        p = subprocess.run(base + [stage], cwd=flow_home, stdin=subprocess.DEVNULL,
+                           capture_output=True, text=True, timeout=STAGE_TIMEOUT)
+        times[stage] = round(time.monotonic() - t0, 1)
+        (OUT / f"orfs_{stage}.log").write_text(p.stdout + p.stderr)
+        if p.returncode != 0:
+            tail = "\n".join((p.stdout + p.stderr).splitlines()[-40:])
+            raise ToolError(f"ORFS {stage} failed after {times[stage]} s "
+                            f"(log build/block/orfs_{stage}.log):\n{tail}")
+        log(f"ORFS {stage} done in {times[stage]} s")
+    return write_json(OUT / "flow.json", {"lib": str(lib), "cores": cores, "seconds": times})
+
+
+# ---- sign-off -------------------------------------------------------------------------------
+def route_drc() -> int:
+    """Violations left by the detailed router: the items of 5_route_drc.rpt (ORFS writes the
+    file only when violations remain, so its absence next to a finished route means 0)."""
+    if not (RESULTS / "5_route.odb").exists():
+        raise ToolError("no 5_route.odb: run the flow first")
+    rpt = REPORTS / "5_route_drc.rpt"
+    if not rpt.exists():
+        return 0
+    return len(re.findall(r"^\s*violation type:", rpt.read_text(), re.M))
+
+
+def openroad_dump() -> dict:
+    """From the final odb: the powered netlist (for LVS) and the instance count per master."""
+    counts = OUT / "instances.json"
+    script = f"""
+read_db {RESULTS / '6_final.odb'}
+write_verilog -include_pwr_gnd {OUT / 'demo_pwr.v'}
+set f [open {counts} w]
+puts $f "\\{{"
+set first 1
+set n [dict create]
+foreach inst [[ord::get_db_block] getInsts] {{ dict incr n [[$inst getMaster] getName] }}
+dict for {{k v}} $n {{ if {{!$first}} {{ puts $f "," }}; set first 0; puts -nonewline $f "\\"$k\\": $v" }}
+puts $f "\\}}"
+close $f
+set core [ord::get_db_core]
+set die [[ord::get_db_block] getDieArea]
+set g [open {OUT / 'die.json'} w]
+puts $g "{{\\"die_um\\": \\[[expr {{[$die dx] / 1000.0}}], [expr {{[$die dy] / 1000.0}}]\\], \\"core_um\\": \\[[expr {{[$core dx] / 1000.0}}], [expr {{[$core dy] / 1000.0}}]\\]}}"
+close $g
+"""
+    with tempfile.TemporaryDirectory(prefix="witrack-or-") as d:
+        Path(d, "dump.tcl").write_text(script)
+        run(["openroad", "-no_init", "-exit", "dump.tcl"], "openroad", "final odb dump", Path(d))
+    return {"instances": json.loads(counts.read_text()), **json.loads((OUT / "die.json").read_text())}
+
+
+def gds_layers(gds: Path) -> dict:
+    """Routing layers present in the merged GDS: met1..met5 must be on their sky130 numbers,
+    and no shapes on 1/0..12/0 (what sky130hs.lyt's empty DEF map produces)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(DESIGN)
+    present = {(i.layer, i.datatype) for i in (ly.get_info(li) for li in ly.layer_indexes())
+               if not top.begin_shapes_rec(ly.layer(i)).at_end()}
+    bad = sorted(f"{l}/{d}" for l, d in present if d == 0 and 1 <= l <= 12)
+    have = {name for key, name in ROUTE_LAYERS.items() if key in present}
+    need = {"li1", "met1", "met2", "met3"}
+    return {"routing_layers": sorted(have), "bad_layers": bad,
+            "pass": need <= have and not bad}
+
+
+def schematic() -> Path:
+    """One SPICE file of every cell CDL with subckts renamed to the library's cell names, the
+    cells the powered Verilog instantiates."""
+    parts = []
+    for cdl in sorted((ROOT / "cells").glob("*.cdl")):
+        text = cdl.read_text()
+        parts.append(re.sub(rf"^\.subckt\s+{re.escape(cdl.stem)}\b", f".subckt {LIB}__{cdl.stem}",
+                            text, flags=re.M | re.I))
+    out = OUT / f"{LIB}_cells.spice"
+    out.write_text("\n".join(parts))
+    return out
+
+
+def extract(gds: Path, out: Path) -> Path:
+    """LVS netlist of the routed block, parasitics off (the same result, ~100x faster)."""
+    spice = magic._magic(f"""
+gds read {{{gds.resolve()}}}
+load {DESIGN}
+select top cell
+extract path .
+extract no capacitance
+extract no coupling
+extract no resistance
+extract no adjust
+extract all
+ext2spice lvs
+ext2spice -o answer
+""", f"extraction of {DESIGN}", "answer")
+    out.write_text(spice)
+    return out
+
+
+def block_lvs(layout: Path, verilog: Path, cells: Path) -> dict:
+    """netgen: extracted block vs powered Verilog + cell CDLs. netgen exits 0 on a mismatch:
+    the verdict is the report's final line AND a clean top-cell JSON entry."""
+    with tempfile.TemporaryDirectory(prefix="witrack-blvs-") as d:
+        Path(d, "run.tcl").write_text(
+            f"set lay [readnet spice {{{layout.resolve()}}}]\n"
+            f"set sch [readnet spice {{{cells.resolve()}}}]\n"
+            f"readnet verilog {{{verilog.resolve()}}} $sch\n"
+            f"lvs \"$lay {DESIGN}\" \"$sch {DESIGN}\" {{{netgen_setup()}}} report.txt -json\n")
+        out = run(["netgen", "-batch", "source", "run.tcl"], "netgen", f"LVS of {DESIGN}", Path(d))
+        try:
+            report = Path(d, "report.txt").read_text()
+            top = json.loads(Path(d, "report.json").read_text())[-1]
+        except (OSError, ValueError, IndexError) as e:
+            raise ToolError(f"netgen LVS of {DESIGN} produced no report:\n{out[-3000:]}") from e
+        shutil.copy(Path(d, "report.txt"), OUT / "lvs_report.txt")
+    match = "Final result: Circuits match uniquely." in report
+    devs = [sum(n for _, n in side) for side in top.get("devices", [[], []])]
+    clean = (not top.get("badnets") and not top.get("badelements") and devs[0] == devs[1]
+             and top.get("nets", [0, 1])[0] == top.get("nets", [0, 1])[1])
+    return {"pass": match and clean, "match_uniquely": match, "devices": devs,
+            "nets": top.get("nets"), "badnets": len(top.get("badnets", [])),
+            "badelements": len(top.get("badelements", []))}
+
+
+def sta(corner: str, lib: Path) -> dict:
+    """OpenSTA on the final netlist with our Liberty of one corner: worst setup/hold slack,
+    TNS, and whether reading and linking raised any error."""
+    if not lib.exists():
+        return {"read": False, "error": f"{lib} missing"}
+    spef = RESULTS / "6_final.spef"
+    script = f"""
+read_liberty {lib}
+read_verilog {RESULTS / '6_final.v'}
+link_design {DESIGN}
+read_sdc {RESULTS / '6_final.sdc'}
+{f'read_spef {spef}' if spef.exists() else ''}
+report_checks -path_delay max -format full_clock_expanded
+report_checks -path_delay min
+puts "WITRACK wns [sta::worst_slack_cmd max] whs [sta::worst_slack_cmd min] tns [sta::total_negative_slack_cmd max]"
+"""
+    with tempfile.TemporaryDirectory(prefix="witrack-sta-") as d:
+        Path(d, "sta.tcl").write_text(script)
+        p = subprocess.run(["sta", "-no_init", "-exit", "sta.tcl"], cwd=d, stdin=subprocess.DEVNULL,
+                           capture_output=True, text=True, timeout=600)
+    text = p.stdout + p.stderr
+    (OUT / f"sta_{corner}.log").write_text(text)
+    m = re.search(r"WITRACK wns (\S+) whs (\S+) tns (\S+)", text)
+    errors = [l for l in text.splitlines() if l.startswith("Error")]
+    if p.returncode != 0 or not m:
+        return {"read": False, "error": "\n".join(errors or text.splitlines()[-10:])}
+    return {"read": not errors, "errors": errors, "wns_ns": float(m.group(1)),
+            "whs_ns": float(m.group(2)), "tns_ns": float(m.group(3)),
+            "warnings": sum(1 for l in text.splitlines() if l.startswith("Warning"))}
+
+
+def timed(name: str, fn, *args):
+    log(f"{name} ...")
+    t0 = time.monotonic()
+    r = fn(*args)
+    dt = round(time.monotonic() - t0, 1)
+    log(f"{name} done in {dt} s")
+    return r, dt
+
+
+def signoff() -> dict:
+    require("magic", "netgen", "klayout", "openroad", "sta")
+    gds = RESULTS / "6_final.gds"
+    if not gds.exists():
+        raise ToolError(f"{gds} missing: run `python -m witrack.block flow` first")
+    secs: dict[str, float] = {}
+    res: dict = {"gds": str(gds)}
+    res["route_drc"], secs["route_drc"] = timed("route DRC count", route_drc)
+    res["odb"], secs["odb_dump"] = timed("netlist + instance counts", openroad_dump)
+    res["layers"], secs["layers"] = timed("GDS layer check", gds_layers, gds)
+    res["magic_drc"], secs["magic_drc"] = timed("Magic DRC", magic.drc, gds, DESIGN)
+    res["magic_drc"].pop("boxes")
+    res["klayout_drc"], secs["klayout_drc"] = timed("KLayout DRC", klayout_drc.drc, gds, DESIGN)
+    ext, secs["extract"] = timed("Magic extraction", extract, gds, OUT / "demo_extracted.spice")
+    res["lvs"], secs["lvs"] = timed("netgen LVS", block_lvs, ext, OUT / "demo_pwr.v", schematic())
+    res["sta"] = {}
+    for corner, lib in CORNERS.items():
+        res["sta"][corner], secs[f"sta_{corner}"] = timed(f"OpenSTA {corner}", sta, corner, lib)
+    res["seconds"] = secs
+    res["pass"] = (res["route_drc"] == 0 and res["layers"]["pass"] and res["magic_drc"]["pass"]
+                   and res["klayout_drc"]["pass"] and res["lvs"]["pass"]
+                   and all(s.get("read") for s in res["sta"].values()))
+    return write_json(OUT / "signoff.json", res)
+
+
+# ---- report ---------------------------------------------------------------------------------
+def row_cells() -> list[str]:
+    """Cells a design instantiates for logic: everything but tap and fillers (placed by the flow)."""
+    return sorted(p.stem for p in (ROOT / "cells").glob("*.cdl")
+                  if p.stem != "tap" and not p.stem.startswith("fill_"))
+
+
+def cell_areas() -> dict[str, float]:
+    """Cell area (um^2) from the library LEF's SIZE (width x height)."""
+    text = (ROOT / "lef" / f"{LIB}.lef").read_text()
+    return {m.group(1): float(m.group(2)) * float(m.group(3)) for m in
+            re.finditer(rf"MACRO {LIB}__(\S+).*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)}
+
+
+def report(out: Path) -> None:
+    fl = json.loads((OUT / "flow.json").read_text())
+    so = json.loads((OUT / "signoff.json").read_text())
+    counts = {k.removeprefix(f"{LIB}__"): v for k, v in so["odb"]["instances"].items()}
+    area = cell_areas()
+    cell_area = sum(area[c] * n for c, n in counts.items())
+    logic_area = sum(area[c] * n for c, n in counts.items() if c in row_cells())
+    die, core = so["odb"]["die_um"], so["odb"]["core_um"]
+    unused = [c for c in row_cells() if not counts.get(c)]
+    ok = lambda b: "pass" if b else "FAIL"  # noqa: E731
+    L = ["# Demo block (generated by `python -m witrack.block report`; do not edit)", "",
+         f"blocks/demo through Yosys + OpenROAD (ORFS, PLATFORM sky130hs layers/tracks/pdn/RC) with "
+         f"the wt333 LEF/GDS/SITE/TAP/FILL/TIE and Liberty `{Path(fl['lib']).name}`; "
+         f"NUM_CORES={fl['cores']}.", "",
+         "## Size", "",
+         f"- die {die[0]:.2f} x {die[1]:.2f} um, core {core[0]:.2f} x {core[1]:.2f} um "
+         f"({core[0] * core[1]:.1f} um^2)",
+         f"- instances: {sum(counts.values())} in total, {sum(counts.get(c, 0) for c in row_cells())} "
+         f"logic (row cells), {counts.get('tap', 0)} tap, "
+         f"{sum(v for c, v in counts.items() if c.startswith('fill_'))} fill",
+         f"- logic cell area {logic_area:.1f} um^2; utilisation (logic / core) "
+         f"{100 * logic_area / (core[0] * core[1]):.1f} %; with tap and fill {cell_area:.1f} um^2",
+         f"- row cells used: {len(row_cells()) - len(unused)} of {len(row_cells())}"
+         + (f" (unused: {', '.join(unused)})" if unused else " (all)"), "",
+         "| cell | instances |", "|---|---|"]
+    L += [f"| {c} | {n} |" for c, n in sorted(counts.items())]
+    m, k, v = so["magic_drc"], so["klayout_drc"], so["lvs"]
+    L += ["", "## Sign-off", "", "| check | result | figure |", "|---|---|---|",
+          f"| OpenROAD detailed-route DRC | {ok(so['route_drc'] == 0)} | {so['route_drc']} violations |",
+          f"| merged GDS layers | {ok(so['layers']['pass'])} | {', '.join(so['layers']['routing_layers'])}"
+          f"{'; bad ' + ', '.join(so['layers']['bad_layers']) if so['layers']['bad_layers'] else ''} |",
+          f"| Magic DRC, drc(full) | {ok(m['pass'])} | {m['count']} errors {m['rules'] or ''} |",
+          f"| KLayout kit deck (feol, beol, offgrid) | {ok(k['pass'])} | {k['count']} errors {k['rules'] or ''} |",
+          f"| netgen LVS, extracted vs powered Verilog + CDLs | {ok(v['pass'])} | "
+          f"{'match uniquely' if v['match_uniquely'] else 'no unique match'}; devices {v['devices']}, nets {v['nets']} |"]
+    for corner, s in so["sta"].items():
+        fig = (f"WNS {s['wns_ns']:.3f} ns, worst hold {s['whs_ns']:.3f} ns, TNS {s['tns_ns']:.3f} ns"
+               if s.get("read") else s.get("error", ""))
+        L.append(f"| OpenSTA, Liberty {corner} | {ok(s.get('read'))} | {fig} |")
+    L += ["", "Timing: clocks `sclk` 5.0 ns (TDC sampling, I/O) and `dco` 2.5 ns (at the DCO clock "
+          "buffer's output, counter); the DCO ring is a combinational loop and is broken by STA, "
+          "not timed (its frequency is in reports/dco.md).", "",
+          "## Run time (s)", "", "| stage | seconds |", "|---|---|"]
+    L += [f"| ORFS {s} | {t} |" for s, t in fl["seconds"].items()]
+    L += [f"| {s} | {t} |" for s, t in so["seconds"].items()]
+    L += [f"| total | {sum(fl['seconds'].values()) + sum(so['seconds'].values()):.1f} |", ""]
+    out.write_text("\n".join(L))
+    log(f"wrote {out}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="witrack.block", description=__doc__.splitlines()[0])
+    ap.add_argument("cmd", choices=["flow", "signoff", "report"])
+    ap.add_argument("--lib", type=Path, default=CORNERS["tt_025C_1v80"], help="Liberty for synthesis/P&R")
+    ap.add_argument("--cores", type=int, default=min(3, os.cpu_count() or 1))
+    ap.add_argument("--out", type=Path, default=ROOT / "reports" / "block.md")
+    a = ap.parse_args(argv)
+    if a.cmd == "flow":
+        flow(a.lib, a.cores)
+    elif a.cmd == "signoff":
+        r = signoff()
+        log(f"sign-off {'PASS' if r['pass'] else 'FAIL'}")
+        return 0 if r["pass"] else 1
+    else:
+        report(a.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
