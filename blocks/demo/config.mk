@@ -40,12 +40,12 @@ export SYNTH_HIERARCHICAL = 0
 
 # structural instances (k_*) and ring/TDC nets are dont_touch from synthesis on (the flag is
 # kept in the odb), released around pdn, whose global connections edit their power pins, and
-# around CTS, which reconnects the TDC taps' and counter's CLK pins to its tree
+# for the TDC taps (clock sinks) around CTS, which reconnects their CLK pins to its tree
 export POST_SYNTH_TCL = $(WITRACK_ROOT)/blocks/demo/dont_touch.tcl
 export PRE_PDN_TCL    = $(WITRACK_ROOT)/blocks/demo/release.tcl
 export POST_PDN_TCL   = $(WITRACK_ROOT)/blocks/demo/dont_touch.tcl
-export PRE_CTS_TCL    = $(WITRACK_ROOT)/blocks/demo/release.tcl
-export POST_CTS_TCL   = $(WITRACK_ROOT)/blocks/demo/dont_touch.tcl
+export PRE_CTS_TCL    = $(WITRACK_ROOT)/blocks/demo/cts_release.tcl
+export POST_CTS_TCL   = $(WITRACK_ROOT)/blocks/demo/cts_post.tcl
 
 # a block of ~100 cells gains nothing from timing-driven placement, and its repair loop
 # spun for minutes on the DCO's combinational loops
