@@ -235,8 +235,8 @@ puts "WITRACK wns [sta::worst_slack_cmd max] whs [sta::worst_slack_cmd min] tns 
     errors = [l for l in text.splitlines() if l.startswith("Error")]
     if p.returncode != 0 or not m:
         return {"read": False, "error": "\n".join(errors or text.splitlines()[-10:])}
-    return {"read": not errors, "errors": errors, "wns_ns": float(m.group(1)),
-            "whs_ns": float(m.group(2)), "tns_ns": float(m.group(3)),
+    ns = [float(m.group(k)) * 1e9 for k in (1, 2, 3)]  # the sta:: commands answer in seconds
+    return {"read": not errors, "errors": errors, "wns_ns": ns[0], "whs_ns": ns[1], "tns_ns": ns[2],
             "warnings": sum(1 for l in text.splitlines() if l.startswith("Warning"))}
 
 
@@ -254,6 +254,7 @@ def signoff() -> dict:
     gds = RESULTS / "6_final.gds"
     if not gds.exists():
         raise ToolError(f"{gds} missing: run `python -m witrack.block flow` first")
+    (OUT / "signoff.json").unlink(missing_ok=True)  # a crash must not leave an old verdict
     secs: dict[str, float] = {}
     res: dict = {"gds": str(gds)}
     res["route_drc"], secs["route_drc"] = timed("route DRC count", route_drc)

@@ -1,0 +1,194 @@
+"""The routed demo block (build/block, made by `make reports/block.md`): its sign-off figures,
+the use of every row cell, the importance report's agreement with the netlist, and planted
+faults that the block-level checks must catch. The faults damage COPIES of the built block's
+netlists or GDS (no re-route); each runs the undamaged input as a control first, so a pass
+means the fault, not the block, was caught.
+"""
+import json
+import re
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from witrack import ROOT, block, importance
+from witrack.retarget import retarget
+from witrack.signoff import klayout_drc, layout, magic
+
+OUT = block.OUT
+SO = OUT / "signoff.json"
+
+
+@pytest.fixture(scope="module")
+def signoff() -> dict:
+    if not SO.exists():
+        raise FileNotFoundError(f"{SO} missing: run `make reports/block.md` first")
+    return json.loads(SO.read_text())
+
+
+def netlist_counts() -> Counter:
+    """Instances per cell in the powered final Verilog, counted independently of the odb dump."""
+    text = (OUT / "demo_pwr.v").read_text()
+    return Counter(m.group(1) for m in re.finditer(rf"^\s*{block.LIB}__(\w+)\s+\S+\s*\(", text, re.M))
+
+
+# ---- figures of the real block ----------------------------------------------------------------
+def test_route_drc_zero(signoff):
+    assert signoff["route_drc"] == 0
+
+
+def test_merged_gds_has_routing_on_sky130_layers(signoff):
+    assert signoff["layers"]["pass"], signoff["layers"]
+    assert {"met1", "met2", "met3"} <= set(signoff["layers"]["routing_layers"])
+
+
+def test_magic_and_klayout_drc_zero(signoff):
+    assert signoff["magic_drc"]["count"] == 0 and signoff["magic_drc"]["pass"]
+    assert signoff["klayout_drc"]["count"] == 0 and signoff["klayout_drc"]["pass"]
+
+
+def test_lvs_matches_uniquely(signoff):
+    lvs = signoff["lvs"]
+    assert lvs["pass"] and lvs["match_uniquely"]
+    assert lvs["devices"][0] == lvs["devices"][1] > 0
+
+
+def test_sta_reads_both_corners(signoff):
+    for corner, s in signoff["sta"].items():
+        assert s.get("read"), f"{corner}: {s}"
+        assert not s["errors"]
+
+
+def test_every_row_cell_instantiated(signoff):
+    counts = netlist_counts()
+    missing = [c for c in block.row_cells() if counts[c] == 0]
+    assert not missing, f"row cells not in the routed block: {missing}"
+    assert counts["tap"] > 0 and any(counts[c] for c in counts if c.startswith("fill_"))
+
+
+def test_odb_counts_equal_netlist_counts(signoff):
+    odb = {k.removeprefix(f"{block.LIB}__"): v for k, v in signoff["odb"]["instances"].items()}
+    assert odb == dict(netlist_counts())
+
+
+def test_importance_report_matches_netlist():
+    """Every row of reports/importance.md: use = netlist count, importance = use x LEF area."""
+    counts, area = netlist_counts(), block.cell_areas()
+    text = (ROOT / "reports" / "importance.md").read_text()
+    rows = re.findall(r"^\| (\d+) \| (\w+) \| (\d+) \| ([0-9.]+) \| ([0-9.]+) \|", text, re.M)
+    assert {r[1] for r in rows} == set(block.row_cells())
+    for _, cell, use, a, imp in rows:
+        assert int(use) == counts[cell], cell
+        assert float(a) == pytest.approx(area[cell], abs=0.01)
+        assert float(imp) == pytest.approx(counts[cell] * area[cell], abs=0.05)
+    imps = [float(r[4]) for r in rows]
+    assert imps == sorted(imps, reverse=True)
+    assert "/ INV_1" in text and "/ top" in text and "80 %" in text and "weighted by importance" in text
+
+
+def test_importance_normalisations():
+    rows = importance.table({"inv_1": 4, "dffr_1": 2, "buf_2": 0}, {"inv_1": 2.0, "dffr_1": 10.0, "buf_2": 3.0})
+    assert [r["cell"] for r in rows] == ["dffr_1", "inv_1", "buf_2"]
+    assert rows[0]["imp_inv"] == pytest.approx(2.5) and rows[0]["imp_top"] == 1.0
+    assert rows[1]["use_top"] == 1.0 and rows[0]["use_inv"] == pytest.approx(0.5)
+    p = importance.pareto([r for r in rows if r["use"]], "importance")
+    assert p["top20_types"] == 1 and p["top20_share"] == pytest.approx(20 / 28)
+
+
+# ---- planted faults ------------------------------------------------------------------------
+def swapped_mux_verilog(tmp: Path) -> Path:
+    """Powered Verilog with one MUX2_1's select and data-0 nets exchanged."""
+    text = (OUT / "demo_pwr.v").read_text()
+    m = re.search(rf"{block.LIB}__mux2_1\s+\S+\s*\((.*?)\);", text, re.S)
+    body = m.group(1)
+    s = re.search(r"\.S\(([^()]*)\)", body).group(1)
+    a0 = re.search(r"\.A0\(([^()]*)\)", body).group(1)
+    new = body.replace(f".S({s})", "@S@").replace(f".A0({a0})", f".A0({s})").replace("@S@", f".S({a0})")
+    assert new != body
+    out = tmp / "demo_pwr.v"
+    out.write_text(text[:m.start(1)] + new + text[m.end(1):])
+    return out
+
+
+def test_block_lvs_catches_mux_select_data_swap(tmp_path):
+    ext, cells = OUT / "demo_extracted.spice", block.schematic()
+    assert block.block_lvs(ext, OUT / "demo_pwr.v", cells)["pass"]  # control
+    assert not block.block_lvs(ext, swapped_mux_verilog(tmp_path), cells)["pass"]
+
+
+def test_block_lvs_catches_delay_stage_internal_node_cut(tmp_path):
+    """DLY_TRIM2's internal node N (the one the trim loads switch onto) cut between its driver
+    and its load in the schematic the block is compared with."""
+    cells = block.schematic()
+    text = cells.read_text()
+    start = text.index(f".subckt {block.LIB}__dly_trim2 ")
+    end = text.index(".ends", start)
+    sub = text[start:end].splitlines()
+    i = next(k for k, l in enumerate(sub) if l.startswith("X") and " N " in f" {l} ")
+    sub[i] = " ".join("N_cut" if t == "N" else t for t in sub[i].split())
+    cut = tmp_path / "cells.spice"
+    cut.write_text(text[:start] + "\n".join(sub) + "\n" + text[end:])
+    ext = OUT / "demo_extracted.spice"
+    assert block.block_lvs(ext, OUT / "demo_pwr.v", cells)["pass"]  # control
+    assert not block.block_lvs(ext, OUT / "demo_pwr.v", cut)["pass"]
+
+
+def test_block_lvs_catches_cut_ring_in_layout(tmp_path):
+    """The extracted block with one DCO ring net split at one of its pins (an open in the route)."""
+    ext = (OUT / "demo_extracted.spice").read_text()
+    lines = ext.splitlines()
+    i = next(k for k, l in enumerate(lines) if l.startswith("X") and "dly_trim2" in l)
+    toks = lines[i].split()
+    j = next(k for k, t in enumerate(toks[1:], 1) if t not in ("VDD", "VSS"))
+    toks[j] = toks[j] + "_open"
+    lines[i] = " ".join(toks)
+    bad = tmp_path / "ext.spice"
+    bad.write_text("\n".join(lines) + "\n")
+    assert block.block_lvs(OUT / "demo_extracted.spice", OUT / "demo_pwr.v", block.schematic())["pass"]  # control
+    assert not block.block_lvs(bad, OUT / "demo_pwr.v", block.schematic())["pass"]
+
+
+MET1_CELLS = ["mux2_1", "xor2_1", "dly_trim2"]
+
+
+@pytest.fixture(scope="module")
+def lowered_met1(tmp_path_factory) -> Path:
+    """Cells with met1 retargeted again under a rule table whose met1 spacing m1.2 is halved."""
+    d = tmp_path_factory.mktemp("m1")
+    table = (ROOT / "rules" / "sky130.yaml").read_text()
+    lowered = re.sub(r"^m1\.2: 0\.14\b", "m1.2: 0.07", table, flags=re.M)
+    assert lowered != table
+    (d / "rules.yaml").write_text(lowered)
+    for c in MET1_CELLS:
+        retarget(c, "wt272", block.LIB, rules_path=d / "rules.yaml", out_dir=d)
+    return d
+
+
+@pytest.mark.parametrize("cell", MET1_CELLS)
+def test_lowered_met1_spacing_fails_drc_on_rebuilt_cell(lowered_met1, cell):
+    name = f"{block.LIB}__{cell}"
+    tap = ROOT / "build" / block.LIB / "gds" / f"{block.LIB}__tap.gds"
+    gds = layout.tapped(lowered_met1 / f"{name}.gds", tap, lowered_met1 / f"{name}_tapped.gds")
+    m, k = magic.drc(gds, f"{name}_tapped"), klayout_drc.drc(gds, f"{name}_tapped")
+    assert any("met1.2" in r for r in m["rules"]), m["rules"]
+    assert "m1.2" in k["rules"], k["rules"]
+
+
+def test_lowered_met1_spacing_fails_drc_on_block(lowered_met1, signoff, tmp_path):
+    """The routed block's GDS with those cells' definitions replaced by the rebuilt ones."""
+    ly = db.Layout()
+    ly.read(signoff["gds"])
+    for c in MET1_CELLS:
+        name = f"{block.LIB}__{c}"
+        new = db.Layout()
+        new.read(str(lowered_met1 / f"{name}.gds"))
+        target = ly.cell(name)
+        target.clear_shapes()
+        for li in new.layer_indexes():
+            target.shapes(ly.layer(new.get_info(li))).insert(new.cell(name).shapes(li))
+    gds = tmp_path / "demo.gds"
+    ly.write(str(gds))
+    m, k = magic.drc(gds, block.DESIGN), klayout_drc.drc(gds, block.DESIGN)
+    assert any("met1.2" in r for r in m["rules"]), m["rules"]
+    assert "m1.2" in k["rules"], k["rules"]
