@@ -33,14 +33,17 @@ Python packages (klayout, networkx, PyYAML, pytest) install into `.venv` from `p
 | `witrack/views.py` | SITE LEFs and library LEFs (`lef/`), read from the layouts and the hand CDLs |
 | `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells |
 | `witrack/signoff/` | DRC (Magic, KLayout), extraction, LVS, XOR, tapped rows and arrays, report |
-| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md` (written by `make`, committed) |
+| `blocks/demo/` | the demo block (DCO, TDC, counter, readout in wt333 cells) and its ORFS config for PLATFORM sky130hs with our cells |
+| `witrack/block.py` | runs ORFS on the demo block (under `build/block/`), signs it off (route DRC, Magic, KLayout, netgen LVS against the powered netlist + CDLs, OpenSTA at both corners), writes `reports/block.md` |
+| `witrack/importance.py` | cell use and importance (use x area) in the routed block, 80/20 comparison, importance-weighted compaction saving: `reports/importance.md`, plot `build/block/importance.png` |
+| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `block.md`, `importance.md` (written by `make`, committed) |
 | `docs/sizing.md` | the sizing study and the library sizing rule (written by `make`) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files from elsewhere |
 | `build/` | everything generated (GDS, netlists, DRC databases): never committed |
 
 Commands (inside the venv, or `.venv/bin/python -m witrack ...`):
 `witrack build [CELL...] --template wt272`, `witrack lef LIB OUT`, `witrack site-lef LIB OUT`, `witrack retarget [CELL...] --from wt272 --to wt333
-[--report reports/compaction.md]`, `witrack signoff {tapped|drc_magic|drc_klayout|extract|pex|lvs|xor|array|report} --lib LIB [--cell CELL]`.
+[--report reports/compaction.md]`, `python -m witrack.block {flow|signoff|report}`, `python -m witrack.importance`, `witrack signoff {tapped|drc_magic|drc_klayout|extract|pex|lvs|xor|array|report} --lib LIB [--cell CELL]`.
 
 ## Adding a cell
 
