@@ -101,14 +101,16 @@ def flow(lib: Path, cores: int) -> dict:
 
 # ---- sign-off -------------------------------------------------------------------------------
 def route_drc() -> int:
-    """Violations left by the detailed router: the items of 5_route_drc.rpt (ORFS writes the
-    file only when violations remain, so its absence next to a finished route means 0)."""
-    if not (RESULTS / "5_route.odb").exists():
-        raise ToolError("no 5_route.odb: run the flow first")
-    rpt = REPORTS / "5_route_drc.rpt"
-    if not rpt.exists():
-        return 0
-    return len(re.findall(r"^\s*violation type:", rpt.read_text(), re.M))
+    """Violations left by the detailed router: the last "Number of violations" of the route log
+    and the items of 5_route_drc.rpt (empty when none remain) must agree; the larger is kept."""
+    rpt, logf = REPORTS / "5_route_drc.rpt", LOGS / "5_2_route.log"
+    if not (RESULTS / "5_route.odb").exists() or not logf.exists():
+        raise ToolError("no 5_route.odb / 5_2_route.log: run the flow first")
+    counts = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", logf.read_text())
+    if not counts:
+        raise ToolError(f"{logf} reports no violation count (DRT-0199)")
+    items = len(re.findall(r"^\s*violation type:", rpt.read_text(), re.M)) if rpt.exists() else 0
+    return max(int(counts[-1]), items)
 
 
 def openroad_dump() -> dict:
