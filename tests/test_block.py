@@ -16,10 +16,6 @@ from witrack import ROOT, block, importance
 from witrack.retarget import retarget
 from witrack.signoff import klayout_drc, layout, magic
 
-needs_block = pytest.mark.skipif(
-    not block.liberty_ready(),
-    reason="lib/ has no flop Liberty at both corners yet (branch liberty): the block cannot be synthesised")
-
 OUT = block.OUT
 SO = OUT / "signoff.json"
 
@@ -38,38 +34,32 @@ def netlist_counts() -> Counter:
 
 
 # ---- figures of the real block ----------------------------------------------------------------
-@needs_block
 def test_route_drc_zero(signoff):
     assert signoff["route_drc"] == 0
 
 
-@needs_block
 def test_merged_gds_has_routing_on_sky130_layers(signoff):
     assert signoff["layers"]["pass"], signoff["layers"]
     assert {"met1", "met2", "met3"} <= set(signoff["layers"]["routing_layers"])
 
 
-@needs_block
 def test_magic_and_klayout_drc_zero(signoff):
     assert signoff["magic_drc"]["count"] == 0 and signoff["magic_drc"]["pass"]
     assert signoff["klayout_drc"]["count"] == 0 and signoff["klayout_drc"]["pass"]
 
 
-@needs_block
 def test_lvs_matches_uniquely(signoff):
     lvs = signoff["lvs"]
     assert lvs["pass"] and lvs["match_uniquely"]
     assert lvs["devices"][0] == lvs["devices"][1] > 0
 
 
-@needs_block
 def test_sta_reads_both_corners(signoff):
     for corner, s in signoff["sta"].items():
         assert s.get("read"), f"{corner}: {s}"
         assert not s["errors"]
 
 
-@needs_block
 def test_every_row_cell_instantiated(signoff):
     counts = netlist_counts()
     missing = [c for c in block.row_cells() if counts[c] == 0]
@@ -77,13 +67,11 @@ def test_every_row_cell_instantiated(signoff):
     assert counts["tap"] > 0 and any(counts[c] for c in counts if c.startswith("fill_"))
 
 
-@needs_block
 def test_odb_counts_equal_netlist_counts(signoff):
     odb = {k.removeprefix(f"{block.LIB}__"): v for k, v in signoff["odb"]["instances"].items()}
     assert odb == dict(netlist_counts())
 
 
-@needs_block
 def test_importance_report_matches_netlist():
     """Every row of reports/importance.md: use = netlist count, importance = use x LEF area."""
     counts, area = netlist_counts(), block.cell_areas()
@@ -123,14 +111,12 @@ def swapped_mux_verilog(tmp: Path) -> Path:
     return out
 
 
-@needs_block
 def test_block_lvs_catches_mux_select_data_swap(tmp_path):
     ext, cells = OUT / "demo_extracted.spice", block.schematic()
     assert block.block_lvs(ext, OUT / "demo_pwr.v", cells)["pass"]  # control
     assert not block.block_lvs(ext, swapped_mux_verilog(tmp_path), cells)["pass"]
 
 
-@needs_block
 def test_block_lvs_catches_delay_stage_internal_node_cut(tmp_path):
     """DLY_TRIM2's internal node N (the one the trim loads switch onto) cut between its driver
     and its load in the schematic the block is compared with."""
@@ -148,7 +134,6 @@ def test_block_lvs_catches_delay_stage_internal_node_cut(tmp_path):
     assert not block.block_lvs(ext, OUT / "demo_pwr.v", cut)["pass"]
 
 
-@needs_block
 def test_block_lvs_catches_cut_ring_in_layout(tmp_path):
     """The extracted block with one DCO ring net split at one of its pins (an open in the route)."""
     ext = (OUT / "demo_extracted.spice").read_text()
@@ -190,7 +175,6 @@ def test_lowered_met1_spacing_fails_drc_on_rebuilt_cell(lowered_met1, cell):
     assert "m1.2" in k["rules"], k["rules"]
 
 
-@needs_block
 def test_lowered_met1_spacing_fails_drc_on_block(lowered_met1, signoff, tmp_path):
     """The routed block's GDS with those cells' definitions replaced by the rebuilt ones."""
     ly = db.Layout()

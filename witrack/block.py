@@ -49,12 +49,6 @@ ROUTE_LAYERS = {(66, 20): "poly", (67, 20): "li1", (68, 20): "met1", (69, 20): "
 """GDS layers a correctly merged block must carry its routing on (drawing datatype 20)."""
 
 
-def liberty_ready() -> bool:
-    """Both corners' Liberty exist and describe flops: the condition for synthesising the
-    block (its counter maps to DFFR_1, its TDC instantiates TDC_TAP)."""
-    return all(p.exists() and re.search(r"^\s*ff\s*\(", p.read_text(), re.M) for p in CORNERS.values())
-
-
 def log(msg: str) -> None:
     print(f"[block] {msg}", flush=True)
 

@@ -32,19 +32,16 @@ Python packages (klayout, networkx, PyYAML, pytest) install into `.venv` from `p
 | `witrack/retarget.py`, `witrack/compact.py` | the retargeter and its constraint-graph compactor |
 | `witrack/views.py` | SITE LEFs and library LEFs (`lef/`), read from the layouts and the hand CDLs |
 | `witrack/pin_access.py` | OpenROAD `pin_access` on every wt333 row cell (sky130hs tech LEF, our SITE and LEF; every met1-track alignment, N and FS): each signal pin must have an access point (`make pin_access`, part of `make`) |
-| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells at the Liberty corners `tt_025C_1v80` and `ss_100C_1v60` (`corners.py` reads models, temperature and supply from the name); energy per transition and leakage of both libraries' extracted cells beside the kit (`energy.py`, `energy_report.py` -> `reports/energy.md`) |
+| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells at the Liberty corners `tt_025C_1v80` and `ss_100C_1v60` (`corners.py` reads models, temperature and supply from the name); energy per transition and leakage of both libraries' extracted cells beside the kit (`energy.py`, `energy_report.py` -> `reports/energy.md`); Liberty characterisation (`liberty.py`, `bench.py`, `seqbench.py`) |
 | `witrack/liberty.py`, `witrack/datasheets.py` | small Liberty reader (kit and our files); datasheet pages `docs/datasheets/<cell>.md` (layout PNGs rendered under `build/datasheets/`) |
-| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells; Liberty characterisation (`liberty.py`, `bench.py`, `seqbench.py`) |
 | `lib/` | `wt333__tt_025C_1v80.lib`, `wt333__ss_100C_1v60.lib`: NLDM Liberty from our own ngspice runs (built into `build/wt333/lib/` by `mk/liberty.mk`; `make update-lib` copies a deliberate change here; a test checks they are equal) |
-| `witrack/characterise/` | ngspice benches: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells |
 | `witrack/verilog.py`, `witrack/libread.py` | `verilog/wt333.v`: one module per cell (model from the cell script's FUNCTION/THREE_STATE/FLOP, ports in CDL order, power pins under `USE_POWER_PINS`), specify values read from `lib/wt333__tt_025C_1v80.lib` (`make verilog`) |
 | `witrack/characterise/logic.py` | extracted-vs-Verilog check: every cell's extracted netlist in ngspice vs its Verilog in Icarus, tt and ss (`make logic` -> `build/logic/`, `reports/logic.md`) |
 | `witrack/signoff/` | DRC (Magic, KLayout), extraction, LVS, XOR, tapped rows and arrays, report |
-| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `energy.md` (written by `make`, committed) |
 | `blocks/demo/` | the demo block (DCO, TDC, counter, readout in wt333 cells) and its ORFS config for PLATFORM sky130hs with our cells |
 | `witrack/block.py` | runs ORFS on the demo block (under `build/block/`), signs it off (route DRC, Magic, KLayout, netgen LVS against the powered netlist + CDLs, OpenSTA at both corners), writes `reports/block.md` |
 | `witrack/importance.py` | cell use and importance (use x area) in the routed block, 80/20 comparison, importance-weighted compaction saving: `reports/importance.md`, plot `build/block/importance.png` |
-| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `block.md`, `importance.md` (written by `make`, committed) |
+| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `energy.md`, `logic.md`, `block.md`, `importance.md` (written by `make`, committed) |
 | `docs/sizing.md` | the sizing study and the library sizing rule (written by `make`) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files from elsewhere |
 | `build/` | everything generated (GDS, netlists, DRC databases): never committed |
