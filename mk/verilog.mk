@@ -9,7 +9,7 @@ LOGIC_JSON      := $(foreach k,$(LOGIC_CORNERS),$(foreach c,$(CELLS),build/logic
 .PHONY: verilog logic
 
 verilog: verilog/$(TGT).v
-verilog/$(TGT).v: $(VERILOG_LIBERTY) witrack/verilog.py witrack/libread.py witrack/cells.py $(wildcard cells/*.py) $(wildcard cells/*.cdl) | $(STAMP)
+verilog/$(TGT).v: $(VERILOG_LIBERTY) witrack/verilog.py witrack/liberty.py witrack/cells.py $(wildcard cells/*.py) $(wildcard cells/*.cdl) | $(STAMP)
 	$(PY) -m witrack.verilog --lib $(TGT) --liberty $< --out $@
 
 # a logic mismatch still writes its JSON (and fails in the report's test); a tool error fails here

@@ -9,7 +9,7 @@ import pytest
 
 from witrack import ROOT, cells
 from witrack import verilog as V
-from witrack.libread import LibertyError, mid, read
+from witrack.liberty import LibertyError, mid, read
 
 LIBERTY = ROOT / "lib" / "wt333__tt_025C_1v80.lib"
 COMMITTED = ROOT / "verilog" / "wt333.v"
@@ -35,11 +35,11 @@ def test_one_module_per_cell_ports_in_cdl_order():
 
 def test_specify_delays_are_the_liberty_middle_points():
     lib = read(LIBERTY)
-    g = lib.one("cell", "wt333__nand2_1")
+    g = lib.get("cell", "wt333__nand2_1")
     mods = modules(COMMITTED.read_text())
-    for t in g.one("pin", "Y").sub("timing"):
-        pin = t.attr("related_pin")
-        r, f = (round(mid(t.sub(f"cell_{e}")[0]) * 1000) for e in ("rise", "fall"))
+    for t in g.get("pin", "Y").all("timing"):
+        pin = t.attrs["related_pin"]
+        r, f = (round(mid(t.all(f"cell_{e}")[0]) * 1000) for e in ("rise", "fall"))
         assert f"({pin} => Y) = ({r}, {f});" in mods["wt333__nand2_1"]
 
 

@@ -1,8 +1,13 @@
-"""A small Liberty reader: groups, attributes and NLDM tables, for comparisons and datasheets.
+"""The one Liberty reader of witrack: groups, attributes and NLDM tables, for the Verilog view,
+comparisons and datasheets.
 
 The kit's hs Liberty is 72 MB; parsing all of it into Python objects takes far longer than the
 few cells we compare with, so `read_cell` finds one `cell (...)` group by text search and
 parses only that group (plus the library header, for units, slew thresholds and templates).
+Our own Liberty is small, so `read` parses it whole (the Verilog view needs every cell).
+Supported: groups `name (args) { ... }`, simple attributes `name : value ;` (the last one of a
+name wins), complex attributes `name (v, v, ...) ;`, /* */ comments, backslash line
+continuations; anything else raises a LibertyError.
 """
 from __future__ import annotations
 
@@ -11,6 +16,11 @@ import re
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
+
+
+class LibertyError(ValueError):
+    """The text is not Liberty as this reader understands it, or lacks what was asked for.
+    A ValueError so that callers written before it existed still catch it."""
 
 
 @dataclass
@@ -26,8 +36,10 @@ class Group:
     def name(self) -> str:
         return self.args[0] if self.args else ""
 
-    def all(self, kind: str) -> list["Group"]:
-        return [g for g in self.groups if g.kind == kind]
+    def all(self, kind: str, name: str | None = None) -> list["Group"]:
+        """The subgroups of a kind (and, if given, a name): an empty list, not an error, so
+        that callers can tell "none" apart and word their own message."""
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
 
     def get(self, kind: str, name: str) -> "Group":
         for g in self.groups:
@@ -46,7 +58,7 @@ def _tokens(text: str):
         if not m or m.end() == pos:
             if text[pos:].strip() == "":
                 return
-            raise ValueError(f"Liberty syntax error near {text[pos:pos + 40]!r}")
+            raise LibertyError(f"Liberty syntax error near {text[pos:pos + 40]!r}")
         pos = m.end()
         if m.group(1) or m.group(4):
             continue
@@ -66,7 +78,7 @@ def parse(text: str) -> Group:
     def expect(v):
         nonlocal i
         if toks[i] != ("p", v):
-            raise ValueError(f"Liberty: expected {v!r}, got {toks[i]!r}")
+            raise LibertyError(f"Liberty: expected {v!r}, got {toks[i]!r}")
         i += 1
 
     def args():
@@ -121,7 +133,7 @@ def _block(text: str, start: int) -> str:
             depth -= 1
             if depth == 0:
                 return text[start:k + 1]
-    raise ValueError("unbalanced braces in Liberty text")
+    raise LibertyError("unbalanced braces in Liberty text")
 
 
 @lru_cache(maxsize=8)
@@ -149,6 +161,18 @@ def read_cell(path: Path, cell: str) -> Group:
     return parse(_block(t, m.start()).lstrip())
 
 
+def read(path: Path | str) -> Group:
+    """The whole library group of a Liberty file. Not cached, unlike `_text`: callers (tests)
+    write and read altered copies, and our own Liberty parses in well under a second."""
+    p = Path(path)
+    if not p.exists():
+        raise LibertyError(f"{p}: no such Liberty file")
+    try:
+        return parse(p.read_text())
+    except LibertyError as e:
+        raise LibertyError(f"{p}: {e}") from None
+
+
 def cell_names(path: Path) -> list[str]:
     return re.findall(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', _text(path), re.M)
 
@@ -157,6 +181,26 @@ def floats(v) -> list[float]:
     """A Liberty index or values attribute as a flat list of floats."""
     parts = v if isinstance(v, list) else [v]
     return [float(x) for p in parts for x in str(p).replace("\\", " ").split(",") if x.strip()]
+
+
+def mid(g: Group) -> float:
+    """The middle point (middle row, middle column) of a table group's values: the one
+    representative number the Verilog specify block takes, needing no template."""
+    v = g.attrs.get("values")
+    if v is None:
+        raise LibertyError(f"{g.kind}: no values")
+    rows = [floats(r) for r in (v if isinstance(v, list) else [v])]
+    r = rows[len(rows) // 2]
+    return r[len(r) // 2]
+
+
+def time_unit_ns(lib: Group) -> float:
+    """How many ns one Liberty time unit is (Liberty's default is 1ns)."""
+    u = str(lib.attrs.get("time_unit", "1ns"))
+    m = re.fullmatch(r"\s*([0-9.]+)\s*(ns|ps)\s*", u)
+    if not m:
+        raise LibertyError(f"time_unit {u!r} not understood")
+    return float(m.group(1)) * (1.0 if m.group(2) == "ns" else 1e-3)
 
 
 @dataclass

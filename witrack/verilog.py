@@ -26,7 +26,7 @@ import time
 from pathlib import Path
 
 from witrack import ROOT, cells as cells_mod
-from witrack.libread import Group, LibertyError, mid, read, time_unit_ns
+from witrack.liberty import Group, LibertyError, mid, read, time_unit_ns
 
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 
@@ -144,7 +144,7 @@ class CellTiming:
 
     def __init__(self, lib: Group, libname: str, cell: str):
         full = f"{libname}__{cell}"
-        gs = lib.sub("cell", full)
+        gs = lib.all("cell", full)
         if not gs:
             raise LibertyError(f"Liberty {lib.name} has no cell {full}: the Verilog takes its "
                                "specify values from the Liberty only")
@@ -153,23 +153,23 @@ class CellTiming:
     def arcs(self, out: str) -> list[tuple[str, str, dict[str, float]]]:
         """(related pin, timing_type, {rise|fall: delay ns}) of each delay arc ending at out."""
         res = []
-        for pin in self.g.sub("pin", out):
-            for t in pin.sub("timing"):
-                d = {e: mid(t.sub(f"cell_{e}")[0]) * self.unit for e in ("rise", "fall")
-                     if t.sub(f"cell_{e}")}
+        for pin in self.g.all("pin", out):
+            for t in pin.all("timing"):
+                d = {e: mid(t.all(f"cell_{e}")[0]) * self.unit for e in ("rise", "fall")
+                     if t.all(f"cell_{e}")}
                 if d:
-                    res.append((str(t.attr("related_pin")), str(t.attr("timing_type", "combinational")), d))
+                    res.append((str(t.attrs.get("related_pin")), str(t.attrs.get("timing_type", "combinational")), d))
         return res
 
     def constraints(self, pin: str) -> list[tuple[str, str, dict[str, float]]]:
         """(related pin, timing_type, {rise|fall: limit ns}) of each constraint on an input."""
         res = []
-        for p in self.g.sub("pin", pin):
-            for t in p.sub("timing"):
-                d = {e: mid(t.sub(f"{e}_constraint")[0]) * self.unit for e in ("rise", "fall")
-                     if t.sub(f"{e}_constraint")}
+        for p in self.g.all("pin", pin):
+            for t in p.all("timing"):
+                d = {e: mid(t.all(f"{e}_constraint")[0]) * self.unit for e in ("rise", "fall")
+                     if t.all(f"{e}_constraint")}
                 if d:
-                    res.append((str(t.attr("related_pin")), str(t.attr("timing_type")), d))
+                    res.append((str(t.attrs.get("related_pin")), str(t.attrs.get("timing_type")), d))
         return res
 
 
