@@ -167,7 +167,7 @@ def resim(texts, tmp_path_factory) -> dict[str, dict[str, dict[str, float]]]:
         pts = {}
         for c in cells_mod.names():
             arc = chosen_arc(c)
-            if arc is None:
+            if arc is None or c not in cells:   # presence: test_every_cell_in_both_corners
                 continue
             i1, i2, _ = table(timing(cells[c], arc[1], arc[0], arc[2]), "cell_rise")
             pts[c] = (i1[POINT[0]], i2[POINT[1]])
