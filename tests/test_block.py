@@ -55,9 +55,18 @@ def test_lvs_matches_uniquely(signoff):
 
 
 def test_sta_reads_both_corners(signoff):
+    """Both corners read and link; the sign-off corner with no warning at all; at another corner
+    the only warnings allowed are black boxes for cells that its Liberty really lacks (reported
+    as incomplete in reports/block.md, not as a pass)."""
+    assert set(signoff["sta"]) == set(block.CORNERS)
+    assert not signoff["sta"][block.SIGNOFF_CORNER]["warnings"]
     for corner, s in signoff["sta"].items():
         assert s.get("read"), f"{corner}: {s}"
         assert not s["errors"]
+        lib_text = block.CORNERS[corner].read_text()
+        for b in s["black_boxes"]:
+            assert f"cell ({b})" not in lib_text and f'cell ("{b}")' not in lib_text, (corner, b)
+        assert len(s["warnings"]) == sum(1 for w in s["warnings"] if "not found" in w), s["warnings"]
 
 
 def test_every_row_cell_instantiated(signoff):

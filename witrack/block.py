@@ -83,11 +83,14 @@ def flow(lib: Path, cores: int) -> dict:
     WORK.mkdir(parents=True)
     base = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={SRC / 'config.mk'}",
             f"WORK_HOME={WORK}", f"NUM_CORES={cores}", *orfs_env(lib)]
+    # ORFS must not join our make's jobserver: inherited MAKEFLAGS run its stage targets in
+    # parallel, and a stage then asks for a file its own previous step has not written yet
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     times: dict[str, float] = {}
     for stage in STAGES:
         log(f"ORFS {stage} ...")
         t0 = time.monotonic()
-        p = subprocess.run(base + [stage], cwd=flow_home, stdin=subprocess.DEVNULL,
+        p = subprocess.run(base + [stage], cwd=flow_home, stdin=subprocess.DEVNULL, env=env,
                            capture_output=True, text=True, timeout=STAGE_TIMEOUT)
         times[stage] = round(time.monotonic() - t0, 1)
         (OUT / f"orfs_{stage}.log").write_text(p.stdout + p.stderr)
@@ -211,6 +214,11 @@ def block_lvs(layout: Path, verilog: Path, cells: Path) -> dict:
             "badelements": len(top.get("badelements", []))}
 
 
+SIGNOFF_CORNER = "tt_025C_1v80"
+"""The corner whose STA must be complete (no warning, no black box) for the block to pass; the
+others are run and reported, and a cell missing from their Liberty shows as a black box there."""
+
+
 def sta(corner: str, lib: Path) -> dict:
     """OpenSTA on the final netlist with our Liberty of one corner: worst setup/hold slack,
     TNS, and whether reading and linking raised any error."""
@@ -238,8 +246,11 @@ puts "WITRACK wns [sta::worst_slack_cmd max] whs [sta::worst_slack_cmd min] tns 
     if p.returncode != 0 or not m:
         return {"read": False, "error": "\n".join(errors or text.splitlines()[-10:])}
     ns = [float(m.group(k)) * 1e9 for k in (1, 2, 3)]  # the sta:: commands answer in seconds
+    warnings = [l for l in text.splitlines() if l.startswith("Warning")]
+    # a cell the Liberty lacks becomes a black box: read, but its paths are not timed
+    black = sorted({b for l in warnings for b in re.findall(r"module (\S+) not found", l)})
     return {"read": not errors, "errors": errors, "wns_ns": ns[0], "whs_ns": ns[1], "tns_ns": ns[2],
-            "warnings": sum(1 for l in text.splitlines() if l.startswith("Warning"))}
+            "warnings": warnings, "black_boxes": black}
 
 
 def timed(name: str, fn, *args):
@@ -273,7 +284,8 @@ def signoff() -> dict:
     res["seconds"] = secs
     res["pass"] = (res["route_drc"] == 0 and res["layers"]["pass"] and res["magic_drc"]["pass"]
                    and res["klayout_drc"]["pass"] and res["lvs"]["pass"]
-                   and all(s.get("read") for s in res["sta"].values()))
+                   and all(s.get("read") for s in res["sta"].values())
+                   and not res["sta"][SIGNOFF_CORNER]["warnings"])
     return write_json(OUT / "signoff.json", res)
 
 
@@ -329,7 +341,11 @@ def report(out: Path) -> None:
     for corner, s in so["sta"].items():
         fig = (f"WNS {s['wns_ns']:.3f} ns, worst hold {s['whs_ns']:.3f} ns, TNS {s['tns_ns']:.3f} ns"
                if s.get("read") else s.get("error", ""))
-        L.append(f"| OpenSTA, Liberty {corner} | {ok(s.get('read'))} | {fig} |")
+        verdict = ok(s.get("read") and not s.get("warnings"))
+        if s.get("black_boxes"):
+            verdict = "incomplete"
+            fig += f"; not timed (cells missing from this Liberty): {', '.join(s['black_boxes'])}"
+        L.append(f"| OpenSTA, Liberty {corner} | {verdict} | {fig} |")
     L += ["", "Timing: clocks `sclk` 5.0 ns (TDC sampling, I/O) and `dco` 2.5 ns (at the DCO clock "
           "buffer's output, counter); the DCO ring is a combinational loop and is broken by STA, "
           "not timed (its frequency is in reports/dco.md).", "",
