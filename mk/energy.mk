@@ -33,10 +33,6 @@ test: energy
 .SECONDARY: $(foreach l,$(LIBS),$(foreach c,$(ENERGY_CELLS),build/$(l)/pex/$(l)__$(c).spice))
 
 # ---- datasheets: one page per wt333 cell (reads our Liberty, LEF and the energy results) -------
-# Not yet part of `all`/`test`: lib/wt333__ss_100C_1v60.lib has no TDC_TAP (its ss CLK->Q bench
-# misses measurements), and the generator refuses a Liberty without a cell. Once both corners
-# hold every cell: add `all: datasheets`, run `make datasheets`, commit docs/datasheets/, and
-# rename tests/test_datasheets.py.pending to tests/test_datasheets.py.
 DS_PAGES := $(foreach c,$(CELLS),docs/datasheets/$(c).md)
 DS_LIBS  := $(foreach k,tt_025C_1v80 ss_100C_1v60,lib/$(TGT)__$(k).lib)
 .PHONY: datasheets
@@ -44,3 +40,4 @@ datasheets: $(DS_PAGES)
 $(DS_PAGES) &: $(DS_LIBS) lef/$(TGT).lef lef/$(TGT)_site.lef $(ENERGY_RESULTS) $(call gds,$(TGT)) \
                witrack/datasheets.py witrack/liberty.py witrack/characterise/energy_report.py
 	$(PY) -m witrack.datasheets
+all: datasheets

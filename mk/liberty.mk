@@ -18,8 +18,9 @@ update-lib: $(LIB_BUILT)
 	mkdir -p lib
 	cp $(LIB_BUILT) lib/
 
-# Not yet in `all:` / `test:`: TDC_TAP at ss_100C_1v60 does not characterise (its CLK->Q fall
-# bench misses measurements), and three sanity checks fail (see tests/liberty_checks.py, named
-# so that the default pytest run does not collect it). Run by hand:
+# The committed lib/ files are CI's input (tests/test_liberty.py: cells, OpenSTA, Yosys, a
+# re-simulated arc per cell within 10 %, a halved delay caught). A fresh characterisation takes
+# about 80 CPU-minutes (flop benches), beyond the CI budget: it and the checks that need it
+# (committed == fresh) or fail today (tests/liberty_checks.py) run by hand:
 liberty-test: $(LIB_BUILT)
 	$(PY) -m pytest -q tests/liberty_checks.py

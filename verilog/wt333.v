@@ -73,16 +73,16 @@ module wt333__dffr_1 (
         else IQ <= D;
     assign Q = IQ;
     specify
-        (posedge CLK => (Q +: D)) = (446, 480);
-        (negedge RESET_B => (Q +: 1'b0)) = 213;
+        (posedge CLK => (Q +: D)) = (440, 471);
+        (negedge RESET_B => (Q +: 1'b0)) = 210;
 `ifndef YOSYS
 `ifndef __ICARUS__
-        $width(posedge CLK, 191);
-        $width(negedge CLK, 256);
-        $setuphold(posedge CLK, posedge D, 58, 60);
-        $setuphold(posedge CLK, negedge D, 36, -20);
-        $recrem(posedge RESET_B, posedge CLK, -13, 186);
-        $width(negedge RESET_B, 219);
+        $width(posedge CLK, 189);
+        $width(negedge CLK, 253);
+        $setuphold(posedge CLK, posedge D, 47, 59);
+        $setuphold(posedge CLK, negedge D, 33, -18);
+        $recrem(posedge RESET_B, posedge CLK, -21, 185);
+        $width(negedge RESET_B, 217);
 `endif
 `endif
     endspecify
@@ -110,7 +110,7 @@ module wt333__dly_coarse (
     assign OUT = ~(IN & EN);
     assign RETO = ~(RET & ~(IN & ~EN));
     specify
-        (IN => OUT) = (142, 105);
+        (IN => OUT) = (143, 105);
         (EN => OUT) = (135, 107);
         (IN => RETO) = (196, 190);
         (EN => RETO) = (264, 224);
@@ -137,7 +137,7 @@ module wt333__dly_trim1 (
 `endif
     assign X = A;
     specify
-        (A => X) = (154, 169);
+        (A => X) = (150, 165);
     endspecify
 endmodule
 `endcelldefine
@@ -161,7 +161,7 @@ module wt333__dly_trim2 (
 `endif
     assign X = A;
     specify
-        (A => X) = (177, 201);
+        (A => X) = (173, 197);
     endspecify
 endmodule
 `endcelldefine
@@ -408,17 +408,17 @@ module wt333__tdc_tap (
     assign DO = D;
     assign Q = IQ;
     specify
-        (D => DO) = (213, 187);
-        (posedge CLK => (Q +: D)) = (449, 491);
-        (negedge RESET_B => (Q +: 1'b0)) = 211;
+        (D => DO) = (205, 181);
+        (posedge CLK => (Q +: D)) = (438, 469);
+        (negedge RESET_B => (Q +: 1'b0)) = 208;
 `ifndef YOSYS
 `ifndef __ICARUS__
-        $setuphold(posedge CLK, posedge D, 275, -127);
-        $setuphold(posedge CLK, negedge D, 200, -178);
-        $width(posedge CLK, 196);
-        $width(negedge CLK, 292);
-        $recrem(posedge RESET_B, posedge CLK, -7, 197);
-        $width(negedge RESET_B, 219);
+        $setuphold(posedge CLK, posedge D, 256, -119);
+        $setuphold(posedge CLK, negedge D, 191, -170);
+        $width(posedge CLK, 190);
+        $width(negedge CLK, 276);
+        $recrem(posedge RESET_B, posedge CLK, -7, 179);
+        $width(negedge RESET_B, 216);
 `endif
 `endif
     endspecify
@@ -479,8 +479,8 @@ module wt333__xor2_1 (
 `endif
     assign X = A ^ B;
     specify
-        (A => X) = (248, 244);
-        (B => X) = (231, 226);
+        (A => X) = (242, 240);
+        (B => X) = (228, 223);
     endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,280 @@
+"""Guards on the committed wt333 Liberty files (lib/wt333__<corner>.lib, written by
+witrack.characterise.liberty, `make liberty` + `make update-lib`), run by CI:
+
+- every cell in both corners;
+- OpenSTA and Yosys (read_liberty, dfflibmap + abc -liberty) read both files with no warning;
+- one arc per cell with timing arcs is re-simulated at a table point with a deck written here
+  (not the characterisation benches) on the extracted netlist and agrees within 10 %; a copy with
+  one delay halved is caught by the same check;
+- setup + hold > 0 for every flop.
+The checks that need a fresh characterisation are in tests/liberty_checks.py (not in CI yet).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from witrack import ROOT
+from witrack import cells as cells_mod
+from witrack.characterise import bench, pex_netlist, pex_ports
+from witrack.characterise.sizing import pdk_lib
+
+LIB = "wt333"
+CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "ss_100C_1v60": ("ss", 1.6, 100)}
+COMMITTED = {k: ROOT / "lib" / f"{LIB}__{k}.lib" for k in CORNERS}
+BUILT = {k: ROOT / "build" / LIB / "lib" / f"{LIB}__{k}.lib" for k in CORNERS}
+POINT = (3, 3)           # (slew, load) table indices re-simulated
+TOL = 0.10
+
+
+def normalise(text: str) -> str:
+    """The documented normalisation: drop a header `date :` line (none is written today)."""
+    return "".join(l for l in text.splitlines(keepends=True) if not re.match(r"\s*date\s*:", l))
+
+
+# ---- a small Liberty reader for our own files -------------------------------------------------
+def groups(text: str, head: str) -> list[tuple[str, str]]:
+    """(argument, body) of every `head (arg) { ... }` group at any depth in text."""
+    out = []
+    for m in re.finditer(rf"\b{head}\s*\(([^)]*)\)\s*{{", text):
+        depth, i = 1, m.end()
+        while depth:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+        out.append((m.group(1).strip().strip('"'), text[m.end():i - 1]))
+    return out
+
+
+def cells_of(text: str) -> dict[str, str]:
+    return {a.removeprefix(f"{LIB}__"): b for a, b in groups(text, "cell")}
+
+
+def nums(s: str) -> list[float]:
+    return [float(x) for x in re.findall(r"[-+]?[0-9.]+(?:[eE][-+]?\d+)?", s)]
+
+
+def table(body: str, name: str) -> tuple[list[float], list[float], list[list[float]]]:
+    (_, t), = groups(body, name)[:1]
+    i1 = nums(re.search(r"index_1\s*\(\"([^\"]*)\"", t).group(1))
+    m2 = re.search(r"index_2\s*\(\"([^\"]*)\"", t)
+    i2 = nums(m2.group(1)) if m2 else []
+    rows = [nums(r) for r in re.findall(r"\"([^\"]*)\"", t.split("values", 1)[1])]
+    return i1, i2, rows
+
+
+def timing(cell_body: str, out: str, related: str, ttype: str) -> str:
+    for arg, pin in groups(cell_body, "pin"):
+        if arg == out:
+            for _, t in groups(pin, "timing"):
+                if f'related_pin : "{related}"' in t and f'timing_type : "{ttype}"' in t:
+                    return t
+    raise KeyError(f"no {ttype} arc {related}->{out}")
+
+
+# ---- the arc re-simulated per cell ------------------------------------------------------------
+def chosen_arc(cell: str) -> tuple[str, str, str, list[dict[str, int]]] | None:
+    """(related pin, output, timing_type, side-input conditions) of the arc whose cell_rise is
+    re-simulated, or None for a cell without timing arcs (tie, tap, fill). The Liberty entry
+    is the worst over the sensitising conditions, so the check takes the worst of them too."""
+    lg = cells_mod.logic(cell)
+    if lg["flop"]:
+        return lg["flop"]["clocked_on"], "Q", "rising_edge", []
+    f = {o: e for o, e in lg["function"].items() if e.strip() not in ("0", "1")}
+    if not f:
+        return None
+    from witrack.characterise.liberty import pins
+    ins, _, _ = pins(cell)
+    tri = {p for e in lg["three_state"].values() for p in bench.support(e)}
+    arcs = [a for a in bench.arcs(f, ins, lg["three_state"]) if a.pin not in tri]
+    a = arcs[0]
+    return a.pin, a.out, "combinational", [dict(c.side) for c in a.conds]
+
+
+def resim_deck(corner: str, points: dict[str, tuple[float, float]]) -> str:
+    """Every chosen arc at its table point (slew ns, load pF), one instance per sensitising
+    condition, one transient: an output-rising edge, delay 50 % -> 50 %."""
+    sec, vdd, temp = CORNERS[corner]
+    L = [f"* liberty re-simulation {corner}", f".lib {pdk_lib()} {sec}", f".temp {temp}",
+         ".option nomod klu", f"Vdd vdd 0 {vdd}"]
+    meas = []
+    for cell, (slew, load) in points.items():
+        L.append(f".include {pex_netlist(LIB, cell)}")
+        pin, out, ttype, conds = chosen_arc(cell)
+        r = slew * 1e-9 / 0.6
+        t0 = 1.0e-9
+        lg = cells_mod.logic(cell)
+        for ci, side in enumerate(conds or [{}]):
+            k = f"{cell}_{ci}"
+            conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+            if ttype == "rising_edge":
+                fl = lg["flop"]
+                rb = fl["clear"].lstrip("!")
+                # D = 1; a RESET_B pulse clears Q; then the CLK edge gives the CLK->Q rise
+                L += [f"Vd{k} d{k} 0 {vdd}", f"Vr{k} r{k} 0 PWL(0 0 0.3n 0 0.35n {vdd})",
+                      f"Vi{k} i{k} 0 PWL(0 0 {t0} 0 {t0 + r} {vdd})"]
+                conn.update({fl["next_state"]: f"d{k}", rb: f"r{k}", pin: f"i{k}"})
+                up = True
+            else:
+                v_lo = {**side, pin: 0}
+                v_hi = {**side, pin: 1}
+                up = bench.evaluate(lg["function"][out], v_hi) > bench.evaluate(lg["function"][out], v_lo)
+                a, b = (0, vdd) if up else (vdd, 0)
+                L.append(f"Vi{k} i{k} 0 PWL(0 {a} {t0} {a} {t0 + r} {b})")
+                conn[pin] = f"i{k}"
+                for p, v in side.items():
+                    conn[p] = "vdd" if v else "0"
+            conn[out] = f"o{k}"
+            nodes = [conn.get(p, f"n{k}_{p}") for p in pex_ports(LIB, cell)]
+            L += [f"X{k} {' '.join(nodes)} {LIB}__{cell}", f"C{k} o{k} 0 {load * 1e-12}"]
+            meas.append(f"meas tran d_{k} trig v(i{k}) val={vdd / 2} {'rise' if up else 'fall'}=1 "
+                        f"targ v(o{k}) val={vdd / 2} rise=1")
+    return "\n".join(L + [".control", "tran 1p 8n 0 2p", *meas, "quit", ".endc", ".end", ""])
+
+
+def check(lib_text: str, sim: dict[str, dict[str, float]]) -> list[str]:
+    """Cells whose re-simulated delay differs from the Liberty cell_rise entry by > TOL."""
+    bad = []
+    cells = cells_of(lib_text)
+    for cell, ds in sim.items():
+        pin, out, ttype, _ = chosen_arc(cell)
+        _, _, rows = table(timing(cells[cell], out, pin, ttype), "cell_rise")
+        lib = rows[POINT[0]][POINT[1]]
+        got = max(ds.values()) * 1e9
+        if abs(got - lib) > TOL * abs(lib):
+            bad.append(f"{cell} {pin}->{out}: simulated {got:.4g} ns, Liberty {lib:.4g} ns")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def texts() -> dict[str, str]:
+    for k, p in COMMITTED.items():
+        assert p.exists(), f"{p} missing (make update-lib)"
+    return {k: p.read_text() for k, p in COMMITTED.items()}
+
+
+@pytest.fixture(scope="module")
+def resim(texts, tmp_path_factory) -> dict[str, dict[str, dict[str, float]]]:
+    """{corner: {cell: {instance: delay s}}}, both corners run in parallel."""
+    work = tmp_path_factory.mktemp("resim")
+    procs = {}
+    for k, text in texts.items():
+        cells = cells_of(text)
+        pts = {}
+        for c in cells_mod.names():
+            arc = chosen_arc(c)
+            if arc is None or c not in cells:   # presence: test_every_cell_in_both_corners
+                continue
+            i1, i2, _ = table(timing(cells[c], arc[1], arc[0], arc[2]), "cell_rise")
+            pts[c] = (i1[POINT[0]], i2[POINT[1]])
+        sp = work / f"{k}.sp"
+        sp.write_text(resim_deck(k, pts))
+        procs[k] = (subprocess.Popen([shutil.which("ngspice"), "-b", str(sp)], cwd=work,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     env={**os.environ, "OMP_NUM_THREADS": "1"}), pts)
+    out = {}
+    for k, (p, pts) in procs.items():
+        log, _ = p.communicate()
+        assert p.returncode == 0, log[-2000:]
+        m = {a: float(v) for a, v in re.findall(r"^d_(\S+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+        out[k] = {c: {a: v for a, v in m.items() if a.rsplit("_", 1)[0] == c} for c in pts}
+        for c, ds in out[k].items():
+            assert ds, f"{k}: no re-simulated delay for {c}"
+    return out
+
+
+# ---- tests ------------------------------------------------------------------------------------
+def test_every_cell_in_both_corners(texts):
+    for k, t in texts.items():
+        assert sorted(cells_of(t)) == cells_mod.names(), k
+
+
+def test_opensta_reads_without_warning(tmp_path):
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text("".join(f"read_liberty {p}\n" for p in COMMITTED.values()))
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0, log
+    assert not re.search(r"warning|error", log, re.I), log
+
+
+DESIGN = """
+module top(input clk, input rst_n, input a, input b, input c, input s, output reg q, output y, output z);
+  assign y = s ? (a ^ b) : ~(a & c);
+  assign z = ~b;
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) q <= 1'b0; else q <= y;
+endmodule
+"""
+
+
+# ABC script for the mapping: Yosys's default liberty script minus `scorr` and `dretime`, which
+# only act on latches and print "The network is combinational" for every network Yosys hands
+# to ABC (whatever the library, the kit's included); `synth -noabc` likewise skips the generic
+# ABC pass that prints the same.
+ABC_SCRIPT = "strash\n&get -n\n&fraig -x\n&put\ndc2\nstrash\n&get -n\n&dch -f\n&nf\n&put\n"
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_yosys_maps_without_warning(corner, tmp_path):
+    v = tmp_path / "top.v"
+    v.write_text(DESIGN)
+    script = tmp_path / "map.abc"
+    script.write_text(ABC_SCRIPT)
+    lib = COMMITTED[corner]
+    ys = (f"read_liberty -lib {lib}; read_verilog {v}; synth -top top -noabc; "
+          f"dfflibmap -liberty {lib}; abc -liberty {lib} -script {script}; opt_clean; "
+          f"stat -liberty {lib}")
+    r = subprocess.run(["yosys", "-q", "-l", str(tmp_path / "y.log"), "-p", ys],
+                       capture_output=True, text=True)
+    log = (tmp_path / "y.log").read_text() if (tmp_path / "y.log").exists() else r.stdout + r.stderr
+    assert r.returncode == 0, r.stderr[-3000:]
+    assert "warning" not in log.lower(), "\n".join(l for l in log.splitlines() if "arning" in l)
+    final = log.rsplit("Printing statistics", 1)[-1]          # the last `stat`
+    cells = re.findall(rf"^\s+\d+\s+(?:[\d.]+\s+)?((?:\$|{LIB}__)\S+)\s*$", final, re.M)
+    assert f"{LIB}__dffr_1" in cells, final
+    assert all(c.startswith(f"{LIB}__") for c in cells), f"unmapped cells: {cells}"
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_resimulated_arc_within_10_percent(corner, texts, resim):
+    assert check(texts[corner], resim[corner]) == []
+
+
+def test_halved_delay_is_caught(texts, resim):
+    """Planted fault: inv_1's cell_rise at the checked point halved in a copy of the file."""
+    k = "tt_025C_1v80"
+    text = texts[k]
+    cells = cells_of(text)
+    body = cells["inv_1"]
+    t = timing(body, "Y", "A", "combinational")
+    (_, cr), = groups(t, "cell_rise")[:1]
+    rows = re.findall(r"\"([^\"]*)\"", cr.split("values", 1)[1])
+    vals = rows[POINT[0]].split(", ")
+    vals[POINT[1]] = f"{float(vals[POINT[1]]) / 2:.5g}"
+    bad_cr = cr.replace(rows[POINT[0]], ", ".join(vals))
+    bad = text.replace(body, body.replace(t, t.replace(cr, bad_cr)))
+    assert bad != text
+    assert check(text, resim[k]) == []
+    found = check(bad, resim[k])
+    assert len(found) == 1 and found[0].startswith("inv_1 "), found
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_setup_hold_window_positive(corner, texts):
+    n = 0
+    for cell, body in cells_of(texts[corner]).items():
+        if not cells_mod.logic(cell)["flop"]:
+            continue
+        for edge in ("rise_constraint", "fall_constraint"):
+            _, _, s = table(timing(body, "D", "CLK", "setup_rising"), edge)
+            _, _, h = table(timing(body, "D", "CLK", "hold_rising"), edge)
+            for i in range(len(s)):
+                for j in range(len(s[i])):
+                    n += 1
+                    assert s[i][j] + h[i][j] > 0, f"{cell} {edge} [{i},{j}]: setup {s[i][j]} + hold {h[i][j]}"
+    assert n > 0

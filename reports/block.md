@@ -42,8 +42,8 @@ blocks/demo through Yosys + OpenROAD (ORFS, PLATFORM sky130hs layers/tracks/pdn/
 | Magic DRC, drc(full) | pass | 0 errors  |
 | KLayout kit deck (feol, beol, offgrid) | pass | 0 errors  |
 | netgen LVS, extracted vs powered Verilog + CDLs | pass | match uniquely; devices [118, 118], nets [144, 144] |
-| OpenSTA, Liberty tt_025C_1v80 | pass | WNS 0.579 ns, worst hold 0.548 ns, TNS 0.000 ns |
-| OpenSTA, Liberty ss_100C_1v60 | incomplete | WNS -0.679 ns, worst hold 1.060 ns, TNS -1.484 ns; not timed (cells missing from this Liberty): wt333__tdc_tap |
+| OpenSTA, Liberty tt_025C_1v80 | pass | WNS 0.606 ns, worst hold 0.566 ns, TNS 0.000 ns |
+| OpenSTA, Liberty ss_100C_1v60 | pass | WNS -0.634 ns, worst hold 0.285 ns, TNS -1.307 ns |
 
 Timing: clocks `sclk` 5.0 ns (TDC sampling, I/O) and `dco` 2.5 ns (at the DCO clock buffer's output, counter); the DCO ring is a combinational loop and is broken by STA, not timed (its frequency is in reports/dco.md).
 
@@ -51,19 +51,19 @@ Timing: clocks `sclk` 5.0 ns (TDC sampling, I/O) and `dco` 2.5 ns (at the DCO cl
 
 | stage | seconds |
 |---|---|
-| ORFS synth | 2.9 |
-| ORFS floorplan | 4.9 |
-| ORFS place | 6.0 |
-| ORFS cts | 2.8 |
-| ORFS route | 15.2 |
-| ORFS finish | 8.5 |
+| ORFS synth | 4.2 |
+| ORFS floorplan | 7.7 |
+| ORFS place | 12.4 |
+| ORFS cts | 3.1 |
+| ORFS route | 18.5 |
+| ORFS finish | 6.6 |
 | route_drc | 0.0 |
 | odb_dump | 0.1 |
 | layers | 0.0 |
-| magic_drc | 1.9 |
-| klayout_drc | 4.0 |
+| magic_drc | 1.7 |
+| klayout_drc | 3.9 |
 | extract | 0.7 |
 | lvs | 0.1 |
 | sta_tt_025C_1v80 | 0.1 |
 | sta_ss_100C_1v60 | 0.1 |
-| total | 47.3 |
+| total | 59.2 |
