@@ -1,28 +1,32 @@
 """Guards on the committed wt333 Liberty files (lib/wt333__<corner>.lib, written by
 witrack.characterise.liberty, `make liberty` + `make update-lib`), run by CI:
 
+- the committed files equal the fresh characterisation of this checkout (build/wt333/lib/,
+  `make liberty`, part of `make test`), byte for byte after `normalise`;
 - every cell in both corners;
 - OpenSTA and Yosys (read_liberty, dfflibmap + abc -liberty) read both files with no warning;
 - one arc per cell with timing arcs is re-simulated at a table point with a deck written here
   (not the characterisation benches) on the extracted netlist and agrees within 10 %; a copy with
   one delay halved is caught by the same check;
-- setup + hold > 0 for every flop.
-The checks that need a fresh characterisation are in tests/liberty_checks.py (not in CI yet).
+- setup + hold > 0 for every flop;
+- the tables behave physically: delays and transitions grow with load; a delay may fall with
+  input slew only where the output edge is faster than the input ramp (the output crosses 50 %
+  before the input does; the kit's hd Liberty has 54 such tables of 2684). Output transitions
+  are not required to grow with input slew: a flop's Q edge or a buffered output does not see
+  it (DFFR_1's CLK->Q fall transition is flat within 0.5 %); leakage > 0.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from witrack import ROOT
 from witrack import cells as cells_mod
 from witrack.characterise import bench, pex_netlist, pex_ports
-from witrack.characterise.sizing import pdk_lib
+from witrack.characterise.sizing import spice_setup
 
 LIB = "wt333"
 CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "ss_100C_1v60": ("ss", 1.6, 100)}
@@ -99,7 +103,7 @@ def resim_deck(corner: str, points: dict[str, tuple[float, float]]) -> str:
     """Every chosen arc at its table point (slew ns, load pF), one instance per sensitising
     condition, one transient: an output-rising edge, delay 50 % -> 50 %."""
     sec, vdd, temp = CORNERS[corner]
-    L = [f"* liberty re-simulation {corner}", f".lib {pdk_lib()} {sec}", f".temp {temp}",
+    L = [f"* liberty re-simulation {corner}", spice_setup(sec), f".temp {temp}",
          ".option nomod klu", f"Vdd vdd 0 {vdd}"]
     meas = []
     for cell, (slew, load) in points.items():
@@ -174,8 +178,7 @@ def resim(texts, tmp_path_factory) -> dict[str, dict[str, dict[str, float]]]:
         sp = work / f"{k}.sp"
         sp.write_text(resim_deck(k, pts))
         procs[k] = (subprocess.Popen([shutil.which("ngspice"), "-b", str(sp)], cwd=work,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                     env={**os.environ, "OMP_NUM_THREADS": "1"}), pts)
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True), pts)
     out = {}
     for k, (p, pts) in procs.items():
         log, _ = p.communicate()
@@ -278,3 +281,86 @@ def test_setup_hold_window_positive(corner, texts):
                     n += 1
                     assert s[i][j] + h[i][j] > 0, f"{cell} {edge} [{i},{j}]: setup {s[i][j]} + hold {h[i][j]}"
     assert n > 0
+
+
+# ---- against the fresh characterisation, and physical behaviour ---------------------------------
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_committed_equals_regenerated(corner):
+    assert BUILT[corner].exists(), f"{BUILT[corner]} missing: `make liberty` builds it"
+    assert normalise(COMMITTED[corner].read_text()) == normalise(BUILT[corner].read_text()), \
+        f"lib/{COMMITTED[corner].name} differs from the fresh build: `make update-lib` after a deliberate change"
+
+
+def delay_tables(text: str):
+    """(cell, related pin, edge, slews, loads, delay rows, transition rows) of every timing arc
+    with 7 x 7 tables (not the tri-state disable, whose output has no driven transition)."""
+    for cell, body in cells_of(text).items():
+        for _, t in groups(body, "timing"):
+            if "three_state_disable" in t or "_constraint" in t:
+                continue
+            rp = re.search(r'related_pin : "(\w+)"', t).group(1)
+            for edge in ("rise", "fall"):
+                if not groups(t, f"cell_{edge}"):
+                    continue
+                i1, i2, d = table(t, f"cell_{edge}")
+                _, _, tr = table(t, f"{edge}_transition")
+                yield cell, rp, edge, i1, i2, d, tr
+
+
+def physics(text: str) -> list[str]:
+    bad = []
+    for cell, rp, edge, i1, i2, d, tr in delay_tables(text):
+        arc = f"{cell} {rp} {edge}"
+        for i in range(len(i1)):
+            if any(b <= a for a, b in zip(d[i], d[i][1:])):
+                bad.append(f"{arc}: delay not increasing with load at slew {i1[i]}: {d[i]}")
+            if any(b <= a for a, b in zip(tr[i], tr[i][1:])):
+                bad.append(f"{arc}: transition not increasing with load at slew {i1[i]}: {tr[i]}")
+        for j in range(len(i2)):
+            for i in range(1, len(i1)):
+                if d[i][j] <= d[i - 1][j] and not tr[i][j] < i1[i]:
+                    bad.append(f"{arc}: delay falls from slew {i1[i - 1]} to {i1[i]} at load {i2[j]} "
+                               f"although the output ({tr[i][j]} ns) is not faster than the input")
+    return bad
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_tables_physical(corner, texts):
+    assert physics(texts[corner]) == []
+
+
+def test_physics_catches_a_slow_small_slew(texts):
+    """Planted fault: INV_1's fall delay at the smallest slew and the middle load made larger
+    than at the next slew (an output this loaded is slower than the input ramp)."""
+    text = texts["tt_025C_1v80"]
+    body = cells_of(text)["inv_1"]
+    t = timing(body, "Y", "A", "combinational")
+    (_, cf), = groups(t, "cell_fall")[:1]
+    rows = re.findall(r"\"([^\"]*)\"", cf.split("values", 1)[1])
+    r0, r1 = [[float(x) for x in r.split(", ")] for r in rows[:2]]
+    r0[3] = r1[3] * 1.5
+    bad_cf = cf.replace(rows[0], ", ".join(f"{x:.5g}" for x in r0))
+    bad = text.replace(body, body.replace(t, t.replace(cf, bad_cf)))
+    found = physics(bad)
+    assert physics(text) == [] and len(found) == 1 and found[0].startswith("inv_1 A fall: delay falls"), found
+
+
+def gate_only_supply(cell: str) -> bool:
+    """True if the cell has devices and VPWR reaches only their gates in the hand CDL (no
+    channel can leak from it)."""
+    cdl = (ROOT / "cells" / f"{cell}.cdl").read_text()
+    devs = [l.split() for l in cdl.splitlines() if l.upper().startswith("X")]
+    return bool(devs) and all("VPWR" not in (d[1], d[3]) for d in devs)   # X d g s b model
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_leakage_positive(corner, texts):
+    """Every state of every cell leaks (> 0), except a cell whose VPWR reaches only gates: its
+    leakage is 0 (bench.I_FLOOR). No value is negative."""
+    zero = {c for c in cells_mod.names() if gate_only_supply(c)}
+    n = 0
+    for cell, body in cells_of(texts[corner]).items():
+        for v in re.findall(r"(?:value|cell_leakage_power) : ([-+0-9.eE]+);", body):
+            n += 1
+            assert float(v) == 0 if cell in zero else float(v) > 0, f"{cell}: leakage {v}"
+    assert n > 40 and zero == {"tielo"}, zero

@@ -7,8 +7,6 @@ import json
 import re
 from pathlib import Path
 
-import pytest
-
 from witrack import cells
 from witrack.characterise import logic as L, pex_netlist
 

@@ -2,7 +2,6 @@
 engines, LVS clean against its hand CDL and unique against the kit, and so is each library's
 abutment array. A missing JSON is a failure (never a skip): run `make` first."""
 import json
-from pathlib import Path
 
 import pytest
 

@@ -3,7 +3,6 @@ the committed Liberty; Icarus and Yosys read it with no warning; every number in
 is the Liberty's; a Liberty lacking a cell is refused."""
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 

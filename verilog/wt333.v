@@ -79,10 +79,10 @@ module wt333__dffr_1 (
 `ifndef __ICARUS__
         $width(posedge CLK, 189);
         $width(negedge CLK, 253);
-        $setuphold(posedge CLK, posedge D, 47, 59);
-        $setuphold(posedge CLK, negedge D, 33, -18);
-        $recrem(posedge RESET_B, posedge CLK, -21, 185);
-        $width(negedge RESET_B, 217);
+        $setuphold(posedge CLK, posedge D, 48, 59);
+        $setuphold(posedge CLK, negedge D, 34, -18);
+        $recrem(posedge RESET_B, posedge CLK, -20, 186);
+        $width(negedge RESET_B, 216);
 `endif
 `endif
     endspecify
@@ -413,11 +413,11 @@ module wt333__tdc_tap (
         (negedge RESET_B => (Q +: 1'b0)) = 208;
 `ifndef YOSYS
 `ifndef __ICARUS__
-        $setuphold(posedge CLK, posedge D, 256, -119);
-        $setuphold(posedge CLK, negedge D, 191, -170);
+        $setuphold(posedge CLK, posedge D, 257, -119);
+        $setuphold(posedge CLK, negedge D, 192, -171);
         $width(posedge CLK, 190);
         $width(negedge CLK, 276);
-        $recrem(posedge RESET_B, posedge CLK, -7, 179);
+        $recrem(posedge RESET_B, posedge CLK, -5, 179);
         $width(negedge RESET_B, 216);
 `endif
 `endif

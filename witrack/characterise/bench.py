@@ -1,10 +1,11 @@
 """ngspice benches for the Liberty characterisation of one wt333 cell at one corner.
 
-Every bench is ONE ngspice deck (one model load) holding many instances of the extracted cell
-(build/wt333/pex/, parasitic C): one instance per table point and sensitising condition, each
-with its own supply source (VPWR and VPB on it) so its energy is measured alone, its own input
-source and its own lumped load. A `.control` block runs one transient and prints `meas`
-results, which `run_deck` parses. The constraint searches (setup, hold, ...) live in
+Every bench holds many instances of the extracted cell (build/wt333/pex/, parasitic C): one
+instance per table point and sensitising condition, each with its own supply source (VPWR and
+VPB on it) so its energy is measured alone, its own input source and its own lumped load. It
+runs as ngspice decks of at most CHUNK instances (a transient's cost grows faster than its
+instance count); each deck's `.control` block runs one transient and prints `meas` results,
+which `run_deck` parses. The constraint searches (setup, hold, ...) live in
 `witrack.characterise.seqbench`; this module holds the shared pieces and the combinational,
 tri-state, input-capacitance and leakage benches.
 
@@ -19,16 +20,16 @@ Conventions (written into the Liberty header by `witrack.characterise.liberty`):
 from __future__ import annotations
 
 import itertools
-import os
 import re
 import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from witrack.characterise import pex_netlist, pex_ports
-from witrack.characterise.sizing import pdk_lib
+from witrack.characterise.sizing import spice_setup
 
 LIB = "wt333"
 POWER = ("VGND", "VNB", "VPB", "VPWR")
@@ -55,6 +56,11 @@ LOADS_1X = (0.0005, 0.0011, 0.0024, 0.0053, 0.0118, 0.0262, 0.058)
 T0 = 0.2e-9           # first input edge starts here
 CAP_SLEW = 2          # input capacitance measured at SLEWS[CAP_SLEW], smallest load
 OPTIONS = ".option nomod klu"
+# leakage runs: gmin 1e-15 S, as in the energy bench (energy.OPTIONS): at ngspice's default
+# 1e-12 S the junction gmin conductances carry more current than the devices leak (TIEHI/TIELO
+# came out a few 1e-8 nW below zero, INV_1 3.3 pW instead of 0.06 pW); gear integration
+# keeps the flops' held states from ringing
+LEAK_OPTIONS = ".option nomod klu method=gear gmin=1e-15"
 TSTEP, TMAX = "2p", "5p"  # print step, largest internal step (accuracy check in the report)
 
 
@@ -201,38 +207,68 @@ def edges(v0: float, times: list[tuple[float, float]], vdd: float) -> list[tuple
     return pts
 
 
+CHUNK = 8
+"""Instances per ngspice run. A transient's cost grows faster than its instance count (every
+instance takes the time steps of every other one's edges): measured on the extracted INV_1 at
+tt, 52 instances in one run cost 33 ms each, 7 cost 13 ms; DFFR_1 16 cost 0.55 s each, 2 cost
+0.13 s. With the FET-only model load (~0.2 s, `sizing.spice_setup`) small runs are cheaper."""
+
+
+@dataclass
+class Part:
+    """One instance with its own sources and load, and the measurements that read it."""
+    key: str
+    body: list[str]
+    meas: list[str] = field(default_factory=list)
+
+
 @dataclass
 class Deck:
-    """Lines of one ngspice deck plus the control-block measurements it prints."""
+    """A bench: shared lines, one Part per instance, and the transient they all run. It runs
+    as several ngspice decks of at most `chunk` parts each (`run_deck`)."""
     cell: str
     corner: Corner
     title: str
-    body: list[str] = field(default_factory=list)
-    meas: list[str] = field(default_factory=list)
-    control: list[str] = field(default_factory=list)     # full control text (seqbench)
+    body: list[str] = field(default_factory=list)        # shared by every part (Vmid, ...)
+    parts: list[Part] = field(default_factory=list)
     tstop: float = 0.0
     tmax: str = ""                                       # largest step (default TMAX)
+    chunk: int = CHUNK
+    options: str = OPTIONS
+    control: Callable[[list[str]], list[str]] | None = None
+    """Control lines for the given part keys instead of one transient + meas (seqbench)."""
 
-    def text(self) -> str:
+    def part(self, key: str, body: list[str], meas: list[str] = ()) -> None:
+        self.parts.append(Part(key, list(body), list(meas)))
+
+    def text(self, parts: list[Part]) -> str:
         c = self.corner
         head = [f"* {self.title}: {LIB}__{self.cell}, {c.name}",
-                f".lib {pdk_lib()} {c.section}", f".temp {c.temp}", OPTIONS,
+                spice_setup(c.section), f".temp {c.temp}", self.options,
                 f".include {pex_netlist(LIB, self.cell)}", f"Vhi vhi 0 {c.vdd}"]
-        ctl = self.control or ["set noaskquit", f"tran {TSTEP} {fmt(self.tstop)} 0 {self.tmax or TMAX}", *self.meas]
-        return "\n".join(head + self.body + [".control", *ctl, "quit", ".endc", ".end", ""])
+        if self.control:
+            ctl = self.control([p.key for p in parts])
+        else:
+            ctl = ["set noaskquit", f"tran {TSTEP} {fmt(self.tstop)} 0 {self.tmax or TMAX}",
+                   *(m for p in parts for m in p.meas)]
+        body = self.body + [l for p in parts for l in p.body]
+        return "\n".join(head + body + [".control", *ctl, "quit", ".endc", ".end", ""])
+
+    def chunks(self) -> list[list[Part]]:
+        return [self.parts[i:i + self.chunk] for i in range(0, len(self.parts), self.chunk)]
 
 
 def merge(decks: list[Deck], title: str = "all") -> Deck:
-    """One deck holding the instances and measurements of several (one model load, one
-    transient as long as the longest)."""
-    if len({(d.cell, d.corner) for d in decks}) != 1:
-        raise ValueError("merge: decks of different cells or corners")
-    out = Deck(decks[0].cell, decks[0].corner, title, tmax=decks[0].tmax)
+    """One bench holding the parts of several (run together, as long as the longest)."""
+    if len({(d.cell, d.corner, d.options) for d in decks}) != 1:
+        raise ValueError("merge: decks of different cells, corners or simulator options")
+    out = Deck(decks[0].cell, decks[0].corner, title, tmax=decks[0].tmax,
+               chunk=min(d.chunk for d in decks), options=decks[0].options)
     for d in decks:
         if d.control:
             raise ValueError("merge: a deck with its own control block cannot be merged")
-        out.body += d.body
-        out.meas += d.meas
+        out.body += [l for l in d.body if l not in out.body]
+        out.parts += d.parts
         out.tstop = max(out.tstop, d.tstop)
     return out
 
@@ -242,12 +278,18 @@ MEAS_RE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9
 
 
 def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
-    """Run one deck in ngspice; return every `name = value` it printed. Raises with the log
-    path if ngspice fails."""
+    """Run a bench as ngspice decks of at most deck.chunk instances each; return every
+    `name = value` they printed. Raises with the log path if ngspice fails."""
     workdir.mkdir(parents=True, exist_ok=True)
     stem = f"{deck.cell}_{deck.title.replace(' ', '_')}"
-    sp, log = workdir / f"{stem}.sp", workdir / f"{stem}.log"
-    text = deck.text()
+    out: dict[str, float] = {}
+    for i, parts in enumerate(deck.chunks()):
+        out.update(_run_text(deck.text(parts), workdir / f"{stem}_{i}"))
+    return out
+
+
+def _run_text(text: str, stem: Path) -> dict[str, float]:
+    sp, log = stem.with_suffix(".sp"), stem.with_suffix(".log")
     # the same deck already run to completion: its log is the result (ngspice is deterministic)
     if not (sp.exists() and sp.read_text() == text and log.exists()
             and log.read_text().rstrip().endswith(" done")):
@@ -255,12 +297,9 @@ def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
         exe = shutil.which("ngspice")
         if not exe:
             raise FileNotFoundError("ngspice not on PATH")
-        # one thread per ngspice: the pool already runs one process per core, and ngspice's
-        # OpenMP device evaluation on a shared machine made a deck 2x slower in wall time
-        env = {**os.environ, "OMP_NUM_THREADS": "1"}
         with open(log, "w") as fh, open(log.with_suffix(".err"), "w") as fe:
             rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=fe,
-                                cwd=workdir, env=env).returncode
+                                cwd=sp.parent).returncode
         if rc != 0:
             raise RuntimeError(f"ngspice failed (rc={rc}) on {sp}: see {log}")
     return {k: float(v) for k, v in MEAS_RE.findall(log.read_text())}
@@ -317,14 +356,14 @@ def comb_decks(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, 
                     keys[ai, ci, si, li] = k
                     r = ramp(s)
                     side = {p: ("vhi" if v else "0") for p, v in cond.side}
-                    d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+                    d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
                                f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
                                instance(cell, k, {arc.pin: f"in{k}", arc.out: f"out{k}", **side}),
-                               f"C{k} out{k} 0 {fmt(cl * 1e-12)}"]
-                    d.meas += edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd,
-                                        T0, T0 + w, cl)
-                    d.meas += edge_meas(k, f"in{k}", f"out{k}", False, not cond.positive, 2, vdd,
-                                        T0 + w, T0 + 2 * w, cl)
+                               f"C{k} out{k} 0 {fmt(cl * 1e-12)}"],
+                           edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd,
+                                     T0, T0 + w, cl)
+                           + edge_meas(k, f"in{k}", f"out{k}", False, not cond.positive, 2, vdd,
+                                       T0 + w, T0 + 2 * w, cl))
             d.tstop = T0 + 2 * w
             decks.append(d)
     return decks, keys
@@ -345,13 +384,13 @@ def screen_deck(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str,
         for ci, cond in enumerate(arc.conds):
             k = f"x{ai}c{ci}"
             side = {p: ("vhi" if v else "0") for p, v in cond.side}
-            d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+            d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
                        f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
                        instance(cell, k, {arc.pin: f"in{k}", arc.out: f"out{k}", **side}),
-                       f"C{k} out{k} 0 {fmt(loads[arc.out][li] * 1e-12)}"]
-            d.meas += edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd, T0, T0 + w, 0)[:1]
-            d.meas += edge_meas(k, f"in{k}", f"out{k}", False, not cond.positive, 2, vdd,
-                                T0 + w, T0 + 2 * w, 0)[:1]
+                       f"C{k} out{k} 0 {fmt(loads[arc.out][li] * 1e-12)}"],
+                   edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd, T0, T0 + w, 0)[:1]
+                   + edge_meas(k, f"in{k}", f"out{k}", False, not cond.positive, 2, vdd,
+                               T0 + w, T0 + 2 * w, 0)[:1])
     d.tstop = T0 + 2 * w
     return d
 
@@ -423,26 +462,20 @@ def tristate_deck(cell: str, corner: Corner, data: str, en: str, out: str,
     w, vdd = corner.window, corner.vdd
     fast = ramp(SLEWS[0])
     d.body.append(f"Vmid vmid 0 {vdd / 2}")
-    ctl = []
     for si, s in enumerate(SLEWS):
         r = ramp(s)
         t = [T0 + i * w for i in range(6)]
         for li, cl in enumerate(loads):
             k = f"e{si}l{li}"
-            d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+            d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
                        f"Ven{k} en{k} 0 {pwl(edges(vdd, [(t[0], r), (t[2], r), (t[3], r), (t[5], r)], vdd))}",
                        f"Vd{k} d{k} 0 {pwl(edges(vdd, [(t[1], fast), (t[4], fast)], vdd))}",
                        instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"out{k}"}),
-                       f"C{k} out{k} 0 {fmt(cl * 1e-12)}"]
-            ctl += edge_meas(k, f"en{k}", f"out{k}", True, True, 1, vdd, t[2], t[3], cl)
-            ctl += edge_meas(k, f"en{k}", f"out{k}", True, False, 3, vdd, t[5], t[5] + w, cl)
+                       f"C{k} out{k} 0 {fmt(cl * 1e-12)}"],
+                   edge_meas(k, f"en{k}", f"out{k}", True, True, 1, vdd, t[2], t[3], cl)
+                   + edge_meas(k, f"en{k}", f"out{k}", True, False, 3, vdd, t[5], t[5] + w, cl))
         k = f"z{si}"
-        d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
-                   f"Ven{k} en{k} 0 {pwl(edges(vdd, [(t[0], r), (t[1], r), (t[3], r)], vdd))}",
-                   f"Vd{k} d{k} 0 {pwl(edges(0, [(t[2], fast)], vdd))}",
-                   instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"zc{k}"}),
-                   f"Vz{k} zc{k} out{k} 0",
-                   f"R{k} out{k} vmid {fmt(R_PULL)}"]
+        ctl = []
         for nth, tdis in enumerate((t[0], t[3])):
             ctl += [f"meas tran ion{nth}_{k} find i(vz{k}) when v(en{k})={fmt(vdd / 2)} "
                     f"fall={nth + 1}",
@@ -450,7 +483,12 @@ def tristate_deck(cell: str, corner: Corner, data: str, en: str, out: str,
                     f"meas tran z{nth}_{k} trig v(en{k}) val={fmt(vdd / 2)} fall={nth + 1} "
                     f"targ i(vz{k}) val=$&thr{nth}_{k} {'fall' if nth == 0 else 'rise'}=1 "
                     f"td={fmt(tdis)}"]
-    d.meas = ctl
+        d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
+                   f"Ven{k} en{k} 0 {pwl(edges(vdd, [(t[0], r), (t[1], r), (t[3], r)], vdd))}",
+                   f"Vd{k} d{k} 0 {pwl(edges(0, [(t[2], fast)], vdd))}",
+                   instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"zc{k}"}),
+                   f"Vz{k} zc{k} out{k} 0",
+                   f"R{k} out{k} vmid {fmt(R_PULL)}"], ctl)
     d.tstop = T0 + 6 * w
     return d
 
@@ -465,12 +503,12 @@ def cap_deck(cell: str, corner: Corner, inputs: list[str], state: dict[str, dict
     for p in inputs:
         k = f"p{p}"
         side = {q: ("vhi" if v else "0") for q, v in state[p].items()}
-        d.body += [f"Vdd{k} vdd{k} 0 {vdd}",
+        d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
                    f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
-                   instance(cell, k, {p: f"in{k}", **side, **{o: f"o{k}_{o}" for o in outputs}})]
-        d.body += [f"C{k}_{o} o{k}_{o} 0 {fmt(loads[o][0] * 1e-12)}" for o in outputs]
-        d.meas += [f"meas tran qr_{k} integ i(vin{k}) from={fmt(T0)} to={fmt(T0 + w)}",
-                   f"meas tran qf_{k} integ i(vin{k}) from={fmt(T0 + w)} to={fmt(T0 + 2 * w)}"]
+                   instance(cell, k, {p: f"in{k}", **side, **{o: f"o{k}_{o}" for o in outputs}}),
+                   *(f"C{k}_{o} o{k}_{o} 0 {fmt(loads[o][0] * 1e-12)}" for o in outputs)],
+               [f"meas tran qr_{k} integ i(vin{k}) from={fmt(T0)} to={fmt(T0 + w)}",
+                f"meas tran qf_{k} integ i(vin{k}) from={fmt(T0 + w)} to={fmt(T0 + 2 * w)}"])
     d.tstop = T0 + 2 * w
     return d
 
@@ -483,17 +521,33 @@ def pin_caps(m: dict[str, float], deck: Deck, inputs: list[str]) -> dict[str, tu
 
 
 # ---- leakage ----------------------------------------------------------------------------------
+LEAK_HOLD = 100e-6
+"""Leakage: each state is held this long and its supply current averaged over the last tenth.
+Nodes that only leakage drives (a flop's internal nodes, a released tri-state output) settle
+in microseconds: DFFR_1 with D=0, CLK=0, Q=1 drew 11 nA 3 ns after its presets, 1.3 nA at
+20 ns, 23 pA at 1 us, 6.2 pA at 100 us and 6.0 pA at 1 ms. A quiet transient takes large
+steps, so the long hold costs about a second per run."""
+
+
+def leak_hold(d: Deck) -> None:
+    """Run `d` as a leakage bench: held to LEAK_HOLD with steps of up to a thousandth of it."""
+    d.tstop, d.tmax = LEAK_HOLD, fmt(LEAK_HOLD / 1000)
+
+
+def leak_meas(k: str) -> str:
+    return f"meas tran l_{k} avg i(vdd{k}) from={fmt(0.9 * LEAK_HOLD)} to={fmt(LEAK_HOLD)}"
+
+
 def leak_deck(cell: str, corner: Corner, inputs: list[str]) -> tuple[Deck, list[dict[str, int]]]:
     """One instance per input vector, static; leakage = VDD x mean VPWR current."""
-    d = Deck(cell, corner, "leak")
+    d = Deck(cell, corner, "leak", options=LEAK_OPTIONS)
     vecs = [dict(zip(inputs, v)) for v in itertools.product((0, 1), repeat=len(inputs))]
-    tstop = 2e-9
     for i, vec in enumerate(vecs):
         k = f"v{i}"
-        d.body += [f"Vdd{k} vdd{k} 0 {corner.vdd}",
-                   instance(cell, k, {p: ("vhi" if v else "0") for p, v in vec.items()})]
-        d.meas.append(f"meas tran l_{k} avg i(vdd{k}) from={fmt(tstop / 2)} to={fmt(tstop)}")
-    d.tstop = tstop
+        d.part(k, [f"Vdd{k} vdd{k} 0 {corner.vdd}",
+                   instance(cell, k, {p: ("vhi" if v else "0") for p, v in vec.items()})],
+               [leak_meas(k)])
+    leak_hold(d)
     return d, vecs
 
 
@@ -501,11 +555,23 @@ def when(vec: dict[str, int]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in vec.items())
 
 
+I_FLOOR = 1e-18
+"""A: supply currents below this are the solver's residue, written as 0. TIELO's VPWR reaches
+only a gate (the models have no gate leakage): it drew +-1e-23 A, sign changing with the
+corner; the smallest real leakage of the library (INV_1, A low, tt) is 3e-14 A."""
+
+
 def leakages(m: dict[str, float], deck: Deck, vecs: list[dict[str, int]], prefix: str = "l_v"
              ) -> list[tuple[str, float]]:
-    """(when, leakage nW) per state."""
-    return [(when(vec), -deck.corner.vdd * need(m, f"{prefix}{i}", deck.title) * 1e9)
-            for i, vec in enumerate(vecs)]
+    """(when, leakage nW) per state. A supply that gives current back (beyond I_FLOOR) means
+    a broken bench, not a figure: it raises."""
+    out = []
+    for i, vec in enumerate(vecs):
+        i_in = -need(m, f"{prefix}{i}", deck.title)
+        if i_in < -I_FLOOR:
+            raise RuntimeError(f"{deck.title}: state {when(vec)} returns {-i_in:.3g} A to VPWR")
+        out.append((when(vec), 0.0 if i_in < I_FLOOR else deck.corner.vdd * i_in * 1e9))
+    return out
 
 
 def timed(label: str, fn, *a, **kw):

@@ -54,7 +54,7 @@ from pathlib import Path
 
 from witrack.characterise import pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
-from witrack.characterise.sizing import ROOT, pdk_lib
+from witrack.characterise.sizing import ROOT, spice_setup, pdk_lib
 
 LIB = "wt333"
 CORNERS = PROOF_CORNERS
@@ -135,7 +135,7 @@ def deck(corner: str, codes=range(N_CODES)) -> str:
     vdd = p.vdd
     L = [f"* DCO ring, {LIB} extracted cells, {corner}: {p.section} models, {vdd} V, {p.temp:g} C, "
          f"{len(codes)} codes x max steps {', '.join(f'{t * 1e12:g} ps' for t in TMAXES)}",
-         f".lib {pdk_lib()} {p.section}", f".temp {p.temp:g}", OPTIONS]
+         spice_setup(p.section), f".temp {p.temp:g}", OPTIONS]
     L += [f".include {pex_file(c)}" for c in CELLS]
     L += [f"Vdd vdd 0 {vdd}",
           f"Ven en 0 PWL(0 0 {T_EN} 0 {T_EN + 100e-12} {vdd})"]

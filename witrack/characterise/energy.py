@@ -24,7 +24,6 @@ from __future__ import annotations
 import argparse
 import itertools
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -35,7 +34,7 @@ from pathlib import Path
 
 from witrack.cells import CELLS as CELLS_DIR, logic
 from witrack.characterise import pex_netlist
-from witrack.characterise.sizing import pdk_lib
+from witrack.characterise.sizing import spice_setup
 from witrack.views import cdl_pins
 
 SLEW = 100e-12            # input transition, 20-80 % (the kit Liberty slew thresholds)
@@ -203,7 +202,7 @@ def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, 
     L = [f"* energy bench {sub}, corner {corner.name} ({corner.models}, {corner.temp} C, {v} V)",
          f"* arc {arc.pin} -> {arc.out}, side {arc.side}, slew {SLEW * 1e12:.0f} ps 20-80 %, "
          f"load {LOAD * 1e15:.1f} fF",
-         f".lib {pdk_lib()} {corner.models}", f".temp {corner.temp}", OPTIONS,
+         spice_setup(corner.models), f".temp {corner.temp}", OPTIONS,
          f".include {netlist}", f"Vdd vdd 0 {v}"]
     conn = {p: "vdd" for p in SUPPLIES} | {p: "0" for p in GROUNDS}
     conn |= {p: f"n_{p}" for p in ins} | {o: f"y_{o}" for o in outs}
@@ -277,7 +276,7 @@ def measure(netlist: Path, lib: str, cell: str, corner: str, workdir: Path) -> R
         raise FileNotFoundError("ngspice not on PATH")
     with open(log, "w") as fh:
         rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
-                            cwd=workdir, env=os.environ | {"OMP_NUM_THREADS": "1"}).returncode
+                            cwd=workdir).returncode
     m = {k: float(val) for k, val in MEAS_RE.findall(log.read_text())}
     need = ["erise", "efall", "tq_r", "tq_f"] + [f"leak_{k}" for k in range(len(labels))]
     missing = [k for k in need if k not in m]

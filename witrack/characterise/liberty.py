@@ -6,9 +6,9 @@ Writes <out>/wt333__<corner>.lib for tt_025C_1v80 (kit section tt, 25 C, 1.80 V)
 ss_100C_1v60 (section ss, 100 C, 1.60 V). Every number comes from ngspice on the
 Magic-extracted netlist with parasitic C (build/wt333/pex/); the benches are in
 `witrack.characterise.bench` (combinational, tri-state, capacitance, leakage) and
-`witrack.characterise.seqbench` (flops). Each (cell, corner) is one job whose decks each run
-in ONE ngspice process; the jobs run in a process pool of min(os.cpu_count(), $WITRACK_JOBS)
-workers (make's -jN also caps it). Cell logic comes only from `witrack.cells.logic`, pin directions from the
+`witrack.characterise.seqbench` (flops). Each (cell, corner) is one job whose benches run as
+ngspice decks of a few instances each; the jobs run in a process pool of min(os.cpu_count(),
+$WITRACK_JOBS) workers (make's -jN also caps it). Cell logic comes only from `witrack.cells.logic`, pin directions from the
 hand CDL (`witrack.views.cdl_pins`), cell width from lef/wt333.lef.
 
 Output is deterministic: it has no date line, and every number is printed to 5 significant
@@ -142,27 +142,23 @@ def measure(cell: str, corner: B.Corner, ins: list[str], outs: list[str], logic:
                 tri_decks.append((te, o, B.tristate_deck(cell, corner, data, te, o, loads[o])))
             decks += [d for *_, d in tri_decks]
             state = {p: first_state(arc_list, p, ins) for p in ins}
-            decks.append(B.cap_deck(cell, corner, ins, state, outs, loads))
+            cap_deck = B.cap_deck(cell, corner, ins, state, outs, loads)
+            decks.append(cap_deck)
         leak_deck, vecs = B.leak_deck(cell, corner, ins)
         decks.append(leak_deck)
-        # the small benches (capacitance, leakage) ride along with the first big one
-        small = [d for d in decks if d.title in ("cap", "leak")]
-        runs = [d for d in decks if d not in small]
-        runs = [B.merge([runs[0], *small], runs[0].title)] + runs[1:] if runs else [B.merge(small, "leak")]
         m = {}
-        for i, d in enumerate(runs):
-            m.update(B.timed(f"{cell} {corner_name} deck {i + 1}/{len(runs)} ({d.title}, "
-                             f"{sum(l.startswith('X') for l in d.body)} instances)", B.run_deck, d, work))
-        deck = runs[0]
+        for i, d in enumerate(decks):
+            m.update(B.timed(f"{cell} {corner_name} deck {i + 1}/{len(decks)} ({d.title}, "
+                             f"{len(d.parts)} instances in {len(d.chunks())} runs)", B.run_deck, d, work))
         if ins:
             res["arcs"] = [{"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
                             "conds": [dict(c.side) for c in a.conds],
-                            **{e: vars(t) for e, t in B.comb_tables(m, deck, a, i, keys, loads[a.out]).items()}}
+                            **{e: vars(t) for e, t in B.comb_tables(m, decks[0], a, i, keys, loads[a.out]).items()}}
                            for i, a in enumerate(comb)]
             for te, o, d in tri_decks:
-                res["arcs"] += tristate_arcs(m, deck, te, o, loads[o])
-            res["caps"] = B.pin_caps(m, deck, ins)
-        res["leakage"] = B.leakages(m, deck, vecs)
+                res["arcs"] += tristate_arcs(m, d, te, o, loads[o])
+            res["caps"] = B.pin_caps(m, cap_deck, ins)
+        res["leakage"] = B.leakages(m, leak_deck, vecs)
     return res
 
 
@@ -226,7 +222,8 @@ HEADER = """/* {lib}: witrack wt333 standard cells (SKY130, 3.33 um template), c
  *  - internal_power (pJ per edge) = energy drawn from VPWR over the edge - C_load*VDD^2 on a
  *    rising output (the load's switching energy), unchanged on a falling output;
  *  - leakage_power (nW) = VDD x VPWR current per static input state (flops: per D, CLK,
- *    RESET_B and stored state); cell_leakage_power = mean over the states;
+ *    RESET_B and stored state), each state held {hold:g} us (gmin {gmin}) and averaged over
+ *    the last tenth; below {floor:g} A written as 0; cell_leakage_power = mean over the states;
  *  - input capacitance = charge from the input source over one edge / VDD, at input slew
  *    {capslew} ns, smallest load (rise/fall separately);
  *  - three_state_disable (EINV_1 TE->Z): Z loaded by {rpull:g} kOhm to VDD/2 through a 0 V
@@ -413,6 +410,8 @@ def liberty(results: list[dict], corner: B.Corner, width: dict[str, float]) -> s
     w = W()
     w.lines = HEADER.format(lib=name, corner=corner.name, section=corner.section, temp=corner.temp,
                             vdd=corner.vdd, capslew=B.SLEWS[B.CAP_SLEW], rpull=B.R_PULL / 1e3,
+                            hold=B.LEAK_HOLD * 1e6, floor=B.I_FLOOR,
+                            gmin=re.search(r"gmin=(\S+)", B.LEAK_OPTIONS).group(1),
                             ifrac=B.I_FRAC * 100).splitlines()
     w.open(f"library (\"{name}\")")
     for s in ["technology (\"cmos\");", "delay_model : \"table_lookup\";",
@@ -432,7 +431,7 @@ def liberty(results: list[dict], corner: B.Corner, width: dict[str, float]) -> s
     for v, val in (("VPWR", corner.vdd), ("VGND", 0), ("VPB", corner.vdd), ("VNB", 0)):
         w(f"voltage_map (\"{v}\", {n(val)});")
     w.open(f"operating_conditions (\"{corner.name}\")")
-    w(f"process : 1;")
+    w("process : 1;")
     w(f"temperature : {n(corner.temp)};")
     w(f"voltage : {n(corner.vdd)};")
     w("tree_type : \"balanced_tree\";")

@@ -40,7 +40,7 @@ import numpy as np
 
 from witrack import ROOT, cells as cells_mod
 from witrack.characterise import pex_netlist
-from witrack.characterise.sizing import pdk_lib
+from witrack.characterise.sizing import spice_setup, pdk_lib
 from witrack.verilog import POWER, cdl_ports
 
 LIB = "wt333"
@@ -186,7 +186,7 @@ def deck(cell: str, corner: Corner, steps: list[dict[str, int]], netlist: Path,
     if missing:
         raise CheckError(f"{cell}: extracted ports {sorted(missing)} unknown")
     L = [f"* logic check {LIB}__{cell}, {corner.name}: {len(steps)} steps of {T_STEP * 1e9:g} ns",
-         f".lib {pdk_lib()} {corner.section}", f".temp {corner.temp:g}", ".option nomod klu",
+         spice_setup(corner.section), f".temp {corner.temp:g}", ".option nomod klu",
          f".include {netlist}", f"Vdd vdd 0 {corner.vdd}"]
     L += [f"V{p} {p.lower()} 0 {_pwl([s[p] for s in steps], corner.vdd)}" for p in ins]
     L.append(f"Xdut {' '.join(conn[p] for p in ports)} {LIB}__{cell}")
@@ -346,7 +346,7 @@ def check_tie(cell: str, corner: Corner, workdir: Path) -> dict:
     ports = pex_ports_of(netlist, cell)
     # a current source from n+ to n- drives its current through itself from n+ to n-
     src = "Il o 0" if high else "Il vdd o"
-    L = [f"* tie check {LIB}__{cell}, {corner.name}", f".lib {pdk_lib()} {corner.section}",
+    L = [f"* tie check {LIB}__{cell}, {corner.name}", spice_setup(corner.section),
          f".temp {corner.temp:g}", ".option nomod", f".include {netlist}",
          f"Vdd vdd 0 {corner.vdd}", f"Xdut {' '.join(conn[p] for p in ports)} {LIB}__{cell}",
          f"{src} 0", ".control", "set noaskquit"]

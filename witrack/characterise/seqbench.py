@@ -1,15 +1,15 @@
 """ngspice benches for the flops (DFFR_1, TDC_TAP): a cell with an ff group clocked on CLK
 with an active-low clear RESET_B (from `witrack.cells.logic`).
 
-Two decks per cell and corner, each one ngspice run:
+Two benches per cell and corner (each run as ngspice decks of a few instances, bench.run_deck):
 
 1. timing: two instances per CLK slew x Q load (7 x 7), see `timing_deck` (CLK->Q rise and
-   the RESET_B clear in one, CLK->Q fall in the other). A combinational output of D (TDC_TAP's DO) gets a
-   combinational bench (CLK low, RESET_B high). The deck also holds the capacitance and
-   per-state leakage instances.
+   the RESET_B clear in one, CLK->Q fall in the other). A combinational output of D (TDC_TAP's
+   DO) gets a combinational bench (CLK low, RESET_B high). The bench also holds the
+   capacitance instances; the per-state leakage has a bench of its own (`leak_deck`).
 2. constraints: every constraint is a pass/fail search on one time parameter p of one
-   instance, all instances bisected TOGETHER inside one `.control` loop (`alter` of the
-   searched PWL source, one transient per halving): 3 CLK slews x 3 data/reset slews for
+   instance, bisected inside one `.control` loop (`alter` of the searched PWL source, one
+   transient per halving; one instance per ngspice run, SEARCH_CHUNK): 3 CLK slews x 3 data/reset slews for
    setup and hold (D rising and falling), recovery and removal of RESET_B; 3 slews for the
    minimum pulse widths (CLK high, CLK low, RESET_B low). Pass criteria: Q crosses 50 % before
    CLK 50 % + 1.1 x the CLK->Q delay measured with p at its generous bound (setup, hold,
@@ -28,23 +28,29 @@ from witrack.characterise import bench as B
 SLEWS3 = (B.SLEWS[0], B.SLEWS[3], B.SLEWS[6])   # constraint index (ns)
 ITERS = 12                                      # halvings per search
 TMAX_SEARCH = "20p"                             # constraint deck: largest internal step
-TMAX_TIMING = "10p"                             # flop timing deck (~100 flops): cost vs accuracy
+TMAX_TIMING = "10p"                             # flop timing deck: cost vs accuracy
+FLOP_CHUNK = 4     # flop instances per timing run (bench.CHUNK): DFFR_1 tt, 16 instances took
+                   # 9.6 / 7.7 / 7.8 / 11.7 s in runs of 1 / 2 / 4 / 8
+SEARCH_CHUNK = 1   # searches per constraint run: each halving moves every instance's edge, so
+                   # shared time steps cost most here; 8 searches took 10.8 / 15.3 / 16.6 /
+                   # 18.5 s in runs of 1 / 2 / 4 / 8
 PUSH = 1.1                                      # allowed CLK->Q push-out (10 %)
 T_EDGE = 2.4e-9                                 # measured CLK edge starts (presets done)
 
 
 def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], flop: dict,
-                loads: dict[str, tuple[float, ...]]) -> tuple[B.Deck, dict]:
+                loads: dict[str, tuple[float, ...]]) -> B.Deck:
     """Two instances per CLK slew x Q load. 'r': RESET_B and D rise fast at the start, CLK
     rises at T_EDGE (CLK->Q rise), RESET_B falls half a window later (clear). 'f': a fast CLK
     pulse captures D = 1, D falls, CLK rises at T_EDGE (CLK->Q fall). Only the measured edges
     use the table slew; the presets use the fastest slew so the run stays short."""
     clk, d_pin, rb = flop["clocked_on"], flop["next_state"], _clear_pin(flop)
     q = _q(outs)
-    d = B.Deck(cell, corner, "flop timing")
+    d = B.Deck(cell, corner, "flop timing", chunk=FLOP_CHUNK)
     w, vdd, h = corner.window, corner.vdd, corner.vdd / 2
     fast = B.ramp(B.SLEWS[0])
     t1 = T_EDGE
+    d.tstop = t1 + 2 * w
     for si, s in enumerate(B.SLEWS):
         r = B.ramp(s)
         for li in range(len(B.SLEWS)):
@@ -63,20 +69,32 @@ def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], fl
                     c = B.edges(0, [(tp, fast), (tp + 0.5e-9, fast), (t1, r)], vdd)
                     dd = B.edges(0, [(0.05e-9, fast), (tp + 0.7e-9, fast)], vdd)
                     rr = B.edges(0, [(0.05e-9, fast)], vdd)
-                d.body += [f"Vdd{k} vdd{k} 0 {vdd}", f"Vc{k} c{k} 0 {B.pwl(c)}",
-                           f"Vd{k} d{k} 0 {B.pwl(dd)}", f"Vr{k} r{k} 0 {B.pwl(rr)}",
-                           B.instance(cell, k, conn)]
+                p = f"s{si}l{li}"
+                meas = [m for name, kd, trig, edge_out, a, b in (
+                            ("qr", "r", f"v(cr{p}) val={h} rise=1", "rise", t1, t1 + w),
+                            ("cl", "r", f"v(rr{p}) val={h} fall=1", "fall", t1 + w, t1 + 2 * w),
+                            ("qf", "f", f"v(cf{p}) val={h} rise=2", "fall", t1, t1 + w))
+                        if kd == kind
+                        for m in _edge(name, p, trig, f"o{k}_{q}", edge_out, vdd, a, b, f"vdd{k}")]
                 # only Q carries the table load: a heavy load on TDC_TAP's DO (the flop's own
                 # D) made the fast preset capture miss (its DO arc has its own bench)
-                d.body += [f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][li if o == q else 0] * 1e-12)}"
-                           for o in outs]
-            k = f"s{si}l{li}"
-            for name, kind, trig, edge_out, a, b in (
-                    ("qr", "r", f"v(cr{k}) val={h} rise=1", "rise", t1, t1 + w),
-                    ("cl", "r", f"v(rr{k}) val={h} fall=1", "fall", t1 + w, t1 + 2 * w),
-                    ("qf", "f", f"v(cf{k}) val={h} rise=2", "fall", t1, t1 + w)):
-                d.meas += _edge(name, k, trig, f"o{kind}{k}_{q}", edge_out, vdd, a, b, f"vdd{kind}{k}")
-    # leakage: static states (D, CLK, RESET_B, stored Q); RESET_B = 0 forces Q = 0
+                d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}", f"Vc{k} c{k} 0 {B.pwl(c)}",
+                           f"Vd{k} d{k} 0 {B.pwl(dd)}", f"Vr{k} r{k} 0 {B.pwl(rr)}",
+                           B.instance(cell, k, conn),
+                           *(f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][li if o == q else 0] * 1e-12)}"
+                             for o in outs)], meas)
+    return d
+
+
+def leak_deck(cell: str, corner: B.Corner, outs: list[str], flop: dict
+              ) -> tuple[B.Deck, list[dict[str, int]]]:
+    """One instance per static state (D, CLK, RESET_B, stored Q; RESET_B = 0 forces Q = 0),
+    set by fast presets, then held (bench.leak_hold, bench.LEAK_OPTIONS). Q is read at the
+    end: a state that did not hold is an error, not a leakage figure."""
+    clk, d_pin, rb = flop["clocked_on"], flop["next_state"], _clear_pin(flop)
+    q = _q(outs)
+    vdd = corner.vdd
+    d = B.Deck(cell, corner, "flop leak", chunk=FLOP_CHUNK, options=B.LEAK_OPTIONS)
     states = [dict(zip((d_pin, clk, rb, q), v)) for v in itertools.product((0, 1), repeat=4)
               if v[2] or not v[3]]
     tl = (B.T0, B.T0 + 1e-9, B.T0 + 1.5e-9, B.T0 + 2e-9)   # RB up, CLK up, CLK down, D set
@@ -87,13 +105,20 @@ def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], fl
         dpts = [(0, 0), (tl[0], qv * vdd), (tl[3], qv * vdd), (tl[3] + fast, dv * vdd)]
         cpts = [(0, 0), (tl[1], 0), (tl[1] + fast, vdd), (tl[2], vdd), (tl[2] + fast, cv * vdd)]
         rpts = [(0, 0), (tl[0], 0), (tl[0] + fast, rv * vdd)]
-        d.body += [f"Vdd{k} vdd{k} 0 {vdd}", f"Vd{k} d{k} 0 {B.pwl(dpts)}",
+        d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}", f"Vd{k} d{k} 0 {B.pwl(dpts)}",
                    f"Vc{k} c{k} 0 {B.pwl(cpts)}", f"Vr{k} r{k} 0 {B.pwl(rpts)}",
-                   B.instance(cell, k, {clk: f"c{k}", d_pin: f"d{k}", rb: f"r{k}"})]
-    d.tstop = t1 + 2 * w
-    d.meas += [f"meas tran l_v{i} avg i(vddv{i}) from={B.fmt(d.tstop - 1e-9)} to={B.fmt(d.tstop)}"
-               for i in range(len(states))]
-    return d, {"states": states}
+                   B.instance(cell, k, {clk: f"c{k}", d_pin: f"d{k}", rb: f"r{k}", q: f"q{k}"})],
+               [B.leak_meas(k), f"meas tran q_{k} find v(q{k}) at={B.fmt(B.LEAK_HOLD)}"])
+    B.leak_hold(d)
+    return d, states
+
+
+def held(m: dict[str, float], states: list[dict[str, int]], q: str, vdd: float, title: str) -> None:
+    """Every leakage state still stores its Q at the end of the hold (within 10 % of VDD)."""
+    bad = [f"{B.when(st)}: Q = {B.need(m, f'q_v{i}', title):.3f} V" for i, st in enumerate(states)
+           if abs(B.need(m, f"q_v{i}", title) - st[q] * vdd) > 0.1 * vdd]
+    if bad:
+        raise RuntimeError(f"{title}: states not held: " + "; ".join(bad))
 
 
 def _edge(name, k, trig, out, edge, vdd, a, b, supply) -> list[str]:
@@ -152,7 +177,7 @@ def constraint_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str]
     half = B.ramp(SLEWS3[-1]) / 2
     tb = t_pre + 0.3e-9 + span + half  # test edge (CLK 50 %): after the presets
     tend = tb + span + half + 0.6e-9
-    d = B.Deck(cell, corner, "flop constraints")
+    d = B.Deck(cell, corner, "flop constraints", chunk=SEARCH_CHUNK)
     searches: list[Search] = []
 
     def add(kind, i, j, fixed, searched, expect_high, use_ref, lo=-span / 2, hi=span):
@@ -160,17 +185,18 @@ def constraint_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str]
         k = f"k{len(searches)}"
         s = Search(k, kind, i, j, lo, hi, expect_high, use_ref, tb, *searched)
         conn = {clk: f"c{k}", d_pin: f"d{k}", rb: f"r{k}", **{o: f"o{k}_{o}" for o in outs}}
-        d.body.append(f"Vdd{k} vdd{k} 0 {vdd}")
+        body = [f"Vdd{k} vdd{k} 0 {vdd}"]
         for node in "cdr":
             v0, edges = fixed.get(node, (0.0, []))
             pts = B.edges(v0, [(t - r / 2, r) for t, r in edges], vdd)
             if node == s.node:
-                d.body.append(f"V{node}f{k} {node}m{k} 0 {B.pwl(pts)}")
-                d.body.append(f"V{node}{k} {node}{k} {node}m{k} {B.pwl(_step(s, hi))}")
+                body.append(f"V{node}f{k} {node}m{k} 0 {B.pwl(pts)}")
+                body.append(f"V{node}{k} {node}{k} {node}m{k} {B.pwl(_step(s, hi))}")
             else:
-                d.body.append(f"V{node}{k} {node}{k} 0 {B.pwl(pts)}")
-        d.body.append(B.instance(cell, k, conn))
-        d.body += [f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][2 if o == q else 0] * 1e-12)}" for o in outs]
+                body.append(f"V{node}{k} {node}{k} 0 {B.pwl(pts)}")
+        body.append(B.instance(cell, k, conn))
+        body += [f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][2 if o == q else 0] * 1e-12)}" for o in outs]
+        d.part(k, body)
         searches.append(s)
 
     rb_up = (0.0, [(0.05e-9, fast)])
@@ -199,7 +225,7 @@ def constraint_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str]
         add("mpw_reset_low", i, 0, {"c": (0.0, [(ta, fast), (ta_off, fast)]), "d": d_up,
                                     "r": (0.0, [(0.05e-9, fast), (tb, rc)])},
             ("r", tb, 1, rc, True), False, False, lo_w, hi_w)
-    d.control = _control(searches, q, h, tend, vdd)
+    d.control = lambda keys: _control([s for s in searches if s.key in keys], q, h, tend, vdd)
     return d, searches
 
 
@@ -284,7 +310,7 @@ def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], l
     flop = logic["flop"]
     clk, d_pin, rb = flop["clocked_on"], flop["next_state"], _clear_pin(flop)
     q = _q(outs)
-    td, aux = timing_deck(cell, corner, ins, outs, flop, loads)
+    td = timing_deck(cell, corner, ins, outs, flop, loads)
     state = {p: {x: (1 if x == rb else 0) for x in ins if x != p} for p in ins}
     cd = B.cap_deck(cell, corner, ins, state, outs, loads)
     # combinational outputs of D (TDC_TAP's DO), measured with CLK low and RESET_B high
@@ -295,6 +321,9 @@ def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], l
     deck = B.merge([td, cd, *comb_decks], "flop timing")
     deck.tmax = TMAX_TIMING
     m = B.timed(f"{cell} {corner.name} timing deck", B.run_deck, deck, work)
+    ld, states = leak_deck(cell, corner, outs, flop)
+    ml = B.timed(f"{cell} {corner.name} leakage states", B.run_deck, ld, work)
+    held(ml, states, q, corner.vdd, f"{cell} {corner.name} leakage")
     cdeck, searches = constraint_deck(cell, corner, ins, outs, flop, loads)
     mc = B.timed(f"{cell} {corner.name} constraint searches ({len(searches)} x {ITERS + 2} runs)",
                  B.run_deck, cdeck, work)
@@ -335,6 +364,5 @@ def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], l
          "rise": r["mpw_clk_high"], "fall": r["mpw_clk_low"]},
         {"pin": rb, "related": rb, "type": "min_pulse_width", "idx1": idx, "fall": r["mpw_reset_low"]},
     ]
-    states = aux["states"]
-    leak = B.leakages(m, deck, states)
-    return {"arcs": arcs, "constraints": cons, "caps": B.pin_caps(m, deck, ins), "leakage": leak}
+    return {"arcs": arcs, "constraints": cons, "caps": B.pin_caps(m, deck, ins),
+            "leakage": B.leakages(ml, ld, states)}

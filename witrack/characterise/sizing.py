@@ -63,6 +63,49 @@ def pdk_lib() -> Path:
     return p
 
 
+# the files of a section that our devices (nfet_01v8, pfet_01v8_hvt) need: the section's
+# parameters and the continuous FET models; bjt, diode, resistor, capacitor and the legacy
+# discrete (RF, SONOS, SRAM) models are left out
+FET_INCLUDES = re.compile(r"^continuous/(parameters_\w+|models_global|models_fet)\.spice$")
+
+
+def spice_setup(section: str) -> str:
+    """Deck lines every bench starts with: ngspice single-threaded, and the FET models of
+    `section` of sky130.lib.spice, read in place.
+
+    Why single-threaded: ngspice's OpenMP worker hands off to the main thread at every time
+    step (8723 voluntary context switches for one small INV_1 deck); on a loaded core each
+    hand-off waits for a time slice, and a 0.4 s deck took 11-14 s beside other simulations.
+    Our processes already run in parallel, one per core. (OMP_NUM_THREADS=1 did not stop it.)
+
+    Why FET models only: `.lib sky130.lib.spice <section>` parses every device of the kit
+    (~4.5 s per ngspice run); our extracted cells hold only nfet_01v8 and pfet_01v8_hvt, whose
+    models come from the section's `.param` switches and its continuous parameter/global/FET
+    files (~0.25 s). The lines are read from the section itself, so a kit update cannot leave
+    them stale, and tests/test_models.py checks that a cell simulates identically with the
+    whole section."""
+    lib = pdk_lib()
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", lib.read_text(), re.M | re.S)
+    if not m:
+        raise ValueError(f"no section .lib {section} in {lib}")
+    params, incs = [], []
+    for line in m.group(1).splitlines():
+        if re.match(r"\.param\s", line, re.I):
+            params.append(line.strip())
+        elif mi := re.match(r"\.include\s+\"?([^\"\s]+)\"?", line, re.I):
+            if FET_INCLUDES.match(mi.group(1)):
+                incs.append(lib.parent / mi.group(1))
+    need = {"models_global.spice", "models_fet.spice"}
+    if not need <= {p.name for p in incs} or not any(p.name.startswith("parameters_fet") for p in incs):
+        raise ValueError(f".lib {section} in {lib}: FET model files not found ({sorted(need)}, "
+                         f"parameters_fet_*); the kit's library layout changed")
+    for p in incs:
+        if not p.exists():
+            raise FileNotFoundError(f"{p} (included by .lib {section} of {lib}) missing")
+    return "\n".join([".options num_threads=1", f"* FET models of .lib {lib} {section}", *params,
+                      *(f".include {p}" for p in incs)])
+
+
 def drawn_sizes(cell: str) -> tuple[float, float]:
     spec = importlib.util.spec_from_file_location(f"_cell_{cell}", ROOT / "cells" / f"{cell}.py")
     mod = importlib.util.module_from_spec(spec)
@@ -142,7 +185,7 @@ def deck(cell: str, pts: list[Point]) -> str:
     drv = drv.replace(".subckt sw_inv_1", ".subckt drv_inv", 1)
     e = SRC_EDGE
     L_ = [f"* sizing sweep of {cell}: {len(pts)} instances, {CORNER}, {VDD} V, {TEMP} C",
-          f".lib {pdk_lib()} {CORNER}", f".temp {TEMP}", ".option nomod", sub, drv,
+          spice_setup(CORNER), f".temp {TEMP}", ".option nomod", sub, drv,
           f"Vdrv vdrv 0 {VDD}",
           "Vlk src srcp 0  $ DC offset, 0 in the transient; set to VDD for the output-high leakage point",
           f"Vsrc srcp 0 PWL(0 0 {T_RISE} 0 {T_RISE + e} {VDD} {T_FALL} {VDD} {T_FALL + e} 0)"]

@@ -35,7 +35,7 @@ from pathlib import Path
 from witrack import ROOT
 from witrack.characterise import pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
-from witrack.characterise.sizing import SRC_EDGE, pdk_lib
+from witrack.characterise.sizing import SRC_EDGE, spice_setup, pdk_lib
 
 N_TAPS = 8
 CORNERS = PROOF_CORNERS
@@ -82,7 +82,7 @@ def deck(corner: str, lib: str, points: list[float]) -> str:
     vdd = p.vdd
     L = [f"* TDC line sweep: {N_TAPS}-tap {name} line, {len(points)} CLK offsets, {corner}: "
          f"{p.section} models, {vdd} V, {p.temp:g} C",
-         f".lib {pdk_lib()} {p.section}", f".temp {p.temp:g}", ".option nomod",
+         spice_setup(p.section), f".temp {p.temp:g}", ".option nomod",
          f".include {pex_path(lib)}",
          f"Vdd vpwr 0 {vdd}",
          # reset pulse: high, low from 20 ps to T_RESET, high again
@@ -305,7 +305,7 @@ def report(res: dict[str, Corner], lib: str, wall: float) -> str:
          "(uncertainty +- step/2). LSB = (dt_8 - dt_1) / 7 = mean delay of taps 1..7 (tap 0's "
          "delay is merged with the flop's setup offset in dt_1). DNL_k = (dt_(k+1) - dt_k) / LSB - 1 "
          "(codes 1..7), INL_k = (dt_k - dt_1) / LSB - (k - 1) (transitions 1..8), in LSB.",
-         f"- Analog check: 50 % crossing of each DO after START's 50 % point, in the copy with the "
+         "- Analog check: 50 % crossing of each DO after START's 50 % point, in the copy with the "
          "largest dt.", ""]
     o += ["## Summary", "",
           "| corner | dt sweep ps | step ps | points | LSB ps/tap | step/LSB | monotonic | bubbles "

@@ -1,0 +1,55 @@
+"""The FET-only model loading (witrack.characterise.sizing.models) simulates exactly like the
+kit's whole `.lib sky130.lib.spice <section>`: every bench relies on it."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from witrack.characterise import pex_netlist, pex_ports
+from witrack.characterise.sizing import spice_setup, pdk_lib
+
+LIB = "wt333"
+
+
+def deck(load: str, section: str, vdd: float, temp: float) -> str:
+    """An extracted NAND2_1 (nfet_01v8 stack, pfet_01v8_hvt pair): both output edges, their
+    delays, the supply charge and a static current."""
+    conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "A": "a", "B": "vdd", "Y": "y"}
+    nodes = " ".join(conn.get(p, f"n_{p}") for p in pex_ports(LIB, "nand2_1"))
+    return "\n".join([
+        f"* model check {section}", load, f".temp {temp}", ".option nomod klu",
+        f".include {pex_netlist(LIB, 'nand2_1')}", f"Vdd vdd 0 {vdd}",
+        f"Va a 0 PWL(0 0 0.2n 0 0.3n {vdd} 2.2n {vdd} 2.3n 0)",
+        f"X1 {nodes} {LIB}__nand2_1", "C1 y 0 5f", ".control", "tran 2p 4.2n 0 5p",
+        f"meas tran dfall trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1",
+        f"meas tran drise trig v(a) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1",
+        "meas tran q integ i(vdd) from=0 to=4.2n",
+        "meas tran ileak avg i(vdd) from=1.5n to=2.1n", "quit", ".endc", ".end", ""])
+
+
+def run(text: str, tmp_path, name: str) -> dict[str, float]:
+    sp = tmp_path / f"{name}.sp"
+    sp.write_text(text)
+    r = subprocess.run([shutil.which("ngspice"), "-b", str(sp)], capture_output=True, text=True,
+                       cwd=tmp_path)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    m = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
+    assert {"dfall", "drise", "q", "ileak"} <= set(m), r.stdout[-2000:]
+    return m
+
+
+@pytest.mark.parametrize("section,vdd,temp", [("tt", 1.8, 25), ("ss", 1.6, 100)])
+def test_fet_models_equal_whole_section(section, vdd, temp, tmp_path):
+    whole = run(deck(f".lib {pdk_lib()} {section}", section, vdd, temp), tmp_path, "whole")
+    fets = run(deck(spice_setup(section), section, vdd, temp), tmp_path, "fets")
+    for k in ("dfall", "drise", "q", "ileak"):
+        assert fets[k] == pytest.approx(whole[k], rel=1e-9, abs=0), k
+    assert 10e-12 < whole["dfall"] < 500e-12 and whole["ileak"] < 0   # a real, working cell
+
+
+def test_unknown_section_named():
+    with pytest.raises(ValueError, match=r"no section \.lib xx"):
+        spice_setup("xx")

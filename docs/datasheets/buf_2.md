@@ -41,8 +41,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 13.8 |
-| ss_100C_1v60 | 12.8 |
+| tt_025C_1v80 | 4.1 |
+| ss_100C_1v60 | 5.1 |
 
 ## Kit comparison
 
@@ -50,6 +50,6 @@ Nearest kit cell: buf_2 (KIT in cells/buf_2.py). Widths from the kit Liberty are
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__buf_2 | 2.400 | 13.8 |
+| wt333__buf_2 | 2.400 | 4.1 |
 | sky130_fd_sc_hd__buf_2 | 1.840 | 3.9 |
 | sky130_fd_sc_hs__buf_2 | 2.400 | 75.0 |

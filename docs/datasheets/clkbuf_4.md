@@ -41,8 +41,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 23.0 |
-| ss_100C_1v60 | 21.0 |
+| tt_025C_1v80 | 6.8 |
+| ss_100C_1v60 | 8.2 |
 
 ## Kit comparison
 
@@ -50,6 +50,6 @@ Nearest kit cell: clkbuf_4 (KIT in cells/clkbuf_4.py). Widths from the kit Liber
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__clkbuf_4 | 3.360 | 23.0 |
+| wt333__clkbuf_4 | 3.360 | 6.8 |
 | sky130_fd_sc_hd__clkbuf_4 | 2.760 | 4.6 |
 | sky130_fd_sc_hs__clkbuf_4 | 2.880 | 121.7 |

@@ -17,9 +17,9 @@ Size 11.520 x 3.330 um = 24 sites of 0.48 um; area 38.362 um^2.
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| CLK | input | 2.58 | 2.54 |
-| D | input | 9.88 | 10.04 |
-| RESET_B | input | 3.33 | 3.26 |
+| CLK | input | 2.57 | 2.54 |
+| D | input | 9.89 | 10.04 |
+| RESET_B | input | 3.33 | 3.27 |
 | Q | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -30,18 +30,18 @@ Size 11.520 x 3.330 um = 24 sites of 0.48 um; area 38.362 um^2.
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | - | fall_constraint | 252.7 | 349.4 | clk slew 0.11 ns |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 252.7 | 348.8 | clk slew 0.11 ns |
 | CLK | CLK | min_pulse_width | - | rise_constraint | 189.4 | 303.4 | clk slew 0.11 ns |
 | D | CLK | hold_rising | - | fall_constraint | -18.2 | -22.3 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | hold_rising | - | rise_constraint | 58.7 | 98.6 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | fall_constraint | 33.1 | 46.4 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | rise_constraint | 47.2 | 97.7 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | hold_rising | - | rise_constraint | 59.4 | 98.6 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | fall_constraint | 33.8 | 46.4 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | rise_constraint | 47.9 | 98.6 | clk slew 0.11 ns, slew 0.11 ns |
 | Q | CLK | rising_edge | - | cell_fall | 470.5 | 761.1 | slew 0.11 ns, load 5.3 fF |
 | Q | CLK | rising_edge | - | cell_rise | 439.8 | 707.3 | slew 0.11 ns, load 5.3 fF |
 | Q | RESET_B | clear | - | cell_fall | 210.4 | 306.4 | slew 0.11 ns, load 5.3 fF |
-| RESET_B | CLK | recovery_rising | - | rise_constraint | -20.7 | -5.8 | clk slew 0.11 ns, slew 0.11 ns |
-| RESET_B | CLK | removal_rising | - | rise_constraint | 185.0 | 294.5 | clk slew 0.11 ns, slew 0.11 ns |
-| RESET_B | RESET_B | min_pulse_width | - | fall_constraint | 216.8 | 288.8 | clk slew 0.11 ns |
+| RESET_B | CLK | recovery_rising | - | rise_constraint | -20.1 | -4.9 | clk slew 0.11 ns, slew 0.11 ns |
+| RESET_B | CLK | removal_rising | - | rise_constraint | 185.6 | 294.5 | clk slew 0.11 ns, slew 0.11 ns |
+| RESET_B | RESET_B | min_pulse_width | - | fall_constraint | 216.4 | 288.2 | clk slew 0.11 ns |
 
 ## Energy and leakage
 
@@ -54,8 +54,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 1948.4 |
-| ss_100C_1v60 | 1590.2 |
+| tt_025C_1v80 | 13.9 |
+| ss_100C_1v60 | 25.6 |
 
 ## Kit comparison
 
@@ -63,6 +63,6 @@ Nearest kit cell: dfrtp_1 (KIT in cells/dffr_1.py). Widths from the kit Liberty 
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__dffr_1 | 11.520 | 1948.4 |
+| wt333__dffr_1 | 11.520 | 13.9 |
 | sky130_fd_sc_hd__dfrtp_1 | 9.200 | 11.7 |
 | sky130_fd_sc_hs__dfrtp_1 | 11.040 | 614.2 |

@@ -53,8 +53,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 24.9 |
-| ss_100C_1v60 | 25.0 |
+| tt_025C_1v80 | 6.0 |
+| ss_100C_1v60 | 10.1 |
 
 ## Kit comparison
 
@@ -62,6 +62,6 @@ Nearest kit cell: nand2_1 (KIT in cells/dly_coarse.py). Widths from the kit Libe
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__dly_coarse | 5.760 | 24.9 |
+| wt333__dly_coarse | 5.760 | 6.0 |
 | sky130_fd_sc_hd__nand2_1 | 1.380 | 2.1 |
 | sky130_fd_sc_hs__nand2_1 | 1.440 | 74.0 |

@@ -42,8 +42,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 11.4 |
-| ss_100C_1v60 | 12.6 |
+| tt_025C_1v80 | 2.7 |
+| ss_100C_1v60 | 5.8 |
 
 ## Kit comparison
 
@@ -51,6 +51,6 @@ Nearest kit cell: buf_2 (KIT in cells/dly_trim1.py). Widths from the kit Liberty
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__dly_trim1 | 3.360 | 11.4 |
+| wt333__dly_trim1 | 3.360 | 2.7 |
 | sky130_fd_sc_hd__buf_2 | 1.840 | 3.9 |
 | sky130_fd_sc_hs__buf_2 | 2.400 | 75.0 |

@@ -43,8 +43,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 13.7 |
-| ss_100C_1v60 | 15.6 |
+| tt_025C_1v80 | 2.7 |
+| ss_100C_1v60 | 7.0 |
 
 ## Kit comparison
 
@@ -52,6 +52,6 @@ Nearest kit cell: buf_2 (KIT in cells/dly_trim2.py). Widths from the kit Liberty
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__dly_trim2 | 5.280 | 13.7 |
+| wt333__dly_trim2 | 5.280 | 2.7 |
 | sky130_fd_sc_hd__buf_2 | 1.840 | 3.9 |
 | sky130_fd_sc_hs__buf_2 | 2.400 | 75.0 |

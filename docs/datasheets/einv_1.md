@@ -32,7 +32,7 @@ Size 2.880 x 3.330 um = 6 sites of 0.48 um; area 9.590 um^2.
 | Z | A | combinational | - | cell_fall | 109.9 | 173.9 | slew 0.11 ns, load 5.3 fF |
 | Z | A | combinational | - | cell_rise | 184.9 | 255.3 | slew 0.11 ns, load 5.3 fF |
 | Z | TE | three_state_disable | - | cell_fall | 172.0 | 205.9 | slew 0.11 ns, load 5.3 fF |
-| Z | TE | three_state_disable | - | cell_rise | 71.5 | 76.9 | slew 0.11 ns, load 5.3 fF |
+| Z | TE | three_state_disable | - | cell_rise | 71.4 | 76.9 | slew 0.11 ns, load 5.3 fF |
 | Z | TE | three_state_enable | - | cell_fall | 110.7 | 179.6 | slew 0.11 ns, load 5.3 fF |
 | Z | TE | three_state_enable | - | cell_rise | 208.7 | 304.7 | slew 0.11 ns, load 5.3 fF |
 
@@ -47,8 +47,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 8.1 |
-| ss_100C_1v60 | 10.3 |
+| tt_025C_1v80 | 2.0 |
+| ss_100C_1v60 | 5.3 |
 
 ## Kit comparison
 
@@ -56,6 +56,6 @@ Nearest kit cell: einvp_1 (KIT in cells/einv_1.py). Widths from the kit Liberty 
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__einv_1 | 2.880 | 8.1 |
+| wt333__einv_1 | 2.880 | 2.0 |
 | sky130_fd_sc_hd__einvp_1 | 2.300 | 1.4 |
 | sky130_fd_sc_hs__einvp_1 | 2.400 | 47.1 |

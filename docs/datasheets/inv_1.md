@@ -41,8 +41,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 4.6 |
-| ss_100C_1v60 | 5.3 |
+| tt_025C_1v80 | 1.4 |
+| ss_100C_1v60 | 2.7 |
 
 ## Kit comparison
 
@@ -50,6 +50,6 @@ Nearest kit cell: inv_1 (KIT in cells/inv_1.py). Widths from the kit Liberty are
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__inv_1 | 1.440 | 4.6 |
+| wt333__inv_1 | 1.440 | 1.4 |
 | sky130_fd_sc_hd__inv_1 | 1.380 | 5.3 |
 | sky130_fd_sc_hs__inv_1 | 1.440 | 156.3 |

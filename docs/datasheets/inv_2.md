@@ -16,7 +16,7 @@ Size 1.920 x 3.330 um = 4 sites of 0.48 um; area 6.394 um^2.
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 4.01 | 3.93 |
+| A | input | 4.02 | 3.93 |
 | Y | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -41,8 +41,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 9.2 |
-| ss_100C_1v60 | 7.5 |
+| tt_025C_1v80 | 2.7 |
+| ss_100C_1v60 | 2.4 |
 
 ## Kit comparison
 
@@ -50,6 +50,6 @@ Nearest kit cell: inv_2 (KIT in cells/inv_2.py). Widths from the kit Liberty are
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__inv_2 | 1.920 | 9.2 |
+| wt333__inv_2 | 1.920 | 2.7 |
 | sky130_fd_sc_hd__inv_2 | 1.380 | 4.2 |
 | sky130_fd_sc_hs__inv_2 | 1.440 | 147.9 |

@@ -16,7 +16,7 @@ Size 2.400 x 3.330 um = 5 sites of 0.48 um; area 7.992 um^2.
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 7.53 | 7.37 |
+| A | input | 7.55 | 7.38 |
 | Y | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -41,8 +41,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 18.4 |
-| ss_100C_1v60 | 15.1 |
+| tt_025C_1v80 | 5.4 |
+| ss_100C_1v60 | 4.8 |
 
 ## Kit comparison
 
@@ -50,6 +50,6 @@ Nearest kit cell: inv_4 (KIT in cells/inv_4.py). Widths from the kit Liberty are
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__inv_4 | 2.400 | 18.4 |
+| wt333__inv_4 | 2.400 | 5.4 |
 | sky130_fd_sc_hd__inv_4 | 2.300 | 4.5 |
 | sky130_fd_sc_hs__inv_4 | 2.400 | 123.1 |

@@ -33,7 +33,7 @@ Size 4.800 x 3.330 um = 10 sites of 0.48 um; area 15.984 um^2.
 | X | A0 | combinational | - | cell_rise | 187.1 | 292.9 | slew 0.11 ns, load 5.3 fF |
 | X | A1 | combinational | - | cell_fall | 266.3 | 399.0 | slew 0.11 ns, load 5.3 fF |
 | X | A1 | combinational | - | cell_rise | 210.4 | 335.9 | slew 0.11 ns, load 5.3 fF |
-| X | S | combinational | - | cell_fall | 264.9 | 415.6 | slew 0.11 ns, load 5.3 fF |
+| X | S | combinational | - | cell_fall | 264.9 | 415.5 | slew 0.11 ns, load 5.3 fF |
 | X | S | combinational | - | cell_rise | 254.8 | 386.3 | slew 0.11 ns, load 5.3 fF |
 
 ## Energy and leakage
@@ -47,8 +47,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 21.0 |
-| ss_100C_1v60 | 22.6 |
+| tt_025C_1v80 | 4.5 |
+| ss_100C_1v60 | 9.5 |
 
 ## Kit comparison
 
@@ -56,6 +56,6 @@ Nearest kit cell: mux2_1 (KIT in cells/mux2_1.py). Widths from the kit Liberty a
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__mux2_1 | 4.800 | 21.0 |
+| wt333__mux2_1 | 4.800 | 4.5 |
 | sky130_fd_sc_hd__mux2_1 | 4.140 | 4.0 |
 | sky130_fd_sc_hs__mux2_1 | 4.320 | 85.8 |

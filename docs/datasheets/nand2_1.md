@@ -44,8 +44,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 6.6 |
-| ss_100C_1v60 | 6.6 |
+| tt_025C_1v80 | 1.3 |
+| ss_100C_1v60 | 2.4 |
 
 ## Kit comparison
 
@@ -53,6 +53,6 @@ Nearest kit cell: nand2_1 (KIT in cells/nand2_1.py). Widths from the kit Liberty
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__nand2_1 | 1.920 | 6.6 |
+| wt333__nand2_1 | 1.920 | 1.3 |
 | sky130_fd_sc_hd__nand2_1 | 1.380 | 2.1 |
 | sky130_fd_sc_hs__nand2_1 | 1.440 | 74.0 |

@@ -21,7 +21,7 @@ Size 12.960 x 3.330 um = 27 sites of 0.48 um; area 43.157 um^2.
 | D | input | 2.41 | 2.39 |
 | DO | output | - | - |
 | CLK | input | 2.75 | 2.72 |
-| RESET_B | input | 3.33 | 3.27 |
+| RESET_B | input | 3.34 | 3.27 |
 | Q | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -34,18 +34,18 @@ Size 12.960 x 3.330 um = 27 sites of 0.48 um; area 43.157 um^2.
 |---|---|---|---|---|---|---|---|
 | CLK | CLK | min_pulse_width | - | fall_constraint | 276.4 | 400.8 | clk slew 0.11 ns |
 | CLK | CLK | min_pulse_width | - | rise_constraint | 189.8 | 303.4 | clk slew 0.11 ns |
-| D | CLK | hold_rising | - | fall_constraint | -170.0 | -267.6 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | hold_rising | - | rise_constraint | -118.8 | -173.3 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | fall_constraint | 191.4 | 305.5 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | rise_constraint | 256.1 | 441.0 | clk slew 0.11 ns, slew 0.11 ns |
-| DO | D | combinational | - | cell_fall | 180.7 | 264.7 | slew 0.11 ns, load 5.3 fF |
-| DO | D | combinational | - | cell_rise | 204.7 | 290.0 | slew 0.11 ns, load 5.3 fF |
+| D | CLK | hold_rising | - | fall_constraint | -171.3 | -268.6 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | hold_rising | - | rise_constraint | -118.8 | -174.3 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | fall_constraint | 192.1 | 306.4 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | rise_constraint | 257.4 | 441.0 | clk slew 0.11 ns, slew 0.11 ns |
+| DO | D | combinational | - | cell_fall | 180.7 | 264.6 | slew 0.11 ns, load 5.3 fF |
+| DO | D | combinational | - | cell_rise | 204.6 | 289.9 | slew 0.11 ns, load 5.3 fF |
 | Q | CLK | rising_edge | - | cell_fall | 468.6 | 757.4 | slew 0.11 ns, load 5.3 fF |
 | Q | CLK | rising_edge | - | cell_rise | 438.4 | 704.7 | slew 0.11 ns, load 5.3 fF |
 | Q | RESET_B | clear | - | cell_fall | 208.3 | 302.5 | slew 0.11 ns, load 5.3 fF |
-| RESET_B | CLK | recovery_rising | - | rise_constraint | -6.6 | 21.7 | clk slew 0.11 ns, slew 0.11 ns |
-| RESET_B | CLK | removal_rising | - | rise_constraint | 178.6 | 285.3 | clk slew 0.11 ns, slew 0.11 ns |
-| RESET_B | RESET_B | min_pulse_width | - | fall_constraint | 216.4 | 287.6 | clk slew 0.11 ns |
+| RESET_B | CLK | recovery_rising | - | rise_constraint | -5.3 | 21.7 | clk slew 0.11 ns, slew 0.11 ns |
+| RESET_B | CLK | removal_rising | - | rise_constraint | 179.2 | 285.3 | clk slew 0.11 ns, slew 0.11 ns |
+| RESET_B | RESET_B | min_pulse_width | - | fall_constraint | 215.5 | 287.0 | clk slew 0.11 ns |
 
 ## Energy and leakage
 
@@ -58,8 +58,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 2318.3 |
-| ss_100C_1v60 | 1872.5 |
+| tt_025C_1v80 | 16.7 |
+| ss_100C_1v60 | 33.2 |
 
 ## Kit comparison
 
@@ -67,6 +67,6 @@ Nearest kit cell: dfrtp_1 (KIT in cells/tdc_tap.py). Widths from the kit Liberty
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__tdc_tap | 12.960 | 2318.3 |
+| wt333__tdc_tap | 12.960 | 16.7 |
 | sky130_fd_sc_hd__dfrtp_1 | 9.200 | 11.7 |
 | sky130_fd_sc_hs__dfrtp_1 | 11.040 | 614.2 |

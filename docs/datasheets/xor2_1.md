@@ -44,8 +44,8 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 15.2 |
-| ss_100C_1v60 | 17.8 |
+| tt_025C_1v80 | 2.2 |
+| ss_100C_1v60 | 7.4 |
 
 ## Kit comparison
 
@@ -53,6 +53,6 @@ Nearest kit cell: xor2_1 (KIT in cells/xor2_1.py). Widths from the kit Liberty a
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__xor2_1 | 3.840 | 15.2 |
+| wt333__xor2_1 | 3.840 | 2.2 |
 | sky130_fd_sc_hd__xor2_1 | 3.220 | 4.3 |
 | sky130_fd_sc_hs__xor2_1 | 3.840 | 76.9 |
