@@ -34,7 +34,7 @@ $(STAMP): pyproject.toml
 build/$(SRC)/gds/$(SRC)__%.gds: cells/%.py $(SHARED) $(CORE) witrack/cells.py templates/$(SRC).yaml | $(STAMP)
 	$(PY) -m witrack build --template $(SRC) $*
 
-# one run retargets every cell and writes the compaction report (its timings are per run)
+# one run retargets every cell and writes the compaction report (per-cell times go to stdout)
 build/$(TGT)/.retargeted reports/compaction.md &: $(call gds,$(SRC)) witrack/compact.py witrack/retarget.py templates/$(TGT).yaml
 	$(PY) -m witrack retarget --from $(SRC) --to $(TGT) --report reports/compaction.md
 	touch build/$(TGT)/.retargeted

@@ -8,7 +8,9 @@ with the powered final Verilog plus our CDLs, and OpenSTA reads our Liberty at b
     python -m witrack.block report                 # reports/block.md
 
 Every step prints what it runs and how long it took; the JSON files keep the figures so the
-reports and tests read them without rerunning a tool.
+reports and tests read them without rerunning a tool. The run times stay in the JSON files
+("seconds" in flow.json and signoff.json) and out of reports/block.md, which is committed and
+must change only when a figure of the block does, not with the machine's speed.
 """
 from __future__ import annotations
 
@@ -348,13 +350,10 @@ def report(out: Path) -> None:
         L.append(f"| OpenSTA, Liberty {corner} | {verdict} | {fig} |")
     L += ["", "Timing: clocks `sclk` 5.0 ns (TDC sampling, I/O) and `dco` 2.5 ns (at the DCO clock "
           "buffer's output, counter); the DCO ring is a combinational loop and is broken by STA, "
-          "not timed (its frequency is in reports/dco.md).", "",
-          "## Run time (s)", "", "| stage | seconds |", "|---|---|"]
-    L += [f"| ORFS {s} | {t} |" for s, t in fl["seconds"].items()]
-    L += [f"| {s} | {t} |" for s, t in so["seconds"].items()]
-    L += [f"| total | {sum(fl['seconds'].values()) + sum(so['seconds'].values()):.1f} |", ""]
+          "not timed (its frequency is in reports/dco.md).", ""]
     out.write_text("\n".join(L))
-    log(f"wrote {out}")
+    log(f"wrote {out}; run time ORFS {sum(fl['seconds'].values()):.1f} s, sign-off "
+        f"{sum(so['seconds'].values()):.1f} s (per stage in build/block/flow.json, signoff.json)")
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -189,7 +189,9 @@ def kit_width(kit_cell: str, lef: Path) -> float | None:
 
 
 def write_report(results: list[Result], src: Template, tgt: Template, out: Path) -> Path:
-    """reports/compaction.md: source, naive (snapped up), compacted and kit hs widths per cell."""
+    """reports/compaction.md: source, naive (snapped up), compacted and kit hs widths per cell.
+    The per-cell run time is printed by main(), not written here: the report is committed and
+    must not change with the machine's speed."""
     import os
 
     from witrack.cells import kit_name
@@ -198,14 +200,14 @@ def write_report(results: list[Result], src: Template, tgt: Template, out: Path)
     rows = [f"# Compaction {src.name} -> {tgt.name}", "",
             f"Naive = the source width snapped up to whole {tgt.site} um sites, no compaction. "
             f"Kit hs = the nearest sky130_fd_sc_hs cell, from {lef.name}.", "",
-            "| cell | source um | source sites | naive um | compacted um (before site rounding) | sites | kit hs cell | kit hs um | seconds |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            "| cell | source um | source sites | naive um | compacted um (before site rounding) | sites | kit hs cell | kit hs um |",
+            "|---|---|---|---|---|---|---|---|"]
     for r in results:
         naive = tgt.width(tgt.sites_for(r.source_width))
         kit = f"sky130_fd_sc_hs__{kit_name(r.cell.split('__', 1)[1])}"
         kw = kit_width(kit, lef) if lef.exists() else None
         rows.append(f"| {r.cell} | {r.source_width:.2f} | {src.sites_for(r.source_width)} | {naive:.2f} | "
-                    f"{tgt.width(r.sites):.2f} ({r.raw_width:.3f}) | {r.sites} | {kit} | {'-' if kw is None else f'{kw:.2f}'} | {r.seconds:.2f} |")
+                    f"{tgt.width(r.sites):.2f} ({r.raw_width:.3f}) | {r.sites} | {kit} | {'-' if kw is None else f'{kw:.2f}'} |")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(rows) + "\n")
     return out

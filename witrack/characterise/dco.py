@@ -358,9 +358,8 @@ def report(data: dict) -> str:
           "which cancels in a step, is the bias column). Robust: every step > 2 x noise. (With 10 "
           "and 40 ps the tt noise was 4.8 MHz, above the smallest step: a 40 ps max step is too "
           "coarse to be the reference for a 2.4 ns period.)",
-          f"- Wall time, both corners in parallel: {data['runtime_s']:.1f} s (ngspice CPU time, both "
-          f"processes: {data.get('cpu_s', float('nan')):.1f} s; host load average at start "
-          f"{data.get('load', float('nan')):.1f} on {os.cpu_count()} CPUs, shared with other jobs).", "",
+          "- Run time (wall, ngspice CPU, host load at start) is printed by the run and kept in "
+          "build/dco/results.json, not here: this file is committed and changes only with a figure.", "",
           "## Results", "",
           "| code | C | F | " + " | ".join(
               f"f {c} MHz | f {c} @{TMAXES[1] * 1e12:.0f} ps MHz | E {c} fJ" for c in cs) + " |",
@@ -400,7 +399,8 @@ def main(argv=None):
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(data))
-    print(f"dco: wrote {out} ({data['runtime_s']:.1f} s simulation)")
+    print(f"dco: wrote {out} ({data['runtime_s']:.1f} s simulation, ngspice CPU {data['cpu_s']:.1f} s, "
+          f"host load average at start {data['load']:.1f} on {os.cpu_count()} CPUs)")
     for c in data["corners"]:
         f = freqs(data, c)
         print(f"dco: {c}: {f[-1] / 1e6:.1f} .. {f[0] / 1e6:.1f} MHz, "

@@ -407,7 +407,10 @@ def _detail(r: dict, vdd: float) -> str:
     return s
 
 
-def report(results: list[dict], wall: dict[str, float] | None = None) -> str:
+def report(results: list[dict]) -> str:
+    """reports/logic.md from the per-check results. Their run times ("seconds", kept in
+    build/logic/<corner>/<cell>.json and printed by `report`) stay out: the file is committed
+    and changes only when a figure does."""
     cells = sorted({r["cell"] for r in results})
     by = {(r["cell"], r["corner"]): r for r in results}
     cs = [c for c in CORNERS.values() if any(r["corner"] == c.name for r in results)]
@@ -464,12 +467,7 @@ def report(results: list[dict], wall: dict[str, float] | None = None) -> str:
             o.append(f"| {r['cell']} | {r['corner']} | "
                      + " | ".join(f"{x['error_frac'] * 100:.3f}" for x in r["sweep"]) + " |")
     n_pass = sum(r["pass"] for r in results)
-    o += ["", f"{n_pass} of {len(results)} cell x corner checks pass.",
-          "Seconds per check summed (each one ngspice run incl. the model load, plus Icarus): "
-          + ", ".join(f"{c.name} {sum(r['seconds'] for r in results if r['corner'] == c.name):.0f} s total"
-                      for c in cs) + "."]
-    if wall:
-        o.append("Wall time of the whole check: " + ", ".join(f"{k} {v:.0f} s" for k, v in wall.items()) + ".")
+    o += ["", f"{n_pass} of {len(results)} cell x corner checks pass."]
     return "\n".join(o) + "\n"
 
 
@@ -516,6 +514,9 @@ def main(argv: list[str] | None = None) -> int:
     bad = [f"{r['cell']} {r['corner']}" for r in results if not r["pass"]]
     print(f"logic: wrote {a.out}; {len(results) - len(bad)} of {len(results)} pass"
           + (f"; FAIL: {', '.join(bad)}" if bad else ""))
+    print("logic: seconds per check summed (each one ngspice run incl. the model load, plus Icarus): "
+          + ", ".join(f"{c.name} {sum(r['seconds'] for r in results if r['corner'] == c.name):.0f} s"
+                      for c in CORNERS.values()))
     return 0  # a failing cell is reported here and fails tests/test_logic.py
 
 

@@ -11,7 +11,7 @@
 - Delays at 50 % crossings (DUT input to DUT output); transitions 20-80 %.
 - Energy: integral of VDD x (DUT supply current) only (driver supply excluded), over the rising-output edge (E rise) and the falling-output edge (E fall), 1 ns windows each; energy per transition E = (E rise + E fall) / 2. E fall can be slightly negative: the input edge couples through the gate-drain capacitance, lifting the output above VDD so the pfet returns charge to the supply; the sum over both edges is the net energy per cycle. Leakage: DUT supply power at DC operating points with the output high and low, mean of the two.
 - Selection: least E among sweep points with max(tpLH, tpHL) <= 1.25 x the fastest point at the same Wn, and max/min(tpLH, tpHL) <= 1.5.
-- One ngspice process per cell (all instances in one deck, decks in build/sizing/); wall time for both cells: 6.3 s.
+- One ngspice process per cell (all instances in one deck, decks in build/sizing/).
 
 ## INV_1
 

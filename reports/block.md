@@ -46,24 +46,3 @@ blocks/demo through Yosys + OpenROAD (ORFS, PLATFORM sky130hs layers/tracks/pdn/
 | OpenSTA, Liberty ss_100C_1v60 | pass | WNS -0.634 ns, worst hold 0.285 ns, TNS -1.307 ns |
 
 Timing: clocks `sclk` 5.0 ns (TDC sampling, I/O) and `dco` 2.5 ns (at the DCO clock buffer's output, counter); the DCO ring is a combinational loop and is broken by STA, not timed (its frequency is in reports/dco.md).
-
-## Run time (s)
-
-| stage | seconds |
-|---|---|
-| ORFS synth | 4.2 |
-| ORFS floorplan | 7.7 |
-| ORFS place | 12.4 |
-| ORFS cts | 3.1 |
-| ORFS route | 18.5 |
-| ORFS finish | 6.6 |
-| route_drc | 0.0 |
-| odb_dump | 0.1 |
-| layers | 0.0 |
-| magic_drc | 1.7 |
-| klayout_drc | 3.9 |
-| extract | 0.7 |
-| lvs | 0.1 |
-| sta_tt_025C_1v80 | 0.1 |
-| sta_ss_100C_1v60 | 0.1 |
-| total | 59.2 |

@@ -53,4 +53,3 @@ Tie cells, output off its rail (% VDD) per DC load (criterion at 100 nA):
 | tielo | ss_100C_1v60 | 0.000 | 0.024 | 0.244 | 2.512 |
 
 42 of 42 cell x corner checks pass.
-Seconds per check summed (each one ngspice run incl. the model load, plus Icarus): tt_025C_1v80 97 s total, ss_100C_1v60 76 s total.

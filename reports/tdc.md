@@ -14,12 +14,10 @@
 
 ## Summary
 
-| corner | dt sweep ps | step ps | points | LSB ps/tap | step/LSB | monotonic | bubbles | unresolved | max abs DNL | max abs INL | ngspice s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.0 .. 2250.0 | 50.0 | 46 | 185.7 | 0.27 | yes | none | none | 0.19 | 0.15 | 33.4 |
-| ss_100C_1v60 | 0.0 .. 4240.0 | 80.0 | 54 | 285.7 | 0.28 | yes | none | none | 0.16 | 0.20 | 36.2 |
-
-Wall time for both corners (parallel): 36.2 s.
+| corner | dt sweep ps | step ps | points | LSB ps/tap | step/LSB | monotonic | bubbles | unresolved | max abs DNL | max abs INL |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.0 .. 2250.0 | 50.0 | 46 | 185.7 | 0.27 | yes | none | none | 0.19 | 0.15 |
+| ss_100C_1v60 | 0.0 .. 4240.0 | 80.0 | 54 | 285.7 | 0.28 | yes | none | none | 0.16 | 0.20 |
 
 Verdict: PASS - every corner's code is a monotonic thermometer code over the full range, sampled with a step below a third of an LSB.
 
