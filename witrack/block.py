@@ -28,8 +28,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from witrack import ROOT
-from witrack.signoff import klayout_drc, magic
-from witrack.signoff.lvs import setup as netgen_setup
+from witrack.signoff import klayout_drc, lvs as netgen, magic
 from witrack.signoff.result import run, write_json
 from witrack.signoff.tools import ToolError, require
 
@@ -192,28 +191,11 @@ ext2spice -o answer
 
 
 def block_lvs(layout: Path, verilog: Path, cells: Path) -> dict:
-    """netgen: extracted block vs powered Verilog + cell CDLs. netgen exits 0 on a mismatch:
-    the verdict is the report's final line AND a clean top-cell JSON entry."""
-    with tempfile.TemporaryDirectory(prefix="witrack-blvs-") as d:
-        Path(d, "run.tcl").write_text(
-            f"set lay [readnet spice {{{layout.resolve()}}}]\n"
-            f"set sch [readnet spice {{{cells.resolve()}}}]\n"
-            f"readnet verilog {{{verilog.resolve()}}} $sch\n"
-            f"lvs \"$lay {DESIGN}\" \"$sch {DESIGN}\" {{{netgen_setup()}}} report.txt -json\n")
-        out = run(["netgen", "-batch", "source", "run.tcl"], "netgen", f"LVS of {DESIGN}", Path(d))
-        try:
-            report = Path(d, "report.txt").read_text()
-            top = json.loads(Path(d, "report.json").read_text())[-1]
-        except (OSError, ValueError, IndexError) as e:
-            raise ToolError(f"netgen LVS of {DESIGN} produced no report:\n{out[-3000:]}") from e
-        shutil.copy(Path(d, "report.txt"), OUT / "lvs_report.txt")
-    match = "Final result: Circuits match uniquely." in report
-    devs = [sum(n for _, n in side) for side in top.get("devices", [[], []])]
-    clean = (not top.get("badnets") and not top.get("badelements") and devs[0] == devs[1]
-             and top.get("nets", [0, 1])[0] == top.get("nets", [0, 1])[1])
-    return {"pass": match and clean, "match_uniquely": match, "devices": devs,
-            "nets": top.get("nets"), "badnets": len(top.get("badnets", [])),
-            "badelements": len(top.get("badelements", []))}
+    """netgen: extracted block vs powered Verilog + cell CDLs, through the cell LVS's own
+    invocation and verdict (witrack.signoff.lvs.compare), so both read netgen the same way."""
+    c = netgen.compare(layout, DESIGN, [cells], DESIGN, verilog=verilog, keep_report=OUT / "lvs_report.txt")
+    return {"pass": c.passed, "match_uniquely": c.match_uniquely, "devices": c.devices,
+            "nets": c.nets, "badnets": c.badnets, "badelements": c.badelements}
 
 
 SIGNOFF_CORNER = "tt_025C_1v80"
