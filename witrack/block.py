@@ -8,7 +8,9 @@ with the powered final Verilog plus our CDLs, and OpenSTA reads our Liberty at b
     python -m witrack.block report                 # reports/block.md
 
 Every step prints what it runs and how long it took; the JSON files keep the figures so the
-reports and tests read them without rerunning a tool.
+reports and tests read them without rerunning a tool. The run times stay in the JSON files
+("seconds" in flow.json and signoff.json) and out of reports/block.md, which is committed and
+must change only when a figure of the block does, not with the machine's speed.
 """
 from __future__ import annotations
 
@@ -26,8 +28,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from witrack import ROOT
-from witrack.signoff import klayout_drc, magic
-from witrack.signoff.lvs import setup as netgen_setup
+from witrack.signoff import klayout_drc, lvs as netgen, magic
 from witrack.signoff.result import run, write_json
 from witrack.signoff.tools import ToolError, require
 
@@ -190,28 +191,11 @@ ext2spice -o answer
 
 
 def block_lvs(layout: Path, verilog: Path, cells: Path) -> dict:
-    """netgen: extracted block vs powered Verilog + cell CDLs. netgen exits 0 on a mismatch:
-    the verdict is the report's final line AND a clean top-cell JSON entry."""
-    with tempfile.TemporaryDirectory(prefix="witrack-blvs-") as d:
-        Path(d, "run.tcl").write_text(
-            f"set lay [readnet spice {{{layout.resolve()}}}]\n"
-            f"set sch [readnet spice {{{cells.resolve()}}}]\n"
-            f"readnet verilog {{{verilog.resolve()}}} $sch\n"
-            f"lvs \"$lay {DESIGN}\" \"$sch {DESIGN}\" {{{netgen_setup()}}} report.txt -json\n")
-        out = run(["netgen", "-batch", "source", "run.tcl"], "netgen", f"LVS of {DESIGN}", Path(d))
-        try:
-            report = Path(d, "report.txt").read_text()
-            top = json.loads(Path(d, "report.json").read_text())[-1]
-        except (OSError, ValueError, IndexError) as e:
-            raise ToolError(f"netgen LVS of {DESIGN} produced no report:\n{out[-3000:]}") from e
-        shutil.copy(Path(d, "report.txt"), OUT / "lvs_report.txt")
-    match = "Final result: Circuits match uniquely." in report
-    devs = [sum(n for _, n in side) for side in top.get("devices", [[], []])]
-    clean = (not top.get("badnets") and not top.get("badelements") and devs[0] == devs[1]
-             and top.get("nets", [0, 1])[0] == top.get("nets", [0, 1])[1])
-    return {"pass": match and clean, "match_uniquely": match, "devices": devs,
-            "nets": top.get("nets"), "badnets": len(top.get("badnets", [])),
-            "badelements": len(top.get("badelements", []))}
+    """netgen: extracted block vs powered Verilog + cell CDLs, through the cell LVS's own
+    invocation and verdict (witrack.signoff.lvs.compare), so both read netgen the same way."""
+    c = netgen.compare(layout, DESIGN, [cells], DESIGN, verilog=verilog, keep_report=OUT / "lvs_report.txt")
+    return {"pass": c.passed, "match_uniquely": c.match_uniquely, "devices": c.devices,
+            "nets": c.nets, "badnets": c.badnets, "badelements": c.badelements}
 
 
 SIGNOFF_CORNER = "tt_025C_1v80"
@@ -348,13 +332,10 @@ def report(out: Path) -> None:
         L.append(f"| OpenSTA, Liberty {corner} | {verdict} | {fig} |")
     L += ["", "Timing: clocks `sclk` 5.0 ns (TDC sampling, I/O) and `dco` 2.5 ns (at the DCO clock "
           "buffer's output, counter); the DCO ring is a combinational loop and is broken by STA, "
-          "not timed (its frequency is in reports/dco.md).", "",
-          "## Run time (s)", "", "| stage | seconds |", "|---|---|"]
-    L += [f"| ORFS {s} | {t} |" for s, t in fl["seconds"].items()]
-    L += [f"| {s} | {t} |" for s, t in so["seconds"].items()]
-    L += [f"| total | {sum(fl['seconds'].values()) + sum(so['seconds'].values()):.1f} |", ""]
+          "not timed (its frequency is in reports/dco.md).", ""]
     out.write_text("\n".join(L))
-    log(f"wrote {out}")
+    log(f"wrote {out}; run time ORFS {sum(fl['seconds'].values()):.1f} s, sign-off "
+        f"{sum(so['seconds'].values()):.1f} s (per stage in build/block/flow.json, signoff.json)")
 
 
 def main(argv: list[str] | None = None) -> int:
