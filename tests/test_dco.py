@@ -3,21 +3,16 @@ corners tt_025C_1v80 and ss_100C_1v60, each step larger than twice the measured 
 
 Uses build/dco/results.json when it is newer than dco.py, sizing.py and the extracted netlists it
 simulates; otherwise runs ngspice (both corners, ~minutes)."""
-import shutil
 
 import pytest
 
 from witrack.characterise import dco as D
 from witrack.characterise.corners import SS, TT, pvt
 
-needs_pex = pytest.mark.skipif(not all(D.pex_file(c).exists() for c in D.CELLS),
-                               reason="no extracted netlists: python -m witrack signoff pex --lib wt333")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None and not D.cache_file().exists(),
-                                   reason="ngspice not installed")
-
-
 @pytest.fixture(scope="module")
 def data():
+    missing = [str(D.pex_file(c)) for c in D.CELLS if not D.pex_file(c).exists()]
+    assert not missing, f"extracted netlists missing (`make dco` extracts them): {missing}"
     return D.cached_or_run(verbose=False)
 
 
@@ -45,7 +40,6 @@ def test_monotonic_check_catches_swapped_codes():
     assert not D.is_monotonic(flat)   # strict: equal neighbours fail
 
 
-@needs_pex
 def test_deck_instantiates_extracted_cells():
     sp = D.deck(TT)
     assert ".lib " in sp and sp.split(".lib ")[1].split()[1] == "tt" and ".temp 25" in sp
@@ -62,24 +56,18 @@ def test_deck_instantiates_extracted_cells():
 
 
 # ---- simulated results -------------------------------------------------------------------
-@needs_pex
-@needs_ngspice
 @pytest.mark.parametrize("corner", D.CORNERS)
 def test_every_code_simulated(data, corner):
     pts = data["corners"][corner]
     assert sorted(p["code"] for p in pts) == list(range(D.N_CODES))
 
 
-@needs_pex
-@needs_ngspice
 @pytest.mark.parametrize("corner", D.CORNERS)
 def test_monotonic(data, corner):
     f = D.freqs(data, corner)
     assert D.is_monotonic(f), f"{corner}: f(code+1) >= f(code) at codes {D.monotonic_violations(f)}"
 
 
-@needs_pex
-@needs_ngspice
 @pytest.mark.parametrize("corner", D.CORNERS)
 def test_planted_swap_in_real_table_fails(data, corner):
     f = D.freqs(data, corner)
@@ -89,16 +77,12 @@ def test_planted_swap_in_real_table_fails(data, corner):
         assert not D.is_monotonic(bad), k
 
 
-@needs_pex
-@needs_ngspice
 def test_ss_slower_than_tt(data):
     tt, ss = D.freqs(data, TT), D.freqs(data, SS)
     slow = [k for k in range(D.N_CODES) if not ss[k] < tt[k]]
     assert not slow, f"ss not slower than tt at codes {slow}"
 
 
-@needs_pex
-@needs_ngspice
 @pytest.mark.parametrize("corner", D.CORNERS)
 def test_plausible(data, corner):
     lo, hi = D.F_RANGE
@@ -115,8 +99,6 @@ def test_corner_names_parse():
         pvt("ss")
 
 
-@needs_pex
-@needs_ngspice
 @pytest.mark.parametrize("corner", D.CORNERS)
 def test_noise_is_measured(data, corner):
     """The second max-step run is real (it differs) and its difference is small against f."""
@@ -125,8 +107,6 @@ def test_noise_is_measured(data, corner):
     assert 0 < n < 0.01 * min(f), n
 
 
-@needs_pex
-@needs_ngspice
 @pytest.mark.parametrize("corner", D.CORNERS)
 def test_every_step_exceeds_twice_the_noise(data, corner):
     f = D.freqs(data, corner)
@@ -136,8 +116,6 @@ def test_every_step_exceeds_twice_the_noise(data, corner):
                       f"{[round(D.steps(f)[k] / 1e6, 3) for k in weak]}")
 
 
-@needs_pex
-@needs_ngspice
 @pytest.mark.parametrize("corner", D.CORNERS)
 def test_planted_small_step_fails(data, corner):
     """A step shrunk to the noise (still monotonic) is refused by the noise margin."""

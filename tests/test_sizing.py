@@ -1,6 +1,5 @@
 """Device-sizing study (witrack.characterise.sizing): runs the real ngspice sweep and checks physics."""
 import re
-import shutil
 import time
 from collections import defaultdict
 
@@ -12,8 +11,6 @@ from witrack.characterise import sizing as S
 
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not installed")
     t0 = time.monotonic()
     res = S.run(outdir=tmp_path_factory.mktemp("sizing"), verbose=False)
     return res, time.monotonic() - t0

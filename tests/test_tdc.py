@@ -1,8 +1,7 @@
-"""TDC proof (witrack.characterise.tdc): runs the real ngspice sweep of the extracted 8-tap line at
-tt_025C_1v80 and ss_100C_1v60 and checks the thermometer code; planted faults must fail the check function."""
+"""TDC proof (witrack.characterise.tdc): the ngspice sweep of the extracted 8-tap line at
+tt_025C_1v80 and ss_100C_1v60 that `make tdc` ran (build/tdc/results.json; rerun here if an input
+is newer), checked for a thermometer code; planted faults must fail the check function."""
 import copy
-import shutil
-import time
 
 import pytest
 
@@ -13,14 +12,10 @@ LIB = "wt333"
 
 
 @pytest.fixture(scope="module")
-def sweep(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not installed")
-    if not T.pex_path(LIB).exists():
-        pytest.skip(f"{T.pex_path(LIB)} missing: run `python -m witrack signoff pex --lib {LIB}`")
-    t0 = time.monotonic()
-    res = T.run(lib=LIB, outdir=tmp_path_factory.mktemp("tdc"), verbose=False)
-    return res, time.monotonic() - t0
+def sweep():
+    assert T.pex_path(LIB).exists(), f"{T.pex_path(LIB)} missing: `make tdc` extracts it"
+    res = T.cached_or_run(lib=LIB, verbose=False)
+    return res, max(r.runtime for r in res.values())    # the corners run in parallel
 
 
 @pytest.fixture(scope="module")

@@ -189,6 +189,18 @@ def run(corners=CORNERS, lib: str = "wt333", outdir: Path | None = None,
     return res
 
 
+def cached_or_run(lib: str = "wt333", verbose=True) -> dict[str, Corner]:
+    """The sweep `make tdc` left in build/tdc/results.json if it is newer than every input (this
+    module, the shared bench code, the extracted TDC_TAP), else a fresh run: the tests check the
+    same sweep that wrote reports/tdc.md instead of simulating it twice."""
+    f = ROOT / "build" / "tdc" / "results.json"
+    ins = [Path(__file__), ROOT / "witrack/characterise/sizing.py",
+           ROOT / "witrack/characterise/corners.py", pex_path(lib)]
+    if f.exists() and f.stat().st_mtime > max(p.stat().st_mtime for p in ins):
+        return {c: Corner(**r) for c, r in json.loads(f.read_text()).items()}
+    return run(lib=lib, verbose=verbose)
+
+
 # ---- analysis ------------------------------------------------------------------------------
 def is_thermometer(bits: list[int]) -> bool:
     """Ones then zeros (Q0 is the first tap): no 0 followed by a 1."""
