@@ -19,6 +19,7 @@ Conventions (written into the Liberty header by `witrack.characterise.liberty`):
 """
 from __future__ import annotations
 
+import hashlib
 import itertools
 import re
 import shutil
@@ -243,9 +244,13 @@ class Deck:
 
     def text(self, parts: list[Part]) -> str:
         c = self.corner
+        net = pex_netlist(LIB, self.cell)
+        # the netlist's hash in the text: run_deck reuses a log only for the same deck on
+        # the same extraction
         head = [f"* {self.title}: {LIB}__{self.cell}, {c.name}",
                 spice_setup(c.section), f".temp {c.temp}", self.options,
-                f".include {pex_netlist(LIB, self.cell)}", f"Vhi vhi 0 {c.vdd}"]
+                f"* {net.name} sha256 {hashlib.sha256(net.read_bytes()).hexdigest()}",
+                f".include {net}", f"Vhi vhi 0 {c.vdd}"]
         if self.control:
             ctl = self.control([p.key for p in parts])
         else:

@@ -16,8 +16,8 @@ table here:
 One ngspice process per cell x library x corner: leakage operating points (combinational:
 every input vector by `alter`, then `op`) and one transient with a rising and a falling
 output edge, each in its own energy window.  Flops have no unambiguous DC state, so their
-leakage is the mean supply power over quiet windows in six settled (D, CLK, Q) states of the
-transient.
+leakage is the mean supply power at the end of six (D, CLK, Q) states, each held LEAK_HOLD in
+a transient of its own.
 """
 from __future__ import annotations
 
@@ -68,15 +68,16 @@ CORNERS = {
 # combinational timing (s): ramp on the input at T1 and T2, windows [T - LEAD, T + WIN)
 T1, WIN, LEAD = 0.5e-9, 4e-9, 50e-12
 T2 = T1 + WIN
-# flop timing (s): RESET_B released at T_RB, then one stimulus edge every HOLD.  Some internal
-# nodes of the flops settle through subthreshold currents long after an edge (measured on
-# dffr_1: 35 nA 1 ns after D rises, still 1.3 nA after 20 ns, and a 1 us hold made the run take
-# minutes), so the flop leakage is the mean supply power over [t - QUIET[0], t - QUIET[1]]
-# before each next edge, HOLD after the previous one: an upper bound of the DC leakage.
-# The energy windows are [edge - LEAD, edge + WIN) as for combinational cells.
+# flop timing (s): RESET_B released at T_RB, then one stimulus edge every HOLD; the energy
+# windows are [edge - LEAD, edge + WIN) as for combinational cells.
 T_RB, HOLD = 0.2e-9, 50e-9
 D_R, CLK_R1, CLK_F1, D_F, CLK_R2, CLK_F2, T_FSTOP = (k * HOLD for k in range(1, 8))
-QUIET = (5e-9, 0.5e-9)
+# flop leakage: a transient of its own plays the same sequence with every state held LEAK_HOLD
+# (steps up to a thousandth of it, so it costs about a second) and averages the supply power
+# over the last tenth of each hold. Internal nodes settle through subthreshold current for
+# microseconds (dffr_1: 35 nA 1 ns after D rises, 1.3 nA after 20 ns, pA after 100 us): over
+# 45-49.5 ns after each edge, as this bench measured before, wt333 DFFR_1 read 335 pW.
+LEAK_HOLD = 100e-6
 
 
 @dataclass
@@ -192,6 +193,22 @@ def ramp(edges: list[tuple[float, int]], vdd: float, init: int = 0) -> str:
     return pwl(pts)
 
 
+def energy_meas(win_r: tuple[float, float], win_f: tuple[float, float]) -> list[str]:
+    return [f"meas tran erise integ p from={win_r[0]:.4g} to={win_r[1]:.4g}",
+            f"meas tran efall integ p from={win_f[0]:.4g} to={win_f[1]:.4g}"]
+
+
+def flop_edges(is_clk: bool, vdd: float, scale: float) -> list[tuple[float, float]]:
+    """PWL points of CLK or D in the flop sequence with its edge times stretched by `scale`
+    (the leakage transient; `ramp` writes the same sequence unstretched)."""
+    edges = [(CLK_R1, 1), (CLK_F1, 0), (CLK_R2, 1), (CLK_F2, 0)] if is_clk else [(D_R, 1), (D_F, 0)]
+    pts, lvl = [(0.0, 0.0)], 0
+    for t, new in edges:
+        pts += [(t * scale, lvl * vdd), (t * scale + RAMP, new * vdd)]
+        lvl = new
+    return pts
+
+
 def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, list[str], tuple]:
     """The ngspice deck; returns (text, arc, leakage state labels, (rise window, fall window))."""
     sub = f"{lib}__{cell}"
@@ -225,11 +242,19 @@ def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, 
         ctl.append(f"tran 1p {T_FSTOP} 0 100p")
         win_r, win_f = (CLK_R1 - LEAD, CLK_R1 + WIN), (CLK_R2 - LEAD, CLK_R2 + WIN)
         ctl += [f"meas tran tq_r when {y}={mid} rise=1", f"meas tran tq_f when {y}={mid} fall=1"]
+        ctl.append(f"let p = -{v}*i(vdd)")
+        ctl += energy_meas(win_r, win_f)
+        # leakage: the same edges again, every state held LEAK_HOLD
+        scale = LEAK_HOLD / HOLD
+        for p in (clk, d):
+            pts = " ".join(f"{x:.6g}" for pt in flop_edges(p == clk, v, scale) for x in pt)
+            ctl.append(f"alter @v_{p.lower()}[pwl] = [ {pts} ]")
+        ctl += [f"tran 1n {T_FSTOP * scale:.6g} 0 {LEAK_HOLD / 1000:.6g}", f"let p = -{v}*i(vdd)"]
         states = {"D1_CLK0_Q0": CLK_R1, "D1_CLK1_Q1": CLK_F1, "D1_CLK0_Q1": D_F,
                   "D0_CLK0_Q1": CLK_R2, "D0_CLK1_Q0": CLK_F2, "D0_CLK0_Q0": D_R}
-        ctl.append(f"let p = -{v}*i(vdd)")
         for k, (lab, t) in enumerate(states.items()):
-            ctl.append(f"meas tran leak_{k} avg p from={t - QUIET[0]:.4g} to={t - QUIET[1]:.4g}")
+            t = t * scale
+            ctl.append(f"meas tran leak_{k} avg p from={t - LEAK_HOLD / 10:.6g} to={t:.6g}")
             labels.append(lab)
     else:
         # every input: a DC offset source (leakage vectors) in series with its stimulus
@@ -251,9 +276,8 @@ def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, 
         win_f, win_r = (first, second) if arc.inverting else (second, first)
         ctl += [f"meas tran tq_r when {y}={mid} rise=1", f"meas tran tq_f when {y}={mid} fall=1"]
         ctl.append(f"let p = -{v}*i(vdd)")
-    ctl += [f"meas tran erise integ p from={win_r[0]:.4g} to={win_r[1]:.4g}",
-            f"meas tran efall integ p from={win_f[0]:.4g} to={win_f[1]:.4g}",
-            "quit", ".endc", ".end", ""]
+        ctl += energy_meas(win_r, win_f)
+    ctl += ["quit", ".endc", ".end", ""]
     # the output edges must fall inside their windows (checked after the run)
     return "\n".join(L + ctl), arc, labels, (win_r, win_f)
 

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from witrack import ROOT, cells as cells_mod, liberty
-from witrack.characterise.energy import (CORNERS, HOLD, LOAD, QUIET, RAMP, SLEW, WIN, Result,
+from witrack.characterise.energy import (CORNERS, HOLD, LEAK_HOLD, LOAD, RAMP, SLEW, WIN, Result,
                                          evaluate, is_logic, load)
 
 LIBS = ("wt272", "wt333")
@@ -180,11 +180,9 @@ def report(res: dict) -> str:
           "pfet_01v8_hvt like ours; hs kit cells use low-Vt (lvt) nfets, so their internal and "
           "especially leakage figures are not like-for-like.",
           "- Leakage: combinational cells: DC operating point of every input vector, mean over "
-          "the vectors. Flops: mean supply power over quiet windows "
-          f"{(HOLD - QUIET[0]) * 1e9:.1f}-{(HOLD - QUIET[1]) * 1e9:.1f} ns after "
-          "each edge in six (D, CLK, Q) states (internal nodes settle through subthreshold "
-          "current for tens of ns, so this is an upper bound of the DC value). Kit: "
-          "cell_leakage_power.",
+          "the vectors. Flops: mean supply power over the last tenth of six (D, CLK, Q) states, "
+          f"each held {LEAK_HOLD * 1e6:g} us (internal nodes settle through subthreshold "
+          "current for microseconds). Kit: cell_leakage_power.",
           "- Corners: tt = tt models, 25 C, 1.80 V (kit tt_025C_1v80); ss = ss models, 100 C, "
           "**1.60 V** (the Liberty corner ss_100C_1v60; the issue asks for 1.8 V: our ss at "
           "1.80 V is in its own table below, with no kit column: the kit ships no ss 100 C "

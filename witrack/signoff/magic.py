@@ -95,6 +95,20 @@ def pin_labels(gds: Path, top: str) -> set[str]:
     return names
 
 
+def canonical(spice: str) -> str:
+    """The netlist with its capacitor lines sorted and renumbered in place. Magic writes the
+    same parasitic capacitors in an order that changes from run to run; ngspice's result then
+    moves in the 5th digit where a node floats (EINV_1's released Z: its leakage read 7.6931e-05
+    and 7.6938e-05 nW from two extractions of one layout), and the committed Liberty could not
+    equal a fresh one."""
+    lines = spice.splitlines(keepends=True)
+    at = [i for i, l in enumerate(lines) if re.match(r"C\d+\s", l)]
+    caps = sorted(lines[i].split(None, 1)[1] for i in at)
+    for k, (i, rest) in enumerate(zip(at, caps)):
+        lines[i] = f"C{k} {rest}"
+    return "".join(lines)
+
+
 def extract(gds: Path, cell: str, out: Path, parasitics: bool) -> dict:
     """Extract `cell` to a SPICE subckt at `out`; LVS style, or with parasitic C to ground
     and coupling (no R). Checks that the ports are exactly the pin labels and that no
@@ -114,6 +128,7 @@ extract path .
     if not m:
         raise ToolError(f"magic extraction of {cell} has no .subckt {cell}")
     ports = m.group(1).split()
+    spice = canonical(spice)
     tmp = atomic_path(out)
     tmp.write_text(spice)
     tmp.replace(out)

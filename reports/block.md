@@ -42,7 +42,7 @@ blocks/demo through Yosys + OpenROAD (ORFS, PLATFORM sky130hs layers/tracks/pdn/
 | Magic DRC, drc(full) | pass | 0 errors  |
 | KLayout kit deck (feol, beol, offgrid) | pass | 0 errors  |
 | netgen LVS, extracted vs powered Verilog + CDLs | pass | match uniquely; devices [118, 118], nets [144, 144] |
-| OpenSTA, Liberty tt_025C_1v80 | pass | WNS 0.606 ns, worst hold 0.566 ns, TNS 0.000 ns |
-| OpenSTA, Liberty ss_100C_1v60 | pass | WNS -0.634 ns, worst hold 0.285 ns, TNS -1.307 ns |
+| OpenSTA, Liberty tt_025C_1v80 | pass | WNS 0.606 ns, worst hold 0.565 ns, TNS 0.000 ns |
+| OpenSTA, Liberty ss_100C_1v60 | pass | WNS -0.635 ns, worst hold 0.284 ns, TNS -1.311 ns |
 
 Timing: clocks `sclk` 5.0 ns (TDC sampling, I/O) and `dco` 2.5 ns (at the DCO clock buffer's output, counter); the DCO ring is a combinational loop and is broken by STA, not timed (its frequency is in reports/dco.md).

@@ -7,7 +7,7 @@
 - Supply energy E: integral of VDD x supply current over a window from 50 ps before the input edge to 4 ns after it, one window with the output rising (E rise) and one falling (E fall); E = (E rise + E fall) / 2. The output edge is checked to lie in its window.
 - Internal energy (the kit Liberty convention, so the columns compare): each edge's supply energy minus half the load's C VDD^2, i.e. internal rise = E rise - C V^2/2, internal fall = E fall - C V^2/2 (the kit's fall_power tables go to -C V^2/2 at large loads, which is this convention); their mean is the energy the cell itself dissipates per output transition beyond charging the external load.
 - Kit: internal_power of the kit equivalent (KIT in the cell script) for the same output and related input, groups whose `when` holds for our side-input values (all groups averaged if none is given), interpolated bilinearly at the same slew (the kit's own 20-80 % thresholds) and load; flops: the Q internal_power related to CLK (the kit's CLK pin power for clock edges that do not change Q is not included, as our window covers only the Q-changing clock edge). hd kit cells use nfet_01v8 / pfet_01v8_hvt like ours; hs kit cells use low-Vt (lvt) nfets, so their internal and especially leakage figures are not like-for-like.
-- Leakage: combinational cells: DC operating point of every input vector, mean over the vectors. Flops: mean supply power over quiet windows 45.0-49.5 ns after each edge in six (D, CLK, Q) states (internal nodes settle through subthreshold current for tens of ns, so this is an upper bound of the DC value). Kit: cell_leakage_power.
+- Leakage: combinational cells: DC operating point of every input vector, mean over the vectors. Flops: mean supply power over the last tenth of six (D, CLK, Q) states, each held 100 us (internal nodes settle through subthreshold current for microseconds). Kit: cell_leakage_power.
 - Corners: tt = tt models, 25 C, 1.80 V (kit tt_025C_1v80); ss = ss models, 100 C, **1.60 V** (the Liberty corner ss_100C_1v60; the issue asks for 1.8 V: our ss at 1.80 V is in its own table below, with no kit column: the kit ships no ss 100 C 1.80 V Liberty). The kit hs has only tt_025C_1v80 and tt_100C_1v80 Liberty files, so the hs column at ss is n/a.
 - One ngspice run per cell x library x corner (build/energy/<lib>/<corner>/), run in parallel by make.
 
@@ -57,7 +57,7 @@ Leakage, mean over states (pW):
 |---|---|---|---|---|
 | buf_2 | 4.1 | 4.1 | 3.9 | 75.0 |
 | clkbuf_4 | 6.8 | 6.8 | 4.6 | 121.7 |
-| dffr_1 | 379.8 | 335.4 | 11.7 | 614.2 |
+| dffr_1 | 13.2 | 13.2 | 11.7 | 614.2 |
 | dly_coarse | 6.0 | 6.0 | 2.1 | 74.0 |
 | dly_trim1 | 2.7 | 2.7 | 3.9 | 75.0 |
 | dly_trim2 | 2.7 | 2.7 | 3.9 | 75.0 |
@@ -67,7 +67,7 @@ Leakage, mean over states (pW):
 | inv_4 | 5.4 | 5.4 | 4.5 | 123.1 |
 | mux2_1 | 4.5 | 4.5 | 4.0 | 85.8 |
 | nand2_1 | 1.3 | 1.3 | 2.1 | 74.0 |
-| tdc_tap | 413.0 | 338.4 | 11.7 | 614.2 |
+| tdc_tap | 16.1 | 16.1 | 11.7 | 614.2 |
 | xor2_1 | 2.2 | 2.2 | 4.3 | 76.9 |
 
 wt333 / wt272 supply energy at tt: 1.016 (inv_2) to 1.083 (einv_1); the check requires every ratio within [0.67, 1.50] (same devices, different wiring).
@@ -118,7 +118,7 @@ Leakage, mean over states (pW):
 |---|---|---|---|---|
 | buf_2 | 5.1 | 5.1 | 5622.1 | n/a |
 | clkbuf_4 | 7.5 | 8.2 | 6464.4 | n/a |
-| dffr_1 | 432.5 | 384.4 | 18846.2 | n/a |
+| dffr_1 | 26.2 | 24.7 | 18846.2 | n/a |
 | dly_coarse | 10.1 | 10.1 | 2268.1 | n/a |
 | dly_trim1 | 5.8 | 5.8 | 5622.1 | n/a |
 | dly_trim2 | 7.0 | 7.0 | 5622.1 | n/a |
@@ -128,7 +128,7 @@ Leakage, mean over states (pW):
 | inv_4 | 4.8 | 4.8 | 6100.4 | n/a |
 | mux2_1 | 9.6 | 9.5 | 6127.8 | n/a |
 | nand2_1 | 2.4 | 2.4 | 2268.1 | n/a |
-| tdc_tap | 466.5 | 395.5 | 18846.2 | n/a |
+| tdc_tap | 35.1 | 32.5 | 18846.2 | n/a |
 | xor2_1 | 7.6 | 7.4 | 4694.8 | n/a |
 
 wt333 / wt272 supply energy at ss: 1.017 (inv_2) to 1.082 (einv_1); the check requires every ratio within [0.67, 1.50] (same devices, different wiring).
@@ -139,7 +139,7 @@ wt333 / wt272 supply energy at ss: 1.017 (inv_2) to 1.082 (einv_1); the check re
 |---|---|---|---|---|---|---|---|---|
 | buf_2 | 25.45 | 15.70 | 20.58 | 26.00 | 16.98 | 21.49 | 8.6 | 8.6 |
 | clkbuf_4 | 34.58 | 23.96 | 29.27 | 35.84 | 26.04 | 30.94 | 13.1 | 13.9 |
-| dffr_1 | 64.84 | 46.89 | 55.87 | 64.88 | 50.66 | 57.77 | 460.5 | 444.5 |
+| dffr_1 | 64.84 | 46.89 | 55.87 | 64.88 | 50.66 | 57.77 | 38.7 | 37.0 |
 | dly_coarse | 27.11 | -2.58 | 12.27 | 28.23 | -2.87 | 12.68 | 16.0 | 16.0 |
 | dly_trim1 | 21.47 | 12.73 | 17.10 | 21.73 | 13.75 | 17.74 | 8.3 | 8.3 |
 | dly_trim2 | 22.45 | 15.33 | 18.89 | 22.81 | 16.42 | 19.61 | 9.8 | 9.8 |
@@ -149,7 +149,7 @@ wt333 / wt272 supply energy at ss: 1.017 (inv_2) to 1.082 (einv_1); the check re
 | inv_4 | 34.98 | -5.79 | 14.60 | 35.54 | -5.82 | 14.86 | 9.1 | 9.2 |
 | mux2_1 | 22.99 | 12.63 | 17.81 | 24.10 | 13.91 | 19.00 | 14.0 | 13.8 |
 | nand2_1 | 23.65 | 0.13 | 11.89 | 24.35 | 0.22 | 12.29 | 3.8 | 3.8 |
-| tdc_tap | 64.91 | 46.65 | 55.78 | 65.54 | 50.05 | 57.79 | 474.6 | 469.5 |
+| tdc_tap | 64.91 | 46.65 | 55.78 | 65.54 | 50.05 | 57.79 | 50.6 | 47.8 |
 | xor2_1 | 22.53 | 21.43 | 21.98 | 23.12 | 22.81 | 22.96 | 10.1 | 9.9 |
 
 Cells without logic (TAP, FILL_*, TIEHI, TIELO) switch nothing and are not listed; the kit groups used for each comparison are in build/energy/kit.txt.
