@@ -21,3 +21,8 @@ def pex_ports(lib: str, cell: str) -> list[str]:
     if not m:
         raise ValueError(f"no .subckt {lib}__{cell} in {p}")
     return m.group(1).split()
+
+
+def fresh(result: Path, inputs: list[Path]) -> bool:
+    """`result` exists and is newer than every input: a proof's tests read what make ran."""
+    return result.exists() and result.stat().st_mtime > max(p.stat().st_mtime for p in inputs)

@@ -52,7 +52,7 @@ import time
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
-from witrack.characterise import pex_netlist, pex_ports
+from witrack.characterise import fresh, pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
 from witrack.characterise.sizing import ROOT, spice_setup, pdk_lib
 
@@ -240,9 +240,8 @@ def run(outdir: Path | None = None, verbose=True) -> dict:
 
 def cached_or_run(verbose=True) -> dict:
     """The cached run under build/dco/ if it is newer than every input, else a fresh run."""
-    f = cache_file()
-    if f.exists() and f.stat().st_mtime > max(p.stat().st_mtime for p in inputs()):
-        return json.loads(f.read_text())
+    if fresh(cache_file(), inputs()):
+        return json.loads(cache_file().read_text())
     return run(verbose=verbose)
 
 

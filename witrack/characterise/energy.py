@@ -184,13 +184,18 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in points) + ")"
 
 
-def ramp(edges: list[tuple[float, int]], vdd: float, init: int = 0) -> str:
-    """A PWL source: starts at `init`, each (t, level) edge a linear RAMP starting at t."""
+def ramp_points(edges: list[tuple[float, int]], vdd: float, init: int = 0) -> list[tuple[float, float]]:
+    """PWL points: starts at `init`, each (t, level) edge a linear RAMP starting at t."""
     pts, lvl = [(0.0, init * vdd)], init
     for t, new in edges:
         pts += [(t, lvl * vdd), (t + RAMP, new * vdd)]
         lvl = new
-    return pwl(pts)
+    return pts
+
+
+def ramp(edges: list[tuple[float, int]], vdd: float, init: int = 0) -> str:
+    """A PWL source of `ramp_points`."""
+    return pwl(ramp_points(edges, vdd, init))
 
 
 def energy_meas(win_r: tuple[float, float], win_f: tuple[float, float]) -> list[str]:
@@ -198,15 +203,9 @@ def energy_meas(win_r: tuple[float, float], win_f: tuple[float, float]) -> list[
             f"meas tran efall integ p from={win_f[0]:.4g} to={win_f[1]:.4g}"]
 
 
-def flop_edges(is_clk: bool, vdd: float, scale: float) -> list[tuple[float, float]]:
-    """PWL points of CLK or D in the flop sequence with its edge times stretched by `scale`
-    (the leakage transient; `ramp` writes the same sequence unstretched)."""
-    edges = [(CLK_R1, 1), (CLK_F1, 0), (CLK_R2, 1), (CLK_F2, 0)] if is_clk else [(D_R, 1), (D_F, 0)]
-    pts, lvl = [(0.0, 0.0)], 0
-    for t, new in edges:
-        pts += [(t * scale, lvl * vdd), (t * scale + RAMP, new * vdd)]
-        lvl = new
-    return pts
+def flop_edges(is_clk: bool) -> list[tuple[float, int]]:
+    """(time, level) edges of CLK or D in the flop sequence (energy and leakage transients)."""
+    return [(CLK_R1, 1), (CLK_F1, 0), (CLK_R2, 1), (CLK_F2, 0)] if is_clk else [(D_R, 1), (D_F, 0)]
 
 
 def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, list[str], tuple]:
@@ -232,10 +231,8 @@ def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, 
         fl = logic(cell)["flop"]
         clk, d = fl["clocked_on"], fl["next_state"]
         for p in ins:
-            if p == clk:
-                src = ramp([(CLK_R1, 1), (CLK_F1, 0), (CLK_R2, 1), (CLK_F2, 0)], v)
-            elif p == d:
-                src = ramp([(D_R, 1), (D_F, 0)], v)
+            if p in (clk, d):
+                src = ramp(flop_edges(p == clk), v)
             else:   # asynchronous clear: active during the first T_RB, then inactive
                 src = ramp([(T_RB, arc.side[p])], v, init=1 - arc.side[p])
             L.append(f"V_{p} n_{p} 0 {src}")
@@ -247,7 +244,8 @@ def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, 
         # leakage: the same edges again, every state held LEAK_HOLD
         scale = LEAK_HOLD / HOLD
         for p in (clk, d):
-            pts = " ".join(f"{x:.6g}" for pt in flop_edges(p == clk, v, scale) for x in pt)
+            edges = [(t * scale, lvl) for t, lvl in flop_edges(p == clk)]
+            pts = " ".join(f"{x:.6g}" for pt in ramp_points(edges, v) for x in pt)
             ctl.append(f"alter @v_{p.lower()}[pwl] = [ {pts} ]")
         ctl += [f"tran 1n {T_FSTOP * scale:.6g} 0 {LEAK_HOLD / 1000:.6g}", f"let p = -{v}*i(vdd)"]
         states = {"D1_CLK0_Q0": CLK_R1, "D1_CLK1_Q1": CLK_F1, "D1_CLK0_Q1": D_F,

@@ -11,6 +11,7 @@ two cells run in parallel.  Results are parsed from the `meas` lines that ngspic
 from __future__ import annotations
 
 import argparse
+import functools
 import importlib.util
 import json
 import os
@@ -69,6 +70,7 @@ def pdk_lib() -> Path:
 FET_INCLUDES = re.compile(r"^continuous/(parameters_\w+|models_global|models_fet)\.spice$")
 
 
+@functools.lru_cache(maxsize=None)
 def spice_setup(section: str) -> str:
     """Deck lines every bench starts with: ngspice single-threaded, and the FET models of
     `section` of sky130.lib.spice, read in place.
@@ -83,7 +85,7 @@ def spice_setup(section: str) -> str:
     models come from the section's `.param` switches and its continuous parameter/global/FET
     files (~0.25 s). The lines are read from the section itself, so a kit update cannot leave
     them stale, and tests/test_models.py checks that a cell simulates identically with the
-    whole section."""
+    whole section. Cached: every deck of a run starts with it."""
     lib = pdk_lib()
     m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", lib.read_text(), re.M | re.S)
     if not m:

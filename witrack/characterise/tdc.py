@@ -33,7 +33,7 @@ from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
 from witrack import ROOT
-from witrack.characterise import pex_netlist, pex_ports
+from witrack.characterise import fresh, pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
 from witrack.characterise.sizing import SRC_EDGE, spice_setup, pdk_lib
 
@@ -196,7 +196,7 @@ def cached_or_run(lib: str = "wt333", verbose=True) -> dict[str, Corner]:
     f = ROOT / "build" / "tdc" / "results.json"
     ins = [Path(__file__), ROOT / "witrack/characterise/sizing.py",
            ROOT / "witrack/characterise/corners.py", pex_path(lib)]
-    if f.exists() and f.stat().st_mtime > max(p.stat().st_mtime for p in ins):
+    if fresh(f, ins):
         return {c: Corner(**r) for c, r in json.loads(f.read_text()).items()}
     return run(lib=lib, verbose=verbose)
 
