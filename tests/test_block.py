@@ -117,8 +117,8 @@ def test_lowered_ratio_is_repaired_with_our_diode(fault, signoff, tmp_path):
     tcl = tmp_path / "fault.tcl"
     tcl.write_text(ANTENNA_FAULT.format(odb=block.DEMO.results / "5_2_route.odb", lower=lower,
                                         diode=f"{block.LIB}__diode"))
-    out = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                         timeout=300, cwd=tmp_path).stdout
+    out = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], stdin=subprocess.DEVNULL,
+                         capture_output=True, text=True, cwd=tmp_path).stdout
     got = {k: int(v) for k, v in re.findall(r"^(BEFORE|DIODES|AFTER) (\d+)$", out, re.M)}
     assert set(got) == {"BEFORE", "DIODES", "AFTER"}, out[-2000:]
     if not fault:

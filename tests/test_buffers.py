@@ -2,18 +2,16 @@
 arrangement, and the figures that tell CLKBUF_8 from BUF_8 (committed tt Liberty).
 
 Reads lef/ and lib/ (run `make` first) and the kit LEFs in place."""
-import os
 import re
-from pathlib import Path
 
 import pytest
 
-from witrack import ROOT, cells, liberty, retarget
+from witrack import ROOT, cells, kit, liberty, retarget
 from witrack.committed import gen_path
 
 BUFFERS = ["buf_1", "buf_2", "buf_4", "buf_8", "clkbuf_1", "clkbuf_4", "clkbuf_8"]
-HD_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-HS_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"
+HD_LEF = kit.lef("hd")
+HS_LEF = kit.lef("hs")
 TT = gen_path("lib/wt333__tt_025C_1v80.lib")
 fingers = cells.shared("fingers")
 

@@ -74,7 +74,7 @@ def test_generating_again_in_another_process_gives_the_same_bytes(tmp_path):
     out = tmp_path / "again"
     env = {**os.environ, "PYTHONHASHSEED": "12345"}
     p = subprocess.run([sys.executable, "-m", "witrack.datasheets", "--out", str(out)], cwd=ROOT, env=env,
-                       capture_output=True, text=True, timeout=900)
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr[-3000:]
     built = sorted(f.name for f in PAGES.iterdir())
     assert sorted(f.name for f in out.iterdir()) == built

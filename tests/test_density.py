@@ -7,19 +7,18 @@ width: a stale row (the cell shrank, or grew further) fails too.
 Widths are read from the committed LEFs (lef/<lib>.lef, equal to the regenerated ones by
 tests/test_views.py) and the kit LEFs in place.
 """
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from witrack import ROOT, cells as cells_mod, unmet
+from witrack import ROOT, cells as cells_mod, kit, unmet
 from witrack.committed import gen_path
 from witrack.retarget import kit_width
 
 KIT_LEF = {
-    "wt272": ("hd", Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")),
-    "wt333": ("hs", Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef")),
+    "wt272": ("hd", kit.lef("hd")),
+    "wt333": ("hs", kit.lef("hs")),
 }
 SITE = {"wt272": 0.46, "wt333": 0.48}
 FIGURE = re.compile(r"width of (wt272|wt333)__(\w+) in sites")

@@ -16,7 +16,7 @@ def make_release(unmet_file: Path, out: Path) -> subprocess.CompletedProcess:
     # a make of its own, not a job of the make that runs the tests
     env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     return subprocess.run(["make", "--no-print-directory", "release", f"UNMET={unmet_file}", f"RELEASE_DIR={out}"],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=1800)
+                          cwd=ROOT, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
 def without_rows(tmp: Path) -> Path:

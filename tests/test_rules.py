@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from witrack import kitfiles, rules, template
+from witrack import kit, kitfiles, rules, template
 from witrack.signoff import report, verify
 from witrack.geometry import DrawError
 from witrack.cells import build
@@ -87,7 +87,7 @@ def test_cell_script_breaking_a_rule_is_refused_and_writes_nothing(tmp_path):
 
 
 # ---- the table against the kit's own files ---------------------------------------------------
-PDK = kitfiles.pdk_root()
+PDK = kit.pdk_root()
 
 
 def _kit_line(file: str, line: int) -> str:

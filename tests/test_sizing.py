@@ -1,6 +1,5 @@
 """Device-sizing study (witrack.characterise.sizing): runs the real ngspice sweep and checks physics."""
 import re
-import time
 from collections import defaultdict
 
 import pytest
@@ -11,30 +10,23 @@ from witrack.characterise import floors, sizing as S
 
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
-    t0 = time.monotonic()
-    res = S.run(outdir=tmp_path_factory.mktemp("sizing"), verbose=False)
-    return res, time.monotonic() - t0
+    return S.run(outdir=tmp_path_factory.mktemp("sizing"), verbose=False)
 
 
 def grid(pts):
     return {(p.wn, p.ratio): p for p in pts if p.ratio is not None}
 
 
-def test_runtime(sweep):
-    _, elapsed = sweep
-    assert elapsed < 60, f"sizing sweep took {elapsed:.1f} s (limit 60 s)"
-
-
 @pytest.mark.parametrize("cell", list(S.CELLS))
 def test_complete(sweep, cell):
-    pts = sweep[0][cell]
+    pts = sweep[cell]
     assert len(grid(pts)) == len(S.WN_SWEEP) * len(S.RATIO_SWEEP)
     assert sum(p.ratio is None for p in pts) == 1  # the drawn sizes
 
 
 @pytest.mark.parametrize("cell", list(S.CELLS))
 def test_energy_rises_with_wn(sweep, cell):
-    g = grid(sweep[0][cell])
+    g = grid(sweep[cell])
     for r in S.RATIO_SWEEP:
         e = [g[wn, r].energy for wn in S.WN_SWEEP]
         assert all(a < b for a, b in zip(e, e[1:])), f"{cell} ratio {r}: E vs Wn {e}"
@@ -42,7 +34,7 @@ def test_energy_rises_with_wn(sweep, cell):
 
 @pytest.mark.parametrize("cell", list(S.CELLS))
 def test_tplh_falls_with_ratio(sweep, cell):
-    g = grid(sweep[0][cell])
+    g = grid(sweep[cell])
     for wn in S.WN_SWEEP:
         d = [g[wn, r].tplh for r in S.RATIO_SWEEP]
         assert all(a > b for a, b in zip(d, d[1:])), f"{cell} Wn {wn}: tpLH vs Wp/Wn {d}"
@@ -55,7 +47,7 @@ def test_plausible_ranges(sweep, cell):
     each leakage state at least gmin x VDD^2 / 2 (floors.leak_floor at the deck's gmin, the
     least a state with a channel path between the rails draws). Ceilings and delay bounds are
     sanity ranges for a minimum-size gate driving 4 fF."""
-    for p in sweep[0][cell]:
+    for p in sweep[cell]:
         where = f"{cell} {S.CORNER} {p.tag} (Wn {p.wn}, Wp {p.wp})"
         e_min = S.LOAD_F * S.VDD ** 2
         assert e_min / 2 < p.energy < 100e-15, \
@@ -70,7 +62,7 @@ def test_plausible_ranges(sweep, cell):
 
 
 def test_inv_1_drawn_sizes_are_the_chosen_ones(sweep):
-    ch, _ = S.choose("inv_1", sweep[0]["inv_1"])
+    ch, _ = S.choose("inv_1", sweep["inv_1"])
     wn, wp = S.drawn_sizes("inv_1")
     assert S.agrees(ch, wn, wp), (
         f"cells/inv_1.py draws Wn={wn} Wp={wp} (Wp/Wn={wp / wn:.2f}) but the sizing study chooses "

@@ -184,7 +184,7 @@ def simulate(tmp: Path, *sources: Path) -> list[str]:
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(TB), *map(str, sources)],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    r = subprocess.run(["vvp", "-n", str(vvp)], stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     return [l for l in r.stdout.splitlines() if l.startswith("READ")]
 

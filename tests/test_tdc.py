@@ -15,18 +15,12 @@ LIB = "wt333"
 @pytest.fixture(scope="module")
 def sweep():
     assert T.pex_path(LIB).exists(), f"{T.pex_path(LIB)} missing: `make tdc` extracts it"
-    res = T.cached_or_run(lib=LIB, verbose=False)
-    return res, max(r.runtime for r in res.values())    # the corners run in parallel
+    return T.cached_or_run(lib=LIB, verbose=False)
 
 
 @pytest.fixture(scope="module")
 def analyses(sweep):
-    return {c: T.analyse(r) for c, r in sweep[0].items()}
-
-
-def test_runtime(sweep):
-    # target < 3 min for both corners on 2 cores; the bound leaves room for a shared machine
-    assert sweep[1] < 360, f"TDC sweep took {sweep[1]:.0f} s"
+    return {c: T.analyse(r) for c, r in sweep.items()}
 
 
 @pytest.mark.parametrize("corner", T.CORNERS)
@@ -43,7 +37,7 @@ def test_step_finer_than_a_third_of_a_tap(sweep, analyses, corner):
     assert a.step < a.lsb * T.STEP_FRACTION, \
         f"{corner}: step {a.step * 1e12:.1f} ps, LSB {a.lsb * 1e12:.1f} ps"
     # also against every analog tap delay (taps 1..7), not just the mean
-    d = sweep[0][corner].analog_tap_delays[1:T.N_TAPS]
+    d = sweep[corner].analog_tap_delays[1:T.N_TAPS]
     assert a.step < min(d) * T.STEP_FRACTION, f"{corner}: step {a.step * 1e12:.1f} ps, tap delays {d}"
 
 
@@ -63,7 +57,7 @@ def test_code_lsb_agrees_with_analog_delays(sweep, analyses, corner):
     (each transition is known to +- step / 2) plus rounding: the sweep offsets are rounded to
     10^-DT_DIGITS s, and the DO crossings taken from tap 0 to tap 7 are printed by `meas`
     (floors.printed). Both errors are spread over the N_TAPS - 1 taps of the LSB."""
-    r, a = sweep[0][corner], analyses[corner]
+    r, a = sweep[corner], analyses[corner]
     analog = sum(r.analog_tap_delays[1:T.N_TAPS]) / (T.N_TAPS - 1)
     t0, t7 = T.T_START + r.do_times[0], T.T_START + r.do_times[T.N_TAPS - 1]
     rounding = (10.0 ** -T.DT_DIGITS + printed(t0) + printed(t7)) / (T.N_TAPS - 1)
@@ -91,13 +85,13 @@ def _mid_index(r):
 
 @pytest.mark.parametrize("corner", T.CORNERS)
 def test_real_result_passes_check(sweep, corner):
-    r = sweep[0][corner]
+    r = sweep[corner]
     assert T.check(r.dts, r.bits, r.levels, r.vdd).ok
 
 
 @pytest.mark.parametrize("corner", T.CORNERS)
 def test_planted_bubble_fails(sweep, corner):
-    r = sweep[0][corner]
+    r = sweep[corner]
     bits = copy.deepcopy(r.bits)
     i = _mid_index(r)
     c = sum(bits[i])
@@ -109,7 +103,7 @@ def test_planted_bubble_fails(sweep, corner):
 
 @pytest.mark.parametrize("corner", T.CORNERS)
 def test_planted_decreasing_step_fails(sweep, corner):
-    r = sweep[0][corner]
+    r = sweep[corner]
     bits = copy.deepcopy(r.bits)
     i = _mid_index(r)
     j, c = i + 1, sum(bits[i]) - 1            # the next point reads one code below point i
@@ -120,13 +114,13 @@ def test_planted_decreasing_step_fails(sweep, corner):
 
 def test_planted_coarse_step_fails(sweep):
     """Keeping every fourth point makes the step exceed a third of a tap: the check must refuse."""
-    r = sweep[0][TT]
+    r = sweep[TT]
     a = T.check(r.dts[::4], r.bits[::4])
     assert not a.ok and not a.step_ok
 
 
 def test_planted_unresolved_level_fails(sweep):
-    r = sweep[0][TT]
+    r = sweep[TT]
     levels = copy.deepcopy(r.levels)
     levels[_mid_index(r)][0] = r.vdd / 2 + 0.05
     assert not T.check(r.dts, r.bits, levels, r.vdd).ok

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from witrack import ROOT, rules, template, views
+from witrack import ROOT, kit, rules, template, views
 from witrack.committed import gen_path
 
 
@@ -35,15 +35,14 @@ def test_pin_directions_from_cdl():
 
 def test_openroad_reads_lef_without_warnings(tmp_path):
     """OpenROAD reads the sky130hs tech LEF, our SITE and our library LEF with no warning."""
-    import os
     import subprocess
 
-    tlef = f"{os.environ.get('FLOW_HOME', '/opt/orfs/flow')}/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef"
+    tlef = kit.platform("sky130hs") / "lef/sky130_fd_sc_hs.tlef"
     script = tmp_path / "read.tcl"
     script.write_text(f"read_lef {tlef}\nread_lef {gen_path('lef/wt333_site.lef')}\nread_lef {gen_path('lef/wt333.lef')}\n"
                       "puts \"CELLS [llength [[lindex [[ord::get_db] getLibs] end] getMasters]]\"\nexit\n")
-    out = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                         timeout=120).stdout
+    out = subprocess.run(["openroad", "-no_init", "-exit", str(script)], stdin=subprocess.DEVNULL,
+                         capture_output=True, text=True).stdout
     assert "WARNING" not in out and "ERROR" not in out, out
     n = len(list((ROOT / "build/wt333/gds").glob("*.gds")))
     assert f"CELLS {n}" in out, out

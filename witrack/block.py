@@ -20,7 +20,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
 import time
 from dataclasses import dataclass
@@ -29,7 +28,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from witrack.committed import gen_path
-from witrack import ROOT
+from witrack import ROOT, cli, kit
 from witrack.signoff import klayout_drc, lvs as netgen, magic
 from witrack.signoff.result import run, write_json
 from witrack.signoff.tools import ToolError, require
@@ -72,8 +71,6 @@ SRC = ROOT / "blocks" / DESIGN
 OUT = ROOT / "build" / "block"
 DEMO = Run(DESIGN, SRC / "config.mk", OUT)
 CORNERS = {k: gen_path(f"lib/{LIB}__{k}.lib") for k in ("tt_025C_1v80", "ss_100C_1v60")}
-STAGE_TIMEOUT = 900
-"""Seconds one ORFS stage may take: the whole block runs in a few minutes, a stage past this hangs."""
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 ROUTE_LAYERS = {(66, 20): "poly", (67, 20): "li1", (68, 20): "met1", (69, 20): "met2",
                 (70, 20): "met3", (71, 20): "met4", (72, 20): "met5"}
@@ -103,25 +100,22 @@ def orfs_env(lib: Path, out_dir: Path = OUT) -> list[str]:
     return [f"WITRACK_ROOT={ROOT}", f"WITRACK_LEF={site_lef(out_dir)}", f"WITRACK_LIB={lib.resolve()}"]
 
 
-def cores_available() -> int:
-    """CPUs this process may run on (what `nproc` says: a `taskset` limit counts, unlike
-    os.cpu_count), at most 3 (the machine is shared)."""
-    return min(3, len(os.sched_getaffinity(0)))
-
-
-def flow(lib: Path, cores: int, run_: Run = DEMO, make_vars: list[str] | None = None) -> dict:
+def flow(lib: Path, run_: Run = DEMO, make_vars: list[str] | None = None) -> dict:
     """Run ORFS stage by stage from scratch (a stale run dir could mask a changed input).
-    `make_vars` are the make variables the config reads (default: the wt333 binding of `lib`)."""
+    `make_vars` are the make variables the config reads (default: the wt333 binding of `lib`).
+
+    The seed, the thread count and the router's iteration limit come from the design config
+    (blocks/flow.mk, which every config includes; witrack.flowcfg checks it), never from this
+    machine: a run repeats on any machine, and a stage that does not converge ends at its
+    iteration count rather than at a time limit."""
     if not lib.exists():
         raise FileNotFoundError(f"Liberty {lib} missing: the flow maps to this Liberty only")
     require("yosys", "openroad", "klayout")
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise ToolError("FLOW_HOME is not set (OpenROAD-flow-scripts/flow)")
+    flow_home = kit.flow_home()
     shutil.rmtree(run_.work, ignore_errors=True)
     run_.work.mkdir(parents=True)
     base = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={run_.config}",
-            f"WORK_HOME={run_.work}", f"NUM_CORES={cores}",
+            f"WORK_HOME={run_.work}",
             *(orfs_env(lib, run_.out) if make_vars is None else make_vars)]
     # ORFS must not join our make's jobserver: inherited MAKEFLAGS run its stage targets in
     # parallel, and a stage then asks for a file its own previous step has not written yet
@@ -131,7 +125,7 @@ def flow(lib: Path, cores: int, run_: Run = DEMO, make_vars: list[str] | None = 
         log(f"ORFS {stage} ...")
         t0 = time.monotonic()
         p = subprocess.run(base + [stage], cwd=flow_home, stdin=subprocess.DEVNULL, env=env,
-                           capture_output=True, text=True, timeout=STAGE_TIMEOUT)
+                           capture_output=True, text=True)
         times[stage] = round(time.monotonic() - t0, 1)
         stage_log = run_.out / f"orfs_{stage}.log"
         stage_log.write_text(p.stdout + p.stderr)
@@ -139,7 +133,7 @@ def flow(lib: Path, cores: int, run_: Run = DEMO, make_vars: list[str] | None = 
             tail = "\n".join((p.stdout + p.stderr).splitlines()[-40:])
             raise ToolError(f"ORFS {stage} failed after {times[stage]} s (log {stage_log}):\n{tail}")
         log(f"ORFS {stage} done in {times[stage]} s")
-    return write_json(run_.out / "flow.json", {"lib": str(lib), "cores": cores, "seconds": times})
+    return write_json(run_.out / "flow.json", {"lib": str(lib), "seconds": times})
 
 
 # ---- sign-off -------------------------------------------------------------------------------
@@ -317,7 +311,7 @@ puts "WITRACK wns [sta::worst_slack_cmd max] whs [sta::worst_slack_cmd min] tns 
     with tempfile.TemporaryDirectory(prefix="witrack-sta-") as d:
         Path(d, "sta.tcl").write_text(script)
         p = subprocess.run(["sta", "-no_init", "-exit", "sta.tcl"], cwd=d, stdin=subprocess.DEVNULL,
-                           capture_output=True, text=True, timeout=600)
+                           capture_output=True, text=True)
     text = p.stdout + p.stderr
     (run_.out / f"sta_{corner}.log").write_text(text)
     m = re.search(r"WITRACK wns (\S+) whs (\S+) tns (\S+)", text)
@@ -468,11 +462,10 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="witrack.block", description=__doc__.splitlines()[0])
     ap.add_argument("cmd", choices=["flow", "signoff", "report"])
     ap.add_argument("--lib", type=Path, default=CORNERS["tt_025C_1v80"], help="Liberty for synthesis/P&R")
-    ap.add_argument("--cores", type=int, default=cores_available())
     ap.add_argument("--out", type=Path, default=gen_path("reports/block.md"))
     a = ap.parse_args(argv)
     if a.cmd == "flow":
-        flow(a.lib, a.cores)
+        flow(a.lib)
     elif a.cmd == "signoff":
         r = signoff()
         log(f"sign-off {'PASS' if r['pass'] else 'FAIL'}")
@@ -483,4 +476,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from witrack import ROOT, rules as rules_mod, template as template_mod
+from witrack import ROOT, cli, rules as rules_mod, template as template_mod
 from witrack.geometry import CellDraw
 
 CELLS = ROOT / "cells"
@@ -35,7 +35,7 @@ def names() -> list[str]:
 def _script(name: str):
     path = CELLS / f"{name}.py"
     if not path.exists():
-        raise FileNotFoundError(f"no cell script {path}")
+        raise FileNotFoundError(f"no cell {name!r}: there is no cell script cells/{name}.py")
     spec = importlib.util.spec_from_file_location(f"witrack_cell_{name}", path)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
@@ -98,4 +98,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -20,7 +20,7 @@ import sys
 from fnmatch import fnmatch
 from pathlib import Path
 
-from witrack import ROOT
+from witrack import ROOT, cli
 
 GEN = "build/gen"
 GENERATED = ("lef/*.lef", "lib/*.lib", "verilog/*.v", "reports/*.md", "docs/sizing.md",
@@ -139,4 +139,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 
 import networkx as nx
 
+from witrack import WitrackError
 from witrack.geometry import EDGE_RULES
 from witrack.rules import Rules
 
@@ -52,7 +53,7 @@ over a neighbour's diffusion), and the marked shape is a device whose size is it
 (a diode's area and perimeter are in the CDL), so its width never changes either."""
 
 
-class CompactionError(RuntimeError):
+class CompactionError(WitrackError, RuntimeError):
     """The rules cannot all be met: names the cell, the rule keys and the shapes on the cycle."""
 
 

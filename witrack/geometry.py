@@ -14,6 +14,7 @@ from typing import TYPE_CHECKING
 
 import klayout.db as kdb
 
+from witrack import WitrackError
 from witrack.rules import Rules
 
 if TYPE_CHECKING:  # template.py imports VT_IMPLANTS from here
@@ -43,7 +44,7 @@ ROW_EDGE_LAYERS = {"diff", "tap", "poly"}
 """Layers that also keep half their spacing from the top and bottom edges (the mirrored row)."""
 
 
-class DrawError(ValueError):
+class DrawError(WitrackError, ValueError):
     """A shape a cell script asked for that cannot be drawn legally (off grid, empty)."""
 
 

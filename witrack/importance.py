@@ -17,10 +17,9 @@ import argparse
 import json
 import math
 import re
-import sys
 from pathlib import Path
 
-from witrack import ROOT
+from witrack import ROOT, cli
 from witrack.block import LIB, OUT, cell_areas, row_cells
 from witrack.committed import gen_path
 
@@ -194,4 +193,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -54,3 +54,30 @@ def shown(path: Path | str) -> str:
         if root and (p == root or p.startswith(root.rstrip("/") + "/")):
             return f"${var}" + p[len(root.rstrip("/")):]
     return p
+
+
+# ---- the kit's standard-cell views we compare with, each read in place from its one real place:
+# hd ships with the PDK; hs only inside ORFS's sky130hs platform
+FAMILIES = ("hd", "hs")
+
+
+def _family(family: str) -> Path:
+    if family == "hd":
+        return pdk() / "libs.ref" / "sky130_fd_sc_hd"
+    if family == "hs":
+        return platform("sky130hs")
+    raise ValueError(f"no kit cell family {family!r} on this machine (there are {', '.join(FAMILIES)})")
+
+
+def lef(family: str) -> Path:
+    """The family's cell LEF (hs: the platform's merged LEF, which holds the MACROs)."""
+    return _family(family) / "lef" / ("sky130_fd_sc_hd.lef" if family == "hd" else "sky130_fd_sc_hs_merged.lef")
+
+
+def liberty(family: str, corner: str) -> Path:
+    """The family's Liberty at a kit corner name, such as tt_025C_1v80."""
+    return _family(family) / "lib" / f"sky130_fd_sc_{family}__{corner}.lib"
+
+
+def gds(family: str) -> Path:
+    return _family(family) / "gds" / f"sky130_fd_sc_{family}.gds"

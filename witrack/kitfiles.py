@@ -10,10 +10,11 @@ from __future__ import annotations
 
 import functools
 import html
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from witrack import WitrackError
 
 FILES: dict[str, tuple[str, str]] = {
     "deck": ("deck", "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"),
@@ -25,7 +26,7 @@ FILES: dict[str, tuple[str, str]] = {
 rules' own numbering and states a few rules the other two files do not."""
 
 
-class KitFileError(ValueError):
+class KitFileError(WitrackError, ValueError):
     """A kit file that is missing or does not read as its kind of DRC file."""
 
 
@@ -44,11 +45,6 @@ class Statement:
     name: str
     value: float | None
     items: frozenset[str]
-
-
-def pdk_root() -> Path:
-    """$PDK_ROOT as the sign-off tools see it."""
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def path_of(file: str, pdk: Path) -> Path:

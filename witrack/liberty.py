@@ -17,8 +17,10 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from witrack import WitrackError
 
-class LibertyError(ValueError):
+
+class LibertyError(WitrackError, ValueError):
     """The text is not Liberty as this reader understands it, or lacks what was asked for.
     A ValueError so that callers written before it existed still catch it."""
 

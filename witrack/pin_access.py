@@ -13,16 +13,14 @@ block can choose is left untried.
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
-import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import ROOT
+from witrack import ROOT, WitrackError, cli, kit
 
 DBU = 1000
 OFFSETS = 37
@@ -31,7 +29,7 @@ SKIP_CLASSES = {"CORE SPACER", "CORE WELLTAP"}
 """Fillers and the tap cell have no signal pins: not row cells for this check."""
 
 
-class PinAccessError(RuntimeError):
+class PinAccessError(WitrackError, RuntimeError):
     """Bad input or OpenROAD did not run (never a missing access point: that is a result)."""
 
 
@@ -121,9 +119,9 @@ def run(lib: str = "wt333", workdir: Path | None = None, *, lib_lef: Path | None
     """Run OpenROAD pin access on every row cell of `lib` (its committed LEF unless given)."""
     from witrack import rules, template
 
-    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    tlef = flow / "platforms/sky130hs/lef/sky130_fd_sc_hs.tlef"
-    tracks = flow / "platforms/sky130hs/make_tracks.tcl"
+    platform = kit.platform("sky130hs")
+    tlef = platform / "lef/sky130_fd_sc_hs.tlef"
+    tracks = platform / "make_tracks.tcl"
     lib_lef = lib_lef or gen_path(f"lef/{lib}.lef", root)
     site_lef = gen_path(f"lef/{lib}_site.lef", root)
     for p in (tlef, tracks, lib_lef, site_lef):
@@ -180,4 +178,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

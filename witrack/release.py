@@ -31,7 +31,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from witrack import ROOT, block, committed, datasheets as ds, unmet
+from witrack import ROOT, block, cli, committed, datasheets as ds, unmet
 
 LIB = block.LIB
 OUT = ROOT / "build" / "release"
@@ -135,4 +135,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

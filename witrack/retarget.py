@@ -20,7 +20,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from witrack import ROOT, rules as rules_mod, template as template_mod
+from witrack import ROOT, cli, rules as rules_mod, template as template_mod
 from witrack.compact import CompactionError, Rect, compact
 from witrack.geometry import DBU, LAYERS, CellDraw
 from witrack.rules import Rules
@@ -192,11 +192,10 @@ def write_report(results: list[Result], src: Template, tgt: Template, out: Path)
     """reports/compaction.md: source, naive (snapped up), compacted and kit hs widths per cell.
     The per-cell run time is printed by main(), not written here: the report is committed and
     must not change with the machine's speed."""
-    import os
-
+    from witrack import kit
     from witrack.cells import kit_name
 
-    lef = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"
+    lef = kit.lef("hs")
     rows = [f"# Compaction {src.name} -> {tgt.name}", "",
             f"Naive = the source width snapped up to whole {tgt.site} um sites, no compaction. "
             f"Kit hs = the cell's sky130_fd_sc_hs twin (KIT), from {lef.name}; '-': a special cell without one.", "",
@@ -242,4 +241,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import yaml
 
-from witrack import ROOT, kitfiles
+from witrack import ROOT, WitrackError, kit, kitfiles
 
 DEFAULT = ROOT / "rules" / "sky130.yaml"
 
@@ -49,7 +49,7 @@ KNOWN = frozenset({
 """The rule names witrack draws and compacts with. A key outside this set is a typo."""
 
 
-class RuleError(ValueError):
+class RuleError(WitrackError, ValueError):
     """A rule table that cannot be trusted; the message names the key and the file line."""
 
 
@@ -231,15 +231,15 @@ def _kit_value(rule: str, rules: Rules, pdk: Path) -> tuple[float, str, kitfiles
 def kit_check(rules: Rules, pdk: Path | None = None) -> list[KitCheck]:
     """Every rule of the table beside the kit's own figure, in table order (kit files read
     under `pdk`, by default $PDK_ROOT as the sign-off tools see it)."""
-    pdk = pdk or kitfiles.pdk_root()
+    pdk = pdk or kit.pdk_root()
     checks = []
     for rule, ours in rules.values.items():
         ref = rules.kit[rule]
         if ref.file == "none":
             checks.append(KitCheck(rule, ours, None, "", ref.why, "UNCONFIRMED"))
             continue
-        kit, where, s = _kit_value(rule, rules, pdk)
-        checks.append(KitCheck(rule, ours, kit, where, s.name, _verdict(rule, ours, kit)))
+        theirs, where, s = _kit_value(rule, rules, pdk)
+        checks.append(KitCheck(rule, ours, theirs, where, s.name, _verdict(rule, ours, theirs)))
     return checks
 
 

@@ -25,16 +25,14 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import subprocess
-import sys
 import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from witrack import ROOT, block, unmet
+from witrack import ROOT, block, cli, kit, unmet
 from witrack.committed import gen_path
 from witrack.signoff.result import write_json
 from witrack.signoff.tools import ToolError
@@ -74,8 +72,7 @@ class Flavour:
 
 def kit_lib(corner: str) -> Path | None:
     """The kit hs Liberty of a corner in the platform, None if the platform has none."""
-    p = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "sky130hs" / "lib" / \
-        f"sky130_fd_sc_hs__{corner}.lib"
+    p = kit.platform(block.PLATFORM) / "lib" / f"sky130_fd_sc_hs__{corner}.lib"
     return p if p.exists() else None
 
 
@@ -166,7 +163,7 @@ puts "WITRACK period $p"
     with tempfile.TemporaryDirectory(prefix="witrack-clk-") as d:
         Path(d, "search.tcl").write_text(script)
         p = subprocess.run(["sta", "-no_init", "-exit", "search.tcl"], cwd=d, stdin=subprocess.DEVNULL,
-                           capture_output=True, text=True, timeout=600)
+                           capture_output=True, text=True)
     text = p.stdout + p.stderr
     (run_.out / "clock_search.log").write_text(text)
     m = re.search(r"WITRACK period (\S+)", text)
@@ -189,11 +186,11 @@ def figures(fl: Flavour, run_: block.Run, period: float) -> dict:
             "search": bisect_period(run_, fl.tt, period)}
 
 
-def flow_run(fl: Flavour, kind: str, period: float, cores: int) -> dict:
+def flow_run(fl: Flavour, kind: str, period: float) -> dict:
     run_ = FLAVOURS[fl.name].run(kind)
     run_.out.mkdir(parents=True, exist_ok=True)
     log(f"{fl.name} {kind}: ORFS at {period:.3f} ns")
-    fr = block.flow(fl.tt, cores, run_, make_vars(fl, run_, period))
+    fr = block.flow(fl.tt, run_, make_vars(fl, run_, period))
     t0 = time.monotonic()
     f = figures(fl, run_, period)
     f["seconds"] = {**fr["seconds"], "figures": round(time.monotonic() - t0, 1)}
@@ -203,14 +200,14 @@ def flow_run(fl: Flavour, kind: str, period: float, cores: int) -> dict:
     return f
 
 
-def run_flavour(name: str, cores: int) -> dict:
+def run_flavour(name: str) -> dict:
     """Both flow runs of one library and the clock search -> build/synth/<name>/result.json."""
     fl = FLAVOURS[name]
     if not fl.tt or not fl.tt.exists():
         raise FileNotFoundError(f"{name}: tt Liberty {fl.tt} missing")
     (OUT / name / "result.json").unlink(missing_ok=True)
-    stated = flow_run(fl, "stated", stated_period(), cores)
-    search = flow_run(fl, "search", stated["search"]["period_ns"], cores)
+    stated = flow_run(fl, "stated", stated_period())
+    search = flow_run(fl, "search", stated["search"]["period_ns"])
     runs = {"stated": stated, "search": search}
     closing = {k: r["search"]["period_ns"] for k, r in runs.items()
                if r["route_drc"] == 0 and r["search"]["hold_ns"] >= 0}
@@ -220,7 +217,7 @@ def run_flavour(name: str, cores: int) -> dict:
                                     for k, r in runs.items()))
     best = min(closing, key=lambda k: (closing[k], k))
     return write_json(OUT / name / "result.json", {
-        "lib": name, "cores": cores, **runs, "closing_run": best, "closing_ns": closing[best]})
+        "lib": name, **runs, "closing_run": best, "closing_ns": closing[best]})
 
 
 # ---- report -----------------------------------------------------------------------------------
@@ -355,12 +352,11 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="witrack.synth", description=__doc__.splitlines()[0])
     ap.add_argument("cmd", choices=["run", "signoff", "report"])
     ap.add_argument("--lib", choices=sorted(FLAVOURS))
-    ap.add_argument("--cores", type=int, default=block.cores_available())
     a = ap.parse_args(argv)
     if a.cmd == "run":
         if not a.lib:
             ap.error("run needs --lib")
-        run_flavour(a.lib, a.cores)
+        run_flavour(a.lib)
     elif a.cmd == "signoff":
         r = block.signoff(FLAVOURS["wt333"].run("stated"))
         log(f"sign-off {'PASS' if r['pass'] else 'FAIL'}")
@@ -371,4 +367,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -12,14 +12,14 @@ from pathlib import Path
 
 import yaml
 
-from witrack import ROOT
+from witrack import ROOT, WitrackError
 from witrack.geometry import VT_IMPLANTS
 from witrack.rules import Rules
 
 TEMPLATES = ROOT / "templates"
 
 
-class TemplateError(ValueError):
+class TemplateError(WitrackError, ValueError):
     """A template file that is missing, malformed or off the manufacturing grid."""
 
 

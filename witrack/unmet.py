@@ -18,11 +18,10 @@ from __future__ import annotations
 
 import argparse
 import re
-import sys
 from dataclasses import astuple, dataclass
 from pathlib import Path
 
-from witrack import ROOT
+from witrack import ROOT, cli
 
 PATH = ROOT / "reports" / "unmet.md"
 COLUMNS = ("issue", "figure", "target", "measured", "source")
@@ -94,4 +93,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -26,7 +26,7 @@ import time
 from pathlib import Path
 
 from witrack.committed import gen_path, committed_path
-from witrack import ROOT, cells as cells_mod
+from witrack import ROOT, cells as cells_mod, cli
 from witrack.liberty import Group, LibertyError, mid, read, time_unit_ns
 
 POWER = ("VGND", "VNB", "VPB", "VPWR")
@@ -405,4 +405,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -8,6 +8,7 @@ export VERILOG_FILES = $(WITRACK_ROOT)/blocks/demo/demo.v
 export SDC_FILE      = $(WITRACK_ROOT)/blocks/demo/constraint.sdc
 
 include $(WITRACK_ROOT)/blocks/wt333.mk
+include $(WITRACK_ROOT)/blocks/flow.mk
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55

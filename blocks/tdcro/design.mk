@@ -9,10 +9,12 @@ export PLATFORM        = sky130hs
 export VERILOG_FILES = $(WITRACK_ROOT)/blocks/tdcro/tdcro.v
 export SDC_FILE      = $(WITRACK_SDC)
 
+include $(WITRACK_ROOT)/blocks/flow.mk
+
 export CORE_UTILIZATION  = 40
 export PLACE_DENSITY     = 0.60
 # one free site each side of a cell in detail placement (both libraries, same settings): without
-# it the wt333 run kept one met1 short for 60 detailed-routing iterations and timed out, where
+# it the wt333 run kept one met1 short through 60 detailed-routing iterations, where
 # OAI21_1's vertical met1 Y strap abutted FA_1's COUT pin at the neighbour's edge (our cells
 # route some nets in met1 inside the cell; the kit's use li1)
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

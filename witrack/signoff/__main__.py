@@ -1,15 +1,16 @@
 """CLI: python3 -m witrack.signoff <check> --lib LIB [--cell CELL ...] [--root DIR]
 
 Without --cell a per-cell check runs on every cell of the library; `--cell array` runs a
-DRC check on the library array. Exits 1 if any result fails, 2 on a tool error.
+DRC check on the library array. Exits 1 if any result fails; a tool error is one line naming it
+(witrack.cli), and no result is written for it.
 """
 import argparse
-import sys
 from pathlib import Path
+
+from witrack import cli
 
 from . import checks, report
 from .paths import REPO, Lib
-from .tools import ToolError
 
 
 def _line(r: dict) -> str:
@@ -26,24 +27,20 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cell", action="append", help="cell (repeatable); default: every cell")
     ap.add_argument("--root", type=Path, default=REPO, help="tree with templates/, cells/, build/")
     a = ap.parse_args(argv)
-    try:
-        if a.check == "report":
-            print(report.write(a.root, a.lib))
-            return 0
-        if not a.lib or len(a.lib) != 1:
-            ap.error("exactly one --lib is needed")
-        lib = Lib.load(a.lib[0], a.root)
-        if a.check == "array":
-            results = [checks.array(lib)]
-        else:
-            results = [checks.PER_CELL[a.check](lib, c) for c in a.cell or lib.cells()]
-    except (ToolError, FileNotFoundError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
+    if a.check == "report":
+        print(report.write(a.root, a.lib))
+        return 0
+    if not a.lib or len(a.lib) != 1:
+        ap.error("exactly one --lib is needed")
+    lib = Lib.load(a.lib[0], a.root)
+    if a.check == "array":
+        results = [checks.array(lib)]
+    else:
+        results = [checks.PER_CELL[a.check](lib, c) for c in a.cell or lib.cells()]
     for r in results:
         print(_line(r))
     return 0 if all(r["pass"] for r in results) else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

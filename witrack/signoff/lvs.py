@@ -8,19 +8,20 @@ netgen's `lvs` cannot type, so every netlist is read explicitly (SPICE or Verilo
 Both uses go through `compare`, so the netgen invocation and the verdict live here only.
 """
 import json
-import os
 import re
 import shutil
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from witrack import kit
+
 from .result import run
 from .tools import ToolError
 
 
 def setup() -> str:
-    return f"{os.environ['PDK_ROOT']}/{os.environ.get('PDK', 'sky130A')}/libs.tech/netgen/sky130A_setup.tcl"
+    return str(kit.pdk() / "libs.tech/netgen/sky130A_setup.tcl")
 
 
 @dataclass(frozen=True)

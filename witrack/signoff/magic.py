@@ -1,12 +1,13 @@
 """Magic DRC and extraction. Magic is driven by a generated Tcl script that writes its
 answers to a file; a missing answer file means Magic itself failed (it exits 0 after a
 script error), which is reported as a ToolError, never as a clean result."""
-import os
 import re
 import tempfile
 from pathlib import Path
 
 import klayout.db as db
+
+from witrack import kit
 
 from .result import atomic_path, run
 from .tools import ToolError
@@ -15,7 +16,7 @@ PIN_LAYERS = [(67, 16), (68, 16), (64, 16), (122, 16)]  # li1, met1, nwell (VPB)
 
 
 def rcfile() -> str:
-    return f"{os.environ['PDK_ROOT']}/{os.environ.get('PDK', 'sky130A')}/libs.tech/magic/sky130A.magicrc"
+    return str(kit.pdk() / "libs.tech/magic/sky130A.magicrc")
 
 
 def _magic(script: str, what: str, answer: str) -> str:

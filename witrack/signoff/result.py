@@ -25,15 +25,15 @@ def write_json(path: Path, data: dict) -> dict:
     return data
 
 
-def run(cmd: list[str], tool: str, what: str, cwd: Path, timeout: float = 600) -> str:
+def run(cmd: list[str], tool: str, what: str, cwd: Path) -> str:
     """Run a tool with no stdin; return stdout+stderr. A non-zero exit is a ToolError
     naming tool and subject (several of these tools also exit 0 on failure, so callers
-    still verify that the expected output appeared)."""
-    try:
-        p = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise ToolError(f"{tool} timed out after {timeout} s on {what}") from e
+    still verify that the expected output appeared).
+
+    No time limit: every script we hand a tool ends by itself (no stdin to wait on, no loop
+    without a count), so a run that does not end is a defect to find, not a wait to cut short
+    at a figure that depends on how loaded the machine is."""
+    p = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = p.stdout + p.stderr
     if p.returncode != 0:
         raise ToolError(f"{tool} failed (exit {p.returncode}) on {what}:\n{log[-3000:]}")

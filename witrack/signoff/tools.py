@@ -2,8 +2,10 @@
 instead of surfacing later as an empty report that could be mistaken for a clean one."""
 import shutil
 
+from witrack import WitrackError
 
-class ToolError(RuntimeError):
+
+class ToolError(WitrackError, RuntimeError):
     """A tool is missing or did not produce its output (never a design-rule failure)."""
 
 

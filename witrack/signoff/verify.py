@@ -8,7 +8,7 @@ failure at once; this is the gate that then fails the build.
 import sys
 from pathlib import Path
 
-from witrack import kitfiles, rules
+from witrack import cli, kitfiles, rules
 
 from .checks import ARRAY
 from .paths import REPO, Lib
@@ -38,7 +38,8 @@ def table_failures(table: Path = rules.DEFAULT) -> list[str]:
         return [f"rule table not checked against the kit: {exc}"]
 
 
-def main(argv: list[str]) -> int:
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
     bad = table_failures()
     bad += [f for name in argv for f in failures(Lib.load(name, REPO))]
     for line in bad:
@@ -48,4 +49,4 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    cli.run(main)
