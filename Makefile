@@ -3,6 +3,8 @@
 # Every step writes real files under build/, so a rebuild redoes only what changed.
 
 PY      := .venv/bin/python
+# the tools the build and the tests run (.ci/run installs the Debian ones that are missing)
+TOOLS   := magic netgen klayout ngspice openroad sta yosys iverilog vvp
 STAMP   := .venv/.installed
 CELLS   := $(sort $(basename $(notdir $(filter-out cells/_%,$(wildcard cells/*.py)))))
 SHARED  := $(wildcard cells/_*/*.py)
@@ -20,7 +22,7 @@ gds      = $(foreach c,$(CELLS),build/$(1)/gds/$(1)__$(c).gds)
 results  = $(foreach c,$(CELLS),$(foreach k,$(CHECKS),build/$(1)/signoff/$(1)__$(c)/$(k).json)) \
            build/$(1)/signoff/array/drc_magic.json build/$(1)/signoff/array/drc_klayout.json
 
-.PHONY: all install cells views sizing dco tdc signoff verify generated test update clean
+.PHONY: all install cells views sizing dco tdc signoff verify generated test update bench clean
 .DELETE_ON_ERROR:
 
 all: verify
@@ -30,7 +32,8 @@ $(STAMP): pyproject.toml
 	python3 -m venv .venv
 	$(PY) -m pip install -q --upgrade pip
 	$(PY) -m pip install -q -e '.[test]'
-	$(PY) -c "from witrack.signoff.tools import require; require('magic', 'netgen', 'klayout', 'ngspice', 'openroad', 'sta', 'yosys')"
+	$(PY) -m witrack.signoff.tools $(TOOLS)
+	$(PY) -m witrack.kit
 	touch $@
 
 # ---- layouts -----------------------------------------------------------------------------
@@ -98,8 +101,14 @@ verify: signoff
 generated: all dco tdc
 
 # the unmet list (as this build writes it) is printed at the end, whatever pytest said
+# (build/test/junit.xml: the counts .ci/run ends with, and the per-file times of `make bench`)
 test: generated
-	$(PY) -m pytest -q; s=$$?; $(PY) -m witrack.unmet --file $(G)/reports/unmet.md; exit $$s
+	$(PY) -m pytest -q --junitxml=build/test/junit.xml; s=$$?; $(PY) -m witrack.unmet --file $(G)/reports/unmet.md; exit $$s
+
+# reports/runtime.md and the bench rows of reports/unmet.md: the whole check from a clean clone of
+# HEAD, timed stage by stage on 2 CPUs (witrack/bench.py); never part of `make` or `make test`
+bench: | $(STAMP)
+	$(PY) -m witrack.bench
 
 # a deliberate change to a generated view or report reaches the committed file only here
 update: generated

@@ -27,6 +27,9 @@ GENERATED = ("lef/*.lef", "lib/*.lib", "verilog/*.v", "reports/*.md", "docs/sizi
              "docs/datasheets/*")
 """Globs of the committed files the build writes. Every file of the tree that matches is
 generated: a committed file with no fresh twin is stale (its cell is gone, say)."""
+MEASURED = ("reports/runtime.md",)
+"""Committed reports that match GENERATED but that `make` does not write: `make bench` measures
+them on the machine it runs on (witrack.bench), so no build could reproduce them."""
 
 
 def gen_path(rel: str, root: Path = ROOT) -> Path:
@@ -59,7 +62,7 @@ def committed_files(root: Path = ROOT) -> list[str]:
 def is_generated(rel: str) -> bool:
     """Whether `rel` matches a GENERATED glob, `*` within one folder as in Path.glob (which
     built_files uses): verilog/*.v is verilog/wt333.v, not the hand-written verilog/maps/*.v."""
-    return any(fnmatch(rel, g) and rel.count("/") == g.count("/") for g in GENERATED)
+    return rel not in MEASURED and any(fnmatch(rel, g) and rel.count("/") == g.count("/") for g in GENERATED)
 
 
 def built_files(root: Path = ROOT) -> list[str]:

@@ -10,6 +10,8 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
+from witrack import cli
+
 from witrack.signoff.tools import ToolError
 
 VARIABLES = {"PDK_ROOT": "the process kits (sky130A beneath it)",
@@ -81,3 +83,18 @@ def liberty(family: str, corner: str) -> Path:
 
 def gds(family: str) -> Path:
     return _family(family) / "gds" / f"sky130_fd_sc_{family}.gds"
+
+
+def require() -> None:
+    """Stop, naming it, if a kit folder the build reads is missing: the process kit, the hd cells
+    and ORFS's sky130hs platform (the flow and the only copy of the kit's hs views)."""
+    for path, what in ((pdk(), "the sky130A process kit"),
+                       (pdk() / "libs.ref" / "sky130_fd_sc_hd", "the kit's hd cells"),
+                       (flow_home() / "Makefile", "OpenROAD-flow-scripts' flow Makefile"),
+                       (platform("sky130hs"), "ORFS's sky130hs platform")):
+        if not path.exists():
+            raise ToolError(f"{path} missing: {what}")
+
+
+if __name__ == "__main__":
+    cli.run(require)

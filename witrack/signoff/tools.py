@@ -1,8 +1,9 @@
 """Presence check for the external EDA tools, so a missing one fails loudly up front
 instead of surfacing later as an empty report that could be mistaken for a clean one."""
 import shutil
+import sys
 
-from witrack import WitrackError
+from witrack import WitrackError, cli
 
 
 class ToolError(WitrackError, RuntimeError):
@@ -14,3 +15,7 @@ def require(*names: str) -> None:
     missing = [n for n in names if shutil.which(n) is None]
     if missing:
         raise ToolError(f"required tool(s) not on PATH: {', '.join(missing)}")
+
+
+if __name__ == "__main__":
+    cli.run(lambda: require(*sys.argv[1:]))

@@ -1,0 +1,119 @@
+"""`make bench` (witrack.bench, witrack.timed_shell): recipes timed as make runs them, grouped into
+stages, and speed targets turned into rows of reports/unmet.md, each just past its limit on both
+sides. The bench itself runs the whole check (an hour on 2 cores), so these tests feed it runs of
+their own."""
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+from witrack import ROOT, bench, unmet
+
+
+def test_targets_name_stages_the_bench_knows():
+    names = {name for _, name in bench.STAGES}
+    assert all(t.stage is None or t.stage in names for t in bench.TARGETS)
+
+
+@pytest.mark.parametrize("target,stage", [
+    (".venv/.installed", "install (venv)"),
+    ("build/wt272/gds/wt272__inv_1.gds", "draw wt272 cells"),
+    ("build/wt333/gds/wt333__inv_1.gds", "retarget to wt333"),
+    ("build/wt333/signoff/wt333__inv_1/drc_magic.json", "sign-off: drc_magic"),
+    ("build/wt272/signoff/array/drc_klayout.json", "sign-off: arrays (Magic, KLayout)"),
+    ("build/gen/lib/wt333__tt_025C_1v80.lib", "Liberty (both corners)"),
+    ("build/energy/wt272/ss/inv_1.json", "energy benches"),
+    ("build/synth/hs/result.json", "synthesized block: ORFS with kit hs"),
+    ("test", "pytest"),
+    ("build/nokit", "other: build/nokit"),
+])
+def test_stage_of(target, stage):
+    assert bench.stage_of(target) == stage
+
+
+def test_stages_sum_jobs_and_span_their_overlap():
+    recs = [{"target": "build/wt272/gds/wt272__a.gds", "start": 100.0, "end": 104.0, "cpu": 3.0, "rc": 0},
+            {"target": "build/wt272/gds/wt272__b.gds", "start": 101.0, "end": 103.0, "cpu": 2.0, "rc": 0},
+            {"target": "", "start": 99.0, "end": 99.5, "cpu": 0.1, "rc": 0}]
+    got = {s.name: s for s in bench.stages(recs, 99.0)}
+    s = got["draw wt272 cells"]
+    assert (s.jobs, s.start, s.end, s.wall, s.cpu) == (2, 1.0, 5.0, 6.0, 5.0)
+    assert got["make reading the Makefile"].jobs == 1
+
+
+def run_with(wall: float, **stage_walls: float) -> dict:
+    stages = [{"name": t.stage, "jobs": 1, "start": 0.0, "end": 1.0, "wall": stage_walls.get(t.stage, 1.0), "cpu": 1.0}
+              for t in bench.TARGETS if t.stage]
+    return {"wall": wall, "cpu": 2 * wall, "jobs": 2, "cpus": 2, "stages": stages, "machine": "test machine",
+            "liberty": [{"cell": "inv_1", "corner": "tt_025C_1v80", "wall": 3.0, "cpu": 2.5}],
+            "tests": [{"file": "tests/test_x.py", "tests": 3, "wall": 1.5}]}
+
+
+@pytest.mark.parametrize("target", bench.TARGETS, ids=lambda t: t.figure.split()[0])
+def test_each_target_is_met_at_its_limit_and_missed_just_past_it(target):
+    """The limit holds at the limit and fails 0.1 s past it; a miss is one row naming the figure."""
+    def rows(v):
+        run = run_with(v if target.stage is None else 100.0, **({target.stage: v} if target.stage else {}))
+        return [r for r in bench.unmet_rows(run) if r.figure == target.figure]
+    assert rows(target.limit_s) == []
+    (row,) = rows(target.limit_s + 0.1)
+    assert row.issue == "18" and row.target == f"<= {bench.clock(target.limit_s)}"
+
+
+def test_the_report_gives_back_the_rows_it_was_written_with(tmp_path):
+    run = run_with(3700.0, **{"TDC proof": 181.0})
+    report = tmp_path / "runtime.md"
+    report.write_text(bench.report(run, "abc1234"))
+    got = bench.rows_of_report(report)
+    assert got == bench.unmet_rows(run) and {r.figure for r in got} == {t.figure for t in bench.TARGETS
+                                                                      if t.stage in (None, "TDC proof")}
+
+
+def test_the_unmet_list_holds_what_the_committed_runtime_report_says():
+    """The bench section of reports/unmet.md is the committed reports/runtime.md's misses (every
+    target, as not measured, while the bench has not run)."""
+    text = unmet.PATH.read_text()
+    begin, end = unmet.markers(bench.SECTION)
+    section = text[text.index(begin):text.index(end)]
+    rows = [r for r in unmet.parse(unmet.PATH) if r.line() in section]
+    assert rows == bench.rows_of_report()
+
+
+def test_the_report_is_not_a_file_the_build_must_reproduce():
+    from witrack import committed
+    assert not committed.is_generated("reports/runtime.md") and committed.is_generated("reports/tdc.md")
+
+
+def test_the_timed_shell_logs_each_recipe_line_and_keeps_its_exit_code(tmp_path):
+    (tmp_path / "Makefile").write_text(
+        "WORDS := $(shell echo two words)\n"
+        "all: burn quick\n"
+        "burn:\n\t@python3 -c 'sum(range(3 * 10**7))'\n\t@echo $(WORDS) > words.txt\n"
+        "quick:\n\t@true\n"
+        "broken:\n\t@exit 3\n")
+    log = tmp_path / "recipes.jsonl"
+    flags = f"-I -S {ROOT / 'witrack/timed_shell.py'} {log} target=$@ -ec"
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+    def make(goal):
+        return subprocess.run(["make", "-j2", goal, f"SHELL={sys.executable}", f".SHELLFLAGS={flags}"],
+                              cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert make("all").returncode == 0
+    assert (tmp_path / "words.txt").read_text() == "two words\n"      # $(shell) ran as under /bin/sh
+    recs = [json.loads(l) for l in log.read_text().splitlines()]
+    by = {}
+    for r in recs:
+        by.setdefault(r["target"], []).append(r)
+    assert len(by["burn"]) == 2 and len(by["quick"]) == 1 and "" in by
+    assert by["burn"][0]["cpu"] > 0.1 and by["quick"][0]["cpu"] < by["burn"][0]["cpu"]
+    assert all(r["end"] >= r["start"] and r["rc"] == 0 for r in recs)
+    assert make("broken").returncode != 0
+    assert json.loads(log.read_text().splitlines()[-1]) | {"start": 0, "end": 0, "cpu": 0} == \
+        {"target": "broken", "start": 0, "end": 0, "cpu": 0, "rc": 3}
+
+
+def test_too_few_cpus_is_named():
+    with pytest.raises(bench.BenchError, match="runs on 4096 CPUs"):
+        bench.cpus_for(4096)

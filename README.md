@@ -18,8 +18,22 @@ at the template height; every gate inside areaid.standardc and under the templat
 for its FET type, no other Vt implant).
 
 Needs on the machine: `magic`, `netgen`, `klayout`, `ngspice`, `openroad`, `sta`, `yosys`,
-`python3` (3.11) and `$PDK_ROOT` with sky130A; `make` checks for the tools and names a missing one.
-Python packages (klayout, networkx, PyYAML, pytest) install into `.venv` from `pyproject.toml`.
+`iverilog` and `vvp`, `make`, `git`, `python3` (3.11), `$PDK_ROOT` with sky130A and `$FLOW_HOME`
+(OpenROAD-flow-scripts' flow folder, with the sky130hs platform); `make` checks for each and names a
+missing one. `.ci/run` installs the Debian package of any missing tool that Debian has (netgen-lvs,
+klayout, ngspice, yosys, iverilog) and names the ones no package here provides (magic, OpenROAD,
+OpenSTA, ORFS, the PDK). Python packages (klayout, networkx, PyYAML, numpy, matplotlib, pytest)
+install into `.venv` from `pyproject.toml`.
+
+Runs repeat on any machine: no limit is in seconds (flows stop at their iteration counts, searches
+at their step counts), every ORFS design config includes `blocks/flow.mk` (OR_SEED, NUM_CORES,
+the router's iteration limit), every parallel job writes a folder of its own, ngspice runs
+single-threaded without any `.spiceinit`, and no committed file names a folder of this machine
+(kit files read `$PDK_ROOT/...`); `witrack/repeatable.py` checks these in `make test`. Speed is
+measured only by `make bench` (a clean clone of HEAD, `make -j2 test` on 2 CPUs, every recipe
+timed): `reports/runtime.md`, and a row of `reports/unmet.md` for each target it misses. Bad
+input (an unknown cell, a broken rule table, a missing tool or kit folder) stops a command with
+one line naming the cause.
 
 ## Folders
 
@@ -46,6 +60,9 @@ Python packages (klayout, networkx, PyYAML, pytest) install into `.venv` from `p
 | `witrack/block.py` | runs ORFS on the demo block (under `build/block/`), signs it off (route DRC, Magic, KLayout, netgen LVS against the powered netlist + CDLs, OpenSTA at both corners, OpenROAD's antenna check after repair with our DIODE), writes `reports/block.md` |
 | `blocks/wt333.mk` | the wt333 binding of an ORFS config on sky130hs (LEF, Liberty, GDS, SITE, TAP, FILL, TIE, DONT_USE; `ADDER_MAP_FILE`, the one place to name our adder map), included by every wt333 block |
 | `blocks/tdcro/`, `witrack/synth.py` | the synthesized block (our RTL of a 32-tap TDC readout) through Yosys/ABC + ORFS with wt333 and with the kit's `sky130_fd_sc_hs` (read in place), each at the stated clock and again at the clock found by an OpenSTA bisection; the wt333 block's sign-off through `witrack/block.py`; `reports/synthesis.md` side by side with ratios (`make synth`, part of `make`) |
+| `witrack/bench.py`, `witrack/timed_shell.py`, `reports/runtime.md` | `make bench`: wall and CPU seconds of every stage of `make test` from a clean clone on 2 CPUs, the Liberty per cell and corner, pytest per file, and the speed targets (the whole check within 60 min on 2 cores; the sizing study, the TDC proof and the retarget, whose limits timed tests once held); an unmet target becomes a row of the `bench` section of `reports/unmet.md` |
+| `witrack/kit.py`, `witrack/repeatable.py`, `blocks/flow.mk` | where the kit and the flow lie (`$PDK_ROOT`, `$FLOW_HOME`, never a typed path) and how reports name kit files; the checks that runs repeat (no time limit, no machine path in a committed file, seeds and threads fixed in every flow config), each with a planted fault in `tests/test_repeatable.py` |
+| `witrack/cli.py` | how every command ends: bad input is one line naming the cause and exit 1 |
 | `witrack/unmet.py`, `reports/unmet.md` | the one list of unmet targets (issue, figure, target, measured, source): hand rows of the integrator plus generated sections (the synthesis targets, from the measured figures); `make test` prints it at its end |
 | `witrack/release.py` | `make release`: refused, naming the rows, while `reports/unmet.md` has any; else `build/release/` (LEF, Liberty, Verilog, CDL, datasheets, merged GDS, `manifest.json` with SHA-256 of every file) |
 | `witrack/importance.py` | cell use and importance (use x area) in the routed block, 80/20 comparison, importance-weighted compaction saving: `reports/importance.md`, plot `build/block/importance.png` |

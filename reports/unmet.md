@@ -7,7 +7,8 @@ expected-to-fail test, no loosened limit.
 
 Every table of this file has the columns below, and every row of any table counts
 (witrack/unmet.py reads them). Rows of other issues are written by hand by the integrator in the
-first table. A section between `<!-- begin generated: NAME -->` and `<!-- end generated: NAME -->`
+first table: every target of an issue not met, and every cell, view, corner, proof or fault of the
+statement of work not built yet, so that the list is empty only when all are. A section between `<!-- begin generated: NAME -->` and `<!-- end generated: NAME -->`
 is written by its generator from measured figures (never edit inside it: the next `make`
 rewrites it); the rest of the file is kept as it is.
 
@@ -15,13 +16,20 @@ rewrites it); the rest of the file is kept as it is.
 
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
-| 11 | width of wt272__dff_1 in sites | <= 16 (hd dfxtp_1) | 21 sites | cells/_flop gate matrix (one poly-contact row, 26 devices); no rule forces it: a denser flop drawing is open |
-| 11 | width of wt272__dffr_1 in sites | <= 20 (hd dfrtp_1) | 26 sites | cells/_flop gate matrix (32 devices); no rule forces it: a denser flop drawing is open |
-| 11 | width of wt272__edff_1 in sites | <= 24 (hd edfxtp_1) | 27 sites | cells/_flop gate matrix (34 devices); no rule forces it: a denser flop drawing is open |
-| 11 | width of wt333__dff_1 in sites | <= 17 (hs dfxtp_1) | 21 sites | retarget of wt272__dff_1 (reports/compaction.md); follows the wt272 drawing |
-| 11 | width of wt333__dffr_1 in sites | <= 23 (hs dfrtp_1) | 25 sites | retarget of wt272__dffr_1 (reports/compaction.md); follows the wt272 drawing |
-| 12, 13 | clean checkout, `bash .ci/run` (make test) on 2 cores | <= 60 min | 65 min 22 s wall, 122 CPU-min (fresh clone of 227b24d under `taskset -c 6,7`, 2 Liberty corners; the Liberty alone 40 min) | measured by hand; `make bench` (issue 13 item 4) is not landed yet |
-| 13 | Liberty corners committed, each passing the checks of item 3 | 5 (ff_n40C_1v95, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60) | 2 (tt_025C_1v80, ss_100C_1v60) | the five-corner branch is not landed: with the power benches it exceeds the 2-core budget above |
+| 25 | width of wt272__dff_1 in sites | <= 16 (hd dfxtp_1) | 21 sites | cells/_flop gate matrix (one poly-contact row, 26 devices); no rule forces it: a denser flop drawing is open |
+| 25 | width of wt272__dffr_1 in sites | <= 20 (hd dfrtp_1) | 26 sites | cells/_flop gate matrix (32 devices); no rule forces it: a denser flop drawing is open |
+| 25 | width of wt272__edff_1 in sites | <= 24 (hd edfxtp_1) | 27 sites | cells/_flop gate matrix (34 devices); no rule forces it: a denser flop drawing is open |
+| 25 | width of wt333__dff_1 in sites | <= 17 (hs dfxtp_1) | 21 sites | retarget of wt272__dff_1 (reports/compaction.md); follows the wt272 drawing |
+| 25 | width of wt333__dffr_1 in sites | <= 23 (hs dfrtp_1) | 25 sites | retarget of wt272__dffr_1 (reports/compaction.md); follows the wt272 drawing |
+| 24 | wt333 Liberty corners committed, each passing every Liberty check | 5 (ff_n40C_1v95, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60) | 2 (tt_025C_1v80, ss_100C_1v60) | lib/; the five-corner branch did not land: the characterisation engine is too slow for the 2-core budget (issue 19) |
+| 20 | Liberty entry types checked against a simulation that shares no code with the characteriser | every type (delays, transitions, power, capacitance, leakage, constraints, three-state arcs, timing_sense, limits) at two points of every table, every cell and corner | cell_rise at one point for 39 of 75 arcs, and one energy entry (XOR2_1) | tests/test_liberty.py |
+| 22 | one spec file with every sign-off value (clocks, IO delays, slews, loads, derates, limits, corner/RC pairs), every SDC, flow config and Liberty checked against it | 1 file, checked | none: values are typed in blocks/*/constraint.sdc and the configs | blocks/ |
+| 23 | gates of `make test` with a case just past the limit on each side and of each kind | every gate | markers, density, DCO monotonicity, the table's min rules, the repeatable-run checks | docs/faults.md |
+| 29 | wt333 lvt library (nfet_01v8_lvt / pfet_01v8_lvt under lvtn), every logic, buffer and flop cell, by the same retargeter | every logic, buffer and flop cell of wt333, signed off | 0 cells | statement of work, next release: not started |
+| 29 | views of the lvt library: LEF, Liberty at every shipped corner, Verilog with specify, datasheets | 4 views | 0 | statement of work, next release: not started |
+| 30 | wt272r: wt333 cells retargeted back to the 2.72 um template as a library, each LVS-clean against its CDL and signed off, abutting hd cells | every wt333 cell | 0 delivered (tests/test_retarget.py runs the code path back to wt272 for DRC and LVS; no library, views or sign-off) | statement of work, next release |
+| 30 | wt272 per-cell views from our own tools: Liberty at every shipped corner, Verilog with specify, datasheets | 3 views for every wt272 cell | 0 (wt272 has layout, hand CDL and LEF only) | statement of work: per cell, layout, CDL, LEF, Verilog, Liberty, datasheet |
+| 30 | demo block routed with ORFS on sky130hd with wt272, DRC- and LVS-clean | 1 block | 0 | statement of work, next release |
 
 ## Generated: synthesis
 
@@ -35,3 +43,17 @@ Targets of issue 12 on the synthesized block (wt333 against the kit's hs library
 | 12 | tdcro: wt333 / kit hs instances | <= 1.10x | 1.23x (1052 / 853) | reports/synthesis.md |
 | 12 | tdcro: wt333 / kit hs shortest clock closing at tt | <= 1.30x | 1.76x (5.96 / 3.39 ns) | reports/synthesis.md |
 <!-- end generated: synthesis -->
+
+## Generated: bench
+
+Speed targets of issue 18 (the whole check on 2 cores, and the limits timed tests once held),
+from `make bench` (reports/runtime.md); no test measures time.
+
+<!-- begin generated: bench -->
+| issue | figure | target | measured | source |
+|---|---|---|---|---|
+| 18 | whole check: `make test` from a clean clone, 2 jobs on 2 cores | <= 1 h 00 min | not measured: `make bench` has not run on this tree | `make bench` |
+| 18 | sizing study (docs/sizing.md) | <= 1 min 00 s | not measured: `make bench` has not run on this tree | `make bench` |
+| 18 | TDC proof, both corners (reports/tdc.md) | <= 3 min 00 s | not measured: `make bench` has not run on this tree | `make bench` |
+| 18 | retarget of every cell to wt333 (one run) | <= 20.0 s | not measured: `make bench` has not run on this tree | `make bench` |
+<!-- end generated: bench -->
