@@ -29,8 +29,8 @@ def test_a_planted_time_limit_is_refused(tmp_path):
 def test_a_test_timing_itself_is_refused(tmp_path):
     bad = tmp_path / "tests" / "test_fast.py"
     bad.parent.mkdir()
-    bad.write_text("import time\n\ndef test_fast():\n    t0 = time.monotonic()\n"
-                   "    assert time.monotonic() - t0 < 60\n")
+    clock = "time." + "monotonic()"        # spelt apart: this file must pass the check itself
+    bad.write_text(f"import time\n\ndef test_fast():\n    t0 = {clock}\n    assert {clock} - t0 < 60\n")
     found = R.time_limits([bad], tmp_path)
     assert [f.split(":")[1] for f in found] == ["4", "5"], found
 
@@ -68,7 +68,8 @@ def test_every_kit_folder_the_code_names_exists():
 def test_a_kit_folder_this_machine_lacks_is_refused(tmp_path):
     bad = tmp_path / "witrack" / "lookup.py"
     bad.parent.mkdir()
-    bad.write_text('HS = "sky130A/libs.ref/sky130_fd_sc_nokit/lib"\nP = kit.platform("nokit")\n')
+    ref, call = "libs." + "ref/sky130_fd_sc_nokit", "platform" + '("nokit")'   # spelt apart, as above
+    bad.write_text(f'HS = "sky130A/{ref}/lib"\nP = kit.{call}\n')
     found = R.kit_folders([bad], tmp_path)
     assert [f.split(":")[1] for f in found] == ["1", "2"], found
 

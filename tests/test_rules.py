@@ -237,7 +237,7 @@ def test_missing_kit_source_is_named(tmp_path):
 
 @pytest.mark.parametrize("line, message", [
     ("  poly.44: magic poly.4", r"kit source of 'poly\.44': no such rule"),
-    ("  poly.4: klayout poly.4", r"kit source of 'poly\.4': unknown kit file 'klayout'"),
+    ("  poly.4: nokit poly.4", r"kit source of 'poly\.4': unknown kit file 'nokit'"),
     ("  poly.4: magic poly.4 of nfet", r"kit source of 'poly\.4': expected"),
     ("  poly.4: none", r"kit source of 'poly\.4': 'none' needs the reason"),
     ("  poly.4: magic poly.4 minus poly.44", r"kit source of 'poly\.4': 'minus poly\.44' is no rule of the table"),

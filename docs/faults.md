@@ -47,6 +47,22 @@ The build writes every generated view and report to `build/gen/<path>` and never
 | a flop state that drifts while held | `make liberty` | cell, corner, state | `tests/test_floors.py::test_unsettled_flop_state_names_cell_corner_and_state` |
 | a Liberty delay halved | `make test` | cell, arc, simulated vs Liberty | `tests/test_liberty.py` |
 
+## Runs that repeat, and bad input (issue 18)
+
+`witrack/repeatable.py` checks the committed tree in `make test`; `witrack/cli.py` ends every
+command.
+
+| damage | caught by | message names | planted in |
+|---|---|---|---|
+| a time limit in seconds (a subprocess's keyword, a tool's) | `make test` | file, line and the line | `tests/test_repeatable.py::test_a_planted_time_limit_is_refused` |
+| a test that reads the wall clock (asserts on elapsed time) | `make test` | file and line | `tests/test_repeatable.py::test_a_test_timing_itself_is_refused` |
+| a committed report with an absolute kit path | `make test` | file, line and the machine folder | `tests/test_repeatable.py::test_a_report_with_an_absolute_kit_path_is_refused` |
+| code naming a kit folder this machine lacks | `make test` | file, line and the folder | `tests/test_repeatable.py::test_a_kit_folder_this_machine_lacks_is_refused` |
+| a flow config without OR_SEED, without blocks/flow.mk, with NUM_CORES from `nproc` or the environment | `make test` | config and variable | `tests/test_repeatable.py` (the flow config tests) |
+| a deck without `num_threads=1`, an ngspice command that reads `.spiceinit` | `make test` | deck kind / command | `tests/test_ngspice_runs.py` |
+| an unknown cell, a rule that is no number, a kit folder that is not there, an unset $PDK_ROOT, a missing tool | the command itself: one line, exit 1 | cause, file and line | `tests/test_cli.py` |
+| a speed target missed by `make bench`, 0.1 s past its limit | `make bench` writes a row of `reports/unmet.md`; `make release` refuses | figure, target, measured | `tests/test_bench.py::test_each_target_is_met_at_its_limit_and_missed_just_past_it` |
+
 ## Cells and sign-off (earlier issues)
 
 | damage | caught by | planted in |
