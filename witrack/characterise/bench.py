@@ -31,14 +31,12 @@ from __future__ import annotations
 import hashlib
 import itertools
 import re
-import shutil
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from witrack.characterise import pex_netlist, pex_ports
+from witrack.characterise import ngspice, pex_netlist, pex_ports
 from witrack.characterise.floors import energy_floor, leak_floor
 from witrack.characterise.sizing import spice_setup
 
@@ -332,12 +330,8 @@ def _run_text(text: str, stem: Path) -> dict[str, float]:
     if not (sp.exists() and sp.read_text() == text and log.exists()
             and log.read_text().rstrip().endswith(" done")):
         sp.write_text(text)
-        exe = shutil.which("ngspice")
-        if not exe:
-            raise FileNotFoundError("ngspice not on PATH")
         with open(log, "w") as fh, open(log.with_suffix(".err"), "w") as fe:
-            rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=fe,
-                                cwd=sp.parent).returncode
+            rc = ngspice.run(sp, sp.parent, stdout=fh, stderr=fe).returncode
         if rc != 0:
             raise RuntimeError(f"ngspice failed (rc={rc}) on {sp}: see {log}")
     return {k: float(v) for k, v in MEAS_RE.findall(log.read_text())}

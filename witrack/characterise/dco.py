@@ -46,14 +46,13 @@ import json
 import os
 import re
 import resource
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack.characterise import fresh, pex_netlist, pex_ports
+from witrack.characterise import fresh, ngspice, pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
 from witrack.characterise.floors import printed
 from witrack.characterise.sizing import ROOT, spice_setup, pdk_lib
@@ -195,9 +194,7 @@ def start(corner: str, outdir: Path):
     sp = outdir / f"dco_{corner}.sp"
     sp.write_text(deck(corner))
     log = open(outdir / f"dco_{corner}.log", "w")
-    exe = shutil.which("ngspice") or "ngspice"
-    return subprocess.Popen([exe, "-b", str(sp)], stdout=log, stderr=subprocess.STDOUT,
-                            cwd=outdir), log
+    return ngspice.start(sp, outdir, stdout=log, stderr=subprocess.STDOUT), log
 
 
 def finish(corner: str, proc, log, outdir: Path) -> list[Point]:
@@ -221,7 +218,7 @@ def finish(corner: str, proc, log, outdir: Path) -> list[Point]:
 
 def inputs() -> list[Path]:
     return [Path(__file__), ROOT / "witrack/characterise/sizing.py", ROOT / "witrack/characterise/corners.py",
-            ROOT / "witrack/characterise/floors.py"] + [pex_file(c) for c in CELLS]
+            ROOT / "witrack/characterise/floors.py", Path(ngspice.__file__)] + [pex_file(c) for c in CELLS]
 
 
 def cache_file() -> Path:

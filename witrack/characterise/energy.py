@@ -30,7 +30,6 @@ import argparse
 import itertools
 import json
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -38,7 +37,7 @@ from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
 from witrack.cells import CELLS as CELLS_DIR, logic
-from witrack.characterise import pex_netlist
+from witrack.characterise import ngspice, pex_netlist
 from witrack.characterise.flop import parse
 from witrack.characterise.sizing import spice_setup
 from witrack.views import cdl_pins
@@ -316,14 +315,11 @@ def measure(netlist: Path, lib: str, cell: str, corner: str, workdir: Path) -> R
     sp = (workdir / f"{lib}__{cell}.{corner}.sp").resolve()
     log = sp.with_suffix(".log")
     sp.write_text(text)
-    # one thread per ngspice: make runs the cells in parallel, and OpenMP threads of several
-    # ngspice processes pinned to the same cores slowed each run from ~5 s to ~40 s (measured)
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise FileNotFoundError("ngspice not on PATH")
+    # one thread per ngspice (the deck's spice_setup line): make runs the cells in parallel, and
+    # OpenMP threads of several ngspice processes pinned to the same cores slowed each run from
+    # ~5 s to ~40 s (measured)
     with open(log, "w") as fh:
-        rc = subprocess.run([exe, "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
-                            cwd=workdir).returncode
+        rc = ngspice.run(sp, workdir, stdout=fh, stderr=subprocess.STDOUT).returncode
     m = {k: float(val) for k, val in MEAS_RE.findall(log.read_text())}
     need = ["erise", "efall", "tq_r", "tq_f"] + [f"leak_{k}" for k in range(len(labels))]
     missing = [k for k in need if k not in m]

@@ -570,11 +570,11 @@ def jobs_cap() -> int:
 def job_key(cell: str, corner_name: str) -> str:
     """Hash of everything a (cell, corner) result depends on: the extracted netlist, the cell
     script and CDL, and the characterisation code."""
-    from witrack.characterise import flop, pex_netlist, seqbench, sizing
+    from witrack.characterise import flop, ngspice, pex_netlist, seqbench, sizing
     h = hashlib.sha256(corner_name.encode())
     for f in (pex_netlist(LIB, cell), ROOT / "cells" / f"{cell}.py", ROOT / "cells" / f"{cell}.cdl"):
         h.update(f.read_bytes())
-    for mod in (B, seqbench, flop, sizing, floors):
+    for mod in (B, seqbench, flop, sizing, floors, ngspice):
         h.update(inspect.getsource(mod).encode())
     for fn in (characterise, measure, first_state, tristate_arcs, pins, kind, loads_for, drive):
         h.update(inspect.getsource(fn).encode())   # not the Liberty writer: it reads results

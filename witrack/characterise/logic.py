@@ -35,7 +35,6 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -46,7 +45,7 @@ import numpy as np
 
 from witrack.committed import gen_path
 from witrack import ROOT, cells as cells_mod
-from witrack.characterise import pex_netlist
+from witrack.characterise import ngspice as runner, pex_netlist
 from witrack.characterise.flop import Flop, parse
 from witrack.characterise.sizing import spice_setup, pdk_lib
 from witrack.verilog import POWER, cdl_ports
@@ -257,13 +256,12 @@ def pex_ports_of(netlist: Path, cell: str) -> list[str]:
 
 
 def ngspice(text: str, name: str, workdir: Path) -> str:
+    """Run `text` as <workdir>/<name>.sp (workdir is the job's own folder, build/logic/<corner>/
+    <cell>/: wrdata writes its waveforms there); return ngspice's output, also kept as the log."""
     workdir.mkdir(parents=True, exist_ok=True)
     sp = workdir / f"{name}.sp"
     sp.write_text(text)
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise CheckError("ngspice not found")
-    r = subprocess.run([exe, "-b", sp.name], cwd=workdir, capture_output=True, text=True)
+    r = runner.run(sp, workdir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     (workdir / f"{name}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise CheckError(f"ngspice {sp}: rc {r.returncode} (see {workdir / (name + '.log')})")

@@ -16,7 +16,6 @@ import importlib.util
 import json
 import os
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, asdict
@@ -24,6 +23,7 @@ from pathlib import Path
 
 from witrack.committed import gen_path
 from witrack import rules as _rules
+from witrack.characterise import ngspice
 from witrack.cells import _script
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -106,7 +106,7 @@ def spice_setup(section: str) -> str:
     for p in incs:
         if not p.exists():
             raise FileNotFoundError(f"{p} (included by .lib {section} of {lib}) missing")
-    return "\n".join([".options num_threads=1", f"* FET and diode models of .lib {lib} {section}", *params,
+    return "\n".join([ngspice.THREADS, f"* FET and diode models of .lib {lib} {section}", *params,
                       *(f".include {p}" for p in incs)])
 
 
@@ -240,8 +240,7 @@ def start(cell: str, outdir: Path):
     sp = outdir / f"{cell}.sp"
     sp.write_text(deck(cell, pts))
     log = open(outdir / f"{cell}.log", "w")
-    exe = shutil.which("ngspice") or "ngspice"
-    proc = subprocess.Popen([exe, "-b", str(sp)], stdout=log, stderr=subprocess.STDOUT, cwd=outdir)
+    proc = ngspice.start(sp, outdir, stdout=log, stderr=subprocess.STDOUT)
     return pts, proc, log
 
 

@@ -26,7 +26,6 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field, asdict
@@ -34,7 +33,7 @@ from pathlib import Path
 
 from witrack.committed import gen_path
 from witrack import ROOT
-from witrack.characterise import fresh, pex_netlist, pex_ports
+from witrack.characterise import fresh, ngspice, pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
 from witrack.characterise.floors import printed
 from witrack.characterise.sizing import SRC_EDGE, spice_setup, pdk_lib
@@ -166,8 +165,7 @@ def start(corner: str, lib: str, outdir: Path):
     sp = outdir / f"tdc_{corner}.sp"
     sp.write_text(text)
     log = open(outdir / f"tdc_{corner}.log", "w")
-    exe = shutil.which("ngspice") or "ngspice"
-    proc = subprocess.Popen([exe, "-b", str(sp)], stdout=log, stderr=subprocess.STDOUT, cwd=outdir)
+    proc = ngspice.start(sp, outdir, stdout=log, stderr=subprocess.STDOUT)
     return Corner(corner, pts), proc, log, time.monotonic()
 
 
@@ -212,11 +210,13 @@ def run(corners=CORNERS, lib: str = "wt333", outdir: Path | None = None,
 
 def cached_or_run(lib: str = "wt333", verbose=True) -> dict[str, Corner]:
     """The sweep `make tdc` left in build/tdc/results.json if it is newer than every input (this
-    module, the shared bench code, the floors, the extracted TDC_TAP), else a fresh run: the
-    tests check the same sweep that wrote reports/tdc.md instead of simulating it twice."""
+    module, the shared bench code, the floors, the one ngspice start, the extracted TDC_TAP),
+    else a fresh run: the tests check the same sweep that wrote reports/tdc.md instead of
+    simulating it twice."""
     f = ROOT / "build" / "tdc" / "results.json"
     ins = [Path(__file__), ROOT / "witrack/characterise/sizing.py",
-           ROOT / "witrack/characterise/corners.py", ROOT / "witrack/characterise/floors.py", pex_path(lib)]
+           ROOT / "witrack/characterise/corners.py", ROOT / "witrack/characterise/floors.py",
+           Path(ngspice.__file__), pex_path(lib)]
     if fresh(f, ins):
         return {c: Corner(**r) for c, r in json.loads(f.read_text()).items()}
     return run(lib=lib, verbose=verbose)

@@ -1,0 +1,100 @@
+"""The one place in witrack that builds an ngspice command line and starts ngspice.
+
+Every run is `ngspice -n -b <deck>` with stdin closed:
+- `-n` (--no-spiceinit): ngspice reads neither ~/.spiceinit nor a `.spiceinit` in the run
+  folder, so a run depends on the deck alone, not on the user's HOME or on a file someone left
+  beside the decks (without -n, ngspice 45 reads the run folder's `.spiceinit`, or HOME's if
+  the folder has none);
+- `-b`: batch mode, the `.control` block runs and ngspice exits;
+- stdin is /dev/null: a deck that stops at a prompt ends instead of waiting on a terminal.
+
+Every deck must hold `.options num_threads=1` (`THREADS`; `sizing.spice_setup` writes it at
+the top of every bench): our ngspice processes already run side by side, one per core, and
+ngspice's OpenMP hand-offs on a loaded core made a 0.4 s deck take 11-14 s (sizing.spice_setup
+says more). `start` and `run` refuse a deck without it (`deck_problems`), so no deck kind can
+lose it unnoticed; tests/test_ngspice_runs.py reads the decks the build wrote with the same
+check and scans witrack/ for any other start of ngspice.
+
+The callers keep their own way of waiting (one process in the foreground, several Popen side
+by side) and of logging; only the command and the checks come from here.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from typing import IO, Sequence
+
+from witrack.signoff.tools import ToolError
+
+NAME = "ngspice"
+FLAGS = ("-n", "-b")
+"""-n: read no .spiceinit (neither HOME's nor the run folder's); -b: batch mode."""
+THREADS = ".options num_threads=1"
+"""The option line every deck holds (see the module docstring for why)."""
+
+_THREADS_RE = re.compile(r"\bnum_threads\s*=\s*(\S+)", re.I)
+_OPTION_LINE_RE = re.compile(r"^\s*\.options?\b(.*)$", re.I | re.M)
+
+Stream = IO[str] | int | None
+"""What subprocess accepts for stdout / stderr: an open file, subprocess.PIPE / STDOUT, None."""
+
+
+def executable() -> str:
+    """The ngspice on PATH; a ToolError naming it if there is none (never a bare name that
+    would fail later with a less clear message)."""
+    exe = shutil.which(NAME)
+    if exe is None:
+        raise ToolError(f"{NAME} not on PATH: every characterisation bench runs it")
+    return exe
+
+
+def command(deck: Path) -> list[str]:
+    """`ngspice -n -b <deck>`: the only command line witrack runs ngspice with."""
+    return [executable(), *FLAGS, str(deck)]
+
+
+def command_problems(argv: Sequence[str]) -> list[str]:
+    """What is wrong with an ngspice command line (empty if nothing): it must start ngspice,
+    read no .spiceinit (-n or --no-spiceinit) and run in batch mode (-b or --batch)."""
+    if not argv or Path(argv[0]).name != NAME:
+        return [f"{list(argv)!r} does not start {NAME}"]
+    bad = []
+    if not {"-n", "--no-spiceinit"} & set(argv[1:]):
+        bad.append(f"{list(argv)!r} lacks -n: ngspice would read ~/.spiceinit or ./.spiceinit")
+    if not {"-b", "--batch"} & set(argv[1:]):
+        bad.append(f"{list(argv)!r} lacks -b: ngspice would not run in batch mode")
+    return bad
+
+
+def deck_problems(text: str) -> list[str]:
+    """What is wrong with a deck's threading (empty if nothing): at least one `.option(s)` line
+    sets num_threads=1, and no line anywhere in the deck (a later `.options`, an `option`
+    command in `.control`) sets it to anything else."""
+    set_to_one = any(v == "1" for opts in _OPTION_LINE_RE.findall(text)
+                     for v in _THREADS_RE.findall(opts))
+    bad = [] if set_to_one else [f"no `{THREADS}` line"]
+    bad += [f"num_threads={v} (must be 1)" for v in _THREADS_RE.findall(text) if v != "1"]
+    return bad
+
+
+def _checked(deck: Path) -> list[str]:
+    """The command for `deck`, after the deck passed `deck_problems`."""
+    bad = deck_problems(deck.read_text())
+    if bad:
+        raise ValueError(f"{deck}: " + "; ".join(bad))
+    return command(deck)
+
+
+def start(deck: Path, cwd: Path, stdout: Stream = None, stderr: Stream = None) -> subprocess.Popen:
+    """Start ngspice on `deck` in `cwd` and return at once (the caller waits), stdin closed."""
+    return subprocess.Popen(_checked(deck), cwd=cwd, stdin=subprocess.DEVNULL, stdout=stdout,
+                            stderr=stderr)
+
+
+def run(deck: Path, cwd: Path, stdout: Stream = None, stderr: Stream = None,
+        text: bool = False) -> subprocess.CompletedProcess:
+    """Run ngspice on `deck` in `cwd` to its end, stdin closed; the caller reads returncode."""
+    return subprocess.run(_checked(deck), cwd=cwd, stdin=subprocess.DEVNULL, stdout=stdout,
+                          stderr=stderr, text=text)
