@@ -207,10 +207,12 @@ def resim(texts, tmp_path_factory) -> dict[str, dict[tuple[str, str], dict[str, 
             for pin, out, ttype, _ in chosen_arcs(c):
                 i1, i2, _ = table(timing(cells[c], out, pin, ttype), "cell_rise")
                 pts[c, out] = (i1[POINT[0]], i2[POINT[1]])
-        sp = work / f"{k}.sp"
+        run = work / k          # the corners run side by side: each in a folder of its own
+        run.mkdir()
+        sp = run / f"{k}.sp"
         deck, keys = resim_deck(k, pts)
         sp.write_text(deck)
-        procs[k] = (subprocess.Popen([shutil.which("ngspice"), "-b", str(sp)], cwd=work,
+        procs[k] = (subprocess.Popen([shutil.which("ngspice"), "-b", str(sp)], cwd=run,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True), pts, keys)
     out = {}
     for k, (p, pts, keys) in procs.items():

@@ -190,17 +190,20 @@ MEAS_RE = re.compile(r"^\s*(t0|t1|e)_c(\d+)_s(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def start(corner: str, outdir: Path):
-    outdir.mkdir(parents=True, exist_ok=True)
-    sp = outdir / f"dco_{corner}.sp"
+    """Write the corner's deck into its own folder <outdir>/<corner>/ (the corners run side by
+    side, so none shares a run folder) and start ngspice on it."""
+    work = outdir / corner
+    work.mkdir(parents=True, exist_ok=True)
+    sp = work / f"dco_{corner}.sp"
     sp.write_text(deck(corner))
-    log = open(outdir / f"dco_{corner}.log", "w")
-    return ngspice.start(sp, outdir, stdout=log, stderr=subprocess.STDOUT), log
+    log = open(work / f"dco_{corner}.log", "w")
+    return ngspice.start(sp, work, stdout=log, stderr=subprocess.STDOUT), log
 
 
 def finish(corner: str, proc, log, outdir: Path) -> list[Point]:
     rc = proc.wait()
     log.close()
-    text = (outdir / f"dco_{corner}.log").read_text()
+    text = (outdir / corner / f"dco_{corner}.log").read_text()
     m = {}
     for key, code, j, val in MEAS_RE.findall(text):
         m[key, int(code), int(j)] = float(val)
@@ -208,7 +211,7 @@ def finish(corner: str, proc, log, outdir: Path) -> list[Point]:
                for k in ("t0", "t1", "e") if (k, c, j) not in m]
     if rc != 0 or missing:
         raise RuntimeError(f"ngspice dco {corner}: rc={rc}, missing {missing[:6]} "
-                           f"(see {outdir / f'dco_{corner}.log'})")
+                           f"(see {outdir / corner / f'dco_{corner}.log'})")
     pts = []
     for c in range(N_CODES):
         f = [N_PER / (m["t1", c, j] - m["t0", c, j]) for j in range(len(TMAXES))]

@@ -352,7 +352,8 @@ def main(argv: list[str] | None = None) -> int:
     if not is_logic(a.cell):
         raise SystemExit(f"{a.cell}: no logic (no input reaches an output): nothing to measure")
     out = Path(a.out)
-    res = measure(pex_netlist(a.lib, a.cell).resolve(), a.lib, a.cell, a.corner, out.parent / "spice")
+    # the deck and log in a folder of this job's own (make runs the cells side by side)
+    res = measure(pex_netlist(a.lib, a.cell).resolve(), a.lib, a.cell, a.corner, out.parent / a.cell)
     out.write_text(json.dumps(res.to_json(), indent=1) + "\n")
     print(f"energy: {a.lib}__{a.cell} {a.corner}: E rise {res.e_rise * 1e15:.2f} fJ, "
           f"E fall {res.e_fall * 1e15:.2f} fJ, leakage {res.leakage * 1e12:.1f} pW "

@@ -7,7 +7,8 @@ ss_100C_1v60 (section ss, 100 C, 1.60 V). Every number comes from ngspice on the
 Magic-extracted netlist with parasitic C (build/wt333/pex/); the benches are in
 `witrack.characterise.bench` (combinational, tri-state, capacitance, leakage) and
 `witrack.characterise.seqbench` (flops). Each (cell, corner) is one job whose benches run as
-ngspice decks of a few instances each; the jobs run in a process pool of min(os.cpu_count(),
+ngspice decks of a few instances each, in the job's own folder <work>/<corner>/<cell>/ (no two
+jobs share a run folder); the jobs run in a process pool of min(os.cpu_count(),
 $WITRACK_JOBS) workers (make's -jN also caps it). Cell logic comes only from `witrack.cells.logic`, pin directions from the
 hand CDL (`witrack.views.cdl_pins`), cell width from lef/wt333.lef.
 

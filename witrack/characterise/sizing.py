@@ -2,7 +2,7 @@
 
 `python -m witrack.characterise.sizing [--out docs/sizing.md]`
 
-For each cell one SPICE deck is generated (build/sizing/<cell>.sp) from the hand CDL topology
+For each cell one SPICE deck is generated (build/sizing/<cell>/<cell>.sp) from the hand CDL topology
 (cells/<cell>.cdl) with W substituted.  Every sweep point (plus the drawn sizes of
 cells/<cell>.py) is a separate instance in that one deck, with its own driver and its own DUT
 supply source, so one ngspice process (one model load) measures the whole sweep of a cell; the
@@ -235,19 +235,22 @@ MEAS_RE = re.compile(r"^\s*([a-z]+)_(\w+?)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def start(cell: str, outdir: Path):
-    outdir.mkdir(parents=True, exist_ok=True)
+    """Write the cell's deck into its own folder <outdir>/<cell>/ (the cells run side by side,
+    so none shares a run folder) and start ngspice on it."""
+    work = outdir / cell
+    work.mkdir(parents=True, exist_ok=True)
     pts = sweep_points(cell)
-    sp = outdir / f"{cell}.sp"
+    sp = work / f"{cell}.sp"
     sp.write_text(deck(cell, pts))
-    log = open(outdir / f"{cell}.log", "w")
-    proc = ngspice.start(sp, outdir, stdout=log, stderr=subprocess.STDOUT)
+    log = open(work / f"{cell}.log", "w")
+    proc = ngspice.start(sp, work, stdout=log, stderr=subprocess.STDOUT)
     return pts, proc, log
 
 
 def finish(cell: str, pts: list[Point], proc, log, outdir: Path) -> list[Point]:
     rc = proc.wait()
     log.close()
-    text = (outdir / f"{cell}.log").read_text()
+    text = (outdir / cell / f"{cell}.log").read_text()
     by = {p.tag: p for p in pts}
     seen = set()
     for key, tag, val in MEAS_RE.findall(text):
@@ -257,7 +260,7 @@ def finish(cell: str, pts: list[Point], proc, log, outdir: Path) -> list[Point]:
     missing = [f"{k}_{p.tag}" for p in pts for k in FIELDS if (k, p.tag) not in seen]
     if rc != 0 or missing:
         raise RuntimeError(f"ngspice {cell}: rc={rc}, missing measurements {missing[:6]} "
-                           f"(see {outdir / (cell + '.log')})")
+                           f"(see {outdir / cell / (cell + '.log')})")
     return pts
 
 
@@ -269,7 +272,7 @@ def run(cells=tuple(CELLS), outdir: Path | None = None, verbose=True) -> dict[st
     for c in cells:
         jobs[c] = start(c, outdir)
         if verbose:
-            print(f"sizing: {c}: {len(jobs[c][0])} instances -> {outdir / (c + '.sp')}", flush=True)
+            print(f"sizing: {c}: {len(jobs[c][0])} instances -> {outdir / c / (c + '.sp')}", flush=True)
     res = {}
     for c, (pts, proc, log) in jobs.items():
         res[c] = finish(c, pts, proc, log, outdir)

@@ -159,13 +159,16 @@ MEAS_RE = re.compile(r"^\s*(q_\d+_\d+|tdo_\d+|tstart|tclk)\s*=\s*([-+0-9.eE]+)",
 
 
 def start(corner: str, lib: str, outdir: Path):
-    outdir.mkdir(parents=True, exist_ok=True)
+    """Write the corner's deck into its own folder <outdir>/<corner>/ (the corners run side by
+    side, so none shares a run folder) and start ngspice on it."""
+    work = outdir / corner
+    work.mkdir(parents=True, exist_ok=True)
     pts = dts(corner)
     text = deck(corner, lib, pts)
-    sp = outdir / f"tdc_{corner}.sp"
+    sp = work / f"tdc_{corner}.sp"
     sp.write_text(text)
-    log = open(outdir / f"tdc_{corner}.log", "w")
-    proc = ngspice.start(sp, outdir, stdout=log, stderr=subprocess.STDOUT)
+    log = open(work / f"tdc_{corner}.log", "w")
+    proc = ngspice.start(sp, work, stdout=log, stderr=subprocess.STDOUT)
     return Corner(corner, pts), proc, log, time.monotonic()
 
 
@@ -173,7 +176,7 @@ def finish(res: Corner, proc, log, t0: float, outdir: Path) -> Corner:
     rc = proc.wait()
     res.runtime = time.monotonic() - t0
     log.close()
-    logp = outdir / f"tdc_{res.corner}.log"
+    logp = outdir / res.corner / f"tdc_{res.corner}.log"
     vals = {k: float(v) for k, v in MEAS_RE.findall(logp.read_text())}
     want = [f"q_{c}_{k}" for c in range(len(res.dts)) for k in range(N_TAPS)] + \
            [f"tdo_{k}" for k in range(N_TAPS + 1)] + ["tstart", "tclk"]
@@ -198,7 +201,7 @@ def run(corners=CORNERS, lib: str = "wt333", outdir: Path | None = None,
     jobs = {c: start(c, lib, outdir) for c in corners}
     if verbose:
         for c, (r, *_rest) in jobs.items():
-            print(f"tdc: {c}: {len(r.dts)} line copies -> {outdir / f'tdc_{c}.sp'}", flush=True)
+            print(f"tdc: {c}: {len(r.dts)} line copies -> {outdir / c / f'tdc_{c}.sp'}", flush=True)
     res = {}
     for c, (r, proc, log, t0) in jobs.items():
         res[c] = finish(r, proc, log, t0, outdir)

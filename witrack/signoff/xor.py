@@ -7,6 +7,7 @@ reported as such, with `no_diff_poly` set so the reader sees why.
 """
 import json
 import os
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -42,9 +43,17 @@ def kit_widths(cache: Path) -> dict[str, dict[str, float]]:
             except ValueError:
                 pass  # cells without a boundary (non-standard-cell structures)
     cache.parent.mkdir(parents=True, exist_ok=True)
-    tmp = cache.with_suffix(".tmp")
-    tmp.write_text(json.dumps({"key": key, "widths": widths}))
-    tmp.replace(cache)
+    # make runs the XOR of many cells side by side and each may rebuild the cache: every process
+    # writes a temporary file of its own beside the cache, then renames it over the cache in one
+    # step, so no two write one file and a reader sees a whole cache or none
+    fd, tmp = tempfile.mkstemp(dir=cache.parent, prefix=f"{cache.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as fh:
+            fh.write(json.dumps({"key": key, "widths": widths}))
+        os.replace(tmp, cache)
+    except BaseException:
+        os.unlink(tmp)
+        raise
     return widths
 
 
