@@ -23,15 +23,13 @@ tests/test_committed.py), run by CI:
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from witrack import ROOT
+from witrack import ROOT, kit
 from witrack.committed import gen_path
 from witrack import cells as cells_mod
 from witrack.characterise import bench, floors, pex_netlist, pex_ports, seqbench
@@ -486,8 +484,7 @@ def test_leakage_floor_catches_residue_written_as_a_figure():
 
 
 # ---- power -------------------------------------------------------------------------------------
-KIT_HS = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "sky130hs" / "lib" / \
-    "sky130_fd_sc_hs__tt_025C_1v80.lib"
+KIT_HS = kit.platform("sky130hs") / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
 
 
 def power_rows(text: str):
@@ -564,9 +561,9 @@ def test_kink_check_passes_the_kit_and_catches_a_kink(texts):
     largest-load rise_power entry at the slowest slew lowered by 10 % of C x VDD^2 (a window
     that closed early) is caught at that row."""
     assert KIT_HS.exists(), f"{KIT_HS} missing (FLOW_HOME)"
-    kit = KIT_HS.read_text()
-    assert sum(1 for _ in power_rows(kit)) > 10000
-    assert power_kinks(kit, 1.8) == []
+    hs = KIT_HS.read_text()
+    assert sum(1 for _ in power_rows(hs)) > 10000
+    assert power_kinks(hs, 1.8) == []
     k = "tt_025C_1v80"
     vdd = CORNERS[k][1]
     text = texts[k]

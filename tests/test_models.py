@@ -51,8 +51,8 @@ def test_fet_models_equal_whole_section(section, vdd, temp, tmp_path):
 
 
 def test_unknown_section_named():
-    with pytest.raises(ValueError, match=r"no section \.lib xx"):
-        spice_setup("xx")
+    with pytest.raises(ValueError, match=r"no section \.lib nokit"):
+        spice_setup("nokit")
 
 
 def diode_deck(load: str, temp: float) -> str:

@@ -51,6 +51,7 @@ import time
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
+from witrack import kit
 from witrack.committed import gen_path
 from witrack.characterise import fresh, ngspice, pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
@@ -386,7 +387,7 @@ def report(data: dict) -> str:
     for c in range(1 << COARSE_BITS):
         o.append(f"| {c} | {coarse_word(c << FINE_BITS)} |")
     o += ["", "## Method", "",
-          f"- ngspice, {pdk_lib()}; corners named as in the Liberty: " + "; ".join(
+          f"- ngspice, {kit.shown(pdk_lib())}; corners named as in the Liberty: " + "; ".join(
               f"{c} = {pvt(c).section} models, {pvt(c).temp:g} C, VDD {pvt(c).vdd:.2f} V" for c in cs) + ".",
           f"- One ngspice process per corner (in parallel); all {N_CODES} codes in it, twice: the "
           "control sources are `alter`ed and a transient run per code and max step "

@@ -44,7 +44,7 @@ from pathlib import Path
 import numpy as np
 
 from witrack.committed import gen_path
-from witrack import ROOT, cells as cells_mod
+from witrack import ROOT, cells as cells_mod, kit
 from witrack.characterise import ngspice as runner, pex_netlist
 from witrack.characterise.flop import Flop, parse
 from witrack.characterise.sizing import spice_setup, pdk_lib
@@ -498,7 +498,7 @@ def report(results: list[dict]) -> str:
          f"Every {LIB} cell's Magic-extracted netlist with parasitic C (build/{LIB}/pex) simulated "
          f"in ngspice against verilog/{LIB}.v in Icarus, on the same vectors.", "",
          "- Corners: " + ", ".join(f"{c.name} (section {c.section}, {c.temp:g} C, {c.vdd:g} V)" for c in cs)
-         + f"; models {pdk_lib()}.",
+         + f"; models {kit.shown(pdk_lib())}.",
          f"- One input change per step of {T_STEP * 1e9:g} ns, input ramps {T_EDGE * 1e12:g} ps; "
          f"outputs sampled {T_SAMPLE * 1e9:g} ns into each step, loaded by {C_LOAD * 1e15:g} fF. "
          f"Levels: 0 below {LO * 100:g} % VDD, 1 above {HI * 100:g} % VDD; a tri-state output "

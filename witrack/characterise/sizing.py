@@ -14,7 +14,6 @@ import argparse
 import functools
 import importlib.util
 import json
-import os
 import re
 import subprocess
 import time
@@ -22,7 +21,7 @@ from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import rules as _rules
+from witrack import kit, rules as _rules
 from witrack.characterise import ngspice
 from witrack.cells import _script
 
@@ -59,8 +58,8 @@ def snap(x: float) -> float:
 
 
 def pdk_lib() -> Path:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    p = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    """The kit's combined SPICE model library ($PDK_ROOT/sky130A, read in place)."""
+    p = kit.pdk() / "libs.tech/combined/sky130.lib.spice"
     if not p.exists():
         raise FileNotFoundError(f"SKY130 combined model library not found: {p}")
     return p
@@ -323,7 +322,7 @@ def report(res: dict[str, list[Point]]) -> str:
           f"{{{', '.join(map(str, RATIO_SWEEP))}}}; Wp snapped to {GRID} um. Lower bound Wn = 0.42 um "
           "(the drawing rule: narrower standard-cell nfets extract as special_nfet_01v8). The drawn "
           "sizes of cells/<cell>.py are simulated as one more instance (row `drawn`).",
-          f"- Corner: {CORNER} ({pdk_lib()}), VDD = {VDD} V, {TEMP} C, pre-layout (no parasitics).",
+          f"- Corner: {CORNER} ({kit.shown(pdk_lib())}), VDD = {VDD} V, {TEMP} C, pre-layout (no parasitics).",
           f"- Input: ideal source with {SRC_EDGE * 1e12:.0f} ps 0-100 % edges into an INV_1-sized "
           f"driver (Wn {DRIVER_WN}, Wp {DRIVER_WP}) on its own supply; the DUT input slew therefore "
           "depends on the DUT input capacitance (columns `in tr`/`in tf`, 20-80 %).",

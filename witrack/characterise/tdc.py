@@ -32,7 +32,7 @@ from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import ROOT
+from witrack import ROOT, kit
 from witrack.characterise import fresh, ngspice, pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
 from witrack.characterise.floors import printed
@@ -330,7 +330,7 @@ def report(res: dict[str, Corner], lib: str) -> str:
          f"> VDD / 2; a level between {LEVEL_LO:.1f} and {LEVEL_HI:.1f} x VDD counts as unresolved. "
          "Code = number of ones; it must be a thermometer code (Q0 first: ones then zeros) and "
          "non-decreasing in dt.",
-         f"- Models: {pdk_lib()}; transient step {TSTEP * 1e12:.0f} ps.",
+         f"- Models: {kit.shown(pdk_lib())}; transient step {TSTEP * 1e12:.0f} ps.",
          "- Batching: one deck per corner holding one line; its control block moves the CLK edge "
          "with `alter` and re-runs the transient (to CLK + read-out time) once per dt, so each "
          "corner is one ngspice process with one model load; the corners run in parallel. (A deck "
