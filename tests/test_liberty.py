@@ -210,8 +210,9 @@ def resim(texts, tmp_path_factory) -> dict[str, dict[tuple[str, str], dict[str, 
         sp = run / f"{k}.sp"
         deck, keys = resim_deck(k, pts)
         sp.write_text(deck)
-        procs[k] = (subprocess.Popen([shutil.which("ngspice"), "-b", str(sp)], cwd=run,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True), pts, keys)
+        procs[k] = (subprocess.Popen([shutil.which("ngspice"), "-n", "-b", str(sp)], cwd=run,
+                                     stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True), pts, keys)
     out = {}
     for k, (p, pts, keys) in procs.items():
         log, _ = p.communicate()
@@ -713,7 +714,8 @@ def test_energy_of_one_arc_from_a_transient(corner, texts, tmp_path):
     text, keys = energy_deck(corner, i1[si], i2[li])
     sp = tmp_path / "e.sp"
     sp.write_text(text)
-    r = subprocess.run([shutil.which("ngspice"), "-b", str(sp)], capture_output=True, text=True, cwd=tmp_path)
+    r = subprocess.run([shutil.which("ngspice"), "-n", "-b", str(sp)], stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True, cwd=tmp_path)
     assert r.returncode == 0, r.stdout[-2000:]
     m = {a: float(v) for a, v in re.findall(r"^(e\d_b\d)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
     half = i2[li] * 1e-12 * vdd * vdd / 2

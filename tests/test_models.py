@@ -14,6 +14,12 @@ from witrack.characterise.sizing import spice_setup, pdk_lib
 LIB = "wt333"
 
 
+def whole_section(section: str) -> str:
+    """The kit's whole section, loaded the usual way, in a deck as single-threaded as ours
+    (spice_setup starts with the same option line): the two decks differ only in the models."""
+    return f".options num_threads=1\n.lib {pdk_lib()} {section}"
+
+
 def deck(load: str, section: str, vdd: float, temp: float) -> str:
     """An extracted NAND2_1 (nfet_01v8 stack, pfet_01v8_hvt pair): both output edges, their
     delays, the supply charge and a static current."""
@@ -33,8 +39,8 @@ def deck(load: str, section: str, vdd: float, temp: float) -> str:
 def run(text: str, tmp_path, name: str) -> dict[str, float]:
     sp = tmp_path / f"{name}.sp"
     sp.write_text(text)
-    r = subprocess.run([shutil.which("ngspice"), "-b", str(sp)], capture_output=True, text=True,
-                       cwd=tmp_path)
+    r = subprocess.run([shutil.which("ngspice"), "-n", "-b", str(sp)], stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True, cwd=tmp_path)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     m = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
     assert {"dfall", "drise", "q", "ileak"} <= set(m), r.stdout[-2000:]
@@ -43,7 +49,7 @@ def run(text: str, tmp_path, name: str) -> dict[str, float]:
 
 @pytest.mark.parametrize("section,vdd,temp", [("tt", 1.8, 25), ("ss", 1.6, 100)])
 def test_fet_models_equal_whole_section(section, vdd, temp, tmp_path):
-    whole = run(deck(f".lib {pdk_lib()} {section}", section, vdd, temp), tmp_path, "whole")
+    whole = run(deck(whole_section(section), section, vdd, temp), tmp_path, "whole")
     fets = run(deck(spice_setup(section), section, vdd, temp), tmp_path, "fets")
     for k in ("dfall", "drise", "q", "ileak"):
         assert fets[k] == pytest.approx(whole[k], rel=1e-9, abs=0), k
@@ -70,8 +76,8 @@ def diode_deck(load: str, temp: float) -> str:
 def run_diode(text: str, tmp_path, name: str) -> dict[str, float]:
     sp = tmp_path / f"{name}.sp"
     sp.write_text(text)
-    r = subprocess.run([shutil.which("ngspice"), "-b", str(sp)], capture_output=True, text=True,
-                       cwd=tmp_path)
+    r = subprocess.run([shutil.which("ngspice"), "-n", "-b", str(sp)], stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True, cwd=tmp_path)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     m = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
     assert {"ifwd", "irev", "ihalf"} <= set(m), r.stdout[-2000:]
@@ -83,7 +89,7 @@ def test_diode_model_equals_whole_section(section, temp, tmp_path):
     """The antenna diode of the extracted DIODE cell (area and perimeter in the model's um units,
     witrack.signoff.magic.diode_units): the same current with our loading and the whole section,
     and a real junction: microamps forward at 0.7 V, below 10 pA (ngspice's gmin) reverse."""
-    whole = run_diode(diode_deck(f".lib {pdk_lib()} {section}", temp), tmp_path, "whole")
+    whole = run_diode(diode_deck(whole_section(section), temp), tmp_path, "whole")
     ours = run_diode(diode_deck(spice_setup(section), temp), tmp_path, "ours")
     for k in ("ifwd", "irev", "ihalf"):
         assert ours[k] == pytest.approx(whole[k], rel=1e-9, abs=0), k
