@@ -2,7 +2,7 @@
 
 Every wt333 cell's Magic-extracted netlist with parasitic C (build/wt333/pex) simulated in ngspice against verilog/wt333.v in Icarus, on the same vectors.
 
-- Corners: tt_025C_1v80 (section tt, 25 C, 1.8 V), ss_100C_1v60 (section ss, 100 C, 1.6 V); models /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice.
+- Corners: tt_025C_1v80 (section tt, 25 C, 1.8 V), ss_100C_1v60 (section ss, 100 C, 1.6 V); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
 - One input change per step of 2 ns, input ramps 100 ps; outputs sampled 1.5 ns into each step, loaded by 5 fF. Levels: 0 below 20 % VDD, 1 above 80 % VDD; a tri-state output (also loaded by 100 kOhm to VDD and to ground) reads z within 40-60 % VDD; anything else is x and fails.
 - Combinational cells: every input vector in Gray-code order. Flops: clear (with a clock edge in it), release with CLK low, capture of 1 and 0, D changing while CLK is low and high, asynchronous clear with CLK high, second release and capture; a flop without a clear starts with a capture (its power-up step, state unknown, is not compared); an enable flop also sees clock edges with the enable off.
 - Trim cells: the switched load nodes (internal nets, found in the extracted netlist as the gate of a transistor with source and drain on VGND) must swing at least 40 % VDD while their switch is on; the nfet switch passes a high level only up to about VDD - Vth, so the swing is reduced by design.
