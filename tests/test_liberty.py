@@ -23,15 +23,13 @@ tests/test_committed.py), run by CI:
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from witrack import ROOT
+from witrack import ROOT, kit
 from witrack.committed import gen_path
 from witrack import cells as cells_mod
 from witrack.characterise import bench, floors, pex_netlist, pex_ports, seqbench
@@ -207,11 +205,14 @@ def resim(texts, tmp_path_factory) -> dict[str, dict[tuple[str, str], dict[str, 
             for pin, out, ttype, _ in chosen_arcs(c):
                 i1, i2, _ = table(timing(cells[c], out, pin, ttype), "cell_rise")
                 pts[c, out] = (i1[POINT[0]], i2[POINT[1]])
-        sp = work / f"{k}.sp"
+        run = work / k          # the corners run side by side: each in a folder of its own
+        run.mkdir()
+        sp = run / f"{k}.sp"
         deck, keys = resim_deck(k, pts)
         sp.write_text(deck)
-        procs[k] = (subprocess.Popen([shutil.which("ngspice"), "-b", str(sp)], cwd=work,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True), pts, keys)
+        procs[k] = (subprocess.Popen([shutil.which("ngspice"), "-n", "-b", str(sp)], cwd=run,
+                                     stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True), pts, keys)
     out = {}
     for k, (p, pts, keys) in procs.items():
         log, _ = p.communicate()
@@ -484,8 +485,7 @@ def test_leakage_floor_catches_residue_written_as_a_figure():
 
 
 # ---- power -------------------------------------------------------------------------------------
-KIT_HS = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "sky130hs" / "lib" / \
-    "sky130_fd_sc_hs__tt_025C_1v80.lib"
+KIT_HS = kit.platform("sky130hs") / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
 
 
 def power_rows(text: str):
@@ -562,9 +562,9 @@ def test_kink_check_passes_the_kit_and_catches_a_kink(texts):
     largest-load rise_power entry at the slowest slew lowered by 10 % of C x VDD^2 (a window
     that closed early) is caught at that row."""
     assert KIT_HS.exists(), f"{KIT_HS} missing (FLOW_HOME)"
-    kit = KIT_HS.read_text()
-    assert sum(1 for _ in power_rows(kit)) > 10000
-    assert power_kinks(kit, 1.8) == []
+    hs = KIT_HS.read_text()
+    assert sum(1 for _ in power_rows(hs)) > 10000
+    assert power_kinks(hs, 1.8) == []
     k = "tt_025C_1v80"
     vdd = CORNERS[k][1]
     text = texts[k]
@@ -714,7 +714,8 @@ def test_energy_of_one_arc_from_a_transient(corner, texts, tmp_path):
     text, keys = energy_deck(corner, i1[si], i2[li])
     sp = tmp_path / "e.sp"
     sp.write_text(text)
-    r = subprocess.run([shutil.which("ngspice"), "-b", str(sp)], capture_output=True, text=True, cwd=tmp_path)
+    r = subprocess.run([shutil.which("ngspice"), "-n", "-b", str(sp)], stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True, cwd=tmp_path)
     assert r.returncode == 0, r.stdout[-2000:]
     m = {a: float(v) for a, v in re.findall(r"^(e\d_b\d)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
     half = i2[li] * 1e-12 * vdd * vdd / 2

@@ -46,14 +46,14 @@ import json
 import os
 import re
 import resource
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
+from witrack import kit
 from witrack.committed import gen_path
-from witrack.characterise import fresh, pex_netlist, pex_ports
+from witrack.characterise import fresh, ngspice, pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
 from witrack.characterise.floors import printed
 from witrack.characterise.sizing import ROOT, spice_setup, pdk_lib
@@ -191,19 +191,20 @@ MEAS_RE = re.compile(r"^\s*(t0|t1|e)_c(\d+)_s(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def start(corner: str, outdir: Path):
-    outdir.mkdir(parents=True, exist_ok=True)
-    sp = outdir / f"dco_{corner}.sp"
+    """Write the corner's deck into its own folder <outdir>/<corner>/ (the corners run side by
+    side, so none shares a run folder) and start ngspice on it."""
+    work = outdir / corner
+    work.mkdir(parents=True, exist_ok=True)
+    sp = work / f"dco_{corner}.sp"
     sp.write_text(deck(corner))
-    log = open(outdir / f"dco_{corner}.log", "w")
-    exe = shutil.which("ngspice") or "ngspice"
-    return subprocess.Popen([exe, "-b", str(sp)], stdout=log, stderr=subprocess.STDOUT,
-                            cwd=outdir), log
+    log = open(work / f"dco_{corner}.log", "w")
+    return ngspice.start(sp, work, stdout=log, stderr=subprocess.STDOUT), log
 
 
 def finish(corner: str, proc, log, outdir: Path) -> list[Point]:
     rc = proc.wait()
     log.close()
-    text = (outdir / f"dco_{corner}.log").read_text()
+    text = (outdir / corner / f"dco_{corner}.log").read_text()
     m = {}
     for key, code, j, val in MEAS_RE.findall(text):
         m[key, int(code), int(j)] = float(val)
@@ -211,7 +212,7 @@ def finish(corner: str, proc, log, outdir: Path) -> list[Point]:
                for k in ("t0", "t1", "e") if (k, c, j) not in m]
     if rc != 0 or missing:
         raise RuntimeError(f"ngspice dco {corner}: rc={rc}, missing {missing[:6]} "
-                           f"(see {outdir / f'dco_{corner}.log'})")
+                           f"(see {outdir / corner / f'dco_{corner}.log'})")
     pts = []
     for c in range(N_CODES):
         f = [N_PER / (m["t1", c, j] - m["t0", c, j]) for j in range(len(TMAXES))]
@@ -221,7 +222,7 @@ def finish(corner: str, proc, log, outdir: Path) -> list[Point]:
 
 def inputs() -> list[Path]:
     return [Path(__file__), ROOT / "witrack/characterise/sizing.py", ROOT / "witrack/characterise/corners.py",
-            ROOT / "witrack/characterise/floors.py"] + [pex_file(c) for c in CELLS]
+            ROOT / "witrack/characterise/floors.py", Path(ngspice.__file__)] + [pex_file(c) for c in CELLS]
 
 
 def cache_file() -> Path:
@@ -386,7 +387,7 @@ def report(data: dict) -> str:
     for c in range(1 << COARSE_BITS):
         o.append(f"| {c} | {coarse_word(c << FINE_BITS)} |")
     o += ["", "## Method", "",
-          f"- ngspice, {pdk_lib()}; corners named as in the Liberty: " + "; ".join(
+          f"- ngspice, {kit.shown(pdk_lib())}; corners named as in the Liberty: " + "; ".join(
               f"{c} = {pvt(c).section} models, {pvt(c).temp:g} C, VDD {pvt(c).vdd:.2f} V" for c in cs) + ".",
           f"- One ngspice process per corner (in parallel); all {N_CODES} codes in it, twice: the "
           "control sources are `alter`ed and a transient run per code and max step "

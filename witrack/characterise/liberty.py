@@ -7,7 +7,8 @@ ss_100C_1v60 (section ss, 100 C, 1.60 V). Every number comes from ngspice on the
 Magic-extracted netlist with parasitic C (build/wt333/pex/); the benches are in
 `witrack.characterise.bench` (combinational, tri-state, capacitance, leakage) and
 `witrack.characterise.seqbench` (flops). Each (cell, corner) is one job whose benches run as
-ngspice decks of a few instances each; the jobs run in a process pool of min(os.cpu_count(),
+ngspice decks of a few instances each, in the job's own folder <work>/<corner>/<cell>/ (no two
+jobs share a run folder); the jobs run in a process pool of min(os.cpu_count(),
 $WITRACK_JOBS) workers (make's -jN also caps it). Cell logic comes only from `witrack.cells.logic`, pin directions from the
 hand CDL (`witrack.views.cdl_pins`), cell width from lef/wt333.lef.
 
@@ -570,11 +571,11 @@ def jobs_cap() -> int:
 def job_key(cell: str, corner_name: str) -> str:
     """Hash of everything a (cell, corner) result depends on: the extracted netlist, the cell
     script and CDL, and the characterisation code."""
-    from witrack.characterise import flop, pex_netlist, seqbench, sizing
+    from witrack.characterise import flop, ngspice, pex_netlist, seqbench, sizing
     h = hashlib.sha256(corner_name.encode())
     for f in (pex_netlist(LIB, cell), ROOT / "cells" / f"{cell}.py", ROOT / "cells" / f"{cell}.cdl"):
         h.update(f.read_bytes())
-    for mod in (B, seqbench, flop, sizing, floors):
+    for mod in (B, seqbench, flop, sizing, floors, ngspice):
         h.update(inspect.getsource(mod).encode())
     for fn in (characterise, measure, first_state, tristate_arcs, pins, kind, loads_for, drive):
         h.update(inspect.getsource(fn).encode())   # not the Liberty writer: it reads results

@@ -35,7 +35,6 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -45,8 +44,8 @@ from pathlib import Path
 import numpy as np
 
 from witrack.committed import gen_path
-from witrack import ROOT, cells as cells_mod
-from witrack.characterise import pex_netlist
+from witrack import ROOT, cells as cells_mod, kit
+from witrack.characterise import ngspice as runner, pex_netlist
 from witrack.characterise.flop import Flop, parse
 from witrack.characterise.sizing import spice_setup, pdk_lib
 from witrack.verilog import POWER, cdl_ports
@@ -257,13 +256,12 @@ def pex_ports_of(netlist: Path, cell: str) -> list[str]:
 
 
 def ngspice(text: str, name: str, workdir: Path) -> str:
+    """Run `text` as <workdir>/<name>.sp (workdir is the job's own folder, build/logic/<corner>/
+    <cell>/: wrdata writes its waveforms there); return ngspice's output, also kept as the log."""
     workdir.mkdir(parents=True, exist_ok=True)
     sp = workdir / f"{name}.sp"
     sp.write_text(text)
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise CheckError("ngspice not found")
-    r = subprocess.run([exe, "-b", sp.name], cwd=workdir, capture_output=True, text=True)
+    r = runner.run(sp, workdir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     (workdir / f"{name}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise CheckError(f"ngspice {sp}: rc {r.returncode} (see {workdir / (name + '.log')})")
@@ -500,7 +498,7 @@ def report(results: list[dict]) -> str:
          f"Every {LIB} cell's Magic-extracted netlist with parasitic C (build/{LIB}/pex) simulated "
          f"in ngspice against verilog/{LIB}.v in Icarus, on the same vectors.", "",
          "- Corners: " + ", ".join(f"{c.name} (section {c.section}, {c.temp:g} C, {c.vdd:g} V)" for c in cs)
-         + f"; models {pdk_lib()}.",
+         + f"; models {kit.shown(pdk_lib())}.",
          f"- One input change per step of {T_STEP * 1e9:g} ns, input ramps {T_EDGE * 1e12:g} ps; "
          f"outputs sampled {T_SAMPLE * 1e9:g} ns into each step, loaded by {C_LOAD * 1e15:g} fF. "
          f"Levels: 0 below {LO * 100:g} % VDD, 1 above {HI * 100:g} % VDD; a tri-state output "

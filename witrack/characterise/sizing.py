@@ -2,7 +2,7 @@
 
 `python -m witrack.characterise.sizing [--out docs/sizing.md]`
 
-For each cell one SPICE deck is generated (build/sizing/<cell>.sp) from the hand CDL topology
+For each cell one SPICE deck is generated (build/sizing/<cell>/<cell>.sp) from the hand CDL topology
 (cells/<cell>.cdl) with W substituted.  Every sweep point (plus the drawn sizes of
 cells/<cell>.py) is a separate instance in that one deck, with its own driver and its own DUT
 supply source, so one ngspice process (one model load) measures the whole sweep of a cell; the
@@ -14,16 +14,15 @@ import argparse
 import functools
 import importlib.util
 import json
-import os
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import rules as _rules
+from witrack import kit, rules as _rules
+from witrack.characterise import ngspice
 from witrack.cells import _script
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -59,8 +58,8 @@ def snap(x: float) -> float:
 
 
 def pdk_lib() -> Path:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    p = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    """The kit's combined SPICE model library ($PDK_ROOT/sky130A, read in place)."""
+    p = kit.pdk() / "libs.tech/combined/sky130.lib.spice"
     if not p.exists():
         raise FileNotFoundError(f"SKY130 combined model library not found: {p}")
     return p
@@ -106,7 +105,7 @@ def spice_setup(section: str) -> str:
     for p in incs:
         if not p.exists():
             raise FileNotFoundError(f"{p} (included by .lib {section} of {lib}) missing")
-    return "\n".join([".options num_threads=1", f"* FET and diode models of .lib {lib} {section}", *params,
+    return "\n".join([ngspice.THREADS, f"* FET and diode models of .lib {lib} {section}", *params,
                       *(f".include {p}" for p in incs)])
 
 
@@ -235,20 +234,22 @@ MEAS_RE = re.compile(r"^\s*([a-z]+)_(\w+?)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def start(cell: str, outdir: Path):
-    outdir.mkdir(parents=True, exist_ok=True)
+    """Write the cell's deck into its own folder <outdir>/<cell>/ (the cells run side by side,
+    so none shares a run folder) and start ngspice on it."""
+    work = outdir / cell
+    work.mkdir(parents=True, exist_ok=True)
     pts = sweep_points(cell)
-    sp = outdir / f"{cell}.sp"
+    sp = work / f"{cell}.sp"
     sp.write_text(deck(cell, pts))
-    log = open(outdir / f"{cell}.log", "w")
-    exe = shutil.which("ngspice") or "ngspice"
-    proc = subprocess.Popen([exe, "-b", str(sp)], stdout=log, stderr=subprocess.STDOUT, cwd=outdir)
+    log = open(work / f"{cell}.log", "w")
+    proc = ngspice.start(sp, work, stdout=log, stderr=subprocess.STDOUT)
     return pts, proc, log
 
 
 def finish(cell: str, pts: list[Point], proc, log, outdir: Path) -> list[Point]:
     rc = proc.wait()
     log.close()
-    text = (outdir / f"{cell}.log").read_text()
+    text = (outdir / cell / f"{cell}.log").read_text()
     by = {p.tag: p for p in pts}
     seen = set()
     for key, tag, val in MEAS_RE.findall(text):
@@ -258,7 +259,7 @@ def finish(cell: str, pts: list[Point], proc, log, outdir: Path) -> list[Point]:
     missing = [f"{k}_{p.tag}" for p in pts for k in FIELDS if (k, p.tag) not in seen]
     if rc != 0 or missing:
         raise RuntimeError(f"ngspice {cell}: rc={rc}, missing measurements {missing[:6]} "
-                           f"(see {outdir / (cell + '.log')})")
+                           f"(see {outdir / cell / (cell + '.log')})")
     return pts
 
 
@@ -270,7 +271,7 @@ def run(cells=tuple(CELLS), outdir: Path | None = None, verbose=True) -> dict[st
     for c in cells:
         jobs[c] = start(c, outdir)
         if verbose:
-            print(f"sizing: {c}: {len(jobs[c][0])} instances -> {outdir / (c + '.sp')}", flush=True)
+            print(f"sizing: {c}: {len(jobs[c][0])} instances -> {outdir / c / (c + '.sp')}", flush=True)
     res = {}
     for c, (pts, proc, log) in jobs.items():
         res[c] = finish(c, pts, proc, log, outdir)
@@ -321,7 +322,7 @@ def report(res: dict[str, list[Point]]) -> str:
           f"{{{', '.join(map(str, RATIO_SWEEP))}}}; Wp snapped to {GRID} um. Lower bound Wn = 0.42 um "
           "(the drawing rule: narrower standard-cell nfets extract as special_nfet_01v8). The drawn "
           "sizes of cells/<cell>.py are simulated as one more instance (row `drawn`).",
-          f"- Corner: {CORNER} ({pdk_lib()}), VDD = {VDD} V, {TEMP} C, pre-layout (no parasitics).",
+          f"- Corner: {CORNER} ({kit.shown(pdk_lib())}), VDD = {VDD} V, {TEMP} C, pre-layout (no parasitics).",
           f"- Input: ideal source with {SRC_EDGE * 1e12:.0f} ps 0-100 % edges into an INV_1-sized "
           f"driver (Wn {DRIVER_WN}, Wp {DRIVER_WP}) on its own supply; the DUT input slew therefore "
           "depends on the DUT input capacitance (columns `in tr`/`in tf`, 20-80 %).",

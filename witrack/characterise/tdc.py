@@ -26,15 +26,14 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import ROOT
-from witrack.characterise import fresh, pex_netlist, pex_ports
+from witrack import ROOT, kit
+from witrack.characterise import fresh, ngspice, pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
 from witrack.characterise.floors import printed
 from witrack.characterise.sizing import SRC_EDGE, spice_setup, pdk_lib
@@ -160,14 +159,16 @@ MEAS_RE = re.compile(r"^\s*(q_\d+_\d+|tdo_\d+|tstart|tclk)\s*=\s*([-+0-9.eE]+)",
 
 
 def start(corner: str, lib: str, outdir: Path):
-    outdir.mkdir(parents=True, exist_ok=True)
+    """Write the corner's deck into its own folder <outdir>/<corner>/ (the corners run side by
+    side, so none shares a run folder) and start ngspice on it."""
+    work = outdir / corner
+    work.mkdir(parents=True, exist_ok=True)
     pts = dts(corner)
     text = deck(corner, lib, pts)
-    sp = outdir / f"tdc_{corner}.sp"
+    sp = work / f"tdc_{corner}.sp"
     sp.write_text(text)
-    log = open(outdir / f"tdc_{corner}.log", "w")
-    exe = shutil.which("ngspice") or "ngspice"
-    proc = subprocess.Popen([exe, "-b", str(sp)], stdout=log, stderr=subprocess.STDOUT, cwd=outdir)
+    log = open(work / f"tdc_{corner}.log", "w")
+    proc = ngspice.start(sp, work, stdout=log, stderr=subprocess.STDOUT)
     return Corner(corner, pts), proc, log, time.monotonic()
 
 
@@ -175,7 +176,7 @@ def finish(res: Corner, proc, log, t0: float, outdir: Path) -> Corner:
     rc = proc.wait()
     res.runtime = time.monotonic() - t0
     log.close()
-    logp = outdir / f"tdc_{res.corner}.log"
+    logp = outdir / res.corner / f"tdc_{res.corner}.log"
     vals = {k: float(v) for k, v in MEAS_RE.findall(logp.read_text())}
     want = [f"q_{c}_{k}" for c in range(len(res.dts)) for k in range(N_TAPS)] + \
            [f"tdo_{k}" for k in range(N_TAPS + 1)] + ["tstart", "tclk"]
@@ -200,7 +201,7 @@ def run(corners=CORNERS, lib: str = "wt333", outdir: Path | None = None,
     jobs = {c: start(c, lib, outdir) for c in corners}
     if verbose:
         for c, (r, *_rest) in jobs.items():
-            print(f"tdc: {c}: {len(r.dts)} line copies -> {outdir / f'tdc_{c}.sp'}", flush=True)
+            print(f"tdc: {c}: {len(r.dts)} line copies -> {outdir / c / f'tdc_{c}.sp'}", flush=True)
     res = {}
     for c, (r, proc, log, t0) in jobs.items():
         res[c] = finish(r, proc, log, t0, outdir)
@@ -212,11 +213,13 @@ def run(corners=CORNERS, lib: str = "wt333", outdir: Path | None = None,
 
 def cached_or_run(lib: str = "wt333", verbose=True) -> dict[str, Corner]:
     """The sweep `make tdc` left in build/tdc/results.json if it is newer than every input (this
-    module, the shared bench code, the floors, the extracted TDC_TAP), else a fresh run: the
-    tests check the same sweep that wrote reports/tdc.md instead of simulating it twice."""
+    module, the shared bench code, the floors, the one ngspice start, the extracted TDC_TAP),
+    else a fresh run: the tests check the same sweep that wrote reports/tdc.md instead of
+    simulating it twice."""
     f = ROOT / "build" / "tdc" / "results.json"
     ins = [Path(__file__), ROOT / "witrack/characterise/sizing.py",
-           ROOT / "witrack/characterise/corners.py", ROOT / "witrack/characterise/floors.py", pex_path(lib)]
+           ROOT / "witrack/characterise/corners.py", ROOT / "witrack/characterise/floors.py",
+           Path(ngspice.__file__), pex_path(lib)]
     if fresh(f, ins):
         return {c: Corner(**r) for c, r in json.loads(f.read_text()).items()}
     return run(lib=lib, verbose=verbose)
@@ -327,7 +330,7 @@ def report(res: dict[str, Corner], lib: str) -> str:
          f"> VDD / 2; a level between {LEVEL_LO:.1f} and {LEVEL_HI:.1f} x VDD counts as unresolved. "
          "Code = number of ones; it must be a thermometer code (Q0 first: ones then zeros) and "
          "non-decreasing in dt.",
-         f"- Models: {pdk_lib()}; transient step {TSTEP * 1e12:.0f} ps.",
+         f"- Models: {kit.shown(pdk_lib())}; transient step {TSTEP * 1e12:.0f} ps.",
          "- Batching: one deck per corner holding one line; its control block moves the CLK edge "
          "with `alter` and re-runs the transient (to CLK + read-out time) once per dt, so each "
          "corner is one ngspice process with one model load; the corners run in parallel. (A deck "
