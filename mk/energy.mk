@@ -6,7 +6,7 @@
 # TIEHI/TIELO (a constant); the report generator checks this list against the cell scripts
 ENERGY_CELLS   := $(sort $(basename $(notdir $(shell grep -LE '^FUNCTION = \{(\}|"\w+": "[01]"\})' $(filter-out cells/_%,$(wildcard cells/*.py))))))
 ENERGY_CORNERS := tt ss ss18
-ENERGY_SRC     := witrack/characterise/energy.py witrack/characterise/flop.py witrack/characterise/sizing.py witrack/cells.py
+ENERGY_SRC     := witrack/characterise/energy.py $(NGSPICE) witrack/characterise/flop.py witrack/characterise/sizing.py witrack/cells.py
 ENERGY_RESULTS := $(foreach l,$(LIBS),$(foreach k,$(ENERGY_CORNERS),$(foreach c,$(ENERGY_CELLS),build/energy/$(l)/$(k)/$(c).json)))
 
 .PHONY: energy

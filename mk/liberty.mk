@@ -7,7 +7,7 @@
 
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
 LIB_BUILT   := $(foreach k,$(LIB_CORNERS),$(G)/lib/$(TGT)__$(k).lib)
-LIB_CODE    := $(addprefix witrack/characterise/,__init__.py liberty.py bench.py seqbench.py flop.py sizing.py floors.py) witrack/cells.py witrack/views.py
+LIB_CODE    := $(addprefix witrack/characterise/,__init__.py liberty.py bench.py seqbench.py flop.py sizing.py floors.py ngspice.py) witrack/cells.py witrack/views.py
 
 .PHONY: liberty
 liberty: $(LIB_BUILT)

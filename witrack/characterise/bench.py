@@ -36,6 +36,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
+from witrack import WitrackError
 from witrack.characterise import ngspice, pex_netlist, pex_ports
 from witrack.characterise.floors import energy_floor, leak_floor
 from witrack.characterise.sizing import spice_setup
@@ -337,7 +338,7 @@ def _run_text(text: str, stem: Path) -> dict[str, float]:
     return {k: float(v) for k, v in MEAS_RE.findall(log.read_text())}
 
 
-class MissingMeasurement(RuntimeError):
+class MissingMeasurement(WitrackError, RuntimeError):
     """A measurement ngspice did not print: an edge outside the window, or a dead arc."""
 
 

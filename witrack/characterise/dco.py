@@ -51,7 +51,7 @@ import time
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
-from witrack import kit
+from witrack import cli, kit
 from witrack.committed import gen_path
 from witrack.characterise import fresh, ngspice, pex_netlist, pex_ports
 from witrack.characterise.corners import PROOF_CORNERS, SS, TT, pvt
@@ -454,4 +454,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    cli.run(main)

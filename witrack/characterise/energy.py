@@ -31,11 +31,11 @@ import itertools
 import json
 import re
 import subprocess
-import sys
 import time
 from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
+from witrack import cli
 from witrack.cells import CELLS as CELLS_DIR, logic
 from witrack.characterise import ngspice, pex_netlist
 from witrack.characterise.flop import parse
@@ -362,4 +362,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -9,12 +9,11 @@ input slew and load.  Deterministic: the same results give the same file (no dat
 from __future__ import annotations
 
 import argparse
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import ROOT, cells as cells_mod, kit, liberty
+from witrack import ROOT, cells as cells_mod, cli, kit, liberty
 from witrack.characterise.energy import (CORNERS, HOLD, LEAK_HOLD, LOAD, RAMP, SLEW, WIN, Result,
                                          evaluate, is_logic, load)
 
@@ -23,16 +22,10 @@ REPORT_CORNERS = ("tt", "ss")          # matched with the kit; ss18 is ours only
 FAIR_RATIO = 1.5                        # wt333 / wt272 energy must lie in [1/F, F] (same devices)
 
 def kit_lib(family: str, corner: str) -> Path:
-    """The kit Liberty of a family (hd, hs) at a kit corner name, in the one place that holds
-    it: hd in the kit ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib), hs only in ORFS's
-    sky130hs platform ($FLOW_HOME/platforms/sky130hs/lib; the kit install has no
-    sky130_fd_sc_hs). The file need not exist: hs ships tt corners only, and kit_figure then
-    gives n/a."""
-    folders = {"hd": lambda: kit.pdk() / "libs.ref/sky130_fd_sc_hd/lib",
-               "hs": lambda: kit.platform("sky130hs") / "lib"}
-    if family not in folders:
-        raise ValueError(f"kit family {family!r}: one of {sorted(folders)}")
-    return folders[family]() / f"sky130_fd_sc_{family}__{corner}.lib"
+    """The kit Liberty of a family (hd, hs) at a kit corner name, where witrack.kit finds it (hs
+    only in ORFS's sky130hs platform). The file need not exist: hs ships tt corners only, and
+    kit_figure then gives n/a."""
+    return kit.liberty(family, corner)
 
 
 @dataclass
@@ -282,4 +275,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -24,13 +24,13 @@ import inspect
 import json
 import os
 import re
-import sys
+import resource
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import ROOT
+from witrack import ROOT, cli
 from witrack import cells as cells_mod
 from witrack.characterise import bench as B, floors
 from witrack.views import cdl_pins
@@ -98,9 +98,17 @@ def loads_for(cell: str, outs: list[str]) -> dict[str, tuple[float, ...]]:
 
 
 # ---- one job: a cell at a corner ----------------------------------------------------------------
+def cpu_seconds() -> float:
+    """CPU seconds of this process and of the children it has waited for (the ngspice runs)."""
+    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 def characterise(cell: str, corner_name: str, workroot: Path) -> dict:
-    """Every measurement of one cell at one corner, as a JSON-able dict."""
-    t0 = time.monotonic()
+    """Every measurement of one cell at one corner, as a JSON-able dict. Its wall and CPU seconds
+    (this worker and the ngspice runs it waited for) go with it, for `make bench` only: no figure
+    of the Liberty depends on them."""
+    t0, cpu0 = time.monotonic(), cpu_seconds()
     work = workroot / corner_name / cell
     logic = cells_mod.logic(cell)
     ins, outs, pwr = pins(cell)
@@ -127,7 +135,8 @@ def characterise(cell: str, corner_name: str, workroot: Path) -> dict:
         raise RuntimeError(f"{cell} {corner_name}: edges do not settle within "
                            f"{WINDOW_STRETCH[-1]} x the corner window (last: {missed})")
     res["seconds"] = round(time.monotonic() - t0, 1)
-    print(f"[liberty] {cell} {corner_name} done in {res['seconds']} s", flush=True)
+    res["cpu_seconds"] = round(cpu_seconds() - cpu0, 1)
+    print(f"[liberty] {cell} {corner_name} done in {res['seconds']} s ({res['cpu_seconds']} s CPU)", flush=True)
     return res
 
 
@@ -645,4 +654,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

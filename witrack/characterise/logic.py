@@ -44,7 +44,7 @@ from pathlib import Path
 import numpy as np
 
 from witrack.committed import gen_path
-from witrack import ROOT, cells as cells_mod, kit
+from witrack import ROOT, WitrackError, cells as cells_mod, cli, kit
 from witrack.characterise import ngspice as runner, pex_netlist
 from witrack.characterise.flop import Flop, parse
 from witrack.characterise.sizing import spice_setup, pdk_lib
@@ -140,7 +140,7 @@ def flop_sequence(fl: Flop) -> list[tuple[dict[str, int], str]]:
     return seq
 
 
-class CheckError(RuntimeError):
+class CheckError(WitrackError, RuntimeError):
     """A tool failed or produced something unreadable (not a logic mismatch)."""
 
 
@@ -604,4 +604,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

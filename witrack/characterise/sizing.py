@@ -21,7 +21,7 @@ from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import kit, rules as _rules
+from witrack import cli, kit, rules as _rules
 from witrack.characterise import ngspice
 from witrack.cells import _script
 
@@ -436,4 +436,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    cli.run(main)

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from witrack import kit
+
 from .layout import boundary
 
 LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]  # diff, poly, li1, met1
@@ -19,9 +21,7 @@ TOL_UM = 0.005
 
 
 def kit_gds() -> list[Path]:
-    pdk = Path(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"))
-    return [pdk / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
-            Path(os.environ["FLOW_HOME"], "platforms/sky130hs/gds/sky130_fd_sc_hs.gds")]
+    return [kit.gds(family) for family in kit.FAMILIES]
 
 
 def kit_widths(cache: Path) -> dict[str, dict[str, float]]:
