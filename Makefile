@@ -108,9 +108,9 @@ test: generated
 	$(PY) -m pytest -q --junitxml=build/test/junit.xml; s=$$?; $(PY) -m witrack.unmet --file $(G)/reports/unmet.md; exit $$s
 
 # reports/runtime.md and the bench rows of reports/unmet.md: the whole check from a clean clone of
-# HEAD, timed stage by stage on 2 CPUs (witrack/bench.py); never part of `make` or `make test`
+# HEAD, timed stage by stage on 2 CPUs (witrack/runtime.py); never part of `make` or `make test`
 bench: | $(STAMP)
-	$(PY) -m witrack.bench
+	$(PY) -m witrack.runtime
 
 # a deliberate change to a generated view or report reaches the committed file only here
 update: generated

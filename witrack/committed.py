@@ -29,7 +29,7 @@ GENERATED = ("lef/*.lef", "lib/*.lib", "verilog/*.v", "reports/*.md", "docs/sizi
 generated: a committed file with no fresh twin is stale (its cell is gone, say)."""
 MEASURED = ("reports/runtime.md",)
 """Committed reports that match GENERATED but that `make` does not write: `make bench` measures
-them on the machine it runs on (witrack.bench), so no build could reproduce them."""
+them on the machine it runs on (witrack.runtime), so no build could reproduce them."""
 
 
 def gen_path(rel: str, root: Path = ROOT) -> Path:

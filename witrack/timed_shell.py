@@ -1,7 +1,7 @@
 """The shell `make bench` gives make: runs one recipe line with /bin/sh and appends its wall and
 CPU seconds, with the target it belongs to, to a log (one JSON line per recipe line).
 
-make calls `$(SHELL) $(.SHELLFLAGS) '<line>'`; witrack.bench sets SHELL to the Python it runs
+make calls `$(SHELL) $(.SHELLFLAGS) '<line>'`; witrack.runtime sets SHELL to the Python it runs
 and .SHELLFLAGS to `-I -S <this file> <log> target=$@ -ec`, so a line runs exactly as under
 make's own /bin/sh -ec. CPU is the rusage of the shell and every process it waited for (the
 tools a recipe starts). `target=` keeps the arguments in place where $@ is empty ($(shell ...)

@@ -12,7 +12,7 @@ and CPU seconds; the Liberty logs each (cell, corner) job, pytest each test. Fro
 reports/runtime.md (stages, Liberty jobs, test files, targets) and the `bench` section of
 reports/unmet.md.
 
-    python -m witrack.bench [--jobs 2] [--cpus 2]
+    python -m witrack.runtime [--jobs 2] [--cpus 2]
 """
 from __future__ import annotations
 
@@ -252,7 +252,7 @@ def test_files(tree: Path) -> list[dict]:
 def report(run: dict, head: str) -> str:
     ok = verdicts(run)
     L = ["# Runtime of the whole check", "",
-         f"Written by `make bench` (witrack/bench.py) from a clean clone of {head}: `make -j{run['jobs']} test`, "
+         f"Written by `make bench` (witrack/runtime.py) from a clean clone of {head}: `make -j{run['jobs']} test`, "
          f"the run held to {run['cpus']} CPUs of a {run['machine']} (so `nproc` is {run['cpus']}), HOME empty. "
          "Wall and CPU seconds of every recipe line, as make ran it (witrack/timed_shell.py). "
          "Nothing here is asserted by a test; a target not met is a row of reports/unmet.md.", "",
@@ -289,7 +289,7 @@ def machine() -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="witrack.bench", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="witrack.runtime", description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=2, help="make -j (default 2, as on CI's 2-core machine)")
     ap.add_argument("--cpus", type=int, default=2, help="CPUs the run is held to (default 2)")
     ap.add_argument("--out", type=Path, default=REPORT)

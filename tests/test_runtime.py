@@ -1,4 +1,4 @@
-"""`make bench` (witrack.bench, witrack.timed_shell): recipes timed as make runs them, grouped into
+"""`make bench` (witrack.runtime, witrack.timed_shell): recipes timed as make runs them, grouped into
 stages, and speed targets turned into rows of reports/unmet.md, each just past its limit on both
 sides. The bench itself runs the whole check (an hour on 2 cores), so these tests feed it runs of
 their own."""
@@ -9,12 +9,12 @@ import sys
 
 import pytest
 
-from witrack import ROOT, bench, unmet
+from witrack import ROOT, runtime, unmet
 
 
 def test_targets_name_stages_the_bench_knows():
-    names = {name for _, name in bench.STAGES}
-    assert all(t.stage is None or t.stage in names for t in bench.TARGETS)
+    names = {name for _, name in runtime.STAGES}
+    assert all(t.stage is None or t.stage in names for t in runtime.TARGETS)
 
 
 @pytest.mark.parametrize("target,stage", [
@@ -30,14 +30,14 @@ def test_targets_name_stages_the_bench_knows():
     ("build/nokit", "other: build/nokit"),
 ])
 def test_stage_of(target, stage):
-    assert bench.stage_of(target) == stage
+    assert runtime.stage_of(target) == stage
 
 
 def test_stages_sum_jobs_and_span_their_overlap():
     recs = [{"target": "build/wt272/gds/wt272__a.gds", "start": 100.0, "end": 104.0, "cpu": 3.0, "rc": 0},
             {"target": "build/wt272/gds/wt272__b.gds", "start": 101.0, "end": 103.0, "cpu": 2.0, "rc": 0},
             {"target": "", "start": 99.0, "end": 99.5, "cpu": 0.1, "rc": 0}]
-    got = {s.name: s for s in bench.stages(recs, 99.0)}
+    got = {s.name: s for s in runtime.stages(recs, 99.0)}
     s = got["draw wt272 cells"]
     assert (s.jobs, s.start, s.end, s.wall, s.cpu) == (2, 1.0, 5.0, 6.0, 5.0)
     assert got["make reading the Makefile"].jobs == 1
@@ -45,29 +45,29 @@ def test_stages_sum_jobs_and_span_their_overlap():
 
 def run_with(wall: float, **stage_walls: float) -> dict:
     stages = [{"name": t.stage, "jobs": 1, "start": 0.0, "end": 1.0, "wall": stage_walls.get(t.stage, 1.0), "cpu": 1.0}
-              for t in bench.TARGETS if t.stage]
+              for t in runtime.TARGETS if t.stage]
     return {"wall": wall, "cpu": 2 * wall, "jobs": 2, "cpus": 2, "stages": stages, "machine": "test machine",
             "liberty": [{"cell": "inv_1", "corner": "tt_025C_1v80", "wall": 3.0, "cpu": 2.5}],
             "tests": [{"file": "tests/test_x.py", "tests": 3, "wall": 1.5}]}
 
 
-@pytest.mark.parametrize("target", bench.TARGETS, ids=lambda t: t.figure.split()[0])
+@pytest.mark.parametrize("target", runtime.TARGETS, ids=lambda t: t.figure.split()[0])
 def test_each_target_is_met_at_its_limit_and_missed_just_past_it(target):
     """The limit holds at the limit and fails 0.1 s past it; a miss is one row naming the figure."""
     def rows(v):
         run = run_with(v if target.stage is None else 100.0, **({target.stage: v} if target.stage else {}))
-        return [r for r in bench.unmet_rows(run) if r.figure == target.figure]
+        return [r for r in runtime.unmet_rows(run) if r.figure == target.figure]
     assert rows(target.limit_s) == []
     (row,) = rows(target.limit_s + 0.1)
-    assert row.issue == "18" and row.target == f"<= {bench.clock(target.limit_s)}"
+    assert row.issue == "18" and row.target == f"<= {runtime.clock(target.limit_s)}"
 
 
 def test_the_report_gives_back_the_rows_it_was_written_with(tmp_path):
     run = run_with(3700.0, **{"TDC proof": 181.0})
     report = tmp_path / "runtime.md"
-    report.write_text(bench.report(run, "abc1234"))
-    got = bench.rows_of_report(report)
-    assert got == bench.unmet_rows(run) and {r.figure for r in got} == {t.figure for t in bench.TARGETS
+    report.write_text(runtime.report(run, "abc1234"))
+    got = runtime.rows_of_report(report)
+    assert got == runtime.unmet_rows(run) and {r.figure for r in got} == {t.figure for t in runtime.TARGETS
                                                                       if t.stage in (None, "TDC proof")}
 
 
@@ -75,10 +75,10 @@ def test_the_unmet_list_holds_what_the_committed_runtime_report_says():
     """The bench section of reports/unmet.md is the committed reports/runtime.md's misses (every
     target, as not measured, while the bench has not run)."""
     text = unmet.PATH.read_text()
-    begin, end = unmet.markers(bench.SECTION)
+    begin, end = unmet.markers(runtime.SECTION)
     section = text[text.index(begin):text.index(end)]
     rows = [r for r in unmet.parse(unmet.PATH) if r.line() in section]
-    assert rows == bench.rows_of_report()
+    assert rows == runtime.rows_of_report()
 
 
 def test_the_report_is_not_a_file_the_build_must_reproduce():
@@ -115,5 +115,5 @@ def test_the_timed_shell_logs_each_recipe_line_and_keeps_its_exit_code(tmp_path)
 
 
 def test_too_few_cpus_is_named():
-    with pytest.raises(bench.BenchError, match="runs on 4096 CPUs"):
-        bench.cpus_for(4096)
+    with pytest.raises(runtime.BenchError, match="runs on 4096 CPUs"):
+        runtime.cpus_for(4096)
