@@ -51,7 +51,6 @@ STAGES: tuple[tuple[str, str], ...] = (
     (r"^build/wt(272|333)/pex/", "extraction with parasitics"),
     (r"^build/wt(272|333)/signoff/array/", "sign-off: arrays (Magic, KLayout)"),
     (r"^build/wt(272|333)/signoff/[^/]+/(\w+)\.json$", "sign-off: {2}"),
-    (r"^build/kit_widths\.json$", "sign-off: kit cell widths (for XOR)"),
     (r"^build/gen/reports/signoff\.md$", "sign-off report"),
     (r"^verify$", "sign-off verdict (make verify)"),
     (r"^build/gen/reports/dco\.md$", "DCO proof"),
@@ -199,6 +198,11 @@ def clone(work: Path) -> Path:
     return tree
 
 
+PROGRESS = re.compile(r"^\[(retarget|block|synth|pin_access)\] |^\[liberty\] .* done in "
+                      r"|^(sizing|dco|tdc|logic): |^\d+ (passed|failed)")
+"""Lines of the run worth showing as it goes: which cell and which step (all of it is in the log)."""
+
+
 def run_make(tree: Path, jobs: int, cpus: set[int], log: Path) -> dict:
     """`make -j<jobs> test` in the clone, every recipe line timed; the whole run's wall and CPU."""
     home = tree.parent / "home"
@@ -211,8 +215,13 @@ def run_make(tree: Path, jobs: int, cpus: set[int], log: Path) -> dict:
     print(f"[bench] {' '.join(cmd[:3])} in {tree} on CPUs {sorted(cpus)}; output in {log}", flush=True)
     t0 = time.time()
     with open(log, "w") as out:
-        p = subprocess.Popen(cmd, cwd=tree, env=env, stdin=subprocess.DEVNULL, stdout=out,
-                             stderr=subprocess.STDOUT, preexec_fn=lambda: os.sched_setaffinity(0, cpus))
+        p = subprocess.Popen(cmd, cwd=tree, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True,
+                             preexec_fn=lambda: os.sched_setaffinity(0, cpus))
+        for line in p.stdout:           # all of it to the log; the tools' progress lines to us
+            out.write(line)
+            if PROGRESS.match(line):
+                print(f"[bench {clock(time.time() - t0)}] {line.rstrip()}", flush=True)
         _, status, use = os.wait4(p.pid, 0)
     t1 = time.time()
     rc = os.waitstatus_to_exitcode(status)
