@@ -92,40 +92,36 @@ def test_every_flow_config_fixes_seed_threads_and_route_iterations(config):
     assert R.flow_config_problems(config) == []
 
 
-def _blocks_copy(tmp_path):
+def planted(tmp_path, old: str, new: str) -> list[str]:
+    """The demo config's problems after blocks/flow.mk, in a copy of blocks/, had `old` replaced."""
     shutil.copytree(ROOT / "blocks", tmp_path / "blocks")
-    return tmp_path / "blocks" / "demo" / "config.mk"
+    flow = tmp_path / "blocks" / "flow.mk"
+    assert old in flow.read_text()
+    flow.write_text(flow.read_text().replace(old, new))
+    return R.flow_config_problems(tmp_path / "blocks" / "demo" / "config.mk", tmp_path)
 
 
 def test_a_flow_config_without_the_seed_is_refused(tmp_path):
-    cfg = _blocks_copy(tmp_path)
-    flow = tmp_path / "blocks" / "flow.mk"
-    flow.write_text(flow.read_text().replace("export OR_SEED", "# export OR_SEED"))
-    found = R.flow_config_problems(cfg, tmp_path)
+    found = planted(tmp_path, "export OR_SEED", "# export OR_SEED")
     assert len(found) == 1 and "OR_SEED is not set" in found[0], found
 
 
 def test_a_flow_config_without_flow_mk_is_refused(tmp_path):
-    cfg = _blocks_copy(tmp_path)
+    shutil.copytree(ROOT / "blocks", tmp_path / "blocks")
+    cfg = tmp_path / "blocks" / "demo" / "config.mk"
     cfg.write_text(cfg.read_text().replace("include $(WITRACK_ROOT)/blocks/flow.mk\n", ""))
     found = R.flow_config_problems(cfg, tmp_path)
     assert sorted(f.split(": ")[1].split()[0] for f in found) == sorted(R.FLOW_SETTINGS), found
 
 
 def test_threads_taken_from_the_machine_are_refused(tmp_path):
-    cfg = _blocks_copy(tmp_path)
-    flow = tmp_path / "blocks" / "flow.mk"
-    flow.write_text(flow.read_text().replace("export NUM_CORES = 2", "export NUM_CORES = $(shell nproc)"))
-    found = R.flow_config_problems(cfg, tmp_path)
+    found = planted(tmp_path, "export NUM_CORES = 2", "export NUM_CORES = $(shell nproc)")
     assert len(found) == 1 and "NUM_CORES = '$(shell nproc)'" in found[0], found
 
 
 def test_threads_from_the_environment_are_refused(tmp_path, monkeypatch):
-    cfg = _blocks_copy(tmp_path)
-    flow = tmp_path / "blocks" / "flow.mk"
-    flow.write_text(flow.read_text().replace("export NUM_CORES = 2", ""))
     monkeypatch.setenv("NUM_CORES", "2")
-    found = R.flow_config_problems(cfg, tmp_path)
+    found = planted(tmp_path, "export NUM_CORES = 2", "")
     assert len(found) == 1 and "origin: environment" in found[0], found
 
 
