@@ -262,7 +262,7 @@ def report(run: dict, head: str) -> str:
     ok = verdicts(run)
     L = ["# Runtime of the whole check", "",
          f"Written by `make bench` (witrack/runtime.py) from a clean clone of {head}: `make -j{run['jobs']} test`, "
-         f"the run held to {run['cpus']} CPUs of a {run['machine']} (so `nproc` is {run['cpus']}), HOME empty. "
+         f"the run held to {run['cpus']} CPUs of the machine (processor: {run['machine']}; `nproc` is {run['cpus']}), HOME empty. "
          "Wall and CPU seconds of every recipe line, as make ran it (witrack/timed_shell.py). "
          "Nothing here is asserted by a test; a target not met is a row of reports/unmet.md.", "",
          f"Whole run: **{clock(run['wall'])}** wall, {clock(run['cpu'])} CPU "
@@ -294,7 +294,7 @@ def machine() -> str:
         m = re.search(r"^model name\s*:\s*(.+)$", Path("/proc/cpuinfo").read_text(), re.M)
     except OSError:
         m = None
-    return f"{m.group(1).strip() if m else platform.processor() or 'unknown processor'} machine"
+    return m.group(1).strip() if m else platform.processor() or "unknown"
 
 
 def main(argv: list[str] | None = None) -> int:

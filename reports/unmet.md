@@ -52,8 +52,5 @@ from `make bench` (reports/runtime.md); no test measures time.
 <!-- begin generated: bench -->
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
-| 18 | whole check: `make test` from a clean clone, 2 jobs on 2 cores | <= 1 h 00 min | not measured: `make bench` has not run on this tree | `make bench` |
-| 18 | sizing study (docs/sizing.md) | <= 1 min 00 s | not measured: `make bench` has not run on this tree | `make bench` |
-| 18 | TDC proof, both corners (reports/tdc.md) | <= 3 min 00 s | not measured: `make bench` has not run on this tree | `make bench` |
-| 18 | retarget of every cell to wt333 (one run) | <= 20.0 s | not measured: `make bench` has not run on this tree | `make bench` |
+| 18 | whole check: `make test` from a clean clone, 2 jobs on 2 cores | <= 1 h 00 min | 1 h 07 min | reports/runtime.md (`make bench`) |
 <!-- end generated: bench -->
