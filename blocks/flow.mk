@@ -1,5 +1,5 @@
 # What every ORFS run of witrack fixes, so that a run repeats on any machine: included by every
-# design config (blocks/*/config*.mk); witrack/flowcfg.py and tests/test_flowcfg.py check that each
+# design config (blocks/*/config*.mk); witrack/repeatable.py and tests/test_repeatable.py check that each
 # config, as ORFS reads it, sets these to whole numbers.
 # - OR_SEED: the flow's one seed (detailed routing's); without it the router's choice is its own.
 # - NUM_CORES: the flow's thread count. ORFS takes `nproc` when it is unset, so the same block

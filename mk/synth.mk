@@ -1,7 +1,7 @@
 # The synthesized block (blocks/tdcro, issue 12): Yosys/ABC + ORFS on sky130hs with the wt333
 # cells and with the kit's sky130_fd_sc_hs, two flow runs each (stated clock, clock search),
 # the wt333 block's sign-off, reports/synthesis.md and the synthesis rows of reports/unmet.md.
-SYNTH_SRC := $(wildcard blocks/tdcro/*) blocks/wt333.mk blocks/antenna.tcl verilog/maps/wt333_adders.v witrack/synth.py witrack/block.py
+SYNTH_SRC := $(wildcard blocks/tdcro/*) blocks/wt333.mk blocks/flow.mk blocks/antenna.tcl verilog/maps/wt333_adders.v witrack/synth.py witrack/block.py
 
 .PHONY: synth
 synth: $(G)/reports/synthesis.md

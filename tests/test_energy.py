@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from witrack import ROOT, cells as cells_mod
+from witrack import ROOT, cells as cells_mod, kit
 from witrack.characterise import energy, energy_report as er, floors
 from witrack.committed import gen_path
 from witrack.characterise import pex_netlist
@@ -57,7 +57,7 @@ def test_two_switching_outputs_take_both_loads_off():
 
 def test_every_logic_cell_has_all_columns_at_both_corners(res):
     text = gen_path("reports/energy.md").read_text()
-    hs_ss = er.kit_lib("hs", energy.CORNERS["ss"].kit)
+    hs_ss = kit.liberty("hs", energy.CORNERS["ss"].kit)
     assert not hs_ss.exists(), f"{hs_ss} exists now: report the hs column at ss"
     for corner in er.REPORT_CORNERS:
         sec = text.split(f"## {corner}:")[1].split("\n## ")[0]

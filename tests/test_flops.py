@@ -12,7 +12,7 @@ import pytest
 
 from witrack import ROOT, cells, liberty
 from witrack.committed import gen_path
-from witrack.characterise.energy_report import kit_lib
+from witrack.kit import liberty as kit_lib
 
 CORNER = "tt_025C_1v80"
 OURS = gen_path(f"lib/wt333__{CORNER}.lib")

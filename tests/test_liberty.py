@@ -485,7 +485,7 @@ def test_leakage_floor_catches_residue_written_as_a_figure():
 
 
 # ---- power -------------------------------------------------------------------------------------
-KIT_HS = kit.platform("sky130hs") / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
+KIT_HS = kit.liberty("hs", "tt_025C_1v80")
 
 
 def power_rows(text: str):

@@ -16,7 +16,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -31,7 +30,7 @@ from witrack.committed import gen_path
 from witrack import ROOT, cli, kit
 from witrack.signoff import klayout_drc, lvs as netgen, magic
 from witrack.signoff.result import run, write_json
-from witrack.signoff.tools import ToolError, require
+from witrack.signoff.tools import ToolError, make_env, require
 
 LIB = "wt333"
 PLATFORM = "sky130hs"
@@ -105,7 +104,7 @@ def flow(lib: Path, run_: Run = DEMO, make_vars: list[str] | None = None) -> dic
     `make_vars` are the make variables the config reads (default: the wt333 binding of `lib`).
 
     The seed, the thread count and the router's iteration limit come from the design config
-    (blocks/flow.mk, which every config includes; witrack.flowcfg checks it), never from this
+    (blocks/flow.mk, which every config includes; witrack.repeatable checks it), never from this
     machine: a run repeats on any machine, and a stage that does not converge ends at its
     iteration count rather than at a time limit."""
     if not lib.exists():
@@ -117,9 +116,7 @@ def flow(lib: Path, run_: Run = DEMO, make_vars: list[str] | None = None) -> dic
     base = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={run_.config}",
             f"WORK_HOME={run_.work}",
             *(orfs_env(lib, run_.out) if make_vars is None else make_vars)]
-    # ORFS must not join our make's jobserver: inherited MAKEFLAGS run its stage targets in
-    # parallel, and a stage then asks for a file its own previous step has not written yet
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env = make_env()
     times: dict[str, float] = {}
     for stage in STAGES:
         log(f"ORFS {stage} ...")

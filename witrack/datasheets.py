@@ -52,8 +52,6 @@ def lef_size(cell: str, root: Path = ROOT) -> tuple[float, float]:
     return float(s.group(1)), float(s.group(2))
 
 
-
-
 @functools.lru_cache(maxsize=None)
 def lef_text(path: Path) -> str:
     return path.read_text()
@@ -367,7 +365,7 @@ def page(cell: str, libs: dict[str, Path], energy_res: dict) -> str:
           "| | width (um) | leakage tt (pW) |", "|---|---|---|",
           f"| {LIB}__{cell} | {fmt(w, 3)} | " +
           _our_leak(groups["tt_025C_1v80"], heads["tt_025C_1v80"]) + " |"]
-    for fam in ("hd", "hs"):
+    for fam in kit.FAMILIES:
         path = kit.liberty(fam, "tt_025C_1v80")
         try:
             kg = liberty.read_cell(path, f"sky130_fd_sc_{fam}__{twin}")

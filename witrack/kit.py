@@ -11,7 +11,6 @@ import os
 from pathlib import Path
 
 from witrack import cli
-
 from witrack.signoff.tools import ToolError
 
 VARIABLES = {"PDK_ROOT": "the process kits (sky130A beneath it)",

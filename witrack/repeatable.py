@@ -23,7 +23,8 @@ import sys
 from collections.abc import Iterable
 from pathlib import Path
 
-from witrack import ROOT, kit
+from witrack import ROOT, cli, kit
+from witrack.signoff.tools import make_env
 
 # spelt so that this file holds no match of its own patterns
 TIME_LIMIT = re.compile(r"\btime[o]ut\b|\bTime[o]utExpired\b", re.I)
@@ -104,8 +105,7 @@ def flow_settings(config: Path, root: Path = ROOT) -> dict[str, tuple[str, str, 
     probe = "".join(f"$(info {v}|$(origin {v})|$(value {v})|$({v}))" for v in FLOW_SETTINGS)
     p = subprocess.run(["make", "--no-print-directory", "-s", "-f", str(config), "-f", "-",
                         f"WITRACK_ROOT={root}", "witrack-probe"], input=probe + "\nwitrack-probe: ;\n",
-                       capture_output=True, text=True,
-                       env={k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")})
+                       capture_output=True, text=True, env=make_env())
     if p.returncode != 0:
         raise ValueError(f"{config}: make cannot read it: {p.stderr.strip()}")
     return {m[0]: (m[1], m[2].strip(), m[3].strip())
@@ -161,4 +161,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli.run(main)

@@ -30,6 +30,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from witrack import ROOT, WitrackError, cli, unmet
+from witrack.signoff.tools import make_env
 
 WORK = ROOT / "build" / "bench"
 REPORT = ROOT / "reports" / "runtime.md"
@@ -188,8 +189,7 @@ def cpus_for(n: int) -> set[int]:
 
 
 def clone(work: Path) -> Path:
-    """A fresh clone of the committed tree (what CI checks), with the shared folder beside it
-    as CI lays it."""
+    """A fresh clone of the committed tree (what CI checks): no build/, no .venv."""
     shutil.rmtree(work, ignore_errors=True)
     tree = work / "tree"
     tree.parent.mkdir(parents=True)
@@ -207,8 +207,7 @@ def run_make(tree: Path, jobs: int, cpus: set[int], log: Path) -> dict:
     """`make -j<jobs> test` in the clone, every recipe line timed; the whole run's wall and CPU."""
     home = tree.parent / "home"
     home.mkdir()
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    env["HOME"] = str(home)
+    env = {**make_env(), "HOME": str(home)}
     timings = tree.parent / "recipes.jsonl"
     flags = f"-I -S {ROOT / 'witrack' / 'timed_shell.py'} {timings} target=$@ -ec"
     cmd = ["make", f"-j{jobs}", "test", f"SHELL={sys.executable}", f".SHELLFLAGS={flags}"]
@@ -251,8 +250,8 @@ def test_files(tree: Path) -> list[dict]:
     xml = tree / "build" / "test" / "junit.xml"
     per: dict[str, list[float]] = {}
     for case in ET.parse(xml).getroot().iter("testcase"):
-        f = case.get("classname", "").split(".")[1] if "." in case.get("classname", "") else case.get("classname", "")
-        per.setdefault(f, []).append(float(case.get("time", 0)))
+        module = case.get("classname", "").rpartition(".")[2]      # tests.test_x -> test_x
+        per.setdefault(module, []).append(float(case.get("time", 0)))
     return sorted(({"file": f"tests/{k}.py", "tests": len(v), "wall": sum(v)} for k, v in per.items()),
                   key=lambda r: -r["wall"])
 

@@ -72,7 +72,7 @@ class Flavour:
 
 def kit_lib(corner: str) -> Path | None:
     """The kit hs Liberty of a corner in the platform, None if the platform has none."""
-    p = kit.platform(block.PLATFORM) / "lib" / f"sky130_fd_sc_hs__{corner}.lib"
+    p = kit.liberty("hs", corner)
     return p if p.exists() else None
 
 

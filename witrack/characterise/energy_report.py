@@ -21,13 +21,6 @@ LIBS = ("wt272", "wt333")
 REPORT_CORNERS = ("tt", "ss")          # matched with the kit; ss18 is ours only
 FAIR_RATIO = 1.5                        # wt333 / wt272 energy must lie in [1/F, F] (same devices)
 
-def kit_lib(family: str, corner: str) -> Path:
-    """The kit Liberty of a family (hd, hs) at a kit corner name, where witrack.kit finds it (hs
-    only in ORFS's sky130hs platform). The file need not exist: hs ships tt corners only, and
-    kit_figure then gives n/a."""
-    return kit.liberty(family, corner)
-
-
 @dataclass
 class KitFigure:
     rise: float          # J, the kit internal_power at the matched slew/load (output rising)
@@ -46,7 +39,7 @@ def kit_figure(cell: str, family: str, corner: str, arc: dict) -> KitFigure | No
     the same input edge (arc["others"]: HA_1's and FA_1's SUM with COUT), their internal_power
     for that edge is added: an STA tool adds up every switching output's figure, and our
     measurement holds the whole event."""
-    path = kit_lib(family, corner)
+    path = kit.liberty(family, corner)
     if not path.exists() or cells_mod.kit_name(cell) is None:
         return None
     head = liberty.read_header(path)
