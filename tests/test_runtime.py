@@ -74,11 +74,26 @@ def test_the_report_gives_back_the_rows_it_was_written_with(tmp_path):
 def test_the_unmet_list_holds_what_the_committed_runtime_report_says():
     """The bench section of reports/unmet.md is the committed reports/runtime.md's misses (every
     target, as not measured, while the bench has not run)."""
+    assert runtime.section_rows() == runtime.rows_of_report()
+
+
+def test_a_bench_row_added_by_hand_or_a_report_that_disagrees_is_seen(tmp_path):
+    """The comparison above fails on each side: a row written into the section by hand, and a
+    report whose verdict on a target is turned over; with no report at all, every target is owed
+    as not measured."""
+    begin, _ = unmet.markers(runtime.SECTION)
+    forged = unmet.Row("18", "nokit", "<= 1.0 s", "2.0 s", "hand")
+    listed = tmp_path / "unmet.md"
     text = unmet.PATH.read_text()
-    begin, end = unmet.markers(runtime.SECTION)
-    section = text[text.index(begin):text.index(end)]
-    rows = [r for r in unmet.parse(unmet.PATH) if r.line() in section]
-    assert rows == runtime.rows_of_report()
+    listed.write_text(text.replace(begin + "\n" + unmet.HEADER, begin + "\n" + unmet.HEADER + "\n" + forged.line()))
+    assert runtime.section_rows(listed) == [forged, *runtime.section_rows()] != runtime.rows_of_report()
+    report = tmp_path / "runtime.md"
+    lines = runtime.REPORT.read_text().splitlines()
+    k = next(n for n, l in enumerate(lines) if l.startswith(f"| {runtime.TARGETS[0].figure} |"))
+    lines[k] = lines[k].replace("| no |", "| YES |").replace("| yes |", "| no |").replace("| YES |", "| yes |")
+    report.write_text("\n".join(lines) + "\n")
+    assert runtime.rows_of_report(report) != runtime.rows_of_report() == runtime.section_rows()
+    assert runtime.rows_of_report(tmp_path / "nokit.md") == runtime.unmet_rows(None)
 
 
 def test_the_report_is_not_a_file_the_build_must_reproduce():

@@ -170,6 +170,14 @@ def rows_of_report(path: Path = REPORT) -> list[unmet.Row]:
     return rows
 
 
+def section_rows(path: Path = unmet.PATH) -> list[unmet.Row]:
+    """The rows of the bench section of an unmet list, as they stand in it."""
+    text = path.read_text()
+    begin, end = unmet.markers(SECTION)
+    section = text[text.index(begin):text.index(end)]
+    return [r for r in unmet.parse(path) if r.line() in section]
+
+
 def clock(s: float) -> str:
     """Seconds as the report shows them: '42.0 s', '3 min 05 s', '1 h 02 min'."""
     if s < 60:

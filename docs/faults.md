@@ -62,6 +62,7 @@ command.
 | a deck without `num_threads=1`, an ngspice command that reads `.spiceinit` | `make test` | deck kind / command | `tests/test_ngspice_runs.py` |
 | an unknown cell, a rule that is no number, a kit folder that is not there, an unset $PDK_ROOT, a missing tool | the command itself: one line, exit 1 | cause, file and line | `tests/test_cli.py` |
 | a speed target missed by `make bench`, 0.1 s past its limit | `make bench` writes a row of `reports/unmet.md`; `make release` refuses | figure, target, measured | `tests/test_runtime.py::test_each_target_is_met_at_its_limit_and_missed_just_past_it` |
+| a row written by hand into the bench section of `reports/unmet.md`; a `reports/runtime.md` whose verdict disagrees with the section | `make test` | the differing rows | `tests/test_runtime.py::test_a_bench_row_added_by_hand_or_a_report_that_disagrees_is_seen` |
 
 ## Cells and sign-off (earlier issues)
 
