@@ -204,10 +204,10 @@ def write_report(results: list[Result], src: Template, tgt: Template, out: Path)
     for r in results:
         naive = tgt.width(tgt.sites_for(r.source_width))
         twin = kit_name(r.cell.split('__', 1)[1])
-        kit = "-" if twin is None else f"sky130_fd_sc_hs__{twin}"
-        kw = kit_width(kit, lef) if twin is not None and lef.exists() else None
+        hs_cell = "-" if twin is None else f"sky130_fd_sc_hs__{twin}"
+        kw = kit_width(hs_cell, lef) if twin is not None and lef.exists() else None
         rows.append(f"| {r.cell} | {r.source_width:.2f} | {src.sites_for(r.source_width)} | {naive:.2f} | "
-                    f"{tgt.width(r.sites):.2f} ({r.raw_width:.3f}) | {r.sites} | {kit} | {'-' if kw is None else f'{kw:.2f}'} |")
+                    f"{tgt.width(r.sites):.2f} ({r.raw_width:.3f}) | {r.sites} | {hs_cell} | {'-' if kw is None else f'{kw:.2f}'} |")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(rows) + "\n")
     return out

@@ -43,8 +43,8 @@ def kit_figure(cell: str, family: str, corner: str, arc: dict) -> KitFigure | No
     if not path.exists() or cells_mod.kit_name(cell) is None:
         return None
     head = liberty.read_header(path)
-    kit = f"sky130_fd_sc_{family}__{cells_mod.kit_name(cell)}"
-    g = liberty.read_cell(path, kit)
+    twin = f"sky130_fd_sc_{family}__{cells_mod.kit_name(cell)}"
+    g = liberty.read_cell(path, twin)
     pin, side = arc["pin"], arc["side"]
     lo = float(head.attrs["slew_lower_threshold_pct_rise"])
     hi = float(head.attrs["slew_upper_threshold_pct_rise"])
@@ -72,7 +72,7 @@ def kit_figure(cell: str, family: str, corner: str, arc: dict) -> KitFigure | No
         groups = [ip for ip in g.get("pin", out).all("internal_power")
                   if ip.attrs.get("related_pin") == pin]
         if not groups:
-            raise KeyError(f"{kit}: no internal_power of {out} related to {pin}")
+            raise KeyError(f"{twin}: no internal_power of {out} related to {pin}")
         chosen = [ip for ip in groups if matches(ip)] or groups
         vs = [liberty.table(t, head).at(input_transition_time=slew_ns,
                                         total_output_net_capacitance=load_u)
@@ -88,7 +88,7 @@ def kit_figure(cell: str, family: str, corner: str, arc: dict) -> KitFigure | No
     fall = sum(power(o, "fall_power" if same else "rise_power") for o, same in outs.items())
     leak_unit = _unit(head.attrs["leakage_power_unit"])
     return KitFigure(rise, fall, float(g.attrs["cell_leakage_power"]) * leak_unit,
-                     f"{kit} {' + '.join(sources)}")
+                     f"{twin} {' + '.join(sources)}")
 
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
