@@ -1,2 +1,2 @@
-# DCO and TDC proofs run at the Liberty corners named in witrack/characterise/corners.py
-$(G)/reports/dco.md $(G)/reports/tdc.md: witrack/characterise/corners.py
+# DCO and TDC proofs run at the Liberty corners named in witrack/characterise/engine/corners.py
+$(G)/reports/dco.md $(G)/reports/tdc.md: witrack/characterise/engine/corners.py

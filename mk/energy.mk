@@ -6,7 +6,7 @@
 # TIEHI/TIELO (a constant); the report generator checks this list against the cell scripts
 ENERGY_CELLS   := $(sort $(basename $(notdir $(shell grep -LE '^FUNCTION = \{(\}|"\w+": "[01]"\})' $(filter-out cells/_%,$(wildcard cells/*.py))))))
 ENERGY_CORNERS := tt ss ss18
-ENERGY_SRC     := witrack/characterise/energy.py $(NGSPICE) witrack/characterise/flop.py witrack/characterise/sizing.py witrack/cells.py
+ENERGY_SRC     := witrack/characterise/proofs/energy.py $(NGSPICE) witrack/characterise/engine/flop.py witrack/characterise/proofs/sizing.py witrack/cells.py
 ENERGY_RESULTS := $(foreach l,$(LIBS),$(foreach k,$(ENERGY_CORNERS),$(foreach c,$(ENERGY_CELLS),build/energy/$(l)/$(k)/$(c).json)))
 
 .PHONY: energy
@@ -18,12 +18,12 @@ build/$(SRC)/pex/$(SRC)__%.spice: build/$(SRC)/gds/$(SRC)__%.gds $(SIGNOFF)
 define ENERGYRULE
 build/energy/$(1)/$(2)/%.json: build/$(1)/pex/$(1)__%.spice cells/%.py $(ENERGY_SRC) | $(STAMP)
 	@mkdir -p $$(@D)
-	$$(PY) -m witrack.characterise.energy run --lib $(1) --cell $$* --corner $(2) --out $$@
+	$$(PY) -m witrack.characterise.proofs.energy run --lib $(1) --cell $$* --corner $(2) --out $$@
 endef
 $(foreach l,$(LIBS),$(foreach k,$(ENERGY_CORNERS),$(eval $(call ENERGYRULE,$(l),$(k)))))
 
-$(G)/reports/energy.md: $(ENERGY_RESULTS) witrack/characterise/energy_report.py witrack/liberty.py
-	$(PY) -m witrack.characterise.energy_report --out $@
+$(G)/reports/energy.md: $(ENERGY_RESULTS) witrack/characterise/proofs/energy_report.py witrack/liberty.py
+	$(PY) -m witrack.characterise.proofs.energy_report --out $@
 
 energy: $(G)/reports/energy.md
 all: energy
@@ -41,6 +41,6 @@ DS_LIBS  := $(foreach k,tt_025C_1v80 ss_100C_1v60,$(G)/lib/$(TGT)__$(k).lib)
 .PHONY: datasheets
 datasheets: $(DS_FILES)
 $(DS_FILES) &: $(DS_LIBS) $(G)/lef/$(TGT).lef $(G)/lef/$(TGT)_site.lef $(ENERGY_RESULTS) $(call gds,$(TGT)) \
-               witrack/datasheets.py witrack/figures.py witrack/liberty.py witrack/characterise/energy_report.py
+               witrack/datasheets.py witrack/figures.py witrack/liberty.py witrack/characterise/proofs/energy_report.py
 	$(PY) -m witrack.datasheets
 all: datasheets

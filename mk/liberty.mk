@@ -1,5 +1,5 @@
 # Liberty of the wt333 library at the kit corners tt_025C_1v80 and ss_100C_1v60, characterised
-# with ngspice on the extracted netlists (witrack/characterise/liberty.py). One run writes both
+# with ngspice on the extracted netlists (witrack/characterise/liberty/characterise.py). One run writes both
 # corners; inside it (cell, corner) jobs run in a process pool of min(nproc, make -jN,
 # $WITRACK_JOBS) workers. The Verilog, the datasheets and the blocks read these fresh files;
 # lib/ holds the committed copies (`make update` refreshes them after a deliberate change, and

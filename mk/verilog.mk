@@ -14,14 +14,14 @@ $(G)/verilog/$(TGT).v: $(VERILOG_LIBERTY) witrack/verilog.py witrack/liberty.py 
 
 # a logic mismatch still writes its JSON (and fails in the report's test); a tool error fails here
 define LOGICRULE
-build/logic/$(1)/%.json: build/$(TGT)/pex/$(TGT)__%.spice $(G)/verilog/$(TGT).v witrack/characterise/logic.py witrack/characterise/flop.py $(NGSPICE) witrack/verilog.py cells/%.py cells/%.cdl | $(STAMP)
-	$$(PY) -m witrack.characterise.logic run --cell $$* --corner $(1)
+build/logic/$(1)/%.json: build/$(TGT)/pex/$(TGT)__%.spice $(G)/verilog/$(TGT).v witrack/characterise/proofs/logic.py witrack/characterise/engine/flop.py $(NGSPICE) witrack/verilog.py cells/%.py cells/%.cdl | $(STAMP)
+	$$(PY) -m witrack.characterise.proofs.logic run --cell $$* --corner $(1)
 endef
 $(foreach k,$(LOGIC_CORNERS),$(eval $(call LOGICRULE,$(k))))
 
 logic: $(G)/reports/logic.md
 $(G)/reports/logic.md: $(LOGIC_JSON)
-	$(PY) -m witrack.characterise.logic report --out $@
+	$(PY) -m witrack.characterise.proofs.logic report --out $@
 
 all: $(G)/verilog/$(TGT).v $(G)/reports/logic.md
 test: $(G)/reports/logic.md

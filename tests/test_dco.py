@@ -1,4 +1,4 @@
-"""DCO proof (witrack.characterise.dco): ring of extracted wt333 cells, every code at the Liberty
+"""DCO proof (witrack.characterise.proofs.dco): ring of extracted wt333 cells, every code at the Liberty
 corners tt_025C_1v80 and ss_100C_1v60, each step larger than twice the measured simulation noise.
 
 Uses build/dco/results.json when it is newer than dco.py, sizing.py and the extracted netlists it
@@ -7,7 +7,7 @@ simulates; otherwise runs ngspice (both corners, ~minutes)."""
 import pytest
 
 from witrack.characterise import dco as D
-from witrack.characterise.corners import SS, TT, pvt
+from witrack.characterise.engine.corners import SS, TT, pvt
 
 @pytest.fixture(scope="module")
 def data():

@@ -1,4 +1,4 @@
-"""Floors of the checks on simulated figures (witrack.characterise.floors) and the checks that
+"""Floors of the checks on simulated figures (witrack.characterise.engine.floors) and the checks that
 use them (bench.leakages, seqbench.held).
 
 The leakage floor is gmin x VDD / 2, taken from the deck's own option line and the corner's

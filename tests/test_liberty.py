@@ -33,9 +33,9 @@ from witrack import ROOT, kit
 from witrack.committed import gen_path
 from witrack import cells as cells_mod
 from witrack.characterise import bench, floors, pex_netlist, pex_ports, seqbench
-from witrack.characterise.flop import parse
+from witrack.characterise.engine.flop import parse
 from witrack.characterise.liberty import pins as char_pins
-from witrack.characterise.sizing import spice_setup
+from witrack.characterise.proofs.sizing import spice_setup
 
 LIB = "wt333"
 CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "ss_100C_1v60": ("ss", 1.6, 100)}

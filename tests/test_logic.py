@@ -1,4 +1,4 @@
-"""Extracted-vs-Verilog logic check (witrack.characterise.logic).
+"""Extracted-vs-Verilog logic check (witrack.characterise.proofs.logic).
 
 The full check (every cell at tt and ss) is run by make (build/logic/<corner>/<cell>.json, target
 reports/logic.md); these tests read its results and plant faults into copies of the views: each
@@ -67,7 +67,7 @@ def test_flop_sequences_follow_the_flop_dict():
     seq = L.vectors("dff_1")
     assert [n for _, n in seq].count(L.UNKNOWN) == 1 and seq[0][1] == L.UNKNOWN
     assert seq[1][1] == "capture 1" and seq[1][0]["CLK"] == 1
-    from witrack.characterise.flop import parse
+    from witrack.characterise.engine.flop import parse
     fl = parse({"clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"}, ["CLK", "D", "DE"])
     steps = L.flop_sequence(fl)
     assert L.one_change_per_step([v for v, _ in steps])

@@ -1,4 +1,4 @@
-"""The FET and diode model loading (witrack.characterise.sizing.spice_setup) simulates exactly like the
+"""The FET and diode model loading (witrack.characterise.proofs.sizing.spice_setup) simulates exactly like the
 kit's whole `.lib sky130.lib.spice <section>`: every bench relies on it."""
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from witrack.characterise import pex_netlist, pex_ports
-from witrack.characterise.sizing import spice_setup, pdk_lib
+from witrack.characterise.proofs.sizing import spice_setup, pdk_lib
 
 LIB = "wt333"
 

@@ -3,7 +3,7 @@
 - Every kind of deck the build writes (listed by name in DECK_KINDS, each with the place its
   module writes it under build/: one folder per parallel job) exists after `make generated`, and
   every such deck holds `.options num_threads=1`; so do the decks the tests write themselves.
-- witrack/ starts ngspice only through witrack/characterise/ngspice.py (a scan of the sources:
+- witrack/ starts ngspice only through witrack/characterise/engine/ngspice.py (a scan of the sources:
   no other file names the executable or passes ngspice to a subprocess), whose command line is
   `ngspice -n -b <deck>` with stdin closed; the tests' own ngspice command lines carry `-n` and
   close stdin too.
@@ -25,7 +25,7 @@ import pytest
 
 from witrack import ROOT
 from witrack.characterise import ngspice
-from witrack.characterise.sizing import spice_setup
+from witrack.characterise.proofs.sizing import spice_setup
 
 BUILD = ROOT / "build"
 MODULE = ROOT / "witrack" / "characterise" / "ngspice.py"

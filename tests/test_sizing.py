@@ -1,4 +1,4 @@
-"""Device-sizing study (witrack.characterise.sizing): runs the real ngspice sweep and checks physics."""
+"""Device-sizing study (witrack.characterise.proofs.sizing): runs the real ngspice sweep and checks physics."""
 import re
 from collections import defaultdict
 

@@ -1,4 +1,4 @@
-"""TDC proof (witrack.characterise.tdc): the ngspice sweep of the extracted 8-tap line at
+"""TDC proof (witrack.characterise.proofs.tdc): the ngspice sweep of the extracted 8-tap line at
 tt_025C_1v80 and ss_100C_1v60 that `make tdc` ran (build/tdc/results.json; rerun here if an input
 is newer), checked for a thermometer code; planted faults must fail the check function."""
 import copy
@@ -6,8 +6,8 @@ import copy
 import pytest
 
 from witrack.characterise import tdc as T
-from witrack.characterise.corners import SS, TT
-from witrack.characterise.floors import printed
+from witrack.characterise.engine.corners import SS, TT
+from witrack.characterise.engine.floors import printed
 
 LIB = "wt333"
 

@@ -267,7 +267,7 @@ def gds_file(cell: str, root: Path = ROOT) -> Path:
 
 def pictures(cell: str, libs: dict[str, Path], root: Path = ROOT) -> dict[str, str]:
     """The page's pictures by file name: the layout, and the delay/energy chart of a logic cell
-    (witrack.characterise.energy.is_logic, the test mk/energy.mk's ENERGY_CELLS makes too, so
+    (witrack.characterise.proofs.energy.is_logic, the test mk/energy.mk's ENERGY_CELLS makes too, so
     that make knows every file this writes)."""
     out = {layout_name(cell): figures.layout_svg(gds_file(cell, root), PX_PER_UM)}
     if energy.is_logic(cell):

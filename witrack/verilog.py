@@ -27,6 +27,8 @@ from pathlib import Path
 
 from witrack.committed import gen_path, committed_path
 from witrack import ROOT, cells as cells_mod, cli
+from witrack.characterise.engine.expr import signal
+from witrack.characterise.engine.ports import cdl_ports
 from witrack.liberty import Group, LibertyError, mid, read, time_unit_ns
 
 POWER = ("VGND", "VNB", "VPB", "VPWR")
@@ -106,24 +108,6 @@ def expr(liberty: str) -> str:
     if i != len(toks):
         raise ValueError(f"function {liberty!r}: trailing {toks[i:]}")
     return v
-
-
-def signal(liberty: str) -> tuple[str, bool]:
-    """A clock/clear/preset expression that must be a pin or its inverse: (pin, active_low)."""
-    m = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*('?)\s*", liberty)
-    if not m or (m.group(1) and m.group(3)):
-        raise ValueError(f"{liberty!r}: only a pin or its inverse is supported here")
-    return m.group(2), bool(m.group(1) or m.group(3))
-
-
-# ---- ports ---------------------------------------------------------------------------------
-def cdl_ports(cell: str) -> list[str]:
-    """Port order of the hand CDL cells/<cell>.cdl."""
-    p = ROOT / "cells" / f"{cell}.cdl"
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", p.read_text(), re.M | re.I)
-    if not m:
-        raise ValueError(f"{p}: no .subckt {cell}")
-    return m.group(1).split()
 
 
 def directions(cell: str, logic: dict, ports: list[str]) -> dict[str, str]:

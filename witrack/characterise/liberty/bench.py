@@ -6,7 +6,7 @@ VPB on it) so its energy is measured alone, its own input source and its own lum
 runs as ngspice decks of at most CHUNK instances (a transient's cost grows faster than its
 instance count); each deck's `.control` block runs one transient and prints `meas` results,
 which `run_deck` parses. The constraint searches (setup, hold, ...) live in
-`witrack.characterise.seqbench`; this module holds the shared pieces and the combinational,
+`witrack.characterise.liberty.seqbench`; this module holds the shared pieces and the combinational,
 tri-state, input-capacitance and leakage benches.
 
 Conventions (written into the Liberty header by `witrack.characterise.liberty`):
@@ -18,8 +18,8 @@ Conventions (written into the Liberty header by `witrack.characterise.liberty`):
   load's C * VDD^2 once); a rising output's entry is therefore about +C VDD^2 / 2, a falling
   one's about -C VDD^2 / 2;
 - every energy window ends only after the edge has settled (`settle_meas`, `settled`): an
-  output not within SETTLE x VDD of its rail at the window's end, or a VPWR energy over the
-  window's last quarter above SETTLE x the instance's (the sum over its edges; an internal node
+  output not within S.settle x VDD of its rail at the window's end, or a VPWR energy over the
+  window's last quarter above S.settle x the instance's (the sum over its edges; an internal node
   or the output still charging), raises MissingMeasurement and the cell is rerun with longer
   windows;
 - input-pin energy (`inpower_deck`): per input pin and per state of the other inputs in which
@@ -37,34 +37,19 @@ from pathlib import Path
 from typing import Callable
 
 from witrack import WitrackError
-from witrack.characterise import ngspice, pex_netlist, pex_ports
-from witrack.characterise.floors import energy_floor, leak_floor
-from witrack.characterise.sizing import spice_setup
+from witrack.characterise.engine import ngspice
+from witrack.characterise.engine.corners import Corner
+from witrack.characterise.engine.expr import evaluate, support
+from witrack.characterise.engine.floors import energy_floor, leak_floor
+from witrack.characterise.engine.models import spice_setup
+from witrack.characterise.engine.ports import pex_netlist, pex_ports
+from witrack.characterise.engine.settings import LIBERTY as S
 
 LIB = "wt333"
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 
 
-@dataclass(frozen=True)
-class Corner:
-    """A kit process corner at a voltage and temperature; `name` is the kit's corner name."""
-    name: str
-    section: str      # section of sky130.lib.spice
-    vdd: float        # V
-    temp: float       # C
-    window: float     # s: time allowed per edge (slowest delay + settling, checked by meas)
-
-
-CORNERS = {
-    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 25.0, 3.5e-9),
-    "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 1.60, 100.0, 5e-9),
-}
-
-# 7 input slews (20-80 %, ns) for every cell; 7 loads (pF) for a 1x output, scaled by drive
-SLEWS = (0.01, 0.023, 0.05, 0.11, 0.25, 0.55, 1.2)
-LOADS_1X = (0.0005, 0.0011, 0.0024, 0.0053, 0.0118, 0.0262, 0.058)
 T0 = 0.2e-9           # first input edge starts here
-CAP_SLEW = 2          # input capacitance measured at SLEWS[CAP_SLEW], smallest load
 OPTIONS = ".option nomod klu"
 # leakage runs: gmin 1e-15 S, as in the energy bench (energy.OPTIONS): at ngspice's default
 # 1e-12 S the junction gmin conductances carry more current than the devices leak (TIEHI/TIELO
@@ -75,83 +60,8 @@ LEAK_OPTIONS = ".option nomod klu method=gear gmin=1e-15"
 TSTEP, TMAX = "2p", "5p"  # print step, largest internal step (accuracy check in the report)
 
 
-def ramp(slew_ns: float) -> float:
-    """0-100 % time (s) of a linear ramp whose 20-80 % time is slew_ns."""
-    return slew_ns * 1e-9 / 0.6
-
-
 def fmt(x: float) -> str:
     return f"{x:.6g}"
-
-
-# ---- Boolean functions in Liberty syntax --------------------------------------------------
-_TOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-
-
-def evaluate(expr: str, values: dict[str, int]) -> int:
-    """Value (0/1) of a Liberty expression (! ' & * | + ^, parentheses, constants)."""
-    toks = [t for t in _TOK.findall(expr) if any(t)]
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else ("", "", "")
-
-    def atom() -> int:
-        nonlocal pos
-        name, const, op = peek()
-        pos += 1
-        if op == "!":
-            v = 1 - atom()
-        elif op == "(":
-            v = orx()
-            if peek()[2] != ")":
-                raise ValueError(f"unbalanced parentheses in {expr!r}")
-            pos += 1
-        elif name:
-            if name not in values:
-                raise ValueError(f"{expr!r}: no value for {name}")
-            v = values[name]
-        elif const:
-            v = int(const)
-        else:
-            raise ValueError(f"bad token {op!r} in {expr!r}")
-        while peek()[2] == "'":
-            pos += 1
-            v = 1 - v
-        return v
-
-    def xorx() -> int:
-        nonlocal pos
-        v = atom()
-        while peek()[2] == "^":
-            pos += 1
-            v ^= atom()
-        return v
-
-    def andx() -> int:
-        nonlocal pos
-        v = xorx()
-        while peek()[2] in ("&", "*"):
-            pos += 1
-            v &= xorx()
-        return v
-
-    def orx() -> int:
-        nonlocal pos
-        v = andx()
-        while peek()[2] in ("|", "+"):
-            pos += 1
-            v |= andx()
-        return v
-
-    v = orx()
-    if pos != len(toks):
-        raise ValueError(f"trailing tokens in {expr!r}")
-    return v
-
-
-def support(expr: str) -> list[str]:
-    return sorted({t[0] for t in _TOK.findall(expr) if t[0]})
 
 
 @dataclass(frozen=True)
@@ -310,10 +220,6 @@ def merge(decks: list[Deck], title: str = "all") -> Deck:
     return out
 
 
-# a whole number only: a model warning on stderr once cut a value line in two
-MEAS_RE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)", re.M)
-
-
 def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
     """Run a bench as ngspice decks of at most deck.chunk instances each; return every
     `name = value` they printed. Raises with the log path if ngspice fails."""
@@ -321,21 +227,8 @@ def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
     stem = f"{deck.cell}_{deck.title.replace(' ', '_')}"
     out: dict[str, float] = {}
     for i, parts in enumerate(deck.chunks()):
-        out.update(_run_text(deck.text(parts), workdir / f"{stem}_{i}"))
+        out.update(ngspice.simulate(deck.text(parts), workdir / f"{stem}_{i}"))
     return out
-
-
-def _run_text(text: str, stem: Path) -> dict[str, float]:
-    sp, log = stem.with_suffix(".sp"), stem.with_suffix(".log")
-    # the same deck already run to completion: its log is the result (ngspice is deterministic)
-    if not (sp.exists() and sp.read_text() == text and log.exists()
-            and log.read_text().rstrip().endswith(" done")):
-        sp.write_text(text)
-        with open(log, "w") as fh, open(log.with_suffix(".err"), "w") as fe:
-            rc = ngspice.run(sp, sp.parent, stdout=fh, stderr=fe).returncode
-        if rc != 0:
-            raise RuntimeError(f"ngspice failed (rc={rc}) on {sp}: see {log}")
-    return {k: float(v) for k, v in MEAS_RE.findall(log.read_text())}
 
 
 class MissingMeasurement(WitrackError, RuntimeError):
@@ -350,12 +243,6 @@ def need(m: dict[str, float], key: str, where: str) -> float:
     return m[key]
 
 
-SETTLE = 0.01
-"""A window is long enough when the output ends within this fraction of VDD of its rail and
-the energy drawn from VPWR over the window's last quarter is at most this fraction of the
-instance's (its edges together): what is still to come after the window is then below 1 %."""
-
-
 def settle_meas(k: str, nth: int, out: str | None, t_from: float, t_to: float) -> list[str]:
     """The output's voltage (if any) at the end of window nth [t_from, t_to] of instance k,
     and the energy drawn from VPWR over the window's last quarter (`settled` checks them)."""
@@ -368,8 +255,8 @@ def settle_meas(k: str, nth: int, out: str | None, t_from: float, t_to: float) -
 def settled(m: dict[str, float], deck: "Deck", k: str, nth: int, out_rail: float | None,
             e_keys: list[str], window: float) -> None:
     """Raise MissingMeasurement unless the output of instance k (out_rail given) ends window
-    nth within SETTLE x VDD of that rail and the VPWR energy of the window's last quarter is
-    at most SETTLE x the instance's energy (VDD x the sum of the |charges| `e_keys`: VPWR's
+    nth within S.settle x VDD of that rail and the VPWR energy of the window's last quarter is
+    at most S.settle x the instance's energy (VDD x the sum of the |charges| `e_keys`: VPWR's
     over each of its edges' windows, and an input bench's pin source's: one edge of a pair can
     draw next to nothing from VPWR, a falling output say, while the pair moves the load's
     charge) plus floors.energy_floor of the quarter (ABSTOL x
@@ -380,14 +267,14 @@ def settled(m: dict[str, float], deck: "Deck", k: str, nth: int, out_rail: float
     vdd, where = deck.corner.vdd, deck.where
     if out_rail is not None:
         v = need(m, f"so{nth}_{k}", where)
-        if abs(v - out_rail) > SETTLE * vdd:
+        if abs(v - out_rail) > S.settle * vdd:
             raise MissingMeasurement(f"{where}: {k} edge {nth}: output at {v:.4g} V at the end "
-                                     f"of its window, not within {SETTLE:.0%} of VDD of {out_rail:g} V")
+                                     f"of its window, not within {S.settle:.0%} of VDD of {out_rail:g} V")
     e_all = sum(abs(need(m, e, where)) for e in e_keys)
     e_q = abs(need(m, f"sq{nth}_{k}", where))
-    if e_q > SETTLE * e_all + energy_floor(deck.options, vdd, window / 4) / vdd:
+    if e_q > S.settle * e_all + energy_floor(deck.options, vdd, window / 4) / vdd:
         raise MissingMeasurement(f"{where}: {k} edge {nth}: {e_q * vdd:.3g} J drawn from VPWR "
-                                 f"in the last quarter of the window, more than {SETTLE:.0%} of "
+                                 f"in the last quarter of the window, more than {S.settle:.0%} of "
                                  f"the instance's {e_all * vdd:.3g} J: not settled")
 
 
@@ -432,11 +319,11 @@ def comb_decks(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, 
     for ai, arc in enumerate(arc_list):
         for ci, cond in enumerate(arc.conds):
             d = Deck(cell, corner, f"comb a{ai}c{ci}")
-            for si, s in enumerate(SLEWS):
+            for si, s in enumerate(S.slews):
                 for li, cl in enumerate(loads[arc.out]):
                     k = f"a{ai}c{ci}s{si}l{li}"
                     keys[ai, ci, si, li] = k
-                    r = ramp(s)
+                    r = S.ramp(s)
                     side = {p: ("vhi" if v else "0") for p, v in cond.side}
                     d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
                                f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
@@ -463,7 +350,7 @@ def screen_deck(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str,
     w, vdd = corner.window, corner.vdd
     d = Deck(cell, corner, "screen")
     si, li = SCREEN
-    r = ramp(SLEWS[si])
+    r = S.ramp(S.slews[si])
     for ai, arc in enumerate(arc_list):
         for ci, cond in enumerate(arc.conds):
             k = f"x{ai}c{ci}"
@@ -512,7 +399,7 @@ def comb_tables(m: dict[str, float], deck: Deck, arc: Arc, ai: int, keys: dict,
     out = {}
     for edge in ("rise", "fall"):
         tab = Table([], [], [])
-        for si in range(len(SLEWS)):
+        for si in range(len(S.slews)):
             rd, rt, re_ = [], [], []
             for li, cl in enumerate(loads):
                 vals = []
@@ -553,10 +440,10 @@ def tristate_deck(cell: str, corner: Corner, data: str, en: str, out: str,
     at EN 50 %, the figure is positive by construction and grows with the EN slew."""
     d = Deck(cell, corner, "tristate")
     w, vdd = corner.window, corner.vdd
-    fast = ramp(SLEWS[0])
+    fast = S.ramp(S.slews[0])
     d.body.append(f"Vmid vmid 0 {vdd / 2}")
-    for si, s in enumerate(SLEWS):
-        r = ramp(s)
+    for si, s in enumerate(S.slews):
+        r = S.ramp(s)
         t = [T0 + i * w for i in range(6)]
         for li, cl in enumerate(loads):
             k = f"e{si}l{li}"
@@ -593,11 +480,11 @@ def cap_deck(cell: str, corner: Corner, inputs: list[str], state: dict[str, dict
              outputs: list[str], loads: dict[str, tuple[float, ...]],
              released: dict[str, dict[str, int]] | None = None) -> Deck:
     """One instance per input pin: the pin rises at T0 and falls one window later at
-    SLEWS[CAP_SLEW]; the other inputs sit at state[pin]; outputs carry the smallest load.
+    S.slews[S.cap_slew]; the other inputs sit at state[pin]; outputs carry the smallest load.
     `released` adds one instance per three-state output, driven the same way while the inputs
     hold it in high impedance (EINV_1's Z with TE = 0): the capacitance a bus sees on it."""
     d = Deck(cell, corner, "cap")
-    w, vdd, r = corner.window, corner.vdd, ramp(SLEWS[CAP_SLEW])
+    w, vdd, r = corner.window, corner.vdd, S.ramp(S.slews[S.cap_slew])
     pins = [(p, state[p]) for p in inputs] + list((released or {}).items())
     for p, st in pins:
         k = f"p{p}"
@@ -668,9 +555,9 @@ def inpower_deck(cell: str, corner: Corner, states: dict[str, list[dict[str, int
     w, vdd = corner.window, corner.vdd
     for pi, (p, sts) in enumerate(states.items()):
         for st_i, st in enumerate(sts):
-            for si, s in enumerate(SLEWS):
+            for si, s in enumerate(S.slews):
                 k = f"q{pi}t{st_i}s{si}"
-                r = ramp(s)
+                r = S.ramp(s)
                 side = {q: ("vhi" if v else "0") for q, v in st.items()}
                 d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
                            f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
@@ -704,7 +591,7 @@ def inpower_tables(m: dict[str, float], deck: Deck, states: dict[str, list[dict[
     for pi, (p, sts) in enumerate(states.items()):
         for st_i, st in enumerate(sts):
             row = {"when": st, "rise": [], "fall": []}
-            for si in range(len(SLEWS)):
+            for si in range(len(S.slews)):
                 k = f"q{pi}t{st_i}s{si}"
                 for nth in (1, 2):
                     settled(m, deck, k, nth, None, [f"e1_{k}", f"e2_{k}", f"qi1_{k}", f"qi2_{k}"],
@@ -744,10 +631,6 @@ def leak_deck(cell: str, corner: Corner, inputs: list[str]) -> tuple[Deck, list[
                [leak_meas(k)])
     leak_hold(d)
     return d, vecs
-
-
-def when(vec: dict[str, int]) -> str:
-    return "&".join(p if v else f"!{p}" for p, v in vec.items())
 
 
 def leakages(m: dict[str, float], deck: Deck, vecs: list[dict[str, int]], prefix: str = "l_v"

@@ -1,6 +1,6 @@
 """Energy per transition and leakage of one extracted cell at one corner (ngspice).
 
-`python -m witrack.characterise.energy run --lib wt333 --cell inv_1 --corner tt --out X.json`
+`python -m witrack.characterise.proofs.energy run --lib wt333 --cell inv_1 --corner tt --out X.json`
 
 The bench drives the Magic-extracted netlist with parasitic C (build/<lib>/pex/) the way a
 Liberty characteriser does: an ideal ramp on one input (20-80 % time SLEW), the other inputs
@@ -16,7 +16,7 @@ table here:
   event's, and the internal energy takes every switching output's load off.
 - flops (FLOP): CLK -> Q, the data input set up before each clock edge, other synchronous inputs
   (an enable) at capturing values; a clear pulsed at the start, or without one a first clock
-  pulse that stores 0 (witrack.characterise.flop gives the roles).
+  pulse that stores 0 (witrack.characterise.engine.flop gives the roles).
 
 One ngspice process per cell x library x corner: leakage operating points (combinational:
 every input vector by `alter`, then `op`) and one transient with a rising and a falling
@@ -38,8 +38,8 @@ from pathlib import Path
 from witrack import cli
 from witrack.cells import CELLS as CELLS_DIR, logic
 from witrack.characterise import ngspice, pex_netlist
-from witrack.characterise.flop import parse
-from witrack.characterise.sizing import spice_setup
+from witrack.characterise.engine.flop import parse
+from witrack.characterise.proofs.sizing import spice_setup
 from witrack.views import cdl_pins
 
 SLEW = 100e-12            # input transition, 20-80 % (the kit Liberty slew thresholds)
@@ -340,7 +340,7 @@ def load(path: Path) -> Result:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="witrack.characterise.energy", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="witrack.characterise.proofs.energy", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="measure one cell of one library at one corner")
     r.add_argument("--lib", required=True)

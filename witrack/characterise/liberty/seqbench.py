@@ -1,7 +1,7 @@
 """ngspice benches for the flops (DFF_1, DFFR_1, EDFF_1, TDC_TAP): cells with a Liberty ff
 group (FLOP in the cell script), clocked on the rising edge, with or without an asynchronous
 clear or preset and with any synchronous next_state (an enable: EDFF_1). The pins' roles come
-from `witrack.characterise.flop`.
+from `witrack.characterise.engine.flop`.
 
 Two benches per cell and corner (each run as ngspice decks of a few instances, bench.run_deck):
 
@@ -29,11 +29,12 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from witrack.characterise import bench as B
-from witrack.characterise.floors import settled_tol
-from witrack.characterise.flop import STATE, Flop, parse
+from witrack.characterise.engine.settings import LIBERTY as S
+from witrack.characterise.liberty import bench as B
+from witrack.characterise.engine.floors import settled_tol
+from witrack.characterise.engine.flop import STATE, Flop, parse
 
-SLEWS3 = (B.SLEWS[0], B.SLEWS[3], B.SLEWS[6])   # constraint index (ns)
+SLEWS3 = (S.slews[0], S.slews[3], S.slews[6])   # constraint index (ns)
 ITERS = 12                                      # halvings per search
 TMAX_SEARCH = "20p"                             # constraint deck: largest internal step
 TMAX_TIMING = "10p"                             # flop timing deck: cost vs accuracy
@@ -74,7 +75,7 @@ def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], fl
     q = _q(outs)
     d = B.Deck(cell, corner, "flop timing", chunk=FLOP_CHUNK)
     w, vdd, h = corner.window, corner.vdd, corner.vdd / 2
-    fast = B.ramp(B.SLEWS[0])
+    fast = S.ramp(S.slews[0])
     t1 = T_EDGE
     # a flop behind a D buffer (TDC_TAP: an extra output DO) captures later: at ss its preset
     # at 0.3 ns missed the buffered D
@@ -82,9 +83,9 @@ def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], fl
     d.tstop = t1 + 2 * w
     clear = [a for a in fl.asyncs if a.kind == "clear"]
     preset = [a for a in fl.asyncs if a.kind == "preset"]
-    for si, s in enumerate(B.SLEWS):
-        r = B.ramp(s)
-        for li in range(len(B.SLEWS)):
+    for si, s in enumerate(S.slews):
+        r = S.ramp(s)
+        for li in range(len(S.slews)):
             for kind, q0, act in (("r", 0, clear), ("f", 1, preset)):
                 k = f"{kind}s{si}l{li}"
                 src = {fl.clk: levels(0, [(tp, fast, 1), (tp + 0.5e-9, fast, 0), (t1, r, 1)], vdd)}
@@ -164,13 +165,13 @@ def inpower_deck(cell: str, corner: B.Corner, outs: list[str], fl: Flop,
     d = B.Deck(cell, corner, "flop input power", chunk=FLOP_CHUNK)
     tl = (B.T0 + 1e-9, B.T0 + 1.5e-9, B.T0 + 2e-9)
     t_in, t_a = tl[2] + 0.4e-9, T_EDGE + 1e-9
-    fast = B.ramp(B.SLEWS[0])
+    fast = S.ramp(S.slews[0])
     for pi, (p, sts) in enumerate(states.items()):
         for st_i, st in enumerate(sts):
             full = {**st, p: 0}
-            for si, s in enumerate(B.SLEWS):
+            for si, s in enumerate(S.slews):
                 k = f"q{pi}t{st_i}s{si}"
-                r = B.ramp(s)
+                r = S.ramp(s)
                 cap = fl.capture(st[q])
                 lvl = {fl.clk: 0, **full}
                 src = {fl.clk: levels(0, [(tl[0], fast, 1), (tl[1], fast, 0), (tl[2], fast, lvl[fl.clk])], vdd)}
@@ -204,7 +205,7 @@ def inpower_tables(m: dict[str, float], deck: B.Deck, states: dict[str, list[dic
     for pi, (p, sts) in enumerate(states.items()):
         for st_i, st in enumerate(sts):
             row = {"when": st, "rise": [], "fall": []}
-            for si in range(len(B.SLEWS)):
+            for si in range(len(S.slews)):
                 k = f"q{pi}t{st_i}s{si}"
                 for nth in (1, 2):
                     B.settled(m, deck, k, nth, st[q] * vdd, [f"e1_{k}", f"e2_{k}", f"qi1_{k}", f"qi2_{k}"],
@@ -240,7 +241,7 @@ def leak_deck(cell: str, corner: B.Corner, outs: list[str], fl: Flop
     d = B.Deck(cell, corner, "flop leak", chunk=FLOP_CHUNK, options=B.LEAK_OPTIONS)
     states = leak_states(fl, q)
     tl = (B.T0 + 1e-9, B.T0 + 1.5e-9, B.T0 + 2e-9)   # CLK up, CLK down, inputs set
-    fast = B.ramp(B.SLEWS[0])
+    fast = S.ramp(S.slews[0])
     for i, st in enumerate(states):
         k = f"v{i}"
         cap = fl.capture(st[q])
@@ -327,9 +328,9 @@ def constraint_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str]
     vdd, h = corner.vdd, corner.vdd / 2
     span = corner.window / 2           # search range -span..span (EDFF_1's mux input at ss and
                                        # 1.2 ns slews still set up at -span / 2)
-    fast = B.ramp(B.SLEWS[0])
+    fast = S.ramp(S.slews[0])
     ta, ta_off, t_pre = 0.4e-9, 0.9e-9, 1.1e-9   # fast preset: CLK pulse, then the inputs change
-    half = B.ramp(SLEWS3[-1]) / 2
+    half = S.ramp(SLEWS3[-1]) / 2
     tb = t_pre + 0.3e-9 + span + half  # test edge (CLK 50 %): after the presets
     tend = tb + span + half + 0.6e-9
     d = B.Deck(cell, corner, "flop constraints", chunk=SEARCH_CHUNK)
@@ -364,10 +365,10 @@ def constraint_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str]
 
     pulse = [(ta, fast, 1), (ta_off, fast, 0)]
     for i, cs in enumerate(SLEWS3):
-        rc = B.ramp(cs)
+        rc = S.ramp(cs)
         clk_edge = {fl.clk: pulse + [(tb, rc, 1)]}
         for j, ds in enumerate(SLEWS3):
-            rd = B.ramp(ds)
+            rd = S.ramp(ds)
             for p in fl.sync:
                 for e, vo in (("rise", 0), ("fall", 1)):
                     vn = 1 - vo
@@ -509,7 +510,7 @@ def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], l
 
     def tab(prefix, out_pin):
         nth = 1 if prefix in ("qr", "qf") else 2
-        for si in range(len(B.SLEWS)):
+        for si in range(len(S.slews)):
             for li in range(len(loads[out_pin])):
                 for kind in (("r", "f") if nth == 1 else ("r" if prefix == "cl" else "f",)):
                     rail = vdd if (kind == "r") == (nth == 1) else 0.0
@@ -517,7 +518,7 @@ def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], l
                     e_keys = [f"{x}e_s{si}l{li}" for x in pair if f"{x}e_s{si}l{li}" in m]
                     B.settled(m, deck, f"{kind}s{si}l{li}", nth, rail, e_keys, corner.window)
         t = B.Table([], [], [])
-        for si in range(len(B.SLEWS)):
+        for si in range(len(S.slews)):
             t.delay.append([]), t.trans.append([]), t.energy.append([])
             for li, cl in enumerate(loads[out_pin]):
                 k = f"s{si}l{li}"

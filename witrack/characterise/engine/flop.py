@@ -13,8 +13,8 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 
-from witrack.characterise.bench import evaluate, support
-from witrack.verilog import signal
+from witrack.characterise.engine.expr import evaluate, support
+from witrack.characterise.engine.expr import signal
 
 STATE = "IQ"
 

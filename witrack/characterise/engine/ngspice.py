@@ -1,4 +1,12 @@
-"""The one place in witrack that builds an ngspice command line and starts ngspice.
+"""The one ngspice runner of witrack: a deck in, its measurements out (`simulate`), and the
+only place that builds an ngspice command line and starts ngspice.
+
+`simulate(text, stem)` writes <stem>.sp in the caller's run folder (every job has its own: no
+two runs share a folder), runs it single-threaded, prints one progress line, and returns every
+`name = value` the deck printed (`meas`, `print`, `echo`). A deck that already ran to its end
+with the same text is not run again: its log is the result (ngspice is deterministic), so a
+rerun after a failure elsewhere costs nothing. `simulate_all` runs several decks side by side,
+one process each (the proofs' sweeps).
 
 Every run is `ngspice -n -b <deck>` with stdin closed:
 - `-n` (--no-spiceinit): ngspice reads neither ~/.spiceinit nor a `.spiceinit` in the run
@@ -21,8 +29,11 @@ by side) and of logging; only the command and the checks come from here.
 from __future__ import annotations
 
 import re
+import resource
 import shutil
 import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import IO, Sequence
 
@@ -98,3 +109,48 @@ def run(deck: Path, cwd: Path, stdout: Stream = None, stderr: Stream = None,
     """Run ngspice on `deck` in `cwd` to its end, stdin closed; the caller reads returncode."""
     return subprocess.run(_checked(deck), cwd=cwd, stdin=subprocess.DEVNULL, stdout=stdout,
                           stderr=stderr, text=text)
+
+
+# a whole number only: a model warning on stderr once cut a value line in two
+MEAS_RE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)", re.M)
+
+
+def measurements(log: str) -> dict[str, float]:
+    """Every `name = value` line of an ngspice log (names in lower case, as ngspice prints
+    them; a later line of a name wins)."""
+    return {k: float(v) for k, v in MEAS_RE.findall(log)}
+
+
+def _child_cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def simulate(text: str, stem: Path, label: str | None = None) -> dict[str, float]:
+    """Run the deck `text` as <stem>.sp (log <stem>.log, stderr <stem>.err) and return its
+    measurements. The progress line names `label` (default: the deck's file name), the wall
+    and CPU seconds, or that the same deck's finished log was reused. Raises ToolError naming
+    the log if ngspice fails."""
+    sp, log = stem.with_suffix(".sp"), stem.with_suffix(".log")
+    sp.parent.mkdir(parents=True, exist_ok=True)
+    name = label or sp.name
+    if (sp.exists() and sp.read_text() == text and log.exists()
+            and log.read_text().rstrip().endswith(" done")):
+        print(f"[ngspice] {name}: reused {log.name}", flush=True)
+        return measurements(log.read_text())
+    sp.write_text(text)
+    t0, c0 = time.monotonic(), _child_cpu()
+    with open(log, "w") as fh, open(log.with_suffix(".err"), "w") as fe:
+        rc = run(sp, sp.parent, stdout=fh, stderr=fe).returncode
+    if rc != 0:
+        raise ToolError(f"ngspice failed (rc={rc}) on {sp}: see {log} and {log.with_suffix('.err')}")
+    print(f"[ngspice] {name}: {time.monotonic() - t0:.1f} s ({_child_cpu() - c0:.1f} s CPU)",
+          flush=True)
+    return measurements(log.read_text())
+
+
+def simulate_all(decks: Sequence[tuple[str, Path, str | None]], jobs: int) -> list[dict[str, float]]:
+    """`simulate` for each (text, stem, label), at most `jobs` ngspice processes at once (threads
+    only wait on them); results in the order given."""
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        return list(pool.map(lambda d: simulate(*d), decks))

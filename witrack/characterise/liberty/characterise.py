@@ -1,0 +1,304 @@
+"""Liberty (NLDM) characterisation of the wt333 library from our own ngspice runs.
+
+`python -m witrack.characterise.liberty --out build/gen/lib [--corner NAME ...] [--cell C ...]`
+
+Writes <out>/wt333__<corner>.lib for tt_025C_1v80 (kit section tt, 25 C, 1.80 V) and
+ss_100C_1v60 (section ss, 100 C, 1.60 V). Every number comes from ngspice on the
+Magic-extracted netlist with parasitic C (build/wt333/pex/); the benches are in
+`witrack.characterise.liberty.bench` (combinational, tri-state, capacitance, leakage) and
+`witrack.characterise.liberty.seqbench` (flops). Each (cell, corner) is one job whose benches run as
+ngspice decks of a few instances each, in the job's own folder <work>/<corner>/<cell>/ (no two
+jobs share a run folder); the jobs run in a process pool of min(os.cpu_count(),
+$WITRACK_JOBS) workers (make's -jN also caps it). Cell logic comes only from `witrack.cells.logic`, pin directions from the
+hand CDL (`witrack.views.cdl_pins`), cell width from lef/wt333.lef.
+
+Output is deterministic: it has no date line, and every number is printed to 5 significant
+digits, so a rerun on the same inputs gives a byte-identical file.
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import hashlib
+import inspect
+import json
+import os
+import re
+import resource
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from witrack.committed import gen_path
+from witrack import ROOT, cli
+from witrack import cells as cells_mod
+from witrack.characterise import bench as B, floors
+from witrack.views import cdl_pins
+
+LIB = "wt333"
+LEF = gen_path(f"lef/{LIB}.lef")
+WINDOW_STRETCH = (2, 4, 8)   # a cell whose slowest edges outlast the window is rerun longer;
+                             # at x1 every cell's slowest slew at its largest load was cut off
+
+
+# ---- cell facts -------------------------------------------------------------------------------
+def sizes(lef: Path = LEF) -> dict[str, tuple[float, float]]:
+    """Cell (width, height) in um from the library LEF's SIZE lines: the Liberty's area."""
+    text = lef.read_text()
+    out = {m.group(1): (float(m.group(2)), float(m.group(3))) for m in
+           re.finditer(rf"MACRO {LIB}__(\S+?)\s.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)}
+    if not out:
+        raise ValueError(f"no MACRO ... SIZE in {lef}")
+    return out
+
+
+def drive(cell: str) -> int:
+    """Drive strength from the cell name's _N suffix (the field's convention: buf_2, inv_4;
+    1 without a suffix). It scales the load index so every cell's table spans its range."""
+    m = re.search(r"_(\d+)$", cell)
+    return int(m.group(1)) if m else 1
+
+
+def pins(cell: str) -> tuple[list[str], list[str], list[str]]:
+    """(inputs, outputs, power pins) in CDL order."""
+    d = cdl_pins(ROOT / "cells" / f"{cell}.cdl", cell)
+    ins = [p for p, v in d.items() if v == "INPUT"]
+    outs = [p for p, v in d.items() if v == "OUTPUT"]
+    pwr = [p for p in d if p in B.POWER]
+    return ins, outs, pwr
+
+
+def kind(logic: dict, ins: list[str]) -> str:
+    """'antenna' (inputs, no function: DIODE), 'physical' (no signal pins), 'flop', 'tie' or
+    'comb'."""
+    f = logic["function"]
+    if not f:
+        return "antenna" if ins else "physical"
+    if logic["flop"]:
+        return "flop"
+    if all(e.strip() in ("0", "1") for e in f.values()):
+        return "tie"
+    return "comb"
+
+
+def loads_for(cell: str, outs: list[str]) -> dict[str, tuple[float, ...]]:
+    return {o: tuple(round(l * drive(cell), 6) for l in S.loads_1x) for o in outs}
+
+
+# ---- one job: a cell at a corner ----------------------------------------------------------------
+def cpu_seconds() -> float:
+    """CPU seconds of this process and of the children it has waited for (the ngspice runs)."""
+    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def characterise(cell: str, corner_name: str, workroot: Path) -> dict:
+    """Every measurement of one cell at one corner, as a JSON-able dict. Its wall and CPU seconds
+    (this worker and the ngspice runs it waited for) go with it, for `make bench` only: no figure
+    of the Liberty depends on them."""
+    t0, cpu0 = time.monotonic(), cpu_seconds()
+    work = workroot / corner_name / cell
+    logic = cells_mod.logic(cell)
+    ins, outs, pwr = pins(cell)
+    res: dict = {"cell": cell, "kind": kind(logic, ins), "inputs": ins, "outputs": outs, "power": pwr,
+                 "logic": logic}
+    if res["kind"] == "physical":
+        return res
+    if res["kind"] == "antenna":  # a pin capacitance and nothing else, like the kit's diode_2
+        d = B.cap_deck(cell, B.CORNERS[corner_name], ins, {p: {} for p in ins}, [], {})
+        res["caps"] = B.pin_caps(B.run_deck(d, work), d, ins)
+        return res
+    loads = loads_for(cell, outs)
+    res["loads"] = loads
+    for stretch in WINDOW_STRETCH:
+        corner = dataclasses.replace(B.CORNERS[corner_name],
+                                     window=B.CORNERS[corner_name].window * stretch)
+        try:
+            res.update(measure(cell, corner, ins, outs, logic, loads, work))
+            break
+        except B.MissingMeasurement as e:
+            missed = e
+            print(f"[liberty] {cell} {corner_name}: {e}; window x{stretch} too short", flush=True)
+    else:
+        raise RuntimeError(f"{cell} {corner_name}: edges do not settle within "
+                           f"{WINDOW_STRETCH[-1]} x the corner window (last: {missed})")
+    res["seconds"] = round(time.monotonic() - t0, 1)
+    res["cpu_seconds"] = round(cpu_seconds() - cpu0, 1)
+    print(f"[liberty] {cell} {corner_name} done in {res['seconds']} s ({res['cpu_seconds']} s CPU)", flush=True)
+    return res
+
+
+def measure(cell: str, corner: B.Corner, ins: list[str], outs: list[str], logic: dict,
+            loads: dict[str, tuple[float, ...]], work: Path) -> dict:
+    """All benches of one cell at one corner (window as given)."""
+    corner_name = corner.name
+    res: dict = {}
+    if logic["flop"]:
+        from witrack.characterise import seqbench
+        res.update(seqbench.characterise(cell, corner, ins, outs, logic, loads, work))
+    else:
+        decks, tri_decks, comb, arc_list = [], [], [], []
+        if ins:
+            arc_list = B.arcs(logic["function"], ins, logic["three_state"])
+            tri = logic["three_state"]
+            # tri-state enable pins: their arcs are the enable/disable benches, not comb arcs
+            en_pins = {p for e in tri.values() for p in B.support(e)}
+            comb = [a for a in arc_list if a.pin not in en_pins]
+            if any(len(a.conds) > 1 for a in comb):
+                d = B.screen_deck(cell, corner, comb, loads)
+                comb = B.slowest(B.timed(f"{cell} {corner_name} screening "
+                                         f"{sum(len(a.conds) for a in comb)} conditions",
+                                         B.run_deck, d, work), d, comb)
+            comb_decks, keys = B.comb_decks(cell, corner, comb, loads)
+            decks += comb_decks
+            for o, en in tri.items():
+                (te,) = B.support(en)
+                (data,) = [p for p in ins if p != te]
+                tri_decks.append((te, o, B.tristate_deck(cell, corner, data, te, o, loads[o])))
+            decks += [d for *_, d in tri_decks]
+            state = {p: first_state(arc_list, p, ins) for p in ins}
+            # a three-state output's capacitance: measured while it is released
+            released = {o: B.released_state(hiz, ins) for o, hiz in logic["three_state"].items()}
+            cap_deck = B.cap_deck(cell, corner, ins, state, outs, loads, released)
+            decks.append(cap_deck)
+            quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
+            pow_deck = B.inpower_deck(cell, corner, quiet, outs, loads) if quiet else None
+            if pow_deck:
+                decks.append(pow_deck)
+        leak_deck, vecs = B.leak_deck(cell, corner, ins)
+        decks.append(leak_deck)
+        m = {}
+        for i, d in enumerate(decks):
+            m.update(B.timed(f"{cell} {corner_name} deck {i + 1}/{len(decks)} ({d.title}, "
+                             f"{len(d.parts)} instances in {len(d.chunks())} runs)", B.run_deck, d, work))
+        if ins:
+            res["arcs"] = [{"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
+                            "conds": [dict(c.side) for c in a.conds],
+                            **{e: vars(t) for e, t in B.comb_tables(m, decks[0], a, i, keys, loads[a.out]).items()}}
+                           for i, a in enumerate(comb)]
+            for te, o, d in tri_decks:
+                res["arcs"] += tristate_arcs(m, d, te, o, loads[o])
+            res["caps"] = B.pin_caps(m, cap_deck, ins + list(logic["three_state"]))
+            res["inpower"] = B.inpower_tables(m, pow_deck, quiet) if pow_deck else {}
+        res["leakage"] = B.leakages(m, leak_deck, vecs)
+    return res
+
+
+def first_state(arc_list: list[B.Arc], pin: str, ins: list[str]) -> dict[str, int]:
+    """Side inputs for the capacitance bench of `pin`: its first sensitising condition, or all
+    low if the pin has no arc (trim pins)."""
+    for a in arc_list:
+        if a.pin == pin:
+            return dict(a.conds[0].side)
+    return {q: 0 for q in ins if q != pin}
+
+
+def tristate_arcs(m: dict, d: B.Deck, te: str, out: str, loads: tuple[float, ...]) -> list[dict]:
+    """The enable arc (delay, transition, internal energy of the enabling edges, windows
+    settled) and the disable arc (delay only) of a three-state output."""
+    vdd = d.corner.vdd
+    for si in range(len(S.slews)):
+        for li in range(len(loads)):
+            for nth, rail in ((1, vdd), (3, 0.0)):
+                B.settled(m, d, f"e{si}l{li}", nth, rail, [f"e1_e{si}l{li}", f"e3_e{si}l{li}"],
+                          d.corner.window)
+    en = {"rise": B.Table([], [], []), "fall": B.Table([], [], [])}
+    dis = {"rise": [], "fall": []}
+    for si in range(len(S.slews)):
+        for e in en.values():
+            e.delay.append([]), e.trans.append([]), e.energy.append([])
+        dis["rise"].append([]), dis["fall"].append([])
+        for li, cl in enumerate(loads):
+            k = f"e{si}l{li}"
+            for edge, nth in (("rise", 1), ("fall", 3)):
+                t = en[edge]
+                t.delay[-1].append(B.need(m, f"d{nth}_{k}", d.where))
+                t.trans[-1].append(B.need(m, f"t{nth}_{k}", d.where))
+                t.energy[-1].append(B.internal_energy(-vdd * B.need(m, f"e{nth}_{k}", d.where), cl, vdd))
+            dis["fall"][-1].append(B.need(m, f"z0_z{si}", d.where))   # 1 -> Z
+            dis["rise"][-1].append(B.need(m, f"z1_z{si}", d.where))   # 0 -> Z
+    return [{"pin": te, "out": out, "sense": "positive_unate", "type": "three_state_enable",
+             "conds": [], **{e: vars(t) for e, t in en.items()}},
+            {"pin": te, "out": out, "sense": "negative_unate", "type": "three_state_disable",
+             "conds": [], "rise": {"delay": dis["rise"]}, "fall": {"delay": dis["fall"]}}]
+
+
+# ---- driver -------------------------------------------------------------------------------------
+def job_key(cell: str, corner_name: str) -> str:
+    """Hash of everything a (cell, corner) result depends on: the extracted netlist, the cell
+    script and CDL, and the characterisation code."""
+    from witrack.characterise import flop, ngspice, pex_netlist, seqbench, sizing
+    h = hashlib.sha256(corner_name.encode())
+    for f in (pex_netlist(LIB, cell), ROOT / "cells" / f"{cell}.py", ROOT / "cells" / f"{cell}.cdl"):
+        h.update(f.read_bytes())
+    for mod in (B, seqbench, flop, sizing, floors, ngspice):
+        h.update(inspect.getsource(mod).encode())
+    for fn in (characterise, measure, first_state, tristate_arcs, pins, kind, loads_for, drive):
+        h.update(inspect.getsource(fn).encode())   # not the Liberty writer: it reads results
+    h.update(repr(WINDOW_STRETCH).encode())
+    return h.hexdigest()
+
+
+def _job(args):
+    """One (cell, corner); the result is kept beside its decks under a hash of its inputs, so a
+    rerun after a failure elsewhere redoes only what changed."""
+    cell, corner_name, workroot = args
+    cache = workroot / corner_name / cell / "result.json"
+    key = job_key(cell, corner_name)
+    if cache.exists():
+        saved = json.loads(cache.read_text())
+        if saved.get("key") == key:
+            print(f"[liberty] {cell} {corner_name}: unchanged inputs, result reused", flush=True)
+            return saved["result"]
+    res = characterise(cell, corner_name, workroot)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"key": key, "result": res}))
+    return res
+
+
+# slowest first, so the pool finishes evenly
+ORDER = ("edff_1", "dffr_1", "tdc_tap", "dff_1", "dly_coarse", "mux2_1", "xor2_1", "einv_1")
+
+
+def run(cells: list[str], corners: list[str], out: Path, workroot: Path) -> dict[str, Path]:
+    for c in corners:
+        if c not in B.CORNERS:
+            raise ValueError(f"unknown corner {c!r}: {sorted(B.CORNERS)}")
+    width = widths()
+    missing = [c for c in cells if c not in width]
+    if missing:
+        raise ValueError(f"cells not in {LEF}: {missing}")
+    todo = sorted(((c, k, workroot) for c in cells for k in corners),
+                  key=lambda j: (ORDER.index(j[0]) if j[0] in ORDER else len(ORDER), j[0], j[1]))
+    t0 = time.monotonic()
+    nj = jobs_cap()
+    print(f"[liberty] {len(todo)} jobs ({len(cells)} cells x {len(corners)} corners) on {nj} workers",
+          flush=True)
+    with ProcessPoolExecutor(nj) as pool:
+        results = list(pool.map(_job, todo))
+    out.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for k in corners:
+        rs = [r for j, r in zip(todo, results) if j[1] == k]
+        (workroot / f"{k}.json").write_text(json.dumps(rs, indent=0, sort_keys=True))
+        p = out / f"{LIB}__{k}.lib"
+        p.write_text(liberty(rs, B.CORNERS[k], width))
+        paths[k] = p
+    print(f"[liberty] wrote {', '.join(map(str, paths.values()))} in {time.monotonic() - t0:.1f} s",
+          flush=True)
+    return paths
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="witrack.characterise.liberty", description=__doc__.split("\n")[0])
+    ap.add_argument("--out", default=str(gen_path("lib")))
+    ap.add_argument("--work", default=str(ROOT / "build" / LIB / "char"))
+    ap.add_argument("--corner", action="append", help=f"default: all of {sorted(B.CORNERS)}")
+    ap.add_argument("--cell", action="append", help="default: every cell")
+    a = ap.parse_args(argv)
+    run(a.cell or cells_mod.names(), a.corner or list(B.CORNERS), Path(a.out), Path(a.work))
+    return 0
+
+
+if __name__ == "__main__":
+    cli.run(main)

@@ -54,7 +54,7 @@ one line naming the cause.
 | `lib/` | `wt333__tt_025C_1v80.lib`, `wt333__ss_100C_1v60.lib`: NLDM Liberty from our own ngspice runs (`make liberty` characterises into `build/gen/lib/`, part of `make`; the tables' physics, OpenSTA/Yosys reading and a re-simulated arc per cell are checked by `tests/test_liberty.py`; power as in the kit's files: internal_power net of C x VDD^2 / 2 on every output edge, energy windows that end only once the edge has settled to 1 %, input-pin internal_power per state in which the pin switches no output, three-state pins with capacitance, leakage per state; the header states each convention; the tests check that no power row has a kink (the kit's hs tt file passes the same check) and rebuild one arc's energy from a transient of their own) |
 | `witrack/verilog.py`, `witrack/liberty.py` | `verilog/wt333.v`: one module per cell (model from the cell script's FUNCTION/THREE_STATE/FLOP, ports in CDL order, power pins under `USE_POWER_PINS`), specify values read from `lib/wt333__tt_025C_1v80.lib` (`make verilog`) |
 | `verilog/maps/wt333_adders.v` | the adder map for Yosys/ORFS (`ADDER_MAP_FILE`, applied after `extract_fa`): each `$fa` bit becomes `wt333__fa_1`, or `wt333__ha_1` when one input is the constant 0 (hand-written; `tests/test_adder_map.py` synthesises an 8-bit adder with it and proves the netlist equal to a + b) |
-| `witrack/characterise/logic.py` | extracted-vs-Verilog check: every cell's extracted netlist in ngspice vs its Verilog in Icarus, tt and ss (`make logic` -> `build/logic/`, `reports/logic.md`) |
+| `witrack/characterise/proofs/logic.py` | extracted-vs-Verilog check: every cell's extracted netlist in ngspice vs its Verilog in Icarus, tt and ss (`make logic` -> `build/logic/`, `reports/logic.md`) |
 | `witrack/signoff/` | DRC (Magic, KLayout), extraction, LVS, XOR, markers (`markers.py`), tapped rows and arrays, report |
 | `blocks/demo/` | the demo block (DCO, TDC, counter, readout in wt333 cells) and its ORFS config for PLATFORM sky130hs with our cells |
 | `witrack/block.py` | runs ORFS on the demo block (under `build/block/`), signs it off (route DRC, Magic, KLayout, netgen LVS against the powered netlist + CDLs, OpenSTA at both corners, OpenROAD's antenna check after repair with our DIODE), writes `reports/block.md` |
