@@ -39,11 +39,12 @@ from typing import Callable
 from witrack import WitrackError
 from witrack.characterise.engine import ngspice
 from witrack.characterise.engine.corners import Corner
-from witrack.characterise.engine.expr import evaluate, support
+from witrack.characterise.engine.expr import evaluate, support, when
 from witrack.characterise.engine.floors import energy_floor, leak_floor
 from witrack.characterise.engine.models import spice_setup
 from witrack.characterise.engine.ports import pex_netlist, pex_ports
 from witrack.characterise.engine.settings import LIBERTY as S
+from witrack.characterise.liberty import windows
 
 LIB = "wt333"
 POWER = ("VGND", "VNB", "VPB", "VPWR")
@@ -243,13 +244,15 @@ def need(m: dict[str, float], key: str, where: str) -> float:
     return m[key]
 
 
-def settle_meas(k: str, nth: int, out: str | None, t_from: float, t_to: float) -> list[str]:
-    """The output's voltage (if any) at the end of window nth [t_from, t_to] of instance k,
-    and the energy drawn from VPWR over the window's last quarter (`settled` checks them)."""
+def settle_meas(k: str, nth: int, out: str | None, t_from: float, t_to: float,
+                supply: str | None = None) -> list[str]:
+    """The output's voltage (if any) at the end of window nth [t_from, t_to] of point k, and
+    the energy drawn from VPWR (`supply`, default vdd<k>) over the window's last quarter
+    (`settled` checks them)."""
     t_end = t_to - 1e-12          # inside the window: the next edge starts at t_to
-    t_q = t_from + 0.75 * (t_to - t_from)
+    t_q = t_from + windows.QUARTER * (t_to - t_from)
     return ([f"meas tran so{nth}_{k} find v({out}) at={fmt(t_end)}"] if out else []) + \
-        [f"meas tran sq{nth}_{k} integ i(vdd{k}) from={fmt(t_q)} to={fmt(t_to)}"]
+        [f"meas tran sq{nth}_{k} integ i({supply or f'vdd{k}'}) from={fmt(t_q)} to={fmt(t_to)}"]
 
 
 def settled(m: dict[str, float], deck: "Deck", k: str, nth: int, out_rail: float | None,
@@ -280,16 +283,26 @@ def settled(m: dict[str, float], deck: "Deck", k: str, nth: int, out_rail: float
 
 # ---- combinational arcs -------------------------------------------------------------------------
 def edge_meas(k: str, vin: str, vout: str, rise_in: bool, rise_out: bool, nth: int,
-              vdd: float, t_from: float, t_to: float, load: float) -> list[str]:
-    """Delay, transition and VPWR energy of the nth input edge of instance k."""
+              vdd: float, t_from: float, t_to: float, supply: str) -> list[str]:
+    """Delay, transition and VPWR energy of input edge nth of point k, an edge that starts at
+    t_from and whose window ends at t_to; `supply` is the instance's VPWR source."""
     ei, eo = ("rise" if rise_in else "fall"), ("rise" if rise_out else "fall")
-    lo, hi = 0.2 * vdd, 0.8 * vdd
+    lo, hi = S.slew_lo_pct / 100 * vdd, S.slew_hi_pct / 100 * vdd
     a, b = (lo, hi) if rise_out else (hi, lo)
-    return [f"meas tran d{nth}_{k} trig v({vin}) val={fmt(vdd / 2)} {ei}={1 + (nth - 1) // 2} "
-            f"targ v({vout}) val={fmt(vdd / 2)} {eo}=1 td={fmt(t_from)}",
+    mid = fmt(S.delay_pct / 100 * vdd)
+    return [f"meas tran d{nth}_{k} trig v({vin}) val={mid} {ei}=1 td={fmt(t_from)} "
+            f"targ v({vout}) val={mid} {eo}=1 td={fmt(t_from)}",
             f"meas tran t{nth}_{k} trig v({vout}) val={fmt(a)} {eo}=1 td={fmt(t_from)} "
             f"targ v({vout}) val={fmt(b)} {eo}=1 td={fmt(t_from)}",
-            f"meas tran e{nth}_{k} integ i(vdd{k}) from={fmt(t_from)} to={fmt(t_to)}"]
+            f"meas tran e{nth}_{k} integ i({supply}) from={fmt(t_from)} to={fmt(t_to)}"]
+
+
+def settle_time_meas(k: str, nth: int, vout: str, rise_out: bool, vdd: float, t_from: float) -> str:
+    """When the output of edge nth of point k comes within S.settle x VDD of its rail
+    (windows.predict seeds the next load's windows from it)."""
+    eo = "rise" if rise_out else "fall"
+    return (f"meas tran ts{nth}_{k} when v({vout})={fmt(windows.settle_level(vdd, rise_out))} "
+            f"{eo}=1 td={fmt(t_from)}")
 
 
 def internal_energy(e_vpwr: float, load_pf: float, vdd: float) -> float:
@@ -308,36 +321,113 @@ class Table:
     energy: list[list[float]]
 
 
-def comb_decks(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, tuple[float, ...]]
-               ) -> tuple[list[Deck], dict]:
-    """One deck per arc and sensitising condition (49 instances: one per slew x load; a
-    single circuit with every instance costs more than the extra model loads, since all
-    instances share the time steps of all edges). In each instance the input rises at T0 and
-    falls one window later; the output edges of both directions are measured."""
-    w, vdd = corner.window, corner.vdd
-    keys, decks = {}, []
-    for ai, arc in enumerate(arc_list):
-        for ci, cond in enumerate(arc.conds):
-            d = Deck(cell, corner, f"comb a{ai}c{ci}")
-            for si, s in enumerate(S.slews):
-                for li, cl in enumerate(loads[arc.out]):
-                    k = f"a{ai}c{ci}s{si}l{li}"
-                    keys[ai, ci, si, li] = k
-                    r = S.ramp(s)
-                    side = {p: ("vhi" if v else "0") for p, v in cond.side}
-                    d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
-                               f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
-                               instance(cell, k, {arc.pin: f"in{k}", arc.out: f"out{k}", **side}),
-                               f"C{k} out{k} 0 {fmt(cl * 1e-12)}"],
-                           edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd,
-                                     T0, T0 + w, cl)
-                           + edge_meas(k, f"in{k}", f"out{k}", False, not cond.positive, 2, vdd,
-                                       T0 + w, T0 + 2 * w, cl)
-                           + settle_meas(k, 1, f"out{k}", T0, T0 + w)
-                           + settle_meas(k, 2, f"out{k}", T0 + w, T0 + 2 * w))
-            d.tstop = T0 + 2 * w
-            decks.append(d)
-    return decks, keys
+@dataclass
+class Sweep:
+    """What a comb sweep measured: every value, and per point key its windows {nth: s}."""
+    m: dict[str, float]
+    windows: dict[str, dict[int, float]]
+    where: str
+
+
+def comb_sweep(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, tuple[float, ...]],
+               work: Path) -> tuple[Sweep, dict]:
+    """Every point of every arc condition's tables, one ngspice run per load index.
+
+    A run holds one instance per arc and condition, its output on that load; its input rises
+    and falls once per table slew, in slew order, each edge with a window of its own
+    (`windows`), the same schedule for every instance so that their edges share time steps.
+    The loads run in increasing order and each run's windows are predicted from the settling
+    times the smaller loads measured (windows.predict); an edge that did not settle
+    (`settled`, or a delay or transition not measured) doubles its window and the run is
+    repeated, at most windows.RETRIES times. Returns the sweep and {(ai, ci, si, li): point key}."""
+    vdd = corner.vdd
+    conds = [(ai, ci, arc, cond) for ai, arc in enumerate(arc_list) for ci, cond in enumerate(arc.conds)]
+    keys = {(ai, ci, si, li): f"a{ai}c{ci}s{si}l{li}" for ai, ci, _, _ in conds
+            for si in range(len(S.slews)) for li in range(len(S.loads_1x))}
+    settle_t: dict[tuple[int, int, int, int], list[float]] = {}   # (ai, ci, si, nth) -> ts per load
+    sweep = Sweep({}, {}, f"{LIB}__{cell} {corner.name} comb")
+    for li in range(len(S.loads_1x)):
+        win = {}
+        for si, s in enumerate(S.slews):
+            r = S.ramp(s)
+            for nth in (1, 2):
+                win[si, nth] = max(windows.window(windows.predict(
+                    r, list(loads[arc.out][:li]), settle_t.get((ai, ci, si, nth), []),
+                    loads[arc.out][li], corner), r) for ai, ci, arc, _ in conds)
+        m = {}
+        for group in SLEW_RUNS:
+            m.update(_settled_run(cell, corner, conds, loads, li, group, win, keys, work))
+        sweep.m.update(m)
+        for ai, ci, arc, cond in conds:
+            for si in range(len(S.slews)):
+                k = keys[ai, ci, si, li]
+                sweep.windows[k] = {nth: win[si, nth] for nth in (1, 2)}
+                for nth in (1, 2):
+                    ts = m.get(f"ts{nth}_{k}")
+                    # not reached inside the window: the window itself bounds it (settled passed)
+                    settle_t.setdefault((ai, ci, si, nth), []).append(
+                        (ts if ts is not None else T0 + win[si, nth]) - T0)
+    return sweep, keys
+
+
+SLEW_RUNS = ((0, 1, 2, 3, 4), (5, 6))
+"""Slew indices that share a run: a run lasts as long as its slowest edge and every instance in
+it pays every step, so the two slowest slews (ramps of 0.9 and 2 ns) run apart from the rest."""
+
+
+def _settled_run(cell: str, corner: Corner, conds: list, loads: dict[str, tuple[float, ...]],
+                 li: int, group: tuple[int, ...], win: dict[tuple[int, int], float], keys: dict,
+                 work: Path) -> dict[str, float]:
+    """Run the slews `group` at load index li until every edge has settled (`settled`, and its
+    delay and transition measured; run_settled doubles the windows of those that did not)."""
+    vdd = corner.vdd
+
+    def check(m: dict[str, float], d: Deck) -> set:
+        failed = set()
+        for ai, ci, arc, cond in conds:
+            for si in group:
+                k = keys[ai, ci, si, li]
+                for nth, up in ((1, cond.positive), (2, not cond.positive)):
+                    try:
+                        settled(m, d, k, nth, vdd if up else 0.0, [f"e1_{k}", f"e2_{k}"], win[si, nth])
+                        need(m, f"d{nth}_{k}", d.where), need(m, f"t{nth}_{k}", d.where)
+                    except MissingMeasurement:
+                        failed.add((si, nth))
+        return failed
+
+    return run_settled(lambda w: _comb_run(cell, corner, conds, loads, li, group, w, keys), check,
+                       win, work)[0]
+
+
+def _comb_run(cell: str, corner: Corner, conds: list, loads: dict[str, tuple[float, ...]], li: int,
+              group: tuple[int, ...], win: dict[tuple[int, int], float], keys: dict) -> Deck:
+    """The deck of one load index: per (arc, condition, slew, edge) an instance that starts in
+    the DC state before the edge (the input held at its level since forever, as a table point
+    assumes: a series stack's inner node, which only leakage moves once it is cut off, sits
+    where the held state leaves it, not where the opposite edge left it moments before), the
+    edge at T0 and its window `win`, for the slews `group`."""
+    vdd = corner.vdd
+    d = Deck(cell, corner, f"comb l{li}s{group[0]}", chunk=len(conds) * len(group) * 2)
+    d.tstop = T0 + max(win[si, nth] for si in group for nth in (1, 2))
+    for ai, ci, arc, cond in conds:
+        side = {p: ("vhi" if v else "0") for p, v in cond.side}
+        cl = loads[arc.out][li]
+        for si in group:
+            s = S.slews[si]
+            k = keys[ai, ci, si, li]
+            for nth, rise_in in ((1, True), (2, False)):
+                x = f"{k}e{nth}"
+                t1 = T0 + win[si, nth]
+                up = cond.positive == rise_in
+                v0 = 0.0 if rise_in else vdd
+                d.part(x, [f"Vdd{x} vdd{x} 0 {vdd}",
+                           f"Vin{x} in{x} 0 {pwl(edges(v0, [(T0, S.ramp(s))], vdd))}",
+                           instance(cell, x, {arc.pin: f"in{x}", arc.out: f"out{x}", **side}),
+                           f"C{x} out{x} 0 {fmt(cl * 1e-12)}"],
+                       edge_meas(k, f"in{x}", f"out{x}", rise_in, up, nth, vdd, T0, t1, f"vdd{x}")
+                       + settle_meas(k, nth, f"out{x}", T0, t1, f"vdd{x}")
+                       + [settle_time_meas(k, nth, f"out{x}", up, vdd, T0)])
+    return d
 
 
 SCREEN = (3, 3)   # (slew, load) index where sensitising vectors are compared
@@ -359,9 +449,10 @@ def screen_deck(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str,
                        f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
                        instance(cell, k, {arc.pin: f"in{k}", arc.out: f"out{k}", **side}),
                        f"C{k} out{k} 0 {fmt(loads[arc.out][li] * 1e-12)}"],
-                   edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd, T0, T0 + w, 0)[:1]
+                   edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd, T0, T0 + w,
+                             f"vdd{k}")[:1]
                    + edge_meas(k, f"in{k}", f"out{k}", False, not cond.positive, 2, vdd,
-                               T0 + w, T0 + 2 * w, 0)[:1])
+                               T0 + w, T0 + 2 * w, f"vdd{k}")[:1])
     d.tstop = T0 + 2 * w
     return d
 
@@ -381,21 +472,16 @@ def slowest(m: dict[str, float], deck: Deck, arc_list: list[Arc]) -> list[Arc]:
     return out
 
 
-def comb_tables(m: dict[str, float], deck: Deck, arc: Arc, ai: int, keys: dict,
-                loads: tuple[float, ...]) -> dict[str, Table]:
+def comb_tables(sweep: Sweep, arc: Arc, ai: int, keys: dict, loads: tuple[float, ...],
+                vdd: float) -> dict[str, Table]:
     """{'rise': Table, 'fall': Table} of the output edge: delay and transition the worst
     (largest) value over the arc's sensitising conditions at every point; internal energy
     (`internal_energy`) their mean, the expected energy of an edge with the conditions equally
     likely (a pointwise worst of two energy curves has a corner where they cross: FA_1's SUM
     with and without COUT switching crossed at 26 fF). A condition under which several outputs
-    switch gives each its share of the internal energy (Cond.outputs). Every window must have
-    settled (`settled`)."""
-    vdd = deck.corner.vdd
-    for (ai_, ci, si, li), k in keys.items():
-        if ai_ == ai:
-            rise1 = arc.conds[ci].positive
-            for nth, up in ((1, rise1), (2, not rise1)):
-                settled(m, deck, k, nth, vdd if up else 0.0, [f"e1_{k}", f"e2_{k}"], deck.corner.window)
+    switch gives each its share of the internal energy (Cond.outputs). Every window has
+    settled (comb_sweep checked it)."""
+    m, where = sweep.m, sweep.where
     out = {}
     for edge in ("rise", "fall"):
         tab = Table([], [], [])
@@ -406,9 +492,9 @@ def comb_tables(m: dict[str, float], deck: Deck, arc: Arc, ai: int, keys: dict,
                 for ci, cond in enumerate(arc.conds):
                     k = keys[ai, ci, si, li]
                     nth = 1 if (cond.positive == (edge == "rise")) else 2
-                    e = internal_energy(-vdd * need(m, f"e{nth}_{k}", deck.where), cl, vdd)
+                    e = internal_energy(-vdd * need(m, f"e{nth}_{k}", where), cl, vdd)
                     e /= cond.outputs
-                    vals.append((need(m, f"d{nth}_{k}", deck.where), need(m, f"t{nth}_{k}", deck.where), e))
+                    vals.append((need(m, f"d{nth}_{k}", where), need(m, f"t{nth}_{k}", where), e))
                 rd.append(max(v[0] for v in vals))
                 rt.append(max(v[1] for v in vals))
                 re_.append(sum(v[2] for v in vals) / len(vals))
@@ -452,8 +538,8 @@ def tristate_deck(cell: str, corner: Corner, data: str, en: str, out: str,
                        f"Vd{k} d{k} 0 {pwl(edges(vdd, [(t[1], fast), (t[4], fast)], vdd))}",
                        instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"out{k}"}),
                        f"C{k} out{k} 0 {fmt(cl * 1e-12)}"],
-                   edge_meas(k, f"en{k}", f"out{k}", True, True, 1, vdd, t[2], t[3], cl)
-                   + edge_meas(k, f"en{k}", f"out{k}", True, False, 3, vdd, t[5], t[5] + w, cl)
+                   edge_meas(k, f"en{k}", f"out{k}", True, True, 1, vdd, t[2], t[3], f"vdd{k}")
+                   + edge_meas(k, f"en{k}", f"out{k}", True, False, 3, vdd, t[5], t[5] + w, f"vdd{k}")
                    + settle_meas(k, 1, f"out{k}", t[2], t[3])
                    + settle_meas(k, 3, f"out{k}", t[5], t[5] + w))
         k = f"z{si}"
@@ -546,18 +632,20 @@ def quiet_states(function: dict[str, str], inputs: list[str], three_state: dict[
 
 
 def inpower_deck(cell: str, corner: Corner, states: dict[str, list[dict[str, int]]],
-                 outputs: list[str], loads: dict[str, tuple[float, ...]]) -> Deck:
-    """One instance per (pin, quiet state, input slew): the pin rises at T0 and falls one window
-    later, the other inputs at the state, every output on its smallest load; energy drawn from
-    VPWR over each edge's window, which must settle like the arcs' (settle_meas; the scale of
-    the check includes the charge the pin's own source moves, pin_charge_meas)."""
-    d = Deck(cell, corner, "input power")
-    w, vdd = corner.window, corner.vdd
+                 outputs: list[str], loads: dict[str, tuple[float, ...]], group: tuple[int, ...],
+                 win: dict[int, float]) -> Deck:
+    """One instance per (pin, quiet state, input slew of `group`): the pin rises at T0 and falls
+    one window (win[slew]) later, the other inputs at the state, every output on its smallest
+    load; energy drawn from VPWR over each edge's window, which must settle like the arcs'
+    (settle_meas; the scale of the check includes the charge the pin's own source moves,
+    pin_charge_meas)."""
+    d = Deck(cell, corner, f"input power s{group[0]}")
+    vdd = corner.vdd
     for pi, (p, sts) in enumerate(states.items()):
         for st_i, st in enumerate(sts):
-            for si, s in enumerate(S.slews):
+            for si in group:
+                w, r = win[si], S.ramp(S.slews[si])
                 k = f"q{pi}t{st_i}s{si}"
-                r = S.ramp(s)
                 side = {q: ("vhi" if v else "0") for q, v in st.items()}
                 d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
                            f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
@@ -568,8 +656,52 @@ def inpower_deck(cell: str, corner: Corner, states: dict[str, list[dict[str, int
                        + pin_charge_meas(k, f"vin{k}", T0, w)
                        + settle_meas(k, 1, None, T0, T0 + w)
                        + settle_meas(k, 2, None, T0 + w, T0 + 2 * w))
-    d.tstop = T0 + 2 * w
+                d.tstop = max(d.tstop, T0 + 2 * w)
     return d
+
+
+def inpower_check(m: dict[str, float], deck: Deck, states: dict[str, list[dict[str, int]]],
+                  group: tuple[int, ...], win: dict[int, float], rail: str | None = None) -> set[int]:
+    """The slews of `group` whose input-pin windows have not all settled (`settled`); `rail`
+    names the state's pin whose level the output must sit at (a flop's Q), or None."""
+    vdd, failed = deck.corner.vdd, set()
+    for pi, sts in enumerate(states.values()):
+        for st_i, st in enumerate(sts):
+            for si in group:
+                k = f"q{pi}t{st_i}s{si}"
+                try:
+                    for nth in (1, 2):
+                        settled(m, deck, k, nth, None if rail is None else st[rail] * vdd,
+                                [f"e1_{k}", f"e2_{k}", f"qi1_{k}", f"qi2_{k}"], win[si])
+                except MissingMeasurement:
+                    failed.add(si)
+    return failed
+
+
+def inpower_windows(corner: Corner) -> dict[int, float]:
+    """First windows of the input-pin benches, per slew: the ramp plus windows.FIRST_TAIL x the
+    corner's window (no output switches: only internal nodes move after the ramp)."""
+    return {si: windows.window(S.ramp(s) + windows.FIRST_TAIL * corner.window, S.ramp(s))
+            for si, s in enumerate(S.slews)}
+
+
+def run_settled(build: Callable[[dict], Deck], check: Callable[[dict[str, float], Deck], set],
+                win: dict, work: Path) -> tuple[dict[str, float], Deck]:
+    """Run the deck `build(win)` until `check` finds no window that has not settled, doubling
+    the windows it names (keys of `win`, updated in place), at most windows.RETRIES times."""
+    for attempt in range(windows.RETRIES + 1):
+        d = build(win)
+        m = run_deck(d, work)
+        failed = check(m, d)
+        if not failed:
+            return m, d
+        if attempt == windows.RETRIES:
+            raise MissingMeasurement(f"{d.where}: windows {sorted(failed)} do not settle when "
+                                     f"doubled {windows.RETRIES} times")
+        print(f"[liberty] {d.where}: windows {sorted(failed)} not settled, doubled", flush=True)
+        for x in failed:
+            win[x] *= 2
+    raise AssertionError("unreachable")
 
 
 def pin_charge_meas(k: str, source: str, t0: float, w: float) -> list[str]:
@@ -581,25 +713,33 @@ def pin_charge_meas(k: str, source: str, t0: float, w: float) -> list[str]:
             f"to={fmt(t0 + nth * w)}" for nth in (1, 2)]
 
 
-def inpower_tables(m: dict[str, float], deck: Deck, states: dict[str, list[dict[str, int]]]
-                   ) -> dict[str, list[dict]]:
+def inpower_tables(m: dict[str, float], where: str, vdd: float,
+                   states: dict[str, list[dict[str, int]]]) -> dict[str, list[dict]]:
     """{pin: [{"when": state, "rise": [J per slew], "fall": [...]}]}: the energy drawn from VPWR
     over the pin's rising and falling edge in each quiet state (nothing to subtract: no output
-    switches)."""
-    vdd = deck.corner.vdd
+    switches); every window has settled (inpower_check)."""
     out: dict[str, list[dict]] = {}
     for pi, (p, sts) in enumerate(states.items()):
         for st_i, st in enumerate(sts):
             row = {"when": st, "rise": [], "fall": []}
             for si in range(len(S.slews)):
                 k = f"q{pi}t{st_i}s{si}"
-                for nth in (1, 2):
-                    settled(m, deck, k, nth, None, [f"e1_{k}", f"e2_{k}", f"qi1_{k}", f"qi2_{k}"],
-                            deck.corner.window)
-                row["rise"].append(-vdd * need(m, f"e1_{k}", deck.where))
-                row["fall"].append(-vdd * need(m, f"e2_{k}", deck.where))
+                row["rise"].append(-vdd * need(m, f"e1_{k}", where))
+                row["fall"].append(-vdd * need(m, f"e2_{k}", where))
             out.setdefault(p, []).append(row)
     return out
+
+
+def inpower(cell: str, corner: Corner, states: dict[str, list[dict[str, int]]], outputs: list[str],
+            loads: dict[str, tuple[float, ...]], work: Path) -> dict[str, list[dict]]:
+    """The input-pin energy tables (inpower_tables), one run per group of slews (SLEW_RUNS),
+    each until its windows have settled."""
+    win, m = inpower_windows(corner), {}
+    for group in SLEW_RUNS:
+        mg, _ = run_settled(lambda w: inpower_deck(cell, corner, states, outputs, loads, group, w),
+                            lambda mm, d: inpower_check(mm, d, states, group, win), win, work)
+        m.update(mg)
+    return inpower_tables(m, f"{LIB}__{cell} {corner.name} input power", corner.vdd, states)
 
 
 # ---- leakage ----------------------------------------------------------------------------------

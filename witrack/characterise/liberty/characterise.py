@@ -20,25 +20,28 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import hashlib
-import inspect
 import json
 import os
 import re
 import resource
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import Executor
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import ROOT, cli
+from witrack import ROOT
 from witrack import cells as cells_mod
-from witrack.characterise import bench as B, floors
+from witrack.characterise.engine import floors
+from witrack.characterise.engine.corners import Corner, corner as corner_of, used_for
+from witrack.characterise.engine.pool import jobs_cap, run_jobs
+from witrack.characterise.engine.ports import pex_netlist
+from witrack.characterise.engine.expr import support
+from witrack.characterise.engine.settings import LIBERTY as S
+from witrack.characterise.liberty import bench as B, seqbench, windows, writer
 from witrack.views import cdl_pins
 
 LIB = "wt333"
 LEF = gen_path(f"lef/{LIB}.lef")
-WINDOW_STRETCH = (2, 4, 8)   # a cell whose slowest edges outlast the window is rerun longer;
-                             # at x1 every cell's slowest slew at its largest load was cut off
 
 
 # ---- cell facts -------------------------------------------------------------------------------
@@ -98,6 +101,7 @@ def characterise(cell: str, corner_name: str, workroot: Path) -> dict:
     of the Liberty depends on them."""
     t0, cpu0 = time.monotonic(), cpu_seconds()
     work = workroot / corner_name / cell
+    corner = corner_of(corner_name)
     logic = cells_mod.logic(cell)
     ins, outs, pwr = pins(cell)
     res: dict = {"cell": cell, "kind": kind(logic, ins), "inputs": ins, "outputs": outs, "power": pwr,
@@ -105,82 +109,92 @@ def characterise(cell: str, corner_name: str, workroot: Path) -> dict:
     if res["kind"] == "physical":
         return res
     if res["kind"] == "antenna":  # a pin capacitance and nothing else, like the kit's diode_2
-        d = B.cap_deck(cell, B.CORNERS[corner_name], ins, {p: {} for p in ins}, [], {})
+        d = B.cap_deck(cell, corner, ins, {p: {} for p in ins}, [], {})
         res["caps"] = B.pin_caps(B.run_deck(d, work), d, ins)
         return res
     loads = loads_for(cell, outs)
     res["loads"] = loads
-    for stretch in WINDOW_STRETCH:
-        corner = dataclasses.replace(B.CORNERS[corner_name],
-                                     window=B.CORNERS[corner_name].window * stretch)
-        try:
-            res.update(measure(cell, corner, ins, outs, logic, loads, work))
-            break
-        except B.MissingMeasurement as e:
-            missed = e
-            print(f"[liberty] {cell} {corner_name}: {e}; window x{stretch} too short", flush=True)
+    if logic["flop"]:
+        res.update(seqbench.characterise(cell, corner, ins, outs, logic, loads, work))
     else:
-        raise RuntimeError(f"{cell} {corner_name}: edges do not settle within "
-                           f"{WINDOW_STRETCH[-1]} x the corner window (last: {missed})")
+        res.update(measure(cell, corner, ins, outs, logic, loads, work))
     res["seconds"] = round(time.monotonic() - t0, 1)
     res["cpu_seconds"] = round(cpu_seconds() - cpu0, 1)
     print(f"[liberty] {cell} {corner_name} done in {res['seconds']} s ({res['cpu_seconds']} s CPU)", flush=True)
     return res
 
 
-def measure(cell: str, corner: B.Corner, ins: list[str], outs: list[str], logic: dict,
+def measure(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
             loads: dict[str, tuple[float, ...]], work: Path) -> dict:
-    """All benches of one cell at one corner (window as given)."""
-    corner_name = corner.name
+    """All benches of a combinational (or tie, or tri-state) cell at one corner. The arcs' tables
+    come from B.comb_sweep, whose windows fit each edge; the other benches run with windows
+    windows.STRETCH x the corner's, the next stretch when an edge has not settled."""
     res: dict = {}
-    if logic["flop"]:
-        from witrack.characterise import seqbench
-        res.update(seqbench.characterise(cell, corner, ins, outs, logic, loads, work))
+    comb, arc_list = [], []
+    if ins:
+        arc_list = B.arcs(logic["function"], ins, logic["three_state"])
+        # tri-state enable pins: their arcs are the enable/disable benches, not comb arcs
+        en_pins = {p for e in logic["three_state"].values() for p in support(e)}
+        comb = [a for a in arc_list if a.pin not in en_pins]
+        if any(len(a.conds) > 1 for a in comb):
+            d = B.screen_deck(cell, corner, comb, loads)
+            comb = B.slowest(B.timed(f"{cell} {corner.name} screening "
+                                     f"{sum(len(a.conds) for a in comb)} conditions",
+                                     B.run_deck, d, work), d, comb)
+        sweep, keys = B.timed(f"{cell} {corner.name} arcs ({sum(len(a.conds) for a in comb)} "
+                              f"conditions x {len(S.slews)} slews x {len(S.loads_1x)} loads)",
+                              B.comb_sweep, cell, corner, comb, loads, work)
+        res["arcs"] = [{"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
+                        "conds": [dict(c.side) for c in a.conds],
+                        **{e: vars(t) for e, t in B.comb_tables(sweep, a, i, keys, loads[a.out],
+                                                               corner.vdd).items()}}
+                       for i, a in enumerate(comb)]
+        quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
+        res["inpower"] = B.timed(f"{cell} {corner.name} input power ({len(quiet)} pins)", B.inpower,
+                                 cell, corner, quiet, outs, loads, work) if quiet else {}
+    for stretch in windows.STRETCH:
+        wide = dataclasses.replace(corner, window=corner.window * stretch)
+        try:
+            fixed = fixed_benches(cell, wide, ins, outs, logic, loads, arc_list, work)
+            break
+        except B.MissingMeasurement as e:
+            missed = e
+            print(f"[liberty] {cell} {corner.name}: {e}; window x{stretch} too short", flush=True)
     else:
-        decks, tri_decks, comb, arc_list = [], [], [], []
-        if ins:
-            arc_list = B.arcs(logic["function"], ins, logic["three_state"])
-            tri = logic["three_state"]
-            # tri-state enable pins: their arcs are the enable/disable benches, not comb arcs
-            en_pins = {p for e in tri.values() for p in B.support(e)}
-            comb = [a for a in arc_list if a.pin not in en_pins]
-            if any(len(a.conds) > 1 for a in comb):
-                d = B.screen_deck(cell, corner, comb, loads)
-                comb = B.slowest(B.timed(f"{cell} {corner_name} screening "
-                                         f"{sum(len(a.conds) for a in comb)} conditions",
-                                         B.run_deck, d, work), d, comb)
-            comb_decks, keys = B.comb_decks(cell, corner, comb, loads)
-            decks += comb_decks
-            for o, en in tri.items():
-                (te,) = B.support(en)
-                (data,) = [p for p in ins if p != te]
-                tri_decks.append((te, o, B.tristate_deck(cell, corner, data, te, o, loads[o])))
-            decks += [d for *_, d in tri_decks]
-            state = {p: first_state(arc_list, p, ins) for p in ins}
-            # a three-state output's capacitance: measured while it is released
-            released = {o: B.released_state(hiz, ins) for o, hiz in logic["three_state"].items()}
-            cap_deck = B.cap_deck(cell, corner, ins, state, outs, loads, released)
-            decks.append(cap_deck)
-            quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
-            pow_deck = B.inpower_deck(cell, corner, quiet, outs, loads) if quiet else None
-            if pow_deck:
-                decks.append(pow_deck)
-        leak_deck, vecs = B.leak_deck(cell, corner, ins)
-        decks.append(leak_deck)
-        m = {}
-        for i, d in enumerate(decks):
-            m.update(B.timed(f"{cell} {corner_name} deck {i + 1}/{len(decks)} ({d.title}, "
-                             f"{len(d.parts)} instances in {len(d.chunks())} runs)", B.run_deck, d, work))
-        if ins:
-            res["arcs"] = [{"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
-                            "conds": [dict(c.side) for c in a.conds],
-                            **{e: vars(t) for e, t in B.comb_tables(m, decks[0], a, i, keys, loads[a.out]).items()}}
-                           for i, a in enumerate(comb)]
-            for te, o, d in tri_decks:
-                res["arcs"] += tristate_arcs(m, d, te, o, loads[o])
-            res["caps"] = B.pin_caps(m, cap_deck, ins + list(logic["three_state"]))
-            res["inpower"] = B.inpower_tables(m, pow_deck, quiet) if pow_deck else {}
-        res["leakage"] = B.leakages(m, leak_deck, vecs)
+        raise B.MissingMeasurement(f"{cell} {corner.name}: edges do not settle within "
+                                   f"{windows.STRETCH[-1]} x the corner window (last: {missed})")
+    if ins:   # the enable and disable arcs follow the combinational ones
+        res["arcs"] = res.get("arcs", []) + fixed.pop("arcs")
+    res.update(fixed)
+    return res
+
+
+def fixed_benches(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
+                  loads: dict[str, tuple[float, ...]], arc_list: list[B.Arc], work: Path) -> dict:
+    """Tri-state, capacitance and leakage benches (windows corner.window)."""
+    res: dict = {}
+    decks, tri_decks = [], []
+    if ins:
+        for o, en in logic["three_state"].items():
+            (te,) = support(en)
+            (data,) = [p for p in ins if p != te]
+            tri_decks.append((te, o, B.tristate_deck(cell, corner, data, te, o, loads[o])))
+        decks += [d for *_, d in tri_decks]
+        state = {p: first_state(arc_list, p, ins) for p in ins}
+        # a three-state output's capacitance: measured while it is released
+        released = {o: B.released_state(hiz, ins) for o, hiz in logic["three_state"].items()}
+        cap_deck = B.cap_deck(cell, corner, ins, state, outs, loads, released)
+        decks.append(cap_deck)
+    leak_deck, vecs = B.leak_deck(cell, corner, ins)
+    decks.append(leak_deck)
+    m = {}
+    for i, d in enumerate(decks):
+        m.update(B.timed(f"{cell} {corner.name} deck {i + 1}/{len(decks)} ({d.title}, "
+                         f"{len(d.parts)} instances in {len(d.chunks())} runs)", B.run_deck, d, work))
+    if ins:
+        res["arcs"] = [a for te, o, d in tri_decks for a in tristate_arcs(m, d, te, o, loads[o])]
+        res["caps"] = B.pin_caps(m, cap_deck, ins + list(logic["three_state"]))
+    res["leakage"] = B.leakages(m, leak_deck, vecs)
     return res
 
 
@@ -224,19 +238,31 @@ def tristate_arcs(m: dict, d: B.Deck, te: str, out: str, loads: tuple[float, ...
 
 
 # ---- driver -------------------------------------------------------------------------------------
+ENGINE = (Path(__file__).parent.parent / "engine", Path(__file__).parent)
+"""The code a result depends on: the engine and the Liberty benches (not the writer, which reads
+results)."""
+
+
 def job_key(cell: str, corner_name: str) -> str:
-    """Hash of everything a (cell, corner) result depends on: the extracted netlist, the cell
-    script and CDL, and the characterisation code."""
-    from witrack.characterise import flop, ngspice, pex_netlist, seqbench, sizing
-    h = hashlib.sha256(corner_name.encode())
+    """Hash of everything a (cell, corner) result depends on: the corner, the extracted netlist,
+    the cell script and CDL, and the characterisation code."""
+    h = hashlib.sha256(repr(corner_of(corner_name)).encode())
     for f in (pex_netlist(LIB, cell), ROOT / "cells" / f"{cell}.py", ROOT / "cells" / f"{cell}.cdl"):
         h.update(f.read_bytes())
-    for mod in (B, seqbench, flop, sizing, floors, ngspice):
-        h.update(inspect.getsource(mod).encode())
-    for fn in (characterise, measure, first_state, tristate_arcs, pins, kind, loads_for, drive):
-        h.update(inspect.getsource(fn).encode())   # not the Liberty writer: it reads results
-    h.update(repr(WINDOW_STRETCH).encode())
+    for folder in ENGINE:
+        for f in sorted(folder.glob("*.py")):
+            if f.name not in ("writer.py", "__main__.py"):
+                h.update(f.name.encode() + f.read_bytes())
     return h.hexdigest()
+
+
+def conventions(corner: Corner) -> dict:
+    """What the benches measured with, for the Liberty header (writer.HEADER, SEQ_NOTE)."""
+    return {"capslew": S.slews[S.cap_slew], "rpull": B.R_PULL / 1e3, "hold": B.LEAK_HOLD * 1e6,
+            "floor": floors.leak_floor(B.LEAK_OPTIONS, corner.vdd),
+            "gmin": f"{floors.option(B.LEAK_OPTIONS, 'gmin'):g}", "ifrac": B.I_FRAC * 100,
+            "settle": S.settle * 100, "window": corner.window * 1e9, "iters": seqbench.ITERS,
+            "push": seqbench.PUSH}
 
 
 def _job(args):
@@ -260,29 +286,31 @@ def _job(args):
 ORDER = ("edff_1", "dffr_1", "tdc_tap", "dff_1", "dly_coarse", "mux2_1", "xor2_1", "einv_1")
 
 
-def run(cells: list[str], corners: list[str], out: Path, workroot: Path) -> dict[str, Path]:
+def run(cells: list[str], corners: list[str], out: Path, workroot: Path,
+        executor: Executor | None = None) -> dict[str, Path]:
+    """Characterise `cells` at `corners` (jobs on `executor`, default a local process pool) and
+    write <out>/wt333__<corner>.lib and <workroot>/<corner>.json."""
     for c in corners:
-        if c not in B.CORNERS:
-            raise ValueError(f"unknown corner {c!r}: {sorted(B.CORNERS)}")
-    width = widths()
-    missing = [c for c in cells if c not in width]
+        corner_of(c)
+    size = sizes()
+    missing = [c for c in cells if c not in size]
     if missing:
         raise ValueError(f"cells not in {LEF}: {missing}")
     todo = sorted(((c, k, workroot) for c in cells for k in corners),
                   key=lambda j: (ORDER.index(j[0]) if j[0] in ORDER else len(ORDER), j[0], j[1]))
     t0 = time.monotonic()
-    nj = jobs_cap()
-    print(f"[liberty] {len(todo)} jobs ({len(cells)} cells x {len(corners)} corners) on {nj} workers",
+    where = f"{jobs_cap()} local workers" if executor is None else type(executor).__name__
+    print(f"[liberty] {len(todo)} jobs ({len(cells)} cells x {len(corners)} corners) on {where}",
           flush=True)
-    with ProcessPoolExecutor(nj) as pool:
-        results = list(pool.map(_job, todo))
+    results = run_jobs(_job, todo, executor)
     out.mkdir(parents=True, exist_ok=True)
     paths = {}
     for k in corners:
         rs = [r for j, r in zip(todo, results) if j[1] == k]
         (workroot / f"{k}.json").write_text(json.dumps(rs, indent=0, sort_keys=True))
         p = out / f"{LIB}__{k}.lib"
-        p.write_text(liberty(rs, B.CORNERS[k], width))
+        c = corner_of(k)
+        p.write_text(writer.liberty(rs, c, size, conventions(c)))
         paths[k] = p
     print(f"[liberty] wrote {', '.join(map(str, paths.values()))} in {time.monotonic() - t0:.1f} s",
           flush=True)
@@ -293,12 +321,9 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="witrack.characterise.liberty", description=__doc__.split("\n")[0])
     ap.add_argument("--out", default=str(gen_path("lib")))
     ap.add_argument("--work", default=str(ROOT / "build" / LIB / "char"))
-    ap.add_argument("--corner", action="append", help=f"default: all of {sorted(B.CORNERS)}")
+    ap.add_argument("--corner", action="append", help=f"default: all of {used_for('liberty')}")
     ap.add_argument("--cell", action="append", help="default: every cell")
     a = ap.parse_args(argv)
-    run(a.cell or cells_mod.names(), a.corner or list(B.CORNERS), Path(a.out), Path(a.work))
+    run(a.cell or cells_mod.names(), a.corner or list(used_for("liberty")), Path(a.out), Path(a.work))
     return 0
 
-
-if __name__ == "__main__":
-    cli.run(main)

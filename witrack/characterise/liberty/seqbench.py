@@ -25,12 +25,15 @@ Two benches per cell and corner (each run as ngspice decks of a few instances, b
 """
 from __future__ import annotations
 
+import dataclasses
 import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
+from witrack.characterise.engine.corners import Corner
 from witrack.characterise.engine.settings import LIBERTY as S
-from witrack.characterise.liberty import bench as B
+from witrack.characterise.liberty import bench as B, windows
+from witrack.characterise.engine.expr import evaluate, support, when
 from witrack.characterise.engine.floors import settled_tol
 from witrack.characterise.engine.flop import STATE, Flop, parse
 
@@ -65,7 +68,7 @@ def node(pin: str, k: str) -> str:
     return f"n{pin.lower()}{k}"
 
 
-def timing_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], fl: Flop,
+def timing_deck(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
                 loads: dict[str, tuple[float, ...]]) -> B.Deck:
     """Two instances per CLK slew x Q load. 'r': a fast CLK pulse stores 0, the synchronous
     inputs change to capture 1, CLK rises at T_EDGE (CLK->Q rise); a clear, if the flop has
@@ -128,7 +131,7 @@ def quiet_states(fl: Flop, ins: list[str], logic: dict, q: str) -> dict[str, lis
     comb = {o: e for o, e in logic["function"].items() if o != q}
     out: dict[str, list[dict[str, int]]] = {}
     for p in ins:
-        if any(p in B.support(e) for e in comb.values()):
+        if any(p in support(e) for e in comb.values()):
             continue
         seen = []
         for st in held:
@@ -151,27 +154,27 @@ def quiet_states(fl: Flop, ins: list[str], logic: dict, q: str) -> dict[str, lis
     return out
 
 
-def inpower_deck(cell: str, corner: B.Corner, outs: list[str], fl: Flop,
-                 states: dict[str, list[dict[str, int]]], loads: dict[str, tuple[float, ...]]
-                 ) -> B.Deck:
+def inpower_deck(cell: str, corner: Corner, outs: list[str], fl: Flop,
+                 states: dict[str, list[dict[str, int]]], loads: dict[str, tuple[float, ...]],
+                 group: tuple[int, ...], win: dict[int, float]) -> B.Deck:
     """One instance per (pin, quiet state, slew): the state set by fast presets (a CLK pulse
     capturing Q; CLK to its level with the capturing inputs still on, so a CLK held high has
     captured Q again; 0.4 ns later every other input to its level, the toggled pin low), then
     the pin rises at T_EDGE + 1 ns and falls one window later; energy drawn from VPWR over
-    each window. Q must sit on its rail and every node settle at the end of both windows
-    (bench.settled)."""
+    each window (win[slew], for the slews of `group`). Q must sit on its rail and every node
+    settle at the end of both windows (bench.inpower_check)."""
     q = _q(outs)
-    vdd, w = corner.vdd, corner.window
-    d = B.Deck(cell, corner, "flop input power", chunk=FLOP_CHUNK)
+    vdd = corner.vdd
+    d = B.Deck(cell, corner, f"flop input power s{group[0]}", chunk=FLOP_CHUNK)
     tl = (B.T0 + 1e-9, B.T0 + 1.5e-9, B.T0 + 2e-9)
     t_in, t_a = tl[2] + 0.4e-9, T_EDGE + 1e-9
     fast = S.ramp(S.slews[0])
     for pi, (p, sts) in enumerate(states.items()):
         for st_i, st in enumerate(sts):
             full = {**st, p: 0}
-            for si, s in enumerate(S.slews):
+            for si in group:
                 k = f"q{pi}t{st_i}s{si}"
-                r = S.ramp(s)
+                r, w = S.ramp(S.slews[si]), win[si]
                 cap = fl.capture(st[q])
                 lvl = {fl.clk: 0, **full}
                 src = {fl.clk: levels(0, [(tl[0], fast, 1), (tl[1], fast, 0), (tl[2], fast, lvl[fl.clk])], vdd)}
@@ -193,27 +196,21 @@ def inpower_deck(cell: str, corner: B.Corner, outs: list[str], fl: Flop,
                        + B.pin_charge_meas(k, f"v{conn[p]}", t_a, w)
                        + B.settle_meas(k, 1, f"o{k}_{q}", t_a, t_a + w)
                        + B.settle_meas(k, 2, f"o{k}_{q}", t_a + w, t_a + 2 * w))
-    d.tstop = t_a + 2 * w
+                d.tstop = max(d.tstop, t_a + 2 * w)
     return d
 
 
-def inpower_tables(m: dict[str, float], deck: B.Deck, states: dict[str, list[dict[str, int]]],
-                   q: str) -> dict[str, list[dict]]:
-    """As bench.inpower_tables; every window must end with Q on the state's rail."""
-    vdd = deck.corner.vdd
-    out: dict[str, list[dict]] = {}
-    for pi, (p, sts) in enumerate(states.items()):
-        for st_i, st in enumerate(sts):
-            row = {"when": st, "rise": [], "fall": []}
-            for si in range(len(S.slews)):
-                k = f"q{pi}t{st_i}s{si}"
-                for nth in (1, 2):
-                    B.settled(m, deck, k, nth, st[q] * vdd, [f"e1_{k}", f"e2_{k}", f"qi1_{k}", f"qi2_{k}"],
-                              deck.corner.window)
-                row["rise"].append(-vdd * B.need(m, f"e1_{k}", deck.where))
-                row["fall"].append(-vdd * B.need(m, f"e2_{k}", deck.where))
-            out.setdefault(p, []).append(row)
-    return out
+def inpower(cell: str, corner: Corner, outs: list[str], fl: Flop,
+            states: dict[str, list[dict[str, int]]], loads: dict[str, tuple[float, ...]],
+            work: Path) -> dict[str, list[dict]]:
+    """The input-pin energy tables of a flop (bench.inpower_tables), one run per group of slews
+    (bench.SLEW_RUNS), each until its windows have settled with Q on the state's rail."""
+    q, win, m = _q(outs), B.inpower_windows(corner), {}
+    for group in B.SLEW_RUNS:
+        mg, _ = B.run_settled(lambda w: inpower_deck(cell, corner, outs, fl, states, loads, group, w),
+                              lambda mm, d: B.inpower_check(mm, d, states, group, win, q), win, work)
+        m.update(mg)
+    return B.inpower_tables(m, f"{B.LIB}__{cell} {corner.name} flop input power", corner.vdd, states)
 
 
 def leak_states(fl: Flop, q: str) -> list[dict[str, int]]:
@@ -230,7 +227,7 @@ def leak_states(fl: Flop, q: str) -> list[dict[str, int]]:
     return out
 
 
-def leak_deck(cell: str, corner: B.Corner, outs: list[str], fl: Flop
+def leak_deck(cell: str, corner: Corner, outs: list[str], fl: Flop
               ) -> tuple[B.Deck, list[dict[str, int]]]:
     """One instance per static state (leak_states), set by fast presets (a CLK pulse capturing
     the stored Q, then every input to its state), then held (bench.leak_hold,
@@ -270,7 +267,7 @@ def held(m: dict[str, float], deck: B.Deck, states: list[dict[str, int]], q: str
     for i, st in enumerate(states):
         got = B.need(m, f"q_v{i}", deck.where)
         if abs(got - st[q] * vdd) > tol:
-            bad.append(f"{B.when(st)}: Q = {got:.7g} V, {abs(got - st[q] * vdd):.3g} V off its rail")
+            bad.append(f"{when(st)}: Q = {got:.7g} V, {abs(got - st[q] * vdd):.3g} V off its rail")
     if bad:
         raise RuntimeError(f"{deck.where}: states not held (Q off its rail by more than "
                            f"RELTOL x kT/q = {tol:.3g} V): " + "; ".join(bad))
@@ -312,7 +309,7 @@ class Search:
     up: bool                    # the searched edge rises
 
 
-def constraint_deck(cell: str, corner: B.Corner, ins: list[str], outs: list[str], fl: Flop,
+def constraint_deck(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
                     loads: dict[str, tuple[float, ...]]) -> tuple[B.Deck, list[Search]]:
     """Each signal of an instance is a fixed PWL source; the searched signal has in series a
     second source holding only the searched edge, so a pulse narrower than its ramps is still
@@ -476,37 +473,11 @@ def results(m: dict[str, float], searches: list[Search], title: str) -> dict[tup
     return out
 
 
-# ---- one flop cell at one corner ----------------------------------------------------------------
-def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], logic: dict,
-                 loads: dict[str, tuple[float, ...]], work: Path) -> dict:
-    fl = parse(logic["flop"], ins)
-    q = _q(outs)
-    td = timing_deck(cell, corner, ins, outs, fl, loads)
-    rest = {**fl.idle(), **dict(fl.side)}
-    state = {p: {x: rest.get(x, 0) for x in ins if x != p} for p in ins}
-    cd = B.cap_deck(cell, corner, ins, state, outs, loads)
-    # combinational outputs of the data input (TDC_TAP's DO), measured with CLK low and the
-    # asynchronous inputs inactive
-    side = ((fl.clk, 0), *fl.idle().items())
-    comb = [B.Arc(fl.data, o, [B.Cond(side, bool(B.evaluate(logic["function"][o], {fl.data: 1})
-                                                 > B.evaluate(logic["function"][o], {fl.data: 0})))])
-            for o in outs if o != q]
-    comb_decks, keys = B.comb_decks(cell, corner, comb, loads)
-    deck = B.merge([td, cd, *comb_decks], "flop timing")
-    deck.tmax = TMAX_TIMING
-    m = B.timed(f"{cell} {corner.name} timing deck", B.run_deck, deck, work)
-    ld, states = leak_deck(cell, corner, outs, fl)
-    ml = B.timed(f"{cell} {corner.name} leakage states", B.run_deck, ld, work)
-    held(ml, ld, states, q)
-    quiet = quiet_states(fl, ins, logic, q)
-    pdeck = inpower_deck(cell, corner, outs, fl, quiet, loads)
-    mp = B.timed(f"{cell} {corner.name} input power ({len(pdeck.parts)} instances)", B.run_deck, pdeck, work)
-    inpower = inpower_tables(mp, pdeck, quiet, q)
-    # the searches span the corner's own window, whatever the energy windows' stretch
-    cdeck, searches = constraint_deck(cell, B.CORNERS[corner.name], ins, outs, fl, loads)
-    mc = B.timed(f"{cell} {corner.name} constraint searches ({len(searches)} x {ITERS + 2} runs)",
-                 B.run_deck, cdeck, work)
-    vdd = corner.vdd
+def timing_arcs(m: dict[str, float], deck: B.Deck, fl: Flop, q: str,
+                loads: dict[str, tuple[float, ...]]) -> list[dict]:
+    """CLK->Q and clear/preset->Q arcs of the timing bench; raises MissingMeasurement if an
+    edge has not settled in its window (bench.settled)."""
+    vdd, w = deck.corner.vdd, deck.corner.window
 
     def tab(prefix, out_pin):
         nth = 1 if prefix in ("qr", "qf") else 2
@@ -516,7 +487,7 @@ def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], l
                     rail = vdd if (kind == "r") == (nth == 1) else 0.0
                     pair = {"r": ("qr", "cl"), "f": ("qf", "pr")}[kind]
                     e_keys = [f"{x}e_s{si}l{li}" for x in pair if f"{x}e_s{si}l{li}" in m]
-                    B.settled(m, deck, f"{kind}s{si}l{li}", nth, rail, e_keys, corner.window)
+                    B.settled(m, deck, f"{kind}s{si}l{li}", nth, rail, e_keys, w)
         t = B.Table([], [], [])
         for si in range(len(S.slews)):
             t.delay.append([]), t.trans.append([]), t.energy.append([])
@@ -537,10 +508,52 @@ def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], l
             arcs.append({"pin": a.pin, "out": q, "sense": "positive_unate" if pos else "negative_unate",
                          "type": kind, "conds": [],
                          edge: tab("cl" if kind == "clear" else "pr", q)})
+    return arcs
+
+
+# ---- one flop cell at one corner ----------------------------------------------------------------
+def characterise(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
+                 loads: dict[str, tuple[float, ...]], work: Path) -> dict:
+    fl = parse(logic["flop"], ins)
+    q = _q(outs)
+    rest = {**fl.idle(), **dict(fl.side)}
+    state = {p: {x: rest.get(x, 0) for x in ins if x != p} for p in ins}
+    # combinational outputs of the data input (TDC_TAP's DO), measured with CLK low and the
+    # asynchronous inputs inactive
+    side = ((fl.clk, 0), *fl.idle().items())
+    comb = [B.Arc(fl.data, o, [B.Cond(side, bool(evaluate(logic["function"][o], {fl.data: 1})
+                                                 > evaluate(logic["function"][o], {fl.data: 0})))])
+            for o in outs if o != q]
+    sweep, keys = B.comb_sweep(cell, corner, comb, loads, work) if comb else (None, {})
+    for stretch in windows.STRETCH:
+        wide = dataclasses.replace(corner, window=corner.window * stretch)
+        deck = B.merge([timing_deck(cell, wide, ins, outs, fl, loads),
+                        B.cap_deck(cell, wide, ins, state, outs, loads)], "flop timing")
+        deck.tmax = TMAX_TIMING
+        m = B.timed(f"{cell} {corner.name} timing deck (windows x{stretch})", B.run_deck, deck, work)
+        try:
+            arcs = timing_arcs(m, deck, fl, q, loads)
+            break
+        except B.MissingMeasurement as e:
+            print(f"[liberty] {cell} {corner.name}: {e}; window x{stretch} too short", flush=True)
+    else:
+        raise B.MissingMeasurement(f"{cell} {corner.name}: flop edges do not settle within "
+                                   f"{windows.STRETCH[-1]} x the corner window")
     for i, a in enumerate(comb):
         arcs.append({"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
                      "conds": [dict(c.side) for c in a.conds],
-                     **{e: vars(t) for e, t in B.comb_tables(m, deck, a, i, keys, loads[a.out]).items()}})
+                     **{e: vars(t) for e, t in B.comb_tables(sweep, a, i, keys, loads[a.out],
+                                                            corner.vdd).items()}})
+    ld, states = leak_deck(cell, corner, outs, fl)
+    ml = B.timed(f"{cell} {corner.name} leakage states", B.run_deck, ld, work)
+    held(ml, ld, states, q)
+    quiet = quiet_states(fl, ins, logic, q)
+    inpower_ = B.timed(f"{cell} {corner.name} input power ({len(quiet)} pins)", inpower, cell, corner,
+                       outs, fl, quiet, loads, work)
+    # the searches span the corner's own window, whatever the energy windows' stretch
+    cdeck, searches = constraint_deck(cell, corner, ins, outs, fl, loads)
+    mc = B.timed(f"{cell} {corner.name} constraint searches ({len(searches)} x {ITERS + 2} runs)",
+                 B.run_deck, cdeck, work)
     r = results(mc, searches, f"{cell} {corner.name} constraints")
     idx = list(SLEWS3)
     cons = []
@@ -561,4 +574,4 @@ def characterise(cell: str, corner: B.Corner, ins: list[str], outs: list[str], l
         cons.append({"pin": a.pin, "related": a.pin, "type": "min_pulse_width", "idx1": idx,
                      ("fall" if a.active == 0 else "rise"): r[f"mpw_{a.pin}", a.pin]})
     return {"arcs": arcs, "constraints": cons, "caps": B.pin_caps(m, deck, ins),
-            "leakage": B.leakages(ml, ld, states), "inpower": inpower}
+            "leakage": B.leakages(ml, ld, states), "inpower": inpower_}
