@@ -16,6 +16,14 @@ CORE    := witrack/__init__.py witrack/rules.py witrack/template.py witrack/geom
 SIGNOFF := $(wildcard witrack/signoff/*.py)
 # the one place that starts ngspice: every simulation's recipe depends on it
 NGSPICE := witrack/characterise/engine/ngspice.py
+# the one corner table: a rule whose output depends on a corner's fields depends on it, and every
+# list of corners is read from it, `$(call corners,<use>)` (system python3: it reads only the
+# table, and make reads the lists before `make install` made .venv)
+CORNER_TABLE := witrack/characterise/engine/corners.py
+corners = $(or $(shell python3 -m witrack.characterise.engine.corners $(1)),$(error $(CORNER_TABLE) gave no corners of use $(1)))
+# the device models every deck loads, and the one port reader
+MODELS  := witrack/characterise/engine/models.py
+PORTS   := witrack/characterise/engine/ports.py
 # committed files that the build generates are written here first (witrack/committed.py);
 # `make update` copies them over the committed ones, and `make test` compares them with git's
 G       := build/gen
@@ -53,7 +61,7 @@ $(foreach l,$(LIBS),$(eval $(G)/lef/$(l).lef: $(call gds,$(l)) $(wildcard cells/
 
 # ---- device-sizing study (one ngspice run per cell) --------------------------------------
 sizing: $(G)/docs/sizing.md
-$(G)/docs/sizing.md: witrack/characterise/proofs/sizing.py $(NGSPICE) $(foreach c,inv_1 nand2_1,cells/$(c).cdl cells/$(c).py) | $(STAMP)
+$(G)/docs/sizing.md: witrack/characterise/proofs/sizing.py $(NGSPICE) $(MODELS) $(PORTS) $(CORNER_TABLE) $(foreach c,inv_1 nand2_1,cells/$(c).cdl cells/$(c).py) | $(STAMP)
 	$(PY) -m witrack.characterise.proofs.sizing --out $@
 
 # ---- extracted netlists with parasitic C (simulation views) ------------------------------
@@ -63,12 +71,12 @@ build/$(TGT)/pex/$(TGT)__%.spice: build/$(TGT)/gds/$(TGT)__%.gds $(SIGNOFF)
 # ---- DCO proof: ring of extracted wt333 cells, every control word at tt and ss -------------
 DCO_CELLS := nand2_1 inv_1 dly_trim2 dly_coarse
 dco: $(G)/reports/dco.md
-$(G)/reports/dco.md: witrack/characterise/proofs/dco.py witrack/characterise/proofs/sizing.py $(NGSPICE) witrack/characterise/engine/floors.py $(foreach c,$(DCO_CELLS),build/$(TGT)/pex/$(TGT)__$(c).spice) | $(STAMP)
+$(G)/reports/dco.md: witrack/characterise/proofs/dco.py $(NGSPICE) $(MODELS) $(PORTS) witrack/characterise/engine/floors.py $(foreach c,$(DCO_CELLS),build/$(TGT)/pex/$(TGT)__$(c).spice) | $(STAMP)
 	$(PY) -m witrack.characterise.proofs.dco --cached --out $@
 
 # ---- TDC proof: 8-tap extracted TDC_TAP line swept against its sampling clock (tt, ss) ------
 tdc: $(G)/reports/tdc.md
-$(G)/reports/tdc.md: witrack/characterise/proofs/tdc.py witrack/characterise/proofs/sizing.py $(NGSPICE) witrack/characterise/engine/floors.py build/$(TGT)/pex/$(TGT)__tdc_tap.spice | $(STAMP)
+$(G)/reports/tdc.md: witrack/characterise/proofs/tdc.py witrack/characterise/proofs/sizing.py $(NGSPICE) $(MODELS) $(PORTS) witrack/characterise/engine/floors.py build/$(TGT)/pex/$(TGT)__tdc_tap.spice | $(STAMP)
 	$(PY) -m witrack.characterise.proofs.tdc --lib $(TGT) --out $@
 
 views: $(foreach l,$(LIBS),$(G)/lef/$(l)_site.lef $(G)/lef/$(l).lef)

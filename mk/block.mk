@@ -1,6 +1,7 @@
 # Demo block: blocks/demo through ORFS (sky130hs layers) with the wt333 views, its sign-off
 # (route DRC, Magic, KLayout, netgen LVS, OpenSTA at both corners) and the importance report.
-BLOCK_LIBS := $(G)/lib/wt333__tt_025C_1v80.lib $(G)/lib/wt333__ss_100C_1v60.lib
+# our Liberty at every corner of the table's use `liberty`: OpenSTA signs the block off at each
+BLOCK_LIBS := $(foreach k,$(call corners,liberty),$(G)/lib/$(TGT)__$(k).lib)
 BLOCK_SRC  := $(wildcard blocks/demo/*) blocks/wt333.mk blocks/flow.mk blocks/antenna.tcl verilog/maps/wt333_adders.v witrack/block.py
 
 .PHONY: block

@@ -1,2 +1,3 @@
-# DCO and TDC proofs run at the Liberty corners named in witrack/characterise/engine/corners.py
-$(G)/reports/dco.md $(G)/reports/tdc.md: witrack/characterise/engine/corners.py
+# The DCO and TDC proofs run at the corners of use `proof` in the corner table ($(CORNER_TABLE),
+# listed by `$(call corners,proof)`), one deck per corner: their reports follow the table.
+$(G)/reports/dco.md $(G)/reports/tdc.md: $(CORNER_TABLE)

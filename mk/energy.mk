@@ -5,8 +5,8 @@
 # cells with logic (an output that depends on an input): not TAP/FILL (empty FUNCTION) nor
 # TIEHI/TIELO (a constant); the report generator checks this list against the cell scripts
 ENERGY_CELLS   := $(sort $(basename $(notdir $(shell grep -LE '^FUNCTION = \{(\}|"\w+": "[01]"\})' $(filter-out cells/_%,$(wildcard cells/*.py))))))
-ENERGY_CORNERS := tt ss ss18
-ENERGY_SRC     := witrack/characterise/proofs/energy.py $(NGSPICE) witrack/characterise/engine/flop.py witrack/characterise/proofs/sizing.py witrack/cells.py
+ENERGY_CORNERS := $(call corners,energy)
+ENERGY_SRC     := witrack/characterise/proofs/energy.py $(NGSPICE) $(MODELS) $(PORTS) $(CORNER_TABLE) witrack/characterise/engine/flop.py witrack/characterise/engine/expr.py witrack/cells.py
 ENERGY_RESULTS := $(foreach l,$(LIBS),$(foreach k,$(ENERGY_CORNERS),$(foreach c,$(ENERGY_CELLS),build/energy/$(l)/$(k)/$(c).json)))
 
 .PHONY: energy
@@ -22,7 +22,7 @@ build/energy/$(1)/$(2)/%.json: build/$(1)/pex/$(1)__%.spice cells/%.py $(ENERGY_
 endef
 $(foreach l,$(LIBS),$(foreach k,$(ENERGY_CORNERS),$(eval $(call ENERGYRULE,$(l),$(k)))))
 
-$(G)/reports/energy.md: $(ENERGY_RESULTS) witrack/characterise/proofs/energy_report.py witrack/liberty.py
+$(G)/reports/energy.md: $(ENERGY_RESULTS) witrack/characterise/proofs/energy_report.py witrack/characterise/engine/expr.py $(CORNER_TABLE) witrack/liberty.py
 	$(PY) -m witrack.characterise.proofs.energy_report --out $@
 
 energy: $(G)/reports/energy.md
@@ -37,10 +37,10 @@ test: energy
 # energy against load) for a cell with logic, the ENERGY_CELLS test that the generator makes too
 DS_FILES := $(foreach c,$(CELLS),$(G)/docs/datasheets/$(c).md $(G)/docs/datasheets/$(c).svg) \
             $(foreach c,$(ENERGY_CELLS),$(G)/docs/datasheets/$(c)_timing.svg)
-DS_LIBS  := $(foreach k,tt_025C_1v80 ss_100C_1v60,$(G)/lib/$(TGT)__$(k).lib)
+DS_LIBS  := $(foreach k,$(call corners,liberty),$(G)/lib/$(TGT)__$(k).lib)
 .PHONY: datasheets
 datasheets: $(DS_FILES)
 $(DS_FILES) &: $(DS_LIBS) $(G)/lef/$(TGT).lef $(G)/lef/$(TGT)_site.lef $(ENERGY_RESULTS) $(call gds,$(TGT)) \
-               witrack/datasheets.py witrack/figures.py witrack/liberty.py witrack/characterise/proofs/energy_report.py
+               witrack/datasheets.py witrack/figures.py witrack/liberty.py witrack/characterise/proofs/energy_report.py $(CORNER_TABLE)
 	$(PY) -m witrack.datasheets
 all: datasheets

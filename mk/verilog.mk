@@ -3,7 +3,7 @@
 # ngspice process per cell and corner (build/logic/<corner>/<cell>.json), so make -j spreads it.
 
 VERILOG_LIBERTY := $(G)/lib/$(TGT)__tt_025C_1v80.lib
-LOGIC_CORNERS   := tt ss
+LOGIC_CORNERS   := $(call corners,logic)
 LOGIC_JSON      := $(foreach k,$(LOGIC_CORNERS),$(foreach c,$(CELLS),build/logic/$(k)/$(c).json))
 
 .PHONY: verilog logic
@@ -14,13 +14,13 @@ $(G)/verilog/$(TGT).v: $(VERILOG_LIBERTY) witrack/verilog.py witrack/liberty.py 
 
 # a logic mismatch still writes its JSON (and fails in the report's test); a tool error fails here
 define LOGICRULE
-build/logic/$(1)/%.json: build/$(TGT)/pex/$(TGT)__%.spice $(G)/verilog/$(TGT).v witrack/characterise/proofs/logic.py witrack/characterise/engine/flop.py $(NGSPICE) witrack/verilog.py cells/%.py cells/%.cdl | $(STAMP)
+build/logic/$(1)/%.json: build/$(TGT)/pex/$(TGT)__%.spice $(G)/verilog/$(TGT).v witrack/characterise/proofs/logic.py witrack/characterise/engine/flop.py $(NGSPICE) $(MODELS) $(PORTS) $(CORNER_TABLE) cells/%.py cells/%.cdl | $(STAMP)
 	$$(PY) -m witrack.characterise.proofs.logic run --cell $$* --corner $(1)
 endef
 $(foreach k,$(LOGIC_CORNERS),$(eval $(call LOGICRULE,$(k))))
 
 logic: $(G)/reports/logic.md
-$(G)/reports/logic.md: $(LOGIC_JSON)
+$(G)/reports/logic.md: $(LOGIC_JSON) witrack/characterise/proofs/logic.py $(CORNER_TABLE)
 	$(PY) -m witrack.characterise.proofs.logic report --out $@
 
 all: $(G)/verilog/$(TGT).v $(G)/reports/logic.md

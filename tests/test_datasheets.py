@@ -19,7 +19,7 @@ import pytest
 
 from witrack import ROOT, cells as cells_mod, datasheets as ds, figures
 from witrack.committed import gen_path
-from witrack.characterise import energy
+from witrack.characterise.proofs import energy
 from witrack.liberty import _block
 from witrack.views import cdl_pins
 

@@ -1,17 +1,21 @@
 """DCO proof (witrack.characterise.proofs.dco): ring of extracted wt333 cells, every code at the Liberty
 corners tt_025C_1v80 and ss_100C_1v60, each step larger than twice the measured simulation noise.
 
-Uses build/dco/results.json when it is newer than dco.py, sizing.py and the extracted netlists it
-simulates; otherwise runs ngspice (both corners, ~minutes)."""
+Uses build/dco/results.json when it is newer than dco.py, the engine modules it runs on and the
+extracted netlists it simulates; otherwise runs ngspice (both corners, ~minutes)."""
 
 import pytest
 
-from witrack.characterise import dco as D
-from witrack.characterise.engine.corners import SS, TT, pvt
+from witrack.characterise.engine.corners import CornerError, corner, used_for
+from witrack.characterise.engine.ports import pex_netlist
+from witrack.characterise.proofs import dco as D
+
+SS, TT = D.SLOWER
+
 
 @pytest.fixture(scope="module")
 def data():
-    missing = [str(D.pex_file(c)) for c in D.CELLS if not D.pex_file(c).exists()]
+    missing = [str(pex_netlist(D.LIB, c)) for c in D.CELLS if not pex_netlist(D.LIB, c).exists()]
     assert not missing, f"extracted netlists missing (`make dco` extracts them): {missing}"
     return D.cached_or_run(verbose=False)
 
@@ -47,7 +51,7 @@ def test_deck_instantiates_extracted_cells():
     ss = D.deck(SS)
     assert ss.split(".lib ")[1].split()[1] == "ss" and ".temp 100" in ss and "\nVdd vdd 0 1.6\n" in ss
     for c in D.CELLS:
-        assert f".include {D.pex_file(c)}" in sp
+        assert f".include {pex_netlist(D.LIB, c)}" in sp
     assert sp.count(" wt333__nand2_1\n") == 1
     assert sp.count(" wt333__dly_trim2\n") == D.N_TRIM
     assert sp.count(" wt333__inv_1\n") == D.N_TRIM
@@ -99,11 +103,15 @@ def test_plausible(data, corner):
                                              f"{e_min * 1e15:.1f} fJ)")
 
 
-def test_corner_names_parse():
-    assert pvt("ss_100C_1v60") == pvt(SS) and (pvt(SS).section, pvt(SS).temp, pvt(SS).vdd) == ("ss", 100, 1.6)
-    assert (pvt(TT).section, pvt(TT).temp, pvt(TT).vdd) == ("tt", 25, 1.8)
-    with pytest.raises(ValueError):
-        pvt("ss")
+def test_proof_corners_from_the_table():
+    """The proof runs at the table's corners of use `proof`, and its per-corner settings cover
+    exactly those; a name the table does not have is refused."""
+    assert D.CORNERS == used_for("proof") == (TT, SS)
+    assert set(D.TSTOP) == set(D.CORNERS)
+    assert (corner(SS).section, corner(SS).temp, corner(SS).vdd) == ("ss", 100, 1.6)
+    assert (corner(TT).section, corner(TT).temp, corner(TT).vdd) == ("tt", 25, 1.8)
+    with pytest.raises(CornerError):
+        corner("ss")
 
 
 @pytest.mark.parametrize("corner", D.CORNERS)

@@ -11,9 +11,11 @@ from pathlib import Path
 import pytest
 
 from witrack import ROOT, cells as cells_mod, kit
-from witrack.characterise import energy, energy_report as er, floors
+from witrack.characterise.engine import floors
+from witrack.characterise.engine.corners import used_for
+from witrack.characterise.engine.ports import pex_netlist
+from witrack.characterise.proofs import energy, energy_report as er
 from witrack.committed import gen_path
-from witrack.characterise import pex_netlist
 
 RESULTS = ROOT / "build" / "energy"
 
@@ -47,7 +49,7 @@ def test_two_switching_outputs_take_both_loads_off():
     and the kit figure adds both outputs' internal_power (COUT rising, SUM falling)."""
     arc = {"pin": "A", "out": "COUT", "side": {"B": 0, "CIN": 1}, "inverting": False,
            "flop": False, "others": {"SUM": False}}
-    r = energy.Result("wt333", "fa_1", "tt", 1.8, 25, energy.SLEW, energy.LOAD, arc, 50e-15, 40e-15)
+    r = energy.Result("wt333", "fa_1", "tt_025C_1v80", 1.8, 25, energy.SLEW, energy.LOAD, arc, 50e-15, 40e-15)
     h = 0.5 * energy.LOAD * 1.8 ** 2
     assert r.internal()[:2] == pytest.approx((50e-15 - 2 * h, 40e-15 - 2 * h))
     both = er.kit_figure("fa_1", "hd", "tt_025C_1v80", arc)
@@ -55,11 +57,18 @@ def test_two_switching_outputs_take_both_loads_off():
     assert both.rise > one.rise and both.fall > one.fall and "SUM<-A" in both.source
 
 
+def test_kit_corners_are_the_kits():
+    """The energy corners the kit has a Liberty at get the kit columns; ss at 1.80 V is ours only."""
+    assert er.kit_corners() == ("tt_025C_1v80", "ss_100C_1v60")
+    assert er.own_corners() == ("ss_100C_1v80",)
+    assert set(er.kit_corners()) | set(er.own_corners()) == set(used_for("energy"))
+
+
 def test_every_logic_cell_has_all_columns_at_both_corners(res):
     text = gen_path("reports/energy.md").read_text()
-    hs_ss = kit.liberty("hs", energy.CORNERS["ss"].kit)
+    hs_ss = kit.liberty("hs", "ss_100C_1v60")
     assert not hs_ss.exists(), f"{hs_ss} exists now: report the hs column at ss"
-    for corner in er.REPORT_CORNERS:
+    for corner in er.kit_corners():
         sec = text.split(f"## {corner}:")[1].split("\n## ")[0]
         internal = sec.split("Internal energy")[1].split("Leakage")[0]
         for cell in er.logic_cells():
@@ -70,7 +79,7 @@ def test_every_logic_cell_has_all_columns_at_both_corners(res):
             # ours (wt272, wt333), kit hd, kit hs; a special cell has no kit twin (KIT = None),
             # and the kit hs ships no ss Liberty
             twin = cells_mod.kit_name(cell) is not None
-            want_na = [False, False, not twin, corner != "tt" or not twin]
+            want_na = [False, False, not twin, corner != "tt_025C_1v80" or not twin]
             for c, na in zip(cols, want_na):
                 assert (c == "n/a") == na, (corner, cell, cols)
                 if not na:
@@ -98,13 +107,12 @@ def test_figures_above_their_floors(res):
             assert p > p_floor, (f"{lib}__{cell} {corner} state {state}: leakage {p:.3g} W not above "
                                  f"gmin x VDD^2 / 2 = {p_floor:.3g} W")
         for fam in ("hd", "hs"):
-            if energy.CORNERS[corner].kit:
-                k = er.kit_figure(cell, fam, energy.CORNERS[corner].kit, r.arc)
-                assert k is None or (k.mean > 0 and k.leakage > 0), (fam, corner, cell)
+            k = er.kit_figure(cell, fam, corner, r.arc)
+            assert k is None or (k.mean > 0 and k.leakage > 0), (fam, corner, cell)
 
 
 def test_wt333_close_to_wt272(res):
-    for corner in energy.CORNERS:
+    for corner in used_for("energy"):
         for cell, q in er.ratios(res, corner).items():
             assert 1 / er.FAIR_RATIO <= q <= er.FAIR_RATIO, (corner, cell, q)
 
@@ -129,6 +137,6 @@ def test_planted_fault_moves_the_energy(tmp_path, res):
     """A netlist with doubled devices (twice the self-load) must measure clearly higher."""
     bad = doubled_devices(pex_netlist("wt333", "inv_1"), tmp_path / "wt333__inv_1.spice")
     assert bad.read_text().count("_dup ") == 2
-    r = energy.measure(bad, "wt333", "inv_1", "tt", tmp_path)
-    good = res["wt333", "tt", "inv_1"]
+    r = energy.measure(bad, "wt333", "inv_1", "tt_025C_1v80", tmp_path)
+    good = res["wt333", "tt_025C_1v80", "inv_1"]
     assert r.internal()[2] > 1.3 * good.internal()[2], (r.internal(), good.internal())

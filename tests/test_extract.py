@@ -3,7 +3,7 @@ parasitic capacitors in a varying order, and the committed Liberty must equal a 
 import random
 import re
 
-from witrack.characterise import pex_netlist
+from witrack.characterise.engine.ports import pex_netlist
 from witrack.signoff.magic import canonical
 
 

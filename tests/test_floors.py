@@ -13,16 +13,18 @@ from __future__ import annotations
 
 import pytest
 
-from witrack.characterise import bench as B, floors, seqbench
+from witrack.characterise.engine import floors
+from witrack.characterise.engine.corners import Corner, corner
+from witrack.characterise.liberty import bench as B, seqbench
 
-TT, SS = B.CORNERS["tt_025C_1v80"], B.CORNERS["ss_100C_1v60"]
+TT, SS = corner("tt_025C_1v80"), corner("ss_100C_1v60")
 TIEHI_RESIDUE = 2.08e-17     # A, TIEHI at ss_100C_1v60
 INV_1_A_LOW = 3.25e-14       # A, INV_1 !A at tt_025C_1v80
 NAND2_1_STACK = 4.91e-15     # A, NAND2_1 !A&!B at tt_025C_1v80
 NAND3_1_STACK = 3.87e-15     # A, NAND3_1 !A&!B&!C at tt_025C_1v80: the smallest
 
 
-def leak_bench(cell: str, corner: B.Corner) -> B.Deck:
+def leak_bench(cell: str, corner: Corner) -> B.Deck:
     """A leakage bench as bench.leak_deck makes it (title, options), without its instances:
     leakages reads only the measurements, the cell, the corner and the options."""
     return B.Deck(cell, corner, "leak", options=B.LEAK_OPTIONS)

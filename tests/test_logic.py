@@ -1,6 +1,6 @@
 """Extracted-vs-Verilog logic check (witrack.characterise.proofs.logic).
 
-The full check (every cell at tt and ss) is run by make (build/logic/<corner>/<cell>.json, target
+The full check (every cell at the corners of use `logic`) is run by make (build/logic/<corner>/<cell>.json, target
 reports/logic.md); these tests read its results and plant faults into copies of the views: each
 fault must be caught by the same code that passes the real views."""
 import json
@@ -8,12 +8,16 @@ import re
 from pathlib import Path
 
 from witrack import cells
-from witrack.characterise import logic as L, pex_netlist
+from witrack.characterise.engine.corners import corner, used_for
+from witrack.characterise.engine.ports import pex_netlist
+from witrack.characterise.proofs import logic as L
+
+TT = corner("tt_025C_1v80")
 
 
 def results() -> list[dict]:
     out = []
-    for k in L.CORNERS:
+    for k in used_for("logic"):
         for c in cells.names():
             f = L.result_path(k, c)
             if not f.exists():
@@ -39,12 +43,12 @@ def test_every_logic_cell_simulated_every_vector():
 
 def test_trim_load_nodes_found_and_reported():
     sw = {(r["cell"], r["corner"]): r["swings"] for r in results() if r["cell"].startswith("dly_trim")}
-    for (cell, corner), s in sw.items():
+    for (cell, name), s in sw.items():
         assert sorted(x["switch"] for x in s.values()) == (["T0"] if cell == "dly_trim1" else ["T0", "T1"])
-        vdd = next(c.vdd for c in L.CORNERS.values() if c.name == corner)
+        vdd = corner(name).vdd
         for node, x in s.items():
             assert x["swing"] >= L.SWING_MIN * vdd, (
-                f"{cell} {corner} load node {x['cdl']} = {node} ({x['switch']} = 1): swing "
+                f"{cell} {name} load node {x['cdl']} = {node} ({x['switch']} = 1): swing "
                 f"{x['swing']:.3f} V < {L.SWING_MIN:.0%} of VDD {vdd:g} V")
 
 
@@ -94,13 +98,13 @@ def faulted_verilog(tmp: Path, cell: str, pattern: str, repl: str) -> Path:
 
 def test_inverted_verilog_output_is_caught(tmp_path):
     v = faulted_verilog(tmp_path, "mux2_1", r"assign X = (.*);", r"assign X = ~(\1);")
-    r = L.check_logic("mux2_1", L.CORNERS["tt"], tmp_path / "run", verilog=v)
+    r = L.check_logic("mux2_1", TT, tmp_path / "run", verilog=v)
     assert not r["pass"] and len(r["mismatches"]) == r["steps"]
 
 
 def test_flop_model_on_wrong_clock_edge_is_caught(tmp_path):
     v = faulted_verilog(tmp_path, "dffr_1", "posedge CLK or", "negedge CLK or")
-    r = L.check_logic("dffr_1", L.CORNERS["tt"], tmp_path / "run", verilog=v)
+    r = L.check_logic("dffr_1", TT, tmp_path / "run", verilog=v)
     assert not r["pass"] and r["mismatches"]
 
 
@@ -114,9 +118,9 @@ def test_swapped_pins_in_extracted_netlist_are_caught(tmp_path):
     assert body != src
     net = tmp_path / "mux2_1_swapped.spice"
     net.write_text("\n".join(body) + "\n")
-    r = L.check_logic("mux2_1", L.CORNERS["tt"], tmp_path / "run", netlist=net)
+    r = L.check_logic("mux2_1", TT, tmp_path / "run", netlist=net)
     assert not r["pass"] and r["mismatches"]
-    ok = L.check_logic("mux2_1", L.CORNERS["tt"], tmp_path / "control")
+    ok = L.check_logic("mux2_1", TT, tmp_path / "control")
     assert ok["pass"], "the unswapped netlist must pass (control)"
 
 
@@ -124,30 +128,30 @@ def test_device_in_fill_netlist_is_caught(tmp_path):
     src = pex_netlist(L.LIB, "fill_1").read_text()
     net = tmp_path / "fill_1.spice"
     net.write_text(src.replace(".ends", "X0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
-    assert L.check_physical("fill_1", L.CORNERS["tt"], net)["pass"] is False
-    assert L.check_physical("fill_1", L.CORNERS["tt"])["pass"] is True
+    assert L.check_physical("fill_1", TT, net)["pass"] is False
+    assert L.check_physical("fill_1", TT)["pass"] is True
 
 
 def test_shorted_power_in_tap_netlist_is_caught(tmp_path):
     src = pex_netlist(L.LIB, "tap").read_text()
     net = tmp_path / "tap.spice"
     net.write_text(re.sub(r"^(\.subckt \S+) VGND VPWR", r"\1 VGND", src, flags=re.M))
-    assert L.check_physical("tap", L.CORNERS["tt"], net)["pass"] is False
+    assert L.check_physical("tap", TT, net)["pass"] is False
 
 
 def test_antenna_diode_faults_are_caught(tmp_path):
     """DIODE: an extra nfet beside the diode, and the diode turned round (anode on the pin):
     both fail; the extracted netlist itself passes (control)."""
     assert L.kind("diode") == "antenna"
-    ok = L.check_antenna("diode", L.CORNERS["tt"], tmp_path / "control")
+    ok = L.check_antenna("diode", TT, tmp_path / "control")
     assert ok["pass"] and ok["one_diode"] and ok["i_fwd_a"] >= L.I_FWD_MIN, ok
     src = pex_netlist(L.LIB, "diode").read_text()
     extra = tmp_path / "extra.spice"
     extra.write_text(src.replace(".ends", "X9 VGND DIODE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
-    r = L.check_antenna("diode", L.CORNERS["tt"], tmp_path / "extra", extra)
+    r = L.check_antenna("diode", TT, tmp_path / "extra", extra)
     assert not r["pass"] and not r["one_diode"], r
     turned = tmp_path / "turned.spice"
     turned.write_text(re.sub(r"^(X\S*) VNB DIODE ", r"\1 DIODE VNB ", src, flags=re.M))
     assert turned.read_text() != src
-    r = L.check_antenna("diode", L.CORNERS["tt"], tmp_path / "turned", turned)
+    r = L.check_antenna("diode", TT, tmp_path / "turned", turned)
     assert not r["pass"] and r["i_fwd_a"] < L.I_FWD_MIN, r

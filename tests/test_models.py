@@ -1,15 +1,13 @@
-"""The FET and diode model loading (witrack.characterise.proofs.sizing.spice_setup) simulates exactly like the
-kit's whole `.lib sky130.lib.spice <section>`: every bench relies on it."""
+"""The FET and diode model loading (witrack.characterise.engine.models.spice_setup) simulates exactly like the
+kit's whole `.lib sky130.lib.spice <section>` at every Liberty corner of the table: every bench relies on it."""
 from __future__ import annotations
-
-import re
-import shutil
-import subprocess
 
 import pytest
 
-from witrack.characterise import pex_netlist, pex_ports
-from witrack.characterise.proofs.sizing import spice_setup, pdk_lib
+from witrack.characterise.engine import ngspice
+from witrack.characterise.engine.corners import corner, used_for
+from witrack.characterise.engine.models import spice_setup, pdk_lib
+from witrack.characterise.engine.ports import pex_netlist, pex_ports
 
 LIB = "wt333"
 
@@ -36,21 +34,21 @@ def deck(load: str, section: str, vdd: float, temp: float) -> str:
         "meas tran ileak avg i(vdd) from=1.5n to=2.1n", "quit", ".endc", ".end", ""])
 
 
-def run(text: str, tmp_path, name: str) -> dict[str, float]:
-    sp = tmp_path / f"{name}.sp"
-    sp.write_text(text)
-    r = subprocess.run([shutil.which("ngspice"), "-n", "-b", str(sp)], stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True, cwd=tmp_path)
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
-    m = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
-    assert {"dfall", "drise", "q", "ileak"} <= set(m), r.stdout[-2000:]
+def run(text: str, tmp_path, name: str, need: set[str]) -> dict[str, float]:
+    """The deck's measurements, run as every bench runs its decks (engine.ngspice.simulate), so
+    the two loadings are compared under the benches' own runner; `need` must all be there."""
+    m = ngspice.simulate(text, tmp_path / name)
+    assert need <= set(m), (tmp_path / f"{name}.log").read_text()[-2000:]
     return m
 
 
-@pytest.mark.parametrize("section,vdd,temp", [("tt", 1.8, 25), ("ss", 1.6, 100)])
-def test_fet_models_equal_whole_section(section, vdd, temp, tmp_path):
-    whole = run(deck(whole_section(section), section, vdd, temp), tmp_path, "whole")
-    fets = run(deck(spice_setup(section), section, vdd, temp), tmp_path, "fets")
+@pytest.mark.parametrize("name", used_for("liberty"))
+def test_fet_models_equal_whole_section(name, tmp_path):
+    c = corner(name)
+    section, vdd, temp = c.section, c.vdd, c.temp
+    need = {"dfall", "drise", "q", "ileak"}
+    whole = run(deck(whole_section(section), section, vdd, temp), tmp_path, "whole", need)
+    fets = run(deck(spice_setup(section), section, vdd, temp), tmp_path, "fets", need)
     for k in ("dfall", "drise", "q", "ileak"):
         assert fets[k] == pytest.approx(whole[k], rel=1e-9, abs=0), k
     assert 10e-12 < whole["dfall"] < 500e-12 and whole["ileak"] < 0   # a real, working cell
@@ -73,24 +71,15 @@ def diode_deck(load: str, temp: float) -> str:
         ".endc", ".end", ""])
 
 
-def run_diode(text: str, tmp_path, name: str) -> dict[str, float]:
-    sp = tmp_path / f"{name}.sp"
-    sp.write_text(text)
-    r = subprocess.run([shutil.which("ngspice"), "-n", "-b", str(sp)], stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True, cwd=tmp_path)
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
-    m = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
-    assert {"ifwd", "irev", "ihalf"} <= set(m), r.stdout[-2000:]
-    return m
-
-
-@pytest.mark.parametrize("section,temp", [("tt", 25), ("ss", 100)])
-def test_diode_model_equals_whole_section(section, temp, tmp_path):
+@pytest.mark.parametrize("name", used_for("liberty"))
+def test_diode_model_equals_whole_section(name, tmp_path):
     """The antenna diode of the extracted DIODE cell (area and perimeter in the model's um units,
     witrack.signoff.magic.diode_units): the same current with our loading and the whole section,
     and a real junction: microamps forward at 0.7 V, below 10 pA (ngspice's gmin) reverse."""
-    whole = run_diode(diode_deck(whole_section(section), temp), tmp_path, "whole")
-    ours = run_diode(diode_deck(spice_setup(section), temp), tmp_path, "ours")
+    section, temp = corner(name).section, corner(name).temp
+    need = {"ifwd", "irev", "ihalf"}
+    whole = run(diode_deck(whole_section(section), temp), tmp_path, "whole", need)
+    ours = run(diode_deck(spice_setup(section), temp), tmp_path, "ours", need)
     for k in ("ifwd", "irev", "ihalf"):
         assert ours[k] == pytest.approx(whole[k], rel=1e-9, abs=0), k
     assert 0.5e-6 < whole["ifwd"] < 1e-3 and abs(whole["irev"]) < 10e-12

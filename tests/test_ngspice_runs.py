@@ -24,11 +24,11 @@ from pathlib import Path
 import pytest
 
 from witrack import ROOT
-from witrack.characterise import ngspice
-from witrack.characterise.proofs.sizing import spice_setup
+from witrack.characterise.engine import ngspice
+from witrack.characterise.engine.models import spice_setup
 
 BUILD = ROOT / "build"
-MODULE = ROOT / "witrack" / "characterise" / "ngspice.py"
+MODULE = ROOT / "witrack" / "characterise" / "engine" / "ngspice.py"
 
 DECK_KINDS: dict[str, str] = {
     # kind: the deck's path under build/ (regex); each parallel job has a folder of its own
@@ -211,10 +211,11 @@ def test_witrack_starts_ngspice_only_through_one_module():
 
 def test_the_module_command_and_stdin():
     """`ngspice -n -b <deck>`, and every process the module starts has stdin closed."""
+    assert MODULE.is_file() and MODULE.samefile(ngspice.__file__), MODULE
     argv = ngspice.command(Path("deck.sp"))
     assert ngspice.command_problems(argv) == [] and argv[-1] == "deck.sp", argv
     calls = _start_calls(ast.parse(MODULE.read_text()))
-    assert len(calls) == 2, "start and run: the module's two process starts"
+    assert len(calls) == 1, "run: the module's one process start (simulate and simulate_all use it)"
     assert all(_stdin_closed(c) for c in calls), [c.lineno for c in calls if not _stdin_closed(c)]
 
 
@@ -223,7 +224,8 @@ def test_tests_command_lines_have_no_spiceinit():
     for p in sorted((ROOT / "tests").glob("*.py")):
         n, b = ngspice_command_lines(p.read_text(), p.name)
         found[p.name], bad = n, bad + b
-    assert found["test_liberty.py"] == 2 and found["test_models.py"] == 2, found
+    # test_models.py runs its decks through the module (engine.ngspice.simulate), starting none
+    assert found["test_liberty.py"] == 2 and found["test_models.py"] == 0, found
     assert bad == []
 
 
@@ -275,7 +277,7 @@ def test_planted_sources_rejected():
     assert len(own_starts(own, "planted.py")) == 1                 # the executable's name
     inline = 'from subprocess import run as go\ngo(["ngspice", "-n", "-b", "x.sp"])\n'
     assert len(own_starts(inline, "planted.py")) == 2              # the start and the name
-    through = "from witrack.characterise import ngspice\nngspice.run(sp, work)\n"
+    through = "from witrack.characterise.engine import ngspice\nngspice.simulate(deck, stem)\n"
     assert own_starts(through, "fine.py") == []
     n, bad = ngspice_command_lines('import shutil, subprocess\n'
                                 'subprocess.run([shutil.which("ngspice"), "-b", "x.sp"], '
@@ -286,10 +288,11 @@ def test_planted_sources_rejected():
 def test_planted_build_tree_rejected(tmp_path):
     """A build tree with one deck of every kind but the last, one of them without the option:
     the missing kind and the deck are both named."""
-    paths = {"sizing sweep": "sizing/inv_1/inv_1.sp", "DCO ring": "dco/tt/dco_tt.sp",
-             "TDC line": "tdc/tt/tdc_tt.sp", "energy bench": "energy/wt333/tt/inv_1/wt333__inv_1.tt.sp",
-             "logic check": "logic/tt/inv_1/inv_1.sp", "logic tie check": "logic/tt/tiehi/tiehi.sp",
-             "logic antenna check": "logic/tt/diode/diode.sp",
+    tt = "tt_025C_1v80"
+    paths = {"sizing sweep": "sizing/inv_1/inv_1.sp", "DCO ring": f"dco/{tt}/dco_{tt}.sp",
+             "TDC line": f"tdc/{tt}/tdc_{tt}.sp", "energy bench": f"energy/wt333/{tt}/inv_1/wt333__inv_1.{tt}.sp",
+             "logic check": f"logic/{tt}/inv_1/inv_1.sp", "logic tie check": f"logic/{tt}/tiehi/tiehi.sp",
+             "logic antenna check": f"logic/{tt}/diode/diode.sp",
              **{k: f"wt333/char/tt/inv_1/inv_1_{b}_0.sp" for k, b in (
                  ("Liberty combinational", "comb_a0c0"), ("Liberty condition screening", "screen"),
                  ("Liberty three-state", "tristate"), ("Liberty input capacitance", "cap"),
@@ -303,7 +306,7 @@ def test_planted_build_tree_rejected(tmp_path):
         p.write_text(TINY if kind != "DCO ring" else TINY.replace(ngspice.THREADS + "\n", ""))
     missing, bad, count = deck_report(tmp_path)
     assert missing == ["Liberty constraint searches"], missing
-    assert len(bad) == 1 and bad[0].startswith("dco/tt/dco_tt.sp"), bad
+    assert len(bad) == 1 and bad[0].startswith(f"dco/{tt}/dco_{tt}.sp"), bad
     # a deck in a folder shared by the jobs (the old layout) is no deck of its kind
     (tmp_path / "sizing/inv_1/inv_1.sp").rename(tmp_path / "sizing/inv_1.sp")
     assert "sizing sweep" in deck_report(tmp_path)[0]

@@ -24,7 +24,7 @@ def test_targets_name_stages_the_bench_knows():
     ("build/wt333/signoff/wt333__inv_1/drc_magic.json", "sign-off: drc_magic"),
     ("build/wt272/signoff/array/drc_klayout.json", "sign-off: arrays (Magic, KLayout)"),
     ("build/gen/lib/wt333__tt_025C_1v80.lib", "Liberty (both corners)"),
-    ("build/energy/wt272/ss/inv_1.json", "energy benches"),
+    ("build/energy/wt272/ss_100C_1v60/inv_1.json", "energy benches"),
     ("build/synth/hs/result.json", "synthesized block: ORFS with kit hs"),
     ("test", "pytest"),
     ("build/nokit", "other: build/nokit"),

@@ -5,7 +5,8 @@ from collections import defaultdict
 import pytest
 
 from witrack import ROOT
-from witrack.characterise import floors, sizing as S
+from witrack.characterise.engine import floors
+from witrack.characterise.proofs import sizing as S
 
 
 @pytest.fixture(scope="module")
@@ -48,7 +49,7 @@ def test_plausible_ranges(sweep, cell):
     least a state with a channel path between the rails draws). Ceilings and delay bounds are
     sanity ranges for a minimum-size gate driving 4 fF."""
     for p in sweep[cell]:
-        where = f"{cell} {S.CORNER} {p.tag} (Wn {p.wn}, Wp {p.wp})"
+        where = f"{cell} {S.CORNER.name} {p.tag} (Wn {p.wn}, Wp {p.wp})"
         e_min = S.LOAD_F * S.VDD ** 2
         assert e_min / 2 < p.energy < 100e-15, \
             f"{where}: E {p.energy:.3g} J (floor C V^2 / 2 = {e_min / 2:.3g} J)"

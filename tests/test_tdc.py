@@ -5,11 +5,16 @@ import copy
 
 import pytest
 
-from witrack.characterise import tdc as T
-from witrack.characterise.engine.corners import SS, TT
+from witrack.characterise.engine.corners import used_for
 from witrack.characterise.engine.floors import printed
+from witrack.characterise.proofs import tdc as T
 
 LIB = "wt333"
+TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+
+
+def test_sweeps_cover_the_proof_corners():
+    assert T.CORNERS == used_for("proof") and set(T.SWEEP) == set(T.CORNERS)
 
 
 @pytest.fixture(scope="module")

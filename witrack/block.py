@@ -28,6 +28,7 @@ import klayout.db as kdb
 
 from witrack.committed import gen_path
 from witrack import ROOT, cli, kit
+from witrack.characterise.engine.corners import used_for
 from witrack.signoff import klayout_drc, lvs as netgen, magic
 from witrack.signoff.result import run, write_json
 from witrack.signoff.tools import ToolError, make_env, require
@@ -69,7 +70,9 @@ DESIGN = "demo"
 SRC = ROOT / "blocks" / DESIGN
 OUT = ROOT / "build" / "block"
 DEMO = Run(DESIGN, SRC / "config.mk", OUT)
-CORNERS = {k: gen_path(f"lib/{LIB}__{k}.lib") for k in ("tt_025C_1v80", "ss_100C_1v60")}
+CORNERS = {k: gen_path(f"lib/{LIB}__{k}.lib") for k in used_for("liberty")}
+"""Our Liberty at each of its corners (the corner table's use `liberty`): OpenSTA signs the block
+off at every one."""
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 ROUTE_LAYERS = {(66, 20): "poly", (67, 20): "li1", (68, 20): "met1", (69, 20): "met2",
                 (70, 20): "met3", (71, 20): "met4", (72, 20): "met5"}
@@ -458,7 +461,7 @@ def report(out: Path) -> None:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="witrack.block", description=__doc__.splitlines()[0])
     ap.add_argument("cmd", choices=["flow", "signoff", "report"])
-    ap.add_argument("--lib", type=Path, default=CORNERS["tt_025C_1v80"], help="Liberty for synthesis/P&R")
+    ap.add_argument("--lib", type=Path, default=CORNERS[SIGNOFF_CORNER], help="Liberty for synthesis/P&R")
     ap.add_argument("--out", type=Path, default=gen_path("reports/block.md"))
     a = ap.parse_args(argv)
     if a.cmd == "flow":

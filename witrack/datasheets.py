@@ -25,14 +25,24 @@ from pathlib import Path
 
 from witrack.committed import gen_path
 from witrack import ROOT, cells as cells_mod, cli, figures, kit, liberty
-from witrack.characterise import energy, energy_report as er
+from witrack.characterise.engine import corners
+from witrack.characterise.proofs import energy, energy_report as er
 from witrack.views import cdl_pins, lef_antenna
 
 LIB = "wt333"
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-ENERGY_CORNER = {"tt_025C_1v80": "tt", "ss_100C_1v60": "ss"}
+CORNERS = corners.used_for("liberty")
+"""Our Liberty's corners (the corner table's use `liberty`), in table order; the energy study
+runs at each of them too, under the same name."""
+KIT_CORNER = CORNERS[0]
+"""The corner of the kit comparison's leakage column: the table's first Liberty corner."""
 KIT_HEIGHT = {"hd": 2.72, "hs": 3.33}     # um, the kit sites' heights (area / height = width)
 PX_PER_UM = 80                            # layout picture scale (screen pixels per um)
+
+
+def column(corner: str) -> str:
+    """A corner's label in a page's table heads: its model section (tt, ss). `libraries` refuses
+    Liberty corners that share a section, which this label could not tell apart."""
+    return corners.corner(corner).section
 
 
 def liberty_file(corner: str, root: Path = ROOT) -> Path:
@@ -305,24 +315,26 @@ def page(cell: str, libs: dict[str, Path], energy_res: dict) -> str:
           "merged, pin shapes outlined with their names, the cell boundary dashed.", ""]
     # pins
     dirs = cdl_pins(cells_mod.CELLS / f"{cell}.cdl", cell)
-    o += ["## Pins", "", "| pin | direction | capacitance tt (fF) | capacitance ss (fF) |",
-          "|---|---|---|---|"]
+    o += ["## Pins", "", "| pin | direction | "
+          + " | ".join(f"capacitance {column(c)} (fF)" for c in CORNERS) + " |",
+          "|---|---|" + "---|" * len(CORNERS)]
     for p, d in dirs.items():
         caps = []
         for c in CORNERS:
             pg = next((x for x in groups[c].all("pin") if x.name == p), None)
             cap = pg.attrs.get("capacitance") if pg is not None else None
             caps.append(fmt(float(cap) * 1e3) if cap is not None else "-")
-        o.append(f"| {p} | {d.lower()} | {caps[0]} | {caps[1]} |")
+        o.append(f"| {p} | {d.lower()} | " + " | ".join(caps) + " |")
     o.append("")
     o += antenna_rows(cell)
     # delays
     rows = {c: timing_rows(groups[c], heads[c]) for c in CORNERS}
-    keys = sorted(set(rows[CORNERS[0]]) | set(rows[CORNERS[1]]))
+    keys = sorted(set().union(*rows.values()))
     if keys:
         o += ["## Key delays and constraints (Liberty, middle table point)", "",
-              "| pin | related | type | when | table | tt (ps) | ss (ps) | at |",
-              "|---|---|---|---|---|---|---|---|"]
+              "| pin | related | type | when | table | "
+              + " | ".join(f"{column(c)} (ps)" for c in CORNERS) + " | at |",
+              "|---|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
         for k in keys:
             vals = [rows[c].get(k) for c in CORNERS]
             at = next(v[1] for v in vals if v)
@@ -342,7 +354,7 @@ def page(cell: str, libs: dict[str, Path], energy_res: dict) -> str:
               "| corner | arc | E rise fJ | E fall fJ | E mean fJ | internal mean fJ | kit hd internal fJ "
               "| kit hs internal fJ |", "|---|---|---|---|---|---|---|---|"]
         for c in CORNERS:
-            r = energy_res[LIB, ENERGY_CORNER[c], cell]
+            r = energy_res[LIB, c, cell]
             ks = [er.kit_figure(cell, fam, c, r.arc) for fam in ("hd", "hs")]
             o.append(f"| {c} | {er.arc_text(r.arc)} | {er.fj(r.e_rise)} | {er.fj(r.e_fall)} | "
                      f"{er.fj(r.e_mean)} | {er.fj(r.internal()[2])} | " +
@@ -362,11 +374,11 @@ def page(cell: str, libs: dict[str, Path], energy_res: dict) -> str:
                                f"(KIT = None in cells/{cell}.py).", ""])
     o += ["## Kit comparison", "", f"Kit twin: {twin} (KIT in cells/{cell}.py). Widths "
           "from the kit Liberty area / site height; hs cells use low-Vt nfets.", "",
-          "| | width (um) | leakage tt (pW) |", "|---|---|---|",
+          f"| | width (um) | leakage {column(KIT_CORNER)} (pW) |", "|---|---|---|",
           f"| {LIB}__{cell} | {fmt(w, 3)} | " +
-          _our_leak(groups["tt_025C_1v80"], heads["tt_025C_1v80"]) + " |"]
+          _our_leak(groups[KIT_CORNER], heads[KIT_CORNER]) + " |"]
     for fam in kit.FAMILIES:
-        path = kit.liberty(fam, "tt_025C_1v80")
+        path = kit.liberty(fam, KIT_CORNER)
         try:
             kg = liberty.read_cell(path, f"sky130_fd_sc_{fam}__{twin}")
         except KeyError:
@@ -412,7 +424,11 @@ def link_faults(folder: Path) -> list[str]:
 
 
 def libraries(root: Path = ROOT) -> dict[str, Path]:
-    """Our Liberty per corner; an error naming a missing file or a missing cell."""
+    """Our Liberty per corner; an error naming a missing file or a missing cell, or corners
+    whose table heads would read the same (`column`)."""
+    if len({column(c) for c in CORNERS}) != len(CORNERS):
+        raise ValueError(f"Liberty corners {CORNERS} share a model section: the datasheets' "
+                         "columns (labelled by section) could not tell them apart")
     libs = {c: liberty_file(c, root) for c in CORNERS}
     for c, p in libs.items():
         have = set(liberty.cell_names(p))

@@ -28,10 +28,8 @@ from pathlib import Path
 from witrack.committed import gen_path, committed_path
 from witrack import ROOT, cells as cells_mod, cli
 from witrack.characterise.engine.expr import signal
-from witrack.characterise.engine.ports import cdl_ports
+from witrack.characterise.engine.ports import POWER, cdl_ports
 from witrack.liberty import Group, LibertyError, mid, read, time_unit_ns
-
-POWER = ("VGND", "VNB", "VPB", "VPWR")
 
 
 # ---- Liberty boolean expressions -> Verilog ------------------------------------------------

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from witrack.characterise.engine.ports import subckt_ports
 from witrack.geometry import LAYERS
 from witrack.template import Template
 
@@ -33,12 +34,12 @@ def cdl_pins(cdl: Path, subckt: str) -> dict[str, str]:
     a LEF OUTPUT there makes OpenROAD see its driver as dead logic."""
     text = cdl.read_text()
     lines = [l.split() for l in text.splitlines() if l.strip() and not l.startswith("*")]
-    head = next(l for l in lines if l[0].lower() == ".subckt" and l[1] == subckt)
     sd = {t for l in lines if l[0][0].upper() == "X" for t in (l[1], l[3])}
     info = {name: {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}[d.upper()]
             for name, d in re.findall(r"(\S+):([IOBiob])\b", " ".join(
                 l[len("*.PININFO"):] for l in text.splitlines() if l.upper().startswith("*.PININFO")))}
-    return {p: "INOUT" if p in POWER else info.get(p, "OUTPUT" if p in sd else "INPUT") for p in head[2:]}
+    return {p: "INOUT" if p in POWER else info.get(p, "OUTPUT" if p in sd else "INPUT")
+            for p in subckt_ports(cdl, subckt, text)}
 
 
 def _rects(cell: kdb.Cell, layout: kdb.Layout, layer: str) -> list[kdb.Box]:

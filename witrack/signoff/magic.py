@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from witrack import kit
+from witrack.characterise.engine.ports import PortError, subckt_ports
 
 from .result import atomic_path, run
 from .tools import ToolError
@@ -138,10 +139,10 @@ select top cell
 extract path .
 {opts}ext2spice -o answer
 """, f"extraction of {cell}", "answer")
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", spice, re.M | re.I)
-    if not m:
-        raise ToolError(f"magic extraction of {cell} has no .subckt {cell}")
-    ports = m.group(1).split()
+    try:
+        ports = subckt_ports(out, cell, spice)
+    except PortError as e:        # Magic wrote no subcircuit of the cell: the tool failed
+        raise ToolError(f"magic extraction of {cell}: {e}") from None
     spice = diode_units(canonical(spice))
     tmp = atomic_path(out)
     tmp.write_text(spice)

@@ -16,15 +16,17 @@ Every run is `ngspice -n -b <deck>` with stdin closed:
 - `-b`: batch mode, the `.control` block runs and ngspice exits;
 - stdin is /dev/null: a deck that stops at a prompt ends instead of waiting on a terminal.
 
-Every deck must hold `.options num_threads=1` (`THREADS`; `sizing.spice_setup` writes it at
+Every deck must hold `.options num_threads=1` (`THREADS`; `models.spice_setup` writes it at
 the top of every bench): our ngspice processes already run side by side, one per core, and
-ngspice's OpenMP hand-offs on a loaded core made a 0.4 s deck take 11-14 s (sizing.spice_setup
-says more). `start` and `run` refuse a deck without it (`deck_problems`), so no deck kind can
-lose it unnoticed; tests/test_ngspice_runs.py reads the decks the build wrote with the same
+ngspice's OpenMP hand-offs on a loaded core made a 0.4 s deck take 11-14 s (models.spice_setup
+says more). `run` refuses a deck without it (`deck_problems`), so no deck kind can lose it
+unnoticed; tests/test_ngspice_runs.py reads the decks the build wrote with the same
 check and scans witrack/ for any other start of ngspice.
 
-The callers keep their own way of waiting (one process in the foreground, several Popen side
-by side) and of logging; only the command and the checks come from here.
+Every bench and proof runs its decks through `simulate` or `simulate_all`; `run` is the one
+process start under them (tests/test_ngspice_runs.py also calls it, to show what a run reads).
+A caller that needs more of a run than its `name = value` lines (waveforms a deck writes with
+`wrdata`, say) reads the files the run left in its folder.
 """
 from __future__ import annotations
 
@@ -98,12 +100,6 @@ def _checked(deck: Path) -> list[str]:
     return command(deck)
 
 
-def start(deck: Path, cwd: Path, stdout: Stream = None, stderr: Stream = None) -> subprocess.Popen:
-    """Start ngspice on `deck` in `cwd` and return at once (the caller waits), stdin closed."""
-    return subprocess.Popen(_checked(deck), cwd=cwd, stdin=subprocess.DEVNULL, stdout=stdout,
-                            stderr=stderr)
-
-
 def run(deck: Path, cwd: Path, stdout: Stream = None, stderr: Stream = None,
         text: bool = False) -> subprocess.CompletedProcess:
     """Run ngspice on `deck` in `cwd` to its end, stdin closed; the caller reads returncode."""
@@ -126,12 +122,22 @@ def _child_cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
+def files(stem: Path) -> tuple[Path, Path, Path]:
+    """(deck, log, stderr) of a run: <stem>.sp, <stem>.log, <stem>.err, absolute (ngspice runs
+    in the deck's folder and is given the deck's path). The name is extended, not re-suffixed,
+    so a stem with a dot in it (cell.corner) keeps all of it. A caller names the log in its
+    own messages, or reads it for more than the measurements, from here."""
+    stem = stem.absolute()
+    sp, log, err = (stem.with_name(f"{stem.name}{x}") for x in (".sp", ".log", ".err"))
+    return sp, log, err
+
+
 def simulate(text: str, stem: Path, label: str | None = None) -> dict[str, float]:
-    """Run the deck `text` as <stem>.sp (log <stem>.log, stderr <stem>.err) and return its
-    measurements. The progress line names `label` (default: the deck's file name), the wall
+    """Run the deck `text` as <stem>.sp (log <stem>.log, stderr <stem>.err: `files`) and return
+    its measurements. The progress line names `label` (default: the deck's file name), the wall
     and CPU seconds, or that the same deck's finished log was reused. Raises ToolError naming
     the log if ngspice fails."""
-    sp, log = stem.with_suffix(".sp"), stem.with_suffix(".log")
+    sp, log, err = files(stem)
     sp.parent.mkdir(parents=True, exist_ok=True)
     name = label or sp.name
     if (sp.exists() and sp.read_text() == text and log.exists()
@@ -140,10 +146,10 @@ def simulate(text: str, stem: Path, label: str | None = None) -> dict[str, float
         return measurements(log.read_text())
     sp.write_text(text)
     t0, c0 = time.monotonic(), _child_cpu()
-    with open(log, "w") as fh, open(log.with_suffix(".err"), "w") as fe:
+    with open(log, "w") as fh, open(err, "w") as fe:
         rc = run(sp, sp.parent, stdout=fh, stderr=fe).returncode
     if rc != 0:
-        raise ToolError(f"ngspice failed (rc={rc}) on {sp}: see {log} and {log.with_suffix('.err')}")
+        raise ToolError(f"ngspice failed (rc={rc}) on {sp}: see {log} and {err}")
     print(f"[ngspice] {name}: {time.monotonic() - t0:.1f} s ({_child_cpu() - c0:.1f} s CPU)",
           flush=True)
     return measurements(log.read_text())

@@ -14,6 +14,15 @@ from pathlib import Path
 from witrack import ROOT, WitrackError
 
 
+SUPPLIES = ("VPWR", "VPB")
+"""The supply and n-well ports of every cell: a bench ties both to its supply source."""
+GROUNDS = ("VGND", "VNB")
+"""The ground and p-substrate ports of every cell: a bench ties both to 0."""
+POWER = tuple(sorted(SUPPLIES + GROUNDS))
+"""Every power port of a cell; the others are its signal pins (the benches and the Verilog view
+tell them apart with this one list)."""
+
+
 class PortError(WitrackError, ValueError):
     """A netlist that is missing or has no `.subckt` of the name asked for."""
 

@@ -1,5 +1,6 @@
 """DCO proof: a 7-stage ring oscillator of wt333 cells (Magic-extracted netlists with parasitic C),
-simulated in ngspice at the Liberty's corners tt_025C_1v80 and ss_100C_1v60 over every control word.
+simulated in ngspice at the corners of use `proof` (witrack/characterise/engine/corners.py: the
+Liberty's tt_025C_1v80 and ss_100C_1v60) over every control word.
 
 `python -m witrack.characterise.proofs.dco [--out reports/dco.md] [--cached]`
 
@@ -34,10 +35,10 @@ steps TMAXES (the finer one is the result); the largest frequency difference bet
 runs over all codes of a corner is that corner's noise.  A step counts only if it exceeds twice
 the noise (both neighbours could be off by the noise in opposite directions).
 
-One ngspice process per corner (both in parallel): one ring, the control-bit sources are `alter`ed
-and a transient is run for each of the 16 codes and each max step.  EN rises at T_EN; the period is averaged over
-N_PER period(s) from rising edge SETTLE at the NAND output; the energy per cycle is the supply
-energy over those periods divided by N_PER.
+One ngspice process per corner (side by side, engine.ngspice.simulate_all): one ring, the
+control-bit sources are `alter`ed and a transient is run for each of the 16 codes and each max
+step.  EN rises at T_EN; the period is averaged over N_PER period(s) from rising edge SETTLE at
+the NAND output; the energy per cycle is the supply energy over those periods divided by N_PER.
 """
 from __future__ import annotations
 
@@ -46,20 +47,21 @@ import json
 import os
 import re
 import resource
-import subprocess
 import time
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
-from witrack import cli, kit
+from witrack import ROOT, cli, kit
 from witrack.committed import gen_path
-from witrack.characterise import fresh, ngspice, pex_netlist, pex_ports
-from witrack.characterise.engine.corners import PROOF_CORNERS, SS, TT, pvt
+from witrack.characterise.engine import corners, ngspice
 from witrack.characterise.engine.floors import printed
-from witrack.characterise.proofs.sizing import ROOT, spice_setup, pdk_lib
+from witrack.characterise.engine.models import spice_setup, pdk_lib
+from witrack.characterise.engine.pool import jobs_cap
+from witrack.characterise.engine.ports import POWER, pex_netlist, pex_ports
+from witrack.characterise.proofs import fresh
 
 LIB = "wt333"
-CORNERS = PROOF_CORNERS
+CORNERS = corners.used_for("proof")
 N_TRIM = 6                 # DLY_TRIM2 + INV_1 stages (stages 2..7)
 N_COARSE = 4               # DLY_COARSE cells (the last one always turns the edge around)
 COARSE_BITS, FINE_BITS = 2, 2
@@ -72,10 +74,12 @@ TSTEP = 5e-12
 TMAXES = (5e-12, 10e-12)   # transient max steps: the first gives the result, the second the noise
 # transient length per corner: SETTLE + N_PER + margin periods of the slowest code; checked: a
 # missing measurement raises (the run never silently reports a truncated window)
-TSTOP = {TT: (11e-9, 12.5e-9, 14.5e-9, 16.5e-9), SS: (20e-9, 23e-9, 26e-9, 29e-9)}  # per coarse C
+TSTOP = {"tt_025C_1v80": (11e-9, 12.5e-9, 14.5e-9, 16.5e-9),     # per coarse C, per proof corner
+         "ss_100C_1v60": (20e-9, 23e-9, 26e-9, 29e-9)}
+SLOWER = ("ss_100C_1v60", "tt_025C_1v80")
+"""(slow, typical): the slow corner's ring must run slower than the typical one's at every code."""
 OPTIONS = ".option nomod klu"
 F_RANGE = (100e6, 5e9)     # plausible frequency range (Hz): a sanity range, not a floor
-RAILS = ("VGND", "VNB", "VPB", "VPWR")
 # the ring nodes that swing rail to rail once per cycle, as (count, the cell ports on the node):
 # s0, s1..s5, s6, m0..m5 and fb (the deck's names)
 RING_NODES = ((1, (("nand2_1", "Y"), ("dly_trim2", "A"))),
@@ -85,17 +89,9 @@ RING_NODES = ((1, (("nand2_1", "Y"), ("dly_trim2", "A"))),
               (1, (("dly_coarse", "RETO"), ("nand2_1", "B"))))
 
 
-def pex_file(cell: str) -> Path:
-    return pex_netlist(LIB, cell)
-
-
-def ports(cell: str) -> list[str]:
-    return pex_ports(LIB, cell)
-
-
 def inst(name: str, cell: str, conn: dict[str, str]) -> str:
     conn = {"VPB": "vdd", "VNB": "0", "VGND": "0", "VPWR": "vdd", **conn}
-    ps = ports(cell)
+    ps = pex_ports(LIB, cell)
     missing = set(ps) - set(conn)
     if missing:
         raise ValueError(f"{name}: unconnected ports {sorted(missing)} of {cell}")
@@ -141,12 +137,12 @@ def coarse_word(code: int) -> str:
 
 # ---- deck --------------------------------------------------------------------------------
 def deck(corner: str, codes=range(N_CODES)) -> str:
-    p = pvt(corner)
+    p = corners.corner(corner)
     vdd = p.vdd
     L = [f"* DCO ring, {LIB} extracted cells, {corner}: {p.section} models, {vdd} V, {p.temp:g} C, "
          f"{len(codes)} codes x max steps {', '.join(f'{t * 1e12:g} ps' for t in TMAXES)}",
          spice_setup(p.section), f".temp {p.temp:g}", OPTIONS]
-    L += [f".include {pex_file(c)}" for c in CELLS]
+    L += [f".include {pex_netlist(LIB, c)}" for c in CELLS]
     L += [f"Vdd vdd 0 {vdd}",
           f"Ven en 0 PWL(0 0 {T_EN} 0 {T_EN + 100e-12} {vdd})"]
     b0 = bits(codes[0])
@@ -187,42 +183,31 @@ class Point:
     freq_alt: float  # Hz, at the other max step (TMAXES[1]): the noise reference
 
 
-MEAS_RE = re.compile(r"^\s*(t0|t1|e)_c(\d+)_s(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
+def stem(corner: str, outdir: Path) -> Path:
+    """<outdir>/<corner>/dco_<corner>: each corner's deck in a folder of its own (the corners run
+    side by side, so none shares a run folder)."""
+    return outdir / corner / f"dco_{corner}"
 
 
-def start(corner: str, outdir: Path):
-    """Write the corner's deck into its own folder <outdir>/<corner>/ (the corners run side by
-    side, so none shares a run folder) and start ngspice on it."""
-    work = outdir / corner
-    work.mkdir(parents=True, exist_ok=True)
-    sp = work / f"dco_{corner}.sp"
-    sp.write_text(deck(corner))
-    log = open(work / f"dco_{corner}.log", "w")
-    return ngspice.start(sp, work, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def finish(corner: str, proc, log, outdir: Path) -> list[Point]:
-    rc = proc.wait()
-    log.close()
-    text = (outdir / corner / f"dco_{corner}.log").read_text()
-    m = {}
-    for key, code, j, val in MEAS_RE.findall(text):
-        m[key, int(code), int(j)] = float(val)
+def points(corner: str, m: dict[str, float], log: Path) -> list[Point]:
+    """The codes' points from one corner's measurements; every one of them must be there."""
     missing = [f"{k}_c{c}_s{j}" for j in range(len(TMAXES)) for c in range(N_CODES)
-               for k in ("t0", "t1", "e") if (k, c, j) not in m]
-    if rc != 0 or missing:
-        raise RuntimeError(f"ngspice dco {corner}: rc={rc}, missing {missing[:6]} "
-                           f"(see {outdir / corner / f'dco_{corner}.log'})")
+               for k in ("t0", "t1", "e") if f"{k}_c{c}_s{j}" not in m]
+    if missing:
+        raise RuntimeError(f"ngspice dco {corner}: missing {missing[:6]} (see {log})")
     pts = []
     for c in range(N_CODES):
-        f = [N_PER / (m["t1", c, j] - m["t0", c, j]) for j in range(len(TMAXES))]
-        pts.append(Point(c, *split(c), f[0], m["e", c, 0] / N_PER, f[1]))
+        f = [N_PER / (m[f"t1_c{c}_s{j}"] - m[f"t0_c{c}_s{j}"]) for j in range(len(TMAXES))]
+        pts.append(Point(c, *split(c), f[0], m[f"e_c{c}_s0"] / N_PER, f[1]))
     return pts
 
 
 def inputs() -> list[Path]:
-    return [Path(__file__), ROOT / "witrack/characterise/proofs/sizing.py", ROOT / "witrack/characterise/engine/corners.py",
-            ROOT / "witrack/characterise/engine/floors.py", Path(ngspice.__file__)] + [pex_file(c) for c in CELLS]
+    """What a cached run depends on: this module, the engine modules that make and run its deck
+    (corners, models, floors, ports, ngspice) and the extracted netlists."""
+    engine = ROOT / "witrack/characterise/engine"
+    return [Path(__file__), *(engine / f"{m}.py" for m in ("corners", "models", "floors", "ports")),
+            Path(ngspice.__file__)] + [pex_netlist(LIB, c) for c in CELLS]
 
 
 def cache_file() -> Path:
@@ -235,12 +220,13 @@ def run(outdir: Path | None = None, verbose=True) -> dict:
     t0 = time.monotonic()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     load = os.getloadavg()[0]
-    jobs = {c: start(c, outdir) for c in CORNERS}
-    res = {}
-    for c, (proc, log) in jobs.items():
-        res[c] = finish(c, proc, log, outdir)
-        if verbose:
-            print(f"dco: {c}: {N_CODES} codes done after {time.monotonic() - t0:.1f} s", flush=True)
+    stems = {c: stem(c, outdir) for c in CORNERS}
+    runs = ngspice.simulate_all([(deck(c), stems[c], f"dco {c}") for c in CORNERS],
+                                min(len(CORNERS), jobs_cap()))
+    res = {c: points(c, m, ngspice.files(stems[c])[1]) for c, m in zip(CORNERS, runs)}
+    if verbose:
+        print(f"dco: {', '.join(CORNERS)}: {N_CODES} codes each, done after "
+              f"{time.monotonic() - t0:.1f} s", flush=True)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = {"runtime_s": time.monotonic() - t0,
             "cpu_s": (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime), "load": load,
@@ -312,8 +298,8 @@ def rail_cap(cell: str, port: str) -> float:
     rails. Devices' own junction and gate capacitances are not in these lines."""
     total = 0.0
     for a, b, v, unit in re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpnum]?)\s*$",
-                                    pex_file(cell).read_text(), re.M):
-        if port in (a, b) and ({a, b} - {port}) <= set(RAILS) and a != b:
+                                    pex_netlist(LIB, cell).read_text(), re.M):
+        if port in (a, b) and ({a, b} - {port}) <= set(POWER) and a != b:
             total += float(v) * _SPICE_SCALE.get(unit, 1.0)
     return total
 
@@ -324,8 +310,8 @@ def energy_floor(corner: str) -> float:
     C x VDD^2. The extracted rail capacitance of the cell ports on these nodes therefore sets
     a lower bound on the ring's supply energy per cycle. Gate and junction capacitance, the
     coupling between nodes and short-circuit current come on top of it."""
-    return pvt(corner).vdd ** 2 * sum(n * sum(rail_cap(c, port) for c, port in node)
-                                      for n, node in RING_NODES)
+    return corners.corner(corner).vdd ** 2 * sum(n * sum(rail_cap(c, port) for c, port in node)
+                                                  for n, node in RING_NODES)
 
 
 def margin(data: dict, corner: str) -> float:
@@ -388,7 +374,8 @@ def report(data: dict) -> str:
         o.append(f"| {c} | {coarse_word(c << FINE_BITS)} |")
     o += ["", "## Method", "",
           f"- ngspice, {kit.shown(pdk_lib())}; corners named as in the Liberty: " + "; ".join(
-              f"{c} = {pvt(c).section} models, {pvt(c).temp:g} C, VDD {pvt(c).vdd:.2f} V" for c in cs) + ".",
+              f"{c} = {p.section} models, {p.temp:g} C, VDD {p.vdd:.2f} V"
+              for c, p in zip(cs, map(corners.corner, cs))) + ".",
           f"- One ngspice process per corner (in parallel); all {N_CODES} codes in it, twice: the "
           "control sources are `alter`ed and a transient run per code and max step "
           f"(step {TSTEP * 1e12:.0f} ps; max step {TMAXES[0] * 1e12:.0f} ps for the result, "
@@ -430,8 +417,9 @@ def report(data: dict) -> str:
                  f"{s[k] / n:.1f} | {_mhz(max(fine))} | {', '.join(_mhz(x) for x in coarse)} | "
                  + ("yes (strictly decreasing)" if not v else f"NO at codes {v}") + " | "
                  + ("yes" if not w else f"NO at codes {w}") + " |")
-    slower = all(F[SS][k] < F[TT][k] for k in range(N_CODES)) if {TT, SS} <= set(cs) else None
-    o += ["", f"{SS} slower than {TT} at every code: {'yes' if slower else 'NO'}.", ""]
+    slow, typical = SLOWER
+    slower = all(F[slow][k] < F[typical][k] for k in range(N_CODES)) if set(SLOWER) <= set(cs) else None
+    o += ["", f"{slow} slower than {typical} at every code: {'yes' if slower else 'NO'}.", ""]
     return "\n".join(o)
 
 

@@ -1,6 +1,6 @@
 """Energy per transition and leakage of one extracted cell at one corner (ngspice).
 
-`python -m witrack.characterise.proofs.energy run --lib wt333 --cell inv_1 --corner tt --out X.json`
+`python -m witrack.characterise.proofs.energy run --lib wt333 --cell inv_1 --corner tt_025C_1v80 --out X.json`
 
 The bench drives the Magic-extracted netlist with parasitic C (build/<lib>/pex/) the way a
 Liberty characteriser does: an ideal ramp on one input (20-80 % time SLEW), the other inputs
@@ -18,7 +18,8 @@ table here:
   (an enable) at capturing values; a clear pulsed at the start, or without one a first clock
   pulse that stores 0 (witrack.characterise.engine.flop gives the roles).
 
-One ngspice process per cell x library x corner: leakage operating points (combinational:
+One ngspice process per cell x library x corner (the corners of use `energy` in the corner table,
+witrack.characterise.engine.corners): leakage operating points (combinational:
 every input vector by `alter`, then `op`) and one transient with a rising and a falling
 output edge, each in its own energy window.  Flops have no unambiguous DC state, so their
 leakage is the mean supply power at the end of six (data, CLK, Q) states, each held LEAK_HOLD
@@ -30,45 +31,27 @@ import argparse
 import itertools
 import json
 import re
-import subprocess
 import time
 from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
 from witrack import cli
-from witrack.cells import CELLS as CELLS_DIR, logic
-from witrack.characterise import ngspice, pex_netlist
+from witrack.cells import logic
+from witrack.characterise.engine import corners, ngspice
+from witrack.characterise.engine.corners import Corner
+from witrack.characterise.engine.expr import evaluate
 from witrack.characterise.engine.flop import parse
-from witrack.characterise.proofs.sizing import spice_setup
-from witrack.views import cdl_pins
+from witrack.characterise.engine.models import spice_setup
+from witrack.characterise.engine.ports import GROUNDS, POWER, SUPPLIES, cdl_ports, pex_netlist, subckt_ports
 
 SLEW = 100e-12            # input transition, 20-80 % (the kit Liberty slew thresholds)
 RAMP = SLEW / 0.6         # 0-100 % time of the linear ramp that has that 20-80 % time
 LOAD = 5e-15              # lumped capacitor on every output
-SUPPLIES = ("VPWR", "VPB")
 # gear integration: trapezoidal ringing made the flops' quiet-window supply current swing by
 # +-1 uA; gmin 1e-15 S: at ngspice's default 1e-12 S the junction gmin conductances carry more
 # current than the devices leak (measured on inv_1, output high, tt 25 C: 3.3 pW at 1e-12,
 # 0.059 pW at 1e-15, 0.055 pW at 1e-18)
 OPTIONS = ".option nomod klu method=gear gmin=1e-15"
-GROUNDS = ("VGND", "VNB")
-
-
-@dataclass(frozen=True)
-class Corner:
-    """A process/temperature/voltage point; `kit` names the kit Liberty corner it matches."""
-    name: str
-    models: str
-    temp: float
-    vdd: float
-    kit: str | None
-
-
-CORNERS = {
-    "tt": Corner("tt", "tt", 25, 1.80, "tt_025C_1v80"),
-    "ss": Corner("ss", "ss", 100, 1.60, "ss_100C_1v60"),
-    "ss18": Corner("ss18", "ss", 100, 1.80, None),   # ss at 1.8 V: no kit Liberty there
-}
 
 # combinational timing (s): ramp on the input at T1 and T2, windows [T - LEAD, T + WIN)
 T1, WIN, LEAD = 0.5e-9, 4e-9, 50e-12
@@ -133,32 +116,14 @@ class Result:
         return asdict(self)
 
 
-def evaluate(expr: str, values: dict[str, int]) -> int:
-    """Value (0/1) of a Liberty boolean expression with !, &, |, ^ and parentheses."""
-    if not re.fullmatch(r"[\w\s!&|^()]*", expr):
-        raise ValueError(f"unsupported Liberty expression {expr!r}")
-    py = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: f"v[{m.group(1)!r}]", expr.replace("!", "~"))
-    try:
-        return eval(py, {"__builtins__": {}}, {"v": values}) & 1   # noqa: S307 (checked above)
-    except KeyError as e:
-        raise ValueError(f"expression {expr!r} uses unknown pin {e}") from None
-
-
-def netlist_ports(path: Path, subckt: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{subckt}\s+(.*)$", path.read_text(), re.M | re.I)
-    if not m:
-        raise ValueError(f"no .subckt {subckt} in {path}")
-    return m.group(1).split()
-
-
 def signal_pins(cell: str, ports: list[str]) -> tuple[list[str], list[str]]:
     """(inputs, outputs) of a cell: outputs are the FUNCTION keys, inputs the other signals,
     in the hand CDL's port order (the extracted netlist's order is Magic's, not the designer's:
     the arc must not depend on it)."""
     outs = list(logic(cell)["function"])
-    cdl = list(cdl_pins(CELLS_DIR / f"{cell}.cdl", cell))
-    ins = [p for p in cdl if p not in outs and p not in SUPPLIES + GROUNDS]
-    if sorted(ins + outs) != sorted(p for p in ports if p not in SUPPLIES + GROUNDS):
+    cdl = cdl_ports(cell)
+    ins = [p for p in cdl if p not in outs and p not in POWER]
+    if sorted(ins + outs) != sorted(p for p in ports if p not in POWER):
         raise ValueError(f"{cell}: extracted ports {ports} do not match the CDL pins {cdl}")
     return ins, outs
 
@@ -230,14 +195,14 @@ def flop_edges(is_clk: bool, first: bool = False) -> list[tuple[float, int]]:
 def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, list[str], tuple]:
     """The ngspice deck; returns (text, arc, leakage state labels, (rise window, fall window))."""
     sub = f"{lib}__{cell}"
-    ports = netlist_ports(netlist, sub)
+    ports = subckt_ports(netlist, sub)
     ins, outs = signal_pins(cell, ports)
     arc = find_arc(cell, ins)
     v = corner.vdd
-    L = [f"* energy bench {sub}, corner {corner.name} ({corner.models}, {corner.temp} C, {v} V)",
+    L = [f"* energy bench {sub}, corner {corner.name} ({corner.label})",
          f"* arc {arc.pin} -> {arc.out}, side {arc.side}, slew {SLEW * 1e12:.0f} ps 20-80 %, "
          f"load {LOAD * 1e15:.1f} fF",
-         spice_setup(corner.models), f".temp {corner.temp}", OPTIONS,
+         spice_setup(corner.section), f".temp {corner.temp:g}", OPTIONS,
          f".include {netlist}", f"Vdd vdd 0 {v}"]
     conn = {p: "vdd" for p in SUPPLIES} | {p: "0" for p in GROUNDS}
     conn |= {p: f"n_{p}" for p in ins} | {o: f"y_{o}" for o in outs}
@@ -304,27 +269,18 @@ def deck(netlist: Path, lib: str, cell: str, corner: Corner) -> tuple[str, Arc, 
     return "\n".join(L + ctl), arc, labels, (win_r, win_f)
 
 
-MEAS_RE = re.compile(r"^\s*(erise|efall|tq_r|tq_f|leak_\d+)\s*=\s*([-+0-9.eE]+)", re.M)
-
-
 def measure(netlist: Path, lib: str, cell: str, corner: str, workdir: Path) -> Result:
-    """Run the bench on `netlist` (normally the cell's extracted netlist) and parse it."""
-    c = CORNERS[corner]
+    """Run the bench on `netlist` (normally the cell's extracted netlist) at the table's corner
+    named `corner`, in `workdir` (this job's own folder), and check its measurements."""
+    c = corners.corner(corner)
     text, arc, labels, (win_r, win_f) = deck(netlist, lib, cell, c)
-    workdir.mkdir(parents=True, exist_ok=True)
-    sp = (workdir / f"{lib}__{cell}.{corner}.sp").resolve()
-    log = sp.with_suffix(".log")
-    sp.write_text(text)
-    # one thread per ngspice (the deck's spice_setup line): make runs the cells in parallel, and
-    # OpenMP threads of several ngspice processes pinned to the same cores slowed each run from
-    # ~5 s to ~40 s (measured)
-    with open(log, "w") as fh:
-        rc = ngspice.run(sp, workdir, stdout=fh, stderr=subprocess.STDOUT).returncode
-    m = {k: float(val) for k, val in MEAS_RE.findall(log.read_text())}
+    stem = workdir / f"{lib}__{cell}.{corner}"
+    log = ngspice.files(stem)[1]
+    m = ngspice.simulate(text, stem, f"energy {lib}__{cell} {corner}")
     need = ["erise", "efall", "tq_r", "tq_f"] + [f"leak_{k}" for k in range(len(labels))]
     missing = [k for k in need if k not in m]
-    if rc or missing:
-        raise RuntimeError(f"ngspice {lib}__{cell} {corner}: rc={rc}, missing {missing} (see {log})")
+    if missing:
+        raise RuntimeError(f"ngspice {lib}__{cell} {corner}: missing {missing} (see {log})")
     for name, t, (a, b) in (("rising", m["tq_r"], win_r), ("falling", m["tq_f"], win_f)):
         if not a <= t < b:
             raise RuntimeError(f"{lib}__{cell} {corner} arc {arc.pin}->{arc.out} (side {arc.side}): "
@@ -345,7 +301,7 @@ def main(argv: list[str] | None = None) -> int:
     r = sub.add_parser("run", help="measure one cell of one library at one corner")
     r.add_argument("--lib", required=True)
     r.add_argument("--cell", required=True)
-    r.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    r.add_argument("--corner", required=True, choices=corners.used_for("energy"))
     r.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     t0 = time.monotonic()

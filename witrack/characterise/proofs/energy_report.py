@@ -14,12 +14,27 @@ from pathlib import Path
 
 from witrack.committed import gen_path
 from witrack import ROOT, cells as cells_mod, cli, kit, liberty
-from witrack.characterise.proofs.energy import (CORNERS, HOLD, LEAK_HOLD, LOAD, RAMP, SLEW, WIN, Result,
-                                         evaluate, is_logic, load)
+from witrack.characterise.engine import corners
+from witrack.characterise.engine.expr import evaluate
+from witrack.characterise.proofs.energy import (HOLD, LEAK_HOLD, LOAD, RAMP, SLEW, WIN, Result,
+                                                is_logic, load)
 
 LIBS = ("wt272", "wt333")
-REPORT_CORNERS = ("tt", "ss")          # matched with the kit; ss18 is ours only
 FAIR_RATIO = 1.5                        # wt333 / wt272 energy must lie in [1/F, F] (same devices)
+
+
+def kit_corners() -> tuple[str, ...]:
+    """The energy corners at which the kit ships a Liberty of at least one family (its corner
+    names are the table's): each gets the kit columns. Asked of the kit, not listed here, so a
+    kit that adds a corner gets compared there."""
+    return tuple(c for c in corners.used_for("energy")
+                 if any(kit.liberty(fam, c).exists() for fam in kit.FAMILIES))
+
+
+def own_corners() -> tuple[str, ...]:
+    """The energy corners with no kit Liberty at all: ours only, in a table without kit columns."""
+    return tuple(c for c in corners.used_for("energy") if c not in kit_corners())
+
 
 @dataclass
 class KitFigure:
@@ -112,7 +127,7 @@ def results(root: Path) -> dict[tuple[str, str, str], Result]:
     """Every (lib, corner, cell) result; a clear error naming what is missing."""
     out, missing = {}, []
     for lib in LIBS:
-        for corner in CORNERS:
+        for corner in corners.used_for("energy"):
             for cell in logic_cells():
                 p = root / lib / corner / f"{cell}.json"
                 if p.exists():
@@ -186,17 +201,21 @@ def report(res: dict) -> str:
           "the vectors. Flops: mean supply power over the last tenth of six (D, CLK, Q) states, "
           f"each held {LEAK_HOLD * 1e6:g} us (internal nodes settle through subthreshold "
           "current for microseconds). Kit: cell_leakage_power.",
-          "- Corners: tt = tt models, 25 C, 1.80 V (kit tt_025C_1v80); ss = ss models, 100 C, "
-          "**1.60 V** (the Liberty corner ss_100C_1v60; the issue asks for 1.8 V: our ss at "
-          "1.80 V is in its own table below, with no kit column: the kit ships no ss 100 C "
-          "1.80 V Liberty). The kit hs has only tt_025C_1v80 and tt_100C_1v80 Liberty files, so "
-          "the hs column at ss is n/a; so are both kit columns of a special cell without a kit "
-          "twin (the delay line and TDC cells, KIT = None).",
+          "- Corners (witrack/characterise/engine/corners.py, named as the kit names its Liberty "
+          "corners): " + "; ".join(f"{c.name} = {c.section} models, {c.temp:g} C, {c.vdd:.2f} V"
+                                   for c in map(corners.corner, corners.used_for("energy")))
+          + ". A corner at which the kit ships a Liberty is compared with it; the others are "
+          "ours only, each in a table of its own below with no kit column ("
+          + ", ".join(own_corners()) + "). The issue asks for ss at 1.8 V: the kit's and our Liberty's slow corner "
+          "ss_100C_1v60 is at **1.60 V**, and the kit ships no ss 100 C 1.80 V Liberty. The kit "
+          "hs has only tt_025C_1v80 and tt_100C_1v80 Liberty files, so the hs column at ss is "
+          "n/a; so are both kit columns of a special cell without a kit twin (the delay line and "
+          "TDC cells, KIT = None).",
           "- One ngspice run per cell x library x corner (build/energy/<lib>/<corner>/), run "
           "in parallel by make.", ""]
-    for corner in REPORT_CORNERS:
-        c = CORNERS[corner]
-        o += [f"## {corner}: {c.models} models, {c.temp} C, {c.vdd:.2f} V", "",
+    for corner in kit_corners():
+        c = corners.corner(corner)
+        o += [f"## {corner}: {c.section} models, {c.temp:g} C, {c.vdd:.2f} V", "",
               "Supply energy per output transition (fJ):", "",
               "| cell | arc | wt272 rise | wt272 fall | wt272 E | wt333 rise | wt333 fall "
               "| wt333 E | wt333/wt272 |", "|---|---|---|---|---|---|---|---|---|"]
@@ -214,13 +233,13 @@ def report(res: dict) -> str:
                 r, f, m = res[lib, corner, cell].internal()
                 cols.append(f"{fj(r)} / {fj(f)} / **{fj(m)}**")
             for fam in ("hd", "hs"):
-                k = kit_figure(cell, fam, c.kit, res["wt333", corner, cell].arc)
+                k = kit_figure(cell, fam, corner, res["wt333", corner, cell].arc)
                 cols.append("n/a" if k is None else f"{fj(k.rise)} / {fj(k.fall)} / **{fj(k.mean)}**")
             o.append(f"| {cell} | {cells_mod.kit_name(cell) or '-'} | " + " | ".join(cols) + " |")
         o += ["", "Leakage, mean over states (pW):", "",
               "| cell | wt272 | wt333 | kit hd | kit hs |", "|---|---|---|---|---|"]
         for cell in cells:
-            ks = [kit_figure(cell, fam, c.kit, res["wt333", corner, cell].arc)
+            ks = [kit_figure(cell, fam, corner, res["wt333", corner, cell].arc)
                   for fam in ("hd", "hs")]
             o.append(f"| {cell} | {pw(res['wt272', corner, cell].leakage)} | "
                      f"{pw(res['wt333', corner, cell].leakage)} | " +
@@ -230,25 +249,27 @@ def report(res: dict) -> str:
         o += ["", f"wt333 / wt272 supply energy at {corner}: {rs[lo]:.3f} ({lo}) to "
               f"{rs[hi]:.3f} ({hi}); the check requires every ratio within "
               f"[{1 / FAIR_RATIO:.2f}, {FAIR_RATIO:.2f}] (same devices, different wiring).", ""]
-    c = CORNERS["ss18"]
-    o += [f"## ss at 1.80 V: {c.models} models, {c.temp} C, {c.vdd:.2f} V (ours only)", "",
-          "| cell | wt272 E rise | wt272 E fall | wt272 E | wt333 E rise | wt333 E fall | wt333 E "
-          "| wt272 leak pW | wt333 leak pW |", "|---|---|---|---|---|---|---|---|---|"]
-    for cell in cells:
-        a, b = res["wt272", "ss18", cell], res["wt333", "ss18", cell]
-        o.append(f"| {cell} | {fj(a.e_rise)} | {fj(a.e_fall)} | {fj(a.e_mean)} | {fj(b.e_rise)} "
-                 f"| {fj(b.e_fall)} | {fj(b.e_mean)} | {pw(a.leakage)} | {pw(b.leakage)} |")
-    o += ["", "Cells without logic (TAP, FILL_*, TIEHI, TIELO) switch nothing and are not "
+    for corner in own_corners():
+        c = corners.corner(corner)
+        o += [f"## {corner}: {c.section} models, {c.temp:g} C, {c.vdd:.2f} V (ours only)", "",
+              "| cell | wt272 E rise | wt272 E fall | wt272 E | wt333 E rise | wt333 E fall | wt333 E "
+              "| wt272 leak pW | wt333 leak pW |", "|---|---|---|---|---|---|---|---|---|"]
+        for cell in cells:
+            a, b = res["wt272", corner, cell], res["wt333", corner, cell]
+            o.append(f"| {cell} | {fj(a.e_rise)} | {fj(a.e_fall)} | {fj(a.e_mean)} | {fj(b.e_rise)} "
+                     f"| {fj(b.e_fall)} | {fj(b.e_mean)} | {pw(a.leakage)} | {pw(b.leakage)} |")
+        o.append("")
+    o += ["Cells without logic (TAP, FILL_*, TIEHI, TIELO) switch nothing and are not "
           "listed; the kit groups used for each comparison are in build/energy/kit.txt.", ""]
     return "\n".join(o)
 
 
 def kit_sources(res: dict) -> str:
     lines = []
-    for corner in REPORT_CORNERS:
+    for corner in kit_corners():
         for cell in logic_cells():
             for fam in ("hd", "hs"):
-                k = kit_figure(cell, fam, CORNERS[corner].kit, res["wt333", corner, cell].arc)
+                k = kit_figure(cell, fam, corner, res["wt333", corner, cell].arc)
                 lines.append(f"{corner} {cell} {fam}: " + ("no Liberty" if k is None else k.source))
     return "\n".join(lines) + "\n"
 

@@ -1,7 +1,7 @@
 """Extracted-vs-Verilog logic check: every wt333 logic cell's extracted netlist (Magic, parasitic C)
 simulated in ngspice against the cell's Verilog model simulated in Icarus, on the same vectors.
 
-`python -m witrack.characterise.proofs.logic run --cell mux2_1 --corner tt`   (one cell, one corner)
+`python -m witrack.characterise.proofs.logic run --cell mux2_1 --corner tt_025C_1v80`   (one cell, one corner)
 `python -m witrack.characterise.proofs.logic report --out reports/logic.md`   (summary of build/logic/)
 
 - Vectors, one input change per step of T_STEP: combinational cells walk every input vector in
@@ -11,11 +11,11 @@ simulated in ngspice against the cell's Verilog model simulated in Icarus, on th
   and of 0, the data input changing while CLK is low and while it is high, an asynchronous
   clear while CLK is high and a second release, clock edges with an enable off. EINV_1's Gray
   walk covers drive of 0/1 and Z at both A values.
-- ngspice (one run per cell and corner): inputs are PWL ramps of T_EDGE, each output is loaded by
-  C_LOAD; a tri-state output also by R_DIV to VDD and to ground, so that a floating Z sits at
-  mid-rail and 'z' is a measurable voltage. Outputs are sampled at T_SAMPLE after each step
-  starts; 0 below 20 % VDD, 1 above 80 % VDD, z (tri-state outputs only) within 40-60 % VDD,
-  else x, which never matches.
+- ngspice (one run per cell and corner of use `logic` in witrack/characterise/engine/corners.py):
+  inputs are PWL ramps of T_EDGE, each output is loaded by C_LOAD; a tri-state output also by
+  R_DIV to VDD and to ground, so that a floating Z sits at mid-rail and 'z' is a measurable
+  voltage. Outputs are sampled at T_SAMPLE after each step starts; 0 below 20 % VDD, 1 above
+  80 % VDD, z (tri-state outputs only) within 40-60 % VDD, else x, which never matches.
 - Icarus runs verilog/wt333.v (zero delay, no power pins) with a generated testbench that sets the
   same inputs and prints the outputs at the same sample times.
 - The trim cells' switched load nodes (internal nets of the extracted DLY_TRIM1/2: the gate of a
@@ -38,32 +38,21 @@ import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from witrack.committed import gen_path
 from witrack import ROOT, WitrackError, cells as cells_mod, cli, kit
-from witrack.characterise import ngspice as runner, pex_netlist
+from witrack.characterise.engine import corners, ngspice
+from witrack.characterise.engine.corners import Corner
 from witrack.characterise.engine.flop import Flop, parse
-from witrack.characterise.proofs.sizing import spice_setup, pdk_lib
-from witrack.verilog import POWER, cdl_ports
+from witrack.characterise.engine.models import spice_setup, pdk_lib
+from witrack.characterise.engine.ports import POWER, cdl_ports, pex_netlist, subckt_ports
 
 LIB = "wt333"
 VERILOG = gen_path(f"verilog/{LIB}.v")
 OUT = ROOT / "build" / "logic"
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str       # the kit's corner name (our Liberty's too)
-    section: str    # section of sky130.lib.spice
-    temp: float     # C
-    vdd: float      # V
-
-
-CORNERS = {"tt": Corner("tt_025C_1v80", "tt", 25.0, 1.8), "ss": Corner("ss_100C_1v60", "ss", 100.0, 1.6)}
 
 T_STEP = 2e-9        # one input change per step
 T_SAMPLE = 1.5e-9    # outputs sampled this long after the step's input edge starts
@@ -228,7 +217,7 @@ def deck(cell: str, corner: Corner, steps: list[dict[str, int]], netlist: Path,
     ins, outs = pins(cell)
     lg = cells_mod.logic(cell)
     conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", **{p: p.lower() for p in ins + outs}}
-    ports = pex_ports_of(netlist, cell)
+    ports = subckt_ports(netlist, f"{LIB}__{cell}")
     missing = set(ports) - set(conn)
     if missing:
         raise CheckError(f"{cell}: extracted ports {sorted(missing)} unknown")
@@ -246,26 +235,6 @@ def deck(cell: str, corner: Corner, steps: list[dict[str, int]], netlist: Path,
           f"tran {TSTEP:g} {len(steps) * T_STEP:g} 0 {TMAX:g}",
           f"wrdata {cell}.dat {vecs}", "quit", ".endc", ".end", ""]
     return "\n".join(L)
-
-
-def pex_ports_of(netlist: Path, cell: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{LIB}__{cell}\s+(.*)$", netlist.read_text(), re.M | re.I)
-    if not m:
-        raise CheckError(f"no .subckt {LIB}__{cell} in {netlist}")
-    return m.group(1).split()
-
-
-def ngspice(text: str, name: str, workdir: Path) -> str:
-    """Run `text` as <workdir>/<name>.sp (workdir is the job's own folder, build/logic/<corner>/
-    <cell>/: wrdata writes its waveforms there); return ngspice's output, also kept as the log."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    sp = workdir / f"{name}.sp"
-    sp.write_text(text)
-    r = runner.run(sp, workdir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    (workdir / f"{name}.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise CheckError(f"ngspice {sp}: rc {r.returncode} (see {workdir / (name + '.log')})")
-    return r.stdout
 
 
 def waveforms(path: Path) -> dict[str, np.ndarray]:
@@ -296,7 +265,10 @@ def spice_samples(cell: str, corner: Corner, steps: list[dict[str, int]], netlis
     _, outs = pins(cell)
     loads = load_nodes(cell) if netlist == pex_netlist(LIB, cell) else {}
     probes = [o.lower() for o in outs] + [f"xdut.{n}" for n in loads]
-    ngspice(deck(cell, corner, steps, netlist, probes), cell, workdir)
+    # the result is the waveforms, not a `name = value` line: wrdata writes them into the run
+    # folder, workdir (the job's own, build/logic/<corner>/<cell>/), where ngspice runs
+    ngspice.simulate(deck(cell, corner, steps, netlist, probes), workdir / cell,
+                     f"logic {cell} {corner.name}")
     w = waveforms(workdir / f"{cell}.dat")
     t = w["time"]
     ts = [k * T_STEP + T_SAMPLE for k in range(len(steps))]
@@ -389,20 +361,21 @@ def check_tie(cell: str, corner: Corner, workdir: Path) -> dict:
     high = cells_mod.logic(cell)["function"][out].strip() == "1"
     netlist = pex_netlist(LIB, cell)
     conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", out: "o"}
-    ports = pex_ports_of(netlist, cell)
+    ports = subckt_ports(netlist, f"{LIB}__{cell}")
     # a current source from n+ to n- drives its current through itself from n+ to n-
     src = "Il o 0" if high else "Il vdd o"
     L = [f"* tie check {LIB}__{cell}, {corner.name}", spice_setup(corner.section),
          f".temp {corner.temp:g}", ".option nomod", f".include {netlist}",
          f"Vdd vdd 0 {corner.vdd}", f"Xdut {' '.join(conn[p] for p in ports)} {LIB}__{cell}",
          f"{src} 0", ".control", "set noaskquit"]
-    for i in I_TIE_SWEEP:
-        L += [f"alter il dc={i:g}", "op", "print v(o)"]
+    for k, i in enumerate(I_TIE_SWEEP):
+        L += [f"alter il dc={i:g}", "op", f"let vo_{k} = v(o)", f"print vo_{k}"]
     L += ["quit", ".endc", ".end", ""]
-    log = ngspice("\n".join(L), cell, workdir)
-    vs = [float(x) for x in re.findall(r"^v\(o\)\s*=\s*([-+0-9.eE]+)", log, re.M)]
-    if len(vs) != len(I_TIE_SWEEP):
-        raise CheckError(f"{cell}: {len(vs)} of {len(I_TIE_SWEEP)} operating points ({workdir})")
+    m = ngspice.simulate("\n".join(L), workdir / cell, f"logic {cell} {corner.name}")
+    unprinted = [f"vo_{k}" for k in range(len(I_TIE_SWEEP)) if f"vo_{k}" not in m]
+    if unprinted:
+        raise CheckError(f"{cell}: operating points {unprinted} not printed ({workdir})")
+    vs = [m[f"vo_{k}"] for k in range(len(I_TIE_SWEEP))]
     errs = [(corner.vdd - v if high else v) / corner.vdd for v in vs]
     k = I_TIE_SWEEP.index(I_TIE)
     return {"cell": cell, "corner": corner.name, "kind": "tie", "pass": bool(errs[k] <= TIE_TOL),
@@ -415,7 +388,7 @@ def check_physical(cell: str, corner: Corner, netlist: Path | None = None) -> di
     netlist = netlist or pex_netlist(LIB, cell)
     text = netlist.read_text()
     devices = [ln for ln in text.splitlines() if re.match(r"^[XMRDQ]", ln, re.I)]
-    ports = pex_ports_of(netlist, cell)
+    ports = subckt_ports(netlist, f"{LIB}__{cell}")
     want = cdl_ports(cell)
     missing = sorted(set(want) - set(ports))
     return {"cell": cell, "corner": corner.name, "kind": "physical",
@@ -429,21 +402,22 @@ def check_antenna(cell: str, corner: Corner, workdir: Path, netlist: Path | None
     netlist = netlist or pex_netlist(LIB, cell)
     (pin,) = pins(cell)[0]
     devices = [ln.split() for ln in netlist.read_text().splitlines() if re.match(r"^[XMRDQ]", ln, re.I)]
-    ports = pex_ports_of(netlist, cell)
+    ports = subckt_ports(netlist, f"{LIB}__{cell}")
     missing = sorted(set(cdl_ports(cell)) - set(ports))
     one_diode = len(devices) == 1 and devices[0][1:4] == ["VNB", pin, DIODE_MODEL]
     conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", pin: "d"}
     L = [f"* antenna check {LIB}__{cell}, {corner.name}", spice_setup(corner.section),
          f".temp {corner.temp:g}", f".include {netlist}", f"Vdd vdd 0 {corner.vdd}", "Vd d 0 0",
          f"Xdut {' '.join(conn[p] for p in ports)} {LIB}__{cell}", ".control", "set noaskquit",
-         f"alter vd dc={-V_FWD:g}", "op", "print -i(vd)", f"alter vd dc={corner.vdd:g}", "op",
-         "print -i(vd)", "quit", ".endc", ".end", ""]
-    log = ngspice("\n".join(L), cell, workdir)
-    cur = [float(x) for x in re.findall(r"^-i\(vd\)\s*=\s*([-+0-9.eE]+)", log, re.M)]
-    if len(cur) != 2:
-        raise CheckError(f"{cell}: {len(cur)} of 2 operating points ({workdir})")
+         f"alter vd dc={-V_FWD:g}", "op", "let ipin_0 = -i(vd)", "print ipin_0",
+         f"alter vd dc={corner.vdd:g}", "op", "let ipin_1 = -i(vd)", "print ipin_1", "quit",
+         ".endc", ".end", ""]
+    m = ngspice.simulate("\n".join(L), workdir / cell, f"logic {cell} {corner.name}")
+    unprinted = [k for k in ("ipin_0", "ipin_1") if k not in m]
+    if unprinted:
+        raise CheckError(f"{cell}: operating points {unprinted} not printed ({workdir})")
     # current into the pin: negative forward (out of the diode's cathode), positive reverse
-    i_fwd, i_rev = -cur[0], cur[1]
+    i_fwd, i_rev = -m["ipin_0"], m["ipin_1"]
     return {"cell": cell, "corner": corner.name, "kind": "antenna",
             "pass": bool(one_diode and not missing and len(set(ports)) == len(ports)
                          and i_fwd >= I_FWD_MIN and abs(i_rev) <= I_REV_MAX),
@@ -451,9 +425,10 @@ def check_antenna(cell: str, corner: Corner, workdir: Path, netlist: Path | None
             "missing_ports": missing, "i_fwd_a": i_fwd, "i_rev_a": i_rev}
 
 
-def check(cell: str, corner_key: str, out: Path = OUT, verilog: Path = VERILOG) -> dict:
-    corner = CORNERS[corner_key]
-    workdir = out / corner_key / cell
+def check(cell: str, corner_name: str, out: Path = OUT, verilog: Path = VERILOG) -> dict:
+    """The check of `kind(cell)` at the table's corner `corner_name`, in the job's own folder."""
+    corner = corners.corner(corner_name)
+    workdir = out / corner_name / cell
     t0 = time.monotonic()
     k = kind(cell)
     if k == "physical":
@@ -492,7 +467,7 @@ def report(results: list[dict]) -> str:
     and changes only when a figure does."""
     cells = sorted({r["cell"] for r in results})
     by = {(r["cell"], r["corner"]): r for r in results}
-    cs = [c for c in CORNERS.values() if any(r["corner"] == c.name for r in results)]
+    cs = [corners.corner(n) for n in corners.used_for("logic") if any(r["corner"] == n for r in results)]
     o = ["# Extracted-vs-Verilog logic check (generated by `python -m witrack.characterise.proofs.logic "
          "report`; do not edit)", "",
          f"Every {LIB} cell's Magic-extracted netlist with parasitic C (build/{LIB}/pex) simulated "
@@ -554,8 +529,8 @@ def report(results: list[dict]) -> str:
     return "\n".join(o) + "\n"
 
 
-def result_path(corner_key: str, cell: str, out: Path = OUT) -> Path:
-    return out / corner_key / f"{cell}.json"
+def result_path(corner_name: str, cell: str, out: Path = OUT) -> Path:
+    return out / corner_name / f"{cell}.json"
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -564,7 +539,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="one cell at one corner -> build/logic/<corner>/<cell>.json")
     r.add_argument("--cell", required=True, choices=cells_mod.names())
-    r.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    r.add_argument("--corner", required=True, choices=corners.used_for("logic"))
     r.add_argument("--verilog", type=Path, default=VERILOG)
     p = sub.add_parser("report", help="summary of build/logic/ -> reports/logic.md")
     p.add_argument("--out", type=Path, default=gen_path("reports/logic.md"))
@@ -585,7 +560,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"logic:   {m}")
         return 0
     results = []
-    for c in CORNERS:
+    for c in corners.used_for("logic"):
         for cell in cells_mod.names():
             f = result_path(c, cell)
             if not f.exists():
@@ -598,8 +573,8 @@ def main(argv: list[str] | None = None) -> int:
     print(f"logic: wrote {a.out}; {len(results) - len(bad)} of {len(results)} pass"
           + (f"; FAIL: {', '.join(bad)}" if bad else ""))
     print("logic: seconds per check summed (each one ngspice run incl. the model load, plus Icarus): "
-          + ", ".join(f"{c.name} {sum(r['seconds'] for r in results if r['corner'] == c.name):.0f} s"
-                      for c in CORNERS.values()))
+          + ", ".join(f"{c} {sum(r['seconds'] for r in results if r['corner'] == c):.0f} s"
+                      for c in corners.used_for("logic")))
     return 0  # a failing cell is reported here and fails tests/test_logic.py
 
 

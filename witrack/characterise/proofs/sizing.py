@@ -1,4 +1,4 @@
-"""Device-sizing study: energy per transition and delay vs W for INV_1 and NAND2_1 (ngspice, tt).
+"""Device-sizing study: energy per transition and delay vs W of INV_1, NAND2_1 (ngspice, tt_025C_1v80).
 
 `python -m witrack.characterise.proofs.sizing [--out docs/sizing.md]`
 
@@ -6,30 +6,31 @@ For each cell one SPICE deck is generated (build/sizing/<cell>/<cell>.sp) from t
 (cells/<cell>.cdl) with W substituted.  Every sweep point (plus the drawn sizes of
 cells/<cell>.py) is a separate instance in that one deck, with its own driver and its own DUT
 supply source, so one ngspice process (one model load) measures the whole sweep of a cell; the
-two cells run in parallel.  Results are parsed from the `meas` lines that ngspice prints.
+two cells run side by side (engine.ngspice.simulate_all), which returns the `meas` and `print`
+values each run printed.
 """
 from __future__ import annotations
 
 import argparse
-import functools
 import importlib.util
 import json
 import re
-import subprocess
 import time
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from witrack.committed import gen_path
-from witrack import cli, kit, rules as _rules
+from witrack import ROOT, cli, kit, rules as _rules
 from witrack.characterise.engine import ngspice
+from witrack.characterise.engine.corners import corner
 from witrack.characterise.engine.models import pdk_lib, spice_setup
+from witrack.characterise.engine.pool import jobs_cap
+from witrack.characterise.engine.ports import cdl_ports
 from witrack.cells import _script
 
-ROOT = Path(__file__).resolve().parents[2]
-VDD = 1.8
-TEMP = 25
-CORNER = "tt"
+CORNER = corner("tt_025C_1v80")     # the study is pre-layout, at the typical corner only
+VDD = CORNER.vdd
+TEMP = CORNER.temp
 L = 0.15
 WN_SWEEP = (0.42, 0.52, 0.64, 0.84)
 RATIO_SWEEP = (1.0, 1.3, 1.6, 2.0, 2.5)
@@ -43,9 +44,9 @@ DELAY_BOUND = 1.25                # max(tpLH, tpHL) <= DELAY_BOUND * fastest poi
 BALANCE_BOUND = 1.5               # max(tpLH, tpHL) / min(tpLH, tpHL) <= BALANCE_BOUND
 
 CELLS = {
-    # cell: (CDL subckt name, switched input, other inputs tied to the DUT supply)
-    "inv_1": ("inv_1", "A", ()),
-    "nand2_1": ("nand2_1", "A", ("B",)),
+    # cell (its CDL's subckt): (switched input, other inputs tied to the DUT supply)
+    "inv_1": ("A", ()),
+    "nand2_1": ("A", ("B",)),
 }
 
 
@@ -66,12 +67,14 @@ def drawn_sizes(cell: str) -> tuple[float, float]:
 
 
 def parametrised_subckt(cell: str) -> tuple[str, list[str]]:
-    """The hand CDL subckt with W of every nfet -> {wn}, every pfet -> {wp}; returns (text, ports)."""
+    """The hand CDL subckt with W of every nfet -> {wn}, every pfet -> {wp}; returns (text, ports).
+    The ports come from the one port reader; only the device lines are read here."""
+    ports = cdl_ports(cell)
     text = (ROOT / "cells" / f"{cell}.cdl").read_text()
-    m = re.search(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not m:
-        raise ValueError(f"no .subckt in cells/{cell}.cdl")
-    name, ports, body = m.group(1), m.group(2).split(), m.group(3)
+        raise ValueError(f"no .subckt {cell} body in cells/{cell}.cdl")
+    body = m.group(1)
     out = []
     for line in body.strip().splitlines():
         if not line.strip() or line.lstrip().startswith("*"):
@@ -83,7 +86,7 @@ def parametrised_subckt(cell: str) -> tuple[str, list[str]]:
         line = re.sub(r"\bW=\S+", f"W={w}", line)
         line = re.sub(r"\bL=\S+", f"L={L}", line)
         out.append(line)
-    sub = f".subckt sw_{name} {' '.join(ports)} wn=0.42 wp=0.54\n" + "\n".join(out) + "\n.ends\n"
+    sub = f".subckt sw_{cell} {' '.join(ports)} wn=0.42 wp=0.54\n" + "\n".join(out) + "\n.ends\n"
     return sub, ports
 
 
@@ -131,13 +134,13 @@ def sweep_points(cell: str) -> list[Point]:
 
 
 def deck(cell: str, pts: list[Point]) -> str:
-    name, sw, tied = CELLS[cell]
+    sw, tied = CELLS[cell]
     sub, ports = parametrised_subckt(cell)
     drv, _ = parametrised_subckt("inv_1")
     drv = drv.replace(".subckt sw_inv_1", ".subckt drv_inv", 1)
     e = SRC_EDGE
-    L_ = [f"* sizing sweep of {cell}: {len(pts)} instances, {CORNER}, {VDD} V, {TEMP} C",
-          spice_setup(CORNER), f".temp {TEMP}", OPTIONS, sub, drv,
+    L_ = [f"* sizing sweep of {cell}: {len(pts)} instances, {CORNER.name}",
+          spice_setup(CORNER.section), f".temp {TEMP:g}", OPTIONS, sub, drv,
           f"Vdrv vdrv 0 {VDD}",
           "Vlk src srcp 0  $ DC offset, 0 in the transient; set to VDD for the output-high leakage point",
           f"Vsrc srcp 0 PWL(0 0 {T_RISE} 0 {T_RISE + e} {VDD} {T_FALL} {VDD} {T_FALL + e} 0)"]
@@ -149,7 +152,7 @@ def deck(cell: str, pts: list[Point]) -> str:
             conn[t] = f"vd_{k}"
         L_ += [f"Vd_{k} vd_{k} 0 {VDD}",
                f"Xdrv_{k} src in_{k} 0 0 vdrv vdrv drv_inv wn={DRIVER_WN} wp={DRIVER_WP}",
-               f"Xdut_{k} {' '.join(conn[q] for q in ports)} sw_{name} wn={p.wn} wp={p.wp}",
+               f"Xdut_{k} {' '.join(conn[q] for q in ports)} sw_{cell} wn={p.wn} wp={p.wp}",
                f"Cl_{k} y_{k} 0 {LOAD_F}"]
     lo, hi, mid = 0.2 * VDD, 0.8 * VDD, 0.5 * VDD
     a, b = T_RISE - 0.05e-9, T_FALL - 0.05e-9      # edge windows [a, b) and [b, T_STOP)
@@ -179,53 +182,41 @@ def deck(cell: str, pts: list[Point]) -> str:
 
 FIELDS = {"tplh": "tplh", "tphl": "tphl", "tr": "tr", "tf": "tf", "intr": "in_tr", "intf": "in_tf",
           "erise": "e_rise", "efall": "e_fall", "lhi": "leak_hi", "llo": "leak_lo"}
-MEAS_RE = re.compile(r"^\s*([a-z]+)_(\w+?)\s*=\s*([-+0-9.eE]+)", re.M)
+"""The deck's measurement <key>_<tag> of each sweep point -> the Point field it fills."""
 
 
-def start(cell: str, outdir: Path):
-    """Write the cell's deck into its own folder <outdir>/<cell>/ (the cells run side by side,
-    so none shares a run folder) and start ngspice on it."""
-    work = outdir / cell
-    work.mkdir(parents=True, exist_ok=True)
-    pts = sweep_points(cell)
-    sp = work / f"{cell}.sp"
-    sp.write_text(deck(cell, pts))
-    log = open(work / f"{cell}.log", "w")
-    proc = ngspice.start(sp, work, stdout=log, stderr=subprocess.STDOUT)
-    return pts, proc, log
+def stem(cell: str, outdir: Path) -> Path:
+    """<outdir>/<cell>/<cell>: each cell's deck in a folder of its own (the cells run side by
+    side, so none shares a run folder)."""
+    return outdir / cell / cell
 
 
-def finish(cell: str, pts: list[Point], proc, log, outdir: Path) -> list[Point]:
-    rc = proc.wait()
-    log.close()
-    text = (outdir / cell / f"{cell}.log").read_text()
-    by = {p.tag: p for p in pts}
-    seen = set()
-    for key, tag, val in MEAS_RE.findall(text):
-        if key in FIELDS and tag in by:
-            setattr(by[tag], FIELDS[key], float(val))
-            seen.add((key, tag))
-    missing = [f"{k}_{p.tag}" for p in pts for k in FIELDS if (k, p.tag) not in seen]
-    if rc != 0 or missing:
-        raise RuntimeError(f"ngspice {cell}: rc={rc}, missing measurements {missing[:6]} "
-                           f"(see {outdir / cell / (cell + '.log')})")
+def finish(cell: str, pts: list[Point], m: dict[str, float], log: Path) -> list[Point]:
+    """Fill the points from the cell's measurements; every one of them must be there."""
+    missing = [f"{k}_{p.tag}" for p in pts for k in FIELDS if f"{k}_{p.tag}" not in m]
+    if missing:
+        raise RuntimeError(f"ngspice {cell}: missing measurements {missing[:6]} (see {log})")
+    for p in pts:
+        for k, attr in FIELDS.items():
+            setattr(p, attr, m[f"{k}_{p.tag}"])
     return pts
 
 
 def run(cells=tuple(CELLS), outdir: Path | None = None, verbose=True) -> dict[str, list[Point]]:
-    """Run every cell's sweep (one ngspice process per cell, in parallel)."""
+    """Run every cell's sweep (one ngspice process per cell, side by side)."""
     outdir = outdir or ROOT / "build" / "sizing"
     t0 = time.monotonic()
-    jobs = {}
-    for c in cells:
-        jobs[c] = start(c, outdir)
-        if verbose:
-            print(f"sizing: {c}: {len(jobs[c][0])} instances -> {outdir / c / (c + '.sp')}", flush=True)
-    res = {}
-    for c, (pts, proc, log) in jobs.items():
-        res[c] = finish(c, pts, proc, log, outdir)
-        if verbose:
-            print(f"sizing: {c}: done after {time.monotonic() - t0:.1f} s", flush=True)
+    pts = {c: sweep_points(c) for c in cells}
+    stems = {c: stem(c, outdir) for c in cells}
+    if verbose:
+        for c in cells:
+            print(f"sizing: {c}: {len(pts[c])} instances -> {stems[c]}.sp", flush=True)
+    runs = ngspice.simulate_all([(deck(c, pts[c]), stems[c], f"sizing {c}") for c in cells],
+                                min(len(cells), jobs_cap()))
+    res = {c: finish(c, pts[c], m, ngspice.files(stems[c])[1])
+           for c, m in zip(cells, runs)}
+    if verbose:
+        print(f"sizing: {', '.join(cells)}: done after {time.monotonic() - t0:.1f} s", flush=True)
     (outdir / "results.json").write_text(json.dumps(
         {c: [asdict(p) | {"energy": p.energy, "delay": p.delay} for p in ps] for c, ps in res.items()},
         indent=1))
@@ -240,7 +231,7 @@ def choose(cell: str, pts: list[Point]) -> tuple[Point, list[Point]]:
     ok = [p for p in sweep
           if p.delay <= DELAY_BOUND * fastest[p.wn] and p.balance <= BALANCE_BOUND]
     if not ok:
-        raise RuntimeError(f"{cell} {CORNER}: no sweep point has max(tpLH, tpHL) <= {DELAY_BOUND} x "
+        raise RuntimeError(f"{cell} {CORNER.name}: no sweep point has max(tpLH, tpHL) <= {DELAY_BOUND} x "
                            f"the fastest at its Wn and tpLH/tpHL balance <= {BALANCE_BOUND}")
     return min(ok, key=lambda p: p.energy), ok
 
@@ -271,7 +262,7 @@ def report(res: dict[str, list[Point]]) -> str:
           f"{{{', '.join(map(str, RATIO_SWEEP))}}}; Wp snapped to {GRID} um. Lower bound Wn = 0.42 um "
           "(the drawing rule: narrower standard-cell nfets extract as special_nfet_01v8). The drawn "
           "sizes of cells/<cell>.py are simulated as one more instance (row `drawn`).",
-          f"- Corner: {CORNER} ({kit.shown(pdk_lib())}), VDD = {VDD} V, {TEMP} C, pre-layout (no parasitics).",
+          f"- Corner: {CORNER.name} ({kit.shown(pdk_lib())}), VDD = {VDD} V, {TEMP:g} C, pre-layout (no parasitics).",
           f"- Input: ideal source with {SRC_EDGE * 1e12:.0f} ps 0-100 % edges into an INV_1-sized "
           f"driver (Wn {DRIVER_WN}, Wp {DRIVER_WP}) on its own supply; the DUT input slew therefore "
           "depends on the DUT input capacitance (columns `in tr`/`in tf`, 20-80 %).",

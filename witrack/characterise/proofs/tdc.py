@@ -12,8 +12,9 @@ For each offset dt (50 % of START to 50 % of the CLK rising edge; both edges hav
 shape) the flops' Q[0..7] are read T_SETTLE after the edge; the code is the number of ones.  One
 deck per corner holds one line; its control block moves the CLK edge with `alter` and re-runs the
 transient per dt, so one ngspice process (one model load) measures a whole corner; the corners
-run in parallel.  The run with the largest dt also reports the 50 % crossing of every DO (analog tap
-delays, for comparison with the delays recovered from the code transitions).
+(use `proof` in witrack/characterise/engine/corners.py) run side by side
+(engine.ngspice.simulate_all).  The run with the largest dt also reports the 50 % crossing of
+every DO (analog tap delays, for comparison with the delays recovered from the code transitions).
 
 Resolution: the transition dt_k where the code goes from below k to k or more is the midpoint
 between the last sweep point below and the first at or above; LSB = (dt_8 - dt_1) / 7 (the
@@ -25,26 +26,27 @@ from __future__ import annotations
 
 import argparse
 import json
-import re
-import subprocess
 import time
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
 from witrack.committed import gen_path
 from witrack import ROOT, cli, kit
-from witrack.characterise import fresh, ngspice, pex_netlist, pex_ports
-from witrack.characterise.engine.corners import PROOF_CORNERS, SS, TT, pvt
+from witrack.characterise.engine import corners, ngspice
 from witrack.characterise.engine.floors import printed
-from witrack.characterise.proofs.sizing import SRC_EDGE, spice_setup, pdk_lib
+from witrack.characterise.engine.models import spice_setup, pdk_lib
+from witrack.characterise.engine.pool import jobs_cap
+from witrack.characterise.engine.ports import pex_netlist, pex_ports
+from witrack.characterise.proofs import fresh
+from witrack.characterise.proofs.sizing import SRC_EDGE
 
 N_TAPS = 8
-CORNERS = PROOF_CORNERS
-# dt sweep per corner (s): start, stop, step.  Fixed before the run; check() verifies afterwards
-# that the step is below a third of the measured LSB and that the range spans code 0 .. 8.
+CORNERS = corners.used_for("proof")
+# dt sweep per proof corner (s): start, stop, step.  Fixed before the run; check() verifies
+# afterwards that the step is below a third of the measured LSB and that the range spans code 0 .. 8.
 SWEEP = {
-    TT: (0.0, 2000e-12, 40e-12),
-    SS: (0.0, 3600e-12, 60e-12),
+    "tt_025C_1v80": (0.0, 2000e-12, 40e-12),
+    "ss_100C_1v60": (0.0, 3600e-12, 60e-12),
 }
 STEP_FRACTION = 1 / 3            # sweep step must be < this x LSB
 T_RESET = 0.2e-9                 # RESET_B pulse: low from 20 ps, rising again here
@@ -95,7 +97,7 @@ def deck(corner: str, lib: str, points: list[float]) -> str:
     once per dt, moving the CLK edge with `alter` (one model load for the whole corner)."""
     name, ports = pex_subckt(lib)
     e = SRC_EDGE
-    p = pvt(corner)
+    p = corners.corner(corner)
     vdd = p.vdd
     L = [f"* TDC line sweep: {N_TAPS}-tap {name} line, {len(points)} CLK offsets, {corner}: "
          f"{p.section} models, {vdd} V, {p.temp:g} C",
@@ -130,16 +132,16 @@ def deck(corner: str, lib: str, points: list[float]) -> str:
 
 
 @dataclass
-class Corner:
+class Sweep:
+    """One corner's sweep: the offsets and what the line read at each."""
     corner: str
     dts: list[float]
     levels: list[list[float]] = field(default_factory=list)   # V of Q[0..7] per dt
     do_times: list[float] = field(default_factory=list)       # DO_k 50 % crossing - START 50 %
-    runtime: float = 0.0
 
     @property
     def vdd(self) -> float:
-        return pvt(self.corner).vdd
+        return corners.corner(self.corner).vdd
 
     @property
     def bits(self) -> list[list[int]]:
@@ -155,34 +157,20 @@ class Corner:
         return [b - a for a, b in zip(t, t[1:])]
 
 
-MEAS_RE = re.compile(r"^\s*(q_\d+_\d+|tdo_\d+|tstart|tclk)\s*=\s*([-+0-9.eE]+)", re.M)
+def stem(corner: str, outdir: Path) -> Path:
+    """<outdir>/<corner>/tdc_<corner>: each corner's deck in a folder of its own (the corners run
+    side by side, so none shares a run folder)."""
+    return outdir / corner / f"tdc_{corner}"
 
 
-def start(corner: str, lib: str, outdir: Path):
-    """Write the corner's deck into its own folder <outdir>/<corner>/ (the corners run side by
-    side, so none shares a run folder) and start ngspice on it."""
-    work = outdir / corner
-    work.mkdir(parents=True, exist_ok=True)
-    pts = dts(corner)
-    text = deck(corner, lib, pts)
-    sp = work / f"tdc_{corner}.sp"
-    sp.write_text(text)
-    log = open(work / f"tdc_{corner}.log", "w")
-    proc = ngspice.start(sp, work, stdout=log, stderr=subprocess.STDOUT)
-    return Corner(corner, pts), proc, log, time.monotonic()
-
-
-def finish(res: Corner, proc, log, t0: float, outdir: Path) -> Corner:
-    rc = proc.wait()
-    res.runtime = time.monotonic() - t0
-    log.close()
-    logp = outdir / res.corner / f"tdc_{res.corner}.log"
-    vals = {k: float(v) for k, v in MEAS_RE.findall(logp.read_text())}
+def finish(res: Sweep, vals: dict[str, float], logp: Path) -> Sweep:
+    """Fill one corner's sweep from its measurements; every one must be there, and the last CLK
+    edge must sit where the deck asked for it."""
     want = [f"q_{c}_{k}" for c in range(len(res.dts)) for k in range(N_TAPS)] + \
            [f"tdo_{k}" for k in range(N_TAPS + 1)] + ["tstart", "tclk"]
     missing = [w for w in want if w not in vals]
-    if rc != 0 or missing:
-        raise RuntimeError(f"ngspice tdc {res.corner}: rc={rc}, missing {missing[:6]} (see {logp})")
+    if missing:
+        raise RuntimeError(f"ngspice tdc {res.corner}: missing {missing[:6]} (see {logp})")
     off, dt = vals["tclk"] - vals["tstart"], res.dts[-1]
     if abs(off - dt) > offset_tol(dt):
         raise RuntimeError(f"ngspice tdc {res.corner}: {N_TAPS}-tap TDC_TAP line, "
@@ -194,34 +182,36 @@ def finish(res: Corner, proc, log, t0: float, outdir: Path) -> Corner:
     return res
 
 
-def run(corners=CORNERS, lib: str = "wt333", outdir: Path | None = None,
-        verbose=True) -> dict[str, Corner]:
-    """One ngspice process per corner, all corners in parallel."""
+def run(names: tuple[str, ...] = CORNERS, lib: str = "wt333", outdir: Path | None = None,
+        verbose=True) -> dict[str, Sweep]:
+    """One ngspice process per corner, the corners side by side (each deck's run time is on
+    the runner's progress line)."""
     outdir = outdir or ROOT / "build" / "tdc"
-    jobs = {c: start(c, lib, outdir) for c in corners}
+    sweeps = {c: Sweep(c, dts(c)) for c in names}
+    stems = {c: stem(c, outdir) for c in names}
     if verbose:
-        for c, (r, *_rest) in jobs.items():
-            print(f"tdc: {c}: {len(r.dts)} line copies -> {outdir / c / f'tdc_{c}.sp'}", flush=True)
-    res = {}
-    for c, (r, proc, log, t0) in jobs.items():
-        res[c] = finish(r, proc, log, t0, outdir)
-        if verbose:
-            print(f"tdc: {c}: done in {res[c].runtime:.1f} s", flush=True)
+        for c, r in sweeps.items():
+            print(f"tdc: {c}: {len(r.dts)} CLK offsets -> {stems[c]}.sp", flush=True)
+    runs = ngspice.simulate_all([(deck(c, lib, sweeps[c].dts), stems[c], f"tdc {c}") for c in names],
+                                min(len(names), jobs_cap()))
+    res = {c: finish(sweeps[c], m, ngspice.files(stems[c])[1])
+           for c, m in zip(names, runs)}
     (outdir / "results.json").write_text(json.dumps({c: asdict(r) for c, r in res.items()}, indent=1))
     return res
 
 
-def cached_or_run(lib: str = "wt333", verbose=True) -> dict[str, Corner]:
+def cached_or_run(lib: str = "wt333", verbose=True) -> dict[str, Sweep]:
     """The sweep `make tdc` left in build/tdc/results.json if it is newer than every input (this
-    module, the shared bench code, the floors, the one ngspice start, the extracted TDC_TAP),
-    else a fresh run: the tests check the same sweep that wrote reports/tdc.md instead of
-    simulating it twice."""
+    module, sizing.py for SRC_EDGE, the engine modules that make and run its deck, the extracted
+    TDC_TAP), else a fresh run: the tests check the same sweep that wrote reports/tdc.md instead
+    of simulating it twice."""
     f = ROOT / "build" / "tdc" / "results.json"
+    engine = ROOT / "witrack/characterise/engine"
     ins = [Path(__file__), ROOT / "witrack/characterise/proofs/sizing.py",
-           ROOT / "witrack/characterise/engine/corners.py", ROOT / "witrack/characterise/engine/floors.py",
+           *(engine / f"{m}.py" for m in ("corners", "models", "floors", "ports")),
            Path(ngspice.__file__), pex_path(lib)]
     if fresh(f, ins):
-        return {c: Corner(**r) for c, r in json.loads(f.read_text()).items()}
+        return {c: Sweep(**r) for c, r in json.loads(f.read_text()).items()}
     return run(lib=lib, verbose=verbose)
 
 
@@ -302,7 +292,7 @@ def check(dt: list[float], bits: list[list[int]], levels: list[list[float]] | No
                     step_ok=lsb is not None and step < STEP_FRACTION * lsb)
 
 
-def analyse(r: Corner) -> Analysis:
+def analyse(r: Sweep) -> Analysis:
     return check(r.dts, r.bits, r.levels, r.vdd)
 
 
@@ -311,9 +301,9 @@ def _ps(x: float) -> str:
     return f"{x * 1e12:.1f}"
 
 
-def report(res: dict[str, Corner], lib: str) -> str:
-    """The proof as Markdown. Run times stay out (printed by run() and main(), and kept per corner
-    in build/tdc/results.json): the file is committed and changes only when a figure does."""
+def report(res: dict[str, Sweep], lib: str) -> str:
+    """The proof as Markdown. Run times stay out (printed by the runner per corner and by main()):
+    the file is committed and changes only when a figure does."""
     an = {c: analyse(r) for c, r in res.items()}
     name, _ = pex_subckt(lib)
     o = ["# TDC proof (generated by `python -m witrack.characterise.proofs.tdc`; do not edit)", "",
@@ -323,7 +313,8 @@ def report(res: dict[str, Corner], lib: str) -> str:
          "last DO like every other DO; all CLK pins on one sampling clock; RESET_B pulsed low from "
          f"20 ps to {T_RESET * 1e9:.1f} ns; VPB = VPWR = the corner's VDD, VNB = VGND = 0.",
          "- Corners (named as in the Liberty): " + "; ".join(
-             f"{c}: {pvt(c).section} models, {pvt(c).temp:g} C, VDD {pvt(c).vdd:.2f} V" for c in res) + ".",
+             f"{c}: {p.section} models, {p.temp:g} C, VDD {p.vdd:.2f} V"
+             for c, p in zip(res, map(corners.corner, res))) + ".",
          f"- Stimulus: ideal sources, {SRC_EDGE * 1e12:.0f} ps 0-100 % edges; START rises at "
          f"{T_START * 1e9:.1f} ns (50 %); CLK rises dt later (50 % to 50 %).",
          f"- Read-out: Q[0..7] levels {T_SETTLE * 1e9:.1f} ns after the latest CLK edge; a 1 is "
