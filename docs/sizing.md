@@ -4,7 +4,7 @@
 
 - Devices: sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, L = 0.15 um, topology from the hand CDL (cells/*.cdl) with W substituted; NAND2_1's two stacked nfets share Wn and both pfets share Wp.
 - Sweep: Wn in {0.42, 0.52, 0.64, 0.84} um x Wp/Wn in {1.0, 1.3, 1.6, 2.0, 2.5}; Wp snapped to 0.005 um. Lower bound Wn = 0.42 um (the drawing rule: narrower standard-cell nfets extract as special_nfet_01v8). The drawn sizes of cells/<cell>.py are simulated as one more instance (row `drawn`).
-- Corner: tt ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice), VDD = 1.8 V, 25 C, pre-layout (no parasitics).
+- Corner: tt_025C_1v80 ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice), VDD = 1.8 V, 25 C, pre-layout (no parasitics).
 - Input: ideal source with 50 ps 0-100 % edges into an INV_1-sized driver (Wn 0.42, Wp 0.84) on its own supply; the DUT input slew therefore depends on the DUT input capacitance (columns `in tr`/`in tf`, 20-80 %).
 - Load: 4 fF lumped capacitor on the output; no additional fan-out gate.
 - NAND2_1: input A (the stack device next to VGND) switches, B tied high.
