@@ -43,27 +43,38 @@ def test_stages_sum_jobs_and_span_their_overlap():
     assert got["make reading the Makefile"].jobs == 1
 
 
-def run_with(wall: float, **stage_walls: float) -> dict:
+def run_with(wall: float, liberty: tuple[float, float] = (3.0, 1.0), **stage_walls: float) -> dict:
+    """A run with the stages its targets read, each of summed wall `stage_walls` (default 1 s), and
+    the Liberty's CPU seconds in today's engine's run and in the new (`liberty`)."""
+    def lib_stage(cpu: float) -> dict:
+        return {"name": runtime.LIBERTY, "jobs": 1, "start": 0.0, "end": 1.0, "wall": 1.0, "cpu": cpu}
     stages = [{"name": t.stage, "jobs": 1, "start": 0.0, "end": 1.0, "wall": stage_walls.get(t.stage, 1.0), "cpu": 1.0}
               for t in runtime.TARGETS if t.stage]
-    return {"wall": wall, "cpu": 2 * wall, "jobs": 2, "cpus": 2, "stages": stages, "machine": "test machine",
-            "liberty": [{"cell": "inv_1", "corner": "tt_025C_1v80", "wall": 3.0, "cpu": 2.5}],
+    job = {"cell": "inv_1", "corner": "tt_025C_1v80", "wall": 3.0, "cpu": 2.5}
+    baseline = {"wall": 10.0, "cpu": 9.0, "jobs": 2, "cpus": 2, "stages": [lib_stage(liberty[0])],
+                "liberty": [job | {"cpu": 7.5}]}
+    return {"wall": wall, "cpu": 2 * wall, "jobs": 2, "cpus": 2, "stages": stages + [lib_stage(liberty[1])],
+            "machine": "test machine", "liberty": [job], "baseline": baseline,
             "tests": [{"file": "tests/test_x.py", "tests": 3, "wall": 1.5}]}
 
 
 @pytest.mark.parametrize("target", runtime.TARGETS, ids=lambda t: t.figure.split()[0])
 def test_each_target_is_met_at_its_limit_and_missed_just_past_it(target):
-    """The limit holds at the limit and fails 0.1 s past it; a miss is one row naming the figure."""
+    """The limit holds at the limit and fails just past it (0.1 s; 0.001 for a ratio); a miss is
+    one row naming the figure and the issue of its target."""
     def rows(v):
-        run = run_with(v if target.stage is None else 100.0, **({target.stage: v} if target.stage else {}))
+        if target.ratio:
+            run = run_with(100.0, liberty=(1.0, v))
+        else:
+            run = run_with(v if target.stage is None else 100.0, **({target.stage: v} if target.stage else {}))
         return [r for r in runtime.unmet_rows(run) if r.figure == target.figure]
-    assert rows(target.limit_s) == []
-    (row,) = rows(target.limit_s + 0.1)
-    assert row.issue == "18" and row.target == f"<= {runtime.clock(target.limit_s)}"
+    assert rows(target.limit) == []
+    (row,) = rows(target.limit + (0.001 if target.ratio else 0.1))
+    assert row.issue == target.issue and row.target == f"<= {target.show(target.limit)}"
 
 
 def test_the_report_gives_back_the_rows_it_was_written_with(tmp_path):
-    run = run_with(3700.0, **{"TDC proof": 181.0})
+    run = run_with(3700.0, liberty=(3.0, 2.0), **{"TDC proof": 181.0})
     report = tmp_path / "runtime.md"
     report.write_text(runtime.report(run, "abc1234"))
     got = runtime.rows_of_report(report)

@@ -12,6 +12,12 @@ and CPU seconds; the Liberty logs each (cell, corner) job, pytest each test. Fro
 reports/runtime.md (stages, Liberty jobs, test files, targets) and the `bench` section of
 reports/unmet.md.
 
+Before that, in the same run, today's Liberty engine (witrack.engines.BASELINE, the commit
+before issue 19) runs the same way in a clone of its own (build/bench/baseline): `make -j<jobs>
+liberty`, on the same CPUs, HOME empty, every recipe line timed by the same wrapper. Its stages,
+its jobs against the new tree's, and the Liberty's CPU against today's (issue 19's target) are a
+section of the report.
+
     python -m witrack.runtime [--jobs 2] [--cpus 2]
 """
 from __future__ import annotations
@@ -26,10 +32,11 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
+from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
-from witrack import ROOT, WitrackError, cli, unmet
+from witrack import ROOT, WitrackError, cli, engines, unmet
 from witrack.signoff.tools import make_env
 
 WORK = ROOT / "build" / "bench"
@@ -43,6 +50,8 @@ class BenchError(WitrackError):
 
 
 # ---- what a recipe belongs to ------------------------------------------------------------------
+LIBERTY = "Liberty (both corners)"
+"""The stage of the recipe that writes the shipped corners' Liberty files (one run for both)."""
 STAGES: tuple[tuple[str, str], ...] = (
     (r"^\.venv/", "install (venv)"),
     (r"^build/wt272/gds/", "draw wt272 cells"),
@@ -58,7 +67,7 @@ STAGES: tuple[tuple[str, str], ...] = (
     (r"^build/gen/reports/tdc\.md$", "TDC proof"),
     (r"^build/energy/", "energy benches"),
     (r"^build/gen/reports/energy\.md$", "energy report"),
-    (r"^build/gen/lib/", "Liberty (both corners)"),
+    (r"^build/gen/lib/", LIBERTY),
     (r"^build/gen/verilog/", "Verilog"),
     (r"^build/logic/", "logic check (extracted vs Verilog)"),
     (r"^build/gen/reports/logic\.md$", "logic report"),
@@ -111,62 +120,97 @@ def stages(records: list[dict], t0: float) -> list[Stage]:
 # ---- targets --------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Target:
-    """A speed target: the figure, its limit in seconds, where the limit comes from, and how it is
-    read off a run (a stage's summed wall, or the whole run's)."""
+    """A speed target: the figure, its limit, the issue and the text its limit comes from, and how
+    it is read off a run: a stage's summed wall (`stage`), the whole run's wall (no stage), or,
+    with `ratio`, the Liberty's CPU against today's engine (no unit)."""
     figure: str
-    limit_s: float
+    limit: float
+    issue: str
     origin: str
-    stage: str | None      # None: the whole run
+    stage: str | None = None
+    ratio: bool = False
 
     def measured(self, run: dict) -> float:
+        if self.ratio:
+            return liberty_ratio(run)
         if self.stage is None:
             return run["wall"]
-        hit = [s for s in run["stages"] if s["name"] == self.stage]
-        if not hit:
-            raise BenchError(f"target {self.figure!r}: the run has no stage {self.stage!r}")
-        return hit[0]["wall"]
+        return run_stage(run, self.stage, self.figure)["wall"]
+
+    def show(self, v: float) -> str:
+        return f"{v:.4f}" if self.ratio else clock(v)
+
+
+def run_stage(run: dict, name: str, why: str) -> dict:
+    """A run's stage by name; one the run lacks is an error naming `why` it was read, not a zero."""
+    hit = [s for s in run["stages"] if s["name"] == name]
+    if not hit:
+        raise BenchError(f"{why}: the run has no stage {name!r}")
+    return hit[0]
+
+
+def liberty_ratio(run: dict) -> float:
+    """The Liberty's CPU seconds (its recipe, both shipped corners, from the timing logs) in the
+    new tree's run over today's engine's (run["baseline"])."""
+    why = "the Liberty's CPU against today's"
+    return run_stage(run, LIBERTY, why)["cpu"] / run_stage(run["baseline"], LIBERTY, why)["cpu"]
 
 
 TARGETS = (
-    Target("whole check: `make test` from a clean clone, 2 jobs on 2 cores", 3600,
-           "the statement of work: 60 minutes on 2 cores for the whole check", None),
-    Target("sizing study (docs/sizing.md)", 60, "tests/test_sizing.py held it under 60 s until issue 18", "sizing study"),
-    Target("TDC proof, both corners (reports/tdc.md)", 180, "tests/test_tdc.py's stated target, 3 min on 2 cores",
+    Target("whole check: `make test` from a clean clone, 2 jobs on 2 cores", 3600, "18",
+           "the statement of work: 60 minutes on 2 cores for the whole check"),
+    Target("`bash .ci/run` on a clean clone on 2 cores (measured: its `make -j2 test`)", 45 * 60, "19",
+           "issue 19: the whole CI run within 45 minutes on 2 cores"),
+    Target("Liberty CPU, new engine over today's (both shipped corners)", 1 / 3, "19",
+           "issue 19: one characterisation engine at a third of today's CPU", ratio=True),
+    Target("sizing study (docs/sizing.md)", 60, "18", "tests/test_sizing.py held it under 60 s until issue 18",
+           "sizing study"),
+    Target("TDC proof, both corners (reports/tdc.md)", 180, "18", "tests/test_tdc.py's stated target, 3 min on 2 cores",
            "TDC proof"),
-    Target("retarget of every cell to wt333 (one run)", 20, "tests/test_retarget.py held it under 20 s until issue 18",
-           "retarget to wt333"),
+    Target("retarget of every cell to wt333 (one run)", 20, "18",
+           "tests/test_retarget.py held it under 20 s until issue 18", "retarget to wt333"),
 )
 
 
 def verdicts(run: dict) -> list[tuple[Target, float, bool]]:
-    return [(t, m, m <= t.limit_s) for t in TARGETS for m in [t.measured(run)]]
+    return [(t, m, m <= t.limit) for t in TARGETS for m in [t.measured(run)]]
 
 
-NOT_MEASURED = "not measured: `make bench` has not run on this tree"
+NOT_MEASURED = "not measured: no `make bench` report of this tree holds it"
+SOURCE = "reports/runtime.md (`make bench`)"
+
+
+def not_measured(t: Target) -> unmet.Row:
+    return unmet.Row(t.issue, t.figure, f"<= {t.show(t.limit)}", NOT_MEASURED, "`make bench`")
 
 
 def unmet_rows(run: dict | None) -> list[unmet.Row]:
     """The bench section of reports/unmet.md: each target the run missed; with no run yet, every
     target (a figure nobody measured is not met)."""
     if run is None:
-        return [unmet.Row("18", t.figure, f"<= {clock(t.limit_s)}", NOT_MEASURED, "`make bench`") for t in TARGETS]
-    return [unmet.Row("18", t.figure, f"<= {clock(t.limit_s)}", clock(m), "reports/runtime.md (`make bench`)")
+        return [not_measured(t) for t in TARGETS]
+    return [unmet.Row(t.issue, t.figure, f"<= {t.show(t.limit)}", t.show(m), SOURCE)
             for t, m, ok in verdicts(run) if not ok]
 
 
 def rows_of_report(path: Path = REPORT) -> list[unmet.Row]:
-    """The unmet rows a committed reports/runtime.md implies (its Targets table, met = no), or
-    those of no run if the bench has not written it: what the bench section must hold."""
+    """The unmet rows a committed reports/runtime.md implies (its Targets table, met = no), and a
+    not-measured row for each target it does not show (all of them if the bench has not written
+    it): what the bench section must hold."""
     if not path.exists():
         return unmet_rows(None)
     text = path.read_text()
-    table = text[text.index("## Targets"):text.index("## Stages")]
-    rows = []
-    for line in table.splitlines()[4:]:
+    shown = {}
+    for line in text[text.index("## Targets"):text.index("## Stages")].splitlines()[4:]:
         if line.startswith("|"):
             figure, target, measured, met, _ = [c.strip() for c in line.strip("|").split("|")]
-            if met == "no":
-                rows.append(unmet.Row("18", figure, target, measured, "reports/runtime.md (`make bench`)"))
+            shown[figure] = (target, measured, met)
+    rows = []
+    for t in TARGETS:
+        if t.figure not in shown:
+            rows.append(not_measured(t))
+        elif shown[t.figure][2] == "no":
+            rows.append(unmet.Row(t.issue, t.figure, *shown[t.figure][:2], SOURCE))
     return rows
 
 
@@ -196,13 +240,17 @@ def cpus_for(n: int) -> set[int]:
     return set(have[-n:])
 
 
-def clone(work: Path) -> Path:
-    """A fresh clone of the committed tree (what CI checks): no build/, no .venv."""
-    shutil.rmtree(work, ignore_errors=True)
-    tree = work / "tree"
-    tree.parent.mkdir(parents=True)
-    subprocess.run(["git", "clone", "--quiet", "--no-local", str(ROOT), str(tree)], check=True,
-                   stdin=subprocess.DEVNULL)
+def clone(work: Path, name: str, commit: str = "HEAD") -> Path:
+    """A fresh clone of the committed tree at `commit` (HEAD: what CI checks) in work/<name>: no
+    build/, no .venv."""
+    tree = work / name
+    tree.parent.mkdir(parents=True, exist_ok=True)
+    git = dict(check=True, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    try:
+        subprocess.run(["git", "clone", "--quiet", "--no-local", str(ROOT), str(tree)], **git)
+        subprocess.run(["git", "checkout", "--quiet", "--detach", commit], cwd=tree, **git)
+    except subprocess.CalledProcessError as e:
+        raise BenchError(f"no clone of {commit} in {tree}: {' '.join(e.cmd)}: {e.stderr.strip()}") from e
     return tree
 
 
@@ -211,14 +259,17 @@ PROGRESS = re.compile(r"^\[(retarget|block|synth|pin_access)\] |^\[liberty\] .* 
 """Lines of the run worth showing as it goes: which cell and which step (all of it is in the log)."""
 
 
-def run_make(tree: Path, jobs: int, cpus: set[int], log: Path) -> dict:
-    """`make -j<jobs> test` in the clone, every recipe line timed; the whole run's wall and CPU."""
-    home = tree.parent / "home"
+def run_make(tree: Path, goal: str, jobs: int, cpus: set[int]) -> dict:
+    """`make -j<jobs> <goal>` in a clone, every recipe line timed; the whole run's wall and CPU and
+    its stages. The wrapper is this tree's witrack/timed_shell.py, by absolute path: the same for
+    every clone, whether or not the clone holds one (make runs SHELL as given, from anywhere).
+    HOME, the timing log and make's output are <tree>.home, <tree>.recipes.jsonl and <tree>.log
+    beside the clone."""
+    home, timings, log = (tree.parent / f"{tree.name}.{x}" for x in ("home", "recipes.jsonl", "log"))
     home.mkdir()
     env = {**make_env(), "HOME": str(home)}
-    timings = tree.parent / "recipes.jsonl"
     flags = f"-I -S {ROOT / 'witrack' / 'timed_shell.py'} {timings} target=$@ -ec"
-    cmd = ["make", f"-j{jobs}", "test", f"SHELL={sys.executable}", f".SHELLFLAGS={flags}"]
+    cmd = ["make", f"-j{jobs}", goal, f"SHELL={sys.executable}", f".SHELLFLAGS={flags}"]
     print(f"[bench] {' '.join(cmd[:3])} in {tree} on CPUs {sorted(cpus)}; output in {log}", flush=True)
     t0 = time.time()
     with open(log, "w") as out:
@@ -228,29 +279,26 @@ def run_make(tree: Path, jobs: int, cpus: set[int], log: Path) -> dict:
         for line in p.stdout:           # all of it to the log; the tools' progress lines to us
             out.write(line)
             if PROGRESS.match(line):
-                print(f"[bench {clock(time.time() - t0)}] {line.rstrip()}", flush=True)
+                print(f"[bench {tree.name} {clock(time.time() - t0)}] {line.rstrip()}", flush=True)
         _, status, use = os.wait4(p.pid, 0)
     t1 = time.time()
     rc = os.waitstatus_to_exitcode(status)
     if rc != 0:
         tail = "\n".join(log.read_text().splitlines()[-20:])
-        raise BenchError(f"make test failed in the clone (exit {rc}); nothing written. Log {log}:\n{tail}")
+        raise BenchError(f"make {goal} failed in {tree} (exit {rc}); nothing written. Log {log}:\n{tail}")
     records = [json.loads(l) for l in timings.read_text().splitlines()]
     return {"wall": t1 - t0, "cpu": use.ru_utime + use.ru_stime, "jobs": jobs, "cpus": len(cpus),
-            "stages": [s.__dict__ for s in stages(records, t0)],
-            "liberty": liberty_jobs(tree), "tests": test_files(tree)}
+            "stages": [s.__dict__ for s in stages(records, t0)]}
 
 
 def liberty_jobs(tree: Path) -> list[dict]:
-    """The Liberty's (cell, corner) jobs as the characteriser logged them (build/wt333/char/)."""
-    out = []
-    for f in sorted((tree / "build" / "wt333" / "char").glob("*.json")):
-        for r in json.loads(f.read_text()):
-            if "seconds" in r:
-                out.append({"cell": r["cell"], "corner": f.stem, "wall": r["seconds"], "cpu": r["cpu_seconds"]})
-    if not out:
-        raise BenchError(f"{tree}/build/wt333/char/ holds no timed Liberty job")
-    return sorted(out, key=lambda r: (-r["cpu"], r["cell"], r["corner"]))
+    """The Liberty's (cell, corner) jobs in a clone, as its engine logged them (build/wt333/char/);
+    refused if none was timed (the Liberty did not run there)."""
+    char = tree / "build" / "wt333" / "char"
+    jobs = engines.liberty_jobs(char)
+    if not [j for j in jobs if j["cpu"] is not None]:
+        raise BenchError(f"{char} holds no timed Liberty job")
+    return jobs
 
 
 def test_files(tree: Path) -> list[dict]:
@@ -275,7 +323,7 @@ def report(run: dict, head: str) -> str:
          f"Whole run: **{clock(run['wall'])}** wall, {clock(run['cpu'])} CPU "
          f"({run['cpu'] / run['wall']:.2f} cores busy on average).", "",
          "## Targets", "", "| figure | target | measured | met | origin of the target |", "|---|---|---|---|---|"]
-    L += [f"| {t.figure} | <= {clock(t.limit_s)} | {clock(m)} | {'yes' if good else 'no'} | {t.origin} |"
+    L += [f"| {t.figure} | <= {t.show(t.limit)} | {t.show(m)} | {'yes' if good else 'no'} | {t.origin} |"
           for t, m, good in ok]
     L += ["", "## Stages", "",
           "In the order they started. A stage's jobs overlap each other and other stages under -j, so "
@@ -283,16 +331,50 @@ def report(run: dict, head: str) -> str:
           "| stage | recipe lines | start | end | summed wall | CPU |", "|---|---|---|---|---|---|"]
     L += [f"| {s['name']} | {s['jobs']} | {clock(s['start'])} | {clock(s['end'])} | {clock(s['wall'])} | "
           f"{clock(s['cpu'])} |" for s in run["stages"]]
-    lib_cpu = sum(j["cpu"] for j in run["liberty"])
+    timed = sorted((j for j in run["liberty"] if j["cpu"] is not None),
+                   key=lambda j: (-j["cpu"], j["cell"], j["corner"]))
+    lib_cpu = sum(j["cpu"] for j in timed)
     L += ["", "## Liberty, per cell and corner", "",
-          f"{len(run['liberty'])} jobs, {clock(lib_cpu)} CPU in all; most CPU first. Each job is one "
+          f"{len(timed)} timed jobs, {clock(lib_cpu)} CPU in all; most CPU first. Each job is one "
           "worker of the characteriser's pool (its own ngspice runs, one at a time).", "",
           "| cell | corner | wall | CPU | share of the Liberty's CPU |", "|---|---|---|---|---|"]
     L += [f"| {j['cell']} | {j['corner']} | {clock(j['wall'])} | {clock(j['cpu'])} | {100 * j['cpu'] / lib_cpu:.1f} % |"
-          for j in run["liberty"]]
+          for j in timed]
+    L += engines_section(run)
     L += ["", "## Tests, per file", "", "| file | tests | wall |", "|---|---|---|"]
     L += [f"| {t['file']} | {t['tests']} | {clock(t['wall'])} |" for t in run["tests"]]
     return "\n".join(L) + "\n"
+
+
+def engines_section(run: dict) -> list[str]:
+    """Today's engine (run["baseline"]) against the new: the baseline run's stages, the Liberty's
+    CPU of each from the timing logs (the target's figure), and each job's CPU from its result."""
+    base = run["baseline"]
+    rows = engines.compare(base["liberty"], run["liberty"])
+    today, new = engines.totals(rows)
+    lib = [run_stage(r, LIBERTY, "the Liberty's CPU against today's")["cpu"] for r in (base, run)]
+    L = ["", "## Liberty: today's engine against the new", "",
+         f"Today's engine is {engines.BASELINE} (the commit before issue 19), run first in a clean clone of it "
+         f"(build/bench/baseline): `make -j{base['jobs']} liberty` on the same {base['cpus']} CPUs, HOME empty, "
+         f"every recipe line timed by the same wrapper. Its whole run: {clock(base['wall'])} wall, "
+         f"{clock(base['cpu'])} CPU.", "",
+         "| stage of today's run | recipe lines | summed wall | CPU |", "|---|---|---|---|"]
+    L += [f"| {s['name']} | {s['jobs']} | {clock(s['wall'])} | {clock(s['cpu'])} |" for s in base["stages"]]
+    L += ["", f"The Liberty's CPU (its recipe, both shipped corners, from the timing logs): today's {clock(lib[0])}, "
+          f"the new {clock(lib[1])}: **{lib[1] / lib[0]:.4f}** of today's (the target above). "
+          f"Summed over its jobs (each job's result.json): today's {clock(today)}, the new {clock(new)}: "
+          f"{new / today:.4f} of today's.", "",
+          f"Per job, {len(rows)} jobs of both shipped corners ({', '.join(engines.SHIPPED)}), most of today's CPU "
+          "first; a cell with nothing to simulate has no time.", "",
+          "| cell | corner | today's CPU | new CPU | new / today's |", "|---|---|---|---|---|"]
+    L += [f"| {r['cell']} | {r['corner']} | {maybe(clock, r['today'])} | {maybe(clock, r['new'])} | "
+          f"{maybe('{:.4f}'.format, r['ratio'])} |" for r in rows]
+    return L
+
+
+def maybe(fmt: Callable[[float], str], v: float | None) -> str:
+    """A figure as `fmt` shows it, or '-' where there is none (a job that simulated nothing)."""
+    return "-" if v is None else fmt(v)
 
 
 def machine() -> str:
@@ -313,10 +395,14 @@ def main(argv: list[str] | None = None) -> int:
     a = ap.parse_args(argv)
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                           check=True, stdin=subprocess.DEVNULL).stdout.strip()
-    tree = clone(WORK)
-    run = run_make(tree, a.jobs, cpus_for(a.cpus), WORK / "make.log")
-    run["machine"] = machine()
-    (WORK / "runtime.json").write_text(json.dumps(run, indent=1))
+    cpus = cpus_for(a.cpus)
+    shutil.rmtree(WORK, ignore_errors=True)
+    base_tree = clone(WORK, "baseline", engines.BASELINE)      # today's engine first, on the same CPUs
+    base = run_make(base_tree, "liberty", a.jobs, cpus) | {"liberty": liberty_jobs(base_tree)}
+    tree = clone(WORK, "tree")
+    run = run_make(tree, "test", a.jobs, cpus)
+    run |= {"liberty": liberty_jobs(tree), "tests": test_files(tree), "machine": machine(), "baseline": base}
+    (WORK / "runtime.json").write_text(json.dumps(run, indent=1))     # kept even if the report is refused
     a.out.write_text(report(run, head))
     unmet.write_section(a.unmet, SECTION, unmet_rows(run))
     print(f"[bench] wrote {a.out} and the {SECTION} rows of {a.unmet}: whole run {clock(run['wall'])}", flush=True)

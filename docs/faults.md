@@ -61,7 +61,10 @@ command.
 | a flow config without OR_SEED, without blocks/flow.mk, with NUM_CORES from `nproc` or the environment | `make test` | config and variable | `tests/test_repeatable.py` (the flow config tests) |
 | a deck without `num_threads=1`, an ngspice command that reads `.spiceinit` | `make test` | deck kind / command | `tests/test_ngspice_runs.py` |
 | an unknown cell, a rule that is no number, a kit folder that is not there, an unset $PDK_ROOT, a missing tool | the command itself: one line, exit 1 | cause, file and line | `tests/test_cli.py` |
-| a speed target missed by `make bench`, 0.1 s past its limit | `make bench` writes a row of `reports/unmet.md`; `make release` refuses | figure, target, measured | `tests/test_runtime.py::test_each_target_is_met_at_its_limit_and_missed_just_past_it` |
+| a speed target missed by `make bench`, 0.1 s past its limit (a ratio 0.001 past) | `make bench` writes a row of `reports/unmet.md`; `make release` refuses | figure, target, measured | `tests/test_runtime.py::test_each_target_is_met_at_its_limit_and_missed_just_past_it` |
+| issue 19's targets just past their limits: the Liberty at 0.334 of today's CPU (0.333 passes), `.ci/run` 45 min + 1 s | `make bench` writes a row of `reports/unmet.md` (issue 19) | figure, target, measured | `tests/test_runtime_engines.py` (the two target tests) |
+| a (cell, corner) job that today's engine or the new one did not run | `make bench`: no report, one line | every such job and which engine lacks it | `tests/test_runtime_engines.py::test_a_job_one_engine_lacks_is_an_error_not_a_row_left_out` |
+| a Dask scheduler address that is malformed or refuses the connection; `distributed` not installed | the command itself: one line, exit 1 | the address and the cause | `tests/test_pool.py` |
 | a row written by hand into the bench section of `reports/unmet.md`; a `reports/runtime.md` whose verdict disagrees with the section | `make test` | the differing rows | `tests/test_runtime.py::test_a_bench_row_added_by_hand_or_a_report_that_disagrees_is_seen` |
 
 ## Cells and sign-off (earlier issues)

@@ -49,11 +49,15 @@ Targets of issue 12 on the synthesized block (wt333 against the kit's hs library
 
 ## Generated: bench
 
-Speed targets of issue 18 (the whole check on 2 cores, and the limits timed tests once held),
-from `make bench` (reports/runtime.md); no test measures time.
+Speed targets of issue 18 (the whole check on 2 cores, and the limits timed tests once held) and
+of issue 19 (`.ci/run` on 2 cores, the Liberty's CPU against today's engine), from `make bench`
+(reports/runtime.md); no test measures time. A target the committed report does not show yet is
+owed as not measured.
 
 <!-- begin generated: bench -->
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
 | 18 | whole check: `make test` from a clean clone, 2 jobs on 2 cores | <= 1 h 00 min | 1 h 07 min | reports/runtime.md (`make bench`) |
+| 19 | `bash .ci/run` on a clean clone on 2 cores (measured: its `make -j2 test`) | <= 45 min 00 s | not measured: no `make bench` report of this tree holds it | `make bench` |
+| 19 | Liberty CPU, new engine over today's (both shipped corners) | <= 0.3333 | not measured: no `make bench` report of this tree holds it | `make bench` |
 <!-- end generated: bench -->
