@@ -1,13 +1,14 @@
-# Liberty of the wt333 library at the kit corners tt_025C_1v80 and ss_100C_1v60, characterised
-# with ngspice on the extracted netlists (witrack/characterise/liberty/characterise.py). One run writes both
-# corners; inside it (cell, corner) jobs run in a process pool of min(nproc, make -jN,
-# $WITRACK_JOBS) workers. The Verilog, the datasheets and the blocks read these fresh files;
-# lib/ holds the committed copies (`make update` refreshes them after a deliberate change, and
-# `make test` checks that they equal git's, see witrack/committed.py).
+# Liberty of the wt333 library at the corner table's Liberty corners, characterised with ngspice on
+# the extracted netlists (witrack/characterise/liberty/). One run writes every corner; inside it
+# (cell, corner) jobs run in a process pool of min(nproc, make -jN, $WITRACK_JOBS) workers (or on a
+# Dask scheduler: `python -m witrack.characterise.liberty --scheduler ADDRESS`). The Verilog, the
+# datasheets and the blocks read these fresh files; lib/ holds the committed copies (`make update`
+# refreshes them after a deliberate change, and `make test` checks that they equal git's, see
+# witrack/committed.py).
 
-LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
+LIB_CORNERS := $(call corners,liberty)
 LIB_BUILT   := $(foreach k,$(LIB_CORNERS),$(G)/lib/$(TGT)__$(k).lib)
-LIB_CODE    := $(addprefix witrack/characterise/,__init__.py liberty.py bench.py seqbench.py flop.py sizing.py floors.py ngspice.py) witrack/cells.py witrack/views.py
+LIB_CODE    := $(wildcard witrack/characterise/engine/*.py witrack/characterise/liberty/*.py) witrack/cells.py witrack/views.py
 
 .PHONY: liberty
 liberty: $(LIB_BUILT)

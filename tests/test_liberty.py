@@ -32,13 +32,18 @@ import pytest
 from witrack import ROOT, kit
 from witrack.committed import gen_path
 from witrack import cells as cells_mod
-from witrack.characterise import bench, floors, pex_netlist, pex_ports, seqbench
+from witrack.characterise.engine import floors
+from witrack.characterise.engine.corners import corner as corner_of, used_for
+from witrack.characterise.engine.expr import evaluate, support, when
 from witrack.characterise.engine.flop import parse
-from witrack.characterise.liberty import pins as char_pins
-from witrack.characterise.proofs.sizing import spice_setup
+from witrack.characterise.engine.models import spice_setup
+from witrack.characterise.engine.ports import pex_netlist, pex_ports
+from witrack.characterise.engine.settings import LIBERTY as S
+from witrack.characterise.liberty import bench, seqbench
+from witrack.characterise.liberty.characterise import pins as char_pins
 
 LIB = "wt333"
-CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "ss_100C_1v60": ("ss", 1.6, 100)}
+CORNERS = {k: (corner_of(k).section, corner_of(k).vdd, corner_of(k).temp) for k in used_for("liberty")}
 BUILT = {k: gen_path(f"lib/{LIB}__{k}.lib") for k in CORNERS}
 POINT = (3, 3)           # (slew, load) table indices re-simulated
 TOL = 0.10
@@ -97,7 +102,7 @@ def chosen_arcs(cell: str) -> list[tuple[str, str, str, list[dict[str, int]]]]:
     if not f:
         return []
     ins, _, _ = char_pins(cell)
-    tri = {p for e in lg["three_state"].values() for p in bench.support(e)}
+    tri = {p for e in lg["three_state"].values() for p in support(e)}
     arcs = [a for a in bench.arcs(f, ins, lg["three_state"]) if a.pin not in tri]
     first = {}
     for a in arcs:
@@ -151,7 +156,7 @@ def resim_deck(corner: str, points: dict[tuple[str, str], tuple[float, float]]
             else:
                 v_lo = {**side, pin: 0}
                 v_hi = {**side, pin: 1}
-                up = bench.evaluate(lg["function"][out], v_hi) > bench.evaluate(lg["function"][out], v_lo)
+                up = evaluate(lg["function"][out], v_hi) > evaluate(lg["function"][out], v_lo)
                 a, b = (0, vdd) if up else (vdd, 0)
                 L.append(f"Vi{k} i{k} 0 PWL(0 {a} {t0} {a} {t0 + r} {b})")
                 conn[pin] = f"i{k}"
@@ -535,7 +540,7 @@ def power_kinks(text: str, vdd: float) -> list[str]:
     zero load are left out: there the C x VDD^2 term of the resolution vanishes, and the kit's
     hs tables start at 0 pF (ours at 0.5 fF)."""
     bad = []
-    f = bench.SETTLE
+    f = S.settle
     for cell, pin, rel, edge, i, x, y in power_rows(text):
         res = [f * (c * vdd * vdd + abs(e)) for c, e in zip(x, y)]
         for j in range(1, len(x) - 1):
@@ -624,14 +629,14 @@ def test_every_input_pin_has_internal_power(corner, texts):
         quiet = quiet_states(cell)
         for p in ins:
             got = input_power(body, p)
-            want = {bench.when(st) for st in quiet.get(p, [])}
+            want = {when(st) for st in quiet.get(p, [])}
             if not want:
                 without.append(f"{cell}.{p}")
             if set(got) != want:
                 missing.append(f"{cell}.{p}: when {sorted(got)}, want {sorted(want)}")
             for w, (r, f) in got.items():
                 n += 1
-                assert len(r) == len(f) == len(bench.SLEWS), (cell, p, w)
+                assert len(r) == len(f) == len(S.slews), (cell, p, w)
     assert missing == [], f"{corner}: " + "; ".join(missing)
     assert n > 100, n
     odd = [x for x in without if x.split("_")[0] not in ALWAYS_SWITCHING

@@ -30,7 +30,6 @@ from __future__ import annotations
 
 import hashlib
 import itertools
-import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -39,7 +38,7 @@ from typing import Callable
 from witrack import WitrackError
 from witrack.characterise.engine import ngspice
 from witrack.characterise.engine.corners import Corner
-from witrack.characterise.engine.expr import evaluate, support, when
+from witrack.characterise.engine.expr import evaluate, when
 from witrack.characterise.engine.floors import energy_floor, leak_floor
 from witrack.characterise.engine.models import spice_setup
 from witrack.characterise.engine.ports import pex_netlist, pex_ports
@@ -363,10 +362,12 @@ def comb_sweep(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, 
                 k = keys[ai, ci, si, li]
                 sweep.windows[k] = {nth: win[si, nth] for nth in (1, 2)}
                 for nth in (1, 2):
-                    ts = m.get(f"ts{nth}_{k}")
-                    # not reached inside the window: the window itself bounds it (settled passed)
-                    settle_t.setdefault((ai, ci, si, nth), []).append(
-                        (ts if ts is not None else T0 + win[si, nth]) - T0)
+                    # the settling time the window that passed stands for (a window doubled
+                    # because internal nodes outlasted the output counts as such), or the
+                    # output's, if later
+                    ts = max(m.get(f"ts{nth}_{k}", T0) - T0,
+                             win[si, nth] * windows.QUARTER / windows.MARGIN / 2)
+                    settle_t.setdefault((ai, ci, si, nth), []).append(ts)
     return sweep, keys
 
 

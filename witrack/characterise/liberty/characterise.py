@@ -21,7 +21,6 @@ import argparse
 import dataclasses
 import hashlib
 import json
-import os
 import re
 import resource
 import time
@@ -33,7 +32,7 @@ from witrack import ROOT
 from witrack import cells as cells_mod
 from witrack.characterise.engine import floors
 from witrack.characterise.engine.corners import Corner, corner as corner_of, used_for
-from witrack.characterise.engine.pool import jobs_cap, run_jobs
+from witrack.characterise.engine.pool import executor, jobs_cap, run_jobs
 from witrack.characterise.engine.ports import pex_netlist
 from witrack.characterise.engine.expr import support
 from witrack.characterise.engine.settings import LIBERTY as S
@@ -323,7 +322,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--work", default=str(ROOT / "build" / LIB / "char"))
     ap.add_argument("--corner", action="append", help=f"default: all of {used_for('liberty')}")
     ap.add_argument("--cell", action="append", help="default: every cell")
+    ap.add_argument("--scheduler", metavar="ADDRESS",
+                    help="run the (cell, corner) jobs on the Dask scheduler at ADDRESS (e.g. "
+                         "tcp://host:8786), whose workers share this repository and build folder; "
+                         "default: a local process pool")
     a = ap.parse_args(argv)
-    run(a.cell or cells_mod.names(), a.corner or list(used_for("liberty")), Path(a.out), Path(a.work))
+    with executor(a.scheduler) as ex:
+        run(a.cell or cells_mod.names(), a.corner or list(used_for("liberty")), Path(a.out),
+            Path(a.work), executor=ex)
     return 0
 

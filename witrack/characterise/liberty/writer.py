@@ -61,9 +61,13 @@ HEADER = """/* {lib}: witrack wt333 standard cells (SKY130, 3.33 um template), c
  *  - every energy window (output arcs, enable arcs, input pins) ends only after the edge has
  *    settled: the output ends within {settle:g} % of VDD of its rail and the energy drawn from
  *    VPWR over the window's last quarter is at most {settle:g} % of the instance's (its rising
- *    and falling edge together; no internal node or output still charging from VPWR); windows
- *    are 2x the corner's {window:g} ns (constraint searches keep 1x), and a cell whose edges do
- *    not settle is rerun with windows 4x and 8x as long;
+ *    and falling edge together; no internal node or output still charging from VPWR). Each
+ *    edge of an output arc is simulated from the DC state of its input vector (the inputs held
+ *    before it) with a window of its own, predicted from the settling time measured at the next
+ *    smaller load and doubled, the run repeated, where the edge has not settled; input pins'
+ *    windows are per slew, likewise checked; flop CLK->Q, clear/preset, tri-state and
+ *    capacitance benches use 2x the corner's {window:g} ns (4x, 8x where an edge has not
+ *    settled); constraint searches 1x;
  *  - internal_power of an input pin (pJ per edge, power_in_7 indexed by the pin's slew) = energy
  *    drawn from VPWR over the pin's rising / falling edge in a state of the other inputs (and,
  *    in a flop, of Q) in which the edge switches no output, one group per such state with its
