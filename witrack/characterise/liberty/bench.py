@@ -19,9 +19,11 @@ Conventions (written into the Liberty header by `witrack.characterise.liberty`):
   one's about -C VDD^2 / 2;
 - every energy window ends only after the edge has settled (`settle_meas`, `settled`): an
   output not within S.settle x VDD of its rail at the window's end, or a VPWR energy over the
-  window's last quarter above S.settle x the instance's (the sum over its edges; an internal node
-  or the output still charging), raises MissingMeasurement and the cell is rerun with longer
-  windows;
+  window's last quarter above S.settle x the point's (the sum over its edges; an internal node
+  or the output still charging), raises MissingMeasurement; an arc's edge is then rerun with its
+  window doubled (`comb_sweep`, `windows`), the other benches' whole cell with longer windows;
+- an arc's two edges at a table point are instances of their own, each starting in the DC
+  state of its input vector (`_comb_run`): the table point's input held before its edge;
 - input-pin energy (`inpower_deck`): per input pin and per state of the other inputs in which
   the pin's edges switch no output, the energy drawn from VPWR over each edge;
 - input capacitance = charge drawn from the input source over the edge / VDD (Miller included).
@@ -148,7 +150,8 @@ CHUNK = 8
 """Instances per ngspice run. A transient's cost grows faster than its instance count (every
 instance takes the time steps of every other one's edges): measured on the extracted INV_1 at
 tt, 52 instances in one run cost 33 ms each, 7 cost 13 ms; DFFR_1 16 cost 0.55 s each, 2 cost
-0.13 s. With the FET-only model load (~0.2 s, `sizing.spice_setup`) small runs are cheaper."""
+0.13 s. With the FET-only model load (~0.06 s, `engine.models.spice_setup`) small runs are
+cheaper. The arc sweep sizes its runs itself (one per load and slew, `windows.runs`)."""
 
 
 @dataclass
@@ -330,104 +333,103 @@ class Sweep:
 
 def comb_sweep(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, tuple[float, ...]],
                work: Path) -> tuple[Sweep, dict]:
-    """Every point of every arc condition's tables, one ngspice run per load index.
+    """Every point of every arc condition's tables.
 
-    A run holds one instance per arc and condition, its output on that load; its input rises
-    and falls once per table slew, in slew order, each edge with a window of its own
-    (`windows`), the same schedule for every instance so that their edges share time steps.
-    The loads run in increasing order and each run's windows are predicted from the settling
-    times the smaller loads measured (windows.predict); an edge that did not settle
-    (`settled`, or a delay or transition not measured) doubles its window and the run is
-    repeated, at most windows.RETRIES times. Returns the sweep and {(ai, ci, si, li): point key}."""
-    vdd = corner.vdd
+    Each edge of a point is an instance of its own that starts in the DC state before the edge
+    (the input held at its level, as a table point assumes; `_comb_run`), with a window of its
+    own (`windows`). One ngspice run per load and slew (windows.runs), every condition and both
+    edges in it; the loads run from the largest down and each run's windows are predicted from
+    the settling times the larger loads measured (windows.predict); an edge that did not settle
+    (`settled`, or a delay or transition not measured) doubles its window and runs again, at
+    most windows.RETRIES times. Returns the sweep and {(ai, ci, si, li): point key}."""
     conds = [(ai, ci, arc, cond) for ai, arc in enumerate(arc_list) for ci, cond in enumerate(arc.conds)]
     keys = {(ai, ci, si, li): f"a{ai}c{ci}s{si}l{li}" for ai, ci, _, _ in conds
             for si in range(len(S.slews)) for li in range(len(S.loads_1x))}
-    settle_t: dict[tuple[int, int, int, int], list[float]] = {}   # (ai, ci, si, nth) -> ts per load
+    done: dict[tuple[int, int, int, int], list[float]] = {}   # (ai, ci, si, nth) -> ts, as run
     sweep = Sweep({}, {}, f"{LIB}__{cell} {corner.name} comb")
-    for li in range(len(S.loads_1x)):
+    order = list(reversed(range(len(S.loads_1x))))
+    for n, li in enumerate(order):
         win = {}
         for si, s in enumerate(S.slews):
             r = S.ramp(s)
             for nth in (1, 2):
-                win[si, nth] = max(windows.window(windows.predict(
-                    r, list(loads[arc.out][:li]), settle_t.get((ai, ci, si, nth), []),
-                    loads[arc.out][li], corner), r) for ai, ci, arc, _ in conds)
-        m = {}
-        for group in SLEW_RUNS:
-            m.update(_settled_run(cell, corner, conds, loads, li, group, win, keys, work))
+                win[si, nth] = windows.first(corner) if n == 0 else max(
+                    windows.window(windows.predict([loads[arc.out][j] for j in order[:n]],
+                                                   done[ai, ci, si, nth], loads[arc.out][li]), r)
+                    for ai, ci, arc, _ in conds)
+        m = _settled_load(cell, corner, conds, loads, li, win, keys, work)
         sweep.m.update(m)
         for ai, ci, arc, cond in conds:
             for si in range(len(S.slews)):
                 k = keys[ai, ci, si, li]
                 sweep.windows[k] = {nth: win[si, nth] for nth in (1, 2)}
                 for nth in (1, 2):
-                    # the settling time the window that passed stands for (a window doubled
-                    # because internal nodes outlasted the output counts as such), or the
-                    # output's, if later
-                    ts = max(m.get(f"ts{nth}_{k}", T0) - T0,
-                             win[si, nth] * windows.QUARTER / windows.MARGIN / 2)
-                    settle_t.setdefault((ai, ci, si, nth), []).append(ts)
+                    ts = m.get(f"ts{nth}_{k}")
+                    done.setdefault((ai, ci, si, nth), []).append(
+                        windows.settled_time(None if ts is None else ts - T0, win[si, nth]))
     return sweep, keys
 
 
-SLEW_RUNS = ((0, 1, 2, 3, 4), (5, 6))
-"""Slew indices that share a run: a run lasts as long as its slowest edge and every instance in
-it pays every step, so the two slowest slews (ramps of 0.9 and 2 ns) run apart from the rest."""
-
-
-def _settled_run(cell: str, corner: Corner, conds: list, loads: dict[str, tuple[float, ...]],
-                 li: int, group: tuple[int, ...], win: dict[tuple[int, int], float], keys: dict,
-                 work: Path) -> dict[str, float]:
-    """Run the slews `group` at load index li until every edge has settled (`settled`, and its
-    delay and transition measured; run_settled doubles the windows of those that did not)."""
-    vdd = corner.vdd
-
-    def check(m: dict[str, float], d: Deck) -> set:
+def _settled_load(cell: str, corner: Corner, conds: list, loads: dict[str, tuple[float, ...]],
+                  li: int, win: dict[tuple[int, int], float], keys: dict, work: Path
+                  ) -> dict[str, float]:
+    """Every edge at load index li, in the runs windows.runs groups them into, until each has
+    settled (`settled` on the point's two edges, as one instance with both would be checked,
+    and its delay and transition measured). The edges that did not settle run again with their
+    windows doubled, at most windows.RETRIES times; `win` is updated in place."""
+    vdd, m, todo = corner.vdd, {}, dict(win)
+    for attempt in range(windows.RETRIES + 1):
+        for run in windows.runs(todo):
+            d = _comb_run(cell, corner, conds, loads, li, run, win, keys)
+            m.update(run_deck(d, work))
         failed = set()
         for ai, ci, arc, cond in conds:
-            for si in group:
+            for si, nth in todo:
                 k = keys[ai, ci, si, li]
-                for nth, up in ((1, cond.positive), (2, not cond.positive)):
-                    try:
-                        settled(m, d, k, nth, vdd if up else 0.0, [f"e1_{k}", f"e2_{k}"], win[si, nth])
-                        need(m, f"d{nth}_{k}", d.where), need(m, f"t{nth}_{k}", d.where)
-                    except MissingMeasurement:
-                        failed.add((si, nth))
-        return failed
-
-    return run_settled(lambda w: _comb_run(cell, corner, conds, loads, li, group, w, keys), check,
-                       win, work)[0]
+                try:
+                    settled(m, d, k, nth, vdd if cond.positive == (nth == 1) else 0.0,
+                            [f"e1_{k}", f"e2_{k}"], win[si, nth])
+                    need(m, f"d{nth}_{k}", d.where), need(m, f"t{nth}_{k}", d.where)
+                except MissingMeasurement:
+                    failed.add((si, nth))
+        if not failed:
+            return m
+        print(f"[liberty] {d.where}: edges (slew, edge) {sorted(failed)} not settled, windows "
+              f"doubled", flush=True)
+        for x in failed:
+            win[x] *= 2
+        todo = {x: win[x] for x in failed}
+    raise MissingMeasurement(f"{d.where}: edges (slew, edge) {sorted(failed)} do not settle in "
+                             f"windows doubled {windows.RETRIES} times")
 
 
 def _comb_run(cell: str, corner: Corner, conds: list, loads: dict[str, tuple[float, ...]], li: int,
-              group: tuple[int, ...], win: dict[tuple[int, int], float], keys: dict) -> Deck:
-    """The deck of one load index: per (arc, condition, slew, edge) an instance that starts in
-    the DC state before the edge (the input held at its level since forever, as a table point
-    assumes: a series stack's inner node, which only leakage moves once it is cut off, sits
-    where the held state leaves it, not where the opposite edge left it moments before), the
-    edge at T0 and its window `win`, for the slews `group`."""
+              edges_: list[tuple[int, int]], win: dict[tuple[int, int], float], keys: dict) -> Deck:
+    """The deck of one load index: per (arc, condition) and (slew, edge) of `edges_` an
+    instance that starts in the DC state before the edge (the input held at its level since
+    forever, as a table point assumes: a series stack's inner node, which only leakage moves
+    once it is cut off, sits where the held state leaves it, not where the opposite edge left
+    it moments before), the edge at T0 and its window win[slew, edge]."""
     vdd = corner.vdd
-    d = Deck(cell, corner, f"comb l{li}s{group[0]}", chunk=len(conds) * len(group) * 2)
-    d.tstop = T0 + max(win[si, nth] for si in group for nth in (1, 2))
+    d = Deck(cell, corner, f"comb l{li}w{edges_[0][0]}{edges_[0][1]}", chunk=len(conds) * len(edges_))
+    d.tstop = T0 + max(win[e] for e in edges_)
     for ai, ci, arc, cond in conds:
         side = {p: ("vhi" if v else "0") for p, v in cond.side}
         cl = loads[arc.out][li]
-        for si in group:
-            s = S.slews[si]
+        for si, nth in edges_:
             k = keys[ai, ci, si, li]
-            for nth, rise_in in ((1, True), (2, False)):
-                x = f"{k}e{nth}"
-                t1 = T0 + win[si, nth]
-                up = cond.positive == rise_in
-                v0 = 0.0 if rise_in else vdd
-                d.part(x, [f"Vdd{x} vdd{x} 0 {vdd}",
-                           f"Vin{x} in{x} 0 {pwl(edges(v0, [(T0, S.ramp(s))], vdd))}",
-                           instance(cell, x, {arc.pin: f"in{x}", arc.out: f"out{x}", **side}),
-                           f"C{x} out{x} 0 {fmt(cl * 1e-12)}"],
-                       edge_meas(k, f"in{x}", f"out{x}", rise_in, up, nth, vdd, T0, t1, f"vdd{x}")
-                       + settle_meas(k, nth, f"out{x}", T0, t1, f"vdd{x}")
-                       + [settle_time_meas(k, nth, f"out{x}", up, vdd, T0)])
+            rise_in = nth == 1
+            x = f"{k}e{nth}"
+            up = cond.positive == rise_in
+            v0 = 0.0 if rise_in else vdd
+            d.part(x, [f"Vdd{x} vdd{x} 0 {vdd}",
+                       f"Vin{x} in{x} 0 {pwl(edges(v0, [(T0, S.ramp(S.slews[si]))], vdd))}",
+                       instance(cell, x, {arc.pin: f"in{x}", arc.out: f"out{x}", **side}),
+                       f"C{x} out{x} 0 {fmt(cl * 1e-12)}"],
+                   edge_meas(k, f"in{x}", f"out{x}", rise_in, up, nth, vdd, T0, T0 + win[si, nth],
+                             f"vdd{x}")
+                   + settle_meas(k, nth, f"out{x}", T0, T0 + win[si, nth], f"vdd{x}")
+                   + [settle_time_meas(k, nth, f"out{x}", up, vdd, T0)])
     return d
 
 
@@ -633,20 +635,18 @@ def quiet_states(function: dict[str, str], inputs: list[str], three_state: dict[
 
 
 def inpower_deck(cell: str, corner: Corner, states: dict[str, list[dict[str, int]]],
-                 outputs: list[str], loads: dict[str, tuple[float, ...]], group: tuple[int, ...],
-                 win: dict[int, float]) -> Deck:
-    """One instance per (pin, quiet state, input slew of `group`): the pin rises at T0 and falls
-    one window (win[slew]) later, the other inputs at the state, every output on its smallest
-    load; energy drawn from VPWR over each edge's window, which must settle like the arcs'
-    (settle_meas; the scale of the check includes the charge the pin's own source moves,
-    pin_charge_meas)."""
-    d = Deck(cell, corner, f"input power s{group[0]}")
-    vdd = corner.vdd
+                 outputs: list[str], loads: dict[str, tuple[float, ...]]) -> Deck:
+    """One instance per (pin, quiet state, input slew): the pin rises at T0 and falls one window
+    later, the other inputs at the state, every output on its smallest load; energy drawn from
+    VPWR over each edge's window, which must settle like the arcs' (settle_meas; the scale of
+    the check includes the charge the pin's own source moves, pin_charge_meas)."""
+    d = Deck(cell, corner, "input power")
+    w, vdd = corner.window, corner.vdd
     for pi, (p, sts) in enumerate(states.items()):
         for st_i, st in enumerate(sts):
-            for si in group:
-                w, r = win[si], S.ramp(S.slews[si])
+            for si, s in enumerate(S.slews):
                 k = f"q{pi}t{st_i}s{si}"
+                r = S.ramp(s)
                 side = {q: ("vhi" if v else "0") for q, v in st.items()}
                 d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
                            f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
@@ -657,52 +657,8 @@ def inpower_deck(cell: str, corner: Corner, states: dict[str, list[dict[str, int
                        + pin_charge_meas(k, f"vin{k}", T0, w)
                        + settle_meas(k, 1, None, T0, T0 + w)
                        + settle_meas(k, 2, None, T0 + w, T0 + 2 * w))
-                d.tstop = max(d.tstop, T0 + 2 * w)
+    d.tstop = T0 + 2 * w
     return d
-
-
-def inpower_check(m: dict[str, float], deck: Deck, states: dict[str, list[dict[str, int]]],
-                  group: tuple[int, ...], win: dict[int, float], rail: str | None = None) -> set[int]:
-    """The slews of `group` whose input-pin windows have not all settled (`settled`); `rail`
-    names the state's pin whose level the output must sit at (a flop's Q), or None."""
-    vdd, failed = deck.corner.vdd, set()
-    for pi, sts in enumerate(states.values()):
-        for st_i, st in enumerate(sts):
-            for si in group:
-                k = f"q{pi}t{st_i}s{si}"
-                try:
-                    for nth in (1, 2):
-                        settled(m, deck, k, nth, None if rail is None else st[rail] * vdd,
-                                [f"e1_{k}", f"e2_{k}", f"qi1_{k}", f"qi2_{k}"], win[si])
-                except MissingMeasurement:
-                    failed.add(si)
-    return failed
-
-
-def inpower_windows(corner: Corner) -> dict[int, float]:
-    """First windows of the input-pin benches, per slew: the ramp plus windows.FIRST_TAIL x the
-    corner's window (no output switches: only internal nodes move after the ramp)."""
-    return {si: windows.window(S.ramp(s) + windows.FIRST_TAIL * corner.window, S.ramp(s))
-            for si, s in enumerate(S.slews)}
-
-
-def run_settled(build: Callable[[dict], Deck], check: Callable[[dict[str, float], Deck], set],
-                win: dict, work: Path) -> tuple[dict[str, float], Deck]:
-    """Run the deck `build(win)` until `check` finds no window that has not settled, doubling
-    the windows it names (keys of `win`, updated in place), at most windows.RETRIES times."""
-    for attempt in range(windows.RETRIES + 1):
-        d = build(win)
-        m = run_deck(d, work)
-        failed = check(m, d)
-        if not failed:
-            return m, d
-        if attempt == windows.RETRIES:
-            raise MissingMeasurement(f"{d.where}: windows {sorted(failed)} do not settle when "
-                                     f"doubled {windows.RETRIES} times")
-        print(f"[liberty] {d.where}: windows {sorted(failed)} not settled, doubled", flush=True)
-        for x in failed:
-            win[x] *= 2
-    raise AssertionError("unreachable")
 
 
 def pin_charge_meas(k: str, source: str, t0: float, w: float) -> list[str]:
@@ -714,33 +670,26 @@ def pin_charge_meas(k: str, source: str, t0: float, w: float) -> list[str]:
             f"to={fmt(t0 + nth * w)}" for nth in (1, 2)]
 
 
-def inpower_tables(m: dict[str, float], where: str, vdd: float,
-                   states: dict[str, list[dict[str, int]]]) -> dict[str, list[dict]]:
+def inpower_tables(m: dict[str, float], deck: Deck, states: dict[str, list[dict[str, int]]],
+                   rail: str | None = None) -> dict[str, list[dict]]:
     """{pin: [{"when": state, "rise": [J per slew], "fall": [...]}]}: the energy drawn from VPWR
     over the pin's rising and falling edge in each quiet state (nothing to subtract: no output
-    switches); every window has settled (inpower_check)."""
+    switches). Every window must have settled (`settled`); `rail` names the state's pin whose
+    level the output sits at when the bench reads one (a flop's Q)."""
+    vdd = deck.corner.vdd
     out: dict[str, list[dict]] = {}
     for pi, (p, sts) in enumerate(states.items()):
         for st_i, st in enumerate(sts):
             row = {"when": st, "rise": [], "fall": []}
             for si in range(len(S.slews)):
                 k = f"q{pi}t{st_i}s{si}"
-                row["rise"].append(-vdd * need(m, f"e1_{k}", where))
-                row["fall"].append(-vdd * need(m, f"e2_{k}", where))
+                for nth in (1, 2):
+                    settled(m, deck, k, nth, None if rail is None else st[rail] * vdd,
+                            [f"e1_{k}", f"e2_{k}", f"qi1_{k}", f"qi2_{k}"], deck.corner.window)
+                row["rise"].append(-vdd * need(m, f"e1_{k}", deck.where))
+                row["fall"].append(-vdd * need(m, f"e2_{k}", deck.where))
             out.setdefault(p, []).append(row)
     return out
-
-
-def inpower(cell: str, corner: Corner, states: dict[str, list[dict[str, int]]], outputs: list[str],
-            loads: dict[str, tuple[float, ...]], work: Path) -> dict[str, list[dict]]:
-    """The input-pin energy tables (inpower_tables), one run per group of slews (SLEW_RUNS),
-    each until its windows have settled."""
-    win, m = inpower_windows(corner), {}
-    for group in SLEW_RUNS:
-        mg, _ = run_settled(lambda w: inpower_deck(cell, corner, states, outputs, loads, group, w),
-                            lambda mm, d: inpower_check(mm, d, states, group, win), win, work)
-        m.update(mg)
-    return inpower_tables(m, f"{LIB}__{cell} {corner.name} input power", corner.vdd, states)
 
 
 # ---- leakage ----------------------------------------------------------------------------------

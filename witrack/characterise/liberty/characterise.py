@@ -148,9 +148,6 @@ def measure(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: d
                         **{e: vars(t) for e, t in B.comb_tables(sweep, a, i, keys, loads[a.out],
                                                                corner.vdd).items()}}
                        for i, a in enumerate(comb)]
-        quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
-        res["inpower"] = B.timed(f"{cell} {corner.name} input power ({len(quiet)} pins)", B.inpower,
-                                 cell, corner, quiet, outs, loads, work) if quiet else {}
     for stretch in windows.STRETCH:
         wide = dataclasses.replace(corner, window=corner.window * stretch)
         try:
@@ -170,7 +167,7 @@ def measure(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: d
 
 def fixed_benches(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
                   loads: dict[str, tuple[float, ...]], arc_list: list[B.Arc], work: Path) -> dict:
-    """Tri-state, capacitance and leakage benches (windows corner.window)."""
+    """Tri-state, capacitance, input-pin and leakage benches (windows corner.window)."""
     res: dict = {}
     decks, tri_decks = [], []
     if ins:
@@ -184,6 +181,10 @@ def fixed_benches(cell: str, corner: Corner, ins: list[str], outs: list[str], lo
         released = {o: B.released_state(hiz, ins) for o, hiz in logic["three_state"].items()}
         cap_deck = B.cap_deck(cell, corner, ins, state, outs, loads, released)
         decks.append(cap_deck)
+        quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
+        pow_deck = B.inpower_deck(cell, corner, quiet, outs, loads) if quiet else None
+        if pow_deck:
+            decks.append(pow_deck)
     leak_deck, vecs = B.leak_deck(cell, corner, ins)
     decks.append(leak_deck)
     m = {}
@@ -193,6 +194,7 @@ def fixed_benches(cell: str, corner: Corner, ins: list[str], outs: list[str], lo
     if ins:
         res["arcs"] = [a for te, o, d in tri_decks for a in tristate_arcs(m, d, te, o, loads[o])]
         res["caps"] = B.pin_caps(m, cap_deck, ins + list(logic["three_state"]))
+        res["inpower"] = B.inpower_tables(m, pow_deck, quiet) if pow_deck else {}
     res["leakage"] = B.leakages(m, leak_deck, vecs)
     return res
 
@@ -260,7 +262,7 @@ def conventions(corner: Corner) -> dict:
     return {"capslew": S.slews[S.cap_slew], "rpull": B.R_PULL / 1e3, "hold": B.LEAK_HOLD * 1e6,
             "floor": floors.leak_floor(B.LEAK_OPTIONS, corner.vdd),
             "gmin": f"{floors.option(B.LEAK_OPTIONS, 'gmin'):g}", "ifrac": B.I_FRAC * 100,
-            "settle": S.settle * 100, "window": corner.window * 1e9, "iters": seqbench.ITERS,
+            "settle": S.settle * 100, "window": corner.window * 1e9, "res": seqbench.RESOLUTION * 1e12,
             "push": seqbench.PUSH}
 
 

@@ -62,12 +62,12 @@ HEADER = """/* {lib}: witrack wt333 standard cells (SKY130, 3.33 um template), c
  *    settled: the output ends within {settle:g} % of VDD of its rail and the energy drawn from
  *    VPWR over the window's last quarter is at most {settle:g} % of the instance's (its rising
  *    and falling edge together; no internal node or output still charging from VPWR). Each
- *    edge of an output arc is simulated from the DC state of its input vector (the inputs held
- *    before it) with a window of its own, predicted from the settling time measured at the next
- *    smaller load and doubled, the run repeated, where the edge has not settled; input pins'
- *    windows are per slew, likewise checked; flop CLK->Q, clear/preset, tri-state and
- *    capacitance benches use 2x the corner's {window:g} ns (4x, 8x where an edge has not
- *    settled); constraint searches 1x;
+ *    edge of an output arc is simulated on its own from the DC state of its input vector (the
+ *    inputs held before it), in a window predicted from the settling times measured at the
+ *    larger loads (the largest load's: 2x the corner's {window:g} ns) and doubled, the edge
+ *    simulated again, where it has not settled; tri-state, capacitance, input-pin and flop
+ *    benches keep windows of 2x the corner's (4x, 8x for a cell whose edges do not settle),
+ *    constraint searches 1x;
  *  - internal_power of an input pin (pJ per edge, power_in_7 indexed by the pin's slew) = energy
  *    drawn from VPWR over the pin's rising / falling edge in a state of the other inputs (and,
  *    in a flop, of Q) in which the edge switches no output, one group per such state with its
@@ -102,8 +102,8 @@ HEADER = """/* {lib}: witrack wt333 standard cells (SKY130, 3.33 um template), c
 """
 
 SEQ_NOTE = ("/* constraints: 3 x 3 (CLK slew x input slew; pulse widths: 3 slews), each "
-            "found by bisection ({iters} halvings, all searches of a cell and corner inside one "
-            "ngspice run). Pass: Q crosses 50 % before CLK 50 % + {push} x its unconstrained "
+            "found by bisection down to {res:g} ps, its first bracket predicted from the table's "
+            "neighbouring points where they are known. Pass: Q crosses 50 % before CLK 50 % + {push} x its unconstrained "
             "CLK->Q delay (setup, hold, recovery) and ends right (hold); Q keeps the cleared / preset "
             "state (removal); Q ends at the captured / cleared value (minimum pulse widths, 50 %-50 % "
             "width). */")
