@@ -49,8 +49,8 @@ module wt333__aoi21_1 (
 `endif
     assign Y = ~((A1 & A2) | B1);
     specify
-        (A1 => Y) = (211, 126);
-        (A2 => Y) = (225, 125);
+        (A1 => Y) = (214, 126);
+        (A2 => Y) = (229, 125);
         (B1 => Y) = (202, 85);
     endspecify
 endmodule
@@ -76,8 +76,8 @@ module wt333__aoi22_1 (
 `endif
     assign Y = ~((A1 & A2) | (B1 & B2));
     specify
-        (A1 => Y) = (247, 135);
-        (A2 => Y) = (261, 134);
+        (A1 => Y) = (252, 135);
+        (A2 => Y) = (266, 134);
         (B1 => Y) = (218, 120);
         (B2 => Y) = (233, 119);
     endspecify
@@ -264,8 +264,8 @@ module wt333__dff_1 (
 `ifndef __ICARUS__
         $width(posedge CLK, 152);
         $width(negedge CLK, 254);
-        $setuphold(posedge CLK, posedge D, 388, -292);
-        $setuphold(posedge CLK, negedge D, 228, -107);
+        $setuphold(posedge CLK, posedge D, 388, -291);
+        $setuphold(posedge CLK, negedge D, 229, -106);
 `endif
 `endif
     endspecify
@@ -301,8 +301,8 @@ module wt333__dffr_1 (
 `ifndef __ICARUS__
         $width(posedge CLK, 170);
         $width(negedge CLK, 265);
-        $setuphold(posedge CLK, posedge D, 406, -293);
-        $setuphold(posedge CLK, negedge D, 261, -107);
+        $setuphold(posedge CLK, posedge D, 406, -292);
+        $setuphold(posedge CLK, negedge D, 260, -107);
         $recrem(posedge RESET_B, posedge CLK, 98, -12);
         $width(negedge RESET_B, 200);
 `endif
@@ -351,7 +351,7 @@ module wt333__dly_coarse (
     specify
         (IN => OUT) = (143, 105);
         (EN => OUT) = (135, 107);
-        (IN => RETO) = (196, 190);
+        (IN => RETO) = (196, 191);
         (EN => RETO) = (264, 223);
         (RET => RETO) = (136, 108);
     endspecify
@@ -430,12 +430,12 @@ module wt333__edff_1 (
         (posedge CLK => (Q : CLK)) = (193, 250);
 `ifndef YOSYS
 `ifndef __ICARUS__
-        $width(posedge CLK, 161);
+        $width(posedge CLK, 162);
         $width(negedge CLK, 261);
-        $setuphold(posedge CLK, posedge D, 459, -355);
-        $setuphold(posedge CLK, negedge D, 352, -221);
-        $setuphold(posedge CLK, posedge DE, 358, -308);
-        $setuphold(posedge CLK, negedge DE, 448, -426);
+        $setuphold(posedge CLK, posedge D, 460, -354);
+        $setuphold(posedge CLK, negedge D, 353, -221);
+        $setuphold(posedge CLK, posedge DE, 357, -307);
+        $setuphold(posedge CLK, negedge DE, 448, -424);
 `endif
 `endif
     endspecify
@@ -462,9 +462,9 @@ module wt333__einv_1 (
     specify
         (A => Z) = (179, 107);
 `ifdef YOSYS
-        (TE => Z) = (202, 108);
+        (TE => Z) = (203, 107);
 `else
-        (TE => Z) = (202, 108, 64, 202, 167, 108);
+        (TE => Z) = (203, 107, 64, 203, 167, 107);
 `endif
     endspecify
 endmodule
@@ -491,12 +491,12 @@ module wt333__fa_1 (
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     assign SUM = A ^ B ^ CIN;
     specify
-        (A => COUT) = (247, 348);
+        (A => COUT) = (247, 350);
         (B => COUT) = (243, 350);
         (CIN => COUT) = (246, 336);
-        (A => SUM) = (484, 396);
+        (A => SUM) = (487, 402);
         (B => SUM) = (485, 399);
-        (CIN => SUM) = (479, 402);
+        (CIN => SUM) = (480, 402);
     endspecify
 endmodule
 `endcelldefine
@@ -583,8 +583,8 @@ module wt333__ha_1 (
     specify
         (A => COUT) = (214, 228);
         (B => COUT) = (210, 212);
-        (A => SUM) = (353, 289);
-        (B => SUM) = (328, 285);
+        (A => SUM) = (356, 289);
+        (B => SUM) = (331, 285);
     endspecify
 endmodule
 `endcelldefine
@@ -696,9 +696,9 @@ module wt333__mux2_1 (
 `endif
     assign X = (A0 & ~S) | (A1 & S);
     specify
-        (A0 => X) = (206, 256);
+        (A0 => X) = (206, 261);
         (A1 => X) = (196, 263);
-        (S => X) = (293, 325);
+        (S => X) = (294, 325);
     endspecify
 endmodule
 `endcelldefine
@@ -795,7 +795,7 @@ module wt333__nor2_1 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A => Y) = (192, 88);
+        (A => Y) = (194, 88);
         (B => Y) = (179, 82);
     endspecify
 endmodule
@@ -819,7 +819,7 @@ module wt333__nor2_2 (
 `endif
     assign Y = ~(A | B);
     specify
-        (A => Y) = (190, 88);
+        (A => Y) = (192, 88);
         (B => Y) = (175, 80);
     endspecify
 endmodule
@@ -844,8 +844,8 @@ module wt333__nor3_1 (
 `endif
     assign Y = ~(A | B | C);
     specify
-        (A => Y) = (302, 95);
-        (B => Y) = (292, 93);
+        (A => Y) = (307, 95);
+        (B => Y) = (294, 93);
         (C => Y) = (261, 87);
     endspecify
 endmodule
@@ -871,7 +871,7 @@ module wt333__oai21_1 (
     assign Y = ~((A1 | A2) & B1);
     specify
         (A1 => Y) = (216, 118);
-        (A2 => Y) = (229, 128);
+        (A2 => Y) = (231, 128);
         (B1 => Y) = (124, 124);
     endspecify
 endmodule
@@ -898,9 +898,9 @@ module wt333__oai22_1 (
     assign Y = ~((A1 | A2) & (B1 | B2));
     specify
         (A1 => Y) = (230, 137);
-        (A2 => Y) = (243, 147);
+        (A2 => Y) = (245, 147);
         (B1 => Y) = (198, 127);
-        (B2 => Y) = (213, 139);
+        (B2 => Y) = (215, 139);
     endspecify
 endmodule
 `endcelldefine
@@ -923,7 +923,7 @@ module wt333__or2_1 (
 `endif
     assign X = A | B;
     specify
-        (A => X) = (150, 213);
+        (A => X) = (150, 215);
         (B => X) = (140, 199);
     endspecify
 endmodule
@@ -973,9 +973,9 @@ module wt333__tdc_tap (
 `ifndef YOSYS
 `ifndef __ICARUS__
         $setuphold(posedge CLK, posedge D, 518, -405);
-        $setuphold(posedge CLK, negedge D, 371, -217);
-        $width(posedge CLK, 169);
-        $width(negedge CLK, 265);
+        $setuphold(posedge CLK, negedge D, 371, -218);
+        $width(posedge CLK, 170);
+        $width(negedge CLK, 266);
         $recrem(posedge RESET_B, posedge CLK, 99, -12);
         $width(negedge RESET_B, 200);
 `endif
@@ -1038,8 +1038,8 @@ module wt333__xnor2_1 (
 `endif
     assign Y = ~(A ^ B);
     specify
-        (A => Y) = (238, 226);
-        (B => Y) = (223, 215);
+        (A => Y) = (239, 226);
+        (B => Y) = (223, 219);
     endspecify
 endmodule
 `endcelldefine
@@ -1062,7 +1062,7 @@ module wt333__xor2_1 (
 `endif
     assign X = A ^ B;
     specify
-        (A => X) = (249, 253);
+        (A => X) = (249, 254);
         (B => X) = (249, 231);
     endspecify
 endmodule

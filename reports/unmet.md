@@ -24,7 +24,7 @@ rewrites it); the rest of the file is kept as it is.
 | 24 | wt333 Liberty corners committed, each passing every Liberty check | 5 (ff_n40C_1v95, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60) | 2 (tt_025C_1v80, ss_100C_1v60) | lib/; the five-corner branch did not land: the characterisation engine is too slow for the 2-core budget (issue 19) |
 | 20 | Liberty entry types checked against a simulation that shares no code with the characteriser | every type (delays, transitions, power, capacitance, leakage, constraints, three-state arcs, timing_sense, limits) at two points of every table, every cell and corner | cell_rise at one point for 39 of 75 arcs, and one energy entry (XOR2_1) | tests/test_liberty.py |
 | 22 | one spec file with every sign-off value (clocks, IO delays, slews, loads, derates, limits, corner/RC pairs), every SDC, flow config and Liberty checked against it | 1 file, checked | none: values are typed in blocks/*/constraint.sdc and the configs | blocks/ |
-| 22 | demo block setup slack at ss_100C_1v60 (routed, our Liberty), while reports/block.md says pass | >= 0 ns, and slack a verdict | WNS -0.984 ns, TNS -2.344 ns | reports/block.md |
+| 22 | demo block setup slack at ss_100C_1v60 (routed, our Liberty), while reports/block.md says pass | >= 0 ns, and slack a verdict | WNS -0.987 ns, TNS -2.366 ns | reports/block.md |
 | 22 | DCO clock of the demo block constrained at the DCO's fastest period | <= 2.33 ns (tt: 430.1 MHz at code 0, reports/dco.md) | 2.5 ns (blocks/demo/constraint.sdc) | blocks/demo/constraint.sdc |
 | 22 | wt333 transition tables within max_transition (1.2 ns) at loads within max_capacitance | 0 tables over | 26 of 150 at tt_025C_1v80, 69 of 150 at ss_100C_1v60 | lib/ (counted with witrack.liberty) |
 | 23 | gates of `make test` with a case just past the limit on each side and of each kind | every gate | markers, density, DCO monotonicity, the rule table's min rules; since issue 18 the repeatable-run checks, the ngspice deck and command checks, the one-line errors and the `make bench` targets (each 0.1 s past) | docs/faults.md |
@@ -42,9 +42,9 @@ Targets of issue 12 on the synthesized block (wt333 against the kit's hs library
 <!-- begin generated: synthesis -->
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
-| 12 | tdcro: wt333 / kit hs cell area | <= 1.00x | 1.01x (13042.9 / 12867.1 um^2) | reports/synthesis.md |
-| 12 | tdcro: wt333 / kit hs instances | <= 1.10x | 1.23x (1052 / 853) | reports/synthesis.md |
-| 12 | tdcro: wt333 / kit hs shortest clock closing at tt | <= 1.30x | 1.76x (5.96 / 3.39 ns) | reports/synthesis.md |
+| 12 | tdcro: wt333 / kit hs cell area | <= 1.00x | 1.01x (12975.8 / 12867.1 um^2) | reports/synthesis.md |
+| 12 | tdcro: wt333 / kit hs instances | <= 1.10x | 1.22x (1044 / 853) | reports/synthesis.md |
+| 12 | tdcro: wt333 / kit hs shortest clock closing at tt | <= 1.30x | 1.76x (5.95 / 3.39 ns) | reports/synthesis.md |
 <!-- end generated: synthesis -->
 
 ## Generated: bench

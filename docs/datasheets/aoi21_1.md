@@ -18,7 +18,7 @@ Size 1.920 x 3.330 um = 4 sites of 0.48 um; area 6.394 um^2. Drawn from build/wt
 |---|---|---|---|
 | A1 | input | 2.19 | 2.15 |
 | A2 | input | 2.21 | 2.17 |
-| B1 | input | 2.27 | 2.23 |
+| B1 | input | 2.26 | 2.23 |
 | Y | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -41,9 +41,9 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A1 | combinational | - | cell_fall | 125.6 | 203.9 | slew 0.11 ns, load 5.3 fF |
-| Y | A1 | combinational | - | cell_rise | 210.6 | 294.1 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_rise | 214.2 | 300.5 | slew 0.11 ns, load 5.3 fF |
 | Y | A2 | combinational | - | cell_fall | 124.7 | 209.3 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_rise | 225.3 | 314.3 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_rise | 228.8 | 320.8 | slew 0.11 ns, load 5.3 fF |
 | Y | B1 | combinational | - | cell_fall | 84.8 | 120.8 | slew 0.11 ns, load 5.3 fF |
 | Y | B1 | combinational | - | cell_rise | 202.0 | 280.5 | slew 0.11 ns, load 5.3 fF |
 

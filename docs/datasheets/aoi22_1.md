@@ -16,8 +16,8 @@ Size 2.880 x 3.330 um = 6 sites of 0.48 um; area 9.590 um^2. Drawn from build/wt
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A1 | input | 2.18 | 2.14 |
-| A2 | input | 2.19 | 2.15 |
+| A1 | input | 2.17 | 2.14 |
+| A2 | input | 2.18 | 2.15 |
 | B1 | input | 2.39 | 2.35 |
 | B2 | input | 2.31 | 2.27 |
 | Y | output | - | - |
@@ -43,9 +43,9 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A1 | combinational | - | cell_fall | 135.3 | 222.3 | slew 0.11 ns, load 5.3 fF |
-| Y | A1 | combinational | - | cell_rise | 246.9 | 346.5 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_rise | 251.8 | 355.2 | slew 0.11 ns, load 5.3 fF |
 | Y | A2 | combinational | - | cell_fall | 134.4 | 227.4 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_rise | 261.2 | 366.3 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_rise | 266.2 | 375.1 | slew 0.11 ns, load 5.3 fF |
 | Y | B1 | combinational | - | cell_fall | 120.3 | 193.3 | slew 0.11 ns, load 5.3 fF |
 | Y | B1 | combinational | - | cell_rise | 218.3 | 305.6 | slew 0.11 ns, load 5.3 fF |
 | Y | B2 | combinational | - | cell_fall | 119.4 | 198.9 | slew 0.11 ns, load 5.3 fF |

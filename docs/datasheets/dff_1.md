@@ -39,12 +39,12 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | - | fall_constraint | 253.6 | 388.7 | clk slew 0.11 ns |
-| CLK | CLK | min_pulse_width | - | rise_constraint | 152.2 | 219.2 | clk slew 0.11 ns |
-| D | CLK | hold_rising | - | fall_constraint | -106.8 | -139.2 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | hold_rising | - | rise_constraint | -292.2 | -412.6 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | fall_constraint | 228.2 | 385.7 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | rise_constraint | 387.9 | 595.7 | clk slew 0.11 ns, slew 0.11 ns |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 253.6 | 389.0 | clk slew 0.11 ns |
+| CLK | CLK | min_pulse_width | - | rise_constraint | 152.2 | 219.0 | clk slew 0.11 ns |
+| D | CLK | hold_rising | - | fall_constraint | -106.1 | -139.9 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | hold_rising | - | rise_constraint | -291.1 | -411.7 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | fall_constraint | 229.3 | 386.1 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | rise_constraint | 388.1 | 595.9 | clk slew 0.11 ns, slew 0.11 ns |
 | Q | CLK | rising_edge | - | cell_fall | 255.5 | 408.3 | slew 0.11 ns, load 5.3 fF |
 | Q | CLK | rising_edge | - | cell_rise | 199.4 | 308.9 | slew 0.11 ns, load 5.3 fF |
 

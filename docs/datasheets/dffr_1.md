@@ -41,18 +41,18 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | - | fall_constraint | 264.6 | 409.9 | clk slew 0.11 ns |
-| CLK | CLK | min_pulse_width | - | rise_constraint | 169.5 | 254.3 | clk slew 0.11 ns |
-| D | CLK | hold_rising | - | fall_constraint | -106.8 | -142.8 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | hold_rising | - | rise_constraint | -293.1 | -413.8 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | fall_constraint | 260.6 | 437.0 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | rise_constraint | 405.9 | 640.9 | clk slew 0.11 ns, slew 0.11 ns |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 264.8 | 410.9 | clk slew 0.11 ns |
+| CLK | CLK | min_pulse_width | - | rise_constraint | 170.2 | 255.1 | clk slew 0.11 ns |
+| D | CLK | hold_rising | - | fall_constraint | -107.1 | -143.6 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | hold_rising | - | rise_constraint | -292.2 | -414.1 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | fall_constraint | 260.3 | 437.2 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | rise_constraint | 406.4 | 640.4 | clk slew 0.11 ns, slew 0.11 ns |
 | Q | CLK | rising_edge | - | cell_fall | 279.5 | 452.0 | slew 0.11 ns, load 5.3 fF |
 | Q | CLK | rising_edge | - | cell_rise | 226.4 | 362.4 | slew 0.11 ns, load 5.3 fF |
 | Q | RESET_B | clear | - | cell_fall | 206.6 | 300.2 | slew 0.11 ns, load 5.3 fF |
-| RESET_B | CLK | recovery_rising | - | rise_constraint | 98.3 | 180.7 | clk slew 0.11 ns, slew 0.11 ns |
-| RESET_B | CLK | removal_rising | - | rise_constraint | -12.0 | -23.2 | clk slew 0.11 ns, slew 0.11 ns |
-| RESET_B | RESET_B | min_pulse_width | - | fall_constraint | 199.9 | 256.7 | clk slew 0.11 ns |
+| RESET_B | CLK | recovery_rising | - | rise_constraint | 98.3 | 180.9 | clk slew 0.11 ns, slew 0.11 ns |
+| RESET_B | CLK | removal_rising | - | rise_constraint | -11.6 | -22.3 | clk slew 0.11 ns, slew 0.11 ns |
+| RESET_B | RESET_B | min_pulse_width | - | fall_constraint | 200.2 | 256.9 | clk slew 0.11 ns |
 
 ## Delay and internal energy against load (Liberty tables)
 

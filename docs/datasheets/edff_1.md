@@ -41,16 +41,16 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | - | fall_constraint | 260.8 | 403.3 | clk slew 0.11 ns |
-| CLK | CLK | min_pulse_width | - | rise_constraint | 161.1 | 236.2 | clk slew 0.11 ns |
-| D | CLK | hold_rising | - | fall_constraint | -221.3 | -324.7 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | hold_rising | - | rise_constraint | -354.6 | -533.4 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | fall_constraint | 352.0 | 587.2 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | rise_constraint | 458.9 | 732.4 | clk slew 0.11 ns, slew 0.11 ns |
-| DE | CLK | hold_rising | - | fall_constraint | -425.5 | -621.3 | clk slew 0.11 ns, slew 0.11 ns |
-| DE | CLK | hold_rising | - | rise_constraint | -307.6 | -521.2 | clk slew 0.11 ns, slew 0.11 ns |
-| DE | CLK | setup_rising | - | fall_constraint | 447.8 | 665.3 | clk slew 0.11 ns, slew 0.11 ns |
-| DE | CLK | setup_rising | - | rise_constraint | 358.0 | 615.2 | clk slew 0.11 ns, slew 0.11 ns |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 260.9 | 403.6 | clk slew 0.11 ns |
+| CLK | CLK | min_pulse_width | - | rise_constraint | 161.8 | 236.0 | clk slew 0.11 ns |
+| D | CLK | hold_rising | - | fall_constraint | -221.2 | -325.3 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | hold_rising | - | rise_constraint | -353.7 | -533.5 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | fall_constraint | 352.9 | 587.5 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | rise_constraint | 459.6 | 732.8 | clk slew 0.11 ns, slew 0.11 ns |
+| DE | CLK | hold_rising | - | fall_constraint | -424.2 | -621.3 | clk slew 0.11 ns, slew 0.11 ns |
+| DE | CLK | hold_rising | - | rise_constraint | -307.0 | -521.4 | clk slew 0.11 ns, slew 0.11 ns |
+| DE | CLK | setup_rising | - | fall_constraint | 448.5 | 664.6 | clk slew 0.11 ns, slew 0.11 ns |
+| DE | CLK | setup_rising | - | rise_constraint | 357.2 | 614.3 | clk slew 0.11 ns, slew 0.11 ns |
 | Q | CLK | rising_edge | - | cell_fall | 250.0 | 401.2 | slew 0.11 ns, load 5.3 fF |
 | Q | CLK | rising_edge | - | cell_rise | 192.9 | 296.8 | slew 0.11 ns, load 5.3 fF |
 

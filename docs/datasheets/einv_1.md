@@ -18,8 +18,8 @@ Size 2.400 x 3.330 um = 5 sites of 0.48 um; area 7.992 um^2. Drawn from build/wt
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
 | A | input | 2.18 | 2.14 |
-| TE | input | 2.88 | 2.81 |
-| Z | output | 2.61 | 2.74 |
+| TE | input | 2.87 | 2.81 |
+| Z | output | 2.59 | 2.74 |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
 | VPB | inout | - | - |
@@ -43,8 +43,8 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | Z | A | combinational | - | cell_rise | 178.5 | 246.0 | slew 0.11 ns, load 5.3 fF |
 | Z | TE | three_state_disable | - | cell_fall | 167.3 | 202.0 | slew 0.11 ns, load 5.3 fF |
 | Z | TE | three_state_disable | - | cell_rise | 64.3 | 69.4 | slew 0.11 ns, load 5.3 fF |
-| Z | TE | three_state_enable | - | cell_fall | 107.6 | 173.7 | slew 0.11 ns, load 5.3 fF |
-| Z | TE | three_state_enable | - | cell_rise | 202.3 | 295.5 | slew 0.11 ns, load 5.3 fF |
+| Z | TE | three_state_enable | - | cell_fall | 107.5 | 173.7 | slew 0.11 ns, load 5.3 fF |
+| Z | TE | three_state_enable | - | cell_rise | 202.5 | 295.5 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

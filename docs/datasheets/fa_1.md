@@ -43,24 +43,24 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| COUT | A | combinational | - | cell_fall | 348.4 | 526.5 | slew 0.11 ns, load 5.3 fF |
+| COUT | A | combinational | - | cell_fall | 350.1 | 529.5 | slew 0.11 ns, load 5.3 fF |
 | COUT | A | combinational | - | cell_rise | 247.0 | 407.2 | slew 0.11 ns, load 5.3 fF |
-| COUT | B | combinational | - | cell_fall | 349.8 | 529.0 | slew 0.11 ns, load 5.3 fF |
+| COUT | B | combinational | - | cell_fall | 349.8 | 528.9 | slew 0.11 ns, load 5.3 fF |
 | COUT | B | combinational | - | cell_rise | 242.8 | 398.0 | slew 0.11 ns, load 5.3 fF |
-| COUT | CIN | combinational | - | cell_fall | 336.3 | 504.5 | slew 0.11 ns, load 5.3 fF |
+| COUT | CIN | combinational | - | cell_fall | 336.3 | 506.2 | slew 0.11 ns, load 5.3 fF |
 | COUT | CIN | combinational | - | cell_rise | 246.4 | 414.5 | slew 0.11 ns, load 5.3 fF |
-| SUM | A | combinational | - | cell_fall | 396.3 | 645.4 | slew 0.11 ns, load 5.3 fF |
-| SUM | A | combinational | - | cell_rise | 484.4 | 746.9 | slew 0.11 ns, load 5.3 fF |
+| SUM | A | combinational | - | cell_fall | 402.2 | 645.4 | slew 0.11 ns, load 5.3 fF |
+| SUM | A | combinational | - | cell_rise | 487.2 | 752.3 | slew 0.11 ns, load 5.3 fF |
 | SUM | B | combinational | - | cell_fall | 398.9 | 657.5 | slew 0.11 ns, load 5.3 fF |
-| SUM | B | combinational | - | cell_rise | 484.6 | 747.1 | slew 0.11 ns, load 5.3 fF |
-| SUM | CIN | combinational | - | cell_fall | 402.3 | 659.9 | slew 0.11 ns, load 5.3 fF |
-| SUM | CIN | combinational | - | cell_rise | 479.1 | 746.9 | slew 0.11 ns, load 5.3 fF |
+| SUM | B | combinational | - | cell_rise | 484.8 | 748.2 | slew 0.11 ns, load 5.3 fF |
+| SUM | CIN | combinational | - | cell_fall | 402.2 | 659.9 | slew 0.11 ns, load 5.3 fF |
+| SUM | CIN | combinational | - | cell_rise | 480.2 | 748.9 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 
 ![wt333__fa_1 delay and internal energy](fa_1_timing.svg)
 
-Each output's slowest arc at the middle table point: A -> COUT (combinational); B -> SUM (combinational). Delay (cell_rise solid, cell_fall dashed) and internal energy per edge (rise_power, fall_power) against output load, one line per input slew; the corners side by side on one scale.
+Each output's slowest arc at the middle table point: A -> COUT (combinational); A -> SUM (combinational). Delay (cell_rise solid, cell_fall dashed) and internal energy per edge (rise_power, fall_power) against output load, one line per input slew; the corners side by side on one scale.
 
 ## Energy and leakage
 

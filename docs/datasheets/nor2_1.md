@@ -17,7 +17,7 @@ Size 1.440 x 3.330 um = 3 sites of 0.48 um; area 4.795 um^2. Drawn from build/wt
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
 | A | input | 2.23 | 2.19 |
-| B | input | 2.28 | 2.24 |
+| B | input | 2.27 | 2.24 |
 | Y | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -39,7 +39,7 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A | combinational | - | cell_fall | 88.4 | 126.4 | slew 0.11 ns, load 5.3 fF |
-| Y | A | combinational | - | cell_rise | 192.4 | 268.1 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_rise | 193.8 | 271.1 | slew 0.11 ns, load 5.3 fF |
 | Y | B | combinational | - | cell_fall | 82.1 | 116.8 | slew 0.11 ns, load 5.3 fF |
 | Y | B | combinational | - | cell_rise | 179.2 | 247.0 | slew 0.11 ns, load 5.3 fF |
 

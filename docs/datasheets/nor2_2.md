@@ -16,8 +16,8 @@ Size 2.400 x 3.330 um = 5 sites of 0.48 um; area 7.992 um^2. Drawn from build/wt
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 4.64 | 4.56 |
-| B | input | 4.06 | 3.98 |
+| A | input | 4.63 | 4.56 |
+| B | input | 4.05 | 3.98 |
 | Y | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -39,9 +39,9 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A | combinational | - | cell_fall | 87.6 | 125.1 | slew 0.11 ns, load 10.6 fF |
-| Y | A | combinational | - | cell_rise | 190.2 | 264.7 | slew 0.11 ns, load 10.6 fF |
+| Y | A | combinational | - | cell_rise | 191.6 | 267.7 | slew 0.11 ns, load 10.6 fF |
 | Y | B | combinational | - | cell_fall | 80.4 | 114.2 | slew 0.11 ns, load 10.6 fF |
-| Y | B | combinational | - | cell_rise | 174.8 | 240.0 | slew 0.11 ns, load 10.6 fF |
+| Y | B | combinational | - | cell_rise | 174.9 | 240.0 | slew 0.11 ns, load 10.6 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -16,9 +16,9 @@ Size 1.920 x 3.330 um = 4 sites of 0.48 um; area 6.394 um^2. Drawn from build/wt
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 2.15 | 2.11 |
+| A | input | 2.14 | 2.11 |
 | B | input | 2.28 | 2.24 |
-| C | input | 2.30 | 2.26 |
+| C | input | 2.29 | 2.26 |
 | Y | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -41,9 +41,9 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A | combinational | - | cell_fall | 95.4 | 138.1 | slew 0.11 ns, load 5.3 fF |
-| Y | A | combinational | - | cell_rise | 302.0 | 438.2 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_rise | 306.6 | 446.3 | slew 0.11 ns, load 5.3 fF |
 | Y | B | combinational | - | cell_fall | 93.0 | 134.1 | slew 0.11 ns, load 5.3 fF |
-| Y | B | combinational | - | cell_rise | 291.6 | 422.1 | slew 0.11 ns, load 5.3 fF |
+| Y | B | combinational | - | cell_rise | 294.0 | 426.6 | slew 0.11 ns, load 5.3 fF |
 | Y | C | combinational | - | cell_fall | 86.9 | 124.1 | slew 0.11 ns, load 5.3 fF |
 | Y | C | combinational | - | cell_rise | 260.6 | 375.4 | slew 0.11 ns, load 5.3 fF |
 

@@ -16,8 +16,8 @@ Size 1.920 x 3.330 um = 4 sites of 0.48 um; area 6.394 um^2. Drawn from build/wt
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A1 | input | 2.19 | 2.14 |
-| A2 | input | 2.21 | 2.16 |
+| A1 | input | 2.18 | 2.14 |
+| A2 | input | 2.20 | 2.16 |
 | B1 | input | 2.26 | 2.22 |
 | Y | output | - | - |
 | VGND | inout | - | - |
@@ -41,11 +41,11 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A1 | combinational | - | cell_fall | 117.9 | 195.7 | slew 0.11 ns, load 5.3 fF |
-| Y | A1 | combinational | - | cell_rise | 216.3 | 300.2 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_rise | 216.4 | 300.2 | slew 0.11 ns, load 5.3 fF |
 | Y | A2 | combinational | - | cell_fall | 128.2 | 214.8 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_rise | 229.3 | 320.8 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_rise | 230.8 | 323.9 | slew 0.11 ns, load 5.3 fF |
 | Y | B1 | combinational | - | cell_fall | 124.2 | 200.8 | slew 0.11 ns, load 5.3 fF |
-| Y | B1 | combinational | - | cell_rise | 123.5 | 158.1 | slew 0.11 ns, load 5.3 fF |
+| Y | B1 | combinational | - | cell_rise | 123.6 | 158.2 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

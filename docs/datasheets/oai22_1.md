@@ -16,7 +16,7 @@ Size 2.400 x 3.330 um = 5 sites of 0.48 um; area 7.992 um^2. Drawn from build/wt
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A1 | input | 2.19 | 2.14 |
+| A1 | input | 2.18 | 2.14 |
 | A2 | input | 2.20 | 2.16 |
 | B1 | input | 2.15 | 2.11 |
 | B2 | input | 2.28 | 2.24 |
@@ -43,13 +43,13 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A1 | combinational | - | cell_fall | 136.9 | 229.9 | slew 0.11 ns, load 5.3 fF |
-| Y | A1 | combinational | - | cell_rise | 230.1 | 320.4 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_rise | 230.2 | 320.7 | slew 0.11 ns, load 5.3 fF |
 | Y | A2 | combinational | - | cell_fall | 147.5 | 249.4 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_rise | 243.2 | 341.2 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_rise | 244.7 | 344.6 | slew 0.11 ns, load 5.3 fF |
 | Y | B1 | combinational | - | cell_fall | 127.3 | 206.1 | slew 0.11 ns, load 5.3 fF |
-| Y | B1 | combinational | - | cell_rise | 198.0 | 275.2 | slew 0.11 ns, load 5.3 fF |
+| Y | B1 | combinational | - | cell_rise | 198.1 | 275.5 | slew 0.11 ns, load 5.3 fF |
 | Y | B2 | combinational | - | cell_fall | 138.9 | 227.6 | slew 0.11 ns, load 5.3 fF |
-| Y | B2 | combinational | - | cell_rise | 213.2 | 299.5 | slew 0.11 ns, load 5.3 fF |
+| Y | B2 | combinational | - | cell_rise | 214.8 | 303.0 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

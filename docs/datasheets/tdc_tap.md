@@ -20,8 +20,8 @@ Size 13.920 x 3.330 um = 29 sites of 0.48 um; area 46.354 um^2. Drawn from build
 |---|---|---|---|
 | D | input | 2.43 | 2.41 |
 | DO | output | - | - |
-| CLK | input | 6.98 | 6.94 |
-| RESET_B | input | 7.97 | 7.88 |
+| CLK | input | 7.02 | 6.98 |
+| RESET_B | input | 7.95 | 7.88 |
 | Q | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -44,20 +44,20 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | - | fall_constraint | 265.4 | 411.1 | clk slew 0.11 ns |
-| CLK | CLK | min_pulse_width | - | rise_constraint | 169.1 | 254.3 | clk slew 0.11 ns |
-| D | CLK | hold_rising | - | fall_constraint | -217.0 | -321.1 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | hold_rising | - | rise_constraint | -405.0 | -594.5 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | fall_constraint | 370.9 | 616.5 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | rise_constraint | 517.8 | 821.5 | clk slew 0.11 ns, slew 0.11 ns |
-| DO | D | combinational | - | cell_fall | 159.2 | 226.2 | slew 0.11 ns, load 5.3 fF |
-| DO | D | combinational | - | cell_rise | 160.1 | 230.8 | slew 0.11 ns, load 5.3 fF |
+| CLK | CLK | min_pulse_width | - | fall_constraint | 265.9 | 412.1 | clk slew 0.11 ns |
+| CLK | CLK | min_pulse_width | - | rise_constraint | 170.2 | 255.1 | clk slew 0.11 ns |
+| D | CLK | hold_rising | - | fall_constraint | -217.6 | -321.8 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | hold_rising | - | rise_constraint | -404.8 | -593.6 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | fall_constraint | 371.1 | 616.7 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | rise_constraint | 518.3 | 821.5 | clk slew 0.11 ns, slew 0.11 ns |
+| DO | D | combinational | - | cell_fall | 159.1 | 226.2 | slew 0.11 ns, load 5.3 fF |
+| DO | D | combinational | - | cell_rise | 159.9 | 230.8 | slew 0.11 ns, load 5.3 fF |
 | Q | CLK | rising_edge | - | cell_fall | 279.7 | 452.4 | slew 0.11 ns, load 5.3 fF |
 | Q | CLK | rising_edge | - | cell_rise | 226.3 | 366.4 | slew 0.11 ns, load 5.3 fF |
 | Q | RESET_B | clear | - | cell_fall | 206.8 | 300.5 | slew 0.11 ns, load 5.3 fF |
-| RESET_B | CLK | recovery_rising | - | rise_constraint | 99.1 | 180.7 | clk slew 0.11 ns, slew 0.11 ns |
-| RESET_B | CLK | removal_rising | - | rise_constraint | -12.0 | -23.2 | clk slew 0.11 ns, slew 0.11 ns |
-| RESET_B | RESET_B | min_pulse_width | - | fall_constraint | 199.9 | 256.7 | clk slew 0.11 ns |
+| RESET_B | CLK | recovery_rising | - | rise_constraint | 99.3 | 181.0 | clk slew 0.11 ns, slew 0.11 ns |
+| RESET_B | CLK | removal_rising | - | rise_constraint | -11.6 | -23.5 | clk slew 0.11 ns, slew 0.11 ns |
+| RESET_B | RESET_B | min_pulse_width | - | fall_constraint | 200.2 | 256.9 | clk slew 0.11 ns |
 
 ## Delay and internal energy against load (Liberty tables)
 

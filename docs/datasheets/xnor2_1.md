@@ -16,8 +16,8 @@ Size 3.360 x 3.330 um = 7 sites of 0.48 um; area 11.189 um^2. Drawn from build/w
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 4.31 | 4.22 |
-| B | input | 3.45 | 3.39 |
+| A | input | 4.30 | 4.22 |
+| B | input | 3.44 | 3.39 |
 | Y | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -39,8 +39,8 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A | combinational | - | cell_fall | 226.1 | 345.3 | slew 0.11 ns, load 5.3 fF |
-| Y | A | combinational | - | cell_rise | 238.0 | 333.7 | slew 0.11 ns, load 5.3 fF |
-| Y | B | combinational | - | cell_fall | 215.4 | 329.7 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_rise | 239.4 | 336.8 | slew 0.11 ns, load 5.3 fF |
+| Y | B | combinational | - | cell_fall | 219.0 | 338.1 | slew 0.11 ns, load 5.3 fF |
 | Y | B | combinational | - | cell_rise | 222.9 | 309.4 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)

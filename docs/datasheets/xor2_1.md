@@ -16,8 +16,8 @@ Size 3.360 x 3.330 um = 7 sites of 0.48 um; area 11.189 um^2. Drawn from build/w
 
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 4.83 | 4.75 |
-| B | input | 3.53 | 3.48 |
+| A | input | 4.82 | 4.75 |
+| B | input | 3.52 | 3.48 |
 | X | output | - | - |
 | VGND | inout | - | - |
 | VNB | inout | - | - |
@@ -38,9 +38,9 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| X | A | combinational | - | cell_fall | 252.8 | 383.3 | slew 0.11 ns, load 5.3 fF |
+| X | A | combinational | - | cell_fall | 254.2 | 386.2 | slew 0.11 ns, load 5.3 fF |
 | X | A | combinational | - | cell_rise | 249.2 | 371.8 | slew 0.11 ns, load 5.3 fF |
-| X | B | combinational | - | cell_fall | 231.1 | 347.3 | slew 0.11 ns, load 5.3 fF |
+| X | B | combinational | - | cell_fall | 231.2 | 347.3 | slew 0.11 ns, load 5.3 fF |
 | X | B | combinational | - | cell_rise | 248.9 | 370.8 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
