@@ -40,16 +40,16 @@ DECK_KINDS: dict[str, str] = {
     "logic tie check": r"logic/\w+/(tiehi|tielo)/\1\.sp",
     "logic antenna check": r"logic/\w+/(diode)/\1\.sp",
     # Liberty: one job per (corner, cell), build/wt333/char/<corner>/<cell>/<cell>_<bench>_<i>.sp
-    "Liberty combinational": r"wt333/char/\w+/(\w+)/\1_comb_a\d+c\d+_\d+\.sp",
+    "Liberty combinational": r"wt333/char/\w+/(\w+)/\1_comb_l\d+w\d\d_\d+\.sp",       # load, slew, edge
     "Liberty condition screening": r"wt333/char/\w+/(\w+)/\1_screen_\d+\.sp",
     "Liberty three-state": r"wt333/char/\w+/(\w+)/\1_tristate_\d+\.sp",
     "Liberty input capacitance": r"wt333/char/\w+/(\w+)/\1_cap_\d+\.sp",
     "Liberty input power": r"wt333/char/\w+/(\w+)/\1_input_power_\d+\.sp",
     "Liberty leakage": r"wt333/char/\w+/(\w+)/\1_leak_\d+\.sp",
-    "Liberty flop timing": r"wt333/char/\w+/(\w+)/\1_flop_timing_\d+\.sp",
+    "Liberty flop timing": r"wt333/char/\w+/(\w+)/\1_flop_timing(_q)?_\d+\.sp",
     "Liberty flop input power": r"wt333/char/\w+/(\w+)/\1_flop_input_power_\d+\.sp",
     "Liberty flop leakage": r"wt333/char/\w+/(\w+)/\1_flop_leak_\d+\.sp",
-    "Liberty constraint searches": r"wt333/char/\w+/(\w+)/\1_flop_constraints_\d+\.sp",
+    "Liberty constraint searches": r"wt333/char/\w+/(\w+)/\1_flop_constraint_k\d+_\d+\.sp",
 }
 
 
@@ -294,7 +294,7 @@ def test_planted_build_tree_rejected(tmp_path):
              "logic check": f"logic/{tt}/inv_1/inv_1.sp", "logic tie check": f"logic/{tt}/tiehi/tiehi.sp",
              "logic antenna check": f"logic/{tt}/diode/diode.sp",
              **{k: f"wt333/char/tt/inv_1/inv_1_{b}_0.sp" for k, b in (
-                 ("Liberty combinational", "comb_a0c0"), ("Liberty condition screening", "screen"),
+                 ("Liberty combinational", "comb_l0w01"), ("Liberty condition screening", "screen"),
                  ("Liberty three-state", "tristate"), ("Liberty input capacitance", "cap"),
                  ("Liberty input power", "input_power"), ("Liberty leakage", "leak"),
                  ("Liberty flop timing", "flop_timing"), ("Liberty flop input power", "flop_input_power"),

@@ -5,7 +5,7 @@ one line rather than a traceback."""
 import json
 import math
 import re
-import socket
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -72,13 +72,24 @@ def test_a_malformed_scheduler_address_is_named(address):
 
 def test_a_scheduler_that_refuses_the_connection_is_named():
     """A port bound on this machine but not listening refuses every connection; distributed's
-    Client retries until its own configured wait runs out (Dask's default: witrack sets none)."""
-    with socket.socket() as s:
-        s.bind(("127.0.0.1", 0))
-        address = f"tcp://127.0.0.1:{s.getsockname()[1]}"
-        with pytest.raises(WitrackError, match=f"no Dask scheduler reached at {re.escape(repr(address))}"):
-            with pool.executor(address):
-                pass
+    Client retries until its own configured wait runs out (Dask's default: witrack sets none).
+    In a process of its own: a Client started in this one after a LocalCluster closed found
+    distributed's event-loop bookkeeping of the earlier one (an AssertionError of its own)."""
+    code = (
+        "import socket, sys\n"
+        "from witrack import WitrackError\n"
+        "from witrack.characterise.engine import pool\n"
+        "s = socket.socket(); s.bind(('127.0.0.1', 0))\n"
+        "address = f'tcp://127.0.0.1:{s.getsockname()[1]}'\n"
+        "try:\n"
+        "    with pool.executor(address):\n"
+        "        sys.exit('no error')\n"
+        "except WitrackError as e:\n"
+        "    print(address, '|', e)\n")
+    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT)
+    assert out.returncode == 0, out.stderr[-2000:]
+    address, message = out.stdout.strip().split(" | ", 1)
+    assert message.startswith(f"no Dask scheduler reached at {address!r}"), message
 
 
 def test_a_scheduler_without_distributed_installed_is_named(monkeypatch):
