@@ -117,3 +117,30 @@ def test_seeded_brackets():
 ])
 def test_a_bracket_holds_its_boundary_only_when_both_outcomes_were_seen(m, full, ok):
     assert seqbench.holds(m, "k", full) is ok
+
+
+def _deck():
+    from witrack.characterise.liberty import bench
+    return bench, bench.Deck("inv_1", corner("tt_025C_1v80"), "t")
+
+
+@pytest.mark.parametrize("off,ok", [(0.0179, True), (0.0181, False)])
+def test_an_output_1_percent_off_its_rail_has_settled_and_just_past_it_not(off, ok):
+    bench, d = _deck()
+    m = {"so1_k": 1.8 - off, "sq1_k": 0.0, "e1_k": -1e-13, "e2_k": -1e-13}
+    if ok:
+        bench.settled(m, d, "k", 1, 1.8, ["e1_k", "e2_k"], 1e-9)
+    else:
+        with pytest.raises(bench.MissingMeasurement, match="not within 1% of VDD"):
+            bench.settled(m, d, "k", 1, 1.8, ["e1_k", "e2_k"], 1e-9)
+
+
+@pytest.mark.parametrize("share,ok", [(0.0099, True), (0.0101, False)])
+def test_a_last_quarter_with_1_percent_of_the_energy_has_settled_and_just_past_it_not(share, ok):
+    bench, d = _deck()
+    m = {"so1_k": 1.8, "sq1_k": share * 2e-13, "e1_k": -1e-13, "e2_k": -1e-13}
+    if ok:
+        bench.settled(m, d, "k", 1, 1.8, ["e1_k", "e2_k"], 1e-9)
+    else:
+        with pytest.raises(bench.MissingMeasurement, match="not settled"):
+            bench.settled(m, d, "k", 1, 1.8, ["e1_k", "e2_k"], 1e-9)

@@ -67,6 +67,14 @@ command.
 | a Dask scheduler address that is malformed or refuses the connection; `distributed` not installed | the command itself: one line, exit 1 | the address and the cause | `tests/test_pool.py` |
 | a row written by hand into the bench section of `reports/unmet.md`; a `reports/runtime.md` whose verdict disagrees with the section | `make test` | the differing rows | `tests/test_runtime.py::test_a_bench_row_added_by_hand_or_a_report_that_disagrees_is_seen` |
 
+## One characterisation engine (issue 19)
+
+| damage | caught by | message names | planted in |
+|---|---|---|---|
+| a corner row whose name disagrees with its section, temperature or supply (25.01 C, 1.81 V, ff for tt); an unknown corner, RC corner or use | the first import of the table (every bench, the Makefile's `$(call corners,...)`) | the corner, what the name says and what the row says | `tests/test_engine.py` |
+| an arc window that has not settled (the settle check, 1 % past) | the Liberty: the edge runs again with its window doubled, at most 3 times, then one line naming the cell, corner and edges | the edges (slew, edge) | `tests/test_engine.py` (the check 1 % past each way, the prediction) |
+| a seeded constraint bracket that may not hold its boundary (no halving failed, or none passed) | the Liberty: the search runs again over the full bracket; over the full one, an error naming the search | kind, pin, table point | `tests/test_engine.py::test_a_bracket_holds_its_boundary_only_when_both_outcomes_were_seen` |
+
 ## Cells and sign-off (earlier issues)
 
 | damage | caught by | planted in |
