@@ -6,7 +6,9 @@
 - witrack/ starts ngspice only through witrack/characterise/engine/ngspice.py (a scan of the sources:
   no other file names the executable or passes ngspice to a subprocess), whose command line is
   `ngspice -n -b <deck>` with stdin closed; the tests' own ngspice command lines carry `-n` and
-  close stdin too.
+  close stdin too. The one other start is the independent Liberty verifier's own runner,
+  witrack/libcheck/spice.py (issue 20: it shares no code with the characteriser, its runner
+  included), held to the same command line, closed stdin and single-threaded decks.
 - A run reads no .spiceinit, neither HOME's nor the run folder's: a planted one that would print
   a marker stays silent under the module's command, and prints it when `-n` is left out (so the
   planted file is live and the check can fail).
@@ -29,6 +31,8 @@ from witrack.characterise.engine.models import spice_setup
 
 BUILD = ROOT / "build"
 MODULE = ROOT / "witrack" / "characterise" / "engine" / "ngspice.py"
+VERIFIER = ROOT / "witrack" / "libcheck" / "spice.py"
+"""The independent Liberty verifier's own runner (issue 20), the one other start."""
 
 DECK_KINDS: dict[str, str] = {
     # kind: the deck's path under build/ (regex); each parallel job has a folder of its own
@@ -50,6 +54,8 @@ DECK_KINDS: dict[str, str] = {
     "Liberty flop input power": r"wt333/char/\w+/(\w+)/\1_flop_input_power_\d+\.sp",
     "Liberty flop leakage": r"wt333/char/\w+/(\w+)/\1_flop_leak_\d+\.sp",
     "Liberty constraint searches": r"wt333/char/\w+/(\w+)/\1_flop_constraint_k\d+_\d+\.sp",
+    # the independent check: build/libcheck/<Liberty or kit>/j<job>/<cells>.<kind><round>.<part>.sp
+    "Liberty check": r"libcheck/\w+/j\d+/[\w.]+\.(tran|flop|leak)\d+\.\d+\.sp",
 }
 
 
@@ -203,7 +209,7 @@ def test_tests_own_decks_single_threaded():
 
 # ---- (b) one way to start ngspice ---------------------------------------------------------------
 def test_witrack_starts_ngspice_only_through_one_module():
-    sources = sorted(p for p in (ROOT / "witrack").rglob("*.py") if p != MODULE)
+    sources = sorted(p for p in (ROOT / "witrack").rglob("*.py") if p not in (MODULE, VERIFIER))
     assert len(sources) > 20, sources          # the scan reads the package, not an empty folder
     bad = [b for p in sources for b in own_starts(p.read_text(), str(p.relative_to(ROOT)))]
     assert bad == []
@@ -217,6 +223,21 @@ def test_the_module_command_and_stdin():
     calls = _start_calls(ast.parse(MODULE.read_text()))
     assert len(calls) == 1, "run: the module's one process start (simulate and simulate_all use it)"
     assert all(_stdin_closed(c) for c in calls), [c.lineno for c in calls if not _stdin_closed(c)]
+
+
+def test_the_verifier_runner_command_and_stdin():
+    """The verifier's runner: one process start, `ngspice -n -b <deck>` with stdin closed, and
+    every deck it writes carries the single-thread option (a deck of the verifier is read here)."""
+    from witrack.libcheck import spice
+    tree = ast.parse(VERIFIER.read_text())
+    calls = _start_calls(tree)
+    assert len(calls) == 1 and _stdin_closed(calls[0]), [c.lineno for c in calls]
+    argv = [e.value if isinstance(e, ast.Constant) else
+            ngspice.NAME if isinstance(e, ast.Call) and getattr(e.func, "id", "") == "executable"
+            else "<deck>" for e in calls[0].args[0].elts]
+    assert "ngspice" in spice.executable()
+    assert argv == [ngspice.NAME, "-n", "-b", "<deck>"], argv
+    assert spice.THREADS == ngspice.THREADS
 
 
 def test_tests_command_lines_have_no_spiceinit():
@@ -293,6 +314,7 @@ def test_planted_build_tree_rejected(tmp_path):
              "TDC line": f"tdc/{tt}/tdc_{tt}.sp", "energy bench": f"energy/wt333/{tt}/inv_1/wt333__inv_1.{tt}.sp",
              "logic check": f"logic/{tt}/inv_1/inv_1.sp", "logic tie check": f"logic/{tt}/tiehi/tiehi.sp",
              "logic antenna check": f"logic/{tt}/diode/diode.sp",
+             "Liberty check": f"libcheck/wt333__{tt}/j0/inv_1.tran0.0.sp",
              **{k: f"wt333/char/tt/inv_1/inv_1_{b}_0.sp" for k, b in (
                  ("Liberty combinational", "comb_l0w01"), ("Liberty condition screening", "screen"),
                  ("Liberty three-state", "tristate"), ("Liberty input capacitance", "cap"),

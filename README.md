@@ -50,6 +50,7 @@ one line naming the cause.
 | `witrack/views.py` | SITE LEFs and library LEFs (`lef/`), read from the layouts and the hand CDLs; each signal pin's ANTENNAGATEAREA / ANTENNADIFFAREA measured on the layout (the gate and source/drain diff its net reaches through li1, mcon, met1 and licons; `tests/test_antenna.py` checks every figure against KLayout's own net extraction) |
 | `witrack/pin_access.py` | OpenROAD `pin_access` on every wt333 row cell (sky130hs tech LEF, our SITE and LEF; every met1-track alignment, N and FS): each signal pin must have an access point (`make pin_access`, part of `make`) |
 | `witrack/characterise/` | ngspice characterisation in three parts. `engine/`: what every bench shares: the one corner table (`corners.py`: each corner's model section, temperature, supply, RC corner and uses; make reads a use's corners with `python3 -m witrack.characterise.engine.corners <use>`), the device models (`models.spice_setup`: every deck starts ngspice single-threaded with only the FET models of the kit section, read in place), the one ngspice runner (`ngspice.simulate`: deck in, measurements out), the one port reader (`ports.py`), the one Liberty-expression evaluator (`expr.py`), flop roles, the job pool, and the floors of the checks on simulated figures, derived from each deck's ngspice options, the corner's supply and the printed precision (`floors.py`: leakage below gmin x VDD / 2 is written as 0; a failing check names the cell, corner and state). `proofs/`: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells at the corners of use `proof` (`tt_025C_1v80`, `ss_100C_1v60`), energy per transition and leakage of both libraries' extracted cells beside the kit (`energy.py`, `energy_report.py` -> `reports/energy.md`), the logic check. `liberty/`: the Liberty: `characterise.py` (one job per cell and corner, on a local process pool or on a Dask scheduler whose workers share the repository: `python -m witrack.characterise.liberty --scheduler ADDRESS`), `bench.py` (arcs: each edge from the DC state of its input vector, in a window that ends once it has settled, predicted from the larger loads by `windows.py`; tri-state, capacitance, input pins, leakage), `seqbench.py` (flops; constraint searches start from a bracket their table neighbours predict), `writer.py` (the Liberty text, from the results, the corner and the settings record `engine/settings.py`) |
+| `witrack/libcheck/`, `reports/libcheck.md` | the independent Liberty check (`make libcheck`, part of `make`): it imports nothing from `witrack/characterise/`; it reads each Liberty file of `lib/`, derives every arc and its sensitising states from the cells' function, ff and three_state groups (`logic.py`, its own function reader), writes its own decks on the extracted netlists (`comb.py` arcs, `flop.py` clock, clear and constraint arcs, `static.py` leakage, pin capacitance and input-pin power, `tristate.py` enable and disable; `spice.py` its own models and runner) at an edge point and an inner point of every table, and compares every entry within a stated tolerance per entry type (`checks.py`); the same code on kit hd cells against the kit's Liberty is its calibration. Entries out of tolerance are rows of `reports/unmet.md` (section `libcheck`) |
 | `witrack/liberty.py`, `witrack/datasheets.py`, `witrack/figures.py` | small Liberty reader (kit and our files); datasheet pages `docs/datasheets/<cell>.md` with their pictures committed beside them, SVG written by our own code: `<cell>.svg` the layout (merged shapes per layer, pins named, a legend; from `build/wt333/gds/`) and, for a logic cell, `<cell>_timing.svg` delay and internal energy against load per input slew at tt and ss (from our Liberty) |
 | `lib/` | `wt333__tt_025C_1v80.lib`, `wt333__ss_100C_1v60.lib`: NLDM Liberty from our own ngspice runs (`make liberty` characterises into `build/gen/lib/`, part of `make`; the tables' physics, OpenSTA/Yosys reading and a re-simulated arc per cell are checked by `tests/test_liberty.py`; power as in the kit's files: internal_power net of C x VDD^2 / 2 on every output edge, energy windows that end only once the edge has settled to 1 %, input-pin internal_power per state in which the pin switches no output, three-state pins with capacitance, leakage per state; the header states each convention; the tests check that no power row has a kink (the kit's hs tt file passes the same check) and rebuild one arc's energy from a transient of their own) |
 | `witrack/verilog.py`, `witrack/liberty.py` | `verilog/wt333.v`: one module per cell (model from the cell script's FUNCTION/THREE_STATE/FLOP, ports in CDL order, power pins under `USE_POWER_PINS`), specify values read from `lib/wt333__tt_025C_1v80.lib` (`make verilog`) |

@@ -75,6 +75,17 @@ command.
 | an arc window that has not settled (the settle check, 1 % past) | the Liberty: the edge runs again with its window doubled, at most 3 times, then one line naming the cell, corner and edges | the edges (slew, edge) | `tests/test_engine.py` (the check 1 % past each way, the prediction) |
 | a seeded constraint bracket that may not hold its boundary (no halving failed, or none passed) | the Liberty: the search runs again over the full bracket; over the full one, an error naming the search | kind, pin, table point | `tests/test_engine.py::test_a_bracket_holds_its_boundary_only_when_both_outcomes_were_seen` |
 
+## The independent Liberty check (issue 20)
+
+| gate | planted case that must fail (tests/test_libcheck.py) |
+|---|---|
+| the verifier imports nothing of witrack/characterise/ | a file importing `witrack.characterise.engine.expr` (followed through other modules) |
+| every entry of every cell of every lib/ file re-simulated | an entry without a found figure is "not re-simulated" and fails the coverage test |
+| delays, transitions, output and input-pin energy, capacitance, leakage, constraints, pulse widths within their tolerance | per entry type: the entry x2 and x0.5; rise and fall swapped (where they differ); the best state's figure for the worst (where states differ); 1.05 x the allowance each side of the found figure (0.95 x passes) |
+| timing_sense equal to the function's and the simulated direction | the arc's sense swapped (positive <-> negative) |
+| every entry out of tolerance is a row of reports/unmet.md | the generated `libcheck` section compared with the rows the verdicts give |
+| bad input named | a header without nom_voltage; a netlist without the cell's subckt; broken function strings (`A &`, `(A | B`) |
+
 ## Cells and sign-off (earlier issues)
 
 | damage | caught by | planted in |

@@ -22,7 +22,6 @@ rewrites it); the rest of the file is kept as it is.
 | 25 | width of wt333__dff_1 in sites | <= 17 (hs dfxtp_1) | 21 sites | retarget of wt272__dff_1 (reports/compaction.md); follows the wt272 drawing |
 | 25 | width of wt333__dffr_1 in sites | <= 23 (hs dfrtp_1) | 25 sites | retarget of wt272__dffr_1 (reports/compaction.md); follows the wt272 drawing |
 | 24 | wt333 Liberty corners committed, each passing every Liberty check | 5 (ff_n40C_1v95, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60) | 2 (tt_025C_1v80, ss_100C_1v60) | lib/; the five-corner branch did not land: the characterisation engine is too slow for the 2-core budget (issue 19) |
-| 20 | Liberty entry types checked against a simulation that shares no code with the characteriser | every type (delays, transitions, power, capacitance, leakage, constraints, three-state arcs, timing_sense, limits) at two points of every table, every cell and corner | cell_rise at one point for 39 of 75 arcs, and one energy entry (XOR2_1) | tests/test_liberty.py |
 | 22 | one spec file with every sign-off value (clocks, IO delays, slews, loads, derates, limits, corner/RC pairs), every SDC, flow config and Liberty checked against it | 1 file, checked | none: values are typed in blocks/*/constraint.sdc and the configs | blocks/ |
 | 22 | demo block setup slack at ss_100C_1v60 (routed, our Liberty), while reports/block.md says pass | >= 0 ns, and slack a verdict | WNS -0.987 ns, TNS -2.366 ns | reports/block.md |
 | 22 | DCO clock of the demo block constrained at the DCO's fastest period | <= 2.33 ns (tt: 430.1 MHz at code 0, reports/dco.md) | 2.5 ns (blocks/demo/constraint.sdc) | blocks/demo/constraint.sdc |
@@ -61,3 +60,30 @@ owed as not measured.
 | 19 | `bash .ci/run` on a clean clone on 2 cores (measured: its `make -j2 test`) | <= 45 min 00 s | 1 h 29 min | reports/runtime.md (`make bench`) |
 | 19 | Liberty CPU, new engine over today's (both shipped corners) | <= 0.3333 | 1.0359 | reports/runtime.md (`make bench`) |
 <!-- end generated: bench -->
+
+## Generated: libcheck
+
+<!-- begin generated: libcheck -->
+| issue | figure | target | measured | source |
+|---|---|---|---|---|
+| 21 | wt333__aoi22_1 ss_100C_1v60 delay | all 16 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__aoi22_1 A1->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.17396, found 0.19208 (states 0.17349..0.19208): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__dff_1 ss_100C_1v60 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1171, found 0.82445 (states 0.80297..0.82445): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 ss_100C_1v60 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.26385, found 0.28239 (states 0.26382..0.28239): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 ss_100C_1v60 mpw | all 6 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dffr_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41086, found 0.53734 (states 0.51..0.53734): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__edff_1 ss_100C_1v60 constraint | all 16 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.57329, found -0.2168 (states -0.57227..-0.2168): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__edff_1 ss_100C_1v60 mpw | all 4 within 5% + 0.005 of an independent simulation | 3 out; worst wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1297, found 0.84008 (states 0.78539..0.84008): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__einv_1 ss_100C_1v60 delay | all 12 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__einv_1 TE->Z three_state_enable cell_rise at 0.11, 0.0024: Liberty 0.21829, found 0.23648: more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__fa_1 ss_100C_1v60 transition | all 24 within 6% + 0.003 of an independent simulation | 1 out; worst wt333__fa_1 CIN->SUM combinational rise_transition at 0.11, 0.0024: Liberty 0.096443, found 0.10708 (states 0.09504..0.10708): more than 6% + 0.003 apart | reports/libcheck.md |
+| 21 | wt333__mux2_1 ss_100C_1v60 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__mux2_1 A0->X combinational cell_rise at 0.11, 0.0024: Liberty 0.28775, found 0.30673 (states 0.28774..0.30673): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__tdc_tap ss_100C_1v60 delay | all 10 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.26409, found 0.28239 (states 0.26405..0.28239): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__tdc_tap ss_100C_1v60 mpw | all 6 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__tdc_tap CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41207, found 0.5393 (states 0.51..0.5393): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__aoi22_1 tt_025C_1v80 delay | all 16 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__aoi22_1 A2->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.10753, found 0.11774 (states 0.10714..0.11774): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__dff_1 tt_025C_1v80 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.95924, found 0.43383 (states 0.40648..0.43383): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 tt_025C_1v80 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.1834, found 0.19826 (states 0.18336..0.19826): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 tt_025C_1v80 mpw | all 6 within 5% + 0.005 of an independent simulation | 5 out; worst wt333__dffr_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.47094 (states 0.45531..0.47094): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__edff_1 tt_025C_1v80 constraint | all 16 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.3812, found -0.14844 (states -0.37891..-0.14844): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__edff_1 tt_025C_1v80 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.96386, found 0.44359 (states 0.39281..0.44359): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__einv_1 tt_025C_1v80 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__einv_1 TE->Z three_state_enable cell_fall at 0.11, 0.0024: Liberty 0.081086, found 0.073501: more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__tdc_tap tt_025C_1v80 delay | all 10 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.18358, found 0.19826 (states 0.18353..0.19826): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__tdc_tap tt_025C_1v80 mpw | all 6 within 5% + 0.005 of an independent simulation | 5 out; worst wt333__tdc_tap CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.46898 (states 0.45727..0.46898): more than 5% + 0.005 apart | reports/libcheck.md |
+<!-- end generated: libcheck -->

@@ -1,0 +1,671 @@
+# Liberty check: every entry against a simulation that shares no code with the characteriser
+
+Written by `python -m witrack.libcheck report` (witrack/libcheck/, issue 20) from its own decks on
+the extracted netlists (build/<library>/pex): the arcs and their sensitising states come from each
+cell's function, ff and three_state groups, every table is re-simulated at an edge point (first
+row, last column; a 1-D table its last point) and an inner one (row n/2, column m/2 - 1; 1-D n/2).
+Ratio = Liberty / found; found = the worst state (delays, transitions, constraints), the state
+the `when` names (leakage, input-pin power), or the nearer end of the states' span (output
+energy, pin capacitance). Tolerance per entry type, |Liberty - found| <= rel x |found| + abs:
+
+| entry type | rel | abs (Liberty units) |
+|---|---|---|
+| delay | 5% | 0.002 |
+| transition | 6% | 0.003 |
+| power | 8% | 0.0005 |
+| pin_power | 10% | 0.0002 |
+| capacitance | 5% | 1e-05 |
+| leakage | 10% | 2e-06 |
+| constraint | 5% | 0.005 |
+| mpw | 5% | 0.005 |
+| timing_sense | equal to the function's (and the simulated output's direction) | |
+
+## Summary
+
+| Liberty | cells | entries | within tolerance | out |
+|---|---|---|---|---|
+| wt333__ss_100C_1v60.lib | 39 | 2151 | 2124 | 27 |
+| wt333__tt_025C_1v80.lib | 39 | 2151 | 2124 | 27 |
+
+## wt333__ss_100C_1v60.lib
+
+| entry type | entries | within tolerance | ratio range | worst ratio |
+|---|---|---|---|---|
+| delay | 304 | 297 | 0.906 .. 1.081 | 0.906 |
+| transition | 302 | 301 | 0.901 .. 1.013 | 0.901 |
+| power | 296 | 296 | 0.024 .. 1.388 | 0.024 |
+| pin_power | 620 | 620 | 0.210 .. 1.127 | 0.210 |
+| capacitance | 234 | 234 | 0.981 .. 1.031 | 1.031 |
+| leakage | 250 | 250 | 1.000 .. 1.009 | 1.009 |
+| constraint | 48 | 44 | 0.872 .. 2.644 | 2.644 |
+| mpw | 20 | 5 | 0.764 .. 1.355 | 1.355 |
+| timing_sense | 77 | 77 | - | - |
+
+| cell | entry type | entries | points | worst ratio | verdict |
+|---|---|---|---|---|---|
+| wt333__and2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__and2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.990 | pass |
+| wt333__and2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.991 | pass |
+| wt333__and2_1 | pin_power | 8 | 0.11; 1.2 | 0.978 | pass |
+| wt333__and2_1 | capacitance | 6 | - | 1.004 | pass |
+| wt333__and2_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__and2_1 | timing_sense | 2 | - | - | pass |
+| wt333__aoi21_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__aoi21_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.997 | pass |
+| wt333__aoi21_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.186 | pass |
+| wt333__aoi21_1 | pin_power | 28 | 0.11; 1.2 | 0.980 | pass |
+| wt333__aoi21_1 | capacitance | 9 | - | 1.008 | pass |
+| wt333__aoi21_1 | leakage | 9 | - | 1.000 | pass |
+| wt333__aoi21_1 | timing_sense | 3 | - | - | pass |
+| wt333__aoi22_1 | delay | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.906 | 2 out |
+| wt333__aoi22_1 | transition | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.999 | pass |
+| wt333__aoi22_1 | power | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.024 | pass |
+| wt333__aoi22_1 | pin_power | 80 | 0.11; 1.2 | 0.978 | pass |
+| wt333__aoi22_1 | capacitance | 12 | - | 1.007 | pass |
+| wt333__aoi22_1 | leakage | 17 | - | 1.000 | pass |
+| wt333__aoi22_1 | timing_sense | 4 | - | - | pass |
+| wt333__buf_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__buf_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.990 | pass |
+| wt333__buf_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.003 | pass |
+| wt333__buf_1 | capacitance | 3 | - | 1.004 | pass |
+| wt333__buf_1 | leakage | 3 | - | 1.000 | pass |
+| wt333__buf_1 | timing_sense | 1 | - | - | pass |
+| wt333__buf_2 | delay | 4 | 0.01, 0.116; 0.11, 0.0048 | 1.001 | pass |
+| wt333__buf_2 | transition | 4 | 0.01, 0.116; 0.11, 0.0048 | 0.991 | pass |
+| wt333__buf_2 | power | 4 | 0.01, 0.116; 0.11, 0.0048 | 0.999 | pass |
+| wt333__buf_2 | capacitance | 3 | - | 1.004 | pass |
+| wt333__buf_2 | leakage | 3 | - | 1.000 | pass |
+| wt333__buf_2 | timing_sense | 1 | - | - | pass |
+| wt333__buf_4 | delay | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.001 | pass |
+| wt333__buf_4 | transition | 4 | 0.01, 0.232; 0.11, 0.0096 | 0.994 | pass |
+| wt333__buf_4 | power | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.000 | pass |
+| wt333__buf_4 | capacitance | 3 | - | 1.004 | pass |
+| wt333__buf_4 | leakage | 3 | - | 1.000 | pass |
+| wt333__buf_4 | timing_sense | 1 | - | - | pass |
+| wt333__buf_8 | delay | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.001 | pass |
+| wt333__buf_8 | transition | 4 | 0.01, 0.464; 0.11, 0.0192 | 0.990 | pass |
+| wt333__buf_8 | power | 4 | 0.01, 0.464; 0.11, 0.0192 | 0.999 | pass |
+| wt333__buf_8 | capacitance | 3 | - | 1.005 | pass |
+| wt333__buf_8 | leakage | 3 | - | 1.000 | pass |
+| wt333__buf_8 | timing_sense | 1 | - | - | pass |
+| wt333__clkbuf_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__clkbuf_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.990 | pass |
+| wt333__clkbuf_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.003 | pass |
+| wt333__clkbuf_1 | capacitance | 3 | - | 1.004 | pass |
+| wt333__clkbuf_1 | leakage | 3 | - | 1.000 | pass |
+| wt333__clkbuf_1 | timing_sense | 1 | - | - | pass |
+| wt333__clkbuf_4 | delay | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.001 | pass |
+| wt333__clkbuf_4 | transition | 4 | 0.01, 0.232; 0.11, 0.0096 | 0.994 | pass |
+| wt333__clkbuf_4 | power | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.000 | pass |
+| wt333__clkbuf_4 | capacitance | 3 | - | 1.004 | pass |
+| wt333__clkbuf_4 | leakage | 3 | - | 1.000 | pass |
+| wt333__clkbuf_4 | timing_sense | 1 | - | - | pass |
+| wt333__clkbuf_8 | delay | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.001 | pass |
+| wt333__clkbuf_8 | transition | 4 | 0.01, 0.464; 0.11, 0.0192 | 0.992 | pass |
+| wt333__clkbuf_8 | power | 4 | 0.01, 0.464; 0.11, 0.0192 | 0.999 | pass |
+| wt333__clkbuf_8 | capacitance | 3 | - | 1.005 | pass |
+| wt333__clkbuf_8 | leakage | 3 | - | 1.000 | pass |
+| wt333__clkbuf_8 | timing_sense | 1 | - | - | pass |
+| wt333__dff_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.993 | pass |
+| wt333__dff_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.000 | pass |
+| wt333__dff_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.996 | pass |
+| wt333__dff_1 | pin_power | 24 | 0.11; 1.2 | 1.127 | pass |
+| wt333__dff_1 | capacitance | 6 | - | 1.003 | pass |
+| wt333__dff_1 | leakage | 9 | - | 1.005 | pass |
+| wt333__dff_1 | constraint | 8 | 0.01, 1.2; 0.11, 0.01 | 1.012 | pass |
+| wt333__dff_1 | mpw | 4 | 0.11; 1.2 | 1.355 | 4 out |
+| wt333__dff_1 | timing_sense | 1 | - | - | pass |
+| wt333__dffr_1 | delay | 6 | 0.01, 0.058; 0.11, 0.0024 | 0.934 | 1 out |
+| wt333__dffr_1 | transition | 6 | 0.01, 0.058; 0.11, 0.0024 | 0.939 | pass |
+| wt333__dffr_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.004 | pass |
+| wt333__dffr_1 | pin_power | 56 | 0.11; 1.2 | 1.112 | pass |
+| wt333__dffr_1 | capacitance | 9 | - | 1.003 | pass |
+| wt333__dffr_1 | leakage | 13 | - | 1.009 | pass |
+| wt333__dffr_1 | constraint | 12 | 0.01, 1.2; 0.11, 0.01 | 1.013 | pass |
+| wt333__dffr_1 | mpw | 6 | 0.11; 1.2 | 0.765 | 4 out |
+| wt333__dffr_1 | timing_sense | 2 | - | - | pass |
+| wt333__diode | capacitance | 3 | - | 0.991 | pass |
+| wt333__dly_coarse | delay | 20 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__dly_coarse | transition | 20 | 0.01, 0.058; 0.11, 0.0024 | 0.996 | pass |
+| wt333__dly_coarse | power | 20 | 0.01, 0.058; 0.11, 0.0024 | 1.022 | pass |
+| wt333__dly_coarse | pin_power | 16 | 0.11; 1.2 | 0.960 | pass |
+| wt333__dly_coarse | capacitance | 9 | - | 1.004 | pass |
+| wt333__dly_coarse | leakage | 9 | - | 1.000 | pass |
+| wt333__dly_coarse | timing_sense | 5 | - | - | pass |
+| wt333__dly_trim1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__dly_trim1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.995 | pass |
+| wt333__dly_trim1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.003 | pass |
+| wt333__dly_trim1 | pin_power | 8 | 0.11; 1.2 | 1.061 | pass |
+| wt333__dly_trim1 | capacitance | 6 | - | 0.989 | pass |
+| wt333__dly_trim1 | leakage | 5 | - | 1.000 | pass |
+| wt333__dly_trim1 | timing_sense | 1 | - | - | pass |
+| wt333__dly_trim2 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__dly_trim2 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.990 | pass |
+| wt333__dly_trim2 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.996 | pass |
+| wt333__dly_trim2 | pin_power | 32 | 0.11; 1.2 | 1.060 | pass |
+| wt333__dly_trim2 | capacitance | 9 | - | 0.981 | pass |
+| wt333__dly_trim2 | leakage | 9 | - | 1.000 | pass |
+| wt333__dly_trim2 | timing_sense | 1 | - | - | pass |
+| wt333__edff_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.994 | pass |
+| wt333__edff_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__edff_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.007 | pass |
+| wt333__edff_1 | pin_power | 88 | 0.11; 1.2 | 0.210 | pass |
+| wt333__edff_1 | capacitance | 9 | - | 1.006 | pass |
+| wt333__edff_1 | leakage | 17 | - | 1.004 | pass |
+| wt333__edff_1 | constraint | 16 | 0.01, 1.2; 0.11, 0.01 | 2.644 | 4 out |
+| wt333__edff_1 | mpw | 4 | 0.11; 1.2 | 1.345 | 3 out |
+| wt333__edff_1 | timing_sense | 1 | - | - | pass |
+| wt333__einv_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.923 | 2 out |
+| wt333__einv_1 | transition | 10 | 0.01, 0.058; 0.11, 0.0024 | 0.990 | pass |
+| wt333__einv_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.209 | pass |
+| wt333__einv_1 | pin_power | 4 | 0.11; 1.2 | 0.983 | pass |
+| wt333__einv_1 | capacitance | 9 | - | 1.031 | pass |
+| wt333__einv_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__einv_1 | timing_sense | 3 | - | - | pass |
+| wt333__fa_1 | delay | 24 | 0.01, 0.058; 0.11, 0.0024 | 0.969 | pass |
+| wt333__fa_1 | transition | 24 | 0.01, 0.058; 0.11, 0.0024 | 0.901 | 1 out |
+| wt333__fa_1 | power | 24 | 0.01, 0.058; 0.11, 0.0024 | 0.993 | pass |
+| wt333__fa_1 | capacitance | 9 | - | 1.004 | pass |
+| wt333__fa_1 | leakage | 9 | - | 1.000 | pass |
+| wt333__fa_1 | timing_sense | 6 | - | - | pass |
+| wt333__ha_1 | delay | 16 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__ha_1 | transition | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.994 | pass |
+| wt333__ha_1 | power | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.992 | pass |
+| wt333__ha_1 | capacitance | 6 | - | 0.992 | pass |
+| wt333__ha_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__ha_1 | timing_sense | 4 | - | - | pass |
+| wt333__inv_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__inv_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.989 | pass |
+| wt333__inv_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.002 | pass |
+| wt333__inv_1 | capacitance | 3 | - | 1.003 | pass |
+| wt333__inv_1 | leakage | 3 | - | 1.000 | pass |
+| wt333__inv_1 | timing_sense | 1 | - | - | pass |
+| wt333__inv_2 | delay | 4 | 0.01, 0.116; 0.11, 0.0048 | 1.001 | pass |
+| wt333__inv_2 | transition | 4 | 0.01, 0.116; 0.11, 0.0048 | 0.990 | pass |
+| wt333__inv_2 | power | 4 | 0.01, 0.116; 0.11, 0.0048 | 1.001 | pass |
+| wt333__inv_2 | capacitance | 3 | - | 0.997 | pass |
+| wt333__inv_2 | leakage | 3 | - | 1.000 | pass |
+| wt333__inv_2 | timing_sense | 1 | - | - | pass |
+| wt333__inv_4 | delay | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.001 | pass |
+| wt333__inv_4 | transition | 4 | 0.01, 0.232; 0.11, 0.0096 | 0.989 | pass |
+| wt333__inv_4 | power | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.001 | pass |
+| wt333__inv_4 | capacitance | 3 | - | 1.002 | pass |
+| wt333__inv_4 | leakage | 3 | - | 1.000 | pass |
+| wt333__inv_4 | timing_sense | 1 | - | - | pass |
+| wt333__inv_8 | delay | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.002 | pass |
+| wt333__inv_8 | transition | 4 | 0.01, 0.464; 0.11, 0.0192 | 0.991 | pass |
+| wt333__inv_8 | power | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.002 | pass |
+| wt333__inv_8 | capacitance | 3 | - | 1.003 | pass |
+| wt333__inv_8 | leakage | 3 | - | 1.000 | pass |
+| wt333__inv_8 | timing_sense | 1 | - | - | pass |
+| wt333__mux2_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.938 | 1 out |
+| wt333__mux2_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.995 | pass |
+| wt333__mux2_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.982 | pass |
+| wt333__mux2_1 | pin_power | 24 | 0.11; 1.2 | 1.054 | pass |
+| wt333__mux2_1 | capacitance | 9 | - | 1.008 | pass |
+| wt333__mux2_1 | leakage | 9 | - | 1.000 | pass |
+| wt333__mux2_1 | timing_sense | 3 | - | - | pass |
+| wt333__nand2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__nand2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.996 | pass |
+| wt333__nand2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.017 | pass |
+| wt333__nand2_1 | pin_power | 8 | 0.11; 1.2 | 0.979 | pass |
+| wt333__nand2_1 | capacitance | 6 | - | 1.003 | pass |
+| wt333__nand2_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__nand2_1 | timing_sense | 2 | - | - | pass |
+| wt333__nand2_2 | delay | 8 | 0.01, 0.116; 0.11, 0.0048 | 1.001 | pass |
+| wt333__nand2_2 | transition | 8 | 0.01, 0.116; 0.11, 0.0048 | 0.996 | pass |
+| wt333__nand2_2 | power | 8 | 0.01, 0.116; 0.11, 0.0048 | 0.992 | pass |
+| wt333__nand2_2 | pin_power | 8 | 0.11; 1.2 | 0.976 | pass |
+| wt333__nand2_2 | capacitance | 6 | - | 1.003 | pass |
+| wt333__nand2_2 | leakage | 5 | - | 1.000 | pass |
+| wt333__nand2_2 | timing_sense | 2 | - | - | pass |
+| wt333__nand3_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__nand3_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.999 | pass |
+| wt333__nand3_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.020 | pass |
+| wt333__nand3_1 | pin_power | 36 | 0.11; 1.2 | 0.833 | pass |
+| wt333__nand3_1 | capacitance | 9 | - | 1.005 | pass |
+| wt333__nand3_1 | leakage | 9 | - | 1.000 | pass |
+| wt333__nand3_1 | timing_sense | 3 | - | - | pass |
+| wt333__nor2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__nor2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.993 | pass |
+| wt333__nor2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.058 | pass |
+| wt333__nor2_1 | pin_power | 8 | 0.11; 1.2 | 0.999 | pass |
+| wt333__nor2_1 | capacitance | 6 | - | 1.006 | pass |
+| wt333__nor2_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__nor2_1 | timing_sense | 2 | - | - | pass |
+| wt333__nor2_2 | delay | 8 | 0.01, 0.116; 0.11, 0.0048 | 1.001 | pass |
+| wt333__nor2_2 | transition | 8 | 0.01, 0.116; 0.11, 0.0048 | 0.989 | pass |
+| wt333__nor2_2 | power | 8 | 0.01, 0.116; 0.11, 0.0048 | 1.049 | pass |
+| wt333__nor2_2 | pin_power | 8 | 0.11; 1.2 | 0.999 | pass |
+| wt333__nor2_2 | capacitance | 6 | - | 1.005 | pass |
+| wt333__nor2_2 | leakage | 5 | - | 1.000 | pass |
+| wt333__nor2_2 | timing_sense | 2 | - | - | pass |
+| wt333__nor3_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__nor3_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.991 | pass |
+| wt333__nor3_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.388 | pass |
+| wt333__nor3_1 | pin_power | 36 | 0.11; 1.2 | 0.977 | pass |
+| wt333__nor3_1 | capacitance | 9 | - | 1.005 | pass |
+| wt333__nor3_1 | leakage | 9 | - | 1.000 | pass |
+| wt333__nor3_1 | timing_sense | 3 | - | - | pass |
+| wt333__oai21_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__oai21_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.997 | pass |
+| wt333__oai21_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.350 | pass |
+| wt333__oai21_1 | pin_power | 28 | 0.11; 1.2 | 0.919 | pass |
+| wt333__oai21_1 | capacitance | 9 | - | 1.006 | pass |
+| wt333__oai21_1 | leakage | 9 | - | 1.000 | pass |
+| wt333__oai21_1 | timing_sense | 3 | - | - | pass |
+| wt333__oai22_1 | delay | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.952 | pass |
+| wt333__oai22_1 | transition | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.998 | pass |
+| wt333__oai22_1 | power | 16 | 0.01, 0.058; 0.11, 0.0024 | 1.005 | pass |
+| wt333__oai22_1 | pin_power | 80 | 0.11; 1.2 | 0.690 | pass |
+| wt333__oai22_1 | capacitance | 12 | - | 1.005 | pass |
+| wt333__oai22_1 | leakage | 17 | - | 1.000 | pass |
+| wt333__oai22_1 | timing_sense | 4 | - | - | pass |
+| wt333__or2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__or2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.993 | pass |
+| wt333__or2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.988 | pass |
+| wt333__or2_1 | pin_power | 8 | 0.11; 1.2 | 0.999 | pass |
+| wt333__or2_1 | capacitance | 6 | - | 1.005 | pass |
+| wt333__or2_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__or2_1 | timing_sense | 2 | - | - | pass |
+| wt333__tdc_tap | delay | 10 | 0.01, 0.058; 0.11, 0.0024 | 0.935 | 1 out |
+| wt333__tdc_tap | transition | 10 | 0.01, 0.058; 0.11, 0.0024 | 0.941 | pass |
+| wt333__tdc_tap | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.051 | pass |
+| wt333__tdc_tap | pin_power | 32 | 0.11; 1.2 | 1.119 | pass |
+| wt333__tdc_tap | capacitance | 9 | - | 1.005 | pass |
+| wt333__tdc_tap | leakage | 13 | - | 1.004 | pass |
+| wt333__tdc_tap | constraint | 12 | 0.01, 1.2; 0.11, 0.01 | 1.031 | pass |
+| wt333__tdc_tap | mpw | 6 | 0.11; 1.2 | 0.764 | 4 out |
+| wt333__tdc_tap | timing_sense | 3 | - | - | pass |
+| wt333__tiehi | leakage | 2 | - | - | pass |
+| wt333__tielo | leakage | 2 | - | - | pass |
+| wt333__xnor2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__xnor2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.999 | pass |
+| wt333__xnor2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.000 | pass |
+| wt333__xnor2_1 | capacitance | 6 | - | 1.004 | pass |
+| wt333__xnor2_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__xnor2_1 | timing_sense | 2 | - | - | pass |
+| wt333__xor2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.000 | pass |
+| wt333__xor2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.999 | pass |
+| wt333__xor2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.000 | pass |
+| wt333__xor2_1 | capacitance | 6 | - | 1.004 | pass |
+| wt333__xor2_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__xor2_1 | timing_sense | 2 | - | - | pass |
+
+Out of tolerance (rows of reports/unmet.md):
+
+- wt333__aoi22_1 A1->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.17396, found 0.19208 (states 0.17349..0.19208): more than 5% + 0.002 apart
+- wt333__aoi22_1 A2->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.17917, found 0.19742 (states 0.17877..0.19742): more than 5% + 0.002 apart
+- wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 0.11: Liberty 0.21898, found 0.24437 (states 0.2307..0.24437): more than 5% + 0.005 apart
+- wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1171, found 0.82445 (states 0.80297..0.82445): more than 5% + 0.005 apart
+- wt333__dff_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.38902, found 0.47875 (states 0.45141..0.47875): more than 5% + 0.005 apart
+- wt333__dff_1 CLK->CLK min_pulse_width fall_constraint at 1.2: Liberty 1.2844, found 1.1643 (states 1.0178..1.1643): more than 5% + 0.005 apart
+- wt333__dffr_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1507, found 0.89086 (states 0.8518..0.89086): more than 5% + 0.005 apart
+- wt333__dffr_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41086, found 0.53734 (states 0.51..0.53734): more than 5% + 0.005 apart
+- wt333__dffr_1 CLK->CLK min_pulse_width fall_constraint at 1.2: Liberty 1.2967, found 1.1702 (states 1.0412..1.1702): more than 5% + 0.005 apart
+- wt333__dffr_1 RESET_B->RESET_B min_pulse_width fall_constraint at 1.2: Liberty 1.2665, found 1.0705 (states 1.008..1.0705): more than 5% + 0.005 apart
+- wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.26385, found 0.28239 (states 0.26382..0.28239): more than 5% + 0.002 apart
+- wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1297, found 0.84008 (states 0.78539..0.84008): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.40355, found 0.49437 (states 0.47289..0.49437): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->CLK min_pulse_width fall_constraint at 1.2: Liberty 1.2951, found 1.2092 (states 1.0373..1.2092): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->DE setup_rising rise_constraint at 0.01, 1.2: Liberty 0.90797, found 0.99023 (states 0.91211..0.99023): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->DE setup_rising rise_constraint at 0.11, 0.01: Liberty 0.57598, found 0.66016 (states 0.57617..0.66016): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.01, 1.2: Liberty -0.95555, found -0.70312 (states -0.95117..-0.70312): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.57329, found -0.2168 (states -0.57227..-0.2168): more than 5% + 0.005 apart
+- wt333__einv_1 TE->Z three_state_enable cell_rise at 0.11, 0.0024: Liberty 0.21829, found 0.23648: more than 5% + 0.002 apart
+- wt333__einv_1 TE->Z three_state_enable cell_fall at 0.11, 0.0024: Liberty 0.12693, found 0.11744: more than 5% + 0.002 apart
+- wt333__fa_1 CIN->SUM combinational rise_transition at 0.11, 0.0024: Liberty 0.096443, found 0.10708 (states 0.09504..0.10708): more than 6% + 0.003 apart
+- wt333__mux2_1 A0->X combinational cell_rise at 0.11, 0.0024: Liberty 0.28775, found 0.30673 (states 0.28774..0.30673): more than 5% + 0.002 apart
+- wt333__tdc_tap CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1507, found 0.89086 (states 0.8518..0.89086): more than 5% + 0.005 apart
+- wt333__tdc_tap CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41207, found 0.5393 (states 0.51..0.5393): more than 5% + 0.005 apart
+- wt333__tdc_tap CLK->CLK min_pulse_width fall_constraint at 1.2: Liberty 1.2977, found 1.1682 (states 1.0432..1.1682): more than 5% + 0.005 apart
+- wt333__tdc_tap RESET_B->RESET_B min_pulse_width fall_constraint at 1.2: Liberty 1.2665, found 1.0705 (states 1.01..1.0705): more than 5% + 0.005 apart
+- wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.26409, found 0.28239 (states 0.26405..0.28239): more than 5% + 0.002 apart
+
+## wt333__tt_025C_1v80.lib
+
+| entry type | entries | within tolerance | ratio range | worst ratio |
+|---|---|---|---|---|
+| delay | 304 | 299 | 0.913 .. 1.103 | 1.103 |
+| transition | 302 | 302 | 0.908 .. 1.002 | 0.908 |
+| power | 296 | 296 | 0.943 .. 3.115 | 3.115 |
+| pin_power | 620 | 620 | 0.844 .. 1.177 | 0.844 |
+| capacitance | 234 | 234 | 0.987 .. 1.029 | 1.029 |
+| leakage | 250 | 250 | 0.984 .. 1.038 | 1.038 |
+| constraint | 48 | 44 | 0.802 .. 2.568 | 2.568 |
+| mpw | 20 | 2 | 0.810 .. 2.211 | 2.211 |
+| timing_sense | 77 | 77 | - | - |
+
+| cell | entry type | entries | points | worst ratio | verdict |
+|---|---|---|---|---|---|
+| wt333__and2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.002 | pass |
+| wt333__and2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.979 | pass |
+| wt333__and2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.993 | pass |
+| wt333__and2_1 | pin_power | 8 | 0.11; 1.2 | 0.990 | pass |
+| wt333__and2_1 | capacitance | 6 | - | 1.006 | pass |
+| wt333__and2_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__and2_1 | timing_sense | 2 | - | - | pass |
+| wt333__aoi21_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__aoi21_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.993 | pass |
+| wt333__aoi21_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.139 | pass |
+| wt333__aoi21_1 | pin_power | 28 | 0.11; 1.2 | 0.990 | pass |
+| wt333__aoi21_1 | capacitance | 9 | - | 1.006 | pass |
+| wt333__aoi21_1 | leakage | 9 | - | 1.002 | pass |
+| wt333__aoi21_1 | timing_sense | 3 | - | - | pass |
+| wt333__aoi22_1 | delay | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.913 | 2 out |
+| wt333__aoi22_1 | transition | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.997 | pass |
+| wt333__aoi22_1 | power | 16 | 0.01, 0.058; 0.11, 0.0024 | 3.115 | pass |
+| wt333__aoi22_1 | pin_power | 80 | 0.11; 1.2 | 0.989 | pass |
+| wt333__aoi22_1 | capacitance | 12 | - | 1.007 | pass |
+| wt333__aoi22_1 | leakage | 17 | - | 0.995 | pass |
+| wt333__aoi22_1 | timing_sense | 4 | - | - | pass |
+| wt333__buf_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.002 | pass |
+| wt333__buf_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.973 | pass |
+| wt333__buf_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.995 | pass |
+| wt333__buf_1 | capacitance | 3 | - | 0.996 | pass |
+| wt333__buf_1 | leakage | 3 | - | 1.000 | pass |
+| wt333__buf_1 | timing_sense | 1 | - | - | pass |
+| wt333__buf_2 | delay | 4 | 0.01, 0.116; 0.11, 0.0048 | 1.002 | pass |
+| wt333__buf_2 | transition | 4 | 0.01, 0.116; 0.11, 0.0048 | 0.976 | pass |
+| wt333__buf_2 | power | 4 | 0.01, 0.116; 0.11, 0.0048 | 1.004 | pass |
+| wt333__buf_2 | capacitance | 3 | - | 0.995 | pass |
+| wt333__buf_2 | leakage | 3 | - | 1.000 | pass |
+| wt333__buf_2 | timing_sense | 1 | - | - | pass |
+| wt333__buf_4 | delay | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.001 | pass |
+| wt333__buf_4 | transition | 4 | 0.01, 0.232; 0.11, 0.0096 | 0.988 | pass |
+| wt333__buf_4 | power | 4 | 0.01, 0.232; 0.11, 0.0096 | 0.997 | pass |
+| wt333__buf_4 | capacitance | 3 | - | 0.996 | pass |
+| wt333__buf_4 | leakage | 3 | - | 1.000 | pass |
+| wt333__buf_4 | timing_sense | 1 | - | - | pass |
+| wt333__buf_8 | delay | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.002 | pass |
+| wt333__buf_8 | transition | 4 | 0.01, 0.464; 0.11, 0.0192 | 0.979 | pass |
+| wt333__buf_8 | power | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.005 | pass |
+| wt333__buf_8 | capacitance | 3 | - | 1.006 | pass |
+| wt333__buf_8 | leakage | 3 | - | 1.000 | pass |
+| wt333__buf_8 | timing_sense | 1 | - | - | pass |
+| wt333__clkbuf_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.002 | pass |
+| wt333__clkbuf_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.973 | pass |
+| wt333__clkbuf_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.995 | pass |
+| wt333__clkbuf_1 | capacitance | 3 | - | 0.996 | pass |
+| wt333__clkbuf_1 | leakage | 3 | - | 1.000 | pass |
+| wt333__clkbuf_1 | timing_sense | 1 | - | - | pass |
+| wt333__clkbuf_4 | delay | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.001 | pass |
+| wt333__clkbuf_4 | transition | 4 | 0.01, 0.232; 0.11, 0.0096 | 0.988 | pass |
+| wt333__clkbuf_4 | power | 4 | 0.01, 0.232; 0.11, 0.0096 | 0.996 | pass |
+| wt333__clkbuf_4 | capacitance | 3 | - | 0.996 | pass |
+| wt333__clkbuf_4 | leakage | 3 | - | 1.000 | pass |
+| wt333__clkbuf_4 | timing_sense | 1 | - | - | pass |
+| wt333__clkbuf_8 | delay | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.001 | pass |
+| wt333__clkbuf_8 | transition | 4 | 0.01, 0.464; 0.11, 0.0192 | 0.981 | pass |
+| wt333__clkbuf_8 | power | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.004 | pass |
+| wt333__clkbuf_8 | capacitance | 3 | - | 1.004 | pass |
+| wt333__clkbuf_8 | leakage | 3 | - | 1.000 | pass |
+| wt333__clkbuf_8 | timing_sense | 1 | - | - | pass |
+| wt333__dff_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.993 | pass |
+| wt333__dff_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__dff_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.995 | pass |
+| wt333__dff_1 | pin_power | 24 | 0.11; 1.2 | 1.177 | pass |
+| wt333__dff_1 | capacitance | 6 | - | 0.990 | pass |
+| wt333__dff_1 | leakage | 9 | - | 1.038 | pass |
+| wt333__dff_1 | constraint | 8 | 0.01, 1.2; 0.11, 0.01 | 1.016 | pass |
+| wt333__dff_1 | mpw | 4 | 0.11; 1.2 | 2.211 | 4 out |
+| wt333__dff_1 | timing_sense | 1 | - | - | pass |
+| wt333__dffr_1 | delay | 6 | 0.01, 0.058; 0.11, 0.0024 | 0.925 | 1 out |
+| wt333__dffr_1 | transition | 6 | 0.01, 0.058; 0.11, 0.0024 | 0.934 | pass |
+| wt333__dffr_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.995 | pass |
+| wt333__dffr_1 | pin_power | 56 | 0.11; 1.2 | 1.162 | pass |
+| wt333__dffr_1 | capacitance | 9 | - | 0.990 | pass |
+| wt333__dffr_1 | leakage | 13 | - | 1.021 | pass |
+| wt333__dffr_1 | constraint | 12 | 0.01, 1.2; 0.11, 0.01 | 1.053 | pass |
+| wt333__dffr_1 | mpw | 6 | 0.11; 1.2 | 2.073 | 5 out |
+| wt333__dffr_1 | timing_sense | 2 | - | - | pass |
+| wt333__diode | capacitance | 3 | - | 0.987 | pass |
+| wt333__dly_coarse | delay | 20 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__dly_coarse | transition | 20 | 0.01, 0.058; 0.11, 0.0024 | 0.991 | pass |
+| wt333__dly_coarse | power | 20 | 0.01, 0.058; 0.11, 0.0024 | 0.982 | pass |
+| wt333__dly_coarse | pin_power | 16 | 0.11; 1.2 | 0.989 | pass |
+| wt333__dly_coarse | capacitance | 9 | - | 0.994 | pass |
+| wt333__dly_coarse | leakage | 9 | - | 1.000 | pass |
+| wt333__dly_coarse | timing_sense | 5 | - | - | pass |
+| wt333__dly_trim1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.002 | pass |
+| wt333__dly_trim1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.975 | pass |
+| wt333__dly_trim1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.999 | pass |
+| wt333__dly_trim1 | pin_power | 8 | 0.11; 1.2 | 1.074 | pass |
+| wt333__dly_trim1 | capacitance | 6 | - | 0.988 | pass |
+| wt333__dly_trim1 | leakage | 5 | - | 1.000 | pass |
+| wt333__dly_trim1 | timing_sense | 1 | - | - | pass |
+| wt333__dly_trim2 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.002 | pass |
+| wt333__dly_trim2 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.982 | pass |
+| wt333__dly_trim2 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.997 | pass |
+| wt333__dly_trim2 | pin_power | 32 | 0.11; 1.2 | 1.072 | pass |
+| wt333__dly_trim2 | capacitance | 9 | - | 0.987 | pass |
+| wt333__dly_trim2 | leakage | 9 | - | 1.000 | pass |
+| wt333__dly_trim2 | timing_sense | 1 | - | - | pass |
+| wt333__edff_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.993 | pass |
+| wt333__edff_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__edff_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.995 | pass |
+| wt333__edff_1 | pin_power | 88 | 0.11; 1.2 | 0.882 | pass |
+| wt333__edff_1 | capacitance | 9 | - | 0.991 | pass |
+| wt333__edff_1 | leakage | 17 | - | 1.027 | pass |
+| wt333__edff_1 | constraint | 16 | 0.01, 1.2; 0.11, 0.01 | 2.568 | 4 out |
+| wt333__edff_1 | mpw | 4 | 0.11; 1.2 | 2.173 | 4 out |
+| wt333__edff_1 | timing_sense | 1 | - | - | pass |
+| wt333__einv_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.103 | 1 out |
+| wt333__einv_1 | transition | 10 | 0.01, 0.058; 0.11, 0.0024 | 0.942 | pass |
+| wt333__einv_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.556 | pass |
+| wt333__einv_1 | pin_power | 4 | 0.11; 1.2 | 0.991 | pass |
+| wt333__einv_1 | capacitance | 9 | - | 1.020 | pass |
+| wt333__einv_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__einv_1 | timing_sense | 3 | - | - | pass |
+| wt333__fa_1 | delay | 24 | 0.01, 0.058; 0.11, 0.0024 | 0.963 | pass |
+| wt333__fa_1 | transition | 24 | 0.01, 0.058; 0.11, 0.0024 | 0.908 | pass |
+| wt333__fa_1 | power | 24 | 0.01, 0.058; 0.11, 0.0024 | 0.990 | pass |
+| wt333__fa_1 | capacitance | 9 | - | 1.005 | pass |
+| wt333__fa_1 | leakage | 9 | - | 1.000 | pass |
+| wt333__fa_1 | timing_sense | 6 | - | - | pass |
+| wt333__ha_1 | delay | 16 | 0.01, 0.058; 0.11, 0.0024 | 1.002 | pass |
+| wt333__ha_1 | transition | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.987 | pass |
+| wt333__ha_1 | power | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.991 | pass |
+| wt333__ha_1 | capacitance | 6 | - | 0.991 | pass |
+| wt333__ha_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__ha_1 | timing_sense | 4 | - | - | pass |
+| wt333__inv_1 | delay | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__inv_1 | transition | 4 | 0.01, 0.058; 0.11, 0.0024 | 0.988 | pass |
+| wt333__inv_1 | power | 4 | 0.01, 0.058; 0.11, 0.0024 | 1.005 | pass |
+| wt333__inv_1 | capacitance | 3 | - | 1.013 | pass |
+| wt333__inv_1 | leakage | 3 | - | 1.002 | pass |
+| wt333__inv_1 | timing_sense | 1 | - | - | pass |
+| wt333__inv_2 | delay | 4 | 0.01, 0.116; 0.11, 0.0048 | 1.003 | pass |
+| wt333__inv_2 | transition | 4 | 0.01, 0.116; 0.11, 0.0048 | 0.979 | pass |
+| wt333__inv_2 | power | 4 | 0.01, 0.116; 0.11, 0.0048 | 1.002 | pass |
+| wt333__inv_2 | capacitance | 3 | - | 1.019 | pass |
+| wt333__inv_2 | leakage | 3 | - | 1.000 | pass |
+| wt333__inv_2 | timing_sense | 1 | - | - | pass |
+| wt333__inv_4 | delay | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.003 | pass |
+| wt333__inv_4 | transition | 4 | 0.01, 0.232; 0.11, 0.0096 | 0.980 | pass |
+| wt333__inv_4 | power | 4 | 0.01, 0.232; 0.11, 0.0096 | 1.003 | pass |
+| wt333__inv_4 | capacitance | 3 | - | 1.019 | pass |
+| wt333__inv_4 | leakage | 3 | - | 0.999 | pass |
+| wt333__inv_4 | timing_sense | 1 | - | - | pass |
+| wt333__inv_8 | delay | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.002 | pass |
+| wt333__inv_8 | transition | 4 | 0.01, 0.464; 0.11, 0.0192 | 0.977 | pass |
+| wt333__inv_8 | power | 4 | 0.01, 0.464; 0.11, 0.0192 | 1.004 | pass |
+| wt333__inv_8 | capacitance | 3 | - | 1.029 | pass |
+| wt333__inv_8 | leakage | 3 | - | 1.000 | pass |
+| wt333__inv_8 | timing_sense | 1 | - | - | pass |
+| wt333__mux2_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.943 | pass |
+| wt333__mux2_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.986 | pass |
+| wt333__mux2_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.991 | pass |
+| wt333__mux2_1 | pin_power | 24 | 0.11; 1.2 | 0.989 | pass |
+| wt333__mux2_1 | capacitance | 9 | - | 1.007 | pass |
+| wt333__mux2_1 | leakage | 9 | - | 0.999 | pass |
+| wt333__mux2_1 | timing_sense | 3 | - | - | pass |
+| wt333__nand2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__nand2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.991 | pass |
+| wt333__nand2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.994 | pass |
+| wt333__nand2_1 | pin_power | 8 | 0.11; 1.2 | 0.989 | pass |
+| wt333__nand2_1 | capacitance | 6 | - | 1.005 | pass |
+| wt333__nand2_1 | leakage | 5 | - | 0.989 | pass |
+| wt333__nand2_1 | timing_sense | 2 | - | - | pass |
+| wt333__nand2_2 | delay | 8 | 0.01, 0.116; 0.11, 0.0048 | 1.002 | pass |
+| wt333__nand2_2 | transition | 8 | 0.01, 0.116; 0.11, 0.0048 | 0.991 | pass |
+| wt333__nand2_2 | power | 8 | 0.01, 0.116; 0.11, 0.0048 | 0.994 | pass |
+| wt333__nand2_2 | pin_power | 8 | 0.11; 1.2 | 0.988 | pass |
+| wt333__nand2_2 | capacitance | 6 | - | 1.005 | pass |
+| wt333__nand2_2 | leakage | 5 | - | 0.991 | pass |
+| wt333__nand2_2 | timing_sense | 2 | - | - | pass |
+| wt333__nand3_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__nand3_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.995 | pass |
+| wt333__nand3_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.988 | pass |
+| wt333__nand3_1 | pin_power | 36 | 0.11; 1.2 | 0.912 | pass |
+| wt333__nand3_1 | capacitance | 9 | - | 1.005 | pass |
+| wt333__nand3_1 | leakage | 9 | - | 0.984 | pass |
+| wt333__nand3_1 | timing_sense | 3 | - | - | pass |
+| wt333__nor2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__nor2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.986 | pass |
+| wt333__nor2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.044 | pass |
+| wt333__nor2_1 | pin_power | 8 | 0.11; 1.2 | 0.997 | pass |
+| wt333__nor2_1 | capacitance | 6 | - | 1.009 | pass |
+| wt333__nor2_1 | leakage | 5 | - | 0.999 | pass |
+| wt333__nor2_1 | timing_sense | 2 | - | - | pass |
+| wt333__nor2_2 | delay | 8 | 0.01, 0.116; 0.11, 0.0048 | 1.001 | pass |
+| wt333__nor2_2 | transition | 8 | 0.01, 0.116; 0.11, 0.0048 | 0.982 | pass |
+| wt333__nor2_2 | power | 8 | 0.01, 0.116; 0.11, 0.0048 | 1.038 | pass |
+| wt333__nor2_2 | pin_power | 8 | 0.11; 1.2 | 0.997 | pass |
+| wt333__nor2_2 | capacitance | 6 | - | 1.013 | pass |
+| wt333__nor2_2 | leakage | 5 | - | 0.999 | pass |
+| wt333__nor2_2 | timing_sense | 2 | - | - | pass |
+| wt333__nor3_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.003 | pass |
+| wt333__nor3_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.989 | pass |
+| wt333__nor3_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.239 | pass |
+| wt333__nor3_1 | pin_power | 36 | 0.11; 1.2 | 0.967 | pass |
+| wt333__nor3_1 | capacitance | 9 | - | 1.005 | pass |
+| wt333__nor3_1 | leakage | 9 | - | 1.001 | pass |
+| wt333__nor3_1 | timing_sense | 3 | - | - | pass |
+| wt333__oai21_1 | delay | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__oai21_1 | transition | 12 | 0.01, 0.058; 0.11, 0.0024 | 0.991 | pass |
+| wt333__oai21_1 | power | 12 | 0.01, 0.058; 0.11, 0.0024 | 1.149 | pass |
+| wt333__oai21_1 | pin_power | 28 | 0.11; 1.2 | 0.958 | pass |
+| wt333__oai21_1 | capacitance | 9 | - | 1.005 | pass |
+| wt333__oai21_1 | leakage | 9 | - | 0.997 | pass |
+| wt333__oai21_1 | timing_sense | 3 | - | - | pass |
+| wt333__oai22_1 | delay | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.954 | pass |
+| wt333__oai22_1 | transition | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.995 | pass |
+| wt333__oai22_1 | power | 16 | 0.01, 0.058; 0.11, 0.0024 | 0.999 | pass |
+| wt333__oai22_1 | pin_power | 80 | 0.11; 1.2 | 0.844 | pass |
+| wt333__oai22_1 | capacitance | 12 | - | 1.005 | pass |
+| wt333__oai22_1 | leakage | 17 | - | 0.992 | pass |
+| wt333__oai22_1 | timing_sense | 4 | - | - | pass |
+| wt333__or2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.002 | pass |
+| wt333__or2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.984 | pass |
+| wt333__or2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.991 | pass |
+| wt333__or2_1 | pin_power | 8 | 0.11; 1.2 | 0.996 | pass |
+| wt333__or2_1 | capacitance | 6 | - | 1.005 | pass |
+| wt333__or2_1 | leakage | 5 | - | 1.000 | pass |
+| wt333__or2_1 | timing_sense | 2 | - | - | pass |
+| wt333__tdc_tap | delay | 10 | 0.01, 0.058; 0.11, 0.0024 | 0.926 | 1 out |
+| wt333__tdc_tap | transition | 10 | 0.01, 0.058; 0.11, 0.0024 | 0.935 | pass |
+| wt333__tdc_tap | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.005 | pass |
+| wt333__tdc_tap | pin_power | 32 | 0.11; 1.2 | 1.151 | pass |
+| wt333__tdc_tap | capacitance | 9 | - | 0.990 | pass |
+| wt333__tdc_tap | leakage | 13 | - | 1.019 | pass |
+| wt333__tdc_tap | constraint | 12 | 0.01, 1.2; 0.11, 0.01 | 1.053 | pass |
+| wt333__tdc_tap | mpw | 6 | 0.11; 1.2 | 2.082 | 5 out |
+| wt333__tdc_tap | timing_sense | 3 | - | - | pass |
+| wt333__tiehi | leakage | 2 | - | - | pass |
+| wt333__tielo | leakage | 2 | - | - | pass |
+| wt333__xnor2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__xnor2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.994 | pass |
+| wt333__xnor2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.000 | pass |
+| wt333__xnor2_1 | capacitance | 6 | - | 1.005 | pass |
+| wt333__xnor2_1 | leakage | 5 | - | 1.002 | pass |
+| wt333__xnor2_1 | timing_sense | 2 | - | - | pass |
+| wt333__xor2_1 | delay | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.001 | pass |
+| wt333__xor2_1 | transition | 8 | 0.01, 0.058; 0.11, 0.0024 | 0.993 | pass |
+| wt333__xor2_1 | power | 8 | 0.01, 0.058; 0.11, 0.0024 | 1.000 | pass |
+| wt333__xor2_1 | capacitance | 6 | - | 1.004 | pass |
+| wt333__xor2_1 | leakage | 5 | - | 1.003 | pass |
+| wt333__xor2_1 | timing_sense | 2 | - | - | pass |
+
+Out of tolerance (rows of reports/unmet.md):
+
+- wt333__aoi22_1 A1->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.10863, found 0.11859 (states 0.10819..0.11859): more than 5% + 0.002 apart
+- wt333__aoi22_1 A2->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.10753, found 0.11774 (states 0.10714..0.11774): more than 5% + 0.002 apart
+- wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 0.11: Liberty 0.1522, found 0.18187 (states 0.16625..0.18187): more than 5% + 0.005 apart
+- wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.95924, found 0.43383 (states 0.40648..0.43383): more than 5% + 0.005 apart
+- wt333__dff_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.25358, found 0.30297 (states 0.29125..0.30297): more than 5% + 0.005 apart
+- wt333__dff_1 CLK->CLK min_pulse_width fall_constraint at 1.2: Liberty 1.1803, found 0.9182 (states 0.78539..0.9182): more than 5% + 0.005 apart
+- wt333__dffr_1 CLK->CLK min_pulse_width rise_constraint at 0.11: Liberty 0.17021, found 0.18969 (states 0.18187..0.18969): more than 5% + 0.005 apart
+- wt333__dffr_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.47094 (states 0.45531..0.47094): more than 5% + 0.005 apart
+- wt333__dffr_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.26476, found 0.32641 (states 0.32641..0.32641): more than 5% + 0.005 apart
+- wt333__dffr_1 CLK->CLK min_pulse_width fall_constraint at 1.2: Liberty 1.1857, found 0.93187 (states 0.80297..0.93187): more than 5% + 0.005 apart
+- wt333__dffr_1 RESET_B->RESET_B min_pulse_width fall_constraint at 1.2: Liberty 1.1713, found 0.80883 (states 0.73852..0.80883): more than 5% + 0.005 apart
+- wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.1834, found 0.19826 (states 0.18336..0.19826): more than 5% + 0.002 apart
+- wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 0.11: Liberty 0.16185, found 0.18578 (states 0.16234..0.18578): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.96386, found 0.44359 (states 0.39281..0.44359): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.26086, found 0.31469 (states 0.30102..0.31469): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->CLK min_pulse_width fall_constraint at 1.2: Liberty 1.1851, found 0.95336 (states 0.79906..0.95336): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->DE setup_rising rise_constraint at 0.01, 1.2: Liberty 0.49205, found 0.56445 (states 0.49414..0.56445): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->DE setup_rising rise_constraint at 0.11, 0.01: Liberty 0.3291, found 0.41016 (states 0.33008..0.41016): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.01, 1.2: Liberty -0.67288, found -0.53516 (states -0.66992..-0.53516): more than 5% + 0.005 apart
+- wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.3812, found -0.14844 (states -0.37891..-0.14844): more than 5% + 0.005 apart
+- wt333__einv_1 TE->Z three_state_enable cell_fall at 0.11, 0.0024: Liberty 0.081086, found 0.073501: more than 5% + 0.002 apart
+- wt333__tdc_tap CLK->CLK min_pulse_width rise_constraint at 0.11: Liberty 0.17021, found 0.18969 (states 0.18187..0.18969): more than 5% + 0.005 apart
+- wt333__tdc_tap CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.46898 (states 0.45727..0.46898): more than 5% + 0.005 apart
+- wt333__tdc_tap CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.26593, found 0.32836 (states 0.32641..0.32836): more than 5% + 0.005 apart
+- wt333__tdc_tap CLK->CLK min_pulse_width fall_constraint at 1.2: Liberty 1.1867, found 0.92992 (states 0.80492..0.92992): more than 5% + 0.005 apart
+- wt333__tdc_tap RESET_B->RESET_B min_pulse_width fall_constraint at 1.2: Liberty 1.1713, found 0.80883 (states 0.74047..0.80883): more than 5% + 0.005 apart
+- wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.18358, found 0.19826 (states 0.18353..0.19826): more than 5% + 0.002 apart
+
+## Calibration: the verifier on kit cells (sky130_fd_sc_hd__tt_025C_1v80.lib, their SPICE netlists)
+
+The same code on sky130_fd_sc_hd cells read in place, against the kit's own Liberty. The kit's
+netlists carry no parasitics and its Liberty was characterised by another tool with its own
+conventions, so this measures the verifier (and how far a second, unrelated bench lands);
+it is reported, not gated.
+
+| entry type | entries | within tolerance | ratio range | worst ratio |
+|---|---|---|---|---|
+| delay | 28 | 12 | 0.279 .. 1.600 | 0.279 |
+| transition | 26 | 15 | 0.757 .. 1.232 | 0.757 |
+| power | 28 | 16 | 0.392 .. 2.429 | 0.392 |
+| pin_power | 20 | 4 | 0.498 .. 2.795 | 2.795 |
+| capacitance | 22 | 0 | 1.085 .. 1.547 | 1.547 |
+| leakage | 22 | 1 | 0.263 .. 3.834 | 3.834 |
+| constraint | 8 | 0 | 1.131 .. 2.327 | 2.327 |
+| mpw | 4 | 0 | 2.382 .. 11.624 | 11.624 |
+| timing_sense | 7 | 7 | - | - |
+
+| cell | entry type | entries | points | worst ratio | verdict |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | delay | 4 | 0.01, 0.162058; 0.122474, 0.00343455 | 1.600 | 3 out |
+| sky130_fd_sc_hd__dfxtp_1 | transition | 4 | 0.01, 0.162058; 0.122474, 0.00343455 | 1.232 | 2 out |
+| sky130_fd_sc_hd__dfxtp_1 | power | 4 | 0.01, 0.162058; 0.122475, 0.00343455 | 0.968 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | pin_power | 8 | 0.122474; 1.5 | 2.795 | 4 out |
+| sky130_fd_sc_hd__dfxtp_1 | capacitance | 6 | - | 1.547 | 6 out |
+| sky130_fd_sc_hd__dfxtp_1 | leakage | 9 | - | 0.435 | 9 out |
+| sky130_fd_sc_hd__dfxtp_1 | constraint | 8 | 0.01, 1.5; 0.5, 0.01 | 2.327 | 8 out |
+| sky130_fd_sc_hd__dfxtp_1 | mpw | 4 | 0.5; 1.5 | 11.624 | 4 out |
+| sky130_fd_sc_hd__dfxtp_1 | timing_sense | 1 | - | - | pass |
+| sky130_fd_sc_hd__einvp_1 | delay | 12 | 0.01, 0.0788399; 0.122474, 0.00460466 | 0.279 | 7 out |
+| sky130_fd_sc_hd__einvp_1 | transition | 10 | 0.01, 0.0788399; 0.122474, 0.00460466 | 0.757 | 6 out |
+| sky130_fd_sc_hd__einvp_1 | power | 12 | 0.01, 0.0769143; 0.122475, 0.00267906 | 2.429 | 7 out |
+| sky130_fd_sc_hd__einvp_1 | pin_power | 4 | 0.122474; 1.5 | 1.895 | 4 out |
+| sky130_fd_sc_hd__einvp_1 | capacitance | 7 | - | 1.332 | 7 out |
+| sky130_fd_sc_hd__einvp_1 | leakage | 5 | - | 0.263 | 5 out |
+| sky130_fd_sc_hd__einvp_1 | timing_sense | 3 | - | - | pass |
+| sky130_fd_sc_hd__inv_1 | delay | 4 | 0.01, 0.181284; 0.122474, 0.00356533 | 0.769 | 3 out |
+| sky130_fd_sc_hd__inv_1 | transition | 4 | 0.01, 0.181284; 0.122474, 0.00356533 | 0.770 | 1 out |
+| sky130_fd_sc_hd__inv_1 | power | 4 | 0.01, 0.181284; 0.122475, 0.00356533 | 1.191 | 1 out |
+| sky130_fd_sc_hd__inv_1 | capacitance | 3 | - | 1.189 | 3 out |
+| sky130_fd_sc_hd__inv_1 | leakage | 3 | - | 3.834 | 3 out |
+| sky130_fd_sc_hd__inv_1 | timing_sense | 1 | - | - | pass |
+| sky130_fd_sc_hd__nand2_1 | delay | 8 | 0.01, 0.166636; 0.122474, 0.00346659 | 0.838 | 3 out |
+| sky130_fd_sc_hd__nand2_1 | transition | 8 | 0.01, 0.166636; 0.122474, 0.00346659 | 0.833 | 2 out |
+| sky130_fd_sc_hd__nand2_1 | power | 8 | 0.01, 0.166636; 0.122475, 0.00346659 | 0.392 | 4 out |
+| sky130_fd_sc_hd__nand2_1 | pin_power | 8 | 0.122474; 1.5 | 1.282 | 8 out |
+| sky130_fd_sc_hd__nand2_1 | capacitance | 6 | - | 1.205 | 6 out |
+| sky130_fd_sc_hd__nand2_1 | leakage | 5 | - | 0.485 | 4 out |
+| sky130_fd_sc_hd__nand2_1 | timing_sense | 2 | - | - | pass |
+
+55 of 165 kit entries within the tolerances above.
