@@ -277,7 +277,8 @@ class CombCheck:
                     sims = [v for key, v in self.sims.items()
                             if key[:3] == (o, a.pin, k) and key[5] and v.found]
                     if sims and sims[0].found[0] is not None:
-                        senses[o, a.pin].states[state_label({q: v for q, v in s.items() if q != a.pin})] = 1.0 if a.up[k] else -1.0
+                        side = state_label({q: v for q, v in s.items() if q != a.pin})
+                        senses[o, a.pin].states[side] = 1.0 if a.up[k] else -1.0
         return out + list(senses.values())
 
 

@@ -4,8 +4,9 @@ Independent of witrack.characterise on purpose (issue 20): a deck-writing or run
 must not repeat here. The models: every `.param` and every `continuous/` model file of the
 section of the kit's combined sky130.lib.spice (FET, BJT, diode, resistor, capacitor models),
 without its legacy discrete files: 0.17 s to load instead of 8 s for the whole `.lib`, with
-identical results (120 measurements of an FA_1 deck equal to the last digit). A run is `ngspice -n -b` (no .spiceinit) with stdin closed, single-threaded
-(`.options num_threads=1`), in the job's own folder; a deck whose finished log is already there
+identical results (120 measurements of an FA_1 deck equal to the last digit). A run is
+`ngspice -n -b` (no .spiceinit) with stdin closed, single-threaded (`.options num_threads=1`),
+in the job's own folder; a deck whose finished log is already there
 with the same text is not run again (ngspice is deterministic).
 """
 from __future__ import annotations
@@ -120,7 +121,8 @@ class Deck:
     title: str
     corner: Corner
     tstop: float = 0.0
-    step: float = 10e-12     # max time step: 10 ps moved delays <= 1.1 ps and energies <= 0.3 % against 2 ps (inv_8, mux2_1, nand2)
+    step: float = 10e-12     # max time step: against 2 ps, 10 ps moved delays <= 1.1 ps and
+                             # energies <= 0.3 % (inv_8, mux2_1, nand2_1)
     includes: list[Path] = field(default_factory=list)
     body: list[str] = field(default_factory=list)
     meas: list[str] = field(default_factory=list)

@@ -13,9 +13,10 @@ so no data change races it. Each instance has its own sources and supply sense s
 
 Leakage (deck kind "leak"): our header's convention, which the Liberty format leaves open:
 each state is held 100 us with gmin 1e-15 (floating stack nodes and a released output reach
-their leakage level only over microseconds) and VDD x the VPWR current is averaged over the
-last tenth (Gear integration, see LEAK_STEPS). cell_leakage_power is compared with the mean over the `when` states of the
-leakage_power groups, as our header states it (the kit's hd files hold the same mean).
+their leakage level only over microseconds) and VDD x the supply current (VPWR and VPB, below)
+is averaged over the last tenth (Gear integration, see LEAK_STEPS). cell_leakage_power is
+compared with the mean over the `when` states of the leakage_power groups, as our header states
+it (the kit's hd files hold the same mean).
 
 Pin capacitance: the charge the pin's own source delivers over one full edge (the ramp and the
 window after it, so the Miller charge of an output that switches is in) / VDD, rising and
@@ -26,8 +27,9 @@ Liberty hold the mean there). The Liberty does not say which state a capacitance
 so its value must lie within the states' span ("range").
 
 The supply: each instance's sense source feeds VPWR and the nwell pg pin (VPB; bench.place),
-so leakage and energies are what the cell draws from VDD, as the characteriser measures them. In an extracted netlist part of that flows into the nwell (the
-off p devices' drain junction leakage, the p gates' charge to the bulk): with VPB on the
+so leakage and energies are what the cell draws from VDD, as the characteriser measures them.
+In an extracted netlist part of that flows into the nwell (the off p devices' drain junction
+leakage, the p gates' charge to the bulk): with VPB on the
 unsensed rail, NAND2_1 A&B reads 2.1e-5 nW against the Liberty's 5.19e-3 and its input-pin
 energies 20 % low; with it both agree within 0.3 %.
 
