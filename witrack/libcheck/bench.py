@@ -51,6 +51,12 @@ def ramp_start(c: Corner, e: Edge) -> float:
     return e.t - tr * (th if e.rising else 1 - th)
 
 
+def window(c: Corner, slew: float, load: float, r_settle: float) -> float:
+    """The first window (s) an edge gets: 2 ns + 3 full ramps (the slower direction's) +
+    r_settle x load (F). A check doubles it where the edge had not settled (`pending`)."""
+    return 2e-9 + 3 * max(c.ramp(slew, True), c.ramp(slew, False)) + r_settle * load
+
+
 def power_pins(cell: Cell) -> dict[str, str]:
     """pg_pin -> node: the primary power and the nwell bias through the instance's sense source
     (both are the VDD net in a row), ground and pwell to 0 (pg_type of the Liberty's pg_pin

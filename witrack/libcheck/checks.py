@@ -39,8 +39,6 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                  "rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power")
 CAPS = ("capacitance", "rise_capacitance", "fall_capacitance")
-CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling",
-                    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
 
 
 def entry_type(kind: str, ttype: str, pin_is_output: bool) -> str:

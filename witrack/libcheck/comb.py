@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from witrack import liberty as L
 from witrack.libcheck import logic
 from witrack.libcheck.bench import (Edge, Found, Inst, cross, find, integ, pending, place, ramp_start,
-                                    state_label, tables)
+                                    state_label, tables, window)
 from witrack.libcheck.model import Cell, Library, coords, gwhen, points, related, ttype
 from witrack.libcheck.spice import Deck, Netlist
 
@@ -90,11 +90,6 @@ def arcs(cell: Cell) -> list[Arc]:
             if states:
                 out.append(Arc(p, o, states, up))
     return out
-
-
-def window(lib: Library, slew: float, load: float) -> float:
-    c = lib.corner
-    return 2e-9 + 3 * max(c.ramp(slew, True), c.ramp(slew, False)) + R_SETTLE * load
 
 
 @dataclass
@@ -169,12 +164,12 @@ class CombCheck:
                             for rising in (True, False):
                                 self.sims.setdefault((a.out, a.pin, k, slew, load, rising), Sim(
                                     a, k, slew, load, rising,
-                                    window(self.lib, slew, load * self.lib.corner.cap)))
+                                    window(self.lib.corner, slew, load * self.lib.corner.cap,
+                                           R_SETTLE)))
 
     def _in_when(self, g: L.Group, a: Arc, s: dict[str, int]) -> bool:
         w = gwhen(g)
-        return not w or bool(logic.evaluate(w, {**s, a.pin: 0}) if a.pin not in logic.support(w)
-                             else logic.evaluate(w, s))
+        return not w or bool(logic.evaluate(w, s))      # s holds the pin too (at 0)
 
     # -- decks ---------------------------------------------------------------------------------
     def build(self, deck: Deck, rnd: int) -> bool:

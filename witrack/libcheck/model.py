@@ -66,8 +66,8 @@ def corner_of(head: L.Group) -> Corner:
     name = head.name
     a = head.attrs
     oc = str(a.get("default_operating_conditions", ""))
-    m = re.search(r"(?:^|_)(tt|ss|ff|sf|fs)_(n?\d+)C_(\d+)v(\d+)$", name) or \
-        re.search(r"(?:^|_)(tt|ss|ff|sf|fs)_(n?\d+)C_(\d+)v(\d+)$", oc)
+    pat = rf"(?:^|_)({'|'.join(SECTIONS)})_(n?\d+)C_(\d+)v(\d+)$"
+    m = re.search(pat, name) or re.search(pat, oc)
     if not m:
         raise LibcheckError(f"library {name}: no corner <section>_<T>C_<V>v<mV> in its name or "
                             f"default_operating_conditions ({oc!r}); the model section is unknown")

@@ -45,7 +45,8 @@ from dataclasses import dataclass, field
 
 from witrack import liberty as L
 from witrack.libcheck import logic
-from witrack.libcheck.bench import Edge, Found, Inst, avg, integ, pending, place, ramp_start, tables
+from witrack.libcheck.bench import (Edge, Found, Inst, avg, integ, pending, place, ramp_start,
+                                    tables, window)
 from witrack.libcheck.model import Cell, Library, coords, gwhen, points
 from witrack.libcheck.spice import Deck, Netlist
 
@@ -61,7 +62,7 @@ LEAK_STEPS = 2000       # the leak deck's largest step: HOLD / LEAK_STEPS, with 
                         # integration: the trapezoidal rule's ringing on the slowly decaying
                         # capacitor currents of these long steps read DFF_1 D&CLK&Q at ss
                         # 0.0374 nW (Gear, and the Liberty: 0.02297; Gear over 1 ms: 0.0231)
-R_SETTLE = 80e3         # ohm: window per edge = 2 ns + 3 ramps + R_SETTLE x load (as comb.py)
+R_SETTLE = 80e3         # ohm: bench.window's load term here (a longer first window than comb.py's)
 TAIL = 0.02             # an energy window has settled when its last quarter draws <= 2 % of the
                         # instance's energy (rise and fall windows together). Our header says
                         # 1 %; DLY_TRIM's T0 / T1 edges leave a switched capacitor charging
@@ -284,11 +285,6 @@ def smallest_loads(lib: Library, cell: Cell) -> dict[str, float]:
     return out
 
 
-def window(lib: Library, slew: float, loads: dict[str, float]) -> float:
-    c = lib.corner
-    return 2e-9 + 3 * max(c.ramp(slew, True), c.ramp(slew, False)) + R_SETTLE * max(loads.values(), default=0.0)
-
-
 # ---- leakage ----------------------------------------------------------------------------------
 class LeakCheck:
     """leakage_power per `when` group and cell_leakage_power (the states' mean)."""
@@ -424,7 +420,8 @@ class PinCheck:
                             self._sim(p, s, slew)
 
     def _sim(self, pin: str, st: State, slew: float) -> None:
-        self.sims.setdefault((pin, st, slew), Sim(pin, st, slew, window(self.lib, slew, self.loads)))
+        w = window(self.lib.corner, slew, max(self.loads.values(), default=0.0), R_SETTLE)
+        self.sims.setdefault((pin, st, slew), Sim(pin, st, slew, w))
 
     def build(self, deck: Deck, rnd: int) -> bool:
         todo = pending(self.sims.values(), rnd)

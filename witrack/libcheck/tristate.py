@@ -45,14 +45,14 @@ from dataclasses import dataclass, field
 from witrack import liberty as L
 from witrack.libcheck import logic
 from witrack.libcheck.bench import (Edge, Found, cross, find, integ, pending, place, ramp_start,
-                                    state_label, tables)
+                                    state_label, tables, window)
 from witrack.libcheck.model import Cell, Library, coords, points, unquote
 from witrack.libcheck.spice import Deck, Netlist, fmt
 from witrack.libcheck.static import smallest_slew
 
 T_OPEN = 1.0e-9         # the holding switch opens here ...
 T_EDGE = 2.0e-9         # ... and the enabling ramp starts here (the disable bench's ramp too)
-R_SETTLE = 80e3         # ohm: window per edge = 2 ns + 3 ramps + R_SETTLE x load (as comb.py)
+R_SETTLE = 80e3         # ohm: bench.window's load term here (a longer first window than comb.py's)
 SETTLED = 0.02          # an enabled output has settled this close to its rail (x VDD)
 R_DISABLE = 10e3        # ohm, the disable bench's pull to VDD/2 (our header)
 I_END = 0.10            # the disable delay ends when the drive current is down to this fraction
@@ -194,8 +194,7 @@ class TristateCheck:
         return out
 
     def _sim(self, a: Arc, k: int, slew: float, load: float, disable: bool) -> None:
-        c = self.lib.corner
-        w = 2e-9 + 3 * max(c.ramp(slew, True), c.ramp(slew, False)) + R_SETTLE * load
+        w = window(self.lib.corner, slew, load, R_SETTLE)
         key = (a.out, a.pin, k, slew, load, disable)
         self.sims.setdefault(key, Sim(a, k, slew, load, w, disable))
 
