@@ -22,6 +22,7 @@ rewrites it); the rest of the file is kept as it is.
 | 25 | width of wt333__dff_1 in sites | <= 17 (hs dfxtp_1) | 21 sites | retarget of wt272__dff_1 (reports/compaction.md); follows the wt272 drawing |
 | 25 | width of wt333__dffr_1 in sites | <= 23 (hs dfrtp_1) | 25 sites | retarget of wt272__dffr_1 (reports/compaction.md); follows the wt272 drawing |
 | 24 | wt333 Liberty corners committed, each passing every Liberty check | 5 (ff_n40C_1v95, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60) | 2 (tt_025C_1v80, ss_100C_1v60) | lib/; the five-corner branch did not land: the characterisation engine is too slow for the 2-core budget (issue 19) |
+| 21 | our Liberty header states the conventions its benches use | header and benches agree | the header says energy "drawn from VPWR" and leakage "VDD x VPWR current", but the benches sense VPWR + VPB (the nwell; without it NAND2_1 leakage reads 250x low); input-pin energy windows are said to draw <= 1 % in their last quarter, but DLY_TRIM1/2 T0/T1 edges keep 1.2 % at every window from 17 to 64 ns | lib/*.lib header; measured by witrack/libcheck/static.py (issue 20) |
 | 22 | one spec file with every sign-off value (clocks, IO delays, slews, loads, derates, limits, corner/RC pairs), every SDC, flow config and Liberty checked against it | 1 file, checked | none: values are typed in blocks/*/constraint.sdc and the configs | blocks/ |
 | 22 | demo block setup slack at ss_100C_1v60 (routed, our Liberty), while reports/block.md says pass | >= 0 ns, and slack a verdict | WNS -0.987 ns, TNS -2.366 ns | reports/block.md |
 | 22 | DCO clock of the demo block constrained at the DCO's fastest period | <= 2.33 ns (tt: 430.1 MHz at code 0, reports/dco.md) | 2.5 ns (blocks/demo/constraint.sdc) | blocks/demo/constraint.sdc |
