@@ -18,3 +18,14 @@ $(LIB_BUILT) &: $(foreach c,$(CELLS),build/$(TGT)/pex/$(TGT)__$(c).spice cells/$
 
 all: liberty
 test: liberty
+
+# The converged reference (witrack/characterise/liberty/reference.py): a fixed set of entries of
+# each corner's fresh Liberty re-simulated at a 0.5 ps step over the windows the characterisation
+# ended with; tests/test_reference.py holds the Liberty within its tolerances of it.
+REF_OUT := $(foreach k,$(LIB_CORNERS),build/reference/$(k).json)
+.PHONY: reference
+reference: $(REF_OUT)
+build/reference/%.json: $(LIB_BUILT) witrack/characterise/liberty/reference.py | $(STAMP)
+	$(PY) -m witrack.characterise.liberty.reference --corner $* --out $@
+
+test: $(REF_OUT)

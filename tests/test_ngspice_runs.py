@@ -43,17 +43,21 @@ DECK_KINDS: dict[str, str] = {
     "logic check": r"logic/\w+/(?!tiehi/|tielo/|diode/)(\w+)/\1\.sp",         # <corner>/<cell>/
     "logic tie check": r"logic/\w+/(tiehi|tielo)/\1\.sp",
     "logic antenna check": r"logic/\w+/(diode)/\1\.sp",
-    # Liberty: one job per (corner, cell), build/wt333/char/<corner>/<cell>/<cell>_<bench>_<i>.sp
-    "Liberty combinational": r"wt333/char/\w+/(\w+)/\1_comb_l\d+w\d\d_\d+\.sp",       # load, slew, edge
-    "Liberty condition screening": r"wt333/char/\w+/(\w+)/\1_screen_\d+\.sp",
-    "Liberty three-state": r"wt333/char/\w+/(\w+)/\1_tristate_\d+\.sp",
+    # Liberty: one job per (corner, cell), build/wt333/char/<corner>/<cell>/<cell>_<bench>.sp,
+    # each a swept deck (one instance, one transient per point)
+    "Liberty combinational": r"wt333/char/\w+/(\w+)/\1_comb_[A-Z]+(_retry\d)?\.sp",     # per output
+    "Liberty condition screening": r"wt333/char/\w+/(\w+)/\1_screen_[A-Z]+\.sp",
+    "Liberty three-state enable": r"wt333/char/\w+/(\w+)/\1_tristate_enable\.sp",
+    "Liberty three-state disable": r"wt333/char/\w+/(\w+)/\1_tristate_disable\.sp",
     "Liberty input capacitance": r"wt333/char/\w+/(\w+)/\1_cap_\d+\.sp",
-    "Liberty input power": r"wt333/char/\w+/(\w+)/\1_input_power_\d+\.sp",
+    "Liberty input power": r"wt333/char/\w+/(\w+)/\1_input_power\.sp",
     "Liberty leakage": r"wt333/char/\w+/(\w+)/\1_leak_\d+\.sp",
-    "Liberty flop timing": r"wt333/char/\w+/(\w+)/\1_flop_timing(_q)?_\d+\.sp",
-    "Liberty flop input power": r"wt333/char/\w+/(\w+)/\1_flop_input_power_\d+\.sp",
-    "Liberty flop leakage": r"wt333/char/\w+/(\w+)/\1_flop_leak_\d+\.sp",
-    "Liberty constraint searches": r"wt333/char/\w+/(\w+)/\1_flop_constraint_k\d+_\d+\.sp",
+    # the converged-step reference (make reference): build/reference/<corner>/
+    "Liberty reference": r"reference/\w+/\w+\.sp",
+    "Liberty flop timing": r"wt333/char/\w+/(\w+)/\1_flop_timing(_async)?(_retry\d+)?\.sp",
+    "Liberty flop input power": r"wt333/char/\w+/(\w+)/\1_flop_input_power(_retry\d+)?\.sp",
+    "Liberty flop leakage": r"wt333/char/\w+/(\w+)/\1_flop_leak\.sp",
+    "Liberty constraint searches": r"wt333/char/\w+/(\w+)/\1_flop_constraints_(r\d+|full)\.sp",   # per round
     # the independent check: build/libcheck/<Liberty or kit>/j<job>/<cells>.<kind><round>.<part>.sp
     "Liberty check": r"libcheck/\w+/j\d+/[\w.]+\.(tran|flop|leak)\d+\.\d+\.sp",
 }
@@ -315,10 +319,12 @@ def test_planted_build_tree_rejected(tmp_path):
              "logic check": f"logic/{tt}/inv_1/inv_1.sp", "logic tie check": f"logic/{tt}/tiehi/tiehi.sp",
              "logic antenna check": f"logic/{tt}/diode/diode.sp",
              "Liberty check": f"libcheck/wt333__{tt}/j0/inv_1.tran0.0.sp",
-             **{k: f"wt333/char/tt/inv_1/inv_1_{b}_0.sp" for k, b in (
-                 ("Liberty combinational", "comb_l0w01"), ("Liberty condition screening", "screen"),
-                 ("Liberty three-state", "tristate"), ("Liberty input capacitance", "cap"),
-                 ("Liberty input power", "input_power"), ("Liberty leakage", "leak"),
+             "Liberty reference": f"reference/{tt}/nand2_1_A_Y.sp",
+             **{k: f"wt333/char/tt/inv_1/inv_1_{b}.sp" for k, b in (
+                 ("Liberty combinational", "comb_Y"), ("Liberty condition screening", "screen_Y"),
+                 ("Liberty three-state enable", "tristate_enable"),
+                 ("Liberty three-state disable", "tristate_disable"), ("Liberty input capacitance", "cap_0"),
+                 ("Liberty input power", "input_power"), ("Liberty leakage", "leak_0"),
                  ("Liberty flop timing", "flop_timing"), ("Liberty flop input power", "flop_input_power"),
                  ("Liberty flop leakage", "flop_leak"))}}
     assert set(paths) | {"Liberty constraint searches"} == set(DECK_KINDS)

@@ -52,7 +52,7 @@ def test_the_ratio_in_total_from_the_timing_logs_and_from_the_jobs():
     assert "| Liberty (both corners) | 1 | 2 min 00 s | 5 min 00 s |" in section    # today's stages
     assert "| extraction with parasitics | 2 | 10.5 s | 9.5 s |" in section
     (ratio,) = [l for l in text.splitlines() if l.startswith("| Liberty CPU, new engine over today's")]
-    assert "| <= 0.3333 | 0.3000 | yes | issue 19:" in ratio
+    assert "| <= 0.2500 | 0.3000 | no | issue 35:" in ratio
 
 
 @pytest.mark.parametrize("side", ["today", "new"])
@@ -85,10 +85,10 @@ def rows_for(run: dict, figure_starts: str) -> list:
     return [r for r in runtime.unmet_rows(run) if r.figure.startswith(figure_starts)]
 
 
-def test_the_liberty_target_holds_at_a_third_and_fails_just_past_it():
-    assert rows_for(with_liberty_cpu(1000.0, 333.0), "Liberty CPU") == []
-    (row,) = rows_for(with_liberty_cpu(1000.0, 334.0), "Liberty CPU")
-    assert (row.issue, row.target, row.measured) == ("19", "<= 0.3333", "0.3340")
+def test_the_liberty_target_holds_at_a_quarter_and_fails_just_past_it():
+    assert rows_for(with_liberty_cpu(1000.0, 250.0), "Liberty CPU") == []
+    (row,) = rows_for(with_liberty_cpu(1000.0, 251.0), "Liberty CPU")
+    assert (row.issue, row.target, row.measured) == ("35", "<= 0.2500", "0.2510")
 
 
 def test_the_ci_target_holds_at_45_minutes_and_fails_a_second_past_it():
@@ -102,8 +102,8 @@ def test_a_committed_report_without_the_new_targets_owes_them_as_not_measured(tm
     lines = [l for l in runtime.report(both(), "abc1234").splitlines() if not l.startswith("| `bash .ci/run`")]
     report = tmp_path / "runtime.md"
     report.write_text("\n".join(lines) + "\n")
-    (row,) = runtime.rows_of_report(report)
-    assert row.figure.startswith("`bash .ci/run`") and row.measured == runtime.NOT_MEASURED
+    (row,) = [r for r in runtime.rows_of_report(report) if r.measured == runtime.NOT_MEASURED]
+    assert row.figure.startswith("`bash .ci/run`")
 
 
 def test_the_baseline_is_a_commit_of_this_history_with_todays_engine(tmp_path):

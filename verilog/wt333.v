@@ -79,7 +79,7 @@ module wt333__aoi22_1 (
         (A1 => Y) = (252, 135);
         (A2 => Y) = (266, 134);
         (B1 => Y) = (218, 120);
-        (B2 => Y) = (233, 119);
+        (B2 => Y) = (233, 120);
     endspecify
 endmodule
 `endcelldefine
@@ -301,7 +301,7 @@ module wt333__dffr_1 (
 `ifndef __ICARUS__
         $width(posedge CLK, 170);
         $width(negedge CLK, 265);
-        $setuphold(posedge CLK, posedge D, 406, -292);
+        $setuphold(posedge CLK, posedge D, 407, -292);
         $setuphold(posedge CLK, negedge D, 260, -107);
         $recrem(posedge RESET_B, posedge CLK, 98, -12);
         $width(negedge RESET_B, 200);
@@ -349,10 +349,10 @@ module wt333__dly_coarse (
     assign OUT = ~(IN & EN);
     assign RETO = ~(RET & ~(IN & ~EN));
     specify
-        (IN => OUT) = (143, 105);
+        (IN => OUT) = (142, 105);
         (EN => OUT) = (135, 107);
         (IN => RETO) = (196, 191);
-        (EN => RETO) = (264, 223);
+        (EN => RETO) = (264, 224);
         (RET => RETO) = (136, 108);
     endspecify
 endmodule
@@ -432,10 +432,10 @@ module wt333__edff_1 (
 `ifndef __ICARUS__
         $width(posedge CLK, 162);
         $width(negedge CLK, 261);
-        $setuphold(posedge CLK, posedge D, 460, -354);
-        $setuphold(posedge CLK, negedge D, 353, -221);
-        $setuphold(posedge CLK, posedge DE, 357, -307);
-        $setuphold(posedge CLK, negedge DE, 448, -424);
+        $setuphold(posedge CLK, posedge D, 458, -354);
+        $setuphold(posedge CLK, negedge D, 352, -221);
+        $setuphold(posedge CLK, posedge DE, 359, -307);
+        $setuphold(posedge CLK, negedge DE, 448, -425);
 `endif
 `endif
     endspecify
@@ -462,9 +462,9 @@ module wt333__einv_1 (
     specify
         (A => Z) = (179, 107);
 `ifdef YOSYS
-        (TE => Z) = (203, 107);
+        (TE => Z) = (205, 107);
 `else
-        (TE => Z) = (203, 107, 64, 203, 167, 107);
+        (TE => Z) = (205, 107, 64, 205, 167, 107);
 `endif
     endspecify
 endmodule
@@ -584,7 +584,7 @@ module wt333__ha_1 (
         (A => COUT) = (214, 228);
         (B => COUT) = (210, 212);
         (A => SUM) = (356, 289);
-        (B => SUM) = (331, 285);
+        (B => SUM) = (332, 285);
     endspecify
 endmodule
 `endcelldefine
@@ -973,7 +973,7 @@ module wt333__tdc_tap (
 `ifndef YOSYS
 `ifndef __ICARUS__
         $setuphold(posedge CLK, posedge D, 518, -405);
-        $setuphold(posedge CLK, negedge D, 371, -218);
+        $setuphold(posedge CLK, negedge D, 372, -218);
         $width(posedge CLK, 170);
         $width(negedge CLK, 266);
         $recrem(posedge RESET_B, posedge CLK, 99, -12);

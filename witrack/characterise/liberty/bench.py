@@ -1,31 +1,27 @@
-"""ngspice benches for the Liberty characterisation of one wt333 cell at one corner.
+"""ngspice benches for the Liberty characterisation of one wt333 cell at one corner: what the
+benches share, and the benches that keep many instances in one run.
 
-Every bench holds many instances of the extracted cell (build/wt333/pex/, parasitic C): one
-instance per table point and sensitising condition, each with its own supply source (VPWR and
-VPB on it) so its energy is measured alone, its own input source and its own lumped load. It
-runs as ngspice decks of at most CHUNK instances (a transient's cost grows faster than its
-instance count); each deck's `.control` block runs one transient and prints `meas` results,
-which `run_deck` parses. The constraint searches (setup, hold, ...) live in
-`witrack.characterise.liberty.seqbench`; this module holds the shared pieces and the combinational,
-tri-state, input-capacitance and leakage benches.
+The swept benches (one instance, one transient per point, `engine.sweep`) are modules of their
+own: `arcsweep` (combinational arcs and condition screening), `trisweep` (three-state enable
+and disable), `pinsweep` (input-pin energy), `seqbench` and `searches` (flops). This module
+holds the arcs and conditions of a function (`arcs`), the settle test every window passes
+(`settled`), the internal-energy convention, and the capacitance and leakage benches: many
+instances of the extracted cell (build/wt333/pex/, parasitic C), each with its own supply
+source (VPWR and VPB on it) so its charge is measured alone, run as ngspice decks of at most
+CHUNK instances (`Deck`, `run_deck`).
 
 Conventions (written into the Liberty header by `witrack.characterise.liberty`):
 - input ramps are linear, 0-100 % in slew / 0.6, so the 20-80 % time equals the table slew;
 - delays 50 % in to 50 % out; transitions 20-80 % of VDD;
-- internal energy of an output edge = energy drawn from VPWR in the edge's window minus
-  C_load * VDD^2 / 2 on every output edge, rising or falling (the kit's convention: the STA
-  tool adds C * VDD^2 / 2 per output transition back, so a rise and a fall together count the
-  load's C * VDD^2 once); a rising output's entry is therefore about +C VDD^2 / 2, a falling
+- internal energy of an output edge = energy drawn from the supply (VPWR and VPB) in the edge's
+  window minus C_load * VDD^2 / 2 on every output edge, rising or falling (the kit's convention:
+  the STA tool adds C * VDD^2 / 2 per output transition back, so a rise and a fall together count
+  the load's C * VDD^2 once); a rising output's entry is therefore about +C VDD^2 / 2, a falling
   one's about -C VDD^2 / 2;
-- every energy window ends only after the edge has settled (`settle_meas`, `settled`): an
-  output not within S.settle x VDD of its rail at the window's end, or a VPWR energy over the
-  window's last quarter above S.settle x the point's (the sum over its edges; an internal node
-  or the output still charging), raises MissingMeasurement; an arc's edge is then rerun with its
-  window doubled (`comb_sweep`, `windows`), the other benches' whole cell with longer windows;
-- an arc's two edges at a table point are instances of their own, each starting in the DC
-  state of its input vector (`_comb_run`): the table point's input held before its edge;
-- input-pin energy (`inpower_deck`): per input pin and per state of the other inputs in which
-  the pin's edges switch no output, the energy drawn from VPWR over each edge;
+- every energy window ends only after the edge has settled (`settled`): an output not within
+  S.settle x VDD of its rail at the window's end, or a supply energy over the window's last
+  quarter above S.settle x the point's (the sum over its edges; an internal node or the output
+  still charging), raises MissingMeasurement;
 - input capacitance = charge drawn from the input source over the edge / VDD (Miller included).
 """
 from __future__ import annotations
@@ -45,7 +41,6 @@ from witrack.characterise.engine.floors import energy_floor, leak_floor
 from witrack.characterise.engine.models import spice_setup
 from witrack.characterise.engine.ports import pex_netlist, pex_ports
 from witrack.characterise.engine.settings import LIBERTY as S
-from witrack.characterise.liberty import windows
 
 LIB = "wt333"
 POWER = ("VGND", "VNB", "VPB", "VPWR")
@@ -59,7 +54,7 @@ OPTIONS = ".option nomod klu"
 # keeps the flops' held states from ringing. The leakage floor follows this line's gmin
 # (floors.leak_floor).
 LEAK_OPTIONS = ".option nomod klu method=gear gmin=1e-15"
-TSTEP, TMAX = "2p", "5p"  # print step, largest internal step (accuracy check in the report)
+TSTEP, TMAX = "2p", "5p"  # print step, largest internal step of the many-instance benches
 
 
 def fmt(x: float) -> str:
@@ -151,7 +146,7 @@ CHUNK = 8
 instance takes the time steps of every other one's edges): measured on the extracted INV_1 at
 tt, 52 instances in one run cost 33 ms each, 7 cost 13 ms; DFFR_1 16 cost 0.55 s each, 2 cost
 0.13 s. With the FET-only model load (~0.06 s, `engine.models.spice_setup`) small runs are
-cheaper. The arc sweep sizes its runs itself (one per load and slew, `windows.runs`)."""
+cheaper."""
 
 
 @dataclass
@@ -208,21 +203,6 @@ class Deck:
         return [self.parts[i:i + self.chunk] for i in range(0, len(self.parts), self.chunk)]
 
 
-def merge(decks: list[Deck], title: str = "all") -> Deck:
-    """One bench holding the parts of several (run together, as long as the longest)."""
-    if len({(d.cell, d.corner, d.options) for d in decks}) != 1:
-        raise ValueError("merge: decks of different cells, corners or simulator options")
-    out = Deck(decks[0].cell, decks[0].corner, title, tmax=decks[0].tmax,
-               chunk=min(d.chunk for d in decks), options=decks[0].options)
-    for d in decks:
-        if d.control:
-            raise ValueError("merge: a deck with its own control block cannot be merged")
-        out.body += [l for l in d.body if l not in out.body]
-        out.parts += d.parts
-        out.tstop = max(out.tstop, d.tstop)
-    return out
-
-
 def run_deck(deck: Deck, workdir: Path) -> dict[str, float]:
     """Run a bench as ngspice decks of at most deck.chunk instances each; return every
     `name = value` they printed. Raises with the log path if ngspice fails."""
@@ -244,17 +224,6 @@ def need(m: dict[str, float], key: str, where: str) -> float:
     if key not in m:
         raise MissingMeasurement(f"{where}: measurement {key} missing (see the deck's log)")
     return m[key]
-
-
-def settle_meas(k: str, nth: int, out: str | None, t_from: float, t_to: float,
-                supply: str | None = None) -> list[str]:
-    """The output's voltage (if any) at the end of window nth [t_from, t_to] of point k, and
-    the energy drawn from VPWR (`supply`, default vdd<k>) over the window's last quarter
-    (`settled` checks them)."""
-    t_end = t_to - 1e-12          # inside the window: the next edge starts at t_to
-    t_q = t_from + windows.QUARTER * (t_to - t_from)
-    return ([f"meas tran so{nth}_{k} find v({out}) at={fmt(t_end)}"] if out else []) + \
-        [f"meas tran sq{nth}_{k} integ i({supply or f'vdd{k}'}) from={fmt(t_q)} to={fmt(t_to)}"]
 
 
 def settled(m: dict[str, float], deck: "Deck", k: str, nth: int, out_rail: float | None,
@@ -284,29 +253,6 @@ def settled(m: dict[str, float], deck: "Deck", k: str, nth: int, out_rail: float
 
 
 # ---- combinational arcs -------------------------------------------------------------------------
-def edge_meas(k: str, vin: str, vout: str, rise_in: bool, rise_out: bool, nth: int,
-              vdd: float, t_from: float, t_to: float, supply: str) -> list[str]:
-    """Delay, transition and VPWR energy of input edge nth of point k, an edge that starts at
-    t_from and whose window ends at t_to; `supply` is the instance's VPWR source."""
-    ei, eo = ("rise" if rise_in else "fall"), ("rise" if rise_out else "fall")
-    lo, hi = S.slew_lo_pct / 100 * vdd, S.slew_hi_pct / 100 * vdd
-    a, b = (lo, hi) if rise_out else (hi, lo)
-    mid = fmt(S.delay_pct / 100 * vdd)
-    return [f"meas tran d{nth}_{k} trig v({vin}) val={mid} {ei}=1 td={fmt(t_from)} "
-            f"targ v({vout}) val={mid} {eo}=1 td={fmt(t_from)}",
-            f"meas tran t{nth}_{k} trig v({vout}) val={fmt(a)} {eo}=1 td={fmt(t_from)} "
-            f"targ v({vout}) val={fmt(b)} {eo}=1 td={fmt(t_from)}",
-            f"meas tran e{nth}_{k} integ i({supply}) from={fmt(t_from)} to={fmt(t_to)}"]
-
-
-def settle_time_meas(k: str, nth: int, vout: str, rise_out: bool, vdd: float, t_from: float) -> str:
-    """When the output of edge nth of point k comes within S.settle x VDD of its rail
-    (windows.predict seeds the next load's windows from it)."""
-    eo = "rise" if rise_out else "fall"
-    return (f"meas tran ts{nth}_{k} when v({vout})={fmt(windows.settle_level(vdd, rise_out))} "
-            f"{eo}=1 td={fmt(t_from)}")
-
-
 def internal_energy(e_vpwr: float, load_pf: float, vdd: float) -> float:
     """J: internal energy of an output edge from the energy drawn from VPWR over its window:
     net of C_load x VDD^2 / 2 on every output edge (the kit's convention, stated in the Liberty
@@ -321,247 +267,6 @@ class Table:
     delay: list[list[float]]
     trans: list[list[float]]
     energy: list[list[float]]
-
-
-@dataclass
-class Sweep:
-    """What a comb sweep measured: every value, and per point key its windows {nth: s}."""
-    m: dict[str, float]
-    windows: dict[str, dict[int, float]]
-    where: str
-
-
-def comb_sweep(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, tuple[float, ...]],
-               work: Path) -> tuple[Sweep, dict]:
-    """Every point of every arc condition's tables.
-
-    Each edge of a point is an instance of its own that starts in the DC state before the edge
-    (the input held at its level, as a table point assumes; `_comb_run`), with a window of its
-    own (`windows`). One ngspice run per load and slew (windows.runs), every condition and both
-    edges in it; the loads run from the largest down and each run's windows are predicted from
-    the settling times the larger loads measured (windows.predict); an edge that did not settle
-    (`settled`, or a delay or transition not measured) doubles its window and runs again, at
-    most windows.RETRIES times. Returns the sweep and {(ai, ci, si, li): point key}."""
-    conds = [(ai, ci, arc, cond) for ai, arc in enumerate(arc_list) for ci, cond in enumerate(arc.conds)]
-    keys = {(ai, ci, si, li): f"a{ai}c{ci}s{si}l{li}" for ai, ci, _, _ in conds
-            for si in range(len(S.slews)) for li in range(len(S.loads_1x))}
-    done: dict[tuple[int, int, int, int], list[float]] = {}   # (ai, ci, si, nth) -> ts, as run
-    sweep = Sweep({}, {}, f"{LIB}__{cell} {corner.name} comb")
-    order = list(reversed(range(len(S.loads_1x))))
-    for n, li in enumerate(order):
-        win = {}
-        for si, s in enumerate(S.slews):
-            r = S.ramp(s)
-            for nth in (1, 2):
-                win[si, nth] = windows.first(corner) if n == 0 else max(
-                    windows.window(windows.predict([loads[arc.out][j] for j in order[:n]],
-                                                   done[ai, ci, si, nth], loads[arc.out][li]), r)
-                    for ai, ci, arc, _ in conds)
-        m = _settled_load(cell, corner, conds, loads, li, win, keys, work)
-        sweep.m.update(m)
-        for ai, ci, arc, cond in conds:
-            for si in range(len(S.slews)):
-                k = keys[ai, ci, si, li]
-                sweep.windows[k] = {nth: win[si, nth] for nth in (1, 2)}
-                for nth in (1, 2):
-                    ts = m.get(f"ts{nth}_{k}")
-                    done.setdefault((ai, ci, si, nth), []).append(
-                        windows.settled_time(None if ts is None else ts - T0, win[si, nth]))
-    return sweep, keys
-
-
-def _settled_load(cell: str, corner: Corner, conds: list, loads: dict[str, tuple[float, ...]],
-                  li: int, win: dict[tuple[int, int], float], keys: dict, work: Path
-                  ) -> dict[str, float]:
-    """Every edge at load index li, in the runs windows.runs groups them into, until each has
-    settled (`settled` on the point's two edges, as one instance with both would be checked,
-    and its delay and transition measured). The edges that did not settle run again with their
-    windows doubled, at most windows.RETRIES times; `win` is updated in place."""
-    vdd, m, todo = corner.vdd, {}, dict(win)
-    for attempt in range(windows.RETRIES + 1):
-        for run in windows.runs(todo):
-            d = _comb_run(cell, corner, conds, loads, li, run, win, keys)
-            m.update(run_deck(d, work))
-        failed = set()
-        for ai, ci, arc, cond in conds:
-            for si, nth in todo:
-                k = keys[ai, ci, si, li]
-                try:
-                    settled(m, d, k, nth, vdd if cond.positive == (nth == 1) else 0.0,
-                            [f"e1_{k}", f"e2_{k}"], win[si, nth])
-                    need(m, f"d{nth}_{k}", d.where), need(m, f"t{nth}_{k}", d.where)
-                except MissingMeasurement:
-                    failed.add((si, nth))
-        if not failed:
-            return m
-        print(f"[liberty] {d.where}: edges (slew, edge) {sorted(failed)} not settled, windows "
-              f"doubled", flush=True)
-        for x in failed:
-            win[x] *= 2
-        todo = {x: win[x] for x in failed}
-    raise MissingMeasurement(f"{d.where}: edges (slew, edge) {sorted(failed)} do not settle in "
-                             f"windows doubled {windows.RETRIES} times")
-
-
-def _comb_run(cell: str, corner: Corner, conds: list, loads: dict[str, tuple[float, ...]], li: int,
-              edges_: list[tuple[int, int]], win: dict[tuple[int, int], float], keys: dict) -> Deck:
-    """The deck of one load index: per (arc, condition) and (slew, edge) of `edges_` an
-    instance that starts in the DC state before the edge (the input held at its level since
-    forever, as a table point assumes: a series stack's inner node, which only leakage moves
-    once it is cut off, sits where the held state leaves it, not where the opposite edge left
-    it moments before), the edge at T0 and its window win[slew, edge]."""
-    vdd = corner.vdd
-    d = Deck(cell, corner, f"comb l{li}w{edges_[0][0]}{edges_[0][1]}", chunk=len(conds) * len(edges_))
-    d.tstop = T0 + max(win[e] for e in edges_)
-    for ai, ci, arc, cond in conds:
-        side = {p: ("vhi" if v else "0") for p, v in cond.side}
-        cl = loads[arc.out][li]
-        for si, nth in edges_:
-            k = keys[ai, ci, si, li]
-            rise_in = nth == 1
-            x = f"{k}e{nth}"
-            up = cond.positive == rise_in
-            v0 = 0.0 if rise_in else vdd
-            d.part(x, [f"Vdd{x} vdd{x} 0 {vdd}",
-                       f"Vin{x} in{x} 0 {pwl(edges(v0, [(T0, S.ramp(S.slews[si]))], vdd))}",
-                       instance(cell, x, {arc.pin: f"in{x}", arc.out: f"out{x}", **side}),
-                       f"C{x} out{x} 0 {fmt(cl * 1e-12)}"],
-                   edge_meas(k, f"in{x}", f"out{x}", rise_in, up, nth, vdd, T0, T0 + win[si, nth],
-                             f"vdd{x}")
-                   + settle_meas(k, nth, f"out{x}", T0, T0 + win[si, nth], f"vdd{x}")
-                   + [settle_time_meas(k, nth, f"out{x}", up, vdd, T0)])
-    return d
-
-
-SCREEN = (3, 3)   # (slew, load) index where sensitising vectors are compared
-
-
-def screen_deck(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, tuple[float, ...]]
-                ) -> Deck:
-    """Every arc x sensitising condition at one mid table point (SCREEN), to find the slowest
-    condition of each sense before the full tables are simulated."""
-    w, vdd = corner.window, corner.vdd
-    d = Deck(cell, corner, "screen")
-    si, li = SCREEN
-    r = S.ramp(S.slews[si])
-    for ai, arc in enumerate(arc_list):
-        for ci, cond in enumerate(arc.conds):
-            k = f"x{ai}c{ci}"
-            side = {p: ("vhi" if v else "0") for p, v in cond.side}
-            d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
-                       f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
-                       instance(cell, k, {arc.pin: f"in{k}", arc.out: f"out{k}", **side}),
-                       f"C{k} out{k} 0 {fmt(loads[arc.out][li] * 1e-12)}"],
-                   edge_meas(k, f"in{k}", f"out{k}", True, cond.positive, 1, vdd, T0, T0 + w,
-                             f"vdd{k}")[:1]
-                   + edge_meas(k, f"in{k}", f"out{k}", False, not cond.positive, 2, vdd,
-                               T0 + w, T0 + 2 * w, f"vdd{k}")[:1])
-    d.tstop = T0 + 2 * w
-    return d
-
-
-def slowest(m: dict[str, float], deck: Deck, arc_list: list[Arc]) -> list[Arc]:
-    """The arcs with, per sense, only the condition whose rise + fall delay is largest at the
-    screening point (`deck`: the screen bench that measured them)."""
-    out = []
-    for ai, arc in enumerate(arc_list):
-        keep = []
-        for pos in (True, False):
-            cs = [(ci, c) for ci, c in enumerate(arc.conds) if c.positive == pos]
-            if cs:
-                keep.append(max(cs, key=lambda x: need(m, f"d1_x{ai}c{x[0]}", deck.where)
-                                + need(m, f"d2_x{ai}c{x[0]}", deck.where))[1])
-        out.append(Arc(arc.pin, arc.out, keep, arc.kind))
-    return out
-
-
-def comb_tables(sweep: Sweep, arc: Arc, ai: int, keys: dict, loads: tuple[float, ...],
-                vdd: float) -> dict[str, Table]:
-    """{'rise': Table, 'fall': Table} of the output edge: delay and transition the worst
-    (largest) value over the arc's sensitising conditions at every point; internal energy
-    (`internal_energy`) their mean, the expected energy of an edge with the conditions equally
-    likely (a pointwise worst of two energy curves has a corner where they cross: FA_1's SUM
-    with and without COUT switching crossed at 26 fF). A condition under which several outputs
-    switch gives each its share of the internal energy (Cond.outputs). Every window has
-    settled (comb_sweep checked it)."""
-    m, where = sweep.m, sweep.where
-    out = {}
-    for edge in ("rise", "fall"):
-        tab = Table([], [], [])
-        for si in range(len(S.slews)):
-            rd, rt, re_ = [], [], []
-            for li, cl in enumerate(loads):
-                vals = []
-                for ci, cond in enumerate(arc.conds):
-                    k = keys[ai, ci, si, li]
-                    nth = 1 if (cond.positive == (edge == "rise")) else 2
-                    e = internal_energy(-vdd * need(m, f"e{nth}_{k}", where), cl, vdd)
-                    e /= cond.outputs
-                    vals.append((need(m, f"d{nth}_{k}", where), need(m, f"t{nth}_{k}", where), e))
-                rd.append(max(v[0] for v in vals))
-                rt.append(max(v[1] for v in vals))
-                re_.append(sum(v[2] for v in vals) / len(vals))
-            tab.delay.append(rd)
-            tab.trans.append(rt)
-            tab.energy.append(re_)
-        out[edge] = tab
-    return out
-
-
-# ---- EINV tri-state enable / disable ----------------------------------------------------------
-R_PULL = 10e3      # disable bench: pull resistor from Z to VDD/2 (sets the on current)
-I_FRAC = 0.1       # disable delay: TE 50 % until |I(Z)| falls to this fraction of its on value
-
-
-def tristate_deck(cell: str, corner: Corner, data: str, en: str, out: str,
-                  loads: tuple[float, ...]) -> Deck:
-    """Enable instances (e*): DATA and EN toggle so that enabling drives OUT up, then down,
-    from a held opposite value: EN 1->0 at T0, DATA 1->0, EN 0->1 (Z rises), EN 1->0,
-    DATA 0->1, EN 0->1 (Z falls).
-    Disable instances (z*, one per EN slew): OUT loaded only by R_PULL to VDD/2 through a 0 V
-    sense source (no load C: the driver turning off is a gate event, and with a load C the
-    figure fell with load as the held Z voltage starved the driver's current; the Liberty
-    repeats it along the load index);
-    DATA=0, EN 1->0 at T0 (1->Z), EN 0->1, DATA 0->1, EN 1->0 (0->Z). Delay = EN 50 % until
-    the current out of Z has fallen to I_FRAC of its value at EN 50 %. (Referred to the
-    steady on current instead, the delay went negative at ss with slow EN: the weak series
-    driver is below 10 % of the pull's current before EN reaches 50 %.) Referred to the current
-    at EN 50 %, the figure is positive by construction and grows with the EN slew."""
-    d = Deck(cell, corner, "tristate")
-    w, vdd = corner.window, corner.vdd
-    fast = S.ramp(S.slews[0])
-    d.body.append(f"Vmid vmid 0 {vdd / 2}")
-    for si, s in enumerate(S.slews):
-        r = S.ramp(s)
-        t = [T0 + i * w for i in range(6)]
-        for li, cl in enumerate(loads):
-            k = f"e{si}l{li}"
-            d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
-                       f"Ven{k} en{k} 0 {pwl(edges(vdd, [(t[0], r), (t[2], r), (t[3], r), (t[5], r)], vdd))}",
-                       f"Vd{k} d{k} 0 {pwl(edges(vdd, [(t[1], fast), (t[4], fast)], vdd))}",
-                       instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"out{k}"}),
-                       f"C{k} out{k} 0 {fmt(cl * 1e-12)}"],
-                   edge_meas(k, f"en{k}", f"out{k}", True, True, 1, vdd, t[2], t[3], f"vdd{k}")
-                   + edge_meas(k, f"en{k}", f"out{k}", True, False, 3, vdd, t[5], t[5] + w, f"vdd{k}")
-                   + settle_meas(k, 1, f"out{k}", t[2], t[3])
-                   + settle_meas(k, 3, f"out{k}", t[5], t[5] + w))
-        k = f"z{si}"
-        ctl = []
-        for nth, tdis in enumerate((t[0], t[3])):
-            ctl += [f"meas tran ion{nth}_{k} find i(vz{k}) when v(en{k})={fmt(vdd / 2)} "
-                    f"fall={nth + 1}",
-                    f"let thr{nth}_{k} = {I_FRAC} * ion{nth}_{k}",
-                    f"meas tran z{nth}_{k} trig v(en{k}) val={fmt(vdd / 2)} fall={nth + 1} "
-                    f"targ i(vz{k}) val=$&thr{nth}_{k} {'fall' if nth == 0 else 'rise'}=1 "
-                    f"td={fmt(tdis)}"]
-        d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
-                   f"Ven{k} en{k} 0 {pwl(edges(vdd, [(t[0], r), (t[1], r), (t[3], r)], vdd))}",
-                   f"Vd{k} d{k} 0 {pwl(edges(0, [(t[2], fast)], vdd))}",
-                   instance(cell, k, {data: f"d{k}", en: f"en{k}", out: f"zc{k}"}),
-                   f"Vz{k} zc{k} out{k} 0",
-                   f"R{k} out{k} vmid {fmt(R_PULL)}"], ctl)
-    d.tstop = T0 + 6 * w
-    return d
 
 
 # ---- input capacitance ------------------------------------------------------------------------
@@ -631,64 +336,6 @@ def quiet_states(function: dict[str, str], inputs: list[str], three_state: dict[
                     quiet = False
             if quiet:
                 out.setdefault(p, []).append(side)
-    return out
-
-
-def inpower_deck(cell: str, corner: Corner, states: dict[str, list[dict[str, int]]],
-                 outputs: list[str], loads: dict[str, tuple[float, ...]]) -> Deck:
-    """One instance per (pin, quiet state, input slew): the pin rises at T0 and falls one window
-    later, the other inputs at the state, every output on its smallest load; energy drawn from
-    VPWR over each edge's window, which must settle like the arcs' (settle_meas; the scale of
-    the check includes the charge the pin's own source moves, pin_charge_meas)."""
-    d = Deck(cell, corner, "input power")
-    w, vdd = corner.window, corner.vdd
-    for pi, (p, sts) in enumerate(states.items()):
-        for st_i, st in enumerate(sts):
-            for si, s in enumerate(S.slews):
-                k = f"q{pi}t{st_i}s{si}"
-                r = S.ramp(s)
-                side = {q: ("vhi" if v else "0") for q, v in st.items()}
-                d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
-                           f"Vin{k} in{k} 0 {pwl(edges(0, [(T0, r), (T0 + w, r)], vdd))}",
-                           instance(cell, k, {p: f"in{k}", **side, **{o: f"o{k}_{o}" for o in outputs}}),
-                           *(f"C{k}_{o} o{k}_{o} 0 {fmt(loads[o][0] * 1e-12)}" for o in outputs)],
-                       [f"meas tran e1_{k} integ i(vdd{k}) from={fmt(T0)} to={fmt(T0 + w)}",
-                        f"meas tran e2_{k} integ i(vdd{k}) from={fmt(T0 + w)} to={fmt(T0 + 2 * w)}"]
-                       + pin_charge_meas(k, f"vin{k}", T0, w)
-                       + settle_meas(k, 1, None, T0, T0 + w)
-                       + settle_meas(k, 2, None, T0 + w, T0 + 2 * w))
-    d.tstop = T0 + 2 * w
-    return d
-
-
-def pin_charge_meas(k: str, source: str, t0: float, w: float) -> list[str]:
-    """Charge drawn from the toggled pin's source over each of its two windows: with the
-    VPWR energies it sets the scale of the settling check of an input-pin bench (`settled`),
-    whose VPWR energy alone can be next to nothing (a trim pin's edge moves a few aC through
-    VPWR while its driver charges fF)."""
-    return [f"meas tran qi{nth}_{k} integ i({source}) from={fmt(t0 + (nth - 1) * w)} "
-            f"to={fmt(t0 + nth * w)}" for nth in (1, 2)]
-
-
-def inpower_tables(m: dict[str, float], deck: Deck, states: dict[str, list[dict[str, int]]],
-                   rail: str | None = None) -> dict[str, list[dict]]:
-    """{pin: [{"when": state, "rise": [J per slew], "fall": [...]}]}: the energy drawn from VPWR
-    over the pin's rising and falling edge in each quiet state (nothing to subtract: no output
-    switches). Every window must have settled (`settled`); `rail` names the state's pin whose
-    level the output sits at when the bench reads one (a flop's Q)."""
-    vdd = deck.corner.vdd
-    out: dict[str, list[dict]] = {}
-    for pi, (p, sts) in enumerate(states.items()):
-        for st_i, st in enumerate(sts):
-            row = {"when": st, "rise": [], "fall": []}
-            for si in range(len(S.slews)):
-                k = f"q{pi}t{st_i}s{si}"
-                for nth in (1, 2):
-                    settled(m, deck, k, nth, None if rail is None else st[rail] * vdd,
-                            [f"e1_{k}", f"e2_{k}", f"qi1_{k}", f"qi2_{k}"], deck.corner.window)
-                row["rise"].append(-vdd * need(m, f"e1_{k}", deck.where))
-                row["fall"].append(-vdd * need(m, f"e2_{k}", deck.where))
-            out.setdefault(p, []).append(row)
     return out
 
 

@@ -5,12 +5,13 @@
 Writes <out>/wt333__<corner>.lib for tt_025C_1v80 (kit section tt, 25 C, 1.80 V) and
 ss_100C_1v60 (section ss, 100 C, 1.60 V). Every number comes from ngspice on the
 Magic-extracted netlist with parasitic C (build/wt333/pex/); the benches are in
-`witrack.characterise.liberty.bench` (combinational, tri-state, capacitance, leakage) and
-`witrack.characterise.liberty.seqbench` (flops). Each (cell, corner) is one job whose benches run as
-ngspice decks of a few instances each, in the job's own folder <work>/<corner>/<cell>/ (no two
-jobs share a run folder); the jobs run in a process pool of min(os.cpu_count(),
+`witrack.characterise.liberty`: `arcsweep` (combinational arcs), `trisweep` (three-state arcs),
+`pinsweep` (input-pin energy), `bench` (capacitance, leakage), `seqbench` and `searches` (flops).
+Each (cell, corner) is one job whose benches run as ngspice decks in the job's own folder
+<work>/<corner>/<cell>/ (no two jobs share a run folder), most of them swept decks that read the
+circuit once and run a transient per point (`witrack.characterise.engine.sweep`); the jobs run in a process pool of min(os.cpu_count(),
 $WITRACK_JOBS) workers (make's -jN also caps it). Cell logic comes only from `witrack.cells.logic`, pin directions from the
-hand CDL (`witrack.views.cdl_pins`), cell width from lef/wt333.lef.
+CDL written apart from the layout (`witrack.views.cdl_pins`), cell width from lef/wt333.lef.
 
 Output is deterministic: it has no date line, and every number is printed to 5 significant
 digits, so a rerun on the same inputs gives a byte-identical file.
@@ -34,9 +35,10 @@ from witrack.characterise.engine import floors
 from witrack.characterise.engine.corners import Corner, corner as corner_of, used_for
 from witrack.characterise.engine.pool import executor, jobs_cap, run_jobs
 from witrack.characterise.engine.ports import pex_netlist
-from witrack.characterise.engine.expr import support
+from witrack.characterise.engine.expr import evaluate, support
 from witrack.characterise.engine.settings import LIBERTY as S
-from witrack.characterise.liberty import bench as B, seqbench, windows, writer
+from witrack.characterise.liberty import (arcsweep, bench as B, pinsweep, searches, seqbench, trisweep,
+                                         windows, writer)
 from witrack.views import cdl_pins
 
 LIB = "wt333"
@@ -125,9 +127,10 @@ def characterise(cell: str, corner_name: str, workroot: Path) -> dict:
 
 def measure(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
             loads: dict[str, tuple[float, ...]], work: Path) -> dict:
-    """All benches of a combinational (or tie, or tri-state) cell at one corner. The arcs' tables
-    come from B.comb_sweep, whose windows fit each edge; the other benches run with windows
-    windows.STRETCH x the corner's, the next stretch when an edge has not settled."""
+    """All benches of a combinational (or tie, or tri-state) cell at one corner. The arcs, the
+    three-state arcs and the input-pin energies come from swept decks whose windows fit each
+    edge (`arcsweep`, `trisweep`, `pinsweep`); the capacitance and leakage benches run with
+    windows windows.STRETCH x the corner's, the next stretch when an edge has not settled."""
     res: dict = {}
     comb, arc_list = [], []
     if ins:
@@ -136,17 +139,13 @@ def measure(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: d
         en_pins = {p for e in logic["three_state"].values() for p in support(e)}
         comb = [a for a in arc_list if a.pin not in en_pins]
         if any(len(a.conds) > 1 for a in comb):
-            d = B.screen_deck(cell, corner, comb, loads)
-            comb = B.slowest(B.timed(f"{cell} {corner.name} screening "
-                                     f"{sum(len(a.conds) for a in comb)} conditions",
-                                     B.run_deck, d, work), d, comb)
+            comb = B.timed(f"{cell} {corner.name} screening "
+                           f"{sum(len(a.conds) for a in comb)} conditions",
+                           arcsweep.screen, cell, corner, comb, loads, work)
         sweep, keys = B.timed(f"{cell} {corner.name} arcs ({sum(len(a.conds) for a in comb)} "
                               f"conditions x {len(S.slews)} slews x {len(S.loads_1x)} loads)",
-                              B.comb_sweep, cell, corner, comb, loads, work)
-        res["arcs"] = [{"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
-                        "conds": [dict(c.side) for c in a.conds],
-                        **{e: vars(t) for e, t in B.comb_tables(sweep, a, i, keys, loads[a.out],
-                                                               corner.vdd).items()}}
+                              arcsweep.comb_sweep, cell, corner, comb, loads, work)
+        res["arcs"] = [arc_result(sweep, a, i, keys, loads[a.out], corner.vdd)
                        for i, a in enumerate(comb)]
     for stretch in windows.STRETCH:
         wide = dataclasses.replace(corner, window=corner.window * stretch)
@@ -160,31 +159,31 @@ def measure(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: d
         raise B.MissingMeasurement(f"{cell} {corner.name}: edges do not settle within "
                                    f"{windows.STRETCH[-1]} x the corner window (last: {missed})")
     if ins:   # the enable and disable arcs follow the combinational ones
-        res["arcs"] = res.get("arcs", []) + fixed.pop("arcs")
+        for o, en in logic["three_state"].items():
+            (te,) = support(en)
+            (data,) = [p for p in ins if p != te]
+            inverting = bool(evaluate(logic["function"][o], {data: 0, te: 1}))
+            res["arcs"] = res.get("arcs", []) + B.timed(
+                f"{cell} {corner.name} three-state {te}->{o}", trisweep.arcs, cell, corner, data, te,
+                o, loads[o], inverting, work)
+        quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
+        res["inpower"] = B.timed(f"{cell} {corner.name} input power", pinsweep.inpower, cell, corner,
+                                 quiet, outs, loads, work) if quiet else {}
     res.update(fixed)
     return res
 
 
 def fixed_benches(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
                   loads: dict[str, tuple[float, ...]], arc_list: list[B.Arc], work: Path) -> dict:
-    """Tri-state, capacitance, input-pin and leakage benches (windows corner.window)."""
+    """Capacitance and leakage benches (windows corner.window)."""
     res: dict = {}
-    decks, tri_decks = [], []
+    decks = []
     if ins:
-        for o, en in logic["three_state"].items():
-            (te,) = support(en)
-            (data,) = [p for p in ins if p != te]
-            tri_decks.append((te, o, B.tristate_deck(cell, corner, data, te, o, loads[o])))
-        decks += [d for *_, d in tri_decks]
         state = {p: first_state(arc_list, p, ins) for p in ins}
         # a three-state output's capacitance: measured while it is released
         released = {o: B.released_state(hiz, ins) for o, hiz in logic["three_state"].items()}
         cap_deck = B.cap_deck(cell, corner, ins, state, outs, loads, released)
         decks.append(cap_deck)
-        quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
-        pow_deck = B.inpower_deck(cell, corner, quiet, outs, loads) if quiet else None
-        if pow_deck:
-            decks.append(pow_deck)
     leak_deck, vecs = B.leak_deck(cell, corner, ins)
     decks.append(leak_deck)
     m = {}
@@ -192,11 +191,19 @@ def fixed_benches(cell: str, corner: Corner, ins: list[str], outs: list[str], lo
         m.update(B.timed(f"{cell} {corner.name} deck {i + 1}/{len(decks)} ({d.title}, "
                          f"{len(d.parts)} instances in {len(d.chunks())} runs)", B.run_deck, d, work))
     if ins:
-        res["arcs"] = [a for te, o, d in tri_decks for a in tristate_arcs(m, d, te, o, loads[o])]
         res["caps"] = B.pin_caps(m, cap_deck, ins + list(logic["three_state"]))
-        res["inpower"] = B.inpower_tables(m, pow_deck, quiet) if pow_deck else {}
     res["leakage"] = B.leakages(m, leak_deck, vecs)
     return res
+
+
+def arc_result(sweep: arcsweep.Sweep, a: B.Arc, i: int, keys: dict, loads: tuple[float, ...],
+               vdd: float) -> dict:
+    """One combinational arc of a sweep as the job's result holds it: its tables per output
+    edge, its conditions, and the window of every entry (`arcsweep.windows_of`)."""
+    return {"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
+            "conds": [dict(c.side) for c in a.conds],
+            **{e: vars(t) for e, t in arcsweep.comb_tables(sweep, a, i, keys, loads, vdd).items()},
+            "windows": arcsweep.windows_of(sweep, a, i, keys)}
 
 
 def first_state(arc_list: list[B.Arc], pin: str, ins: list[str]) -> dict[str, int]:
@@ -206,36 +213,6 @@ def first_state(arc_list: list[B.Arc], pin: str, ins: list[str]) -> dict[str, in
         if a.pin == pin:
             return dict(a.conds[0].side)
     return {q: 0 for q in ins if q != pin}
-
-
-def tristate_arcs(m: dict, d: B.Deck, te: str, out: str, loads: tuple[float, ...]) -> list[dict]:
-    """The enable arc (delay, transition, internal energy of the enabling edges, windows
-    settled) and the disable arc (delay only) of a three-state output."""
-    vdd = d.corner.vdd
-    for si in range(len(S.slews)):
-        for li in range(len(loads)):
-            for nth, rail in ((1, vdd), (3, 0.0)):
-                B.settled(m, d, f"e{si}l{li}", nth, rail, [f"e1_e{si}l{li}", f"e3_e{si}l{li}"],
-                          d.corner.window)
-    en = {"rise": B.Table([], [], []), "fall": B.Table([], [], [])}
-    dis = {"rise": [], "fall": []}
-    for si in range(len(S.slews)):
-        for e in en.values():
-            e.delay.append([]), e.trans.append([]), e.energy.append([])
-        dis["rise"].append([]), dis["fall"].append([])
-        for li, cl in enumerate(loads):
-            k = f"e{si}l{li}"
-            for edge, nth in (("rise", 1), ("fall", 3)):
-                t = en[edge]
-                t.delay[-1].append(B.need(m, f"d{nth}_{k}", d.where))
-                t.trans[-1].append(B.need(m, f"t{nth}_{k}", d.where))
-                t.energy[-1].append(B.internal_energy(-vdd * B.need(m, f"e{nth}_{k}", d.where), cl, vdd))
-            dis["fall"][-1].append(B.need(m, f"z0_z{si}", d.where))   # 1 -> Z
-            dis["rise"][-1].append(B.need(m, f"z1_z{si}", d.where))   # 0 -> Z
-    return [{"pin": te, "out": out, "sense": "positive_unate", "type": "three_state_enable",
-             "conds": [], **{e: vars(t) for e, t in en.items()}},
-            {"pin": te, "out": out, "sense": "negative_unate", "type": "three_state_disable",
-             "conds": [], "rise": {"delay": dis["rise"]}, "fall": {"delay": dis["fall"]}}]
 
 
 # ---- driver -------------------------------------------------------------------------------------
@@ -259,11 +236,11 @@ def job_key(cell: str, corner_name: str) -> str:
 
 def conventions(corner: Corner) -> dict:
     """What the benches measured with, for the Liberty header (writer.HEADER, SEQ_NOTE)."""
-    return {"capslew": S.slews[S.cap_slew], "rpull": B.R_PULL / 1e3, "hold": B.LEAK_HOLD * 1e6,
+    return {"capslew": S.slews[S.cap_slew], "rpull": trisweep.R_PULL / 1e3, "hold": B.LEAK_HOLD * 1e6,
             "floor": floors.leak_floor(B.LEAK_OPTIONS, corner.vdd),
-            "gmin": f"{floors.option(B.LEAK_OPTIONS, 'gmin'):g}", "ifrac": B.I_FRAC * 100,
-            "settle": S.settle * 100, "window": corner.window * 1e9, "res": seqbench.RESOLUTION * 1e12,
-            "push": seqbench.PUSH}
+            "gmin": f"{floors.option(B.LEAK_OPTIONS, 'gmin'):g}", "ifrac": trisweep.I_FRAC * 100,
+            "settle": S.settle * 100, "window": corner.window * 1e9, "res": searches.RESOLUTION * 1e12,
+            "push": searches.PUSH}
 
 
 def _job(args):

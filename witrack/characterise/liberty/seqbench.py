@@ -3,140 +3,381 @@ group (FLOP in the cell script), clocked on the rising edge, with or without an 
 clear or preset and with any synchronous next_state (an enable: EDFF_1). The pins' roles come
 from `witrack.characterise.engine.flop`.
 
-Two benches per cell and corner (each run as ngspice decks of a few instances, bench.run_deck):
+Reading a deck costs ngspice about 0.25 CPU-s per flop (../shared/studies/ngspice-parse-once.md),
+so every bench below is a swept deck (`witrack.characterise.engine.sweep`): ONE instance of the
+flop (`searches.flop_body`: every input on its own PWL source, Q on the load Cl, any other output
+on its smallest load), and a control block that sets each point with `alter` and runs a
+transient of its own. A point's figures therefore depend on its own stimulus only, never on the
+run's history or on other instances.
 
-1. timing: two instances per CLK slew x Q load (7 x 7), see `timing_decks` (CLK->Q rise and
-   a clear in one, CLK->Q fall and a preset in the other; an instance without a second edge
-   stops after its first window). A combinational output of the data input (TDC_TAP's DO)
-   gets a combinational sweep (bench.comb_sweep; CLK low, clear/preset inactive). The bench
-   also holds the capacitance instances; the per-state leakage has a bench of its own
-   (`leak_deck`).
-2. constraints: every constraint is a pass/fail search on one time parameter p of one
-   instance, bisected inside one `.control` loop (`alter` of the searched PWL source, one
-   transient per halving; one instance per ngspice run): 3 CLK slews x 3 input slews for setup
-   and hold of every synchronous input (rising and falling, the others and the stored state at
-   a sensitising condition, `Flop.case`), recovery and removal of a clear/preset; 3 slews for
-   the minimum pulse widths (CLK high, CLK low, clear/preset active). Pass criteria: Q crosses
-   50 % before CLK 50 % + 1.1 x the CLK->Q delay measured with p at the full bracket's
-   generous end (setup, hold, recovery, where Q changes) and is still right at the end; where
-   the expected Q is the stored one (an enable turned off), Q keeps it to the end; Q keeps the
-   cleared/preset state (removal); Q ends at the captured / cleared value (pulse widths). A
-   search starts from a bracket its table neighbours predict (`seed`) and halves it down to
-   RESOLUTION (`constraint_searches`).
+1. timing (`timing_sweep`): CLK->Q with Q rising ('r') and falling ('f'), and the clear / preset
+   -> Q arcs ('c', 'p'), per CLK (or clear / preset) slew x Q load. Every point starts from the
+   DC state of its first input levels and stores a state with fast preset edges before its
+   measured edge (`_stimulus`): 'r' a fast CLK pulse stores 0, the synchronous inputs change to
+   capture 1, CLK rises at T_EDGE with the table slew; 'f' the same storing 1 and capturing 0;
+   'c' / 'p' the sequence of 'r' / 'f' with a fast CLK edge, then, once Q has settled, the clear
+   / preset edge with the table slew. Every latch node is set by the preset edges, so the
+   measured edge starts from the same state whatever the DC solution before them. Rows (kind,
+   slew) run their loads ascending with the step predicted from the row's transitions
+   (`sweep.Rows`), the measured edge written with `sweep.ramp` segments; the window ends in the
+   run once Q has settled (`_check`: `bench.settled`'s test) and doubles by `resume` while it
+   has not; points that still fail rerun with fixed doubled windows. A combinational output of
+   the data input (TDC_TAP's DO) gets `arcsweep.comb_sweep` (CLK low, clear/preset inactive).
+2. leakage per static state (`leak_sweep`), set by fast presets and held (bench.LEAK_HOLD).
+3. input-pin energy (`inpower_sweep`): per pin, quiet state and slew, the state set by fast
+   presets, the pin's rising edge at T_A and its falling edge one window later; the charge drawn
+   from VPWR net of the final state's static current (`pinsweep`'s definition and helpers), here
+   the state's held leakage current (2.).
+4. input capacitance (`bench.cap_deck`, a few instances, one run).
+5. constraint searches (`witrack.characterise.liberty.searches`), a few decks per cell.
 """
 from __future__ import annotations
 
 import dataclasses
 import itertools
-import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable
 
+from witrack.characterise.engine import floors, ngspice, sweep
 from witrack.characterise.engine.corners import Corner
-from witrack.characterise.engine.settings import LIBERTY as S
-from witrack.characterise.liberty import bench as B, windows
 from witrack.characterise.engine.expr import evaluate, support, when
 from witrack.characterise.engine.floors import settled_tol
-from witrack.characterise.engine.flop import STATE, Flop, parse
+from witrack.characterise.engine.flop import STATE, Async, Flop, parse
+from witrack.characterise.engine.settings import LIBERTY as S
+from witrack.characterise.liberty import arcsweep, bench as B, pinsweep, windows
+from witrack.characterise.liberty.bench import LIB, OPTIONS
+from witrack.characterise.liberty.searches import (SLEWS3, constraint_searches, flop_body, levels,
+                                                   q_pin)
 
-SLEWS3 = (S.slews[0], S.slews[3], S.slews[6])   # constraint index (ns)
-TMAX_SEARCH = "20p"                             # constraint deck: largest internal step
-TMAX_TIMING = "10p"                             # flop timing deck: cost vs accuracy
-FLOP_CHUNK = 4     # flop instances per timing run (bench.CHUNK): DFFR_1 tt, 16 instances took
-                   # 9.6 / 7.7 / 7.8 / 11.7 s in runs of 1 / 2 / 4 / 8
-PUSH = 1.1                                      # allowed CLK->Q push-out (10 %): the usual
-                                                # definition of a constraint, not a floor
-T_EDGE = 2.4e-9                                 # measured CLK edge starts (presets done)
-
-
-def levels(v0: int, steps: list[tuple[float, float, int]], vdd: float) -> list[tuple[float, float]]:
-    """PWL points of a logic signal starting at v0 that ramps to each (start, ramp, level)
-    where the level changes."""
-    pts, v = [(0.0, v0 * vdd)], v0
-    for t, r, new in steps:
-        if new != v:
-            pts += [(t, v * vdd), (t + r, new * vdd)]
-            v = new
-    if len(pts) == 1:        # a constant: ngspice wants a PWL of two points
-        pts.append((T_EDGE, v0 * vdd))
-    return pts
+T_EDGE = 2.15e-9
+"""s: the measured edge of every timing point starts here (the presets done). Everything
+before the first preset edge sits in its DC state, so the timeline starts 0.25 ns earlier than
+the former timing bench's (T_EDGE 2.4 ns, first preset edge at 0.3 / 0.8 ns) with every edge at
+the same distance from every other."""
+TSTOP = 4
+"""A timing run whose window ends in the run stops at the latest TSTOP x windows.first(corner)
+after its measured edge starts (Q has then not settled; the point reruns with a fixed window)."""
+CAP_TMAX = "10p"
+"""The capacitance bench's largest step (its figure is the charge an input source delivers)."""
+KINDS = {"r": "CLK->Q, Q rises", "f": "CLK->Q, Q falls", "c": "clear->Q", "p": "preset->Q"}
 
 
-def node(pin: str, k: str) -> str:
-    return f"n{pin.lower()}{k}"
+def _tp(outs: list[str]) -> float:
+    """s: the first preset edge. A flop behind a D buffer (TDC_TAP: an extra output DO) gets
+    0.5 ns more before it: at ss a preset 0.5 ns earlier missed the buffered D."""
+    return 0.05e-9 if len(outs) == 1 else 0.55e-9
 
 
-def timing_decks(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
-                 loads: dict[str, tuple[float, ...]]) -> list[B.Deck]:
-    """Two instances per CLK slew x Q load. 'r': a fast CLK pulse stores 0, the synchronous
-    inputs change to capture 1, CLK rises at T_EDGE (CLK->Q rise); a clear, if the flop has
-    one, acts one window later. 'f': the same storing 1 and capturing 0 (CLK->Q fall), then a
-    preset, if any. Only the measured edges use the table slew; the presets use the fastest
-    slew so the run stays short; asynchronous inputs rest at their inactive level. The
-    instances with a second edge and those without run as decks of their own, the latter one
-    window shorter (nothing after the CLK->Q window is read)."""
-    q = _q(outs)
-    two = B.Deck(cell, corner, "flop timing", chunk=FLOP_CHUNK)
-    one = B.Deck(cell, corner, "flop timing q", chunk=FLOP_CHUNK)
-    w, vdd, h = corner.window, corner.vdd, corner.vdd / 2
-    fast = S.ramp(S.slews[0])
-    t1 = T_EDGE
-    # a flop behind a D buffer (TDC_TAP: an extra output DO) captures later: at ss its preset
-    # at 0.3 ns missed the buffered D
-    tp = 0.3e-9 if len(outs) == 1 else 0.8e-9
-    two.tstop, one.tstop = t1 + 2 * w, t1 + w
-    clear = [a for a in fl.asyncs if a.kind == "clear"]
-    preset = [a for a in fl.asyncs if a.kind == "preset"]
-    for si, s in enumerate(S.slews):
-        r = S.ramp(s)
-        for li in range(len(S.slews)):
-            for kind, q0, act in (("r", 0, clear), ("f", 1, preset)):
+def _async(fl: Flop, kind: str) -> Async:
+    """The clear ('c') or preset ('p') whose arc the timing bench measures (the first one)."""
+    name = {"c": "clear", "p": "preset"}[kind]
+    return [a for a in fl.asyncs if a.kind == name][0]
+
+
+def timing_kinds(fl: Flop) -> list[str]:
+    """The timing bench's point kinds of a flop: 'r', 'f', and 'c' / 'p' for a clear / preset."""
+    return ["r", "f"] + [k for k, n in (("c", "clear"), ("p", "preset"))
+                         if any(a.kind == n for a in fl.asyncs)]
+
+
+CAPTURE = {"c": "r", "p": "f"}
+"""The CLK->Q kind whose sequence stores the state a clear ('c') / preset ('p') point changes."""
+
+
+# ---- timing ---------------------------------------------------------------------------------------
+def _stimulus(fl: Flop, outs: list[str], kind: str, r: float, vdd: float, gap: float = 0.0
+              ) -> tuple[dict[str, list[tuple[float, float]]], str, bool, bool, float]:
+    """(PWL points per input, the measured pin, whether its edge rises, whether Q rises, when the
+    measured edge starts) of a timing point of `kind` whose measured edge ramps for r
+    (`sweep.ramp` segments).
+    'r' / 'f': a fast CLK pulse at tp stores the opposite of the coming Q, the synchronous inputs
+    change 0.7 ns after tp to capture the coming Q, CLK rises at T_EDGE with the table's slew.
+    'c' / 'p': the same sequence as 'r' / 'f' with a fast CLK edge at T_EDGE, which captures the
+    state the clear / preset will change; the clear / preset acts `gap` later, once Q has settled
+    (`timing_sweep`). (Q first stored the other state, as the former bench's clear followed its
+    CLK->Q rise: with D high since the DC state instead, DFFR_1's ss clear->Q delay moved by
+    1.3 %.) Only the measured edge has the table slew, the presets the fastest; the other
+    asynchronous inputs rest at their inactive level."""
+    fast, tp = S.ramp(S.slews[0]), _tp(outs)
+    qk = CAPTURE.get(kind, kind)
+    q0 = 0 if qk == "r" else 1
+    first, then = fl.capture(q0), fl.capture(1 - q0)
+    pulse = levels(0, [(tp, fast, 1), (tp + 0.5e-9, fast, 0)], vdd)
+    src = {fl.clk: pulse + sweep.ramp(T_EDGE, r if kind == qk else fast, 0.0, vdd)}
+    for p in fl.sync:
+        src[p] = levels(first.get(p, 0), [(tp + 0.7e-9, fast, then.get(p, 0))], vdd)
+    for a in fl.asyncs:
+        src[a.pin] = levels(1 - a.active, [], vdd)
+    if kind == qk:
+        return src, fl.clk, True, kind == "r", T_EDGE
+    act = _async(fl, kind)
+    t0, v0 = T_EDGE + gap, (1 - act.active) * vdd
+    src[act.pin] = [(0.0, v0)] + sweep.ramp(t0, r, v0, act.active * vdd)
+    return src, act.pin, act.active == 1, act.kind == "preset", t0
+
+
+def _detector(vdd: float) -> list[str]:
+    """Two copies of Q that a run's stop condition watches (`sweep.Point.settle`): `sr` held at
+    0 and `sf` held at VDD while the gate source Vg is low, Q itself once Vg is high (each point
+    raises it when its measured edge starts). Q's own preset edges therefore cannot end a run;
+    the copies draw no current from Q."""
+    return ["Vg gate 0 PWL(0 0 1 0)", "Bsr sr 0 V = v(out) * v(gate)",
+            f"Bsf sf 0 V = {sweep.fmt(vdd)} - ({sweep.fmt(vdd)} - v(out)) * v(gate)"]
+
+
+def _edge_lines(k: str, pin: str, rise_in: bool, up: bool, vdd: float, t0: float) -> list[str]:
+    """Delay (the measured input's 50 % to Q's 50 %), transition (20-80 %), the energy drawn
+    from Vdd from t0 over the window, and the figures of the settle test (Q just inside the
+    window's end, the energy of its last quarter) of point k, whose measured edge starts at t0."""
+    ei, eo = ("rise" if rise_in else "fall"), ("rise" if up else "fall")
+    lo, hi = S.slew_lo_pct / 100 * vdd, S.slew_hi_pct / 100 * vdd
+    a, b = (lo, hi) if up else (hi, lo)
+    mid, t = sweep.fmt(S.delay_pct / 100 * vdd), sweep.fmt(t0)
+    return [f"meas tran d_{k} trig v(in_{pin.lower()}) val={mid} {ei}=1 td={t} "
+            f"targ v(out) val={mid} {eo}=1 td={t}",
+            f"meas tran t_{k} trig v(out) val={sweep.fmt(a)} {eo}=1 td={t} "
+            f"targ v(out) val={sweep.fmt(b)} {eo}=1 td={t}",
+            f"meas tran e_{k} integ i(vdd) from={t} to=$&tw",
+            "let tso = tw - 1e-12", f"let tq = {t} + {windows.QUARTER} * (tw - {t})",
+            f"meas tran so1_{k} find v(out) at=$&tso",
+            f"meas tran sq1_{k} integ i(vdd) from=$&tq to=$&tw"]
+
+
+def _check(k: str, up: bool, vdd: float, t0: float) -> list[str]:
+    """`notok` for point k: the settle test of `bench.settled` (Q within S.settle x VDD of its
+    rail at the window's end, the last quarter's charge from Vdd within S.settle of the point's
+    plus the simulator's current tolerance over the quarter), with the point's charge taken as
+    this point's alone (`timing_check`'s scale adds the partner arc's: the test in the run is
+    no looser)."""
+    return sweep.settle_check(f"so1_{k}", f"sq1_{k}", f"e_{k}", vdd if up else 0.0, vdd, S.settle,
+                              floors.energy_floor(OPTIONS, 1.0, 1.0), t0)
+
+
+def _timing_point(fl: Flop, outs: list[str], kind: str, si: int, li: int,
+                  loads: dict[str, tuple[float, ...]], corner: Corner, step: list[str],
+                  window: float | None = None, after: list[str] = (), gap: float = 0.0
+                  ) -> sweep.Point:
+    """Point `kind` s<si> l<li>: the load, every input's waveform (`_stimulus`; `gap` for a
+    clear / preset point), the detector's gate, then `step`; a window that ends in the run once
+    Q has settled, or a fixed one."""
+    vdd = corner.vdd
+    r = S.ramp(S.slews[si])
+    src, pin, rise_in, up, t0 = _stimulus(fl, outs, kind, r, vdd, gap)
+    k = f"{kind}s{si}l{li}"
+    setup = [f"alter cl = {sweep.fmt(loads[q_pin(outs)][li] * 1e-12)}",
+             *(sweep.alter_pwl(f"vp_{p.lower()}", pts) for p, pts in src.items()),
+             sweep.alter_pwl("vg", [(0.0, 0.0), (t0 - 1e-12, 0.0), (t0, 1.0)])]
+    return sweep.Point(key=k, setup=setup, step=list(step), t0=t0,
+                       meas=_edge_lines(k, pin, rise_in, up, vdd, t0), window=window,
+                       settle=None if window else ("sr" if up else "sf",
+                                                   windows.settle_level(vdd, up), up, r),
+                       tstop=t0 + (window * 2 ** sweep.RETRIES if window
+                                   else TSTOP * windows.first(corner)),
+                       check=_check(k, up, vdd, t0), after=list(after))
+
+
+def _timing_deck(cell: str, corner: Corner, ins: list[str], outs: list[str],
+                 loads: dict[str, tuple[float, ...]], declare: list[str],
+                 pts: list[sweep.Point], title: str) -> str:
+    head = sweep.header(cell, LIB, corner, title, OPTIONS)
+    body = flop_body(cell, corner, ins, outs, loads) + _detector(corner.vdd)
+    return sweep.deck(head, body, declare, pts, windows.MARGIN, windows.QUARTER)
+
+
+@dataclass
+class Timing:
+    """What the timing bench measured: every value, each point's window (s from its measured
+    edge's start) and, for a clear / preset point, its gap (s from the capturing CLK edge to the
+    clear / preset edge); the cell, corner and bench for messages, and the runs and transients
+    it took."""
+    m: dict[str, float]
+    windows: dict[str, float]
+    gaps: dict[str, float]
+    where: str
+    runs: int = 0
+    points: int = field(default=0)
+
+
+def _partner(fl: Flop, k: str) -> list[str]:
+    """The point whose energy joins point k's in the scale of its settle test: the clear (preset)
+    point of the same slew and load for Q rising (falling), and back: the two edges the clear
+    (preset) instance of the former timing bench held."""
+    other = {"r": "c", "c": "r", "f": "p", "p": "f"}[k[0]]
+    return [other + k[1:]] if other in timing_kinds(fl) else []
+
+
+def timing_check(res: Timing, fl: Flop, ctx: B.Deck, todo: list[str]) -> list[str]:
+    """The points of `todo` that fail the settle test (`bench.settled`, scale: the point's and
+    its partner's energies, `_partner`) or lack a delay or transition."""
+    vdd = ctx.corner.vdd
+    failed = []
+    for k in todo:
+        try:
+            if k not in res.windows:
+                raise B.MissingMeasurement(f"{ctx.where}: {k}: no window")
+            up = k[0] in ("r", "p")
+            B.settled(res.m, ctx, k, 1, vdd if up else 0.0,
+                      [f"e_{x}" for x in (k, *_partner(fl, k))], res.windows[k])
+            B.need(res.m, f"d_{k}", ctx.where), B.need(res.m, f"t_{k}", ctx.where)
+        except B.MissingMeasurement:
+            failed.append(k)
+    return failed
+
+
+def _retry_tmax(m: dict[str, float], k: str) -> float:
+    """s: the fixed step of a rerun point: its measured transition / K when it has one, else the
+    step a transition of TR_FIRST would get."""
+    tr = m.get(f"t_{k}", sweep.TR_FIRST)
+    return min(sweep.TMAX_CAP, max(sweep.TMAX_MIN, tr / sweep.K))
+
+
+def _split(k: str) -> tuple[str, int, int]:
+    """(kind, slew index, load index) of point key k (`<kind>s<si>l<li>`)."""
+    si, li = k[2:].split("l")
+    return k[0], int(si), int(li)
+
+
+def timing_sweep(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
+                 loads: dict[str, tuple[float, ...]], work: Path) -> Timing:
+    """Every timing point of the flop (module docstring, 1.): the CLK->Q points in one deck, the
+    clear / preset points in a second, each with its gap the window its capturing CLK->Q point
+    ('r' for a clear, 'f' for a preset) took at the fastest slew and the same load (the
+    sequence before a clear / preset edge is that point's: Q has settled when the clear /
+    preset acts; a window the timing bench does not have: corner.window); then the points that
+    have not settled (`timing_check`) rerun with fixed windows twice as long, at most
+    windows.RETRIES times, each time in a deck of their own."""
+    q = q_pin(outs)
+    ns, nl = len(S.slews), len(loads[q])
+    res = Timing({}, {}, {}, f"{LIB}__{cell} {corner.name} flop timing")
+    ctx = B.Deck(cell, corner, "flop timing")
+    kinds = timing_kinds(fl)
+    todo: list[str] = []
+    for group, stem in ((kinds[:2], "flop_timing"), (kinds[2:], "flop_timing_async")):
+        if not group:
+            continue
+        declare, pts = [], []
+        for kind in group:
+            declare += sweep.Rows.declare(kind)
+            for si in range(ns):
+                for li in range(nl):
+                    k = f"{kind}s{si}l{li}"
+                    if kind in CAPTURE:
+                        res.gaps[k] = res.windows.get(f"{CAPTURE[kind]}s0l{li}", corner.window)
+                    pts.append(_timing_point(fl, outs, kind, si, li, loads, corner,
+                                             sweep.Rows.before(kind, li, loads[q]),
+                                             after=sweep.Rows.after(kind, li, f"t_{k}"),
+                                             gap=res.gaps.get(k, 0.0)))
+        m = ngspice.simulate(_timing_deck(cell, corner, ins, outs, loads, declare, pts,
+                                          stem.replace("_", " ")), work / f"{cell}_{stem}")
+        res.m.update(m)
+        res.windows.update({p.key: m[f"tw_{p.key}"] - p.t0 for p in pts if f"tw_{p.key}" in m})
+        res.runs += 1
+        res.points += len(pts)
+        todo += [p.key for p in pts]
+    for attempt in range(windows.RETRIES + 1):
+        failed = timing_check(res, fl, ctx, todo)
+        if not failed:
+            return res
+        if attempt == windows.RETRIES:
+            break
+        print(f"[liberty] {ctx.where}: {len(failed)} points not settled, windows doubled", flush=True)
+        retry = []
+        for k in failed:
+            kind, si, li = _split(k)
+            w = 2 * res.windows.get(k, TSTOP * windows.first(corner) / 2)
+            retry.append(_timing_point(fl, outs, kind, si, li, loads, corner,
+                                       [f"let tmx = {sweep.fmt(_retry_tmax(res.m, k))}"], window=w,
+                                       gap=res.gaps.get(k, 0.0)))
+        m = ngspice.simulate(_timing_deck(cell, corner, ins, outs, loads, [], retry,
+                                          f"flop timing retry {attempt + 1}"),
+                             work / f"{cell}_flop_timing_retry{attempt + 1}")
+        res.m.update(m)
+        res.windows.update({p.key: m[f"tw_{p.key}"] - p.t0 for p in retry if f"tw_{p.key}" in m})
+        res.runs += 1
+        res.points += len(retry)
+        todo = failed
+    raise B.MissingMeasurement(f"{ctx.where}: points {failed} do not settle in windows doubled "
+                               f"{windows.RETRIES} times")
+
+
+def timing_arcs(res: Timing, fl: Flop, q: str, loads: dict[str, tuple[float, ...]], vdd: float
+                ) -> list[dict]:
+    """CLK->Q and clear/preset->Q arcs of the timing bench (every point settled: timing_sweep
+    checked it), each with "windows": {output edge: [7 x 7 windows in s from the measured edge's
+    start]} (one table per output edge, the shape of `arcsweep.windows_of`); a clear / preset
+    arc also with "gaps": [s per load] (`timing_sweep`; the same for every slew)."""
+    ns, nl = len(S.slews), len(loads[q])
+
+    def tab(kind: str) -> dict:
+        t = B.Table([], [], [])
+        for si in range(ns):
+            t.delay.append([]), t.trans.append([]), t.energy.append([])
+            for li, cl in enumerate(loads[q]):
                 k = f"{kind}s{si}l{li}"
-                src = {fl.clk: levels(0, [(tp, fast, 1), (tp + 0.5e-9, fast, 0), (t1, r, 1)], vdd)}
-                first, then = fl.capture(q0), fl.capture(1 - q0)
-                for p in fl.sync:
-                    src[p] = levels(first.get(p, 0), [(tp + 0.7e-9, fast, then.get(p, 0))], vdd)
-                for a in fl.asyncs:
-                    src[a.pin] = levels(1 - a.active, [(t1 + w, r, a.active)] if a in act[:1] else [], vdd)
-                conn = {p: node(p, k) for p in src}
-                conn.update({o: f"o{k}_{o}" for o in outs})
-                p = f"s{si}l{li}"
-                meas = _edge("qr" if kind == "r" else "qf", p, f"v({node(fl.clk, k)}) val={h} rise=2",
-                             f"o{k}_{q}", "rise" if kind == "r" else "fall", vdd, t1, t1 + w, f"vdd{k}")
-                meas += B.settle_meas(k, 1, f"o{k}_{q}", t1, t1 + w)
-                if act[:1]:
-                    meas += B.settle_meas(k, 2, f"o{k}_{q}", t1 + w, t1 + 2 * w)
-                for a in act[:1]:
-                    e = "fall" if a.active == 0 else "rise"
-                    meas += _edge("cl" if a.kind == "clear" else "pr", p,
-                                  f"v({node(a.pin, k)}) val={h} {e}=1", f"o{k}_{q}",
-                                  "fall" if a.kind == "clear" else "rise", vdd, t1 + w, t1 + 2 * w,
-                                  f"vdd{k}")
-                # only Q carries the table load: a heavy load on TDC_TAP's DO (the flop's own
-                # D) made the fast preset capture miss (its DO arc has its own bench)
-                (two if act else one).part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
-                           *(f"V{conn[p]} {conn[p]} 0 {B.pwl(pts)}" for p, pts in src.items()),
-                           B.instance(cell, k, conn),
-                           *(f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][li if o == q else 0] * 1e-12)}"
-                             for o in outs)], meas)
-    return [d for d in (two, one) if d.parts]
+                t.delay[-1].append(B.need(res.m, f"d_{k}", res.where))
+                t.trans[-1].append(B.need(res.m, f"t_{k}", res.where))
+                t.energy[-1].append(B.internal_energy(-vdd * B.need(res.m, f"e_{k}", res.where),
+                                                      cl, vdd))
+        return vars(t)
+
+    def win(kind: str) -> list:
+        return [[[res.windows[f"{kind}s{si}l{li}"] for li in range(nl)] for si in range(ns)]]
+
+    arcs = [{"pin": fl.clk, "out": q, "sense": "non_unate", "type": "rising_edge", "conds": [],
+             "rise": tab("r"), "fall": tab("f"), "windows": {"rise": win("r"), "fall": win("f")}}]
+    for kind in timing_kinds(fl)[2:]:
+        a = _async(fl, kind)
+        edge = "fall" if a.kind == "clear" else "rise"
+        # a clear's falling input (active low) makes Q fall: positive unate
+        pos = (a.active == 0) == (a.kind == "clear")
+        arcs.append({"pin": a.pin, "out": q, "sense": "positive_unate" if pos else "negative_unate",
+                     "type": a.kind, "conds": [], edge: tab(kind), "windows": {edge: win(kind)},
+                     "gaps": [res.gaps[f"{kind}s0l{li}"] for li in range(nl)]})
+    return arcs
 
 
+def timing_reference(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
+                     loads: dict[str, tuple[float, ...]], kind: str, si: int, li: int,
+                     window: float, tmax: float, work: Path, gap: float | None = None
+                     ) -> dict[str, float]:
+    """One timing point run as a converged-step reference: kind 'r' (CLK->Q, Q rises), 'f' (Q
+    falls), 'c' (clear->Q, with `gap`: the clear / preset arc's "gaps"[li] in the job's result)
+    or 'p' (preset->Q, likewise), the same stimulus as `timing_sweep`, a fixed window `window`
+    (s from the measured edge's start) and a fixed largest step `tmax`. Returns {"delay": s,
+    "trans": s, "energy": J}, the energy internal as the table's (bench.internal_energy)."""
+    if kind not in timing_kinds(fl):
+        raise ValueError(f"{cell}: timing kind {kind!r} not among {timing_kinds(fl)}")
+    if kind in CAPTURE and gap is None:
+        raise ValueError(f"{cell}: a {KINDS[kind]} point needs its gap (the arc's \"gaps\")")
+    q = q_pin(outs)
+    k = f"{kind}s{si}l{li}"
+    (pt,) = sweep.converged([_timing_point(fl, outs, kind, si, li, loads, corner, [], window=window,
+                                           gap=gap or 0.0)], {k: window}, tmax)
+    tag = f"{k}_w{round(window * 1e12)}_t{round(tmax * 1e15)}"
+    m = ngspice.simulate(_timing_deck(cell, corner, ins, outs, loads, [], [pt],
+                                      f"flop timing reference {tag}"),
+                         work / f"{cell}_flop_timeref_{tag}")
+    where = f"{LIB}__{cell} {corner.name} flop timing reference {tag}"
+    vdd = corner.vdd
+    return {"delay": B.need(m, f"d_{k}", where), "trans": B.need(m, f"t_{k}", where),
+            "energy": B.internal_energy(-vdd * B.need(m, f"e_{k}", where), loads[q][li], vdd)}
+
+
+# ---- input-pin energy -----------------------------------------------------------------------------
 def quiet_states(fl: Flop, ins: list[str], logic: dict, q: str) -> dict[str, list[dict[str, int]]]:
     """{pin: [states of the other inputs and Q]} in which both edges of the pin switch no
     output: CLK where the clocked next state equals Q (or a clear/preset holds Q); a
     synchronous input with CLK held (unless a combinational output follows it: TDC_TAP's DO
     makes D switch an output in every state); a clear/preset while Q already holds its forced
     value. Only states that can hold (leak_states) count."""
-    held = leak_states(fl, q)
+    held_ = leak_states(fl, q)
     comb = {o: e for o, e in logic["function"].items() if o != q}
     out: dict[str, list[dict[str, int]]] = {}
     for p in ins:
         if any(p in support(e) for e in comb.values()):
             continue
         seen = []
-        for st in held:
+        for st in held_:
             side = {x: v for x, v in st.items() if x != p}
             if side in seen:
                 continue
@@ -149,59 +390,168 @@ def quiet_states(fl: Flop, ins: list[str], logic: dict, q: str) -> dict[str, lis
             else:
                 ok = True
             # the toggled pin's own two levels must both be states that hold
-            if ok and all({**side, p: v} in held for v in (0, 1)):
+            if ok and all({**side, p: v} in held_ for v in (0, 1)):
                 seen.append(side)
         if seen:
             out[p] = seen
     return out
 
 
-def inpower_deck(cell: str, corner: Corner, outs: list[str], fl: Flop,
-                 states: dict[str, list[dict[str, int]]], loads: dict[str, tuple[float, ...]]
-                 ) -> B.Deck:
-    """One instance per (pin, quiet state, slew): the state set by fast presets (a CLK pulse
-    capturing Q; CLK to its level with the capturing inputs still on, so a CLK held high has
-    captured Q again; 0.4 ns later every other input to its level, the toggled pin low), then
-    the pin rises at T_EDGE + 1 ns and falls one window later; energy drawn from VPWR over
-    each window. Q must sit on its rail and every node settle at the end of both windows
-    (bench.settled)."""
-    q = _q(outs)
-    vdd, w = corner.vdd, corner.window
-    d = B.Deck(cell, corner, "flop input power", chunk=FLOP_CHUNK)
-    tl = (B.T0 + 1e-9, B.T0 + 1.5e-9, B.T0 + 2e-9)
-    t_in, t_a = tl[2] + 0.4e-9, T_EDGE + 1e-9
+TL = (0.1e-9, 0.6e-9, 1.1e-9)
+"""s: the input-pin and leakage presets: CLK up, CLK down, CLK to its level."""
+T_IN = TL[2] + 0.4e-9
+"""s: the input-pin presets set every other input to its level."""
+T_A = T_IN + 0.8e-9
+"""s: an input pin's rising edge starts here; its falling edge one window later."""
+PIN_WINDOW = pinsweep.FIRST
+"""The first window of each of an input pin's two edges, in corner windows (`_pin_window`); a
+pair whose windows have not settled runs again with both doubled, at most windows.RETRIES
+times."""
+
+
+def _pin_window(corner: Corner, r: float) -> float:
+    """s: an input-pin edge's first window: PIN_WINDOW x the corner's (pinsweep.FIRST's, the
+    combinational cells' first window), or the pin's ramp x windows.MARGIN / QUARTER if longer."""
+    return max(PIN_WINDOW * corner.window, r * windows.MARGIN / windows.QUARTER)
+
+
+def _pin_tmax(si: int) -> float:
+    """s: an input-pin point's largest step: the combinational cells' rule (pinsweep: the slew or
+    pinsweep.TR_QUIET, whichever is longer, / sweep.K, within the sweep's bounds)."""
+    tr = max(S.slews[si] * 1e-9, pinsweep.TR_QUIET)
+    return min(sweep.TMAX_CAP, max(sweep.TMAX_MIN, tr / sweep.K))
+
+
+def _pin_src(fl: Flop, p: str, st: dict[str, int], q: str, r: float, w: float, vdd: float
+             ) -> dict[str, list[tuple[float, float]]]:
+    """PWL points of every input of an input-pin point: the state set by fast presets (a CLK
+    pulse capturing Q; CLK to its level with the capturing inputs still on, so a CLK held high
+    has captured Q again; 0.4 ns later every other input to its level, the toggled pin low),
+    then the pin rises at T_A and falls one window w later, both with the slew's ramp
+    (`sweep.ramp` segments): the former bench's stimulus. (Each edge from presets of its own
+    instead, CLK's fall followed a CLK raised before the other inputs took their levels:
+    DFFR_1's and TDC_TAP's with D high, Q low and the clear active drew 8-9 % more.)"""
     fast = S.ramp(S.slews[0])
-    for pi, (p, sts) in enumerate(states.items()):
-        for st_i, st in enumerate(sts):
-            full = {**st, p: 0}
-            for si, s in enumerate(S.slews):
-                k = f"q{pi}t{st_i}s{si}"
-                r = S.ramp(s)
-                cap = fl.capture(st[q])
-                lvl = {fl.clk: 0, **full}
-                src = {fl.clk: levels(0, [(tl[0], fast, 1), (tl[1], fast, 0), (tl[2], fast, lvl[fl.clk])], vdd)}
-                for x in fl.sync:
-                    src[x] = levels(cap.get(x, 0), [(t_in, fast, lvl[x])], vdd)
-                for a in fl.asyncs:
-                    src[a.pin] = levels(1 - a.active, [(t_in, fast, lvl[a.pin])], vdd)
-                if len(src[p]) == 2 and src[p][-1][0] == T_EDGE:   # levels' constant
-                    src[p] = src[p][:1]
-                src[p] = src[p] + [(t_a, 0.0), (t_a + r, vdd), (t_a + w, vdd), (t_a + w + r, 0.0)]
-                conn = {x: node(x, k) for x in src}
-                conn.update({o: f"o{k}_{o}" for o in outs})
-                d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
-                           *(f"V{conn[x]} {conn[x]} 0 {B.pwl(pts)}" for x, pts in src.items()),
-                           B.instance(cell, k, conn),
-                           *(f"C{k}_{o} o{k}_{o} 0 {B.fmt(loads[o][0] * 1e-12)}" for o in outs)],
-                       [f"meas tran e1_{k} integ i(vdd{k}) from={B.fmt(t_a)} to={B.fmt(t_a + w)}",
-                        f"meas tran e2_{k} integ i(vdd{k}) from={B.fmt(t_a + w)} to={B.fmt(t_a + 2 * w)}"]
-                       + B.pin_charge_meas(k, f"v{conn[p]}", t_a, w)
-                       + B.settle_meas(k, 1, f"o{k}_{q}", t_a, t_a + w)
-                       + B.settle_meas(k, 2, f"o{k}_{q}", t_a + w, t_a + 2 * w))
-    d.tstop = t_a + 2 * w
-    return d
+    lvl = {fl.clk: 0, **st, p: 0}
+    cap = fl.capture(st[q])
+    src = {fl.clk: levels(0, [(TL[0], fast, 1), (TL[1], fast, 0), (TL[2], fast, lvl[fl.clk])], vdd)}
+    for x in fl.sync:
+        src[x] = levels(cap.get(x, 0), [(T_IN, fast, lvl[x])], vdd)
+    for a in fl.asyncs:
+        src[a.pin] = levels(1 - a.active, [(T_IN, fast, lvl[a.pin])], vdd)
+    src[p] = ([x for x in src[p] if x[0] < T_A] + sweep.ramp(T_A, r, 0.0, vdd)
+              + sweep.ramp(T_A + w, r, vdd, 0.0))
+    return src
 
 
+def _pin_meas(k: str, pin: str, t0: float, w: float, idc: float) -> list[str]:
+    """Measurements of edge k of an input-pin point over its window [t0, t0 + w]: pinsweep's
+    (`static_meas`, which reads the vectors t0 and tw), Q at the window's end, the window's end
+    as `tw_<k>` and the final state's static current `idc` as `idc_<k>` (pinsweep.net_charge
+    reads both)."""
+    return [f"let t0 = {sweep.fmt(t0)}", f"let tw = {sweep.fmt(t0 + w)}",
+            *pinsweep.static_meas(k, "vdd", f"vp_{pin.lower()}"),
+            "let tso = tw - 1e-12", f"meas tran so_{k} find v(out) at=$&tso", f"echo tw_{k} = $&tw",
+            f"echo idc_{k} = {idc:.7g}"]
+
+
+def _pin_settled(m: dict[str, float], edges: list[tuple[str, float]], rail: float, where: str,
+                 vdd: float) -> bool:
+    """Whether both edges ((key, start)) of a pin's pair settled: pinsweep.settled_pair's test
+    (each edge's last quarter, net of the static current, at most S.settle of the pair's net
+    charges and pin charges, plus the current tolerance over the quarter), each edge with its own
+    start; and Q within S.settle x VDD of its rail at the end of both windows."""
+    try:
+        nets = [(k, t0, pinsweep.net_charge(m, k, t0, where)) for k, t0 in edges]
+        scale = sum(abs(e) + abs(q) for _, _, (e, _, q) in nets)
+        for k, t0, (_, q4, _) in nets:
+            w = B.need(m, f"tw_{k}", where) - t0
+            if abs(q4) > S.settle * scale + floors.energy_floor(OPTIONS, vdd, w / 4) / vdd:
+                return False
+            if abs(B.need(m, f"so_{k}", where) - rail) > S.settle * vdd:
+                return False
+    except B.MissingMeasurement:
+        return False
+    return True
+
+
+def inpower_sweep(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
+                  states: dict[str, list[dict[str, int]]], loads: dict[str, tuple[float, ...]],
+                  leak: tuple[dict[str, float], list[dict[str, int]]], work: Path
+                  ) -> dict[str, list[dict]]:
+    """{pin: [{"when": state, "rise": [J per slew], "fall": [...], "windows": {edge: [s per
+    slew]}}]}: per pin, quiet state and slew, a point (`_pin_src`) whose rising and falling
+    edges each draw from VPWR over their window, less the final state's static current times
+    the window: pinsweep's definition, measured and taken off with its `static_meas` and
+    `net_charge`. A flop's static current cannot come from a DC operating point, as pinsweep's
+    does (with CLK at either level one latch holds whatever the solution lands on), so it is the
+    final state's held leakage current, `leak` ((measurements, states) of `leak_sweep`, run
+    with bench.LEAK_OPTIONS' gmin of 1e-15 S against this deck's 1e-12 S: the gmin currents,
+    picoamperes, are not taken off). Both windows must have settled and Q sit on its rail at
+    their ends (`_pin_settled`); the pairs that have not run again with their windows doubled,
+    at most windows.RETRIES times. One deck (and one per retry); outputs on their smallest load;
+    each window is the one the edge ended with (s from the edge's start)."""
+    q = q_pin(outs)
+    vdd = corner.vdd
+    ml, held_states = leak
+    where = f"{LIB}__{cell} {corner.name} flop input power"
+    head = sweep.header(cell, LIB, corner, "flop input power", OPTIONS)
+    body = flop_body(cell, corner, ins, outs, loads)
+    pairs = {(pi, ti, si): (p, st) for pi, (p, sts) in enumerate(states.items())
+             for ti, st in enumerate(sts) for si in range(len(S.slews))}
+    win = {x: _pin_window(corner, S.ramp(S.slews[x[2]])) for x in pairs}
+
+    def idc(p: str, st: dict[str, int], nth: int) -> float:
+        """A: the held current (VPWR's, as `meas avg i(vdd)` reads it) of the state edge nth
+        ends in."""
+        final = {**st, p: 1 if nth == 1 else 0}
+        (i,) = [i for i, x in enumerate(held_states) if x == final]
+        return B.need(ml, f"l_v{i}", where)
+
+    m: dict[str, float] = {}
+    todo = sorted(pairs)
+    for attempt in range(windows.RETRIES + 1):
+        pts = []
+        for pi, ti, si in todo:
+            p, st = pairs[pi, ti, si]
+            r, w = S.ramp(S.slews[si]), win[pi, ti, si]
+            src = _pin_src(fl, p, st, q, r, w, vdd)
+            pts.append(sweep.Point(
+                key=f"q{pi}t{ti}s{si}",
+                setup=[sweep.alter_pwl(f"vp_{x.lower()}", v) for x, v in src.items()],
+                step=[f"let tmx = {sweep.fmt(_pin_tmax(si))}"], t0=T_A,
+                meas=[x for nth in (1, 2) for x in _pin_meas(pinsweep.key(nth, pi, ti, si), p,
+                                                             T_A + (nth - 1) * w, w,
+                                                             idc(p, st, nth))],
+                window=2 * w, tstop=T_A + 2 * w))
+        stem = "flop_input_power" + (f"_retry{attempt}" if attempt else "")
+        m.update(ngspice.simulate(sweep.deck(head, body, ["let t0 = 0"], pts, windows.MARGIN,
+                                             windows.QUARTER), work / f"{cell}_{stem}"))
+        todo = [x for x in todo
+                if not _pin_settled(m, [(pinsweep.key(nth, *x), T_A + (nth - 1) * win[x])
+                                        for nth in (1, 2)], pairs[x][1][q] * vdd, where, vdd)]
+        if not todo:
+            break
+        if attempt == windows.RETRIES:
+            raise B.MissingMeasurement(f"{where}: (pin, state, slew) {todo} do not settle in windows "
+                                       f"doubled {windows.RETRIES} times")
+        print(f"[liberty] {where}: {len(todo)} pin edges not settled, windows doubled", flush=True)
+        for x in todo:
+            win[x] *= 2
+    out: dict[str, list[dict]] = {}
+    for (pi, ti, si), (p, st) in pairs.items():
+        if si == 0:
+            out.setdefault(p, []).append({"when": st, "rise": [], "fall": [],
+                                          "windows": {"rise": [], "fall": []}})
+        row = out[p][ti]
+        for nth, edge in ((1, "rise"), (2, "fall")):
+            k, t0 = pinsweep.key(nth, pi, ti, si), T_A + (nth - 1) * win[pi, ti, si]
+            row[edge].append(-vdd * pinsweep.net_charge(m, k, t0, where)[0])
+            row["windows"][edge].append(win[pi, ti, si])
+    return out
+
+
+# ---- leakage --------------------------------------------------------------------------------------
 def leak_states(fl: Flop, q: str) -> list[dict[str, int]]:
     """Every static state (synchronous inputs, CLK, asynchronous inputs, stored Q) that can
     hold: an active clear or preset decides Q."""
@@ -216,33 +566,38 @@ def leak_states(fl: Flop, q: str) -> list[dict[str, int]]:
     return out
 
 
-def leak_deck(cell: str, corner: Corner, outs: list[str], fl: Flop
-              ) -> tuple[B.Deck, list[dict[str, int]]]:
-    """One instance per static state (leak_states), set by fast presets (a CLK pulse capturing
-    the stored Q, then every input to its state), then held (bench.leak_hold,
-    bench.LEAK_OPTIONS). Q is read at the end: a state that did not hold is an error, not a
-    leakage figure."""
-    q = _q(outs)
-    vdd = corner.vdd
-    d = B.Deck(cell, corner, "flop leak", chunk=FLOP_CHUNK, options=B.LEAK_OPTIONS)
-    states = leak_states(fl, q)
-    tl = (B.T0 + 1e-9, B.T0 + 1.5e-9, B.T0 + 2e-9)   # CLK up, CLK down, inputs set
+def leak_sweep(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
+               loads: dict[str, tuple[float, ...]], work: Path
+               ) -> tuple[dict[str, float], B.Deck, list[dict[str, int]]]:
+    """(measurements, the bench for messages and floors, states): per static state (leak_states)
+    a point, the state set by fast presets (a CLK pulse capturing the stored Q, then every input
+    to its state), then held to bench.LEAK_HOLD with steps of up to a thousandth of it
+    (bench.LEAK_OPTIONS); l_v<i> the mean VPWR current over the last tenth, q_v<i> Q at the end.
+    A state that did not hold is an error, not a leakage figure (`held`)."""
+    q = q_pin(outs)
+    vdd, hold = corner.vdd, B.LEAK_HOLD
     fast = S.ramp(S.slews[0])
+    states = leak_states(fl, q)
+    pts = []
     for i, st in enumerate(states):
-        k = f"v{i}"
         cap = fl.capture(st[q])
-        src = {fl.clk: levels(0, [(tl[0], fast, 1), (tl[1], fast, 0), (tl[2], fast, st[fl.clk])], vdd)}
+        src = {fl.clk: levels(0, [(TL[0], fast, 1), (TL[1], fast, 0), (TL[2], fast, st[fl.clk])], vdd)}
         for p in fl.sync:
-            src[p] = levels(cap.get(p, 0), [(tl[2], fast, st[p])], vdd)
+            src[p] = levels(cap.get(p, 0), [(TL[2], fast, st[p])], vdd)
         for a in fl.asyncs:
-            src[a.pin] = levels(1 - a.active, [(tl[2], fast, st[a.pin])], vdd)
-        conn = {p: node(p, k) for p in src}
-        d.part(k, [f"Vdd{k} vdd{k} 0 {vdd}",
-                   *(f"V{conn[p]} {conn[p]} 0 {B.pwl(pts)}" for p, pts in src.items()),
-                   B.instance(cell, k, {**conn, q: f"q{k}"})],
-               [B.leak_meas(k), f"meas tran q_{k} find v(q{k}) at={B.fmt(B.LEAK_HOLD)}"])
-    B.leak_hold(d)
-    return d, states
+            src[a.pin] = levels(1 - a.active, [(TL[2], fast, st[a.pin])], vdd)
+        k = f"v{i}"
+        pts.append(sweep.Point(
+            key=k, setup=[sweep.alter_pwl(f"vp_{p.lower()}", v) for p, v in src.items()],
+            step=[f"let tmx = {sweep.fmt(hold / 1000)}"], t0=0.0,
+            meas=[f"meas tran l_{k} avg i(vdd) from={sweep.fmt(0.9 * hold)} to={sweep.fmt(hold)}",
+                  f"meas tran q_{k} find v(out) at={sweep.fmt(hold)}"],
+            window=hold, tstop=hold))
+    head = sweep.header(cell, LIB, corner, "flop leak", B.LEAK_OPTIONS)
+    text = sweep.deck(head, flop_body(cell, corner, ins, outs, loads), [], pts, windows.MARGIN,
+                      windows.QUARTER)
+    m = ngspice.simulate(text, work / f"{cell}_flop_leak")
+    return m, B.Deck(cell, corner, "flop leak", options=B.LEAK_OPTIONS), states
 
 
 def held(m: dict[str, float], deck: B.Deck, states: list[dict[str, int]], q: str) -> None:
@@ -262,404 +617,48 @@ def held(m: dict[str, float], deck: B.Deck, states: list[dict[str, int]], q: str
                            f"RELTOL x kT/q = {tol:.3g} V): " + "; ".join(bad))
 
 
-def _edge(name, k, trig, out, edge, vdd, a, b, supply) -> list[str]:
-    lo, hi = 0.2 * vdd, 0.8 * vdd
-    x, y = (lo, hi) if edge == "rise" else (hi, lo)
-    return [f"meas tran {name}d_{k} trig {trig} targ v({out}) val={vdd / 2} {edge}=1 td={B.fmt(a)}",
-            f"meas tran {name}t_{k} trig v({out}) val={x} {edge}=1 td={B.fmt(a)} "
-            f"targ v({out}) val={y} {edge}=1 td={B.fmt(a)}",
-            f"meas tran {name}e_{k} integ i({supply}) from={B.fmt(a)} to={B.fmt(b)}"]
-
-
-def _q(outs: list[str]) -> str:
-    if "Q" not in outs:
-        raise ValueError(f"flop without output Q: {outs}")
-    return "Q"
-
-
-# ---- constraint searches ------------------------------------------------------------------------
-@dataclass
-class Search:
-    """One bisection on the time parameter p of instance `key`; pass for large p."""
-    key: str
-    kind: str                   # setup_rise, hold_fall, recovery, removal, mpw_high, mpw_low
-    pin: str                    # the constrained pin (CLK for its pulse widths)
-    i: int                      # related (CLK / async) slew index
-    j: int                      # constrained slew index (0 for pulse widths)
-    lo: float
-    hi: float
-    expect_high: bool           # Q at the check time(s)
-    use_ref: bool               # check at CLK 50 % + PUSH x reference CLK->Q delay
-    t_clk: float                # CLK 50 % of the test edge (reference point)
-    node: str                   # the pin whose searched edge moves
-    t_base: float               # the searched edge's 50 % point is t_base + sign * p
-    sign: int
-    ramp: float
-    up: bool                    # the searched edge rises
-
-
-@dataclass(frozen=True)
-class Spec:
-    """One constraint search before its timing: what the instance stores first (q0), the input
-    levels of the test (from t_pre), the fixed edges as a function of the test edge's time tb
-    ({pin: [(t50, ramp, level)]}), the searched edge (pin, sign, ramp, rises), the full
-    bracket, and the related pin's ramp."""
-    kind: str
-    pin: str
-    i: int
-    j: int
-    q0: int
-    test: tuple[tuple[str, int], ...]
-    fixed: Callable[[float], dict[str, list[tuple[float, float, int]]]]
-    searched: tuple[str, int, float, bool]
-    expect_high: bool
-    use_ref: bool
-    lo: float
-    hi: float
-    rc: float
-
-
-T_PRE = 1.1e-9        # the inputs take the test's levels (after the preset pulse at TA, TA_OFF)
-TA, TA_OFF = 0.4e-9, 0.9e-9
-Q_SETTLE = 0.6e-9     # after the latest edge of a full-bracket search, before its final check of Q
-RESOLUTION = 2e-12
-"""s: a search halves its bracket until it is this narrow (the tables are read by STA, which
-signs off in tens of ps)."""
-SEED = 50e-12
-"""s: half-width of a bracket seeded from the table neighbours (`seed`)."""
-RAMP_SHIFT = 0.6
-"""How far a boundary may move on the first row or column, as a fraction of the change of the
-ramp that moved (DFFR_1 ss: 0.15-0.5)."""
-
-
-def constraint_specs(corner: Corner, fl: Flop) -> list[Spec]:
-    """Every search of a flop at a corner, each (kind, pin) in table order (related slew i,
-    then constrained slew j), so that a point's neighbours come before it.
-
-    Every search starts from a known state: a fast CLK pulse at TA stores q0 (the synchronous
-    inputs at fl.capture(q0)); at T_PRE the inputs take the values of the test; the test edge
-    of CLK is at tb. Setup/hold of a synchronous pin: the others at its sensitising condition,
-    q0 the opposite of the state the test expects. Recovery/removal of a clear (preset): it
-    acts from T_PRE, the data would store the other state. Pulse widths: CLK high (a capture
-    after a rise at tb), CLK low (a capture after a fall at tb), the clear (preset) active."""
-    span = corner.window / 2           # search range -span..span (EDFF_1's mux input at ss and
-                                       # 1.2 ns slews still set up at -span / 2)
-    fast = S.ramp(S.slews[0])
-    pulse = [(TA, fast, 1), (TA_OFF, fast, 0)]
-    out: list[Spec] = []
-    for i, cs in enumerate(SLEWS3):
-        rc = S.ramp(cs)
-
-        def clk_edge(tb: float, rc: float = rc) -> dict:
-            return {fl.clk: pulse + [(tb, rc, 1)]}
-
-        for j, ds in enumerate(SLEWS3):
-            rd = S.ramp(ds)
-            for p in fl.sync:
-                for e, vo in (("rise", 0), ("fall", 1)):
-                    vn = 1 - vo
-                    # setup: p takes vn the searched time before the edge; hold: after it
-                    for kind, at_edge in (("setup", vn), ("hold", vo)):
-                        q0, test, want = fl.case(p, at_edge)
-                        out.append(Spec(f"{kind}_{e}", p, i, j, q0, tuple({**test, p: vo}.items()),
-                                        clk_edge, (p, 1 if kind == "hold" else -1, rd, vn == 1),
-                                        bool(want), want != q0, -span, span, rc))
-            for a in fl.asyncs:
-                # the flop held by the clear (preset) from T_PRE; its release the searched
-                # time before (recovery: the edge captures) or after (removal: it does not)
-                test = tuple({**fl.capture(1 - a.q), a.pin: a.active}.items())
-                out.append(Spec("recovery", a.pin, i, j, a.q, test, clk_edge,
-                                (a.pin, -1, rd, a.active == 0), a.q == 0, True, -span, span, rc))
-                out.append(Spec("removal", a.pin, i, j, a.q, test, clk_edge,
-                                (a.pin, 1, rd, a.active == 0), a.q == 1, False, -span, span, rc))
-        lo_w, hi_w = 0.02e-9, span
-        # CLK high pulse from tb: the rise must capture 1 (stored 0)
-        out.append(Spec("mpw_high", fl.clk, i, 0, 0, tuple(fl.capture(1).items()), clk_edge,
-                        (fl.clk, 1, rc, False), True, False, lo_w, hi_w, rc))
-        # CLK low pulse from tb (CLK high since TA): the next rise must capture 0 (stored 1)
-        out.append(Spec("mpw_low", fl.clk, i, 0, 1, tuple(fl.capture(0).items()),
-                        lambda tb, rc=rc: {fl.clk: [(TA, fast, 1), (tb, rc, 0)]},
-                        (fl.clk, 1, rc, True), False, False, lo_w, hi_w, rc))
-        for a in fl.asyncs:
-            # an active pulse of the clear (preset) from tb must change the stored state
-            out.append(Spec(f"mpw_{a.pin}", a.pin, i, 0, 1 - a.q, tuple(fl.capture(1 - a.q).items()),
-                            lambda tb, rc=rc, a=a: {fl.clk: pulse, a.pin: [(tb, rc, a.active)]},
-                            (a.pin, 1, rc, a.active == 0), a.q == 1, False, lo_w, hi_w, rc))
-    return out
-
-
-def search_deck(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
-                loads: dict[str, tuple[float, ...]], spec: Spec, key: str, lo: float, hi: float,
-                iters: int) -> tuple[B.Deck, Search]:
-    """One search over [lo, hi] in `iters` halvings, its edges timed as in a search over the
-    full bracket.
-    Each signal of the instance is a fixed PWL source; the searched signal has in series a
-    second source holding only the searched edge, so a pulse narrower than its ramps is still
-    a valid waveform (the sum of two ramps) whose 50 % width is p."""
-    q = _q(outs)
-    vdd, h = corner.vdd, corner.vdd / 2
-    fast = S.ramp(S.slews[0])
-    pin_s, sign, rs, up = spec.searched
-    # the test edge where a search over the full bracket with the slowest ramps has it: each
-    # of its edges 0.3 ns or more after the inputs took the test's levels, and Q read as long
-    # after it (at 1 ns after T_PRE, a pulse-width verdict moved by up to 5 steps)
-    span, half = corner.window / 2, S.ramp(SLEWS3[-1]) / 2
-    tb = T_PRE + 0.3e-9 + span + half
-    tend = tb + span + half + Q_SETTLE
-    s = Search(key, spec.kind, spec.pin, spec.i, spec.j, lo, hi, spec.expect_high, spec.use_ref,
-               tb, pin_s, tb, sign, rs, up)
-    d = B.Deck(cell, corner, f"flop constraint {key}", chunk=1)
-    start = {**fl.idle(), **fl.capture(spec.q0)}
-    test, fixed = dict(spec.test), spec.fixed(tb)
-    body = [f"Vdd{key} vdd{key} 0 {vdd}"]
-    conn = {}
-    for p in ins:
-        steps = [] if p == fl.clk else [(T_PRE, fast, test.get(p, start.get(p, 0)))]
-        steps = sorted(steps + fixed.get(p, []))
-        pts = levels(start.get(p, 0), [(t - r / 2, r, v) for t, r, v in steps], vdd)
-        n = node(p, key)
-        conn[p] = n
-        if p == pin_s:
-            body.append(f"V{n}f {n}m 0 {B.pwl(pts)}")
-            body.append(f"V{n} {n} {n}m {B.pwl(_step(s, hi))}")
-        else:
-            body.append(f"V{n} {n} 0 {B.pwl(pts)}")
-    body.append(B.instance(cell, key, {**conn, **{o: f"o{key}_{o}" for o in outs}}))
-    body += [f"C{key}_{o} o{key}_{o} 0 {B.fmt(loads[o][2 if o == q else 0] * 1e-12)}" for o in outs]
-    d.part(key, body)
-    d.control = lambda keys: _control([s], q, h, tend, vdd, iters, spec.hi)
-    return d, s
-
-
-def seed(found: dict[tuple, float], ramps: dict[tuple, tuple[float, float]], sp: Spec
-         ) -> tuple[float, float] | None:
-    """A bracket for search `sp` from its table neighbours already found, or None (the first
-    point of a table). Inside the table, the value predicted from three neighbours (the change
-    along one index taken as the change along the other: DFFR_1's ss tables are additive within
-    2 ps) +- SEED; on the first row or column, the neighbour's value +- SEED beyond
-    RAMP_SHIFT x the change of the moving ramp (the boundary moves with the edge's ramp: up to
-    half of it for a pulse width)."""
-    k = (sp.kind, sp.pin)
-    left, up, diag = (*k, sp.i, sp.j - 1), (*k, sp.i - 1, sp.j), (*k, sp.i - 1, sp.j - 1)
-    if left in found and up in found and diag in found:
-        mid, dlt = found[left] + found[up] - found[diag], SEED
-    else:
-        nb = left if left in found else up if up in found else None
-        if nb is None:
-            return None
-        rc0, rs0 = ramps[nb]
-        moved = abs(sp.searched[2] - rs0) if sp.searched[0] == sp.pin and sp.j != 0 else abs(sp.rc - rc0)
-        mid, dlt = found[nb], SEED + RAMP_SHIFT * moved
-    lo, hi = max(sp.lo, mid - dlt), min(sp.hi, mid + dlt)
-    return None if (lo, hi) == (sp.lo, sp.hi) else (lo, hi)
-
-
-def holds(m: dict[str, float], key: str, full: bool) -> bool:
-    """Whether search `key`'s bracket held its boundary: the generous end passed and some
-    halving failed (else the boundary may lie below the tight end), and, for a seeded bracket,
-    some halving passed (else it may lie beyond the bracket's generous end; the full bracket's
-    generous end is the one that was checked)."""
-    return (m.get(f"okhi_{key}") == 1 and m.get(f"nfail_{key}", 0) > 0
-            and (full or m.get(f"npass_{key}", 0) > 0))
-
-
-def constraint_searches(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
-                        loads: dict[str, tuple[float, ...]], work: Path) -> dict[tuple[str, str], list]:
-    """Every constraint table of a flop ({(kind, pin): 3x3 or 3 values in s}), one ngspice run
-    per search. A search with neighbours in its table already found starts from a bracket
-    around what they predict (`seed`), the first point of a table from the full one; every
-    search halves its bracket down to RESOLUTION. If a seeded bracket does not hold the
-    boundary (its generous end fails, or no halving ever failed: the boundary may lie below
-    its tight end), the search is rerun over the full bracket."""
-    found: dict[tuple, float] = {}
-    ramps: dict[tuple, tuple[float, float]] = {}
-    m_all: dict[str, float] = {}
-    searches = []
-    for n, sp in enumerate(constraint_specs(corner, fl)):
-        key = f"k{n}"
-        seeded = seed(found, ramps, sp)
-        for lo, hi in ([seeded] if seeded else []) + [(sp.lo, sp.hi)]:
-            iters = max(1, math.ceil(math.log2((hi - lo) / RESOLUTION)))
-            d, s = search_deck(cell, corner, ins, outs, fl, loads, sp, key, lo, hi, iters)
-            m = B.run_deck(d, work)
-            if holds(m, key, (lo, hi) == (sp.lo, sp.hi)):
-                break
-        m_all.update(m)
-        searches.append(s)
-        if f"res_{key}" in m:
-            found[sp.kind, sp.pin, sp.i, sp.j] = m[f"res_{key}"]
-            ramps[sp.kind, sp.pin, sp.i, sp.j] = (sp.rc, sp.searched[2])
-    return results(m_all, searches, f"{cell} {corner.name} constraints")
-
-
-def _step(s: Search, p: float) -> list[tuple[float, float]]:
-    """The searched edge alone (0 -> +-VDD) for parameter p."""
-    t = s.t_base + s.sign * p
-    v = 1.0 if s.up else -1.0
-    return [(0.0, 0.0), (t - s.ramp / 2, 0.0), (t + s.ramp / 2, v)]
-
-
-def _control(searches: list[Search], q: str, h: float, tend: float, vdd: float, iters: int,
-             generous: float) -> list[str]:
-    """Control lines of one run: every search at `generous` (the full bracket's generous end:
-    it must pass, and it gives the unconstrained CLK->Q delay the push-out criterion refers to,
-    whatever the search's own bracket), then `iters` halvings of each search's bracket, counting
-    the halvings that pass and fail (a bracket in which none of one kind did may not hold the
-    boundary)."""
-    L = ["set noaskquit"]
-    for s in searches:
-        L += [f"let lo_{s.key} = {B.fmt(s.lo)}", f"let hi_{s.key} = {B.fmt(s.hi)}",
-              f"let chk_{s.key} = {B.fmt(tend - 1e-12)}"]
-
-    def set_p(expr: str) -> list[str]:
-        out = []
-        for s in searches:
-            k = s.key
-            out += [f"let p_{k} = {expr.format(k=k)}",
-                    f"let ta_{k} = {B.fmt(s.t_base - s.ramp / 2)} + ({s.sign}) * p_{k}",
-                    f"let tb_{k} = ta_{k} + {B.fmt(s.ramp)}",
-                    f"alter @v{node(s.node, k)}[pwl] = [ 0 0 $&ta_{k} 0 $&tb_{k} "
-                    f"{B.fmt(vdd if s.up else -vdd)} ]"]
-        return out
-
-    sim = [f"tran 2p {B.fmt(tend)} 0 {TMAX_SEARCH}"]
-
-    def verdict() -> list[str]:
-        out = []
-        for s in searches:
-            k, cmp_ = s.key, ("gt" if s.expect_high else "lt")
-            out += [f"meas tran va_{k} find v(o{k}_{q}) at=$&chk_{k}",
-                    f"meas tran vb_{k} find v(o{k}_{q}) at={B.fmt(tend - 1e-12)}",
-                    f"let ok_{k} = (va_{k} {cmp_} {h}) and (vb_{k} {cmp_} {h})"]
-        return out
-
-    # 1: every search at the generous end must pass; it also gives the reference CLK->Q
-    L += set_p(B.fmt(generous)) + sim
-    for s in searches:
-        if s.use_ref:
-            L += [f"meas tran ref_{s.key} when v(o{s.key}_{q})={h} cross=1 td={B.fmt(s.t_clk)}",
-                  f"let chk_{s.key} = {B.fmt(s.t_clk)} + {PUSH} * (ref_{s.key} - {B.fmt(s.t_clk)})"]
-    L += verdict() + [f"echo okhi_{s.key} = $&ok_{s.key}" for s in searches] + ["destroy all"]
-    # 2: bisection, all searches at once (one transient per halving)
-    L += [f"let {x}_{s.key} = 0" for s in searches for x in ("nfail", "npass")]
-    L.append(f"repeat {iters}")
-    L += set_p("(lo_{k} + hi_{k}) / 2") + sim + verdict()
-    for s in searches:
-        k = s.key
-        L += [f"let hi_{k} = ok_{k} * p_{k} + (1 - ok_{k}) * hi_{k}",
-              f"let lo_{k} = ok_{k} * lo_{k} + (1 - ok_{k}) * p_{k}",
-              f"let nfail_{k} = nfail_{k} + 1 - ok_{k}", f"let npass_{k} = npass_{k} + ok_{k}"]
-    L += ["destroy all", "end"]
-    L += [f"echo {x}_{s.key} = $&{x}_{s.key}" for s in searches for x in ("nfail", "npass")]
-    L += [f"echo res_{s.key} = $&hi_{s.key}" for s in searches]
-    return L
-
-
-def results(m: dict[str, float], searches: list[Search], title: str) -> dict[tuple[str, str], list]:
-    """{(kind, pin): 3x3 (or 3) table in s}; raises if a bound check failed."""
-    bad = [f"{s.kind} {s.pin}[{s.i},{s.j}] generous bound fails" for s in searches
-           if m.get(f"okhi_{s.key}") != 1] + \
-          [f"{s.kind} {s.pin}[{s.i},{s.j}] no halving fails (the tight bound passes)"
-           for s in searches if not m.get(f"nfail_{s.key}", 0) > 0]
-    if bad:
-        raise RuntimeError(f"{title}: " + "; ".join(bad[:8]))
-    out: dict[tuple[str, str], list] = {}
-    for s in searches:
-        v = B.need(m, f"res_{s.key}", title)
-        if s.kind.startswith("mpw"):
-            out.setdefault((s.kind, s.pin), [None] * 3)[s.i] = v
-        else:
-            out.setdefault((s.kind, s.pin), [[None] * 3 for _ in range(3)])[s.i][s.j] = v
-    return out
-
-
-def timing_arcs(m: dict[str, float], deck: B.Deck, fl: Flop, q: str,
-                loads: dict[str, tuple[float, ...]]) -> list[dict]:
-    """CLK->Q and clear/preset->Q arcs of the timing bench; raises MissingMeasurement if an
-    edge has not settled in its window (bench.settled)."""
-    vdd, w = deck.corner.vdd, deck.corner.window
-
-    def tab(prefix, out_pin):
-        nth = 1 if prefix in ("qr", "qf") else 2
-        for si in range(len(S.slews)):
-            for li in range(len(loads[out_pin])):
-                for kind in (("r", "f") if nth == 1 else ("r" if prefix == "cl" else "f",)):
-                    rail = vdd if (kind == "r") == (nth == 1) else 0.0
-                    pair = {"r": ("qr", "cl"), "f": ("qf", "pr")}[kind]
-                    e_keys = [f"{x}e_s{si}l{li}" for x in pair if f"{x}e_s{si}l{li}" in m]
-                    B.settled(m, deck, f"{kind}s{si}l{li}", nth, rail, e_keys, w)
-        t = B.Table([], [], [])
-        for si in range(len(S.slews)):
-            t.delay.append([]), t.trans.append([]), t.energy.append([])
-            for li, cl in enumerate(loads[out_pin]):
-                k = f"s{si}l{li}"
-                t.delay[-1].append(B.need(m, f"{prefix}d_{k}", deck.where))
-                t.trans[-1].append(B.need(m, f"{prefix}t_{k}", deck.where))
-                t.energy[-1].append(B.internal_energy(-vdd * B.need(m, f"{prefix}e_{k}", deck.where),
-                                                      cl, vdd))
-        return vars(t)
-
-    arcs = [{"pin": fl.clk, "out": q, "sense": "non_unate", "type": "rising_edge", "conds": [],
-             "rise": tab("qr", q), "fall": tab("qf", q)}]
-    for kind, edge in (("clear", "fall"), ("preset", "rise")):
-        for a in [a for a in fl.asyncs if a.kind == kind][:1]:
-            # a clear's falling input (active low) makes Q fall: positive unate
-            pos = (a.active == 0) == (kind == "clear")
-            arcs.append({"pin": a.pin, "out": q, "sense": "positive_unate" if pos else "negative_unate",
-                         "type": kind, "conds": [],
-                         edge: tab("cl" if kind == "clear" else "pr", q)})
-    return arcs
-
-
-# ---- one flop cell at one corner ----------------------------------------------------------------
+# ---- one flop cell at one corner ------------------------------------------------------------------
 def characterise(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
                  loads: dict[str, tuple[float, ...]], work: Path) -> dict:
+    """Every bench of a flop at one corner (the module docstring), in the job's folder `work`:
+    arcs (each with its windows), constraints, pin capacitances, leakage per state and input-pin
+    energies, as the Liberty writer reads them."""
     fl = parse(logic["flop"], ins)
-    q = _q(outs)
-    rest = {**fl.idle(), **dict(fl.side)}
-    state = {p: {x: rest.get(x, 0) for x in ins if x != p} for p in ins}
+    q = q_pin(outs)
+    vdd = corner.vdd
+    res = B.timed(f"{cell} {corner.name} flop timing ({len(timing_kinds(fl))} kinds x "
+                  f"{len(S.slews)} slews x {len(S.loads_1x)} loads)", timing_sweep, cell, corner,
+                  ins, outs, fl, loads, work)
+    arcs = timing_arcs(res, fl, q, loads, vdd)
     # combinational outputs of the data input (TDC_TAP's DO), measured with CLK low and the
     # asynchronous inputs inactive
     side = ((fl.clk, 0), *fl.idle().items())
     comb = [B.Arc(fl.data, o, [B.Cond(side, bool(evaluate(logic["function"][o], {fl.data: 1})
                                                  > evaluate(logic["function"][o], {fl.data: 0})))])
             for o in outs if o != q]
-    sweep, keys = B.comb_sweep(cell, corner, comb, loads, work) if comb else (None, {})
-    quiet = quiet_states(fl, ins, logic, q)
-    for stretch in windows.STRETCH:
-        wide = dataclasses.replace(corner, window=corner.window * stretch)
-        decks = timing_decks(cell, wide, ins, outs, fl, loads)
-        cap = B.cap_deck(cell, wide, ins, state, outs, loads)   # two windows long
-        decks = ([B.merge([decks[0], cap], "flop timing")] + decks[1:] if decks[0].title == "flop timing"
-                 else [cap] + decks)
-        for d in decks:
-            d.tmax = TMAX_TIMING
-        pdeck = inpower_deck(cell, wide, outs, fl, quiet, loads)
-        try:
-            m = {}
-            for d in decks:
-                m.update(B.timed(f"{cell} {corner.name} {d.title} (windows x{stretch}, "
-                                 f"{len(d.parts)} instances)", B.run_deck, d, work))
-            deck = decks[-1]
-            arcs = timing_arcs(m, deck, fl, q, loads)
-            mp = B.timed(f"{cell} {corner.name} input power ({len(pdeck.parts)} instances)",
-                         B.run_deck, pdeck, work)
-            inpower = B.inpower_tables(mp, pdeck, quiet, q)
-            break
-        except B.MissingMeasurement as e:
-            print(f"[liberty] {cell} {corner.name}: {e}; window x{stretch} too short", flush=True)
-    else:
-        raise B.MissingMeasurement(f"{cell} {corner.name}: flop edges do not settle within "
-                                   f"{windows.STRETCH[-1]} x the corner window")
-    for i, a in enumerate(comb):
-        arcs.append({"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
-                     "conds": [dict(c.side) for c in a.conds],
-                     **{e: vars(t) for e, t in B.comb_tables(sweep, a, i, keys, loads[a.out],
-                                                            corner.vdd).items()}})
-    ld, states = leak_deck(cell, corner, outs, fl)
-    ml = B.timed(f"{cell} {corner.name} leakage states", B.run_deck, ld, work)
+    if comb:
+        sw, keys = B.timed(f"{cell} {corner.name} combinational arcs", arcsweep.comb_sweep, cell,
+                           corner, comb, loads, work)
+        arcs += [{"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
+                  "conds": [dict(c.side) for c in a.conds],
+                  **{e: vars(t) for e, t in arcsweep.comb_tables(sw, a, i, keys, loads[a.out],
+                                                                 vdd).items()},
+                  "windows": arcsweep.windows_of(sw, a, i, keys)}
+                 for i, a in enumerate(comb)]
+    # input capacitance: the pin's edges with the others at rest, windows 2x the corner's
+    rest = {**fl.idle(), **dict(fl.side)}
+    state = {p: {x: rest.get(x, 0) for x in ins if x != p} for p in ins}
+    cap = B.cap_deck(cell, dataclasses.replace(corner, window=corner.window * windows.STRETCH[0]),
+                     ins, state, outs, loads)
+    cap.tmax = CAP_TMAX
+    caps = B.pin_caps(B.timed(f"{cell} {corner.name} capacitance ({len(cap.parts)} instances)",
+                              B.run_deck, cap, work), cap, ins)
+    ml, ld, states = B.timed(f"{cell} {corner.name} leakage states", leak_sweep, cell, corner, ins,
+                             outs, fl, loads, work)
     held(ml, ld, states, q)
-    # the searches span the corner's own window, whatever the energy windows' stretch
+    quiet = quiet_states(fl, ins, logic, q)
+    inpower = B.timed(f"{cell} {corner.name} input power", inpower_sweep, cell, corner, ins, outs,
+                      fl, quiet, loads, (ml, states), work)
     r = B.timed(f"{cell} {corner.name} constraint searches", constraint_searches, cell, corner, ins,
                 outs, fl, loads, work)
     idx = list(SLEWS3)
@@ -680,5 +679,5 @@ def characterise(cell: str, corner: Corner, ins: list[str], outs: list[str], log
     for a in fl.asyncs:
         cons.append({"pin": a.pin, "related": a.pin, "type": "min_pulse_width", "idx1": idx,
                      ("fall" if a.active == 0 else "rise"): r[f"mpw_{a.pin}", a.pin]})
-    return {"arcs": arcs, "constraints": cons, "caps": B.pin_caps(m, deck, ins),
+    return {"arcs": arcs, "constraints": cons, "caps": caps,
             "leakage": B.leakages(ml, ld, states), "inpower": inpower}

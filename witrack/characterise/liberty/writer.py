@@ -11,7 +11,7 @@ from witrack.characterise.engine.expr import when
 from witrack.characterise.engine.settings import LIBERTY as S
 
 LIB = "wt333"
-# delay-line and TDC cells are instantiated by hand, never by synthesis (dont_use; this also
+# delay-line and TDC cells are instantiated in a block netlist directly, never by synthesis (dont_use; this also
 # keeps ABC from seeing their second outputs)
 DONT_USE = ("dly_coarse", "dly_trim1", "dly_trim2", "tdc_tap")
 
@@ -60,17 +60,29 @@ HEADER = """/* {lib}: witrack wt333 standard cells (SKY130, 3.33 um template), c
  *    an STA tool adds up) counts the edge's energy once;
  *  - every energy window (output arcs, enable arcs, input pins) ends only after the edge has
  *    settled: the output ends within {settle:g} % of VDD of its rail and the energy drawn from
- *    VPWR over the window's last quarter is at most {settle:g} % of the instance's (its rising
- *    and falling edge together; no internal node or output still charging from VPWR). Each
- *    edge of an output arc is simulated on its own from the DC state of its input vector (the
- *    inputs held before it), in a window predicted from the settling times measured at the
- *    larger loads (the largest load's: 2x the corner's {window:g} ns) and doubled, the edge
- *    simulated again, where it has not settled; tri-state, capacitance, input-pin and flop
- *    benches keep windows of 2x the corner's (4x, 8x for a cell whose edges do not settle),
- *    constraint searches 1x;
+ *    the supply over the window's last quarter is at most {settle:g} % of the point's (its rising
+ *    and falling edge together; no internal node or output still charging). Each point is a
+ *    transient of its own on one instance of the cell, from the DC state of its input vector
+ *    (the inputs held before it); an output edge's transient stops once the output is within
+ *    {settle:g} % of its rail, its window is set from that time (1.53 x it, and no shorter than
+ *    the input ramp's 1.53 x) and the same transient goes on to the window's end; a window
+ *    that has not settled is doubled, at most 3 times. Each point's largest time step is a
+ *    tenth of the output transition predicted from the same row's smaller loads, at most
+ *    20 ps; input ramps have breakpoints at every sixth of their length (flops: CLK->Q and
+ *    clear/preset->Q the same, after a preset sequence that stores the opposite state; input
+ *    pins from a first window of a quarter of the corner's {window:g} ns, doubled while it has not
+ *    settled); capacitance benches keep windows of 2x the corner's (4x, 8x for a cell whose
+ *    edges do not settle), constraint searches 1x;
+ *  - three_state_enable (EINV_1 TE->Z): Z driven to the opposite value (TE on, DATA), TE off
+ *    and DATA changed 0.3 ns apart (Z released, holding its charge), TE on at the table's slew
+ *    0.3 ns later: delay, transition and internal_power as an output arc's;
  *  - internal_power of an input pin (pJ per edge, power_in_7 indexed by the pin's slew) = energy
- *    drawn from VPWR over the pin's rising / falling edge in a state of the other inputs (and,
- *    in a flop, of Q) in which the edge switches no output, one group per such state with its
+ *    drawn from the supply over the pin's rising / falling edge, less the final state's static
+ *    current times the window (the DC operating point's current; a flop's: its held state's
+ *    leakage), so that an entry does not grow with its window (that current is the state's
+ *    leakage, given apart), in a state of
+ *    the other inputs (and, in a flop, of Q) in which the edge switches no output, one group per
+ *    such state with its
  *    `when` (flops: CLK with the next state equal to Q, data and enable pins with CLK held,
  *    clear/preset with Q already at its forced value); outputs on their smallest load. A pin
  *    whose every edge switches an output (INV's A, XOR's and FA_1's inputs, TDC_TAP's D) has

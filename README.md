@@ -12,7 +12,7 @@ style of the kit's high-speed library with its own SITE (0.48 um, nine 0.37 um m
 it rebuilds rails, wells and implants at the new height, stretches between the device rows,
 then compacts horizontally on a constraint graph. Every cell of both libraries is signed off:
 Magic `drc(full)` and the kit KLayout deck between taps and in an abutment array, netgen LVS
-against one hand-written CDL, a KLayout XOR against every kit cell of the same width, and a
+against one CDL written apart from the layout, a KLayout XOR against every kit cell of the same width, and a
 markers check (areaid.standardc and prBoundary each one rectangle on the outline of whole sites
 at the template height; every gate inside areaid.standardc and under the template's `vt_implant`
 for its FET type, no other Vt implant).
@@ -41,20 +41,20 @@ one line naming the cause.
 |---|---|
 | `rules/sky130.yaml` | the rule table: every width, spacing, enclosure, extension, by kit rule name; its `kit` block names, per rule, the kit statement that states it (sign-off KLayout deck, Magic tech file, or the kit's other KLayout deck), or `none` with the reason |
 | `templates/` | `wt272.yaml`, `wt333.yaml`: height, site, tracks, rails, well/implant bands, device rows, device flavour (`vt_implant`: the Vt implant over each FET type's gates) |
-| `cells/` | one klayout.db script (`<name>.py`) and one hand CDL (`<name>.cdl`) per cell; drawings shared by several cells in `cells/_<name>/` (loaded with `witrack.cells.shared`) |
+| `cells/` | one klayout.db script (`<name>.py`) and one CDL written apart from the layout (`<name>.cdl`) per cell; drawings shared by several cells in `cells/_<name>/` (loaded with `witrack.cells.shared`) |
 | `witrack/rules.py`, `witrack/kitfiles.py` | reads and validates the rule table (names the key and line of a bad value); `kit_check` sets every value beside the kit's own figure, read in place from `$PDK_ROOT` (`kitfiles.py`): a value looser than the kit (a max rule larger, an exact size different) fails `make verify` with the rule, both values and the kit file line; `reports/signoff.md` ends with the whole comparison |
 | `witrack/template.py` | reads a template |
 | `witrack/geometry.py` | kit layers and the drawing pieces: frame, device rows, gates, contacts, pins |
 | `witrack/cells.py` | draws cell scripts into `build/<lib>/gds/<lib>__<name>.gds` |
 | `witrack/retarget.py`, `witrack/compact.py` | the retargeter and its constraint-graph compactor |
-| `witrack/views.py` | SITE LEFs and library LEFs (`lef/`), read from the layouts and the hand CDLs; each signal pin's ANTENNAGATEAREA / ANTENNADIFFAREA measured on the layout (the gate and source/drain diff its net reaches through li1, mcon, met1 and licons; `tests/test_antenna.py` checks every figure against KLayout's own net extraction) |
+| `witrack/views.py` | SITE LEFs and library LEFs (`lef/`), read from the layouts and the CDLs; each signal pin's ANTENNAGATEAREA / ANTENNADIFFAREA measured on the layout (the gate and source/drain diff its net reaches through li1, mcon, met1 and licons; `tests/test_antenna.py` checks every figure against KLayout's own net extraction) |
 | `witrack/pin_access.py` | OpenROAD `pin_access` on every wt333 row cell (sky130hs tech LEF, our SITE and LEF; every met1-track alignment, N and FS): each signal pin must have an access point (`make pin_access`, part of `make`) |
-| `witrack/characterise/` | ngspice characterisation in three parts. `engine/`: what every bench shares: the one corner table (`corners.py`: each corner's model section, temperature, supply, RC corner and uses; make reads a use's corners with `python3 -m witrack.characterise.engine.corners <use>`), the device models (`models.spice_setup`: every deck starts ngspice single-threaded with only the FET models of the kit section, read in place), the one ngspice runner (`ngspice.simulate`: deck in, measurements out), the one port reader (`ports.py`), the one Liberty-expression evaluator (`expr.py`), flop roles, the job pool, and the floors of the checks on simulated figures, derived from each deck's ngspice options, the corner's supply and the printed precision (`floors.py`: leakage below gmin x VDD / 2 is written as 0; a failing check names the cell, corner and state). `proofs/`: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells at the corners of use `proof` (`tt_025C_1v80`, `ss_100C_1v60`), energy per transition and leakage of both libraries' extracted cells beside the kit (`energy.py`, `energy_report.py` -> `reports/energy.md`), the logic check. `liberty/`: the Liberty: `characterise.py` (one job per cell and corner, on a local process pool or on a Dask scheduler whose workers share the repository: `python -m witrack.characterise.liberty --scheduler ADDRESS`), `bench.py` (arcs: each edge from the DC state of its input vector, in a window that ends once it has settled, predicted from the larger loads by `windows.py`; tri-state, capacitance, input pins, leakage), `seqbench.py` (flops; constraint searches start from a bracket their table neighbours predict), `writer.py` (the Liberty text, from the results, the corner and the settings record `engine/settings.py`) |
+| `witrack/characterise/` | ngspice characterisation in three parts. `engine/`: what every bench shares: the one corner table (`corners.py`: each corner's model section, temperature, supply, RC corner and uses; make reads a use's corners with `python3 -m witrack.characterise.engine.corners <use>`), the device models (`models.spice_setup`: every deck starts ngspice single-threaded with only the FET models of the kit section, read in place), the one ngspice runner (`ngspice.simulate`: deck in, measurements out), the one port reader (`ports.py`), the one Liberty-expression evaluator (`expr.py`), flop roles, the job pool, and the floors of the checks on simulated figures, derived from each deck's ngspice options, the corner's supply and the printed precision (`floors.py`: leakage below gmin x VDD / 2 is written as 0; a failing check names the cell, corner and state). `proofs/`: device-sizing study (`docs/sizing.md`), DCO and TDC proofs (`reports/dco.md`, `reports/tdc.md`) on the extracted wt333 cells at the corners of use `proof` (`tt_025C_1v80`, `ss_100C_1v60`), energy per transition and leakage of both libraries' extracted cells beside the kit (`energy.py`, `energy_report.py` -> `reports/energy.md`), the logic check. `liberty/`: the Liberty: `characterise.py` (one job per cell and corner, on a local process pool or on a Dask scheduler whose workers share the repository: `python -m witrack.characterise.liberty --scheduler ADDRESS`); its benches are swept decks (`engine/sweep.py`): one instance of the cell read once, and a control block that sets each table point with `alter` and runs a transient of its own, its largest step a tenth of the output transition the row predicts from its smaller loads (at most 20 ps), input ramps with a breakpoint every sixth, and the window ended in the run once the output has settled (doubled, in the same run or in a rerun, while its last quarter still draws); `arcsweep.py` (combinational arcs, one deck per output, each edge from the DC state of its input vector; condition screening), `trisweep.py` (three-state enable and disable), `pinsweep.py` (input-pin energy, net of the final state's static current), `bench.py` (the arcs of a function, the settle test, capacitance, leakage), `seqbench.py` and `searches.py` (flops; constraint searches start from a bracket their table neighbours predict), `reference.py` (a fixed set of entries re-simulated at a 0.5 ps step over the same windows: `make reference`, held within 1 % on delay and transition and 2 % on energy by `tests/test_reference.py`), `writer.py` (the Liberty text, from the results, the corner and the settings record `engine/settings.py`) |
 | `witrack/libcheck/`, `reports/libcheck.md` | the independent Liberty check (`make libcheck`, part of `make`): it imports nothing from `witrack/characterise/`; it reads each Liberty file of `lib/`, derives every arc and its sensitising states from the cells' function, ff and three_state groups (`logic.py`, its own function reader), writes its own decks on the extracted netlists (`comb.py` arcs, `flop.py` clock, clear and constraint arcs, `static.py` leakage, pin capacitance and input-pin power, `tristate.py` enable and disable; `spice.py` its own models and runner) at an edge point and an inner point of every table, and compares every entry within a stated tolerance per entry type (`checks.py`); the same code on kit hd cells against the kit's Liberty is its calibration. Entries out of tolerance are rows of `reports/unmet.md` (section `libcheck`) |
 | `witrack/liberty.py`, `witrack/datasheets.py`, `witrack/figures.py` | small Liberty reader (kit and our files); datasheet pages `docs/datasheets/<cell>.md` with their pictures committed beside them, SVG written by our own code: `<cell>.svg` the layout (merged shapes per layer, pins named, a legend; from `build/wt333/gds/`) and, for a logic cell, `<cell>_timing.svg` delay and internal energy against load per input slew at tt and ss (from our Liberty) |
 | `lib/` | `wt333__tt_025C_1v80.lib`, `wt333__ss_100C_1v60.lib`: NLDM Liberty from our own ngspice runs (`make liberty` characterises into `build/gen/lib/`, part of `make`; the tables' physics, OpenSTA/Yosys reading and a re-simulated arc per cell are checked by `tests/test_liberty.py`; power as in the kit's files: internal_power net of C x VDD^2 / 2 on every output edge, energy windows that end only once the edge has settled to 1 %, input-pin internal_power per state in which the pin switches no output, three-state pins with capacitance, leakage per state; the header states each convention; the tests check that no power row has a kink (the kit's hs tt file passes the same check) and rebuild one arc's energy from a transient of their own) |
 | `witrack/verilog.py`, `witrack/liberty.py` | `verilog/wt333.v`: one module per cell (model from the cell script's FUNCTION/THREE_STATE/FLOP, ports in CDL order, power pins under `USE_POWER_PINS`), specify values read from `lib/wt333__tt_025C_1v80.lib` (`make verilog`) |
-| `verilog/maps/wt333_adders.v` | the adder map for Yosys/ORFS (`ADDER_MAP_FILE`, applied after `extract_fa`): each `$fa` bit becomes `wt333__fa_1`, or `wt333__ha_1` when one input is the constant 0 (hand-written; `tests/test_adder_map.py` synthesises an 8-bit adder with it and proves the netlist equal to a + b) |
+| `verilog/maps/wt333_adders.v` | the adder map for Yosys/ORFS (`ADDER_MAP_FILE`, applied after `extract_fa`): each `$fa` bit becomes `wt333__fa_1`, or `wt333__ha_1` when one input is the constant 0 (written apart from any generator; `tests/test_adder_map.py` synthesises an 8-bit adder with it and proves the netlist equal to a + b) |
 | `witrack/characterise/proofs/logic.py` | extracted-vs-Verilog check: every cell's extracted netlist in ngspice vs its Verilog in Icarus, at the corners of use `logic` (`make logic` -> `build/logic/`, `reports/logic.md`) |
 | `witrack/signoff/` | DRC (Magic, KLayout), extraction, LVS, XOR, markers (`markers.py`), tapped rows and arrays, report |
 | `blocks/demo/` | the demo block (DCO, TDC, counter, readout in wt333 cells) and its ORFS config for PLATFORM sky130hs with our cells |
@@ -64,10 +64,10 @@ one line naming the cause.
 | `witrack/runtime.py`, `witrack/timed_shell.py`, `witrack/engines.py`, `reports/runtime.md` | `make bench`: wall and CPU seconds of every stage of `make test` from a clean clone on 2 CPUs, the Liberty per cell and corner, pytest per file, today's Liberty engine (`engines.BASELINE`, `make liberty` in a clean clone of it, first, on the same CPUs) against the new per stage and per job, and the speed targets (the whole check within 60 min and `.ci/run` within 45 min on 2 cores; the Liberty's CPU at most a third of today's; the sizing study, the TDC proof and the retarget, whose limits timed tests once held); an unmet target becomes a row of the `bench` section of `reports/unmet.md` |
 | `witrack/kit.py`, `witrack/repeatable.py`, `blocks/flow.mk` | where the kit and the flow lie (`$PDK_ROOT`, `$FLOW_HOME`, never a typed path) and how reports name kit files; the checks that runs repeat (no time limit, no machine path in a committed file, seeds and threads fixed in every flow config), each with a planted fault in `tests/test_repeatable.py` |
 | `witrack/cli.py` | how every command ends: bad input is one line naming the cause and exit 1 |
-| `witrack/unmet.py`, `reports/unmet.md` | the one list of unmet targets (issue, figure, target, measured, source): hand rows of the integrator plus generated sections (the synthesis targets, from the measured figures); `make test` prints it at its end |
+| `witrack/unmet.py`, `reports/unmet.md` | the one list of unmet targets (issue, figure, target, measured, source): rows the integrator writes plus generated sections (the synthesis targets, from the measured figures); `make test` prints it at its end |
 | `witrack/release.py` | `make release`: refused, naming the rows, while `reports/unmet.md` has any; else `build/release/` (LEF, Liberty, Verilog, CDL, datasheets, merged GDS, `manifest.json` with SHA-256 of every file) |
 | `witrack/importance.py` | cell use and importance (use x area) in the routed block, 80/20 comparison, importance-weighted compaction saving: `reports/importance.md`, plot `build/block/importance.png` |
-| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `energy.md`, `logic.md`, `block.md`, `importance.md`, `synthesis.md` (generated, committed); `unmet.md` (hand rows + generated sections) |
+| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `energy.md`, `logic.md`, `block.md`, `importance.md`, `synthesis.md` (generated, committed); `unmet.md` (rows the integrator writes + generated sections) |
 | `docs/sizing.md` | the sizing study and the library sizing rule (written by `make`) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files from elsewhere |
 | `docs/faults.md` | the fault catalogue: each kind of planted damage, the step of CI that stops it, the message, and the test that plants it on a copy |
@@ -85,7 +85,7 @@ Commands (inside the venv, or `.venv/bin/python -m witrack ...`):
    `c.li()`, `c.to_rail()`, `c.pin()`. Take every number from `c.r[...]` (rule name) or `c.t`
    (template); `write` refuses shapes that come closer to an abutment edge than half their
    spacing rule.
-2. Write `cells/<name>.cdl` by hand: `.subckt <name> <pins> VGND VNB VPB VPWR`, devices as
+2. Write `cells/<name>.cdl` apart from the layout: `.subckt <name> <pins> VGND VNB VPB VPWR`, devices as
    `X` instances of `sky130_fd_pr__nfet_01v8` / `sky130_fd_pr__pfet_01v8_hvt` with `W=` `L=`.
    The antenna cell DIODE is the one exception to FETs only: one `sky130_fd_pr__diode_pw2nd_05v5`
    from VNB to its pin, area and perimeter in um^2 / um (Magic's extraction is converted to

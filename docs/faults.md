@@ -62,17 +62,19 @@ command.
 | a deck without `num_threads=1`, an ngspice command that reads `.spiceinit` | `make test` | deck kind / command | `tests/test_ngspice_runs.py` |
 | an unknown cell, a rule that is no number, a kit folder that is not there, an unset $PDK_ROOT, a missing tool | the command itself: one line, exit 1 | cause, file and line | `tests/test_cli.py` |
 | a speed target missed by `make bench`, 0.1 s past its limit (a ratio 0.001 past) | `make bench` writes a row of `reports/unmet.md`; `make release` refuses | figure, target, measured | `tests/test_runtime.py::test_each_target_is_met_at_its_limit_and_missed_just_past_it` |
-| issue 19's targets just past their limits: the Liberty at 0.334 of today's CPU (0.333 passes), `.ci/run` 45 min + 1 s | `make bench` writes a row of `reports/unmet.md` (issue 19) | figure, target, measured | `tests/test_runtime_engines.py` (the two target tests) |
+| the engine targets just past their limits: the Liberty at 0.251 of today's CPU (0.250 passes; issue 35), `.ci/run` 45 min + 1 s (issue 19) | `make bench` writes a row of `reports/unmet.md` | figure, target, measured | `tests/test_runtime_engines.py` (the two target tests) |
 | a (cell, corner) job that today's engine or the new one did not run | `make bench`: no report, one line | every such job and which engine lacks it | `tests/test_runtime_engines.py::test_a_job_one_engine_lacks_is_an_error_not_a_row_left_out` |
 | a Dask scheduler address that is malformed or refuses the connection; `distributed` not installed | the command itself: one line, exit 1 | the address and the cause | `tests/test_pool.py` |
 | a row written by hand into the bench section of `reports/unmet.md`; a `reports/runtime.md` whose verdict disagrees with the section | `make test` | the differing rows | `tests/test_runtime.py::test_a_bench_row_added_by_hand_or_a_report_that_disagrees_is_seen` |
 
-## One characterisation engine (issue 19)
+## One characterisation engine (issues 19, 35)
 
 | damage | caught by | message names | planted in |
 |---|---|---|---|
 | a corner row whose name disagrees with its section, temperature or supply (25.01 C, 1.81 V, ff for tt); an unknown corner, RC corner or use | the first import of the table (every bench, the Makefile's `$(call corners,...)`) | the corner, what the name says and what the row says | `tests/test_engine.py` |
-| an arc window that has not settled (the settle check, 1 % past) | the Liberty: the edge runs again with its window doubled, at most 3 times, then one line naming the cell, corner and edges | the edges (slew, edge) | `tests/test_engine.py` (the check 1 % past each way, the prediction) |
+| an arc window that has not settled (the settle check, 1 % past) | the Liberty: the same transient goes on to a window twice as long, at most 3 times; an edge that still fails the whole check runs again with its window doubled, at most 3 times, then one line naming the cell, corner and edges | the edges (arc, condition, slew, load, edge) | `tests/test_engine.py` (the check 1 % past each way; a window doubled 0, 1 and 3 times and no more) |
+| a step that does not follow the predicted transition, or passes its cap (20 ps) or floor (0.1 ps) | `make test` | the predicted and the expected step | `tests/test_engine.py` (the prediction cases; 1 % each side of the cap and the floor) |
+| a Liberty entry further than its tolerance from the converged (0.5 ps) reference: delay or transition 1 %, energy 2 %, constraint 1 % + 2 ps | `make test` (`make reference` re-simulates the fixed set) | cell, corner, arc, table, index, both values | `tests/test_reference.py` (each tolerance 1 % of itself past and inside, each side; one entry out among many; a missing result, Liberty or reference file) |
 | a seeded constraint bracket that may not hold its boundary (no halving failed, or none passed) | the Liberty: the search runs again over the full bracket; over the full one, an error naming the search | kind, pin, table point | `tests/test_engine.py::test_a_bracket_holds_its_boundary_only_when_both_outcomes_were_seen` |
 
 ## The independent Liberty check (issue 20)

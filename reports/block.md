@@ -65,7 +65,7 @@ blocks/demo through Yosys + OpenROAD (ORFS, PLATFORM sky130hs layers/tracks/pdn/
 | KLayout kit deck (feol, beol, offgrid) | pass | 0 errors  |
 | netgen LVS, extracted vs powered Verilog + CDLs | pass | match uniquely; devices [141, 141], nets [181, 181] |
 | OpenSTA, Liberty tt_025C_1v80 | pass | WNS 0.366 ns, worst hold 0.445 ns, TNS 0.000 ns |
-| OpenSTA, Liberty ss_100C_1v60 | pass | WNS -0.987 ns, worst hold 0.458 ns, TNS -2.366 ns |
+| OpenSTA, Liberty ss_100C_1v60 | pass | WNS -0.988 ns, worst hold 0.458 ns, TNS -2.370 ns |
 | OpenROAD antenna check (check_antennas, final odb) | pass | 0 pin and 0 net violations over 1202 checked ratios |
 
 ## Antenna

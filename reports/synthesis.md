@@ -6,14 +6,14 @@ blocks/tdcro/tdcro.v (a 32-tap TDC readout: capture, bubble fix, ones count, off
 
 | figure | wt333 | kit hs | wt333 / kit | target |
 |---|---|---|---|---|
-| cell area (um^2) | 12975.8 | 12867.1 | 1.01x | <= 1.00x: **missed** |
-| instances | 1044 | 853 | 1.22x | <= 1.10x: **missed** |
-| shortest clock closing at tt (ns) | 5.95 | 3.39 | 1.76x | <= 1.30x: **missed** |
+| cell area (um^2) | 12995.0 | 12867.1 | 1.01x | <= 1.00x: **missed** |
+| instances | 1045 | 853 | 1.23x | <= 1.10x: **missed** |
+| shortest clock closing at tt (ns) | 5.92 | 3.39 | 1.75x | <= 1.30x: **missed** |
 | cells after Yosys/ABC | 885 | 775 | 1.14x | |
 | cell area after Yosys/ABC (um^2) | 11799.3 | 11793.0 | 1.00x | |
 | core (um) | 170.9 x 166.5 | 170.9 x 166.5 | | |
-| worst setup slack at tt_025C_1v80, 4.00 ns | -1.981 ns (hold +0.370) | +0.501 ns (hold +0.080) | | |
-| worst setup slack at ss_100C_1v60, 4.00 ns | -5.578 ns (hold +0.256) | n/a (no Liberty) | | |
+| worst setup slack at tt_025C_1v80, 4.00 ns | -1.913 ns (hold +0.374) | +0.501 ns (hold +0.080) | | |
+| worst setup slack at ss_100C_1v60, 4.00 ns | -5.531 ns (hold +0.245) | n/a (no Liberty) | | |
 | route DRC (stated / search run) | 0 / 0 | 0 / 0 | | 0 |
 
 Instances and cell area count every cell of the final odb except fill and tap (placed by rule); they include the tie cells and the buffers that placement, CTS and timing repair add.
@@ -24,18 +24,18 @@ OpenSTA bisects the clock period (to 10 ps) on a routed design with the tt Liber
 
 | | wt333 | kit hs |
 |---|---|---|
-| bisection on the stated-clock design (ns) | 5.99 | 3.50 |
-| confirming run: tt WNS at that target (ns) | +0.047 | +0.117 |
+| bisection on the stated-clock design (ns) | 5.92 | 3.50 |
+| confirming run: tt WNS at that target (ns) | -0.022 | +0.117 |
 | bisection on the confirming run's design (ns) | 5.95 | 3.39 |
-| **shortest clock closing at tt** (ns) | **5.95** (search run; hold +0.372 ns) | **3.39** (search run; hold +0.066 ns) |
+| **shortest clock closing at tt** (ns) | **5.92** (stated run; hold +0.374 ns) | **3.39** (search run; hold +0.066 ns) |
 
 ## Cell types (top 10 by instances)
 
 | # | wt333 | n | kit hs | n |
 |---|---|---|---|---|
-| 1 | nand2_1 | 152 | edfxtp_1 | 102 |
-| 2 | inv_1 | 138 | nor2_1 | 93 |
-| 3 | buf_1 | 111 | inv_1 | 78 |
+| 1 | nand2_1 | 151 | edfxtp_1 | 102 |
+| 2 | inv_1 | 139 | nor2_1 | 93 |
+| 3 | buf_1 | 116 | inv_1 | 78 |
 | 4 | edff_1 | 102 | nand2_1 | 59 |
 | 5 | oai21_1 | 83 | dfrtp_1 | 58 |
 | 6 | nor2_1 | 78 | buf_1 | 55 |
@@ -54,6 +54,6 @@ Types used: wt333 27, kit hs 55.
 | merged GDS layers | pass | li1, met1, met2, met3, met4, met5, poly |
 | Magic DRC, drc(full) | pass | 0 errors  |
 | KLayout kit deck (feol, beol, offgrid) | pass | 0 errors  |
-| netgen LVS, extracted vs powered Verilog + CDLs | pass | match uniquely; devices [1044, 1044], nets [1144, 1144] |
+| netgen LVS, extracted vs powered Verilog + CDLs | pass | match uniquely; devices [1045, 1045], nets [1145, 1145] |
 
 Targets missed are rows of reports/unmet.md (written from these figures by the same command).

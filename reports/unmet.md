@@ -23,8 +23,9 @@ rewrites it); the rest of the file is kept as it is.
 | 25 | width of wt333__dffr_1 in sites | <= 23 (hs dfrtp_1) | 25 sites | retarget of wt272__dffr_1 (reports/compaction.md); follows the wt272 drawing |
 | 24 | wt333 Liberty corners committed, each passing every Liberty check | 5 (ff_n40C_1v95, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60) | 2 (tt_025C_1v80, ss_100C_1v60) | lib/; the five-corner branch did not land: the characterisation engine is too slow for the 2-core budget (issue 19) |
 | 21 | our Liberty header states the conventions its benches use | header and benches agree | the header says energy "drawn from VPWR" and leakage "VDD x VPWR current", but the benches sense VPWR + VPB (the nwell; without it NAND2_1 leakage reads 250x low); input-pin energy windows are said to draw <= 1 % in their last quarter, but DLY_TRIM1/2 T0/T1 edges keep 1.2 % at every window from 17 to 64 ns | lib/*.lib header; measured by witrack/libcheck/static.py (issue 20) |
+| 35 | input-pin internal_power independent of its energy window | an entry that does not move when its window grows past the one that settled | net of the final state's DC current, most entries hold still; where the edge leaves a node to drift to its DC level through off devices the entry grows about 2 % per doubling of the window (AOI22_1 B2 falling with A1&A2&B1 at ss_100C_1v60: 3.40 fJ over 1 ns, 4.09 fJ over 80 ns; DLY_TRIM1 T0 rising with !A: 0.82 to 1.20 fJ) | witrack/characterise/liberty/pinsweep.py (points run at fixed windows outside the build) |
 | 22 | one spec file with every sign-off value (clocks, IO delays, slews, loads, derates, limits, corner/RC pairs), every SDC, flow config and Liberty checked against it | 1 file, checked | none: values are typed in blocks/*/constraint.sdc and the configs | blocks/ |
-| 22 | demo block setup slack at ss_100C_1v60 (routed, our Liberty), while reports/block.md says pass | >= 0 ns, and slack a verdict | WNS -0.987 ns, TNS -2.366 ns | reports/block.md |
+| 22 | demo block setup slack at ss_100C_1v60 (routed, our Liberty), while reports/block.md says pass | >= 0 ns, and slack a verdict | WNS -0.988 ns, TNS -2.370 ns | reports/block.md |
 | 22 | DCO clock of the demo block constrained at the DCO's fastest period | <= 2.33 ns (tt: 430.1 MHz at code 0, reports/dco.md) | 2.5 ns (blocks/demo/constraint.sdc) | blocks/demo/constraint.sdc |
 | 22 | wt333 transition tables within max_transition (1.2 ns) at loads within max_capacitance | 0 tables over | 26 of 150 at tt_025C_1v80, 69 of 150 at ss_100C_1v60 | lib/ (counted with witrack.liberty) |
 | 23 | gates of `make test` with a case just past the limit on each side and of each kind | every gate | markers, density, DCO monotonicity, the rule table's min rules; since issue 18 the repeatable-run checks, the ngspice deck and command checks, the one-line errors and the `make bench` targets (each 0.1 s past) | docs/faults.md |
@@ -42,9 +43,9 @@ Targets of issue 12 on the synthesized block (wt333 against the kit's hs library
 <!-- begin generated: synthesis -->
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
-| 12 | tdcro: wt333 / kit hs cell area | <= 1.00x | 1.01x (12975.8 / 12867.1 um^2) | reports/synthesis.md |
-| 12 | tdcro: wt333 / kit hs instances | <= 1.10x | 1.22x (1044 / 853) | reports/synthesis.md |
-| 12 | tdcro: wt333 / kit hs shortest clock closing at tt | <= 1.30x | 1.76x (5.95 / 3.39 ns) | reports/synthesis.md |
+| 12 | tdcro: wt333 / kit hs cell area | <= 1.00x | 1.01x (12995.0 / 12867.1 um^2) | reports/synthesis.md |
+| 12 | tdcro: wt333 / kit hs instances | <= 1.10x | 1.23x (1045 / 853) | reports/synthesis.md |
+| 12 | tdcro: wt333 / kit hs shortest clock closing at tt | <= 1.30x | 1.75x (5.92 / 3.39 ns) | reports/synthesis.md |
 <!-- end generated: synthesis -->
 
 ## Generated: bench
@@ -67,24 +68,41 @@ owed as not measured.
 <!-- begin generated: libcheck -->
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
-| 21 | wt333__aoi22_1 ss_100C_1v60 delay | all 16 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__aoi22_1 A1->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.17396, found 0.19208 (states 0.17349..0.19208): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__aoi21_1 ss_100C_1v60 pin_power | all 28 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__aoi21_1 B1 internal_power fall_power when A1&A2 at 1.2: Liberty 0.0028906, found 0.0010839: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__aoi22_1 ss_100C_1v60 delay | all 16 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__aoi22_1 A1->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.17388, found 0.19208 (states 0.17349..0.19208): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__aoi22_1 ss_100C_1v60 pin_power | all 80 within 10% + 0.0002 of an independent simulation | 4 out; worst wt333__aoi22_1 B2 internal_power fall_power when A1&A2&B1 at 1.2: Liberty 0.0038221, found 0.0010711: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__dff_1 ss_100C_1v60 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1171, found 0.82445 (states 0.80297..0.82445): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__dffr_1 ss_100C_1v60 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.26385, found 0.28239 (states 0.26382..0.28239): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 ss_100C_1v60 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.2639, found 0.28239 (states 0.26382..0.28239): more than 5% + 0.002 apart | reports/libcheck.md |
 | 21 | wt333__dffr_1 ss_100C_1v60 mpw | all 6 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dffr_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41086, found 0.53734 (states 0.51..0.53734): more than 5% + 0.005 apart | reports/libcheck.md |
 | 21 | wt333__edff_1 ss_100C_1v60 constraint | all 16 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.57329, found -0.2168 (states -0.57227..-0.2168): more than 5% + 0.005 apart | reports/libcheck.md |
 | 21 | wt333__edff_1 ss_100C_1v60 mpw | all 4 within 5% + 0.005 of an independent simulation | 3 out; worst wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1297, found 0.84008 (states 0.78539..0.84008): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__einv_1 ss_100C_1v60 delay | all 12 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__einv_1 TE->Z three_state_enable cell_rise at 0.11, 0.0024: Liberty 0.21829, found 0.23648: more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__fa_1 ss_100C_1v60 transition | all 24 within 6% + 0.003 of an independent simulation | 1 out; worst wt333__fa_1 CIN->SUM combinational rise_transition at 0.11, 0.0024: Liberty 0.096443, found 0.10708 (states 0.09504..0.10708): more than 6% + 0.003 apart | reports/libcheck.md |
+| 21 | wt333__einv_1 ss_100C_1v60 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__einv_1 TE->Z three_state_enable cell_rise at 0.11, 0.0024: Liberty 0.22227, found 0.23648: more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__fa_1 ss_100C_1v60 transition | all 24 within 6% + 0.003 of an independent simulation | 1 out; worst wt333__fa_1 CIN->SUM combinational rise_transition at 0.11, 0.0024: Liberty 0.097606, found 0.10708 (states 0.09504..0.10708): more than 6% + 0.003 apart | reports/libcheck.md |
 | 21 | wt333__mux2_1 ss_100C_1v60 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__mux2_1 A0->X combinational cell_rise at 0.11, 0.0024: Liberty 0.28775, found 0.30673 (states 0.28774..0.30673): more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__tdc_tap ss_100C_1v60 delay | all 10 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.26409, found 0.28239 (states 0.26405..0.28239): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__nor2_1 ss_100C_1v60 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_1 B internal_power fall_power when A at 1.2: Liberty 0.0017248, found 0.0010505: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__nor2_2 ss_100C_1v60 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_2 B internal_power fall_power when A at 1.2: Liberty 0.003523, found 0.0020454: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__nor3_1 ss_100C_1v60 pin_power | all 36 within 10% + 0.0002 of an independent simulation | 6 out; worst wt333__nor3_1 C internal_power fall_power when A&!B at 1.2: Liberty 0.0029106, found 0.0010319: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__oai21_1 ss_100C_1v60 pin_power | all 28 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__oai21_1 A1 internal_power fall_power when A2&B1 at 1.2: Liberty 0.0018081, found 0.0010668: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__oai22_1 ss_100C_1v60 pin_power | all 80 within 10% + 0.0002 of an independent simulation | 12 out; worst wt333__oai22_1 B1 internal_power fall_power when A1&A2&B2 at 1.2: Liberty 0.0018753, found 0.0010683: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__or2_1 ss_100C_1v60 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__or2_1 B internal_power fall_power when A at 1.2: Liberty 0.0017854, found 0.0010529: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__tdc_tap ss_100C_1v60 delay | all 10 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.26414, found 0.28239 (states 0.26405..0.28239): more than 5% + 0.002 apart | reports/libcheck.md |
 | 21 | wt333__tdc_tap ss_100C_1v60 mpw | all 6 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__tdc_tap CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41207, found 0.5393 (states 0.51..0.5393): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__aoi22_1 tt_025C_1v80 delay | all 16 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__aoi22_1 A2->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.10753, found 0.11774 (states 0.10714..0.11774): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__aoi21_1 tt_025C_1v80 pin_power | all 28 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__aoi21_1 B1 internal_power fall_power when A1&A2 at 1.2: Liberty 0.0035085, found 0.0013528: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__aoi22_1 tt_025C_1v80 delay | all 16 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__aoi22_1 A2->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.10758, found 0.11774 (states 0.10714..0.11774): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__aoi22_1 tt_025C_1v80 pin_power | all 80 within 10% + 0.0002 of an independent simulation | 4 out; worst wt333__aoi22_1 B2 internal_power fall_power when A1&A2&B1 at 1.2: Liberty 0.00447, found 0.0013358: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__dff_1 tt_025C_1v80 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.95924, found 0.43383 (states 0.40648..0.43383): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__dffr_1 tt_025C_1v80 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.1834, found 0.19826 (states 0.18336..0.19826): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 tt_025C_1v80 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.18347, found 0.19826 (states 0.18336..0.19826): more than 5% + 0.002 apart | reports/libcheck.md |
 | 21 | wt333__dffr_1 tt_025C_1v80 mpw | all 6 within 5% + 0.005 of an independent simulation | 5 out; worst wt333__dffr_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.47094 (states 0.45531..0.47094): more than 5% + 0.005 apart | reports/libcheck.md |
 | 21 | wt333__edff_1 tt_025C_1v80 constraint | all 16 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.3812, found -0.14844 (states -0.37891..-0.14844): more than 5% + 0.005 apart | reports/libcheck.md |
 | 21 | wt333__edff_1 tt_025C_1v80 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.96386, found 0.44359 (states 0.39281..0.44359): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__einv_1 tt_025C_1v80 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__einv_1 TE->Z three_state_enable cell_fall at 0.11, 0.0024: Liberty 0.081086, found 0.073501: more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__tdc_tap tt_025C_1v80 delay | all 10 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.18358, found 0.19826 (states 0.18353..0.19826): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__einv_1 tt_025C_1v80 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__einv_1 TE->Z three_state_enable cell_fall at 0.11, 0.0024: Liberty 0.080038, found 0.073501: more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__einv_1 tt_025C_1v80 pin_power | all 4 within 10% + 0.0002 of an independent simulation | 1 out; worst wt333__einv_1 A internal_power fall_power when !TE at 1.2: Liberty 0.0029593, found 0.0024919: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__nor2_1 tt_025C_1v80 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_1 B internal_power fall_power when A at 1.2: Liberty 0.0021085, found 0.0013106: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__nor2_2 tt_025C_1v80 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_2 B internal_power fall_power when A at 1.2: Liberty 0.0041558, found 0.0025511: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__nor3_1 tt_025C_1v80 pin_power | all 36 within 10% + 0.0002 of an independent simulation | 7 out; worst wt333__nor3_1 C internal_power fall_power when A&!B at 1.2: Liberty 0.0035263, found 0.0012861: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__oai21_1 tt_025C_1v80 pin_power | all 28 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__oai21_1 A1 internal_power fall_power when A2&B1 at 1.2: Liberty 0.0021365, found 0.0013313: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__oai22_1 tt_025C_1v80 pin_power | all 80 within 10% + 0.0002 of an independent simulation | 12 out; worst wt333__oai22_1 B1 internal_power fall_power when A1&A2&B2 at 1.2: Liberty 0.0022077, found 0.0013331: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__or2_1 tt_025C_1v80 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__or2_1 B internal_power fall_power when A at 1.2: Liberty 0.0021084, found 0.0013135: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__tdc_tap tt_025C_1v80 delay | all 10 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.18364, found 0.19826 (states 0.18353..0.19826): more than 5% + 0.002 apart | reports/libcheck.md |
 | 21 | wt333__tdc_tap tt_025C_1v80 mpw | all 6 within 5% + 0.005 of an independent simulation | 5 out; worst wt333__tdc_tap CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.46898 (states 0.45727..0.46898): more than 5% + 0.005 apart | reports/libcheck.md |
 <!-- end generated: libcheck -->

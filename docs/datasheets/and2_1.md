@@ -39,9 +39,9 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | X | A | combinational | - | cell_fall | 172.2 | 246.1 | slew 0.11 ns, load 5.3 fF |
-| X | A | combinational | - | cell_rise | 164.0 | 257.8 | slew 0.11 ns, load 5.3 fF |
+| X | A | combinational | - | cell_rise | 164.0 | 257.9 | slew 0.11 ns, load 5.3 fF |
 | X | B | combinational | - | cell_fall | 161.4 | 231.0 | slew 0.11 ns, load 5.3 fF |
-| X | B | combinational | - | cell_rise | 164.2 | 250.7 | slew 0.11 ns, load 5.3 fF |
+| X | B | combinational | - | cell_rise | 164.2 | 250.8 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -40,12 +40,12 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A1 | combinational | - | cell_fall | 125.6 | 203.9 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_fall | 125.6 | 203.8 | slew 0.11 ns, load 5.3 fF |
 | Y | A1 | combinational | - | cell_rise | 214.2 | 300.5 | slew 0.11 ns, load 5.3 fF |
 | Y | A2 | combinational | - | cell_fall | 124.7 | 209.3 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_rise | 228.8 | 320.8 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_rise | 228.8 | 320.7 | slew 0.11 ns, load 5.3 fF |
 | Y | B1 | combinational | - | cell_fall | 84.8 | 120.8 | slew 0.11 ns, load 5.3 fF |
-| Y | B1 | combinational | - | cell_rise | 202.0 | 280.5 | slew 0.11 ns, load 5.3 fF |
+| Y | B1 | combinational | - | cell_rise | 201.9 | 280.4 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -42,14 +42,14 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A1 | combinational | - | cell_fall | 135.3 | 222.3 | slew 0.11 ns, load 5.3 fF |
-| Y | A1 | combinational | - | cell_rise | 251.8 | 355.2 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_fall | 134.4 | 227.4 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_rise | 266.2 | 375.1 | slew 0.11 ns, load 5.3 fF |
-| Y | B1 | combinational | - | cell_fall | 120.3 | 193.3 | slew 0.11 ns, load 5.3 fF |
-| Y | B1 | combinational | - | cell_rise | 218.3 | 305.6 | slew 0.11 ns, load 5.3 fF |
-| Y | B2 | combinational | - | cell_fall | 119.4 | 198.9 | slew 0.11 ns, load 5.3 fF |
-| Y | B2 | combinational | - | cell_rise | 232.7 | 325.4 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_fall | 135.3 | 222.2 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_rise | 251.9 | 355.1 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_fall | 134.4 | 227.5 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_rise | 266.1 | 374.9 | slew 0.11 ns, load 5.3 fF |
+| Y | B1 | combinational | - | cell_fall | 120.4 | 193.3 | slew 0.11 ns, load 5.3 fF |
+| Y | B1 | combinational | - | cell_rise | 218.2 | 305.5 | slew 0.11 ns, load 5.3 fF |
+| Y | B2 | combinational | - | cell_fall | 119.5 | 199.0 | slew 0.11 ns, load 5.3 fF |
+| Y | B2 | combinational | - | cell_rise | 232.5 | 325.3 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -37,7 +37,7 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | X | A | combinational | - | cell_fall | 166.2 | 234.1 | slew 0.11 ns, load 10.6 fF |
-| X | A | combinational | - | cell_rise | 149.4 | 217.6 | slew 0.11 ns, load 10.6 fF |
+| X | A | combinational | - | cell_rise | 149.5 | 217.7 | slew 0.11 ns, load 10.6 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

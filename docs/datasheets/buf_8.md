@@ -37,7 +37,7 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | X | A | combinational | - | cell_fall | 173.1 | 243.1 | slew 0.11 ns, load 42.4 fF |
-| X | A | combinational | - | cell_rise | 153.1 | 222.9 | slew 0.11 ns, load 42.4 fF |
+| X | A | combinational | - | cell_rise | 153.1 | 223.0 | slew 0.11 ns, load 42.4 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -37,7 +37,7 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | X | A | combinational | - | cell_fall | 201.9 | 285.6 | slew 0.11 ns, load 42.4 fF |
-| X | A | combinational | - | cell_rise | 171.6 | 253.4 | slew 0.11 ns, load 42.4 fF |
+| X | A | combinational | - | cell_rise | 171.7 | 253.5 | slew 0.11 ns, load 42.4 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -45,8 +45,8 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | D | CLK | hold_rising | - | rise_constraint | -291.1 | -411.7 | clk slew 0.11 ns, slew 0.11 ns |
 | D | CLK | setup_rising | - | fall_constraint | 229.3 | 386.1 | clk slew 0.11 ns, slew 0.11 ns |
 | D | CLK | setup_rising | - | rise_constraint | 388.1 | 595.9 | clk slew 0.11 ns, slew 0.11 ns |
-| Q | CLK | rising_edge | - | cell_fall | 255.5 | 408.3 | slew 0.11 ns, load 5.3 fF |
-| Q | CLK | rising_edge | - | cell_rise | 199.4 | 308.9 | slew 0.11 ns, load 5.3 fF |
+| Q | CLK | rising_edge | - | cell_fall | 255.6 | 408.3 | slew 0.11 ns, load 5.3 fF |
+| Q | CLK | rising_edge | - | cell_rise | 199.5 | 308.9 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -18,7 +18,7 @@ Size 12.000 x 3.330 um = 25 sites of 0.48 um; area 39.960 um^2. Drawn from build
 | pin | direction | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|
 | CLK | input | 6.92 | 6.89 |
-| D | input | 2.21 | 2.18 |
+| D | input | 2.20 | 2.18 |
 | RESET_B | input | 7.90 | 7.84 |
 | Q | output | - | - |
 | VGND | inout | - | - |
@@ -43,12 +43,12 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 |---|---|---|---|---|---|---|---|
 | CLK | CLK | min_pulse_width | - | fall_constraint | 264.8 | 410.9 | clk slew 0.11 ns |
 | CLK | CLK | min_pulse_width | - | rise_constraint | 170.2 | 255.1 | clk slew 0.11 ns |
-| D | CLK | hold_rising | - | fall_constraint | -107.1 | -143.6 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | hold_rising | - | fall_constraint | -107.1 | -142.4 | clk slew 0.11 ns, slew 0.11 ns |
 | D | CLK | hold_rising | - | rise_constraint | -292.2 | -414.1 | clk slew 0.11 ns, slew 0.11 ns |
 | D | CLK | setup_rising | - | fall_constraint | 260.3 | 437.2 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | rise_constraint | 406.4 | 640.4 | clk slew 0.11 ns, slew 0.11 ns |
-| Q | CLK | rising_edge | - | cell_fall | 279.5 | 452.0 | slew 0.11 ns, load 5.3 fF |
-| Q | CLK | rising_edge | - | cell_rise | 226.4 | 362.4 | slew 0.11 ns, load 5.3 fF |
+| D | CLK | setup_rising | - | rise_constraint | 406.8 | 640.4 | clk slew 0.11 ns, slew 0.11 ns |
+| Q | CLK | rising_edge | - | cell_fall | 279.6 | 452.1 | slew 0.11 ns, load 5.3 fF |
+| Q | CLK | rising_edge | - | cell_rise | 226.4 | 362.5 | slew 0.11 ns, load 5.3 fF |
 | Q | RESET_B | clear | - | cell_fall | 206.6 | 300.2 | slew 0.11 ns, load 5.3 fF |
 | RESET_B | CLK | recovery_rising | - | rise_constraint | 98.3 | 180.9 | clk slew 0.11 ns, slew 0.11 ns |
 | RESET_B | CLK | removal_rising | - | rise_constraint | -11.6 | -22.3 | clk slew 0.11 ns, slew 0.11 ns |
@@ -71,7 +71,7 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 15.6 |
+| tt_025C_1v80 | 15.5 |
 | ss_100C_1v60 | 28.9 |
 
 ## Kit comparison
@@ -80,6 +80,6 @@ Kit twin: dfrtp_1 (KIT in cells/dffr_1.py). Widths from the kit Liberty area / s
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__dffr_1 | 12.000 | 15.6 |
+| wt333__dffr_1 | 12.000 | 15.5 |
 | sky130_fd_sc_hd__dfrtp_1 | 9.200 | 11.7 |
 | sky130_fd_sc_hs__dfrtp_1 | 11.040 | 614.2 |

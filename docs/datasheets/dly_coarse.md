@@ -47,11 +47,11 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | OUT | EN | combinational | - | cell_rise | 135.0 | 177.4 | slew 0.11 ns, load 5.3 fF |
 | OUT | IN | combinational | - | cell_fall | 104.8 | 171.7 | slew 0.11 ns, load 5.3 fF |
 | OUT | IN | combinational | - | cell_rise | 142.5 | 187.1 | slew 0.11 ns, load 5.3 fF |
-| RETO | EN | combinational | - | cell_fall | 223.4 | 359.5 | slew 0.11 ns, load 5.3 fF |
-| RETO | EN | combinational | - | cell_rise | 264.2 | 395.1 | slew 0.11 ns, load 5.3 fF |
-| RETO | IN | combinational | - | cell_fall | 191.0 | 292.1 | slew 0.11 ns, load 5.3 fF |
+| RETO | EN | combinational | - | cell_fall | 223.5 | 359.9 | slew 0.11 ns, load 5.3 fF |
+| RETO | EN | combinational | - | cell_rise | 264.5 | 395.8 | slew 0.11 ns, load 5.3 fF |
+| RETO | IN | combinational | - | cell_fall | 191.0 | 292.2 | slew 0.11 ns, load 5.3 fF |
 | RETO | IN | combinational | - | cell_rise | 195.7 | 298.6 | slew 0.11 ns, load 5.3 fF |
-| RETO | RET | combinational | - | cell_fall | 107.9 | 170.2 | slew 0.11 ns, load 5.3 fF |
+| RETO | RET | combinational | - | cell_fall | 107.9 | 170.1 | slew 0.11 ns, load 5.3 fF |
 | RETO | RET | combinational | - | cell_rise | 136.4 | 179.3 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)

@@ -41,7 +41,7 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | X | A | combinational | - | cell_fall | 195.6 | 273.6 | slew 0.11 ns, load 5.3 fF |
-| X | A | combinational | - | cell_rise | 172.2 | 256.5 | slew 0.11 ns, load 5.3 fF |
+| X | A | combinational | - | cell_rise | 172.2 | 256.6 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

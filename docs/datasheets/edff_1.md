@@ -44,15 +44,15 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | CLK | CLK | min_pulse_width | - | fall_constraint | 260.9 | 403.6 | clk slew 0.11 ns |
 | CLK | CLK | min_pulse_width | - | rise_constraint | 161.8 | 236.0 | clk slew 0.11 ns |
 | D | CLK | hold_rising | - | fall_constraint | -221.2 | -325.3 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | hold_rising | - | rise_constraint | -353.7 | -533.5 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | fall_constraint | 352.9 | 587.5 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | rise_constraint | 459.6 | 732.8 | clk slew 0.11 ns, slew 0.11 ns |
-| DE | CLK | hold_rising | - | fall_constraint | -424.2 | -621.3 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | hold_rising | - | rise_constraint | -353.7 | -533.9 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | fall_constraint | 352.5 | 587.5 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | rise_constraint | 458.3 | 732.8 | clk slew 0.11 ns, slew 0.11 ns |
+| DE | CLK | hold_rising | - | fall_constraint | -424.6 | -621.3 | clk slew 0.11 ns, slew 0.11 ns |
 | DE | CLK | hold_rising | - | rise_constraint | -307.0 | -521.4 | clk slew 0.11 ns, slew 0.11 ns |
 | DE | CLK | setup_rising | - | fall_constraint | 448.5 | 664.6 | clk slew 0.11 ns, slew 0.11 ns |
-| DE | CLK | setup_rising | - | rise_constraint | 357.2 | 614.3 | clk slew 0.11 ns, slew 0.11 ns |
-| Q | CLK | rising_edge | - | cell_fall | 250.0 | 401.2 | slew 0.11 ns, load 5.3 fF |
-| Q | CLK | rising_edge | - | cell_rise | 192.9 | 296.8 | slew 0.11 ns, load 5.3 fF |
+| DE | CLK | setup_rising | - | rise_constraint | 358.8 | 615.8 | clk slew 0.11 ns, slew 0.11 ns |
+| Q | CLK | rising_edge | - | cell_fall | 250.1 | 401.2 | slew 0.11 ns, load 5.3 fF |
+| Q | CLK | rising_edge | - | cell_rise | 192.9 | 296.9 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 
@@ -71,7 +71,7 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 14.8 |
+| tt_025C_1v80 | 14.7 |
 | ss_100C_1v60 | 29.7 |
 
 ## Kit comparison
@@ -80,6 +80,6 @@ Kit twin: edfxtp_1 (KIT in cells/edff_1.py). Widths from the kit Liberty area / 
 
 | | width (um) | leakage tt (pW) |
 |---|---|---|
-| wt333__edff_1 | 12.480 | 14.8 |
+| wt333__edff_1 | 12.480 | 14.7 |
 | sky130_fd_sc_hd__edfxtp_1 | 11.040 | 9.8 |
 | sky130_fd_sc_hs__edfxtp_1 | 12.960 | 1053.3 |

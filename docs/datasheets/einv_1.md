@@ -39,12 +39,12 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Z | A | combinational | - | cell_fall | 106.7 | 168.1 | slew 0.11 ns, load 5.3 fF |
-| Z | A | combinational | - | cell_rise | 178.5 | 246.0 | slew 0.11 ns, load 5.3 fF |
-| Z | TE | three_state_disable | - | cell_fall | 167.3 | 202.0 | slew 0.11 ns, load 5.3 fF |
-| Z | TE | three_state_disable | - | cell_rise | 64.3 | 69.4 | slew 0.11 ns, load 5.3 fF |
-| Z | TE | three_state_enable | - | cell_fall | 107.5 | 173.7 | slew 0.11 ns, load 5.3 fF |
-| Z | TE | three_state_enable | - | cell_rise | 202.5 | 295.5 | slew 0.11 ns, load 5.3 fF |
+| Z | A | combinational | - | cell_fall | 106.7 | 168.0 | slew 0.11 ns, load 5.3 fF |
+| Z | A | combinational | - | cell_rise | 178.5 | 245.9 | slew 0.11 ns, load 5.3 fF |
+| Z | TE | three_state_disable | - | cell_fall | 167.5 | 201.8 | slew 0.11 ns, load 5.3 fF |
+| Z | TE | three_state_disable | - | cell_rise | 64.2 | 69.3 | slew 0.11 ns, load 5.3 fF |
+| Z | TE | three_state_enable | - | cell_fall | 106.6 | 171.6 | slew 0.11 ns, load 5.3 fF |
+| Z | TE | three_state_enable | - | cell_rise | 204.5 | 299.4 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

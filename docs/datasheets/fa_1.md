@@ -43,18 +43,18 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| COUT | A | combinational | - | cell_fall | 350.1 | 529.5 | slew 0.11 ns, load 5.3 fF |
-| COUT | A | combinational | - | cell_rise | 247.0 | 407.2 | slew 0.11 ns, load 5.3 fF |
-| COUT | B | combinational | - | cell_fall | 349.8 | 528.9 | slew 0.11 ns, load 5.3 fF |
-| COUT | B | combinational | - | cell_rise | 242.8 | 398.0 | slew 0.11 ns, load 5.3 fF |
-| COUT | CIN | combinational | - | cell_fall | 336.3 | 506.2 | slew 0.11 ns, load 5.3 fF |
-| COUT | CIN | combinational | - | cell_rise | 246.4 | 414.5 | slew 0.11 ns, load 5.3 fF |
-| SUM | A | combinational | - | cell_fall | 402.2 | 645.4 | slew 0.11 ns, load 5.3 fF |
-| SUM | A | combinational | - | cell_rise | 487.2 | 752.3 | slew 0.11 ns, load 5.3 fF |
-| SUM | B | combinational | - | cell_fall | 398.9 | 657.5 | slew 0.11 ns, load 5.3 fF |
-| SUM | B | combinational | - | cell_rise | 484.8 | 748.2 | slew 0.11 ns, load 5.3 fF |
-| SUM | CIN | combinational | - | cell_fall | 402.2 | 659.9 | slew 0.11 ns, load 5.3 fF |
-| SUM | CIN | combinational | - | cell_rise | 480.2 | 748.9 | slew 0.11 ns, load 5.3 fF |
+| COUT | A | combinational | - | cell_fall | 350.1 | 529.4 | slew 0.11 ns, load 5.3 fF |
+| COUT | A | combinational | - | cell_rise | 247.1 | 407.3 | slew 0.11 ns, load 5.3 fF |
+| COUT | B | combinational | - | cell_fall | 349.7 | 528.8 | slew 0.11 ns, load 5.3 fF |
+| COUT | B | combinational | - | cell_rise | 242.9 | 398.1 | slew 0.11 ns, load 5.3 fF |
+| COUT | CIN | combinational | - | cell_fall | 336.3 | 506.1 | slew 0.11 ns, load 5.3 fF |
+| COUT | CIN | combinational | - | cell_rise | 246.5 | 414.5 | slew 0.11 ns, load 5.3 fF |
+| SUM | A | combinational | - | cell_fall | 402.2 | 645.5 | slew 0.11 ns, load 5.3 fF |
+| SUM | A | combinational | - | cell_rise | 487.3 | 752.5 | slew 0.11 ns, load 5.3 fF |
+| SUM | B | combinational | - | cell_fall | 398.9 | 657.6 | slew 0.11 ns, load 5.3 fF |
+| SUM | B | combinational | - | cell_rise | 484.9 | 748.2 | slew 0.11 ns, load 5.3 fF |
+| SUM | CIN | combinational | - | cell_fall | 402.3 | 651.8 | slew 0.11 ns, load 5.3 fF |
+| SUM | CIN | combinational | - | cell_rise | 480.3 | 770.9 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -42,13 +42,13 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | COUT | A | combinational | - | cell_fall | 227.8 | 332.8 | slew 0.11 ns, load 5.3 fF |
-| COUT | A | combinational | - | cell_rise | 214.4 | 348.3 | slew 0.11 ns, load 5.3 fF |
+| COUT | A | combinational | - | cell_rise | 214.4 | 348.4 | slew 0.11 ns, load 5.3 fF |
 | COUT | B | combinational | - | cell_fall | 211.9 | 309.0 | slew 0.11 ns, load 5.3 fF |
-| COUT | B | combinational | - | cell_rise | 209.5 | 331.9 | slew 0.11 ns, load 5.3 fF |
-| SUM | A | combinational | - | cell_fall | 289.4 | 476.0 | slew 0.11 ns, load 5.3 fF |
-| SUM | A | combinational | - | cell_rise | 356.4 | 547.7 | slew 0.11 ns, load 5.3 fF |
+| COUT | B | combinational | - | cell_rise | 209.6 | 331.9 | slew 0.11 ns, load 5.3 fF |
+| SUM | A | combinational | - | cell_fall | 289.4 | 476.1 | slew 0.11 ns, load 5.3 fF |
+| SUM | A | combinational | - | cell_rise | 356.5 | 547.9 | slew 0.11 ns, load 5.3 fF |
 | SUM | B | combinational | - | cell_fall | 284.9 | 459.5 | slew 0.11 ns, load 5.3 fF |
-| SUM | B | combinational | - | cell_rise | 331.5 | 506.9 | slew 0.11 ns, load 5.3 fF |
+| SUM | B | combinational | - | cell_rise | 331.6 | 507.1 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -36,8 +36,8 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A | combinational | - | cell_fall | 80.4 | 114.4 | slew 0.11 ns, load 5.3 fF |
-| Y | A | combinational | - | cell_rise | 115.7 | 146.7 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_fall | 80.3 | 114.4 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_rise | 115.7 | 146.6 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

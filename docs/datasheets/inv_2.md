@@ -36,7 +36,7 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A | combinational | - | cell_fall | 76.6 | 108.7 | slew 0.11 ns, load 10.6 fF |
+| Y | A | combinational | - | cell_fall | 76.5 | 108.7 | slew 0.11 ns, load 10.6 fF |
 | Y | A | combinational | - | cell_rise | 110.4 | 138.8 | slew 0.11 ns, load 10.6 fF |
 
 ## Delay and internal energy against load (Liberty tables)

@@ -37,7 +37,7 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A | combinational | - | cell_fall | 76.3 | 108.4 | slew 0.11 ns, load 21.2 fF |
-| Y | A | combinational | - | cell_rise | 110.2 | 138.4 | slew 0.11 ns, load 21.2 fF |
+| Y | A | combinational | - | cell_rise | 110.1 | 138.4 | slew 0.11 ns, load 21.2 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

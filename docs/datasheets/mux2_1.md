@@ -41,11 +41,11 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | X | A0 | combinational | - | cell_fall | 261.1 | 393.8 | slew 0.11 ns, load 5.3 fF |
-| X | A0 | combinational | - | cell_rise | 206.4 | 329.8 | slew 0.11 ns, load 5.3 fF |
-| X | A1 | combinational | - | cell_fall | 263.0 | 394.2 | slew 0.11 ns, load 5.3 fF |
-| X | A1 | combinational | - | cell_rise | 195.9 | 317.3 | slew 0.11 ns, load 5.3 fF |
-| X | S | combinational | - | cell_fall | 325.1 | 509.1 | slew 0.11 ns, load 5.3 fF |
-| X | S | combinational | - | cell_rise | 293.7 | 459.3 | slew 0.11 ns, load 5.3 fF |
+| X | A0 | combinational | - | cell_rise | 206.4 | 329.9 | slew 0.11 ns, load 5.3 fF |
+| X | A1 | combinational | - | cell_fall | 263.0 | 394.1 | slew 0.11 ns, load 5.3 fF |
+| X | A1 | combinational | - | cell_rise | 196.0 | 317.4 | slew 0.11 ns, load 5.3 fF |
+| X | S | combinational | - | cell_fall | 325.2 | 509.2 | slew 0.11 ns, load 5.3 fF |
+| X | S | combinational | - | cell_rise | 293.9 | 459.5 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

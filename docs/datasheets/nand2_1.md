@@ -38,10 +38,10 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A | combinational | - | cell_fall | 104.3 | 170.9 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_fall | 104.3 | 171.0 | slew 0.11 ns, load 5.3 fF |
 | Y | A | combinational | - | cell_rise | 141.7 | 186.2 | slew 0.11 ns, load 5.3 fF |
 | Y | B | combinational | - | cell_fall | 105.3 | 165.6 | slew 0.11 ns, load 5.3 fF |
-| Y | B | combinational | - | cell_rise | 133.0 | 174.5 | slew 0.11 ns, load 5.3 fF |
+| Y | B | combinational | - | cell_rise | 133.0 | 174.4 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -41,7 +41,7 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | Y | A | combinational | - | cell_fall | 103.1 | 168.6 | slew 0.11 ns, load 10.6 fF |
 | Y | A | combinational | - | cell_rise | 140.1 | 183.6 | slew 0.11 ns, load 10.6 fF |
 | Y | B | combinational | - | cell_fall | 103.4 | 161.8 | slew 0.11 ns, load 10.6 fF |
-| Y | B | combinational | - | cell_rise | 130.6 | 170.6 | slew 0.11 ns, load 10.6 fF |
+| Y | B | combinational | - | cell_rise | 130.6 | 170.5 | slew 0.11 ns, load 10.6 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

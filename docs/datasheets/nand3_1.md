@@ -40,12 +40,12 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A | combinational | - | cell_fall | 144.9 | 259.6 | slew 0.11 ns, load 5.3 fF |
-| Y | A | combinational | - | cell_rise | 159.5 | 210.8 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_fall | 144.9 | 259.7 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_rise | 159.4 | 210.7 | slew 0.11 ns, load 5.3 fF |
 | Y | B | combinational | - | cell_fall | 146.5 | 255.3 | slew 0.11 ns, load 5.3 fF |
-| Y | B | combinational | - | cell_rise | 152.4 | 201.9 | slew 0.11 ns, load 5.3 fF |
-| Y | C | combinational | - | cell_fall | 141.2 | 240.3 | slew 0.11 ns, load 5.3 fF |
-| Y | C | combinational | - | cell_rise | 143.7 | 190.0 | slew 0.11 ns, load 5.3 fF |
+| Y | B | combinational | - | cell_rise | 152.3 | 201.8 | slew 0.11 ns, load 5.3 fF |
+| Y | C | combinational | - | cell_fall | 141.2 | 240.2 | slew 0.11 ns, load 5.3 fF |
+| Y | C | combinational | - | cell_rise | 143.6 | 189.9 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

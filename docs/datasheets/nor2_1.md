@@ -38,10 +38,10 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A | combinational | - | cell_fall | 88.4 | 126.4 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_fall | 88.4 | 126.3 | slew 0.11 ns, load 5.3 fF |
 | Y | A | combinational | - | cell_rise | 193.8 | 271.1 | slew 0.11 ns, load 5.3 fF |
 | Y | B | combinational | - | cell_fall | 82.1 | 116.8 | slew 0.11 ns, load 5.3 fF |
-| Y | B | combinational | - | cell_rise | 179.2 | 247.0 | slew 0.11 ns, load 5.3 fF |
+| Y | B | combinational | - | cell_rise | 179.2 | 246.9 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

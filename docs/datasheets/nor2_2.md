@@ -38,10 +38,10 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A | combinational | - | cell_fall | 87.6 | 125.1 | slew 0.11 ns, load 10.6 fF |
-| Y | A | combinational | - | cell_rise | 191.6 | 267.7 | slew 0.11 ns, load 10.6 fF |
+| Y | A | combinational | - | cell_fall | 87.6 | 125.0 | slew 0.11 ns, load 10.6 fF |
+| Y | A | combinational | - | cell_rise | 191.6 | 267.6 | slew 0.11 ns, load 10.6 fF |
 | Y | B | combinational | - | cell_fall | 80.4 | 114.2 | slew 0.11 ns, load 10.6 fF |
-| Y | B | combinational | - | cell_rise | 174.9 | 240.0 | slew 0.11 ns, load 10.6 fF |
+| Y | B | combinational | - | cell_rise | 174.9 | 239.9 | slew 0.11 ns, load 10.6 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

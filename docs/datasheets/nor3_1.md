@@ -40,12 +40,12 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A | combinational | - | cell_fall | 95.4 | 138.1 | slew 0.11 ns, load 5.3 fF |
-| Y | A | combinational | - | cell_rise | 306.6 | 446.3 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_fall | 95.4 | 138.0 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_rise | 306.8 | 446.3 | slew 0.11 ns, load 5.3 fF |
 | Y | B | combinational | - | cell_fall | 93.0 | 134.1 | slew 0.11 ns, load 5.3 fF |
-| Y | B | combinational | - | cell_rise | 294.0 | 426.6 | slew 0.11 ns, load 5.3 fF |
+| Y | B | combinational | - | cell_rise | 294.0 | 426.7 | slew 0.11 ns, load 5.3 fF |
 | Y | C | combinational | - | cell_fall | 86.9 | 124.1 | slew 0.11 ns, load 5.3 fF |
-| Y | C | combinational | - | cell_rise | 260.6 | 375.4 | slew 0.11 ns, load 5.3 fF |
+| Y | C | combinational | - | cell_rise | 260.5 | 375.4 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

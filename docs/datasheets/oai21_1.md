@@ -40,12 +40,12 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
-| Y | A1 | combinational | - | cell_fall | 117.9 | 195.7 | slew 0.11 ns, load 5.3 fF |
-| Y | A1 | combinational | - | cell_rise | 216.4 | 300.2 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_fall | 128.2 | 214.8 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_rise | 230.8 | 323.9 | slew 0.11 ns, load 5.3 fF |
-| Y | B1 | combinational | - | cell_fall | 124.2 | 200.8 | slew 0.11 ns, load 5.3 fF |
-| Y | B1 | combinational | - | cell_rise | 123.6 | 158.2 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_fall | 117.9 | 195.6 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_rise | 216.2 | 300.1 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_fall | 128.2 | 214.6 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_rise | 230.7 | 323.8 | slew 0.11 ns, load 5.3 fF |
+| Y | B1 | combinational | - | cell_fall | 124.2 | 200.7 | slew 0.11 ns, load 5.3 fF |
+| Y | B1 | combinational | - | cell_rise | 123.6 | 158.1 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

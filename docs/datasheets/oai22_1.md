@@ -43,13 +43,13 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A1 | combinational | - | cell_fall | 136.9 | 229.9 | slew 0.11 ns, load 5.3 fF |
-| Y | A1 | combinational | - | cell_rise | 230.2 | 320.7 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_fall | 147.5 | 249.4 | slew 0.11 ns, load 5.3 fF |
-| Y | A2 | combinational | - | cell_rise | 244.7 | 344.6 | slew 0.11 ns, load 5.3 fF |
-| Y | B1 | combinational | - | cell_fall | 127.3 | 206.1 | slew 0.11 ns, load 5.3 fF |
+| Y | A1 | combinational | - | cell_rise | 230.1 | 320.6 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_fall | 147.4 | 249.3 | slew 0.11 ns, load 5.3 fF |
+| Y | A2 | combinational | - | cell_rise | 244.8 | 344.5 | slew 0.11 ns, load 5.3 fF |
+| Y | B1 | combinational | - | cell_fall | 127.2 | 205.9 | slew 0.11 ns, load 5.3 fF |
 | Y | B1 | combinational | - | cell_rise | 198.1 | 275.5 | slew 0.11 ns, load 5.3 fF |
-| Y | B2 | combinational | - | cell_fall | 138.9 | 227.6 | slew 0.11 ns, load 5.3 fF |
-| Y | B2 | combinational | - | cell_rise | 214.8 | 303.0 | slew 0.11 ns, load 5.3 fF |
+| Y | B2 | combinational | - | cell_fall | 138.8 | 227.5 | slew 0.11 ns, load 5.3 fF |
+| Y | B2 | combinational | - | cell_rise | 214.9 | 303.0 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

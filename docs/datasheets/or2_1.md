@@ -39,9 +39,9 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | X | A | combinational | - | cell_fall | 215.0 | 322.1 | slew 0.11 ns, load 5.3 fF |
-| X | A | combinational | - | cell_rise | 149.5 | 217.1 | slew 0.11 ns, load 5.3 fF |
+| X | A | combinational | - | cell_rise | 149.6 | 217.3 | slew 0.11 ns, load 5.3 fF |
 | X | B | combinational | - | cell_fall | 198.9 | 295.3 | slew 0.11 ns, load 5.3 fF |
-| X | B | combinational | - | cell_rise | 140.3 | 204.1 | slew 0.11 ns, load 5.3 fF |
+| X | B | combinational | - | cell_rise | 140.5 | 204.1 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

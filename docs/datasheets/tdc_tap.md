@@ -48,13 +48,13 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | CLK | CLK | min_pulse_width | - | rise_constraint | 170.2 | 255.1 | clk slew 0.11 ns |
 | D | CLK | hold_rising | - | fall_constraint | -217.6 | -321.8 | clk slew 0.11 ns, slew 0.11 ns |
 | D | CLK | hold_rising | - | rise_constraint | -404.8 | -593.6 | clk slew 0.11 ns, slew 0.11 ns |
-| D | CLK | setup_rising | - | fall_constraint | 371.1 | 616.7 | clk slew 0.11 ns, slew 0.11 ns |
+| D | CLK | setup_rising | - | fall_constraint | 372.3 | 616.7 | clk slew 0.11 ns, slew 0.11 ns |
 | D | CLK | setup_rising | - | rise_constraint | 518.3 | 821.5 | clk slew 0.11 ns, slew 0.11 ns |
 | DO | D | combinational | - | cell_fall | 159.1 | 226.2 | slew 0.11 ns, load 5.3 fF |
-| DO | D | combinational | - | cell_rise | 159.9 | 230.8 | slew 0.11 ns, load 5.3 fF |
+| DO | D | combinational | - | cell_rise | 160.0 | 230.8 | slew 0.11 ns, load 5.3 fF |
 | Q | CLK | rising_edge | - | cell_fall | 279.7 | 452.4 | slew 0.11 ns, load 5.3 fF |
-| Q | CLK | rising_edge | - | cell_rise | 226.3 | 366.4 | slew 0.11 ns, load 5.3 fF |
-| Q | RESET_B | clear | - | cell_fall | 206.8 | 300.5 | slew 0.11 ns, load 5.3 fF |
+| Q | CLK | rising_edge | - | cell_rise | 226.4 | 366.5 | slew 0.11 ns, load 5.3 fF |
+| Q | RESET_B | clear | - | cell_fall | 206.8 | 300.4 | slew 0.11 ns, load 5.3 fF |
 | RESET_B | CLK | recovery_rising | - | rise_constraint | 99.3 | 181.0 | clk slew 0.11 ns, slew 0.11 ns |
 | RESET_B | CLK | removal_rising | - | rise_constraint | -11.6 | -23.5 | clk slew 0.11 ns, slew 0.11 ns |
 | RESET_B | RESET_B | min_pulse_width | - | fall_constraint | 200.2 | 256.9 | clk slew 0.11 ns |
@@ -76,7 +76,7 @@ Energy per output transition on the arc of reports/energy.md, 100 ps input slew,
 
 | corner | leakage (Liberty cell_leakage_power, pW) |
 |---|---|
-| tt_025C_1v80 | 18.3 |
+| tt_025C_1v80 | 18.2 |
 | ss_100C_1v60 | 35.2 |
 
 ## Kit comparison

@@ -39,9 +39,9 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | Y | A | combinational | - | cell_fall | 226.1 | 345.3 | slew 0.11 ns, load 5.3 fF |
-| Y | A | combinational | - | cell_rise | 239.4 | 336.8 | slew 0.11 ns, load 5.3 fF |
-| Y | B | combinational | - | cell_fall | 219.0 | 338.1 | slew 0.11 ns, load 5.3 fF |
-| Y | B | combinational | - | cell_rise | 222.9 | 309.4 | slew 0.11 ns, load 5.3 fF |
+| Y | A | combinational | - | cell_rise | 239.4 | 336.6 | slew 0.11 ns, load 5.3 fF |
+| Y | B | combinational | - | cell_fall | 219.0 | 338.0 | slew 0.11 ns, load 5.3 fF |
+| Y | B | combinational | - | cell_rise | 222.8 | 309.2 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 

@@ -39,9 +39,9 @@ Gate area (poly over diff) and source/drain diffusion area each pin's net reache
 | pin | related | type | when | table | tt (ps) | ss (ps) | at |
 |---|---|---|---|---|---|---|---|
 | X | A | combinational | - | cell_fall | 254.2 | 386.2 | slew 0.11 ns, load 5.3 fF |
-| X | A | combinational | - | cell_rise | 249.2 | 371.8 | slew 0.11 ns, load 5.3 fF |
+| X | A | combinational | - | cell_rise | 248.8 | 371.9 | slew 0.11 ns, load 5.3 fF |
 | X | B | combinational | - | cell_fall | 231.2 | 347.3 | slew 0.11 ns, load 5.3 fF |
-| X | B | combinational | - | cell_rise | 248.9 | 370.8 | slew 0.11 ns, load 5.3 fF |
+| X | B | combinational | - | cell_rise | 249.2 | 371.1 | slew 0.11 ns, load 5.3 fF |
 
 ## Delay and internal energy against load (Liberty tables)
 
