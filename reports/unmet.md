@@ -50,17 +50,17 @@ Targets of issue 12 on the synthesized block (wt333 against the kit's hs library
 
 ## Generated: bench
 
-Speed targets of issue 18 (the whole check on 2 cores, and the limits timed tests once held) and
-of issue 19 (`.ci/run` on 2 cores, the Liberty's CPU against today's engine), from `make bench`
-(reports/runtime.md); no test measures time. A target the committed report does not show yet is
-owed as not measured.
+Speed targets of issue 18 (the whole check on 2 cores, and the limits timed tests once held), of
+issue 19 (`.ci/run` on 2 cores) and of issue 35 (the Liberty's CPU against today's engine), from
+`make bench` (reports/runtime.md); no test measures time. A target the committed report does not
+show yet is owed as not measured; a row carries the target and figure the committed report shows.
 
 <!-- begin generated: bench -->
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
 | 18 | whole check: `make test` from a clean clone, 2 jobs on 2 cores | <= 1 h 00 min | 1 h 29 min | reports/runtime.md (`make bench`) |
 | 19 | `bash .ci/run` on a clean clone on 2 cores (measured: its `make -j2 test`) | <= 45 min 00 s | 1 h 29 min | reports/runtime.md (`make bench`) |
-| 19 | Liberty CPU, new engine over today's (both shipped corners) | <= 0.3333 | 1.0359 | reports/runtime.md (`make bench`) |
+| 35 | Liberty CPU, new engine over today's (both shipped corners) | <= 0.3333 | 1.0359 | reports/runtime.md (`make bench`) |
 <!-- end generated: bench -->
 
 ## Generated: libcheck
