@@ -24,6 +24,7 @@ rewrites it); the rest of the file is kept as it is.
 | 24 | wt333 Liberty corners committed, each passing every Liberty check | 5 (ff_n40C_1v95, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60) | 2 (tt_025C_1v80, ss_100C_1v60) | lib/; the five-corner branch did not land: the characterisation engine is too slow for the 2-core budget (issue 19) |
 | 21 | our Liberty header states the conventions its benches use | header and benches agree | the header says energy "drawn from VPWR" and leakage "VDD x VPWR current", but the benches sense VPWR + VPB (the nwell; without it NAND2_1 leakage reads 250x low); input-pin energy windows are said to draw <= 1 % in their last quarter, but DLY_TRIM1/2 T0/T1 edges keep 1.2 % at every window from 17 to 64 ns | lib/*.lib header; measured by witrack/libcheck/static.py (issue 20) |
 | 35 | input-pin internal_power independent of its energy window | an entry that does not move when its window grows past the one that settled | net of the final state's DC current, most entries hold still; where the edge leaves a node to drift to its DC level through off devices the entry grows about 2 % per doubling of the window (AOI22_1 B2 falling with A1&A2&B1 at ss_100C_1v60: 3.40 fJ over 1 ns, 4.09 fJ over 80 ns; DLY_TRIM1 T0 rising with !A: 0.82 to 1.20 fJ) | witrack/characterise/liberty/pinsweep.py (points run at fixed windows outside the build) |
+| 35 | entries the independent verifier finds out of tolerance, per Liberty file | no more than on 029cda2 (27 each) | 58 (ss_100C_1v60) and 61 (tt_025C_1v80): input-pin internal_power 32 and 34 out (0 before), every other entry type as before (ss delay 6 out, 7 before); the input-pin definition changed (each edge from the DC state of its held inputs, net of the final state's static current) while witrack/libcheck/static.py still integrates a rise-then-fall pulse with the static current in | reports/libcheck.md |
 | 22 | one spec file with every sign-off value (clocks, IO delays, slews, loads, derates, limits, corner/RC pairs), every SDC, flow config and Liberty checked against it | 1 file, checked | none: values are typed in blocks/*/constraint.sdc and the configs | blocks/ |
 | 22 | demo block setup slack at ss_100C_1v60 (routed, our Liberty), while reports/block.md says pass | >= 0 ns, and slack a verdict | WNS -0.988 ns, TNS -2.370 ns | reports/block.md |
 | 22 | DCO clock of the demo block constrained at the DCO's fastest period | <= 2.33 ns (tt: 430.1 MHz at code 0, reports/dco.md) | 2.5 ns (blocks/demo/constraint.sdc) | blocks/demo/constraint.sdc |
