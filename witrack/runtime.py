@@ -394,13 +394,15 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=REPORT)
     ap.add_argument("--unmet", type=Path, default=unmet.PATH)
     a = ap.parse_args(argv)
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True, stdin=subprocess.DEVNULL).stdout.strip()
     cpus = cpus_for(a.cpus)
     shutil.rmtree(WORK, ignore_errors=True)
     base_tree = clone(WORK, "baseline", engines.BASELINE)      # today's engine first, on the same CPUs
     base = run_make(base_tree, "liberty", a.jobs, cpus) | {"liberty": liberty_jobs(base_tree)}
     tree = clone(WORK, "tree")
+    # the commit the clone holds (HEAD when the clone was made, after today's engine ran), not
+    # HEAD when the bench started: a commit made meanwhile is the one measured
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True, text=True,
+                          check=True, stdin=subprocess.DEVNULL).stdout.strip()
     run = run_make(tree, "test", a.jobs, cpus)
     run |= {"liberty": liberty_jobs(tree), "tests": test_files(tree), "machine": machine(), "baseline": base}
     (WORK / "runtime.json").write_text(json.dumps(run, indent=1))     # kept even if the report is refused

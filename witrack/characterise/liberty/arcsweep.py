@@ -24,7 +24,7 @@ fixed step, and keeps the slowest condition of each sense.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from witrack.characterise.engine import floors, ngspice, sweep
@@ -53,10 +53,6 @@ class Sweep:
     m: dict[str, float]
     windows: dict[str, dict[int, float]]
     where: str
-    runs: int = 0
-    """ngspice runs (decks) the sweep took."""
-    points: int = field(default=0)
-    """Transients it ran."""
 
 
 Cond4 = tuple[int, int, Arc, object]
@@ -214,8 +210,6 @@ def comb_sweep(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, 
         declare, pts = points(corner, mine, loads[out], keys)
         m = ngspice.simulate(deck_text(cell, corner, out, ins, declare, pts),
                              work / f"{cell}_comb_{out}")
-        res.runs += 1
-        res.points += len(pts)
         todo = {(c[0], c[1], si, li, nth) for c in mine for si in range(ns) for li in range(nl)
                 for nth in (1, 2)}
         by_cond = {(c[0], c[1]): c for c in mine}
@@ -245,8 +239,6 @@ def comb_sweep(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, 
                                   [f"let tmx = {sweep.fmt(_retry_tmax(res.m, nth, k))}"], w))
             m = ngspice.simulate(deck_text(cell, corner, out, ins, [], pts),
                                  work / f"{cell}_comb_{out}_retry{attempt + 1}")
-            res.runs += 1
-            res.points += len(rerun)
             todo = set(rerun)
     return res, keys
 

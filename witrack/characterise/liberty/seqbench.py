@@ -35,7 +35,7 @@ from __future__ import annotations
 
 import dataclasses
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from witrack.characterise.engine import floors, ngspice, sweep
@@ -188,14 +188,11 @@ def _timing_deck(cell: str, corner: Corner, ins: list[str], outs: list[str],
 class Timing:
     """What the timing bench measured: every value, each point's window (s from its measured
     edge's start) and, for a clear / preset point, its gap (s from the capturing CLK edge to the
-    clear / preset edge); the cell, corner and bench for messages, and the runs and transients
-    it took."""
+    clear / preset edge); the cell, corner and bench for messages."""
     m: dict[str, float]
     windows: dict[str, float]
     gaps: dict[str, float]
     where: str
-    runs: int = 0
-    points: int = field(default=0)
 
 
 def _partner(fl: Flop, k: str) -> list[str]:
@@ -271,8 +268,6 @@ def timing_sweep(cell: str, corner: Corner, ins: list[str], outs: list[str], fl:
                                           stem.replace("_", " ")), work / f"{cell}_{stem}")
         res.m.update(m)
         res.windows.update({p.key: m[f"tw_{p.key}"] - p.t0 for p in pts if f"tw_{p.key}" in m})
-        res.runs += 1
-        res.points += len(pts)
         todo += [p.key for p in pts]
     for attempt in range(windows.RETRIES + 1):
         failed = timing_check(res, fl, ctx, todo)
@@ -293,8 +288,6 @@ def timing_sweep(cell: str, corner: Corner, ins: list[str], outs: list[str], fl:
                              work / f"{cell}_flop_timing_retry{attempt + 1}")
         res.m.update(m)
         res.windows.update({p.key: m[f"tw_{p.key}"] - p.t0 for p in retry if f"tw_{p.key}" in m})
-        res.runs += 1
-        res.points += len(retry)
         todo = failed
     raise B.MissingMeasurement(f"{ctx.where}: points {failed} do not settle in windows doubled "
                                f"{windows.RETRIES} times")

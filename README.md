@@ -61,7 +61,7 @@ one line naming the cause.
 | `witrack/block.py` | runs ORFS on the demo block (under `build/block/`), signs it off (route DRC, Magic, KLayout, netgen LVS against the powered netlist + CDLs, OpenSTA at both corners, OpenROAD's antenna check after repair with our DIODE), writes `reports/block.md` |
 | `blocks/wt333.mk` | the wt333 binding of an ORFS config on sky130hs (LEF, Liberty, GDS, SITE, TAP, FILL, TIE, DONT_USE; `ADDER_MAP_FILE`, the one place to name our adder map), included by every wt333 block |
 | `blocks/tdcro/`, `witrack/synth.py` | the synthesized block (our RTL of a 32-tap TDC readout) through Yosys/ABC + ORFS with wt333 and with the kit's `sky130_fd_sc_hs` (read in place), each at the stated clock and again at the clock found by an OpenSTA bisection; the wt333 block's sign-off through `witrack/block.py`; `reports/synthesis.md` side by side with ratios (`make synth`, part of `make`) |
-| `witrack/runtime.py`, `witrack/timed_shell.py`, `witrack/engines.py`, `reports/runtime.md` | `make bench`: wall and CPU seconds of every stage of `make test` from a clean clone on 2 CPUs, the Liberty per cell and corner, pytest per file, today's Liberty engine (`engines.BASELINE`, `make liberty` in a clean clone of it, first, on the same CPUs) against the new per stage and per job, and the speed targets (the whole check within 60 min and `.ci/run` within 45 min on 2 cores; the Liberty's CPU at most a third of today's; the sizing study, the TDC proof and the retarget, whose limits timed tests once held); an unmet target becomes a row of the `bench` section of `reports/unmet.md` |
+| `witrack/runtime.py`, `witrack/timed_shell.py`, `witrack/engines.py`, `reports/runtime.md` | `make bench`: wall and CPU seconds of every stage of `make test` from a clean clone on 2 CPUs, the Liberty per cell and corner, pytest per file, today's Liberty engine (`engines.BASELINE`, `make liberty` in a clean clone of it, first, on the same CPUs) against the new per stage and per job, and the speed targets (the whole check within 60 min and `.ci/run` within 45 min on 2 cores; the Liberty's CPU at most a quarter of today's; the sizing study, the TDC proof and the retarget, whose limits timed tests once held); an unmet target becomes a row of the `bench` section of `reports/unmet.md` |
 | `witrack/kit.py`, `witrack/repeatable.py`, `blocks/flow.mk` | where the kit and the flow lie (`$PDK_ROOT`, `$FLOW_HOME`, never a typed path) and how reports name kit files; the checks that runs repeat (no time limit, no machine path in a committed file, seeds and threads fixed in every flow config), each with a planted fault in `tests/test_repeatable.py` |
 | `witrack/cli.py` | how every command ends: bad input is one line naming the cause and exit 1 |
 | `witrack/unmet.py`, `reports/unmet.md` | the one list of unmet targets (issue, figure, target, measured, source): rows the integrator writes plus generated sections (the synthesis targets, from the measured figures); `make test` prints it at its end |

@@ -59,9 +59,6 @@ show yet is owed as not measured; a row carries the target and figure the commit
 <!-- begin generated: bench -->
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
-| 18 | whole check: `make test` from a clean clone, 2 jobs on 2 cores | <= 1 h 00 min | 1 h 29 min | reports/runtime.md (`make bench`) |
-| 19 | `bash .ci/run` on a clean clone on 2 cores (measured: its `make -j2 test`) | <= 45 min 00 s | 1 h 29 min | reports/runtime.md (`make bench`) |
-| 35 | Liberty CPU, new engine over today's (both shipped corners) | <= 0.3333 | 1.0359 | reports/runtime.md (`make bench`) |
 <!-- end generated: bench -->
 
 ## Generated: libcheck
