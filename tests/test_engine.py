@@ -266,3 +266,47 @@ def test_a_rerun_edge_takes_the_larger_loads_of_its_row_with_it():
     assert got == {(0, 0, 3, 2, 1): 2.0, (0, 0, 3, 4, 1): 2.0, (0, 0, 3, 6, 1): 2.0}
     # the last load: only itself
     assert arcsweep.grown({(0, 0, 3, 6, 1)}, wins, 7) == {(0, 0, 3, 6, 1): 2.0}
+
+
+def test_two_failed_loads_of_a_row_take_the_longer_window_in_either_order():
+    from witrack.characterise.liberty import arcsweep
+    wins = {(0, 0, 3, li, 1): w for li, w in enumerate((1.0, 3.0, 1.0, 1.0))}
+    for failed in ([(0, 0, 3, 0, 1), (0, 0, 3, 1, 1)], [(0, 0, 3, 1, 1), (0, 0, 3, 0, 1)]):
+        got = arcsweep.grown(set(failed), wins, 4)
+        assert got == {(0, 0, 3, 0, 1): 2.0, (0, 0, 3, 1, 1): 6.0, (0, 0, 3, 2, 1): 6.0,
+                       (0, 0, 3, 3, 1): 6.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_table_entry_takes_the_worst_delay_and_transition_and_the_mean_energy(order):
+    from witrack.characterise.liberty import arcsweep
+    vals = [(1.0, 5.0, 2.0), (3.0, 4.0, 6.0)][::order]
+    assert arcsweep.combine(vals) == (3.0, 5.0, 4.0)
+
+
+def _pair(last_quarter: float, missing: str = "") -> dict[str, float]:
+    """Measurements of a pin's two edges (keys a, b; both from t0 = 0, windows 1 ns, no static
+    current), a's last quarter drawing `last_quarter` of the pair's scale (1e-14 C)."""
+    m = {"tw_a": 1e-9, "tw_b": 1e-9, "idc_a": 0.0, "idc_b": 0.0, "e_a": -4e-15, "e_b": -1e-15,
+         "qi_a": 3e-15, "qi_b": -2e-15, "sq_a": -last_quarter * 1e-14, "sq_b": 0.0}
+    m.pop(missing, None)
+    return m
+
+
+@pytest.mark.parametrize("share,ok", [(0.0099, True), (0.0101, False)])
+def test_an_input_pin_pair_settles_at_1_percent_of_its_charge_and_not_just_past(share, ok):
+    from witrack.characterise.liberty import bench, pinsweep
+    # the current tolerance over a quarter of 1 ns adds 2.5e-22 C: far below 1e-4 of the scale
+    edges = [("a", 0.0), ("b", 0.0)]
+    if ok:
+        pinsweep.settled_pair(_pair(share), edges, "cell", 1.8)
+    else:   # one edge of the two is out: the pair is
+        with pytest.raises(bench.MissingMeasurement, match="a: .* not settled"):
+            pinsweep.settled_pair(_pair(share), edges, "cell", 1.8)
+
+
+@pytest.mark.parametrize("missing", ["idc_a", "tw_b", "sq_a", "qi_b"])
+def test_an_input_pin_pair_with_a_measurement_missing_is_not_settled(missing):
+    from witrack.characterise.liberty import bench, pinsweep
+    with pytest.raises(bench.MissingMeasurement, match=missing):
+        pinsweep.settled_pair(_pair(0.0, missing), [("a", 0.0), ("b", 0.0)], "cell", 1.8)

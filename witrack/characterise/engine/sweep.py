@@ -114,7 +114,8 @@ class Rows:
         still grows a little with the window, and a small load whose window had to double
         beside a larger one that did not left a kink in the row (AOI21_1 A2->Y fall_power at
         ss_100C_1v60, slew index 0: 1.49 fJ over 3.1 ns at 0.5 fF, 0.42 fJ over 0.43 ns at 1.1 fF,
-        -1.20 fJ over 0.54 ns at 2.4 fF)."""
+        -1.20 fJ over 0.54 ns at 2.4 fF; read off the build of this code before the floor, before
+        4fe125b, with a script outside the repository)."""
         return f"pw_{g}" if li else ""
 
     @staticmethod

@@ -291,6 +291,21 @@ def screen(cell: str, corner: Corner, arc_list: list[Arc], loads: dict[str, tupl
     return out_arcs
 
 
+def edge_values(get, k: str, edge: str, cond, cl: float, vdd: float) -> tuple[float, float, float]:
+    """(delay, transition, internal energy) of point k's output edge `edge` under `cond`, from its
+    measurements (`get(name)`): the input edge that gives it, its internal energy
+    (`internal_energy`) shared among the outputs the edge switches (Cond.outputs)."""
+    nth = 1 if cond.positive == (edge == "rise") else 2
+    return (get(f"d{nth}_{k}"), get(f"t{nth}_{k}"),
+            internal_energy(-vdd * get(f"e{nth}_{k}"), cl, vdd) / cond.outputs)
+
+
+def combine(vals: list[tuple[float, float, float]]) -> tuple[float, float, float]:
+    """A table entry from its conditions' (delay, transition, energy): the worst (largest)
+    delay and transition, the mean energy (`comb_tables` says why)."""
+    return max(v[0] for v in vals), max(v[1] for v in vals), sum(v[2] for v in vals) / len(vals)
+
+
 def comb_tables(res: Sweep, arc: Arc, ai: int, keys: dict, loads: tuple[float, ...],
                 vdd: float) -> dict[str, Table]:
     """{'rise': Table, 'fall': Table} of the output edge: delay and transition the worst
@@ -307,16 +322,12 @@ def comb_tables(res: Sweep, arc: Arc, ai: int, keys: dict, loads: tuple[float, .
         for si in range(len(S.slews)):
             rd, rt, re_ = [], [], []
             for li, cl in enumerate(loads):
-                vals = []
-                for ci, cond in enumerate(arc.conds):
-                    k = keys[ai, ci, si, li]
-                    nth = 1 if (cond.positive == (edge == "rise")) else 2
-                    e = internal_energy(-vdd * need(m, f"e{nth}_{k}", where), cl, vdd)
-                    e /= cond.outputs
-                    vals.append((need(m, f"d{nth}_{k}", where), need(m, f"t{nth}_{k}", where), e))
-                rd.append(max(v[0] for v in vals))
-                rt.append(max(v[1] for v in vals))
-                re_.append(sum(v[2] for v in vals) / len(vals))
+                d, t, e = combine([edge_values(lambda x: need(m, x, where), keys[ai, ci, si, li],
+                                               edge, cond, cl, vdd)
+                                   for ci, cond in enumerate(arc.conds)])
+                rd.append(d)
+                rt.append(t)
+                re_.append(e)
             tab.delay.append(rd)
             tab.trans.append(rt)
             tab.energy.append(re_)

@@ -26,20 +26,17 @@ Conventions (written into the Liberty header by `witrack.characterise.liberty`):
 """
 from __future__ import annotations
 
-import hashlib
 import itertools
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable
 
 from witrack import WitrackError
-from witrack.characterise.engine import ngspice
+from witrack.characterise.engine import ngspice, sweep
 from witrack.characterise.engine.corners import Corner
 from witrack.characterise.engine.expr import evaluate, when
 from witrack.characterise.engine.floors import energy_floor, leak_floor
-from witrack.characterise.engine.models import spice_setup
-from witrack.characterise.engine.ports import pex_netlist, pex_ports
+from witrack.characterise.engine.ports import pex_ports
 from witrack.characterise.engine.settings import LIBERTY as S
 
 LIB = "wt333"
@@ -170,8 +167,6 @@ class Deck:
     tmax: str = ""                                       # largest step (default TMAX)
     chunk: int = CHUNK
     options: str = OPTIONS
-    control: Callable[[list[str]], list[str]] | None = None
-    """Control lines for the given part keys instead of one transient + meas (seqbench)."""
 
     @property
     def where(self) -> str:
@@ -183,19 +178,9 @@ class Deck:
         self.parts.append(Part(key, list(body), list(meas)))
 
     def text(self, parts: list[Part]) -> str:
-        c = self.corner
-        net = pex_netlist(LIB, self.cell)
-        # the netlist's hash in the text: run_deck reuses a log only for the same deck on
-        # the same extraction
-        head = [f"* {self.title}: {LIB}__{self.cell}, {c.name}",
-                spice_setup(c.section), f".temp {c.temp}", self.options,
-                f"* {net.name} sha256 {hashlib.sha256(net.read_bytes()).hexdigest()}",
-                f".include {net}", f"Vhi vhi 0 {c.vdd}"]
-        if self.control:
-            ctl = self.control([p.key for p in parts])
-        else:
-            ctl = ["set noaskquit", f"tran {TSTEP} {fmt(self.tstop)} 0 {self.tmax or TMAX}",
-                   *(m for p in parts for m in p.meas)]
+        head = sweep.header(self.cell, LIB, self.corner, self.title, self.options)
+        ctl = ["set noaskquit", f"tran {TSTEP} {fmt(self.tstop)} 0 {self.tmax or TMAX}",
+               *(m for p in parts for m in p.meas)]
         body = self.body + [l for p in parts for l in p.body]
         return "\n".join(head + body + [".control", *ctl, "quit", ".endc", ".end", ""])
 

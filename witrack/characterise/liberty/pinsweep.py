@@ -24,7 +24,8 @@ settled resumes to twice the window (`sweep.Point.check`), at most sweep.RETRIES
 What this definition does not hold still: a node left floating by the edge that drifts to its
 DC level through off devices draws a current that falls off slowly, so the net charge keeps
 growing by about 2 % of the entry per doubling of the window past the one that passed the
-settle test (measured once, outside the build, by running these points at fixed windows:
+settle test (measured before 4fe125b with a script outside the repository that ran these
+points at fixed windows:
 AOI22_1 B2 falling with A1 & A2 & B1 at ss_100C_1v60, 3.40 fJ over 1 ns, 3.70 fJ over 5 ns,
 4.09 fJ over 80 ns; DLY_TRIM1 T0 rising with !A, 0.82, 0.97, 1.20 fJ). The entry is the net
 charge of the first window that passes the test.
@@ -89,14 +90,13 @@ def net_charge(m: dict[str, float], k: str, t0: float, where: str) -> tuple[floa
             need(m, f"qi_{k}", where))
 
 
-def settled_pair(m: dict[str, float], keys: tuple[str, str], t0: float, where: str,
-                 vdd: float) -> None:
-    """Raise MissingMeasurement unless both edges of a pin's pair settled: each edge's net last
-    quarter at most S.settle of the pair's net charges and pin charges, plus the current
-    tolerance over the quarter (bench.settled's test, net of the static current)."""
-    nets = [net_charge(m, k, t0, where) for k in keys]
-    scale = sum(abs(e) + abs(q) for e, _, q in nets)
-    for k, (e, q4, q) in zip(keys, nets):
+def settled_pair(m: dict[str, float], edges: list[tuple[str, float]], where: str, vdd: float) -> None:
+    """Raise MissingMeasurement unless both edges ((key, start)) of a pin's pair settled: each
+    edge's net last quarter at most S.settle of the pair's net charges and pin charges, plus the
+    current tolerance over the quarter (bench.settled's test, net of the static current)."""
+    nets = [(k, t0, net_charge(m, k, t0, where)) for k, t0 in edges]
+    scale = sum(abs(e) + abs(q) for _, _, (e, _, q) in nets)
+    for k, t0, (_, q4, _) in nets:
         w = need(m, f"tw_{k}", where) - t0
         if abs(q4) > S.settle * scale + floors.energy_floor(OPTIONS, vdd, w / 4) / vdd:
             raise MissingMeasurement(f"{where}: {k}: {abs(q4) * vdd:.3g} J drawn from VPWR in the "
@@ -104,7 +104,15 @@ def settled_pair(m: dict[str, float], keys: tuple[str, str], t0: float, where: s
                                      f"than {S.settle:.0%} of the pair's {scale * vdd:.3g} J: not settled")
 
 
-def _tmax(si: int) -> float:
+def first_window(corner: Corner, r: float) -> float:
+    """s: an input-pin edge's first window: FIRST x the corner's, or its ramp r x
+    windows.MARGIN / QUARTER if longer (a flop's pins too)."""
+    return max(corner.window * FIRST, r * windows.MARGIN / windows.QUARTER)
+
+
+def step(si: int) -> float:
+    """s: an input-pin point's largest step: its slew or TR_QUIET, whichever is longer, / K,
+    within the sweep's bounds (a flop's pins too)."""
     return min(sweep.TMAX_CAP, max(sweep.TMAX_MIN, max(S.slews[si] * 1e-9, TR_QUIET) / sweep.K))
 
 
@@ -138,7 +146,7 @@ def points(corner: Corner, states: dict[str, list[dict[str, int]]]) -> list[swee
                     for q, v in st.items()]
             for si, s in enumerate(S.slews):
                 r = S.ramp(s)
-                w = max(corner.window * FIRST, r * windows.MARGIN / windows.QUARTER)
+                w = first_window(corner, r)
                 for nth, (v0, v1) in ((1, (0.0, vdd)), (2, (vdd, 0.0))):
                     k = key(nth, pi, ti, si)
                     pts = [(0.0, v0)] + sweep.ramp(T0, r, v0, v1) + [(T0 + r + 1.0, v1)]
@@ -146,7 +154,7 @@ def points(corner: Corner, states: dict[str, list[dict[str, int]]]) -> list[swee
                     out.append(sweep.Point(
                         k, [*side, *static_setup(k, final, "vdd"),
                             sweep.alter_pwl(f"vp_{p.lower()}", pts), f"let t0 = {sweep.fmt(T0)}"],
-                        [f"let tmx = {sweep.fmt(_tmax(si))}"], T0,
+                        [f"let tmx = {sweep.fmt(step(si))}"], T0,
                         static_meas(k, "vdd", f"vp_{p.lower()}"), window=w,
                         tstop=T0 + w * 2 ** sweep.RETRIES, check=static_check(k)))
     return out
@@ -176,7 +184,7 @@ def inpower(cell: str, corner: Corner, states: dict[str, list[dict[str, int]]], 
             row = {"when": st, "rise": [], "fall": [], "windows": {"rise": [], "fall": []}}
             for si in range(len(S.slews)):
                 keys = (key(1, pi, ti, si), key(2, pi, ti, si))
-                settled_pair(m, keys, T0, where, vdd)
+                settled_pair(m, [(k, T0) for k in keys], where, vdd)
                 for edge, k in zip(("rise", "fall"), keys):
                     row[edge].append(-vdd * net_charge(m, k, T0, where)[0])
                     row["windows"][edge].append(need(m, f"tw_{k}", where) - T0)

@@ -162,17 +162,13 @@ def _comb(corner: str, cell: str, pin: str, out: str, lib: L.Group, work: Path, 
     for edge in ("rise", "fall"):
         for si in SLEWS:
             for li in LOADS:
-                vals = []
-                for ci, cond in enumerate(conds):
-                    nth = 1 if cond.positive == (edge == "rise") else 2
-                    k = keys[0, ci, si, li]
-                    e_vpwr = -c.vdd * _need(m, f"e{nth}_{k}") / cond.outputs
-                    vals.append((_need(m, f"d{nth}_{k}"), _need(m, f"t{nth}_{k}"), e_vpwr,
-                                 B.internal_energy(-c.vdd * _need(m, f"e{nth}_{k}"), loads[li], c.vdd)
-                                 / cond.outputs))
-                got[edge, si, li] = (max(v[0] for v in vals), max(v[1] for v in vals),
-                                     sum(abs(v[2]) for v in vals) / len(vals),
-                                     sum(v[3] for v in vals) / len(vals))
+                vals = [arcsweep.edge_values(lambda x: _need(m, x), keys[0, ci, si, li], edge, cond,
+                                             loads[li], c.vdd) for ci, cond in enumerate(conds)]
+                d, t, e = arcsweep.combine(vals)
+                # the energy each condition's edge drew: its internal energy and its share of C VDD^2 / 2
+                drawn = [abs(v[2] + loads[li] * 1e-12 * c.vdd ** 2 / 2 / cond.outputs)
+                         for v, cond in zip(vals, conds)]
+                got[edge, si, li] = (d, t, sum(drawn) / len(drawn), e)
     out_entries = []
     for edge in ("rise", "fall"):
         tabs = {k: lib_table(lib, cell, out, "timing", t, pin, "combinational")

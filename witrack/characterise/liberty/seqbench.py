@@ -396,25 +396,6 @@ T_IN = TL[2] + 0.4e-9
 """s: the input-pin presets set every other input to its level."""
 T_A = T_IN + 0.8e-9
 """s: an input pin's rising edge starts here; its falling edge one window later."""
-PIN_WINDOW = pinsweep.FIRST
-"""The first window of each of an input pin's two edges, in corner windows (`_pin_window`); a
-pair whose windows have not settled runs again with both doubled, at most windows.RETRIES
-times."""
-
-
-def _pin_window(corner: Corner, r: float) -> float:
-    """s: an input-pin edge's first window: PIN_WINDOW x the corner's (pinsweep.FIRST's, the
-    combinational cells' first window), or the pin's ramp x windows.MARGIN / QUARTER if longer."""
-    return max(PIN_WINDOW * corner.window, r * windows.MARGIN / windows.QUARTER)
-
-
-def _pin_tmax(si: int) -> float:
-    """s: an input-pin point's largest step: the combinational cells' rule (pinsweep: the slew or
-    pinsweep.TR_QUIET, whichever is longer, / sweep.K, within the sweep's bounds)."""
-    tr = max(S.slews[si] * 1e-9, pinsweep.TR_QUIET)
-    return min(sweep.TMAX_CAP, max(sweep.TMAX_MIN, tr / sweep.K))
-
-
 def _pin_src(fl: Flop, p: str, st: dict[str, int], q: str, r: float, w: float, vdd: float
              ) -> dict[str, list[tuple[float, float]]]:
     """PWL points of every input of an input-pin point: the state set by fast presets (a CLK
@@ -450,22 +431,13 @@ def _pin_meas(k: str, pin: str, t0: float, w: float, idc: float) -> list[str]:
 
 def _pin_settled(m: dict[str, float], edges: list[tuple[str, float]], rail: float, where: str,
                  vdd: float) -> bool:
-    """Whether both edges ((key, start)) of a pin's pair settled: pinsweep.settled_pair's test
-    (each edge's last quarter, net of the static current, at most S.settle of the pair's net
-    charges and pin charges, plus the current tolerance over the quarter), each edge with its own
-    start; and Q within S.settle x VDD of its rail at the end of both windows."""
+    """Whether both edges ((key, start)) of a pin's pair settled: pinsweep.settled_pair's test,
+    and Q within S.settle x VDD of its rail at the end of both windows."""
     try:
-        nets = [(k, t0, pinsweep.net_charge(m, k, t0, where)) for k, t0 in edges]
-        scale = sum(abs(e) + abs(q) for _, _, (e, _, q) in nets)
-        for k, t0, (_, q4, _) in nets:
-            w = B.need(m, f"tw_{k}", where) - t0
-            if abs(q4) > S.settle * scale + floors.energy_floor(OPTIONS, vdd, w / 4) / vdd:
-                return False
-            if abs(B.need(m, f"so_{k}", where) - rail) > S.settle * vdd:
-                return False
+        pinsweep.settled_pair(m, edges, where, vdd)
+        return all(abs(B.need(m, f"so_{k}", where) - rail) <= S.settle * vdd for k, _ in edges)
     except B.MissingMeasurement:
         return False
-    return True
 
 
 def inpower_sweep(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
@@ -492,7 +464,7 @@ def inpower_sweep(cell: str, corner: Corner, ins: list[str], outs: list[str], fl
     body = flop_body(cell, corner, ins, outs, loads)
     pairs = {(pi, ti, si): (p, st) for pi, (p, sts) in enumerate(states.items())
              for ti, st in enumerate(sts) for si in range(len(S.slews))}
-    win = {x: _pin_window(corner, S.ramp(S.slews[x[2]])) for x in pairs}
+    win = {x: pinsweep.first_window(corner, S.ramp(S.slews[x[2]])) for x in pairs}
 
     def idc(p: str, st: dict[str, int], nth: int) -> float:
         """A: the held current (VPWR's, as `meas avg i(vdd)` reads it) of the state edge nth
@@ -512,7 +484,7 @@ def inpower_sweep(cell: str, corner: Corner, ins: list[str], outs: list[str], fl
             pts.append(sweep.Point(
                 key=f"q{pi}t{ti}s{si}",
                 setup=[sweep.alter_pwl(f"vp_{x.lower()}", v) for x, v in src.items()],
-                step=[f"let tmx = {sweep.fmt(_pin_tmax(si))}"], t0=T_A,
+                step=[f"let tmx = {sweep.fmt(pinsweep.step(si))}"], t0=T_A,
                 meas=[x for nth in (1, 2) for x in _pin_meas(pinsweep.key(nth, pi, ti, si), p,
                                                              T_A + (nth - 1) * w, w,
                                                              idc(p, st, nth))],
