@@ -52,7 +52,7 @@ def test_the_ratio_in_total_from_the_timing_logs_and_from_the_jobs():
     assert "| Liberty (both corners) | 1 | 2 min 00 s | 5 min 00 s |" in section    # today's stages
     assert "| extraction with parasitics | 2 | 10.5 s | 9.5 s |" in section
     (ratio,) = [l for l in text.splitlines() if l.startswith("| Liberty CPU, new engine over today's")]
-    assert "| <= 0.2500 | 0.3000 | no | issue 35:" in ratio
+    assert "| <= 0.2500 | 0.3000 | no | the characterisation's budget:" in ratio
 
 
 @pytest.mark.parametrize("side", ["today", "new"])

@@ -159,11 +159,11 @@ def liberty_ratio(run: dict) -> float:
 
 TARGETS = (
     Target("whole check: `make test` from a clean clone, 2 jobs on 2 cores", 3600, "18",
-           "the statement of work: 60 minutes on 2 cores for the whole check"),
+           "the whole check's budget: 60 minutes on 2 cores"),
     Target("`bash .ci/run` on a clean clone on 2 cores (measured: its `make -j2 test`)", 45 * 60, "19",
-           "issue 19: the whole CI run within 45 minutes on 2 cores"),
+           "the CI run's budget: 45 minutes on 2 cores"),
     Target("Liberty CPU, new engine over today's (both shipped corners)", 1 / 4, "35",
-           "issue 35: characterisation at a quarter of today's CPU", ratio=True),
+           "the characterisation's budget: a quarter of ee1d42a's CPU", ratio=True),
     Target("sizing study (docs/sizing.md)", 60, "18", "tests/test_sizing.py held it under 60 s until issue 18",
            "sizing study"),
     Target("TDC proof, both corners (reports/tdc.md)", 180, "18", "tests/test_tdc.py's stated target, 3 min on 2 cores",

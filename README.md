@@ -64,10 +64,10 @@ one line naming the cause.
 | `witrack/runtime.py`, `witrack/timed_shell.py`, `witrack/engines.py`, `reports/runtime.md` | `make bench`: wall and CPU seconds of every stage of `make test` from a clean clone on 2 CPUs, the Liberty per cell and corner, pytest per file, today's Liberty engine (`engines.BASELINE`, `make liberty` in a clean clone of it, first, on the same CPUs) against the new per stage and per job, and the speed targets (the whole check within 60 min and `.ci/run` within 45 min on 2 cores; the Liberty's CPU at most a quarter of today's; the sizing study, the TDC proof and the retarget, whose limits timed tests once held); an unmet target becomes a row of the `bench` section of `reports/unmet.md` |
 | `witrack/kit.py`, `witrack/repeatable.py`, `blocks/flow.mk` | where the kit and the flow lie (`$PDK_ROOT`, `$FLOW_HOME`, never a typed path) and how reports name kit files; the checks that runs repeat (no time limit, no machine path in a committed file, seeds and threads fixed in every flow config), each with a planted fault in `tests/test_repeatable.py` |
 | `witrack/cli.py` | how every command ends: bad input is one line naming the cause and exit 1 |
-| `witrack/unmet.py`, `reports/unmet.md` | the one list of unmet targets (issue, figure, target, measured, source): rows the integrator writes plus generated sections (the synthesis targets, from the measured figures); `make test` prints it at its end |
+| `witrack/unmet.py`, `reports/unmet.md` | the one list of unmet targets (issue, figure, target, measured, source): rows no generator writes plus generated sections (the synthesis targets, from the measured figures); `make test` prints it at its end |
 | `witrack/release.py` | `make release`: refused, naming the rows, while `reports/unmet.md` has any; else `build/release/` (LEF, Liberty, Verilog, CDL, datasheets, merged GDS, `manifest.json` with SHA-256 of every file) |
 | `witrack/importance.py` | cell use and importance (use x area) in the routed block, 80/20 comparison, importance-weighted compaction saving: `reports/importance.md`, plot `build/block/importance.png` |
-| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `energy.md`, `logic.md`, `block.md`, `importance.md`, `synthesis.md` (generated, committed); `unmet.md` (rows the integrator writes + generated sections) |
+| `reports/` | `signoff.md`, `compaction.md`, `dco.md`, `tdc.md`, `energy.md`, `logic.md`, `block.md`, `importance.md`, `synthesis.md` (generated, committed); `unmet.md` (rows no generator writes + generated sections) |
 | `docs/sizing.md` | the sizing study and the library sizing rule (written by `make`) |
 | `tests/` | pytest; `tests/cases/` holds inputs we write, `tests/fixtures/` files from elsewhere |
 | `docs/faults.md` | the fault catalogue: each kind of planted damage, the step of CI that stops it, the message, and the test that plants it on a copy |

@@ -8,9 +8,9 @@ Whole run: **42 min 05 s** wall, 1 h 17 min CPU (1.84 cores busy on average).
 
 | figure | target | measured | met | origin of the target |
 |---|---|---|---|---|
-| whole check: `make test` from a clean clone, 2 jobs on 2 cores | <= 1 h 00 min | 42 min 05 s | yes | the statement of work: 60 minutes on 2 cores for the whole check |
-| `bash .ci/run` on a clean clone on 2 cores (measured: its `make -j2 test`) | <= 45 min 00 s | 42 min 05 s | yes | issue 19: the whole CI run within 45 minutes on 2 cores |
-| Liberty CPU, new engine over today's (both shipped corners) | <= 0.2500 | 0.2497 | yes | issue 35: characterisation at a quarter of today's CPU |
+| whole check: `make test` from a clean clone, 2 jobs on 2 cores | <= 1 h 00 min | 42 min 05 s | yes | the whole check's budget: 60 minutes on 2 cores |
+| `bash .ci/run` on a clean clone on 2 cores (measured: its `make -j2 test`) | <= 45 min 00 s | 42 min 05 s | yes | the CI run's budget: 45 minutes on 2 cores |
+| Liberty CPU, new engine over today's (both shipped corners) | <= 0.2500 | 0.2497 | yes | the characterisation's budget: a quarter of ee1d42a's CPU |
 | sizing study (docs/sizing.md) | <= 1 min 00 s | 2.6 s | yes | tests/test_sizing.py held it under 60 s until issue 18 |
 | TDC proof, both corners (reports/tdc.md) | <= 3 min 00 s | 1 min 17 s | yes | tests/test_tdc.py's stated target, 3 min on 2 cores |
 | retarget of every cell to wt333 (one run) | <= 20.0 s | 3.4 s | yes | tests/test_retarget.py held it under 20 s until issue 18 |
