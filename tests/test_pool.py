@@ -35,6 +35,22 @@ def test_the_default_pool_and_a_thread_pool_give_the_same_ordered_results():
         assert pool.run_jobs(math.factorial, JOBS, ex) == WANT
 
 
+SET_AFTER_IMPORT = {"value": "as imported"}
+"""Changed by a test before it starts the pool: a forked worker sees the change, one started
+afresh would import this module anew and see the value it was written with."""
+
+
+def seen(_: int) -> str:
+    return SET_AFTER_IMPORT["value"]
+
+
+def test_the_local_pool_is_forked_so_its_workers_share_the_parents_job_slots(monkeypatch):
+    """The local workers are forked from the caller: they inherit what it holds after import,
+    the recipe's own job slot (witrack.jobslots) among it, which a spawned worker would not."""
+    monkeypatch.setitem(SET_AFTER_IMPORT, "value", "set by the parent")
+    assert pool.run_jobs(seen, range(3)) == ["set by the parent"] * 3
+
+
 def test_no_address_is_the_local_pool_and_an_address_runs_on_that_scheduler():
     with pool.executor(None) as ex:
         assert ex is None

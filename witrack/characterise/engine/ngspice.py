@@ -25,6 +25,9 @@ check and scans witrack/ for any other start of ngspice.
 
 Every bench and proof runs its decks through `simulate` or `simulate_all`; `run` is the one
 process start under them (tests/test_ngspice_runs.py also calls it, to show what a run reads).
+`run` holds one of make's job slots (`witrack.jobslots.slot`) from the start of its ngspice to
+its exit, so under `make -jN` at most N ngspice processes run at once across every recipe and
+every pool worker or thread (issue 36); outside make it holds nothing.
 A caller that needs more of a run than its `name = value` lines (waveforms a deck writes with
 `wrdata`, say) reads the files the run left in its folder.
 """
@@ -39,6 +42,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import IO, Sequence
 
+from witrack import jobslots
 from witrack.signoff.tools import ToolError
 
 NAME = "ngspice"
@@ -102,9 +106,13 @@ def _checked(deck: Path) -> list[str]:
 
 def run(deck: Path, cwd: Path, stdout: Stream = None, stderr: Stream = None,
         text: bool = False) -> subprocess.CompletedProcess:
-    """Run ngspice on `deck` in `cwd` to its end, stdin closed; the caller reads returncode."""
-    return subprocess.run(_checked(deck), cwd=cwd, stdin=subprocess.DEVNULL, stdout=stdout,
-                          stderr=stderr, text=text)
+    """Run ngspice on `deck` in `cwd` to its end, stdin closed; the caller reads returncode.
+    The process runs inside one job slot of make's (jobslots.slot): it waits for a free slot,
+    and the slot is given back when ngspice exits, or when starting it fails."""
+    argv = _checked(deck)
+    with jobslots.slot():
+        return subprocess.run(argv, cwd=cwd, stdin=subprocess.DEVNULL, stdout=stdout,
+                              stderr=stderr, text=text)
 
 
 # a whole number only: a model warning on stderr once cut a value line in two
@@ -135,8 +143,8 @@ def files(stem: Path) -> tuple[Path, Path, Path]:
 def simulate(text: str, stem: Path, label: str | None = None) -> dict[str, float]:
     """Run the deck `text` as <stem>.sp (log <stem>.log, stderr <stem>.err: `files`) and return
     its measurements. The progress line names `label` (default: the deck's file name), the wall
-    and CPU seconds, or that the same deck's finished log was reused. Raises ToolError naming
-    the log if ngspice fails."""
+    (a wait for a job slot included) and CPU seconds, or that the same deck's finished log was
+    reused. Raises ToolError naming the log if ngspice fails."""
     sp, log, err = files(stem)
     sp.parent.mkdir(parents=True, exist_ok=True)
     name = label or sp.name
@@ -157,6 +165,7 @@ def simulate(text: str, stem: Path, label: str | None = None) -> dict[str, float
 
 def simulate_all(decks: Sequence[tuple[str, Path, str | None]], jobs: int) -> list[dict[str, float]]:
     """`simulate` for each (text, stem, label), at most `jobs` ngspice processes at once (threads
-    only wait on them); results in the order given."""
+    only wait on them), and under make no more than the job slots they get (`run`); results in
+    the order given."""
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         return list(pool.map(lambda d: simulate(*d), decks))

@@ -1,7 +1,11 @@
 """The job pool of the characterisation: independent jobs (a cell at a corner) on any
 concurrent.futures executor.
 
-By default a local process pool of `jobs_cap()` workers. A library whose corners outgrow one
+By default a local process pool of `jobs_cap()` workers, forked from this process: each
+worker's ngspice runs inside one of make's job slots (witrack.jobslots, taken by
+`ngspice.run`), and forked workers share the recipe's own slot with their parent (a worker
+started afresh could not), so under `make -jN` this pool's workers and every other recipe's
+simulate at most N at once in all, however large each pool is. A library whose corners outgrow one
 machine passes another executor: any object with concurrent.futures' `submit` and `map`, such
 as Dask distributed's, which `executor(address)` opens on a running scheduler. Its workers must
 see the same repository and build folder (a shared file system) and run the same witrack. A
@@ -10,41 +14,34 @@ depend on where it ran.
 """
 from __future__ import annotations
 
-import os
-import re
+import multiprocessing
 from collections.abc import Callable, Iterable, Iterator
 from contextlib import contextmanager
 from concurrent.futures import Executor, ProcessPoolExecutor
 from typing import TypeVar
 
-from witrack import WitrackError
+from witrack import WitrackError, jobslots
 
 T = TypeVar("T")
 R = TypeVar("R")
 
 
 def jobs_cap() -> int:
-    """Local workers: os.cpu_count(), capped by make's -jN (read from MAKEFLAGS) and by
-    $WITRACK_JOBS when either is given."""
-    caps = [os.cpu_count() or 1]
-    env = os.environ.get("WITRACK_JOBS")
-    if env is not None:
-        if not env.isdigit() or int(env) < 1:
-            raise WitrackError(f"WITRACK_JOBS must be a positive integer, got {env!r}")
-        caps.append(int(env))
-    m = re.search(r"(?:^|\s)-j\s*(\d+)", os.environ.get("MAKEFLAGS", ""))
-    if m:
-        caps.append(int(m.group(1)))
-    return max(1, min(caps))
+    """Local workers: jobslots.cap(), the CPUs this process may use capped by make's -jN and by
+    $WITRACK_JOBS (1 under a plain `make`); the proofs size their thread pools with it too."""
+    return jobslots.cap()
 
 
 def run_jobs(fn: Callable[[T], R], jobs: Iterable[T], executor: Executor | None = None) -> list[R]:
     """fn over jobs, results in the order of `jobs`; on `executor` if given (the caller owns
-    and shuts it down), else on a local process pool of jobs_cap() workers."""
+    and shuts it down), else on a local process pool of jobs_cap() workers. The local workers
+    are forked, the start method named rather than left to Python's default (not fork on every
+    platform and version): they inherit this process's job slots (jobslots), which a worker
+    started afresh would not share."""
     jobs = list(jobs)
     if executor is not None:
         return list(executor.map(fn, jobs))
-    with ProcessPoolExecutor(jobs_cap()) as pool:
+    with ProcessPoolExecutor(jobs_cap(), mp_context=multiprocessing.get_context("fork")) as pool:
         return list(pool.map(fn, jobs))
 
 
