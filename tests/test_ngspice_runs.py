@@ -6,9 +6,10 @@
 - witrack/ starts ngspice only through witrack/characterise/engine/ngspice.py (a scan of the sources:
   no other file names the executable or passes ngspice to a subprocess), whose command line is
   `ngspice -n -b <deck>` with stdin closed; the tests' own ngspice command lines carry `-n` and
-  close stdin too. The one other start is the independent Liberty verifier's own runner,
+  close stdin too. The one other start is the independent Liberty verifier's own session,
   witrack/libcheck/spice.py (issue 20: it shares no code with the characteriser, its runner
-  included), held to the same command line, closed stdin and single-threaded decks.
+  included): `ngspice -n -p <circuit>`, no .spiceinit either, its commands on a pipe that only the
+  session writes (it reads each circuit once and reruns it, issue 36), single-threaded circuits.
 - A run reads no .spiceinit, neither HOME's nor the run folder's: a planted one that would print
   a marker stays silent under the module's command, and prints it when `-n` is left out (so the
   planted file is live and the check can fail).
@@ -37,29 +38,30 @@ VERIFIER = ROOT / "witrack" / "libcheck" / "spice.py"
 DECK_KINDS: dict[str, str] = {
     # kind: the deck's path under build/ (regex); each parallel job has a folder of its own
     "sizing sweep": r"sizing/(\w+)/\1\.sp",                                    # <cell>/
-    "DCO ring": r"dco/(\w+)/dco_\1\.sp",                                       # <corner>/
-    "TDC line": r"tdc/(\w+)/tdc_\1\.sp",                                       # <corner>/
+    "DCO ring": r"dco/(\w+)/dco_\1\.sp",                     # <corner>_c<coarse setting>/
+    "TDC line": r"tdc/(\w+)/tdc_\1\.sp",                     # <corner>_d<deck of offsets>/
     "energy bench": r"energy/(\w+)/(\w+)/(\w+)/\1__\3\.\2\.sp",               # <lib>/<corner>/<cell>/
     "logic check": r"logic/\w+/(?!tiehi/|tielo/|diode/)(\w+)/\1\.sp",         # <corner>/<cell>/
     "logic tie check": r"logic/\w+/(tiehi|tielo)/\1\.sp",
     "logic antenna check": r"logic/\w+/(diode)/\1\.sp",
-    # Liberty: one job per (corner, cell), build/wt333/char/<corner>/<cell>/<cell>_<bench>.sp,
+    # Liberty: one job per (corner, cell, part), build/wt333/char/<corner>/<cell>/<part>/<cell>_<bench>.sp,
     # each a swept deck (one instance, one transient per point)
-    "Liberty combinational": r"wt333/char/\w+/(\w+)/\1_comb_[A-Z]+(_retry\d)?\.sp",     # per output
-    "Liberty condition screening": r"wt333/char/\w+/(\w+)/\1_screen_[A-Z]+\.sp",
-    "Liberty three-state enable": r"wt333/char/\w+/(\w+)/\1_tristate_enable\.sp",
-    "Liberty three-state disable": r"wt333/char/\w+/(\w+)/\1_tristate_disable\.sp",
-    "Liberty input capacitance": r"wt333/char/\w+/(\w+)/\1_cap_\d+\.sp",
-    "Liberty input power": r"wt333/char/\w+/(\w+)/\1_input_power\.sp",
-    "Liberty leakage": r"wt333/char/\w+/(\w+)/\1_leak_\d+\.sp",
+    "Liberty combinational": r"wt333/char/\w+/(\w+)/\w+/\1_comb_[A-Z]+(_retry\d)?\.sp",     # per output
+    "Liberty condition screening": r"wt333/char/\w+/(\w+)/\w+/\1_screen_[A-Z]+\.sp",
+    "Liberty three-state enable": r"wt333/char/\w+/(\w+)/\w+/\1_tristate_enable\.sp",
+    "Liberty three-state disable": r"wt333/char/\w+/(\w+)/\w+/\1_tristate_disable\.sp",
+    "Liberty input capacitance": r"wt333/char/\w+/(\w+)/\w+/\1_cap_\d+\.sp",
+    "Liberty input power": r"wt333/char/\w+/(\w+)/\w+/\1_input_power\.sp",
+    "Liberty leakage": r"wt333/char/\w+/(\w+)/\w+/\1_leak_\d+\.sp",
     # the converged-step reference (make reference): build/reference/<corner>/
     "Liberty reference": r"reference/\w+/\w+\.sp",
-    "Liberty flop timing": r"wt333/char/\w+/(\w+)/\1_flop_timing(_async)?(_retry\d+)?\.sp",
-    "Liberty flop input power": r"wt333/char/\w+/(\w+)/\1_flop_input_power(_retry\d+)?\.sp",
-    "Liberty flop leakage": r"wt333/char/\w+/(\w+)/\1_flop_leak\.sp",
-    "Liberty constraint searches": r"wt333/char/\w+/(\w+)/\1_flop_constraints_(r\d+|full)\.sp",   # per round
-    # the independent check: build/libcheck/<Liberty or kit>/j<job>/<cells>.<kind><round>.<part>.sp
-    "Liberty check": r"libcheck/\w+/j\d+/[\w.]+\.(tran|flop|leak)\d+\.\d+\.sp",
+    "Liberty flop timing": r"wt333/char/\w+/(\w+)/\w+/\1_flop_timing(_async)?(_retry\d+)?\.sp",
+    "Liberty flop input power": r"wt333/char/\w+/(\w+)/\w+/\1_flop_input_power(_retry\d+)?\.sp",
+    "Liberty flop leakage": r"wt333/char/\w+/(\w+)/\w+/\1_flop_leak\.sp",
+    "Liberty constraint searches": r"wt333/char/\w+/(\w+)/\w+/\1_flop_constraints_(r\d+|full)\.sp",   # per round
+    # the independent check: build/libcheck/<Liberty or kit>/<cell>/p<part>/<cell>.<circuit>.sp,
+    # one folder per job (a part of a cell), one circuit per session
+    "Liberty check": r"libcheck/\w+/(\w+)/p\d+/\1\.\d+\.sp",
 }
 
 
@@ -134,6 +136,12 @@ def _stdin_closed(call: ast.Call) -> bool:
             return (isinstance(v, ast.Attribute) and v.attr == "DEVNULL") or \
                 (isinstance(v, ast.Name) and v.id == "DEVNULL")
     return False
+
+
+def _stdin_piped(call: ast.Call) -> bool:
+    """stdin=subprocess.PIPE: the verifier's session writes its commands there."""
+    return any(k.arg == "stdin" and isinstance(k.value, ast.Attribute) and k.value.attr == "PIPE"
+               for k in call.keywords)
 
 
 def own_starts(source: str, where: str) -> list[str]:
@@ -230,17 +238,17 @@ def test_the_module_command_and_stdin():
 
 
 def test_the_verifier_runner_command_and_stdin():
-    """The verifier's runner: one process start, `ngspice -n -b <deck>` with stdin closed, and
-    every deck it writes carries the single-thread option (a deck of the verifier is read here)."""
+    """The verifier's session: one process start, `ngspice -n -p <circuit>` with stdin a pipe
+    (the session's commands), and the single-thread option in every circuit it writes."""
     from witrack.libcheck import spice
     tree = ast.parse(VERIFIER.read_text())
     calls = _start_calls(tree)
-    assert len(calls) == 1 and _stdin_closed(calls[0]), [c.lineno for c in calls]
+    assert len(calls) == 1 and _stdin_piped(calls[0]), [c.lineno for c in calls]
     argv = [e.value if isinstance(e, ast.Constant) else
             ngspice.NAME if isinstance(e, ast.Call) and getattr(e.func, "id", "") == "executable"
             else "<deck>" for e in calls[0].args[0].elts]
     assert "ngspice" in spice.executable()
-    assert argv == [ngspice.NAME, "-n", "-b", "<deck>"], argv
+    assert argv == [ngspice.NAME, "-n", "-p", "<deck>"], argv
     assert spice.THREADS == ngspice.THREADS
 
 
@@ -314,19 +322,19 @@ def test_planted_build_tree_rejected(tmp_path):
     """A build tree with one deck of every kind but the last, one of them without the option:
     the missing kind and the deck are both named."""
     tt = "tt_025C_1v80"
-    paths = {"sizing sweep": "sizing/inv_1/inv_1.sp", "DCO ring": f"dco/{tt}/dco_{tt}.sp",
-             "TDC line": f"tdc/{tt}/tdc_{tt}.sp", "energy bench": f"energy/wt333/{tt}/inv_1/wt333__inv_1.{tt}.sp",
+    paths = {"sizing sweep": "sizing/inv_1/inv_1.sp", "DCO ring": f"dco/{tt}_c0/dco_{tt}_c0.sp",
+             "TDC line": f"tdc/{tt}_d0/tdc_{tt}_d0.sp", "energy bench": f"energy/wt333/{tt}/inv_1/wt333__inv_1.{tt}.sp",
              "logic check": f"logic/{tt}/inv_1/inv_1.sp", "logic tie check": f"logic/{tt}/tiehi/tiehi.sp",
              "logic antenna check": f"logic/{tt}/diode/diode.sp",
-             "Liberty check": f"libcheck/wt333__{tt}/j0/inv_1.tran0.0.sp",
+             "Liberty check": f"libcheck/wt333__{tt}/inv_1/p0/inv_1.0.sp",
              "Liberty reference": f"reference/{tt}/nand2_1_A_Y.sp",
-             **{k: f"wt333/char/tt/inv_1/inv_1_{b}.sp" for k, b in (
-                 ("Liberty combinational", "comb_Y"), ("Liberty condition screening", "screen_Y"),
-                 ("Liberty three-state enable", "tristate_enable"),
-                 ("Liberty three-state disable", "tristate_disable"), ("Liberty input capacitance", "cap_0"),
-                 ("Liberty input power", "input_power"), ("Liberty leakage", "leak_0"),
-                 ("Liberty flop timing", "flop_timing"), ("Liberty flop input power", "flop_input_power"),
-                 ("Liberty flop leakage", "flop_leak"))}}
+             **{k: f"wt333/char/tt/inv_1/{job}/inv_1_{b}.sp" for k, job, b in (     # <part>/: the job's folder
+                 ("Liberty combinational", "arcs_Y", "comb_Y"), ("Liberty condition screening", "arcs_Y", "screen_Y"),
+                 ("Liberty three-state enable", "tristate_Y", "tristate_enable"),
+                 ("Liberty three-state disable", "tristate_Y", "tristate_disable"),
+                 ("Liberty input capacitance", "fixed", "cap_0"), ("Liberty input power", "inpower", "input_power"),
+                 ("Liberty leakage", "fixed", "leak_0"), ("Liberty flop timing", "timing", "flop_timing"),
+                 ("Liberty flop input power", "power", "flop_input_power"), ("Liberty flop leakage", "power", "flop_leak"))}}
     assert set(paths) | {"Liberty constraint searches"} == set(DECK_KINDS)
     for kind, rel in paths.items():
         p = tmp_path / rel
@@ -334,7 +342,7 @@ def test_planted_build_tree_rejected(tmp_path):
         p.write_text(TINY if kind != "DCO ring" else TINY.replace(ngspice.THREADS + "\n", ""))
     missing, bad, count = deck_report(tmp_path)
     assert missing == ["Liberty constraint searches"], missing
-    assert len(bad) == 1 and bad[0].startswith(f"dco/{tt}/dco_{tt}.sp"), bad
+    assert len(bad) == 1 and bad[0].startswith(f"dco/{tt}_c0/dco_{tt}_c0.sp"), bad
     # a deck in a folder shared by the jobs (the old layout) is no deck of its kind
     (tmp_path / "sizing/inv_1/inv_1.sp").rename(tmp_path / "sizing/inv_1.sp")
     assert "sizing sweep" in deck_report(tmp_path)[0]

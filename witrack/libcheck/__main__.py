@@ -17,15 +17,27 @@ def run(args: argparse.Namespace) -> None:
     lib = Path(args.liberty)
     whole = args.cells is None or not args.partial
     names = args.cells.split(",") if args.cells else list(model.load(lib).cells)
-    groups = job.partition(lib, names, whole)
-    jobs = [job.Job(lib, g, args.netlists, Path(args.work) / f"j{i}", whole)
-            for i, g in enumerate(groups)]
-    found = job.execute_all(jobs, job.workers())
+    jobs = job.plan(lib, names, args.netlists, Path(args.work), None if whole else tuple(names))
+    found = unique(job.execute_all(jobs))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")
     tmp.write_text(json.dumps({"liberty": str(lib), "partial": not whole, "found": found}, indent=1))
     tmp.replace(out)
+
+
+def unique(found: list[dict]) -> list[dict]:
+    """The found figures of all jobs, refused if two jobs found the same entry (the parts of a
+    cell must split its entries, never repeat one: compare() would keep only the last)."""
+    seen: dict[tuple, dict] = {}
+    for f in found:
+        key = (f["cell"], f["pin"], f["related"], f["ttype"], f["when"], f["kind"], tuple(f["at"]))
+        if key in seen:
+            arc = f"{f['related']}->{f['pin']}" if f["related"] else f["pin"]
+            raise model.LibcheckError(f"two jobs found {f['cell']} {arc} {f['ttype']} {f['kind']}"
+                                      + (f" when {f['when']}" if f["when"] else "") + f" at {tuple(f['at'])}")
+        seen[key] = f
+    return found
 
 
 def report(args: argparse.Namespace) -> None:

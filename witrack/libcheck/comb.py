@@ -18,6 +18,7 @@ other outputs unloaded.
 """
 from __future__ import annotations
 
+import copy
 from dataclasses import dataclass
 
 from witrack import liberty as L
@@ -171,6 +172,21 @@ class CombCheck:
         w = gwhen(g)
         return not w or bool(logic.evaluate(w, s))      # s holds the pin too (at 0)
 
+    @property
+    def cost(self) -> int:
+        return len(self.sims)
+
+    def part(self, key: tuple[str, str], tag: str, first: bool) -> CombCheck:
+        """This check narrowed to the arc key = (output, pin); `first` keeps what belongs to no
+        simulated arc (missing arcs, groups without one)."""
+        ch = copy.copy(self)
+        ch.tag = tag
+        ch.groups = [g for g in self.groups if (g[0] is None and first) or
+                     (g[0] is not None and (g[0].out, g[0].pin) == key)]
+        ch.sims = {k: s for k, s in self.sims.items() if k[:2] == key}
+        ch.missing = list(self.missing) if first else []
+        return ch
+
     # -- decks ---------------------------------------------------------------------------------
     def build(self, deck: Deck, rnd: int) -> bool:
         todo = pending(self.sims.values(), rnd)
@@ -186,7 +202,7 @@ class CombCheck:
             ins[s.arc.pin] = (0 if s.rising else 1, [s.edge])
             inst = place(deck, self.cell, self.net, s.tag, ins, {s.arc.out: s.load * cap})
             self._measure(deck, s, inst)
-            deck.tstop = max(deck.tstop, T0 + s.w)
+            deck.stop(s.tag, T0 + s.w)
         return True
 
     def _measure(self, deck: Deck, s: Sim, inst: Inst) -> None:
@@ -278,5 +294,10 @@ class CombCheck:
 
 
 def checks(lib: Library, cell: Cell, net: Netlist, tag: str) -> list[CombCheck]:
+    """One check per arc (a job each: FA_1's six arcs need not wait on each other); the first
+    also reports the arcs the Liberty lacks and the groups the function does not imply."""
     ch = CombCheck(lib, cell, net, tag)
-    return [ch] if ch.sims or ch.missing or ch.groups else []
+    if not (ch.sims or ch.missing or ch.groups):
+        return []
+    keys = list(dict.fromkeys((a.out, a.pin) for a, _, _, _ in ch.groups if a is not None))
+    return [ch.part(k, f"{tag}a{i}", first=i == 0) for i, k in enumerate(keys)] or [ch]

@@ -10,10 +10,12 @@ without its entry, so the measurement cannot lean on the figure it checks.
 How a flop is put into a deck: one instance (a "lane") runs a sequence of "slots", each a small
 experiment that first loads a known stored value with a clock capture of its own (or with the
 async control), then sets the inputs of the state, then makes the events under test relative
-to an anchor edge, and judges the output after it. Many slots per instance keep the instance
-count to one ngspice run (spice.BUDGET devices); the transient's cost grows with instances x
-time whichever way the slots are spread. The flop's checks run in a deck kind of their own
-("flop"), so that its long lanes do not lengthen the other checks' transient.
+to an anchor edge, and judges the output after it. Each lane is one transient of the flop's
+session (spice.Session: the circuit read once, each lane's waves set by `alter`); a round
+spreads its slots over LANE_DEVICES / (the cell's devices) lanes, as many as one shared deck of
+that many devices held before the verifier read each circuit once, so every slot keeps the
+place in its lane (and the history before it) that it had then. The flop's checks run in a
+deck kind of their own ("flop").
 
 Pulses (min_pulse_width) narrower than their ramps are truncated triangles: both ramps at the
 table slew's slope, the pulse turning where they meet, its width taken 50 % to 50 %.
@@ -23,9 +25,18 @@ the output makes the expected capture edge with a clock -> output delay of at mo
 delay with the constrained pin settled long before (a reference slot) and ends at the right
 rail; where the right capture is no output edge at all (the cleared value kept after a removal,
 an enable that must keep the stored value), it passes when the output never crosses 50 % and
-ends right. Every search finds the smallest passing separation by batched sweeps: each round
-puts a grid of separations into the one deck and the next round refines the bracket between the
-last failing and first passing one, to RES; it reports the passing end.
+ends right. Every search finds the smallest passing separation by grid sweeps: its first round
+puts COARSE separations over the span into the round's lanes, and every later round FINE
+separations into the bracket between the last failing and the first passing one, to RES; it
+reports the passing end. Each round is a rerun of the circuit the job's session read once.
+(Halving the bracket a point a round would take a quarter fewer slots, but a slot's clock ->
+output delay moves by a few ps with the slots before it in its lane, and where the delay
+grows slowly with the separation that moved edff_1's DE hold by 12-16 ps in a trial on
+4364085's tt Liberty; the three-point rounds kept it within 2 ps of today's figure.)
+
+The constraint parts run at CONSTRAINT_STEP, the arcs at the deck's 10 ps: a constraint slot is
+judged by its clock -> output delay against a reference slot's in the same lanes, at the same
+step, while an arc slot's delay, transition and energy are entries themselves.
 
 Power convention as comb.py: energy from the primary supply over the edge's window minus
 C_load * VDD^2 / 2, split equally if several outputs switch.
@@ -39,7 +50,7 @@ from witrack.libcheck import logic
 from witrack.libcheck.bench import Found, Inst, cross, find, integ, place, state_label, tables
 from witrack.libcheck.comb import COMB_TYPES, DELAY_KINDS, POWER_KINDS, R_SETTLE
 from witrack.libcheck.model import Cell, Corner, Library, coords, gwhen, points, related, ttype
-from witrack.libcheck.spice import BUDGET, Deck, Netlist, fmt, pwl
+from witrack.libcheck.spice import Deck, Netlist, fmt, pwl
 
 NS = 1e-9
 FAST = 50e-12            # s between the slew thresholds of the set-up edges (not under test)
@@ -60,6 +71,7 @@ MPW_SPAN = (0.01 * NS, 3.01 * NS)  # pulse widths searched
 REF_SEP = 2.5 * NS       # "settled long before": the reference slots' separation / width
 COARSE, FINE = 7, 3      # grid points of the first round and of each refinement (5 rounds)
 RES = 2e-12              # a search stops when its bracket is this narrow
+CONSTRAINT_STEP = 20e-12  # largest time step of a constraint part's lanes (see above)
 DEGRADE = 10.0           # % delay degradation allowed (violation_delay_degrade_pct)
 EDGE_TYPES = ("rising_edge", "falling_edge")
 ASYNC_TYPES = ("clear", "preset")
@@ -67,6 +79,7 @@ CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_fallin
                     "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
                     "min_pulse_width")
 CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+LANE_DEVICES = 200       # lanes per round: this many devices over the cell's (see above)
 
 
 # ---- the flop as its ff group states it --------------------------------------------------------
@@ -338,8 +351,11 @@ def _fs(d: dict[str, int]) -> tuple:
 class FlopCheck:
     kind = "flop"       # a deck of its own: its long lanes would lengthen the others' transient
 
-    def __init__(self, lib: Library, cell: Cell, net: Netlist, tag: str) -> None:
-        self.lib, self.cell, self.net, self.tag = lib, cell, net, tag
+    def __init__(self, lib: Library, cell: Cell, net: Netlist, tag: str, part: str = "arcs") -> None:
+        """`part`: "arcs" (the clock and async arcs, and the notes on what the ff implies but
+        the Liberty lacks) or an input pin (the constraints whose entries that pin's groups
+        hold): a job each, so that a flop is no serial tail."""
+        self.lib, self.cell, self.net, self.tag, self.part = lib, cell, net, tag, part
         self.c = lib.corner
         self.ff = Ff(cell)
         self.fast = FAST / self.c.time
@@ -386,7 +402,16 @@ class FlopCheck:
         except logic.FunctionError:
             return True
 
+    @property
+    def cost(self) -> int:
+        """Slots of the first round and of the searches' later rounds, a flop slot counted as
+        ten combinational edges (its lanes are that much longer)."""
+        return 10 * (len(self.refs) + len(self.searches) * (COARSE + 4 * FINE))
+
     def _plan(self) -> None:
+        if self.part != "arcs":
+            self._plan_constraints()
+            return
         ff, cell = self.ff, self.cell
         seen: set[tuple[str, str, str]] = set()
         for o in cell.outputs:
@@ -426,7 +451,7 @@ class FlopCheck:
                 if (o, tt, rel) not in seen:
                     self._note(o, None, tt, rel, f"the ff implies a {tt} arc {rel} -> {o}; "
                                                  f"the Liberty has none")
-        self._plan_constraints()
+        self._missing_constraints()
 
     def _edge_states(self) -> list[tuple[dict[str, int], int]]:
         """(sync inputs, stored value) in which the active clock edge changes the state."""
@@ -534,26 +559,28 @@ class FlopCheck:
 
     # -- constraints ---------------------------------------------------------------------------
     def _plan_constraints(self) -> None:
+        """The searches of every constraint entry of the part's pin."""
+        p = self.part
+        for g in pin_timings(self.cell, p):
+            tt = ttype(g)
+            rel = " ".join(related(g))
+            if tt not in CONSTRAINT_TYPES:
+                self._note(p, g, tt, rel, f"timing_type {tt} is not checked")
+                continue
+            for kind, t in tables(g, CONSTRAINT_KINDS).items():
+                tab = self.lib.table(t)
+                for at in points(tab):
+                    x = coords(tab, at)
+                    f = self._entry(kind, p, g, at, x)
+                    note = self._plan_one(f, p, g, tt, rel, kind, x)
+                    if note:
+                        f.note = note
+
+    def _missing_constraints(self) -> None:
+        """A note for each constraint the ff implies that no timing group of the Liberty holds."""
         ff, cell = self.ff, self.cell
-        have: set[tuple[str, str]] = set()
-        for p in cell.inputs:
-            for g in cell.timings(p):
-                tt = ttype(g)
-                rel = " ".join(related(g))
-                if tt in COMB_TYPES or tt.startswith("three_state"):
-                    continue
-                if tt not in CONSTRAINT_TYPES:
-                    self._note(p, g, tt, rel, f"timing_type {tt} is not checked")
-                    continue
-                have.add((p, tt.split("_")[0] if tt != "min_pulse_width" else tt))
-                for kind, t in tables(g, CONSTRAINT_KINDS).items():
-                    tab = self.lib.table(t)
-                    for at in points(tab):
-                        x = coords(tab, at)
-                        f = self._entry(kind, p, g, at, x)
-                        note = self._plan_one(f, p, g, tt, rel, kind, x)
-                        if note:
-                            f.note = note
+        have = {(p, ttype(g).split("_")[0] if ttype(g) != "min_pulse_width" else ttype(g))
+                for p in cell.inputs for g in cell.timings(p) if ttype(g) in CONSTRAINT_TYPES}
         o = next(iter(ff.outputs), None)
         if o is None:
             return
@@ -696,8 +723,10 @@ class FlopCheck:
             slots += [sl for _, sl in se.slots]
         if not slots:
             return False
+        if self.part != "arcs":
+            deck.step = CONSTRAINT_STEP
         lanes: list[Lane] = []
-        n = max(2, BUDGET // max(self.net.size, 1))      # instances: one ngspice run
+        n = max(2, LANE_DEVICES // max(self.net.size, 1))      # lanes of the round
         share = sum(_length(self.c, s) for s in slots)
         for load in sorted({s.load for s in slots}):
             group = [s for s in slots if s.load == load]
@@ -714,7 +743,7 @@ class FlopCheck:
             inst = ln.place(deck, self.cell, self.net, tag)
             for s in ln.slots:
                 deck.meas += measure(self.c, s, inst.nodes[s.out], inst.supply)
-            deck.tstop = max(deck.tstop, ln.t)
+            deck.stop(tag, ln.t)
         return True
 
     def absorb(self, m: dict[str, float], rnd: int) -> None:
@@ -779,5 +808,17 @@ def _length(c: Corner, s: Slot) -> float:
     return T_PREP + SETTLE + gap + R_SETTLE * s.load + lead + max(tail + TAIL, s.after)
 
 
+def pin_timings(cell: Cell, pin: str) -> list[L.Group]:
+    """The timing groups of an input pin that are this module's (not a combinational or
+    three-state arc's)."""
+    return [g for g in cell.timings(pin)
+            if ttype(g) not in COMB_TYPES and not ttype(g).startswith("three_state")]
+
+
 def checks(lib: Library, cell: Cell, net: Netlist, tag: str) -> list[FlopCheck]:
-    return [FlopCheck(lib, cell, net, tag)] if cell.flop else []
+    """The arcs, then the constraints of each input pin that has any: a check (a job) each."""
+    if not cell.flop:
+        return []
+    pins = [p for p in cell.inputs if pin_timings(cell, p)]
+    return [FlopCheck(lib, cell, net, f"{tag}p{i}", part)
+            for i, part in enumerate(["arcs", *pins])]

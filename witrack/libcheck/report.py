@@ -93,8 +93,9 @@ def unmet_rows(lib: model.Library, vs: list[Verdict]) -> list[unmet.Row]:
 
 def write(results: list[Path], kit: Path, out: Path, unmet_file: Path) -> None:
     lines = ["# Liberty check: every entry against a simulation that shares no code with the characteriser", "",
-             "Written by `python -m witrack.libcheck report` (witrack/libcheck/, issue 20) from its own decks on",
-             "the extracted netlists (build/<library>/pex): the arcs and their sensitising states come from each",
+             "Written by `python -m witrack.libcheck report` (witrack/libcheck/, issue 20) from its own circuits on",
+             "the extracted netlists (build/<library>/pex), each read once by an ngspice session that reruns it",
+             "for every experiment (issue 36): the arcs and their sensitising states come from each",
              "cell's function, ff and three_state groups, every table is re-simulated at an edge point (first",
              "row, last column; a 1-D table its last point) and an inner one (row n/2, column m/2 - 1; 1-D n/2).",
              "Ratio = Liberty / found; found = the worst state (delays, transitions, constraints), the state",

@@ -298,6 +298,7 @@ class LeakCheck:
             self.all = states(cell)
         self.found: dict[State, float] = {}
         self.tags: dict[State, str] = {}
+        self.cost = 5 * len(self.all)   # a long, stiff transient per state
 
     def build(self, deck: Deck, rnd: int) -> bool:
         if rnd > 0 or not self.all:
@@ -312,7 +313,7 @@ class LeakCheck:
             inst = place(deck, self.cell, self.net, tag, sources(plan, slew))
             t1 = ready + HOLD
             deck.meas.append(avg(f"{inst.tag}i", inst.supply, t1 - LEAK_TAIL * HOLD, t1))
-            deck.tstop = max(deck.tstop, t1)
+            deck.stop(inst.tag, t1)
             self.tags[st] = inst.tag
         return True
 
@@ -376,6 +377,10 @@ class PinCheck:
     internal_power groups of input pins."""
     kind = "tran"
 
+    @property
+    def cost(self) -> int:
+        return len(self.sims)
+
     def __init__(self, lib: Library, cell: Cell, net: Netlist, tag: str) -> None:
         self.lib, self.cell, self.net, self.tag = lib, cell, net, tag
         self.loads = smallest_loads(lib, cell)
@@ -435,7 +440,7 @@ class PinCheck:
             loads = {o: cl for o, cl in self.loads.items() if o != s.pin}
             inst = place(deck, self.cell, self.net, s.tag, sources(plan, self.cslew), loads)
             self._measure(deck, s, inst)
-            deck.tstop = max(deck.tstop, ramp_start(c, s.edges[1]) + s.w)
+            deck.stop(s.tag, ramp_start(c, s.edges[1]) + s.w)
         return True
 
     def _measure(self, deck: Deck, s: Sim, inst: Inst) -> None:

@@ -124,6 +124,10 @@ class Sim:
 class TristateCheck:
     kind = "tran"
 
+    @property
+    def cost(self) -> int:
+        return len(self.sims)
+
     def __init__(self, lib: Library, cell: Cell, net: Netlist, tag: str) -> None:
         self.lib, self.cell, self.net, self.tag = lib, cell, net, tag
         self.arcs = {(a.out, a.pin): a for a in arcs(cell)}
@@ -245,7 +249,7 @@ class TristateCheck:
                       integ(f"{t}q", inst.supply, t0 - 20e-12, t1 - 20e-12),
                       find(f"{t}v", z, t1 - 20e-12),
                       integ(f"{t}r", inst.supply, t1 - 20e-12, t2 - 20e-12)]
-        deck.tstop = max(deck.tstop, t2)
+        deck.stop(t, t2)
 
     def _disable(self, deck: Deck, s: Sim) -> None:
         c, a = self.lib.corner, s.arc
@@ -270,7 +274,7 @@ class TristateCheck:
                       f"meas tran {t}a when i({src})=$&{t}l1 cross=1 td={fmt(ramp_start(c, e))}",
                       f"meas tran {t}b when i({src})=$&{t}l2 cross=1 td={fmt(ramp_start(c, e))}",
                       f"meas tran {t}e find i({src}) at={fmt(ramp_start(c, e) + s.w - 20e-12)}"]
-        deck.tstop = max(deck.tstop, ramp_start(c, e) + s.w)
+        deck.stop(t, ramp_start(c, e) + s.w)
 
     def absorb(self, m: dict[str, float], rnd: int) -> None:
         vdd = self.lib.corner.vdd

@@ -88,6 +88,16 @@ command.
 | every entry out of tolerance is a row of reports/unmet.md | the generated `libcheck` section compared with the rows the verdicts give |
 | bad input named | a header without nom_voltage; a netlist without the cell's subckt; broken function strings (`A &`, `(A | B`) |
 
+Issue 36: each circuit read once, jobs per part (tests/test_libcheck_sessions.py).
+
+| gate | planted case that must fail |
+|---|---|
+| a point run late in a session measures what it measures alone | four inverter edges of unequal slew and load run in one session and each in one of its own: every figure equal to the printed digit |
+| every line and measurement belongs to an instance with an end time | a stray resistor, a measurement of no instance, an instance without its end: one line each |
+| a circuit ngspice cannot read, a missing ngspice | a deck including a netlist that does not exist (the message names the session's log); PATH without ngspice |
+| no .spiceinit read by a session | a planted .spiceinit in the session's folder that would print a marker |
+| the parts of a cell split its entries | two jobs reporting the same entry: one line naming it |
+
 ## Cells and sign-off (earlier issues)
 
 | damage | caught by | planted in |
