@@ -1,7 +1,9 @@
 # Liberty of the wt333 library at the corner table's Liberty corners, characterised with ngspice on
 # the extracted netlists (witrack/characterise/liberty/). One run writes every corner; inside it
-# (cell, corner) jobs run in a process pool of min(nproc, make -jN, $WITRACK_JOBS) workers (or on a
-# Dask scheduler: `python -m witrack.characterise.liberty --scheduler ADDRESS`). The Verilog, the
+# the jobs of every (cell, corner) (`characterise.parts`) run, largest first, in a process pool of
+# min(nproc, make -jN, $WITRACK_JOBS) workers, each ngspice run holding one of make's job slots
+# (witrack/jobslots.py), or on a Dask scheduler (`python -m witrack.characterise.liberty
+# --scheduler ADDRESS`). The Verilog, the
 # datasheets and the blocks read these fresh files; lib/ holds the committed copies (`make update`
 # refreshes them after a deliberate change, and `make test` checks that they equal git's, see
 # witrack/committed.py).

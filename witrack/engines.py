@@ -1,12 +1,16 @@
 """The Liberty's two engines side by side, for `make bench`: today's (BASELINE) against the new,
-job by job, from the result.json that every (cell, corner) job of either engine leaves in
-build/wt333/char/<corner>/<cell>/.
+cell and corner by cell and corner, from the result.json that either engine leaves for every
+(cell, corner) in build/wt333/char/<corner>/<cell>/.
 
-Both engines write a job's wall and CPU seconds into its result ("seconds", "cpu_seconds"); a
-cell with nothing to simulate (tap, fill) returns before it is timed and has neither. Jobs are
-compared over the shipped corners, and both engines must have run the same ones: a job that
-one ran and the other did not is an error (a ratio over different work is no ratio), never a
-row left out.
+Today's engine ran one job per (cell, corner) and kept its result there. The new one splits a
+(cell, corner) into jobs (witrack.characterise.liberty.characterise.parts), each with its own
+folder and result.json under that one, and writes there the cell's result merged from its jobs'
+(`characterise.merge`), their wall and CPU seconds summed. So both layouts give one record
+per (cell, corner) from the same file, and the comparison is of the same work: a cell at a
+corner. Both engines write wall and CPU seconds ("seconds", "cpu_seconds"); a cell with nothing
+to simulate (tap, fill) has neither. Cells are compared over the shipped corners, and both
+engines must have run the same ones: a (cell, corner) that one ran and the other did not is an
+error (a ratio over different work is no ratio), never a row left out.
 """
 from __future__ import annotations
 
@@ -29,8 +33,9 @@ class MissingJob(WitrackError):
 
 
 def liberty_jobs(char: Path) -> list[dict]:
-    """Every job's cell, corner, wall and CPU seconds, read from <char>/<corner>/<cell>/result.json;
-    wall and CPU are None for a job that simulated nothing."""
+    """Every (cell, corner)'s wall and CPU seconds, read from <char>/<corner>/<cell>/result.json
+    (today's engine's job, or the new engine's merge of the cell's jobs, which lie a folder
+    deeper and are not read again); wall and CPU are None for a cell that simulated nothing."""
     out = []
     for f in sorted(char.glob("*/*/result.json")):
         res = json.loads(f.read_text())["result"]

@@ -347,3 +347,13 @@ def windows_of(res: Sweep, arc: Arc, ai: int, keys: dict) -> dict[str, list]:
                         for si in range(len(S.slews))])
         out[edge] = per
     return out
+
+
+def arc_result(res: Sweep, arc: Arc, ai: int, keys: dict, loads: tuple[float, ...], vdd: float
+               ) -> dict:
+    """Arc ai of a sweep as a job's result holds it: its tables per output edge (`comb_tables`),
+    its conditions, and the window of every entry (`windows_of`)."""
+    return {"pin": arc.pin, "out": arc.out, "sense": arc.sense, "type": "combinational",
+            "conds": [dict(c.side) for c in arc.conds],
+            **{e: vars(t) for e, t in comb_tables(res, arc, ai, keys, loads, vdd).items()},
+            "windows": windows_of(res, arc, ai, keys)}

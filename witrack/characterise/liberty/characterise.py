@@ -7,11 +7,16 @@ ss_100C_1v60 (section ss, 100 C, 1.60 V). Every number comes from ngspice on the
 Magic-extracted netlist with parasitic C (build/wt333/pex/); the benches are in
 `witrack.characterise.liberty`: `arcsweep` (combinational arcs), `trisweep` (three-state arcs),
 `pinsweep` (input-pin energy), `bench` (capacitance, leakage), `seqbench` and `searches` (flops).
-Each (cell, corner) is one job whose benches run as ngspice decks in the job's own folder
-<work>/<corner>/<cell>/ (no two jobs share a run folder), most of them swept decks that read the
-circuit once and run a transient per point (`witrack.characterise.engine.sweep`); the jobs run in a process pool of min(os.cpu_count(),
-$WITRACK_JOBS) workers (make's -jN also caps it). Cell logic comes only from `witrack.cells.logic`, pin directions from the
-CDL written apart from the layout (`witrack.views.cdl_pins`), cell width from lef/wt333.lef.
+A (cell, corner) is several jobs (`parts`): a combinational cell's arcs of each output, its
+capacitance and leakage, each three-state output's enable and disable, its input-pin energies; a
+flop's timing sweep, combinational arcs, capacitance, leakage with input-pin energies, and the
+constraint searches of each constrained pin. Each job's benches run as ngspice decks in its own
+folder <work>/<corner>/<cell>/<part>/ (no two jobs share a run folder), most of them swept decks
+that read the circuit once and run a transient per point (`witrack.characterise.engine.sweep`);
+the jobs run largest first in the job pool (`witrack.characterise.engine.pool`), and the
+results of a cell's jobs merge into the cell's (`merge`), the same whichever jobs ran where.
+Cell logic comes only from `witrack.cells.logic`, pin directions from the CDL written apart
+from the layout (`witrack.views.cdl_pins`), cell width from lef/wt333.lef.
 
 Output is deterministic: it has no date line, and every number is printed to 5 significant
 digits, so a rerun on the same inputs gives a byte-identical file.
@@ -27,6 +32,7 @@ import resource
 import time
 from concurrent.futures import Executor
 from pathlib import Path
+from typing import NamedTuple
 
 from witrack.committed import gen_path
 from witrack import ROOT
@@ -89,88 +95,139 @@ def loads_for(cell: str, outs: list[str]) -> dict[str, tuple[float, ...]]:
     return {o: tuple(round(l * drive(cell), 6) for l in S.loads_1x) for o in outs}
 
 
-# ---- one job: a cell at a corner ----------------------------------------------------------------
+# ---- the jobs of a cell at a corner --------------------------------------------------------------
+def facts(cell: str) -> dict:
+    """What a cell's result starts with, and every job of it reads: its kind, pins (CDL order),
+    power pins, logic and, for a cell with outputs to time, the loads of every output's
+    tables."""
+    logic = cells_mod.logic(cell)
+    ins, outs, pwr = pins(cell)
+    res: dict = {"cell": cell, "kind": kind(logic, ins), "inputs": ins, "outputs": outs, "power": pwr,
+                 "logic": logic}
+    if res["kind"] not in ("physical", "antenna"):
+        res["loads"] = loads_for(cell, outs)
+    return res
+
+
+def comb_arcs(logic: dict, ins: list[str]) -> list[B.Arc]:
+    """The combinational arcs of a cell with inputs: every arc of its function but those of a
+    three-state enable pin (its arcs are the enable / disable benches)."""
+    en_pins = {p for e in logic["three_state"].values() for p in support(e)}
+    return [a for a in B.arcs(logic["function"], ins, logic["three_state"]) if a.pin not in en_pins]
+
+
+def parts(cell: str, corner: Corner) -> list[tuple[str, int]]:
+    """The jobs of a cell at a corner (`characterise`) in the order their results merge
+    (`merge`), each with about the transients it runs (what `run` orders the jobs by). A
+    physical cell has none; the antenna cell its capacitance; a flop those of
+    `seqbench.parts`; a combinational (tie, three-state) cell the arcs of each output that has
+    combinational arcs (`arcsweep`'s decks are one per output; once screened, an arc keeps one
+    sensitising condition per sense), the capacitance and leakage benches, the enable and
+    disable arcs of each three-state output, and the input-pin energies where a pin has a quiet
+    state."""
+    f = facts(cell)
+    ins, outs, logic = f["inputs"], f["outputs"], f["logic"]
+    points = len(S.slews) * len(S.loads_1x)
+    if f["kind"] == "physical":
+        return []
+    if f["kind"] == "antenna":
+        return [("cap", len(ins))]
+    if f["kind"] == "flop":
+        return seqbench.parts(corner, ins, outs, logic)
+    comb = comb_arcs(logic, ins)
+    quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
+    return ([(f"arcs_{o}", 2 * points * sum(len({c.positive for c in a.conds}) for a in comb
+                                             if a.out == o))
+             for o in dict.fromkeys(a.out for a in comb)]
+            + [("fixed", len(ins) + len(logic["three_state"]) + 2 ** len(ins))]
+            + [(f"tristate_{o}", 2 * points + 2 * len(S.slews)) for o in logic["three_state"]]
+            + ([("inpower", 2 * len(S.slews) * sum(len(v) for v in quiet.values()))] if quiet else []))
+
+
+class Job(NamedTuple):
+    """A job: one of a cell's `parts` at a corner."""
+    cell: str
+    corner: str
+    part: str
+    workroot: Path
+
+    @property
+    def folder(self) -> Path:
+        """<workroot>/<corner>/<cell>/<part>/: the job's decks, logs and result.json (no two jobs
+        share a folder)."""
+        return self.workroot / self.corner / self.cell / self.part
+
+
 def cpu_seconds() -> float:
     """CPU seconds of this process and of the children it has waited for (the ngspice runs)."""
     me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-def characterise(cell: str, corner_name: str, workroot: Path) -> dict:
-    """Every measurement of one cell at one corner, as a JSON-able dict. Its wall and CPU seconds
-    (this worker and the ngspice runs it waited for) go with it, for `make bench` only: no figure
-    of the Liberty depends on them."""
+def characterise(job: Job) -> dict:
+    """The measurements of a job, as a JSON-able dict, from decks run in its folder. Its wall
+    and CPU seconds (this worker and the ngspice runs it waited for) go with it, for `make
+    bench` only: no figure of the Liberty depends on them."""
     t0, cpu0 = time.monotonic(), cpu_seconds()
-    work = workroot / corner_name / cell
-    corner = corner_of(corner_name)
-    logic = cells_mod.logic(cell)
-    ins, outs, pwr = pins(cell)
-    res: dict = {"cell": cell, "kind": kind(logic, ins), "inputs": ins, "outputs": outs, "power": pwr,
-                 "logic": logic}
-    if res["kind"] == "physical":
-        return res
-    if res["kind"] == "antenna":  # a pin capacitance and nothing else, like the kit's diode_2
+    cell, part, work = job.cell, job.part, job.folder
+    corner = corner_of(job.corner)
+    f = facts(cell)
+    ins, outs, logic = f["inputs"], f["outputs"], f["logic"]
+    if f["kind"] == "antenna":  # a pin capacitance and nothing else, like the kit's diode_2
         d = B.cap_deck(cell, corner, ins, {p: {} for p in ins}, [], {})
-        res["caps"] = B.pin_caps(B.run_deck(d, work), d, ins)
-        return res
-    loads = loads_for(cell, outs)
-    res["loads"] = loads
-    if logic["flop"]:
-        res.update(seqbench.characterise(cell, corner, ins, outs, logic, loads, work))
+        res = {"caps": B.pin_caps(B.run_deck(d, work), d, ins)}
+    elif f["kind"] == "flop":
+        res = seqbench.part(part, cell, corner, ins, outs, logic, f["loads"], work)
     else:
-        res.update(measure(cell, corner, ins, outs, logic, loads, work))
+        res = measure(part, cell, corner, ins, outs, logic, f["loads"], work)
     res["seconds"] = round(time.monotonic() - t0, 1)
     res["cpu_seconds"] = round(cpu_seconds() - cpu0, 1)
-    print(f"[liberty] {cell} {corner_name} done in {res['seconds']} s ({res['cpu_seconds']} s CPU)", flush=True)
+    print(f"[liberty] {cell} {job.corner} {part} done in {res['seconds']} s ({res['cpu_seconds']} s CPU)",
+          flush=True)
     return res
 
 
-def measure(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
+def measure(part: str, cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
             loads: dict[str, tuple[float, ...]], work: Path) -> dict:
-    """All benches of a combinational (or tie, or tri-state) cell at one corner. The arcs, the
-    three-state arcs and the input-pin energies come from swept decks whose windows fit each
-    edge (`arcsweep`, `trisweep`, `pinsweep`); the capacitance and leakage benches run with
-    windows windows.STRETCH x the corner's, the next stretch when an edge has not settled."""
-    res: dict = {}
-    comb, arc_list = [], []
-    if ins:
-        arc_list = B.arcs(logic["function"], ins, logic["three_state"])
-        # tri-state enable pins: their arcs are the enable/disable benches, not comb arcs
-        en_pins = {p for e in logic["three_state"].values() for p in support(e)}
-        comb = [a for a in arc_list if a.pin not in en_pins]
-        if any(len(a.conds) > 1 for a in comb):
-            comb = B.timed(f"{cell} {corner.name} screening "
-                           f"{sum(len(a.conds) for a in comb)} conditions",
-                           arcsweep.screen, cell, corner, comb, loads, work)
-        sweep, keys = B.timed(f"{cell} {corner.name} arcs ({sum(len(a.conds) for a in comb)} "
+    """Job `part` of a combinational (or tie, or tri-state) cell at one corner (`parts`). The
+    arcs, the three-state arcs and the input-pin energies come from swept decks whose windows
+    fit each edge (`arcsweep`, `trisweep`, `pinsweep`); the capacitance and leakage benches run
+    with windows windows.STRETCH x the corner's, the next stretch when an edge has not
+    settled."""
+    bench, _, out = part.partition("_")
+    if bench == "arcs":
+        mine = [a for a in comb_arcs(logic, ins) if a.out == out]
+        if any(len(a.conds) > 1 for a in mine):
+            mine = B.timed(f"{cell} {corner.name} {out} screening "
+                           f"{sum(len(a.conds) for a in mine)} conditions",
+                           arcsweep.screen, cell, corner, mine, loads, work)
+        sweep, keys = B.timed(f"{cell} {corner.name} {out} arcs ({sum(len(a.conds) for a in mine)} "
                               f"conditions x {len(S.slews)} slews x {len(S.loads_1x)} loads)",
-                              arcsweep.comb_sweep, cell, corner, comb, loads, work)
-        res["arcs"] = [arc_result(sweep, a, i, keys, loads[a.out], corner.vdd)
-                       for i, a in enumerate(comb)]
+                              arcsweep.comb_sweep, cell, corner, mine, loads, work)
+        return {"arcs": [arcsweep.arc_result(sweep, a, i, keys, loads[out], corner.vdd)
+                         for i, a in enumerate(mine)]}
+    if bench == "tristate":
+        (te,) = support(logic["three_state"][out])
+        (data,) = [p for p in ins if p != te]
+        inverting = bool(evaluate(logic["function"][out], {data: 0, te: 1}))
+        return {"arcs": B.timed(f"{cell} {corner.name} three-state {te}->{out}", trisweep.arcs, cell,
+                                corner, data, te, out, loads[out], inverting, work)}
+    if part == "inpower":
+        quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
+        return {"inpower": B.timed(f"{cell} {corner.name} input power", pinsweep.inpower, cell,
+                                   corner, quiet, outs, loads, work)}
+    if part != "fixed":
+        raise ValueError(f"{cell}: no job {part!r} of a combinational cell")
+    arc_list = B.arcs(logic["function"], ins, logic["three_state"])
     for stretch in windows.STRETCH:
         wide = dataclasses.replace(corner, window=corner.window * stretch)
         try:
-            fixed = fixed_benches(cell, wide, ins, outs, logic, loads, arc_list, work)
-            break
+            return fixed_benches(cell, wide, ins, outs, logic, loads, arc_list, work)
         except B.MissingMeasurement as e:
             missed = e
             print(f"[liberty] {cell} {corner.name}: {e}; window x{stretch} too short", flush=True)
-    else:
-        raise B.MissingMeasurement(f"{cell} {corner.name}: edges do not settle within "
-                                   f"{windows.STRETCH[-1]} x the corner window (last: {missed})")
-    if ins:   # the enable and disable arcs follow the combinational ones
-        for o, en in logic["three_state"].items():
-            (te,) = support(en)
-            (data,) = [p for p in ins if p != te]
-            inverting = bool(evaluate(logic["function"][o], {data: 0, te: 1}))
-            res["arcs"] = res.get("arcs", []) + B.timed(
-                f"{cell} {corner.name} three-state {te}->{o}", trisweep.arcs, cell, corner, data, te,
-                o, loads[o], inverting, work)
-        quiet = B.quiet_states(logic["function"], ins, logic["three_state"])
-        res["inpower"] = B.timed(f"{cell} {corner.name} input power", pinsweep.inpower, cell, corner,
-                                 quiet, outs, loads, work) if quiet else {}
-    res.update(fixed)
-    return res
+    raise B.MissingMeasurement(f"{cell} {corner.name}: edges do not settle within "
+                               f"{windows.STRETCH[-1]} x the corner window (last: {missed})")
 
 
 def fixed_benches(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
@@ -196,16 +253,6 @@ def fixed_benches(cell: str, corner: Corner, ins: list[str], outs: list[str], lo
     return res
 
 
-def arc_result(sweep: arcsweep.Sweep, a: B.Arc, i: int, keys: dict, loads: tuple[float, ...],
-               vdd: float) -> dict:
-    """One combinational arc of a sweep as the job's result holds it: its tables per output
-    edge, its conditions, and the window of every entry (`arcsweep.windows_of`)."""
-    return {"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
-            "conds": [dict(c.side) for c in a.conds],
-            **{e: vars(t) for e, t in arcsweep.comb_tables(sweep, a, i, keys, loads, vdd).items()},
-            "windows": arcsweep.windows_of(sweep, a, i, keys)}
-
-
 def first_state(arc_list: list[B.Arc], pin: str, ins: list[str]) -> dict[str, int]:
     """Side inputs for the capacitance bench of `pin`: its first sensitising condition, or all
     low if the pin has no arc (trim pins)."""
@@ -221,11 +268,12 @@ ENGINE = (Path(__file__).parent.parent / "engine", Path(__file__).parent)
 results)."""
 
 
-def job_key(cell: str, corner_name: str) -> str:
-    """Hash of everything a (cell, corner) result depends on: the corner, the extracted netlist,
-    the cell script and CDL, and the characterisation code."""
-    h = hashlib.sha256(repr(corner_of(corner_name)).encode())
-    for f in (pex_netlist(LIB, cell), ROOT / "cells" / f"{cell}.py", ROOT / "cells" / f"{cell}.cdl"):
+def job_key(job: Job) -> str:
+    """Hash of everything a job's result depends on: the corner, the extracted netlist, the cell
+    script and CDL, the characterisation code, and which job of the cell it is."""
+    h = hashlib.sha256(repr(corner_of(job.corner)).encode() + job.part.encode())
+    for f in (pex_netlist(LIB, job.cell), ROOT / "cells" / f"{job.cell}.py",
+              ROOT / "cells" / f"{job.cell}.cdl"):
         h.update(f.read_bytes())
     for folder in ENGINE:
         for f in sorted(folder.glob("*.py")):
@@ -243,48 +291,90 @@ def conventions(corner: Corner) -> dict:
             "push": searches.PUSH}
 
 
-def _job(args):
-    """One (cell, corner); the result is kept beside its decks under a hash of its inputs, so a
-    rerun after a failure elsewhere redoes only what changed."""
-    cell, corner_name, workroot = args
-    cache = workroot / corner_name / cell / "result.json"
-    key = job_key(cell, corner_name)
+def _job(job: Job) -> dict:
+    """One job; its result is kept in its folder under a hash of its inputs, so a rerun after a
+    failure elsewhere, or after a change to one cell, redoes only what changed."""
+    cache = job.folder / "result.json"
+    key = job_key(job)
     if cache.exists():
         saved = json.loads(cache.read_text())
         if saved.get("key") == key:
-            print(f"[liberty] {cell} {corner_name}: unchanged inputs, result reused", flush=True)
+            print(f"[liberty] {job.cell} {job.corner} {job.part}: unchanged inputs, result reused",
+                  flush=True)
             return saved["result"]
-    res = characterise(cell, corner_name, workroot)
+    res = characterise(job)
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps({"key": key, "result": res}))
     return res
 
 
-# slowest first, so the pool finishes evenly
-ORDER = ("edff_1", "dffr_1", "tdc_tap", "dff_1", "dly_coarse", "mux2_1", "xor2_1", "einv_1")
+def devices(cell: str) -> int:
+    """The devices (X lines) of a cell's extracted netlist: what one of its transients costs,
+    about (INV_1 2, FA_1 28, EDFF_1 34)."""
+    return sum(1 for line in pex_netlist(LIB, cell).read_text().splitlines()
+               if line.startswith(("X", "x")))
+
+
+TIMES = ("seconds", "cpu_seconds")
+"""A job's wall and CPU seconds in its result (`characterise`)."""
+
+
+def merge(f: dict, results: list[dict]) -> dict:
+    """A cell's result at a corner: its `facts`, then the results of its jobs in `parts` order,
+    the arcs and constraints of each appended to those before (so they keep the order of the
+    cell's benches), every other entry as the one job that measured it gave it, and the jobs'
+    wall and CPU seconds summed (none for a cell without jobs). A combinational cell's arcs and
+    input-pin energies are there even when it has none."""
+    res = dict(f)
+    for r in results:
+        for k, v in r.items():
+            if k in ("arcs", "constraints"):
+                res[k] = res.get(k, []) + v
+            elif k in res:
+                raise ValueError(f"{f['cell']}: two jobs gave {k!r}")
+            elif k not in TIMES:
+                res[k] = v
+    if results:
+        res |= {k: round(sum(r[k] for r in results), 1) for k in TIMES}
+    if f["kind"] == "comb":
+        res.setdefault("arcs", [])
+        res.setdefault("inpower", {})
+    return res
 
 
 def run(cells: list[str], corners: list[str], out: Path, workroot: Path,
         executor: Executor | None = None) -> dict[str, Path]:
-    """Characterise `cells` at `corners` (jobs on `executor`, default a local process pool) and
-    write <out>/wt333__<corner>.lib and <workroot>/<corner>.json."""
+    """Characterise `cells` at `corners` (jobs on `executor`, default a local process pool),
+    largest first (its transients x the cell's devices: `parts`, `devices`), so that no large
+    job is left to run alone at the end; merge each cell's jobs at each corner into
+    <workroot>/<corner>/<cell>/result.json (beside its jobs' folders: {"parts": names,
+    "result": merged}, what `make reference` and `make bench` read) and write
+    <out>/wt333__<corner>.lib and <workroot>/<corner>.json."""
     for c in corners:
         corner_of(c)
     size = sizes()
     missing = [c for c in cells if c not in size]
     if missing:
         raise ValueError(f"cells not in {LEF}: {missing}")
-    todo = sorted(((c, k, workroot) for c in cells for k in corners),
-                  key=lambda j: (ORDER.index(j[0]) if j[0] in ORDER else len(ORDER), j[0], j[1]))
+    plan = {(c, k): parts(c, corner_of(k)) for c in cells for k in corners}
+    weight = {Job(c, k, p, workroot): n * devices(c) for (c, k), ps in plan.items() for p, n in ps}
+    todo = sorted(weight, key=lambda j: (-weight[j], j.cell, j.corner, j.part))
     t0 = time.monotonic()
     where = f"{jobs_cap()} local workers" if executor is None else type(executor).__name__
     print(f"[liberty] {len(todo)} jobs ({len(cells)} cells x {len(corners)} corners) on {where}",
           flush=True)
-    results = run_jobs(_job, todo, executor)
+    got = dict(zip(todo, run_jobs(_job, todo, executor)))
     out.mkdir(parents=True, exist_ok=True)
     paths = {}
     for k in corners:
-        rs = [r for j, r in zip(todo, results) if j[1] == k]
+        rs = []
+        for c in cells:
+            r = merge(facts(c), [got[Job(c, k, p, workroot)] for p, _ in plan[c, k]])
+            folder = workroot / k / c
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "result.json").write_text(json.dumps({"parts": [p for p, _ in plan[c, k]],
+                                                            "result": r}))
+            rs.append(r)
         (workroot / f"{k}.json").write_text(json.dumps(rs, indent=0, sort_keys=True))
         p = out / f"{LIB}__{k}.lib"
         c = corner_of(k)
@@ -302,7 +392,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", action="append", help=f"default: all of {used_for('liberty')}")
     ap.add_argument("--cell", action="append", help="default: every cell")
     ap.add_argument("--scheduler", metavar="ADDRESS",
-                    help="run the (cell, corner) jobs on the Dask scheduler at ADDRESS (e.g. "
+                    help="run the jobs on the Dask scheduler at ADDRESS (e.g. "
                          "tcp://host:8786), whose workers share this repository and build folder; "
                          "default: a local process pool")
     a = ap.parse_args(argv)

@@ -15,9 +15,9 @@ halves it down to RESOLUTION.
 A search's bisection runs inside one `.control` loop: `alter` of the searched source, one
 transient per halving (`_search_lines`). Reading a deck costs ngspice about 0.25 CPU-s per
 flop (../shared/studies/ngspice-parse-once.md), as much as two or three halvings, so the
-searches of a cell and corner run in rounds (`constraint_searches`), each round ONE deck with
-ONE instance whose control block runs every search of the round in turn, `alter`-ing every
-source of the instance to that search's waveforms first. The rounds follow the anti-diagonals
+searches of a constrained pin (a job of its own) run in rounds (`constraint_searches`), each
+round ONE deck with ONE instance whose control block runs every search of the round in turn,
+`alter`-ing every source of the instance to that search's waveforms first. The rounds follow the anti-diagonals
 of the 3x3 tables (i + j; i for the pulse widths), so every seeded search finds the neighbours
 `seed` reads in the rounds before it; a last round reruns over the full bracket every search
 whose seeded bracket did not hold its boundary.
@@ -352,16 +352,20 @@ def rounds(specs: list[Spec]) -> list[list[int]]:
 
 
 def constraint_searches(cell: str, corner: Corner, ins: list[str], outs: list[str], fl: Flop,
-                        loads: dict[str, tuple[float, ...]], work: Path,
+                        loads: dict[str, tuple[float, ...]], work: Path, pin: str,
                         tmax: float = TMAX_SEARCH) -> dict[tuple[str, str], list]:
-    """Every constraint table of a flop ({(kind, pin): 3x3 or 3 values in s}), in the rounds of
-    `rounds`, one deck each. A search with neighbours in its table already found starts from a
-    bracket around what they predict (`seed`), the first point of a table from the full one;
-    every search halves its bracket down to RESOLUTION. Every search whose seeded bracket does
-    not hold the boundary (its generous end fails, or no halving ever failed or passed) runs
-    again over the full bracket in a last deck; a full bracket that does not hold it fails
-    `results`."""
-    specs = constraint_specs(corner, fl)
+    """The constraint tables of the flop's pin `pin` ({(kind, pin): 3x3 or 3 values in s}), in
+    the rounds of `rounds`, one deck each. A search with neighbours in its table already found
+    starts from a bracket around what they predict (`seed`), the first point of a table from
+    the full one; every search halves its bracket down to RESOLUTION. Every search whose seeded
+    bracket does not hold the boundary (its generous end fails, or no halving ever failed or
+    passed) runs again over the full bracket in a last deck; a full bracket that does not hold
+    it fails `results`. `seed` reads a search's own table only, and each search sets every
+    source of the instance before its runs, so a pin's boundaries do not depend on the other
+    pins' searches: each pin is a job of its own."""
+    specs = [sp for sp in constraint_specs(corner, fl) if sp.pin == pin]
+    if not specs:
+        raise ValueError(f"{cell}: pin {pin} has no constraint search")
     found: dict[tuple, float] = {}
     ramps: dict[tuple, tuple[float, float]] = {}
     m_all: dict[str, float] = {}

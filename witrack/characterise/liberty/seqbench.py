@@ -29,7 +29,13 @@ run's history or on other instances.
    from VPWR net of the final state's static current (`pinsweep`'s definition and helpers), here
    the state's held leakage current (2.).
 4. input capacitance (`bench.cap_deck`, a few instances, one run).
-5. constraint searches (`witrack.characterise.liberty.searches`), a few decks per cell.
+5. constraint searches (`witrack.characterise.liberty.searches`), a few decks per constrained
+   pin.
+
+A flop at a corner is several jobs (`parts`, `part`), each in a folder of its own: the timing
+points of 1., its combinational arcs, 4., 2. with 3. (the input-pin energies take the final
+states' currents from the leakage states), and one job per constrained pin of 5.; the
+characteriser merges their results into the cell's.
 """
 from __future__ import annotations
 
@@ -46,7 +52,8 @@ from witrack.characterise.engine.flop import STATE, Async, Flop, parse
 from witrack.characterise.engine.settings import LIBERTY as S
 from witrack.characterise.liberty import arcsweep, bench as B, pinsweep, windows
 from witrack.characterise.liberty.bench import LIB, OPTIONS
-from witrack.characterise.liberty.searches import (SLEWS3, constraint_searches, flop_body, levels,
+from witrack.characterise.liberty.searches import (SEED, SLEWS3, constraint_searches,
+                                                   constraint_specs, flop_body, halvings, levels,
                                                    q_pin)
 
 T_EDGE = 2.15e-9
@@ -582,67 +589,104 @@ def held(m: dict[str, float], deck: B.Deck, states: list[dict[str, int]], q: str
                            f"RELTOL x kT/q = {tol:.3g} V): " + "; ".join(bad))
 
 
-# ---- one flop cell at one corner ------------------------------------------------------------------
-def characterise(cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
-                 loads: dict[str, tuple[float, ...]], work: Path) -> dict:
-    """Every bench of a flop at one corner (the module docstring), in the job's folder `work`:
-    arcs (each with its windows), constraints, pin capacitances, leakage per state and input-pin
-    energies, as the Liberty writer reads them."""
+# ---- one flop cell at one corner: its jobs ---------------------------------------------------------
+def constraint_pins(fl: Flop) -> list[str]:
+    """The pins a flop's constraint searches constrain: the synchronous inputs, the clears and
+    presets, CLK (its pulse widths)."""
+    return [*fl.sync, *(a.pin for a in fl.asyncs), fl.clk]
+
+
+def constraint_entries(fl: Flop, pin: str, r: dict[tuple[str, str], list]) -> list[dict]:
+    """The Liberty timing groups of pin `pin` from its tables `r`
+    (`searches.constraint_searches`): a synchronous input's setup and hold on CLK's rising edge
+    (rise and fall tables); a clear's or preset's recovery and removal on CLK's rising edge,
+    checked on its release edge, and its active pulse width; CLK's pulse widths, high (rise)
+    and low (fall)."""
+    idx = list(SLEWS3)
+    if pin in fl.sync:
+        return [{"pin": pin, "related": fl.clk, "type": f"{kind}_rising", "idx1": idx, "idx2": idx,
+                 "rise": r[f"{kind}_rise", pin], "fall": r[f"{kind}_fall", pin]}
+                for kind in ("setup", "hold")]
+    if pin == fl.clk:
+        return [{"pin": pin, "related": pin, "type": "min_pulse_width", "idx1": idx,
+                 "rise": r["mpw_high", pin], "fall": r["mpw_low", pin]}]
+    (a,) = [a for a in fl.asyncs if a.pin == pin]
+    e = "rise" if a.active == 0 else "fall"
+    return [*({"pin": pin, "related": fl.clk, "type": f"{kind}_rising", "idx1": idx, "idx2": idx,
+               e: r[kind, pin]} for kind in ("recovery", "removal")),
+            {"pin": pin, "related": pin, "type": "min_pulse_width", "idx1": idx,
+             ("fall" if a.active == 0 else "rise"): r[f"mpw_{pin}", pin]}]
+
+
+def comb_arcs(fl: Flop, logic: dict, outs: list[str]) -> list[B.Arc]:
+    """The combinational arcs of the data input to every output other than Q (TDC_TAP's DO),
+    measured with CLK low and the asynchronous inputs inactive."""
+    side = ((fl.clk, 0), *fl.idle().items())
+    return [B.Arc(fl.data, o, [B.Cond(side, bool(evaluate(logic["function"][o], {fl.data: 1})
+                                                 > evaluate(logic["function"][o], {fl.data: 0})))])
+            for o in outs if o != q_pin(outs)]
+
+
+def parts(corner: Corner, ins: list[str], outs: list[str], logic: dict) -> list[tuple[str, int]]:
+    """The jobs of a flop at a corner (`part`) in the order their results merge, each with about
+    the transients it runs (a search: its generous end and the halvings of a seeded bracket):
+    the timing sweep (the clear / preset points take their gaps from the CLK->Q windows, so
+    they stay in one job), the combinational arcs, the capacitance, the leakage states with the
+    input-pin energies (which take each final state's current from them), and one job per
+    constrained pin (`constraint_pins`)."""
+    fl = parse(logic["flop"], ins)
+    points = len(S.slews) * len(S.loads_1x)
+    comb = comb_arcs(fl, logic, outs)
+    quiet = quiet_states(fl, ins, logic, q_pin(outs))
+    specs = constraint_specs(corner, fl)
+    runs = 1 + halvings(0.0, 2 * SEED)
+    return ([("timing", len(timing_kinds(fl)) * points)]
+            + ([("comb", 2 * points * len(comb))] if comb else [])
+            + [("cap", len(ins)),
+               ("power", len(leak_states(fl, q_pin(outs)))
+                + 2 * len(S.slews) * sum(len(v) for v in quiet.values()))]
+            + [(f"constraints_{p}", runs * sum(sp.pin == p for sp in specs))
+               for p in constraint_pins(fl)])
+
+
+def part(name: str, cell: str, corner: Corner, ins: list[str], outs: list[str], logic: dict,
+         loads: dict[str, tuple[float, ...]], work: Path) -> dict:
+    """The benches of job `name` of `parts` (the module docstring), in the job's folder `work`:
+    arcs (each with its windows), pin capacitances, leakage per state with input-pin energies,
+    or a pin's constraint groups, as the Liberty writer reads them."""
     fl = parse(logic["flop"], ins)
     q = q_pin(outs)
     vdd = corner.vdd
-    res = B.timed(f"{cell} {corner.name} flop timing ({len(timing_kinds(fl))} kinds x "
-                  f"{len(S.slews)} slews x {len(S.loads_1x)} loads)", timing_sweep, cell, corner,
-                  ins, outs, fl, loads, work)
-    arcs = timing_arcs(res, fl, q, loads, vdd)
-    # combinational outputs of the data input (TDC_TAP's DO), measured with CLK low and the
-    # asynchronous inputs inactive
-    side = ((fl.clk, 0), *fl.idle().items())
-    comb = [B.Arc(fl.data, o, [B.Cond(side, bool(evaluate(logic["function"][o], {fl.data: 1})
-                                                 > evaluate(logic["function"][o], {fl.data: 0})))])
-            for o in outs if o != q]
-    if comb:
+    if name == "timing":
+        res = B.timed(f"{cell} {corner.name} flop timing ({len(timing_kinds(fl))} kinds x "
+                      f"{len(S.slews)} slews x {len(S.loads_1x)} loads)", timing_sweep, cell, corner,
+                      ins, outs, fl, loads, work)
+        return {"arcs": timing_arcs(res, fl, q, loads, vdd)}
+    if name == "comb":
+        comb = comb_arcs(fl, logic, outs)
         sw, keys = B.timed(f"{cell} {corner.name} combinational arcs", arcsweep.comb_sweep, cell,
                            corner, comb, loads, work)
-        arcs += [{"pin": a.pin, "out": a.out, "sense": a.sense, "type": "combinational",
-                  "conds": [dict(c.side) for c in a.conds],
-                  **{e: vars(t) for e, t in arcsweep.comb_tables(sw, a, i, keys, loads[a.out],
-                                                                 vdd).items()},
-                  "windows": arcsweep.windows_of(sw, a, i, keys)}
-                 for i, a in enumerate(comb)]
-    # input capacitance: the pin's edges with the others at rest, windows 2x the corner's
-    rest = {**fl.idle(), **dict(fl.side)}
-    state = {p: {x: rest.get(x, 0) for x in ins if x != p} for p in ins}
-    cap = B.cap_deck(cell, dataclasses.replace(corner, window=corner.window * windows.STRETCH[0]),
-                     ins, state, outs, loads)
-    cap.tmax = CAP_TMAX
-    caps = B.pin_caps(B.timed(f"{cell} {corner.name} capacitance ({len(cap.parts)} instances)",
-                              B.run_deck, cap, work), cap, ins)
-    ml, ld, states = B.timed(f"{cell} {corner.name} leakage states", leak_sweep, cell, corner, ins,
-                             outs, fl, loads, work)
-    held(ml, ld, states, q)
-    quiet = quiet_states(fl, ins, logic, q)
-    inpower = B.timed(f"{cell} {corner.name} input power", inpower_sweep, cell, corner, ins, outs,
-                      fl, quiet, loads, (ml, states), work)
-    r = B.timed(f"{cell} {corner.name} constraint searches", constraint_searches, cell, corner, ins,
-                outs, fl, loads, work)
-    idx = list(SLEWS3)
-    cons = []
-    for p in fl.sync:
-        for kind in ("setup", "hold"):
-            cons.append({"pin": p, "related": fl.clk, "type": f"{kind}_rising", "idx1": idx,
-                         "idx2": idx, "rise": r[f"{kind}_rise", p], "fall": r[f"{kind}_fall", p]})
-    for a in fl.asyncs:
-        # recovery/removal are checked on the release edge
-        e = "rise" if a.active == 0 else "fall"
-        cons += [{"pin": a.pin, "related": fl.clk, "type": "recovery_rising", "idx1": idx, "idx2": idx,
-                  e: r["recovery", a.pin]},
-                 {"pin": a.pin, "related": fl.clk, "type": "removal_rising", "idx1": idx, "idx2": idx,
-                  e: r["removal", a.pin]}]
-    cons.append({"pin": fl.clk, "related": fl.clk, "type": "min_pulse_width", "idx1": idx,
-                 "rise": r["mpw_high", fl.clk], "fall": r["mpw_low", fl.clk]})
-    for a in fl.asyncs:
-        cons.append({"pin": a.pin, "related": a.pin, "type": "min_pulse_width", "idx1": idx,
-                     ("fall" if a.active == 0 else "rise"): r[f"mpw_{a.pin}", a.pin]})
-    return {"arcs": arcs, "constraints": cons, "caps": caps,
-            "leakage": B.leakages(ml, ld, states), "inpower": inpower}
+        return {"arcs": [arcsweep.arc_result(sw, a, i, keys, loads[a.out], vdd)
+                         for i, a in enumerate(comb)]}
+    if name == "cap":     # the pin's edges with the others at rest, windows 2x the corner's
+        rest = {**fl.idle(), **dict(fl.side)}
+        state = {p: {x: rest.get(x, 0) for x in ins if x != p} for p in ins}
+        cap = B.cap_deck(cell, dataclasses.replace(corner, window=corner.window * windows.STRETCH[0]),
+                         ins, state, outs, loads)
+        cap.tmax = CAP_TMAX
+        return {"caps": B.pin_caps(B.timed(f"{cell} {corner.name} capacitance ({len(cap.parts)} "
+                                           f"instances)", B.run_deck, cap, work), cap, ins)}
+    if name == "power":
+        ml, ld, states = B.timed(f"{cell} {corner.name} leakage states", leak_sweep, cell, corner,
+                                 ins, outs, fl, loads, work)
+        held(ml, ld, states, q)
+        quiet = quiet_states(fl, ins, logic, q)
+        return {"leakage": B.leakages(ml, ld, states),
+                "inpower": B.timed(f"{cell} {corner.name} input power", inpower_sweep, cell, corner,
+                                   ins, outs, fl, quiet, loads, (ml, states), work)}
+    stem, _, pin = name.partition("_")
+    if stem != "constraints" or pin not in constraint_pins(fl):
+        raise ValueError(f"{cell}: no flop job {name!r}")
+    r = B.timed(f"{cell} {corner.name} {pin} constraint searches", constraint_searches, cell,
+                corner, ins, outs, fl, loads, work, pin)
+    return {"constraints": constraint_entries(fl, pin, r)}
