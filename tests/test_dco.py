@@ -4,6 +4,9 @@ corners tt_025C_1v80 and ss_100C_1v60, each step larger than twice the measured 
 Uses build/dco/results.json when it is newer than dco.py, the engine modules it runs on and the
 extracted netlists it simulates; otherwise runs ngspice (both corners, ~minutes)."""
 
+import re
+from pathlib import Path
+
 import pytest
 
 from witrack.characterise.engine.corners import CornerError, corner, used_for
@@ -45,10 +48,10 @@ def test_monotonic_check_catches_swapped_codes():
 
 
 def test_deck_instantiates_extracted_cells():
-    sp = D.deck(TT)
+    sp = D.deck(TT, D.DECK_CODES[0])
     assert ".lib " in sp and sp.split(".lib ")[1].split()[1] == "tt" and ".temp 25" in sp
     assert "\nVdd vdd 0 1.8\n" in sp
-    ss = D.deck(SS)
+    ss = D.deck(SS, D.DECK_CODES[0])
     assert ss.split(".lib ")[1].split()[1] == "ss" and ".temp 100" in ss and "\nVdd vdd 0 1.6\n" in ss
     for c in D.CELLS:
         assert f".include {pex_netlist(D.LIB, c)}" in sp
@@ -56,7 +59,26 @@ def test_deck_instantiates_extracted_cells():
     assert sp.count(" wt333__dly_trim2\n") == D.N_TRIM
     assert sp.count(" wt333__inv_1\n") == D.N_TRIM
     assert sp.count(" wt333__dly_coarse\n") == D.N_COARSE
-    assert sp.count("\ntran ") == D.N_CODES * len(D.TMAXES)
+    assert sp.count("\ntran ") == len(D.DECK_CODES[0]) * len(D.TMAXES)
+
+
+def test_decks_split_the_codes_by_coarse_setting():
+    """Every code is in exactly one deck of a corner, each deck holds one coarse setting, and
+    its control block measures exactly its own codes at every max step (the merged results
+    need every code once)."""
+    assert sorted(c for codes in D.DECK_CODES for c in codes) == list(range(D.N_CODES))
+    for k, codes in enumerate(D.DECK_CODES):
+        assert {D.split(c)[0] for c in codes} == {k}
+        sp = D.deck(TT, codes)
+        assert sp.count("\ntran ") == len(codes) * len(D.TMAXES)
+        measured = {int(c) for c in re.findall(r"^meas tran t0_c(\d+)_s0 ", sp, re.M)}
+        assert measured == set(codes), (k, measured)
+
+
+def test_deck_folders_are_apart():
+    """Each deck (corner, coarse setting) runs in a folder of its own."""
+    folders = [D.stem(c, k, Path("out")).parent for c in D.CORNERS for k in range(len(D.DECK_CODES))]
+    assert len(set(folders)) == len(folders)
 
 
 # ---- simulated results -------------------------------------------------------------------

@@ -2,6 +2,8 @@
 tt_025C_1v80 and ss_100C_1v60 that `make tdc` ran (build/tdc/results.json; rerun here if an input
 is newer), checked for a thermometer code; planted faults must fail the check function."""
 import copy
+import re
+from pathlib import Path
 
 import pytest
 
@@ -15,6 +17,41 @@ TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 
 def test_sweeps_cover_the_proof_corners():
     assert T.CORNERS == used_for("proof") and set(T.SWEEP) == set(T.CORNERS)
+
+
+@pytest.mark.parametrize("corner", T.CORNERS)
+def test_decks_split_the_offsets(corner):
+    """Every offset of a corner is in exactly one of its N_DECKS decks, each deck runs one
+    transient per offset it holds and reads Q at that offset's index, and only the deck with
+    the last offset measures the DO crossings (the merged sweep needs each measurement once)."""
+    dt = T.dts(corner)
+    parts = [T.deck_points(len(dt), k) for k in range(T.N_DECKS)]
+    assert sorted(i for w in parts for i in w) == list(range(len(dt)))
+    with_do = []
+    for k, which in enumerate(parts):
+        sp = T.deck(corner, LIB, dt, which)
+        assert sp.count("\ntran ") == len(which)
+        assert {int(i) for i in re.findall(r"^meas tran q_(\d+)_0 ", sp, re.M)} == set(which)
+        if "meas tran tdo_0 " in sp:
+            with_do.append(k)
+    assert with_do == [k for k, w in enumerate(parts) if len(dt) - 1 in w] and len(with_do) == 1
+
+
+def test_deck_folders_are_apart():
+    """Each deck (corner, deck number) runs in a folder of its own."""
+    folders = [T.stem(c, k, Path("out")).parent for c in T.CORNERS for k in range(T.N_DECKS)]
+    assert len(set(folders)) == len(folders)
+
+
+def test_missing_measurement_names_the_deck_log():
+    """A deck whose log lacks one of its points is refused, naming the corner and that log."""
+    dt = T.dts(TT)
+    which = T.deck_points(len(dt), 0)
+    vals = {f"q_{c}_{k}": 0.0 for c in which for k in range(T.N_TAPS)}
+    assert T.measured(TT, len(dt), which, vals, Path("d0.log")) == vals
+    del vals[f"q_{which[-1]}_3"]
+    with pytest.raises(RuntimeError, match=rf"{TT}: missing \['q_{which[-1]}_3'\] \(see d0.log\)"):
+        T.measured(TT, len(dt), which, vals, Path("d0.log"))
 
 
 @pytest.fixture(scope="module")

@@ -35,10 +35,13 @@ steps TMAXES (the finer one is the result); the largest frequency difference bet
 runs over all codes of a corner is that corner's noise.  A step counts only if it exceeds twice
 the noise (both neighbours could be off by the noise in opposite directions).
 
-One ngspice process per corner (side by side, engine.ngspice.simulate_all): one ring, the
-control-bit sources are `alter`ed and a transient is run for each of the 16 codes and each max
-step.  EN rises at T_EN; the period is averaged over N_PER period(s) from rising edge SETTLE at
-the NAND output; the energy per cycle is the supply energy over those periods divided by N_PER.
+Each corner's codes are split into decks by coarse setting (DECK_CODES: one deck per C, its
+four fine codes), every deck one ngspice process holding one ring; its control-bit sources are
+`alter`ed and a transient is run for each of its codes and each max step.  All decks of both
+corners run through engine.ngspice.simulate_all and share its job slots; their measurements are
+merged into the same per-code results.  EN rises at T_EN; the period is averaged over N_PER
+period(s) from rising edge SETTLE at the NAND output; the energy per cycle is the supply energy
+over those periods divided by N_PER.
 """
 from __future__ import annotations
 
@@ -50,6 +53,7 @@ import resource
 import time
 from dataclasses import dataclass, asdict
 from pathlib import Path
+from typing import Sequence
 
 from witrack import ROOT, cli, kit
 from witrack.committed import gen_path
@@ -136,7 +140,19 @@ def coarse_word(code: int) -> str:
 
 
 # ---- deck --------------------------------------------------------------------------------
-def deck(corner: str, codes=range(N_CODES)) -> str:
+DECK_CODES = tuple(tuple(range(c << FINE_BITS, (c + 1) << FINE_BITS)) for c in range(1 << COARSE_BITS))
+"""The codes of each of a corner's decks: one deck per coarse setting C, its 1 << FINE_BITS fine
+codes at every max step (8 transients, 11-28 s of one CPU per deck). A fixed split, not one by
+the machine's CPU count, so the decks and their logs are the same on any machine; several decks
+per corner let more cores (or job slots) share the proof, and a deck of 8 transients keeps
+ngspice's parse and model load (0.5-0.7 s) a few per cent of it. Each transient starts from its
+own DC operating point after the `alter`s, so a code's figures do not depend on which deck ran
+it or what ran before it in that deck: against one deck per corner, the ss decks ran the same
+Newton iterations and time points (ngspice's `rusage`, summed over the decks) and every value
+in build/dco/results.json came out the same."""
+
+
+def deck(corner: str, codes: Sequence[int]) -> str:
     p = corners.corner(corner)
     vdd = p.vdd
     L = [f"* DCO ring, {LIB} extracted cells, {corner}: {p.section} models, {vdd} V, {p.temp:g} C, "
@@ -183,20 +199,21 @@ class Point:
     freq_alt: float  # Hz, at the other max step (TMAXES[1]): the noise reference
 
 
-def stem(corner: str, outdir: Path) -> Path:
-    """<outdir>/<corner>/dco_<corner>: each corner's deck in a folder of its own (the corners run
-    side by side, so none shares a run folder)."""
-    return outdir / corner / f"dco_{corner}"
+def stem(corner: str, coarse: int, outdir: Path) -> Path:
+    """<outdir>/<corner>_c<C>/dco_<corner>_c<C>: each deck (a corner's codes of coarse C) in a
+    folder of its own (the decks run side by side, so none shares a run folder)."""
+    name = f"{corner}_c{coarse}"
+    return outdir / name / f"dco_{name}"
 
 
-def points(corner: str, m: dict[str, float], log: Path) -> list[Point]:
-    """The codes' points from one corner's measurements; every one of them must be there."""
-    missing = [f"{k}_c{c}_s{j}" for j in range(len(TMAXES)) for c in range(N_CODES)
+def points(corner: str, codes: Sequence[int], m: dict[str, float], log: Path) -> list[Point]:
+    """The points of one deck's codes from its measurements; every one of them must be there."""
+    missing = [f"{k}_c{c}_s{j}" for j in range(len(TMAXES)) for c in codes
                for k in ("t0", "t1", "e") if f"{k}_c{c}_s{j}" not in m]
     if missing:
         raise RuntimeError(f"ngspice dco {corner}: missing {missing[:6]} (see {log})")
     pts = []
-    for c in range(N_CODES):
+    for c in codes:
         f = [N_PER / (m[f"t1_c{c}_s{j}"] - m[f"t0_c{c}_s{j}"]) for j in range(len(TMAXES))]
         pts.append(Point(c, *split(c), f[0], m[f"e_c{c}_s0"] / N_PER, f[1]))
     return pts
@@ -215,17 +232,21 @@ def cache_file() -> Path:
 
 
 def run(outdir: Path | None = None, verbose=True) -> dict:
-    """Both corners, one ngspice process each, in parallel. Writes <outdir>/results.json."""
+    """Every deck of both corners (DECK_CODES; deck C holds coarse C) through one simulate_all,
+    the longest stop times first, so that the last deck to start is a short one. Writes
+    <outdir>/results.json."""
     outdir = outdir or cache_file().parent
     t0 = time.monotonic()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     load = os.getloadavg()[0]
-    stems = {c: stem(c, outdir) for c in CORNERS}
-    runs = ngspice.simulate_all([(deck(c), stems[c], f"dco {c}") for c in CORNERS],
-                                min(len(CORNERS), jobs_cap()))
-    res = {c: points(c, m, ngspice.files(stems[c])[1]) for c, m in zip(CORNERS, runs)}
+    jobs = sorted(((c, k) for c in CORNERS for k in range(len(DECK_CODES))), key=lambda j: -TSTOP[j[0]][j[1]])
+    stems = {j: stem(*j, outdir) for j in jobs}
+    runs = ngspice.simulate_all([(deck(c, DECK_CODES[k]), stems[c, k], f"dco {c} C={k}") for c, k in jobs],
+                                min(len(jobs), jobs_cap()))
+    found = {j: points(j[0], DECK_CODES[j[1]], m, ngspice.files(stems[j])[1]) for j, m in zip(jobs, runs)}
+    res = {c: [p for k in range(len(DECK_CODES)) for p in found[c, k]] for c in CORNERS}
     if verbose:
-        print(f"dco: {', '.join(CORNERS)}: {N_CODES} codes each, done after "
+        print(f"dco: {', '.join(CORNERS)}: {N_CODES} codes each in {len(DECK_CODES)} decks, done after "
               f"{time.monotonic() - t0:.1f} s", flush=True)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = {"runtime_s": time.monotonic() - t0,
@@ -376,7 +397,8 @@ def report(data: dict) -> str:
           f"- ngspice, {kit.shown(pdk_lib())}; corners named as in the Liberty: " + "; ".join(
               f"{c} = {p.section} models, {p.temp:g} C, VDD {p.vdd:.2f} V"
               for c, p in zip(cs, map(corners.corner, cs))) + ".",
-          f"- One ngspice process per corner (in parallel); all {N_CODES} codes in it, twice: the "
+          f"- {len(DECK_CODES)} ngspice processes per corner, one per coarse C with its "
+          f"{1 << FINE_BITS} fine codes (all decks side by side); every code twice: the "
           "control sources are `alter`ed and a transient run per code and max step "
           f"(step {TSTEP * 1e12:.0f} ps; max step {TMAXES[0] * 1e12:.0f} ps for the result, "
           f"{TMAXES[1] * 1e12:.0f} ps for the noise; stop time per coarse C = 0..3: "

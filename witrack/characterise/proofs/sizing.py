@@ -8,6 +8,14 @@ cells/<cell>.py) is a separate instance in that one deck, with its own driver an
 supply source, so one ngspice process (one model load) measures the whole sweep of a cell; the
 two cells run side by side (engine.ngspice.simulate_all), which returns the `meas` and `print`
 values each run printed.
+
+A cell's sweep stays one deck, not split by sweep point as the DCO and TDC proofs split theirs:
+its instances share one transient, so its time steps, and one operating point per leakage state,
+so its Newton iterations; a deck of fewer instances takes other steps. Split into two decks of
+half the instances each (run once to see), the measurements moved by up to 8e-5 of their value
+(NAND2_1's drawn E fall 0.794945 against 0.794879 fJ; no printed figure of docs/sizing.md
+changed), and nothing was gained: each cell's deck costs 1-2 s of CPU, about what its two halves
+cost.
 """
 from __future__ import annotations
 

@@ -9,12 +9,14 @@ the start, VPB = VPWR and VNB = VGND.  A ninth tap (its Q unused) loads DO of ta
 every other DO is loaded.
 
 For each offset dt (50 % of START to 50 % of the CLK rising edge; both edges have the same
-shape) the flops' Q[0..7] are read T_SETTLE after the edge; the code is the number of ones.  One
-deck per corner holds one line; its control block moves the CLK edge with `alter` and re-runs the
-transient per dt, so one ngspice process (one model load) measures a whole corner; the corners
-(use `proof` in witrack/characterise/engine/corners.py) run side by side
-(engine.ngspice.simulate_all).  The run with the largest dt also reports the 50 % crossing of
-every DO (analog tap delays, for comparison with the delays recovered from the code transitions).
+shape) the flops' Q[0..7] are read T_SETTLE after the edge; the code is the number of ones.  Each
+corner's offsets are split into N_DECKS decks (`deck_points`); a deck holds one line, and its
+control block moves the CLK edge with `alter` and re-runs the transient per dt, so one ngspice
+process (one model load) measures a share of a corner.  All decks of the corners (use `proof` in
+witrack/characterise/engine/corners.py) run through engine.ngspice.simulate_all and share its job
+slots; their measurements are merged into one sweep per corner.  The run with the largest dt also
+reports the 50 % crossing of every DO (analog tap delays, for comparison with the delays
+recovered from the code transitions).
 
 Resolution: the transition dt_k where the code goes from below k to k or more is the midpoint
 between the last sweep point below and the first at or above; LSB = (dt_8 - dt_1) / 7 (the
@@ -29,6 +31,7 @@ import json
 import time
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
+from typing import Sequence
 
 from witrack.committed import gen_path
 from witrack import ROOT, cli, kit
@@ -92,14 +95,37 @@ def offset_tol(dt: float) -> float:
     return deck + printed(T_START) + printed(T_START + dt)
 
 
-def deck(corner: str, lib: str, points: list[float]) -> str:
+N_DECKS = 3
+"""Decks per corner. A fixed count, not one by the machine's CPU count, so the decks and their
+logs are the same on any machine; several decks per corner let more cores (or job slots) share
+the proof. Each deck costs its ngspice the model load and the instantiation of nine extracted
+taps (1.4 s of CPU, measured with a control block that only quits) before its transients (0.5 s
+each at tt, 0.6 s at ss), so a corner's 51 or 61 offsets go into 3 decks of 17 to 21 (10-14 s
+of CPU each, 11-14 % of it the setup), not one deck per offset. (4 decks per corner, run
+before: the same Newton iterations and time points as one deck, 20 % more CPU at tt.)"""
+
+
+def deck_points(n: int, k: int) -> range:
+    """The sweep indices of deck k of a corner's `n` offsets: every N_DECKS-th from k. Each deck
+    spans the whole sweep, so the decks of a corner are about equally long (a transient runs to
+    its own CLK edge plus T_SETTLE: the later offsets run longer). Every transient starts from
+    its own DC operating point after the `alter`, so a point's figures do not depend on which
+    deck ran it or what ran before it: against one deck per corner, the decks ran the same
+    Newton iterations and time points (ngspice's `rusage`, summed over the decks) and every
+    level and crossing in build/tdc/results.json came out the same."""
+    return range(k, n, N_DECKS)
+
+
+def deck(corner: str, lib: str, dt: list[float], which: Sequence[int]) -> str:
     """One line (taps 0..7 plus a dummy load tap) and a control block that re-runs the transient
-    once per dt, moving the CLK edge with `alter` (one model load for the whole corner)."""
+    once per sweep point `which` (indices into the corner's offsets `dt`), moving the CLK edge
+    with `alter` (one model load for all of them). The deck holding the last offset also
+    measures the DO crossings."""
     name, ports = pex_subckt(lib)
     e = SRC_EDGE
     p = corners.corner(corner)
     vdd = p.vdd
-    L = [f"* TDC line sweep: {N_TAPS}-tap {name} line, {len(points)} CLK offsets, {corner}: "
+    L = [f"* TDC line sweep: {N_TAPS}-tap {name} line, {len(which)} of {len(dt)} CLK offsets, {corner}: "
          f"{p.section} models, {vdd} V, {p.temp:g} C",
          spice_setup(p.section), f".temp {p.temp:g}", ".option nomod",
          f".include {pex_path(lib)}",
@@ -108,7 +134,7 @@ def deck(corner: str, lib: str, points: list[float]) -> str:
          f"Vrst rstb 0 PWL(0 {vdd} 20p {vdd} {20e-12 + e:.4e} 0 {T_RESET:.4e} 0 "
          f"{T_RESET + e:.4e} {vdd})",
          f"Vstart start 0 PWL(0 0 {_edge_td(T_START):.4e} 0 {_edge_td(T_START) + e:.4e} {vdd})",
-         f"Vclk clk 0 PULSE(0 {vdd} {_edge_td(T_START + points[0]):.4e} {e:.4e} {e:.4e} 1u 2u)"]
+         f"Vclk clk 0 PULSE(0 {vdd} {_edge_td(T_START + dt[which[0]]):.4e} {e:.4e} {e:.4e} 1u 2u)"]
     for k in range(N_TAPS + 1):          # tap N_TAPS: dummy load on the last DO
         conn = {"D": "start" if k == 0 else f"do{k - 1}", "DO": f"do{k}", "CLK": "clk",
                 "RESET_B": "rstb", "Q": f"q{k}", "VGND": "0", "VNB": "0", "VPB": "vpwr",
@@ -116,13 +142,13 @@ def deck(corner: str, lib: str, points: list[float]) -> str:
         L.append(f"X{k} {' '.join(conn[p] for p in ports)} {name}")
     ctl = [".control", "set noaskquit"]
     mid = vdd / 2
-    for c, dt in enumerate(points):
-        t_clk = T_START + dt
+    for c in which:
+        t_clk = T_START + dt[c]
         t_end = t_clk + T_SETTLE
         ctl += [f"alter @vclk[pulse] = [ 0 {vdd} {_edge_td(t_clk):.4e} {e:.4e} {e:.4e} 1e-6 2e-6 ]",
                 f"tran {TSTEP:.4e} {t_end + 10e-12:.4e}"]
         ctl += [f"meas tran q_{c}_{k} find v(q{k}) at={t_end:.4e}" for k in range(N_TAPS)]
-        if c == len(points) - 1:      # latest edge: DO crossings with CLK still low
+        if c == len(dt) - 1:      # latest edge: DO crossings with CLK still low
             ctl += [f"meas tran tdo_{k} when v(do{k})={mid} rise=1" for k in range(N_TAPS + 1)]
             ctl.append(f"meas tran tstart when v(start)={mid} rise=1")
             ctl.append(f"meas tran tclk when v(clk)={mid} rise=1")
@@ -157,20 +183,29 @@ class Sweep:
         return [b - a for a, b in zip(t, t[1:])]
 
 
-def stem(corner: str, outdir: Path) -> Path:
-    """<outdir>/<corner>/tdc_<corner>: each corner's deck in a folder of its own (the corners run
-    side by side, so none shares a run folder)."""
-    return outdir / corner / f"tdc_{corner}"
+def stem(corner: str, k: int, outdir: Path) -> Path:
+    """<outdir>/<corner>_d<k>/tdc_<corner>_d<k>: each deck (deck k of a corner) in a folder of
+    its own (the decks run side by side, so none shares a run folder)."""
+    name = f"{corner}_d{k}"
+    return outdir / name / f"tdc_{name}"
+
+
+def measured(corner: str, n: int, which: Sequence[int], vals: dict[str, float],
+             logp: Path) -> dict[str, float]:
+    """One deck's measurements (the points `which` of a corner's `n` offsets), after checking
+    that every one the deck asks for is there."""
+    want = [f"q_{c}_{k}" for c in which for k in range(N_TAPS)]
+    if n - 1 in which:
+        want += [f"tdo_{k}" for k in range(N_TAPS + 1)] + ["tstart", "tclk"]
+    missing = [w for w in want if w not in vals]
+    if missing:
+        raise RuntimeError(f"ngspice tdc {corner}: missing {missing[:6]} (see {logp})")
+    return vals
 
 
 def finish(res: Sweep, vals: dict[str, float], logp: Path) -> Sweep:
-    """Fill one corner's sweep from its measurements; every one must be there, and the last CLK
-    edge must sit where the deck asked for it."""
-    want = [f"q_{c}_{k}" for c in range(len(res.dts)) for k in range(N_TAPS)] + \
-           [f"tdo_{k}" for k in range(N_TAPS + 1)] + ["tstart", "tclk"]
-    missing = [w for w in want if w not in vals]
-    if missing:
-        raise RuntimeError(f"ngspice tdc {res.corner}: missing {missing[:6]} (see {logp})")
+    """Fill one corner's sweep from the measurements of its decks (each checked by `measured`);
+    the last CLK edge must sit where the deck (its log `logp`) asked for it."""
     off, dt = vals["tclk"] - vals["tstart"], res.dts[-1]
     if abs(off - dt) > offset_tol(dt):
         raise RuntimeError(f"ngspice tdc {res.corner}: {N_TAPS}-tap TDC_TAP line, "
@@ -184,18 +219,26 @@ def finish(res: Sweep, vals: dict[str, float], logp: Path) -> Sweep:
 
 def run(names: tuple[str, ...] = CORNERS, lib: str = "wt333", outdir: Path | None = None,
         verbose=True) -> dict[str, Sweep]:
-    """One ngspice process per corner, the corners side by side (each deck's run time is on
-    the runner's progress line)."""
+    """Every deck of every corner (N_DECKS each) through one simulate_all, side by side, the
+    longest simulated time first, so that the last deck to start is a short one (each deck's run
+    time is on the runner's progress line)."""
     outdir = outdir or ROOT / "build" / "tdc"
     sweeps = {c: Sweep(c, dts(c)) for c in names}
-    stems = {c: stem(c, outdir) for c in names}
+    which = {(c, k): deck_points(len(sweeps[c].dts), k) for c in names for k in range(N_DECKS)}
+    jobs = sorted(which, key=lambda j: -sum(T_START + sweeps[j[0]].dts[i] + T_SETTLE for i in which[j]))
+    stems = {j: stem(*j, outdir) for j in jobs}
     if verbose:
         for c, r in sweeps.items():
-            print(f"tdc: {c}: {len(r.dts)} CLK offsets -> {stems[c]}.sp", flush=True)
-    runs = ngspice.simulate_all([(deck(c, lib, sweeps[c].dts), stems[c], f"tdc {c}") for c in names],
-                                min(len(names), jobs_cap()))
-    res = {c: finish(sweeps[c], m, ngspice.files(stems[c])[1])
-           for c, m in zip(names, runs)}
+            print(f"tdc: {c}: {len(r.dts)} CLK offsets in {N_DECKS} decks -> {outdir / c}_d*/", flush=True)
+    runs = ngspice.simulate_all([(deck(c, lib, sweeps[c].dts, which[c, k]), stems[c, k], f"tdc {c} deck {k}")
+                                 for c, k in jobs], min(len(jobs), jobs_cap()))
+    vals, last = {c: {} for c in names}, {}
+    for (c, k), m in zip(jobs, runs):
+        log = ngspice.files(stems[c, k])[1]
+        vals[c] |= measured(c, len(sweeps[c].dts), which[c, k], m, log)
+        if len(sweeps[c].dts) - 1 in which[c, k]:
+            last[c] = log
+    res = {c: finish(sweeps[c], vals[c], last[c]) for c in names}
     (outdir / "results.json").write_text(json.dumps({c: asdict(r) for c, r in res.items()}, indent=1))
     return res
 
@@ -322,9 +365,10 @@ def report(res: dict[str, Sweep], lib: str) -> str:
          "Code = number of ones; it must be a thermometer code (Q0 first: ones then zeros) and "
          "non-decreasing in dt.",
          f"- Models: {kit.shown(pdk_lib())}; transient step {TSTEP * 1e12:.0f} ps.",
-         "- Batching: one deck per corner holding one line; its control block moves the CLK edge "
+         f"- Batching: {N_DECKS} decks per corner (deck k holds offsets k, k + {N_DECKS}, k + "
+         f"{2 * N_DECKS}, ...), each holding one line; its control block moves the CLK edge "
          "with `alter` and re-runs the transient (to CLK + read-out time) once per dt, so each "
-         "corner is one ngspice process with one model load; the corners run in parallel. (A deck "
+         "deck is one ngspice process with one model load; all decks run side by side. (A deck "
          "with one line copy per dt was tried first: every copy then runs to the latest edge with "
          "the shared time step, and 11 copies took longer than 31 alter runs.)",
          "- Tap delays from the code are multiples of the sweep step (transition uncertainty "
@@ -394,7 +438,7 @@ def main(argv=None):
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(report(res, a.lib))
-    print(f"tdc: wrote {out} (both corners in parallel: {wall:.1f} s)")
+    print(f"tdc: wrote {out} ({N_DECKS} decks per corner, side by side: {wall:.1f} s)")
     # a failing check is reported (here and in the report's verdict), not an exit code: the
     # report stays on disk as the evidence; tests/test_tdc.py fails on it
     for c, r in res.items():

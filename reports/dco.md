@@ -39,7 +39,7 @@ Control word: 4 bits, code = 4 x C + F (C coarse, 2 bits; F fine, 2 bits). Frequ
 ## Method
 
 - ngspice, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice; corners named as in the Liberty: tt_025C_1v80 = tt models, 25 C, VDD 1.80 V; ss_100C_1v60 = ss models, 100 C, VDD 1.60 V.
-- One ngspice process per corner (in parallel); all 16 codes in it, twice: the control sources are `alter`ed and a transient run per code and max step (step 5 ps; max step 5 ps for the result, 10 ps for the noise; stop time per coarse C = 0..3: tt_025C_1v80 11, 12.5, 14.5, 16.5 ns; ss_100C_1v60 20, 23, 26, 29 ns; a code whose measurement window does not fit raises an error).
+- 4 ngspice processes per corner, one per coarse C with its 4 fine codes (all decks side by side); every code twice: the control sources are `alter`ed and a transient run per code and max step (step 5 ps; max step 5 ps for the result, 10 ps for the noise; stop time per coarse C = 0..3: tt_025C_1v80 11, 12.5, 14.5, 16.5 ns; ss_100C_1v60 20, 23, 26, 29 ns; a code whose measurement window does not fit raises an error).
 - EN rises at 0.1 ns; f = 2 / (time from rising edge 2 to rising edge 4 of s0 at VDD/2); energy per cycle = supply energy over the same window / 2 (whole ring incl. the idle DLY_COARSE cells).
 - Noise = the largest change of a step f(k) - f(k+1) between max step 5 ps and 10 ps over a corner's codes (the common shift of all frequencies, which cancels in a step, is the bias column). Robust: every step > 2 x noise. (With 10 and 40 ps the tt noise was 4.8 MHz, above the smallest step: a 40 ps max step is too coarse to be the reference for a 2.4 ns period.)
 - Run time (wall, ngspice CPU, host load at start) is printed by the run and kept in build/dco/results.json, not here: this file is committed and changes only with a figure.

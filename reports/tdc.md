@@ -7,7 +7,7 @@
 - Stimulus: ideal sources, 50 ps 0-100 % edges; START rises at 0.4 ns (50 %); CLK rises dt later (50 % to 50 %).
 - Read-out: Q[0..7] levels 1.5 ns after the latest CLK edge; a 1 is > VDD / 2; a level between 0.2 and 0.8 x VDD counts as unresolved. Code = number of ones; it must be a thermometer code (Q0 first: ones then zeros) and non-decreasing in dt.
 - Models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice; transient step 20 ps.
-- Batching: one deck per corner holding one line; its control block moves the CLK edge with `alter` and re-runs the transient (to CLK + read-out time) once per dt, so each corner is one ngspice process with one model load; the corners run in parallel. (A deck with one line copy per dt was tried first: every copy then runs to the latest edge with the shared time step, and 11 copies took longer than 31 alter runs.)
+- Batching: 3 decks per corner (deck k holds offsets k, k + 3, k + 6, ...), each holding one line; its control block moves the CLK edge with `alter` and re-runs the transient (to CLK + read-out time) once per dt, so each deck is one ngspice process with one model load; all decks run side by side. (A deck with one line copy per dt was tried first: every copy then runs to the latest edge with the shared time step, and 11 copies took longer than 31 alter runs.)
 - Tap delays from the code are multiples of the sweep step (transition uncertainty +- step/2), so the DNL column is dominated by that quantisation (|DNL| <= step/LSB); the analog DO delays are the fine-grained figure.
 - Transition dt_k (code reaches k): midpoint of the two sweep points around it (uncertainty +- step/2). LSB = (dt_8 - dt_1) / 7 = mean delay of taps 1..7 (tap 0's delay is merged with the flop's setup offset in dt_1). DNL_k = (dt_(k+1) - dt_k) / LSB - 1 (codes 1..7), INL_k = (dt_k - dt_1) / LSB - (k - 1) (transitions 1..8), in LSB.
 - Analog check: 50 % crossing of each DO after START's 50 % point, in the copy with the largest dt.
