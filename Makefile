@@ -116,7 +116,8 @@ test: generated
 	$(PY) -m pytest -q --junitxml=build/test/junit.xml; s=$$?; $(PY) -m witrack.unmet --file $(G)/reports/unmet.md; exit $$s
 
 # reports/runtime.md and the bench rows of reports/unmet.md: the whole check from a clean clone of
-# HEAD, timed stage by stage on 2 CPUs (witrack/runtime.py); never part of `make` or `make test`
+# HEAD, timed stage by stage on 2 CPUs, against ee1d42a's Liberty and 029cda2's independent verifier,
+# each run in a clean clone of its own (witrack/runtime.py); never part of `make` or `make test`
 bench: | $(STAMP)
 	$(PY) -m witrack.runtime
 

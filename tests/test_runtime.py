@@ -1,7 +1,7 @@
 """`make bench` (witrack.runtime, witrack.timed_shell): recipes timed as make runs them, grouped into
-stages, and speed targets turned into rows of reports/unmet.md, each just past its limit on both
-sides. The bench itself runs the whole check (an hour on 2 cores), so these tests feed it runs of
-their own."""
+stages, speed targets turned into rows of reports/unmet.md, each just past its limit on both
+sides, and the CPUs each of its runs is given. The bench itself runs the whole check (an hour on
+2 cores), so these tests feed it runs of their own."""
 import json
 import os
 import subprocess
@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from witrack import ROOT, runtime, unmet
+from witrack import ROOT, engines, runtime, unmet
 
 
 def test_targets_name_stages_the_bench_knows():
@@ -26,11 +26,24 @@ def test_targets_name_stages_the_bench_knows():
     ("build/gen/lib/wt333__tt_025C_1v80.lib", "Liberty (both corners)"),
     ("build/energy/wt272/ss_100C_1v60/inv_1.json", "energy benches"),
     ("build/synth/hs/result.json", "synthesized block: ORFS with kit hs"),
+    ("build/libcheck/wt333__tt_025C_1v80.json", "independent verifier: wt333 tt_025C_1v80"),
+    ("build/libcheck/wt333__ss_100C_1v60.json", "independent verifier: wt333 ss_100C_1v60"),
+    ("build/libcheck/wt272__tt_025C_1v80.json", "independent verifier: wt272 tt_025C_1v80"),
+    ("build/libcheck/kit_hd__tt_025C_1v80.json", "independent verifier: kit calibration"),
+    ("build/gen/reports/libcheck.md", "independent verifier: report"),
+    ("build/gen/reports/unmet.md", "synthesized block: report, unmet list"),     # one grouped recipe
+    ("build/gen/reports/synthesis.md", "synthesized block: report, unmet list"),
     ("test", "pytest"),
     ("build/nokit", "other: build/nokit"),
 ])
 def test_stage_of(target, stage):
     assert runtime.stage_of(target) == stage
+
+
+def test_the_verifier_stages_the_target_sums_are_names_stage_of_gives():
+    """Both shipped corners' json and the kit calibration's, as mk/libcheck.mk names them."""
+    got = [runtime.stage_of(f"build/libcheck/wt333__{c}.json") for c in engines.SHIPPED]
+    assert (*got, runtime.stage_of("build/libcheck/kit_hd__tt_025C_1v80.json")) == runtime.VERIFIER
 
 
 def test_stages_sum_jobs_and_span_their_overlap():
@@ -43,19 +56,32 @@ def test_stages_sum_jobs_and_span_their_overlap():
     assert got["make reading the Makefile"].jobs == 1
 
 
-def run_with(wall: float, liberty: tuple[float, float] = (3.0, 1.0), **stage_walls: float) -> dict:
-    """A run with the stages its targets read, each of summed wall `stage_walls` (default 1 s), and
-    the Liberty's CPU seconds in today's engine's run and in the new (`liberty`)."""
-    def lib_stage(cpu: float) -> dict:
-        return {"name": runtime.LIBERTY, "jobs": 1, "start": 0.0, "end": 1.0, "wall": 1.0, "cpu": cpu}
-    stages = [{"name": t.stage, "jobs": 1, "start": 0.0, "end": 1.0, "wall": stage_walls.get(t.stage, 1.0), "cpu": 1.0}
-              for t in runtime.TARGETS if t.stage]
+def run_with(wall: float, liberty: tuple[float, float] = (3.0, 1.0), verifier: tuple[float, float] = (4.0, 1.0),
+             **stage_walls: float) -> dict:
+    """A run with the stages its targets read, each of summed wall `stage_walls` (default 1 s); the
+    Liberty's CPU seconds in today's engine's run and in the new (`liberty`), and the verifier's
+    in 029cda2's run and in the new (`verifier`, spread over its stages a quarter, a quarter and
+    a half: sums exact in binary)."""
+    def stage(name: str, cpu: float) -> dict:
+        return {"name": name, "jobs": 1, "start": 0.0, "end": 1.0, "wall": 1.0, "cpu": cpu}
+
+    def verifier_stages(cpu: float) -> list[dict]:
+        return [stage(name, cpu * share) for name, share in zip(runtime.VERIFIER, (0.25, 0.25, 0.5))]
+    stages = [stage(t.stage, 1.0) | {"wall": stage_walls.get(t.stage, 1.0)} for t in runtime.TARGETS if t.stage]
     job = {"cell": "inv_1", "corner": "tt_025C_1v80", "wall": 3.0, "cpu": 2.5}
-    baseline = {"wall": 10.0, "cpu": 9.0, "jobs": 2, "cpus": 2, "stages": [lib_stage(liberty[0])],
-                "liberty": [job | {"cpu": 7.5}]}
-    return {"wall": wall, "cpu": 2 * wall, "jobs": 2, "cpus": 2, "stages": stages + [lib_stage(liberty[1])],
-            "machine": "test machine", "liberty": [job], "baseline": baseline,
+    baseline = {"goals": ["liberty"], "wall": 10.0, "cpu": 9.0, "jobs": 2, "cpus": 2, "cpu_ids": [0, 1],
+                "stages": [stage(runtime.LIBERTY, liberty[0])], "liberty": [job | {"cpu": 7.5}]}
+    goals = ["build/libcheck/wt333__tt_025C_1v80.json"]
+    old = {"goals": goals, "wall": 10.0, "cpu": 9.0, "jobs": 2, "cpus": 2, "cpu_ids": [6, 7],
+           "stages": verifier_stages(verifier[0])}
+    return {"goals": ["test"], "wall": wall, "cpu": 2 * wall, "jobs": 2, "cpus": 2, "cpu_ids": [6, 7],
+            "stages": stages + [stage(runtime.LIBERTY, liberty[1]), *verifier_stages(verifier[1])],
+            "machine": "test machine", "liberty": [job], "baseline": baseline, "verifier": old,
             "tests": [{"file": "tests/test_x.py", "tests": 3, "wall": 1.5}]}
+
+
+RATIO_INPUT = {runtime.liberty_ratio: "liberty", runtime.verifier_ratio: "verifier"}
+"""The argument of run_with that sets each ratio target's figure."""
 
 
 @pytest.mark.parametrize("target", runtime.TARGETS, ids=lambda t: t.figure.split()[0])
@@ -64,7 +90,7 @@ def test_each_target_is_met_at_its_limit_and_missed_just_past_it(target):
     one row naming the figure and the issue of its target."""
     def rows(v):
         if target.ratio:
-            run = run_with(100.0, liberty=(1.0, v))
+            run = run_with(100.0, **{RATIO_INPUT[target.ratio]: (1.0, v)})
         else:
             run = run_with(v if target.stage is None else 100.0, **({target.stage: v} if target.stage else {}))
         return [r for r in runtime.unmet_rows(run) if r.figure == target.figure]
@@ -74,7 +100,7 @@ def test_each_target_is_met_at_its_limit_and_missed_just_past_it(target):
 
 
 def test_the_report_gives_back_the_rows_it_was_written_with(tmp_path):
-    run = run_with(3700.0, liberty=(3.0, 2.0), **{"TDC proof": 181.0})
+    run = run_with(3700.0, liberty=(3.0, 2.0), verifier=(4.0, 3.0), **{"TDC proof": 181.0})
     report = tmp_path / "runtime.md"
     report.write_text(runtime.report(run, "abc1234"))
     got = runtime.rows_of_report(report)
@@ -141,5 +167,21 @@ def test_the_timed_shell_logs_each_recipe_line_and_keeps_its_exit_code(tmp_path)
 
 
 def test_too_few_cpus_is_named():
-    with pytest.raises(runtime.BenchError, match="runs on 4096 CPUs"):
-        runtime.cpus_for(4096)
+    with pytest.raises(runtime.BenchError, match="the bench runs on 2 CPUs; this process may use 1"):
+        runtime.cpu_pairs(2, {5})
+
+
+@pytest.mark.parametrize("allowed,liberty,rest", [
+    (set(range(8)), {0, 1}, {6, 7}),
+    ({0, 1, 2, 3}, {0, 1}, {2, 3}),
+    ({3, 5, 8, 13, 21}, {3, 5}, {13, 21}),
+    ({0, 1, 2}, {1, 2}, {1, 2}),
+    ({4, 9}, {4, 9}, {4, 9}),
+])
+def test_the_liberty_baseline_gets_a_pair_of_its_own_only_from_four_cpus(allowed, liberty, rest):
+    """With 4 CPUs or more, today's Liberty engine on the first 2 and the verifier's baseline and
+    the tree on the last 2, disjoint, so the Liberty's baseline runs alongside; with 2 or 3, one
+    pair (the last 2) for all three, one after another."""
+    got = runtime.cpu_pairs(2, allowed)
+    assert got == (liberty, rest)
+    assert runtime.alongside(*got) == (len(allowed) >= 4) == liberty.isdisjoint(rest)

@@ -1,12 +1,16 @@
-"""`make bench`'s comparison of the Liberty's engines (witrack.engines, witrack.runtime): today's
+"""`make bench`'s comparisons with older commits (witrack.engines, witrack.runtime): today's Liberty
 engine against the new, per job and in total, from the files both engines leave
-(tests/cases/bench/: the jobs' result.json and the recipes' timing logs of two small runs); a job
-one engine lacks is an error, and issue 19's targets hold at their limits and fail just past
-them. The bench itself runs for over an hour, so nothing here runs it."""
+(tests/cases/bench/: the jobs' result.json and the recipes' timing logs of two small runs), and
+029cda2's independent verifier against the new, stage by stage; a job one engine lacks and a
+verifier stage one run lacks are errors, the targets hold at their limits and fail just past
+them, and the runs are held to the CPUs the bench gives each. The bench itself runs for over an
+hour, so nothing here runs it."""
 import json
+import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -15,22 +19,40 @@ from witrack import ROOT, engines, runtime
 CASES = ROOT / "tests" / "cases" / "bench"
 
 
-def fixture_run(name: str) -> dict:
+def fixture_run(name: str, goals: list[str], cpu_ids: list[int]) -> dict:
     """A run of the bench as runtime.main assembles it, from the fixture's timing log and jobs."""
     recs = [json.loads(l) for l in (CASES / f"{name}.recipes.jsonl").read_text().splitlines()]
     t0 = recs[0]["start"]
-    return {"wall": max(r["end"] for r in recs) - t0, "cpu": sum(r["cpu"] for r in recs), "jobs": 2, "cpus": 2,
-            "stages": [s.__dict__ for s in runtime.stages(recs, t0)],
+    return {"goals": goals, "wall": max(r["end"] for r in recs) - t0, "cpu": sum(r["cpu"] for r in recs),
+            "jobs": 2, "cpus": 2, "cpu_ids": cpu_ids, "stages": [s.__dict__ for s in runtime.stages(recs, t0)],
             "liberty": engines.liberty_jobs(CASES / name / "char")}
 
 
-def both() -> dict:
-    return fixture_run("new") | {"baseline": fixture_run("today"), "machine": "test machine",
-                                 "tests": [{"file": "tests/test_x.py", "tests": 3, "wall": 1.5}]}
+VERIFIER_GOALS = ["build/libcheck/kit_hd__tt_025C_1v80.json", "build/libcheck/wt333__ss_100C_1v60.json",
+                  "build/libcheck/wt333__tt_025C_1v80.json"]
+
+
+def verifier_stage(name: str, cpu: float, wall: float) -> dict:
+    return {"name": name, "jobs": 1, "start": 0.0, "end": wall, "wall": wall, "cpu": cpu}
+
+
+def both(liberty_cpus: list[int] = [0, 1], old: tuple[float, ...] = (769.0, 778.0, 147.0),
+         new: tuple[float, ...] = (300.0, 330.0, 60.0)) -> dict:
+    """The fixture's two Liberty runs, the new tree's on CPUs 6 and 7 and today's engine's on
+    `liberty_cpus`, and a run of 029cda2's verifier on CPUs 6 and 7: the verifier's stages (in
+    VERIFIER's order) at CPU seconds `old` there and `new` in the tree's run, each wall 10 s more."""
+    run = fixture_run("new", ["test"], [6, 7])
+    run["stages"] += [verifier_stage(s, c, c + 10) for s, c in zip(runtime.VERIFIER, new)]
+    verifier = {"goals": VERIFIER_GOALS, "wall": 2000.0, "cpu": 2100.0, "jobs": 2, "cpus": 2, "cpu_ids": [6, 7],
+                "stages": [verifier_stage("install (venv)", 15.0, 16.0),
+                           *(verifier_stage(s, c, c + 10) for s, c in zip(runtime.VERIFIER, old))]}
+    return run | {"baseline": fixture_run("today", ["liberty"], liberty_cpus), "verifier": verifier,
+                  "machine": "test machine", "tests": [{"file": "tests/test_x.py", "tests": 3, "wall": 1.5}]}
 
 
 def test_the_ratio_per_job_new_over_today():
-    rows = engines.compare(fixture_run("today")["liberty"], fixture_run("new")["liberty"])
+    rows = engines.compare(fixture_run("today", ["liberty"], [0, 1])["liberty"],
+                           fixture_run("new", ["test"], [6, 7])["liberty"])
     got = {(r["cell"], r["corner"]): (r["today"], r["new"], r["ratio"]) for r in rows}
     assert got == {("nand2_1", "ss_100C_1v60"): (80.0, 16.0, pytest.approx(0.2)),
                    ("nand2_1", "tt_025C_1v80"): (60.0, 20.0, pytest.approx(1 / 3)),
@@ -123,9 +145,121 @@ def test_the_bench_times_a_tree_that_has_no_wrapper_of_its_own(tmp_path):
     (tree / "Makefile").write_text("all: build/gen/lib/x.lib\nbuild/gen/lib/x.lib:\n\t@mkdir -p $(@D) && touch $@\n"
                                    "broken:\n\t@exit 3\n")
     assert not (tree / "witrack").exists()
-    run = runtime.run_make(tree, "all", 1, runtime.cpus_for(1))
+    cpus = runtime.cpu_pairs(1, os.sched_getaffinity(0))[1]
+    run = runtime.run_make(tree, ["all"], 1, cpus)
     assert [s["name"] for s in run["stages"]] == [runtime.LIBERTY] and (tree / "build/gen/lib/x.lib").exists()
     assert (tmp_path / "old.home").is_dir() and (tmp_path / "old.log").exists()
     shutil.rmtree(tmp_path / "old.home")
     with pytest.raises(runtime.BenchError, match=r"make broken failed in .*old \(exit 2\)"):
-        runtime.run_make(tree, "broken", 1, runtime.cpus_for(1))
+        runtime.run_make(tree, ["broken"], 1, cpus)
+
+
+# ---- 029cda2's independent verifier against the new --------------------------------------------------
+def with_verifier_cpu(old: float, new: float) -> dict:
+    """The fixture run with the verifier's CPU summed to `old` in 029cda2's run and `new` in the
+    tree's, spread over its stages a quarter, a quarter and a half (sums exact in binary)."""
+    shares = (0.25, 0.25, 0.5)
+    return both(old=tuple(old * f for f in shares), new=tuple(new * f for f in shares))
+
+
+@pytest.mark.parametrize("new,met", [(499.9, True), (500.0, True), (500.1, False)])
+def test_the_verifier_target_holds_just_inside_half_and_fails_just_past_it(new, met):
+    rows = rows_for(with_verifier_cpu(1000.0, new), "independent verifier CPU")
+    if met:
+        assert rows == []
+    else:
+        (row,) = rows
+        assert (row.issue, row.target, row.measured) == ("36", "<= 0.5000", "0.5001")
+
+
+@pytest.mark.parametrize("old,new,ratio", [(1694.0, 847.0, 0.5), (847.0, 1694.0, 2.0)])
+def test_the_verifier_ratio_is_the_new_over_029cda2s_in_either_order(old, new, ratio):
+    """Unequal runs both ways round: less CPU in the tree's run than in 029cda2's is a ratio below
+    1, more is above it, never the inverse."""
+    run = with_verifier_cpu(old, new)
+    assert runtime.verifier_ratio(run) == pytest.approx(ratio)
+    text = runtime.report(run, "abc1234")
+    (line,) = [l for l in text.splitlines() if l.startswith("| independent verifier CPU, new over 029cda2's")]
+    met = "yes" if ratio <= 0.5 else "no"
+    assert f"| <= 0.5000 | {ratio:.4f} | {met} | the verifier's budget: half of 029cda2's CPU |" in line
+    assert f"**{ratio:.4f}** of 029cda2's (the target above)" in text
+
+
+@pytest.mark.parametrize("stage", runtime.VERIFIER)
+@pytest.mark.parametrize("side", ["verifier", "tree"])
+def test_a_run_lacking_a_verifier_stage_is_an_error_naming_it(side, stage):
+    """A verifier stage missing from 029cda2's run or from the tree's is named, with the run; the
+    target is neither met nor missed on the others alone."""
+    run = both()
+    lacking = run["verifier"] if side == "verifier" else run
+    lacking["stages"] = [s for s in lacking["stages"] if s["name"] != stage]
+    who = "029cda2's run" if side == "verifier" else "the tree's run"
+    for read in (runtime.unmet_rows, lambda r: runtime.report(r, "abc1234")):
+        with pytest.raises(runtime.BenchError, match=re.escape(f"{who}: the run has no stage {stage!r}")):
+            read(run)
+
+
+def test_the_verifier_section_sets_each_stage_of_both_runs_side_by_side():
+    text = runtime.report(both(), "abc1234")
+    section = text[text.index("## Independent verifier: 029cda2 against the new"):text.index("## Tests, per file")]
+    assert f"`make -j2 {' '.join(VERIFIER_GOALS)}`" in section
+    assert "| install (venv) | 1 | 16.0 s | 15.0 s |" in section               # 029cda2's run, every stage
+    assert ("| independent verifier: wt333 tt_025C_1v80 | 12 min 49 s | 5 min 00 s | 0.3901 | 12 min 59 s | "
+            "5 min 10 s |") in section
+    assert "| independent verifier: kit calibration | 2 min 27 s | 1 min 00 s | 0.4082 | 2 min 37 s | 1 min 10 s |" \
+        in section
+    assert f"029cda2's 28 min 14 s, the new 11 min 30 s: **{690 / 1694:.4f}** of 029cda2's" in section
+
+
+def test_the_report_names_the_cpus_of_each_run_and_whether_the_liberty_baseline_ran_alongside():
+    text = runtime.report(both(liberty_cpus=[0, 1]), "abc1234")
+    assert "(CPUs 6, 7; processor: test machine;" in text
+    assert ("the verifier's baseline (029cda2, its verifier's json targets) on CPUs 6, 7, then this tree (cloned "
+            "once the verifier's baseline had finished) on CPUs 6, 7; and at the same time today's Liberty engine "
+            "(ee1d42a, `make -j2 liberty`) on CPUs 0, 1, alongside them on other CPUs of the same machine") in text
+    assert "`make -j2 liberty` on CPUs 0, 1, alongside the verifier's baseline and this tree" in text
+    text = runtime.report(both(liberty_cpus=[6, 7]), "abc1234")
+    assert ("one after another: today's Liberty engine (ee1d42a, `make -j2 liberty`) on CPUs 6, 7, the "
+            "verifier's baseline (029cda2, its verifier's json targets) on CPUs 6, 7, then this tree") in text
+    assert "`make -j2 liberty` first, on CPUs 6, 7 (this tree's run: CPUs 6, 7)" in text
+    assert "alongside" not in text
+
+
+def test_the_verifier_goals_are_read_from_the_clones_make_database(tmp_path):
+    """029cda2's clone names its three json targets; in a tree whose make database lacks one, the
+    bench is refused before anything is built, naming the stage."""
+    tree = runtime.clone(tmp_path, "verifier", runtime.VERIFIER_BASELINE)
+    assert runtime.verifier_goals(tree) == VERIFIER_GOALS
+    assert not (tree / "build").exists()
+    small = tmp_path / "small"
+    (small / "build" / "libcheck").mkdir(parents=True)
+    (small / "build" / "libcheck" / "wt333__ff_n40C_1v95.json").write_text("{}")
+
+    def database(stems: str) -> list[str]:
+        """A make database with a json rule per stem, all of them and a file that is no target
+        (ff_n40C_1v95) prerequisites of libcheck, as the goals verifier_goals reads from it."""
+        (small / "Makefile").write_text(
+            f"STEMS := {stems}\ndefine RULE\nbuild/libcheck/$(1).json:\n\ttouch $$@\nendef\n"
+            "$(foreach s,$(STEMS),$(eval $(call RULE,$(s))))\n"
+            "libcheck: $(STEMS:%=build/libcheck/%.json) build/libcheck/wt333__ff_n40C_1v95.json\n")
+        return runtime.verifier_goals(small)
+    assert database("wt333__tt_025C_1v80 wt333__ss_100C_1v60 kit_hd__tt_025C_1v80") == VERIFIER_GOALS
+    with pytest.raises(runtime.BenchError, match="has no verifier target for: independent verifier: kit calibration$"):
+        database("wt333__tt_025C_1v80 wt333__ss_100C_1v60")
+
+
+def test_two_runs_at_once_are_each_held_to_their_own_cpus(tmp_path):
+    """Each run's recipes see only the CPUs it was given, while the other runs from a thread at
+    the same time (the pairs are disjoint where this process may use 2 CPUs or more)."""
+    first, last = runtime.cpu_pairs(1, os.sched_getaffinity(0))
+    trees = []
+    for name in ("left", "right"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "Makefile").write_text(
+            "seen.txt:\n\t@python3 -c 'import os; print(sorted(os.sched_getaffinity(0)))' > $@\n")
+        trees.append(tmp_path / name)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        left = pool.submit(runtime.run_make, trees[0], ["seen.txt"], 1, first)
+        right = runtime.run_make(trees[1], ["seen.txt"], 1, last)
+        assert (left.result()["cpu_ids"], right["cpu_ids"]) == (sorted(first), sorted(last))
+    assert [json.loads((t / "seen.txt").read_text()) for t in trees] == [sorted(first), sorted(last)]

@@ -12,11 +12,22 @@ and CPU seconds; the Liberty logs each (cell, corner) job, pytest each test. Fro
 reports/runtime.md (stages, Liberty jobs, test files, targets) and the `bench` section of
 reports/unmet.md.
 
-Before that, in the same run, today's Liberty engine (witrack.engines.BASELINE, the commit
-before issue 19) runs the same way in a clone of its own (build/bench/baseline): `make -j<jobs>
-liberty`, on the same CPUs, HOME empty, every recipe line timed by the same wrapper. Its stages,
-its jobs against the new tree's, and the Liberty's CPU against today's (issue 19's target) are a
-section of the report.
+Two older commits run the same way, each in a clean clone of its own, HOME empty, every recipe
+line timed by the same wrapper, each a section of the report:
+- today's Liberty engine (witrack.engines.BASELINE, the commit before issue 19), `make -j<jobs>
+  liberty` in build/bench/baseline: its stages, its jobs against the new tree's, and the
+  Liberty's CPU against today's (issue 35's target);
+- the verifier's baseline (VERIFIER_BASELINE), `make -j<jobs>` of its verifier's json targets
+  (read from its make database) in build/bench/verifier, on the same CPUs as the tree's run and
+  just before it: each verifier stage against the new tree's, and the verifier's CPU against
+  that commit's (issue 36's target).
+
+The Liberty's baseline takes about 70 minutes on 2 CPUs, the verifier's baseline and the tree
+about 60 together. Where this process may use twice <cpus> CPUs, the Liberty's baseline runs on
+the first <cpus> of them at the same time as the other two, which run one after the other on the
+last <cpus>; with fewer, all three run one after another on the last <cpus>, the Liberty's
+baseline first. Either way the tree is cloned only once the verifier's baseline has finished,
+and the report names the CPUs of each run.
 
     python -m witrack.runtime [--jobs 2] [--cpus 2]
 """
@@ -32,7 +43,8 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
-from collections.abc import Callable
+from collections.abc import Callable, Iterable
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -45,6 +57,13 @@ SECTION = "bench"
 """The generated section of reports/unmet.md that this bench writes."""
 
 
+VERIFIER_BASELINE = "029cda2"
+"""The verifier's baseline: the commit whose whole check took 1 h 49 min on 2 cores, and whose
+independent verifier issue 36 measured at 769 + 778 + 147 CPU seconds (wt333's two shipped
+corners and the kit calibration). Issue 36's target (the verifier at half of that CPU) is
+measured against it, so it is this commit, not whatever HEAD holds when the bench runs."""
+
+
 class BenchError(WitrackError):
     """The bench could not measure (a failed build or test run, too few CPUs)."""
 
@@ -52,6 +71,10 @@ class BenchError(WitrackError):
 # ---- what a recipe belongs to ------------------------------------------------------------------
 LIBERTY = "Liberty (both corners)"
 """The stage of the recipe that writes the shipped corners' Liberty files (one run for both)."""
+VERIFIER_KIT = "independent verifier: kit calibration"
+VERIFIER = (*(f"independent verifier: wt333 {c}" for c in engines.SHIPPED), VERIFIER_KIT)
+"""The verifier's stages whose CPU issue 36's target sums: wt333's Liberty at each shipped corner
+(as STAGES names build/libcheck/wt333__<corner>.json) and the kit calibration."""
 STAGES: tuple[tuple[str, str], ...] = (
     (r"^\.venv/", "install (venv)"),
     (r"^build/wt272/gds/", "draw wt272 cells"),
@@ -73,6 +96,9 @@ STAGES: tuple[tuple[str, str], ...] = (
     (r"^build/logic/", "logic check (extracted vs Verilog)"),
     (r"^build/gen/reports/logic\.md$", "logic report"),
     (r"^build/gen/docs/datasheets/", "datasheets"),
+    (r"^build/libcheck/kit_[\w.-]*\.json$", VERIFIER_KIT),
+    (r"^build/libcheck/([a-z0-9]+)__([\w.-]+)\.json$", "independent verifier: {1} {2}"),
+    (r"^build/gen/reports/libcheck\.md$", "independent verifier: report"),
     (r"^build/wt333/pin_access/", "router pin access"),
     (r"^build/block/flow\.json$", "demo block: ORFS"),
     (r"^build/block/signoff\.json$", "demo block: sign-off"),
@@ -80,7 +106,8 @@ STAGES: tuple[tuple[str, str], ...] = (
     (r"^build/synth/wt333/result\.json$", "synthesized block: ORFS with wt333"),
     (r"^build/synth/hs/result\.json$", "synthesized block: ORFS with kit hs"),
     (r"^build/synth/wt333/stated/signoff\.json$", "synthesized block: sign-off"),
-    (r"^build/gen/reports/synthesis\.md$", "synthesized block: report"),
+    # one recipe writes both (a grouped target: $@ is whichever of them make was after)
+    (r"^build/gen/reports/(synthesis|unmet)\.md$", "synthesized block: report, unmet list"),
     (r"^test$", "pytest"),
 )
 """Target (relative to the tree) -> stage, first match; `{n}` is the n-th group of the match."""
@@ -123,17 +150,17 @@ def stages(records: list[dict], t0: float) -> list[Stage]:
 class Target:
     """A speed target: the figure, its limit, the issue and the text its limit comes from, and how
     it is read off a run: a stage's summed wall (`stage`), the whole run's wall (no stage), or,
-    with `ratio`, the Liberty's CPU against today's engine (no unit)."""
+    with `ratio`, the function that reads a CPU ratio against an older commit's run (no unit)."""
     figure: str
     limit: float
     issue: str
     origin: str
     stage: str | None = None
-    ratio: bool = False
+    ratio: Callable[[dict], float] | None = None
 
     def measured(self, run: dict) -> float:
         if self.ratio:
-            return liberty_ratio(run)
+            return self.ratio(run)
         if self.stage is None:
             return run["wall"]
         return run_stage(run, self.stage, self.figure)["wall"]
@@ -157,13 +184,30 @@ def liberty_ratio(run: dict) -> float:
     return run_stage(run, LIBERTY, why)["cpu"] / run_stage(run["baseline"], LIBERTY, why)["cpu"]
 
 
+def verifier_stages(run: dict) -> list[tuple[dict, dict]]:
+    """Each stage of VERIFIER in the verifier's baseline run (run["verifier"]) and in the new
+    tree's; a stage that either run lacks is an error naming the run and the stage."""
+    why = f"the independent verifier's CPU against {VERIFIER_BASELINE}'s"
+    return [(run_stage(run["verifier"], s, f"{why}, in {VERIFIER_BASELINE}'s run"),
+             run_stage(run, s, f"{why}, in the tree's run")) for s in VERIFIER]
+
+
+def verifier_ratio(run: dict) -> float:
+    """The verifier's CPU seconds (both shipped corners and the kit calibration, from the timing
+    logs) in the new tree's run over the verifier's baseline's."""
+    pairs = verifier_stages(run)
+    return sum(new["cpu"] for _, new in pairs) / sum(base["cpu"] for base, _ in pairs)
+
+
 TARGETS = (
     Target("whole check: `make test` from a clean clone, 2 jobs on 2 cores", 3600, "18",
            "the whole check's budget: 60 minutes on 2 cores"),
     Target("`bash .ci/run` on a clean clone on 2 cores (measured: its `make -j2 test`)", 45 * 60, "19",
            "the CI run's budget: 45 minutes on 2 cores"),
     Target("Liberty CPU, new engine over today's (both shipped corners)", 1 / 4, "35",
-           "the characterisation's budget: a quarter of ee1d42a's CPU", ratio=True),
+           "the characterisation's budget: a quarter of ee1d42a's CPU", ratio=liberty_ratio),
+    Target(f"independent verifier CPU, new over {VERIFIER_BASELINE}'s (both corners and the kit calibration)",
+           1 / 2, "36", f"the verifier's budget: half of {VERIFIER_BASELINE}'s CPU", ratio=verifier_ratio),
     Target("sizing study (docs/sizing.md)", 60, "18", "tests/test_sizing.py held it under 60 s until issue 18",
            "sizing study"),
     Target("TDC proof, both corners (reports/tdc.md)", 180, "18", "tests/test_tdc.py's stated target, 3 min on 2 cores",
@@ -234,11 +278,21 @@ def clock(s: float) -> str:
 
 
 # ---- the run ----------------------------------------------------------------------------------------
-def cpus_for(n: int) -> set[int]:
-    have = sorted(os.sched_getaffinity(0))
+def cpu_pairs(n: int, allowed: set[int]) -> tuple[frozenset[int], frozenset[int]]:
+    """The CPUs of today's Liberty engine's run, and those of the verifier's baseline and the tree
+    (the same n for both: their figures are compared stage by stage). With 2n CPUs `allowed`, the
+    first n and the last n, so that the Liberty's baseline runs beside the rest instead of before
+    it; with fewer, the last n for all three, which then run one after another."""
+    have = sorted(allowed)
     if len(have) < n:
         raise BenchError(f"the bench runs on {n} CPUs; this process may use {len(have)}")
-    return set(have[-n:])
+    last = frozenset(have[-n:])
+    return (frozenset(have[:n]) if len(have) >= 2 * n else last), last
+
+
+def alongside(liberty_cpus: Iterable[int], cpus: Iterable[int]) -> bool:
+    """Whether today's Liberty engine runs at the same time as the rest: on CPUs of its own."""
+    return set(liberty_cpus).isdisjoint(cpus)
 
 
 def clone(work: Path, name: str, commit: str = "HEAD") -> Path:
@@ -255,41 +309,83 @@ def clone(work: Path, name: str, commit: str = "HEAD") -> Path:
     return tree
 
 
+PIN = "import os, sys; os.sched_setaffinity(0, map(int, sys.argv[1].split(','))); os.execvp(sys.argv[2], sys.argv[2:])"
+"""`python -c PIN <cpu,cpu> <command...>`: the process holds itself to the CPUs, then becomes the
+command (the same process, so its rusage is the command's). A preexec_fn would do the same in the
+child between fork and exec, which Python calls unsafe while another thread runs, and the
+Liberty's baseline runs make from a thread of its own beside the rest."""
+
 PROGRESS = re.compile(r"^\[(retarget|block|synth|pin_access)\] |^\[liberty\] .* done in "
                       r"|^(sizing|dco|tdc|logic): |^\d+ (passed|failed)")
 """Lines of the run worth showing as it goes: which cell and which step (all of it is in the log)."""
 
 
-def run_make(tree: Path, goal: str, jobs: int, cpus: set[int]) -> dict:
-    """`make -j<jobs> <goal>` in a clone, every recipe line timed; the whole run's wall and CPU and
-    its stages. The wrapper is this tree's witrack/timed_shell.py, by absolute path: the same for
-    every clone, whether or not the clone holds one (make runs SHELL as given, from anywhere).
-    HOME, the timing log and make's output are <tree>.home, <tree>.recipes.jsonl and <tree>.log
-    beside the clone."""
+def run_make(tree: Path, goals: list[str], jobs: int, cpus: frozenset[int]) -> dict:
+    """`make -j<jobs> <goals>` in a clone, held to `cpus`, every recipe line timed; the goals, the
+    CPUs, the whole run's wall and CPU and its stages. The wrapper is this tree's
+    witrack/timed_shell.py, by absolute path: the same for every clone, whether or not the clone
+    holds one (make runs SHELL as given, from anywhere). HOME, the timing log and make's output
+    are <tree>.home, <tree>.recipes.jsonl and <tree>.log beside the clone."""
     home, timings, log = (tree.parent / f"{tree.name}.{x}" for x in ("home", "recipes.jsonl", "log"))
     home.mkdir()
     env = {**make_env(), "HOME": str(home)}
     flags = f"-I -S {ROOT / 'witrack' / 'timed_shell.py'} {timings} target=$@ -ec"
-    cmd = ["make", f"-j{jobs}", goal, f"SHELL={sys.executable}", f".SHELLFLAGS={flags}"]
-    print(f"[bench] {' '.join(cmd[:3])} in {tree} on CPUs {sorted(cpus)}; output in {log}", flush=True)
+    make = ["make", f"-j{jobs}", *goals]
+    cmd = [sys.executable, "-I", "-S", "-c", PIN, ",".join(map(str, sorted(cpus))),
+           *make, f"SHELL={sys.executable}", f".SHELLFLAGS={flags}"]
+    print(f"[bench] {' '.join(make)} in {tree} on CPUs {sorted(cpus)}; output in {log}", flush=True)
     t0 = time.time()
     with open(log, "w") as out:
         p = subprocess.Popen(cmd, cwd=tree, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True,
-                             preexec_fn=lambda: os.sched_setaffinity(0, cpus))
+                             stderr=subprocess.STDOUT, text=True)
         for line in p.stdout:           # all of it to the log; the tools' progress lines to us
             out.write(line)
             if PROGRESS.match(line):
                 print(f"[bench {tree.name} {clock(time.time() - t0)}] {line.rstrip()}", flush=True)
         _, status, use = os.wait4(p.pid, 0)
     t1 = time.time()
-    rc = os.waitstatus_to_exitcode(status)
+    # reaped here: Popen must not wait for this pid later, which the other run's make may then hold
+    p.returncode = rc = os.waitstatus_to_exitcode(status)
     if rc != 0:
         tail = "\n".join(log.read_text().splitlines()[-20:])
-        raise BenchError(f"make {goal} failed in {tree} (exit {rc}); nothing written. Log {log}:\n{tail}")
+        raise BenchError(f"make {' '.join(goals)} failed in {tree} (exit {rc}); nothing written. Log {log}:\n{tail}")
     records = [json.loads(l) for l in timings.read_text().splitlines()]
-    return {"wall": t1 - t0, "cpu": use.ru_utime + use.ru_stime, "jobs": jobs, "cpus": len(cpus),
-            "stages": [s.__dict__ for s in stages(records, t0)]}
+    return {"goals": goals, "wall": t1 - t0, "cpu": use.ru_utime + use.ru_stime, "jobs": jobs,
+            "cpus": len(cpus), "cpu_ids": sorted(cpus), "stages": [s.__dict__ for s in stages(records, t0)]}
+
+
+VERIFIER_GOAL = re.compile(r"(?<!# Not a target:\n)^(build/libcheck/[\w.-]+\.json):", re.M)
+"""A json target of the verifier in a make database (`make -p`): a rule's target line, not a
+file make only names as a prerequisite, nor a rule template with `$(1)` in it."""
+
+
+def verifier_goals(tree: Path) -> list[str]:
+    """The verifier's json targets in a clone, from its make database (`make -pn libcheck`: its
+    rules as make read them, a dry run that builds nothing): one per Liberty file its lib/ holds,
+    and the kit calibration; not paths typed here, which that tree may not have. Refused, before
+    anything is built, if a stage of VERIFIER has no target there."""
+    p = subprocess.run(["make", "-pn", "libcheck"], cwd=tree, env=make_env(), stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise BenchError(f"no make database of {tree}: make -pn libcheck (exit {p.returncode}): {p.stderr.strip()}")
+    goals = sorted(set(VERIFIER_GOAL.findall(p.stdout)))
+    lacks = [s for s in VERIFIER if s not in {stage_of(g) for g in goals}]
+    if lacks:
+        raise BenchError(f"the make database of {tree} has no verifier target for: {', '.join(lacks)}")
+    return goals
+
+
+def liberty_baseline(jobs: int, cpus: frozenset[int]) -> dict:
+    """Today's Liberty engine: `make liberty` in a clean clone of engines.BASELINE, and its jobs."""
+    tree = clone(WORK, "baseline", engines.BASELINE)
+    return run_make(tree, ["liberty"], jobs, cpus) | {"liberty": liberty_jobs(tree)}
+
+
+def verifier_baseline(jobs: int, cpus: frozenset[int]) -> dict:
+    """The verifier's baseline: its json targets (and what they need) built in a clean clone of
+    VERIFIER_BASELINE."""
+    tree = clone(WORK, "verifier", VERIFIER_BASELINE)
+    return run_make(tree, verifier_goals(tree), jobs, cpus)
 
 
 def liberty_jobs(tree: Path) -> list[dict]:
@@ -318,11 +414,12 @@ def report(run: dict, head: str) -> str:
     ok = verdicts(run)
     L = ["# Runtime of the whole check", "",
          f"Written by `make bench` (witrack/runtime.py) from a clean clone of {head}: `make -j{run['jobs']} test`, "
-         f"the run held to {run['cpus']} CPUs of the machine (processor: {run['machine']}; `nproc` is {run['cpus']}), HOME empty. "
+         f"the run held to {run['cpus']} CPUs of the machine ({on_cpus(run)}; processor: {run['machine']}; "
+         f"`nproc` is {run['cpus']}), HOME empty. "
          "Wall and CPU seconds of every recipe line, as make ran it (witrack/timed_shell.py). "
          "Nothing here is asserted by a test; a target not met is a row of reports/unmet.md.", "",
          f"Whole run: **{clock(run['wall'])}** wall, {clock(run['cpu'])} CPU "
-         f"({run['cpu'] / run['wall']:.2f} cores busy on average).", "",
+         f"({run['cpu'] / run['wall']:.2f} cores busy on average).", "", runs_line(run), "",
          "## Targets", "", "| figure | target | measured | met | origin of the target |", "|---|---|---|---|---|"]
     L += [f"| {t.figure} | <= {t.show(t.limit)} | {t.show(m)} | {'yes' if good else 'no'} | {t.origin} |"
           for t, m, good in ok]
@@ -342,9 +439,28 @@ def report(run: dict, head: str) -> str:
     L += [f"| {j['cell']} | {j['corner']} | {clock(j['wall'])} | {clock(j['cpu'])} | {100 * j['cpu'] / lib_cpu:.1f} % |"
           for j in timed]
     L += engines_section(run)
+    L += verifier_section(run)
     L += ["", "## Tests, per file", "", "| file | tests | wall |", "|---|---|---|"]
     L += [f"| {t['file']} | {t['tests']} | {clock(t['wall'])} |" for t in run["tests"]]
     return "\n".join(L) + "\n"
+
+
+def on_cpus(run: dict) -> str:
+    """The CPUs a run was held to, as the report names them."""
+    return "CPUs " + ", ".join(map(str, run["cpu_ids"]))
+
+
+def runs_line(run: dict) -> str:
+    """Which CPUs each of the bench's three runs used, and in what order they ran."""
+    base, ver = run["baseline"], run["verifier"]
+    lib = f"today's Liberty engine ({engines.BASELINE}, `make -j{base['jobs']} liberty`) on {on_cpus(base)}"
+    then = (f"the verifier's baseline ({VERIFIER_BASELINE}, its verifier's json targets) on {on_cpus(ver)}, then "
+            f"this tree (cloned once the verifier's baseline had finished) on {on_cpus(run)}")
+    each = "each in a clean clone of its own, HOME empty, every recipe line timed by the same wrapper"
+    if alongside(base["cpu_ids"], run["cpu_ids"]):
+        return (f"Three runs, {each}: {then}; and at the same time {lib}, alongside them on other CPUs of the same "
+                "machine (sharing its memory and caches, not its CPUs).")
+    return f"Three runs, {each}, one after another: {lib}, {then}."
 
 
 def engines_section(run: dict) -> list[str]:
@@ -354,9 +470,12 @@ def engines_section(run: dict) -> list[str]:
     rows = engines.compare(base["liberty"], run["liberty"])
     today, new = engines.totals(rows)
     lib = [run_stage(r, LIBERTY, "the Liberty's CPU against today's")["cpu"] for r in (base, run)]
+    when = (f"on {on_cpus(base)}, alongside the verifier's baseline and this tree, which ran on other CPUs of the "
+            f"same machine ({on_cpus(run)})" if alongside(base["cpu_ids"], run["cpu_ids"])
+            else f"first, on {on_cpus(base)} (this tree's run: {on_cpus(run)})")
     L = ["", "## Liberty: today's engine against the new", "",
-         f"Today's engine is {engines.BASELINE} (the commit before issue 19), run first in a clean clone of it "
-         f"(build/bench/baseline): `make -j{base['jobs']} liberty` on the same {base['cpus']} CPUs, HOME empty, "
+         f"Today's engine is {engines.BASELINE} (the commit before issue 19), run in a clean clone of it "
+         f"(build/bench/baseline): `make -j{base['jobs']} liberty` {when}, HOME empty, "
          f"every recipe line timed by the same wrapper. Its whole run: {clock(base['wall'])} wall, "
          f"{clock(base['cpu'])} CPU.", "",
          "| stage of today's run | recipe lines | summed wall | CPU |", "|---|---|---|---|"]
@@ -370,6 +489,32 @@ def engines_section(run: dict) -> list[str]:
           "| cell | corner | today's CPU | new CPU | new / today's |", "|---|---|---|---|---|"]
     L += [f"| {r['cell']} | {r['corner']} | {maybe(clock, r['today'])} | {maybe(clock, r['new'])} | "
           f"{maybe('{:.4f}'.format, r['ratio'])} |" for r in rows]
+    return L
+
+
+def verifier_section(run: dict) -> list[str]:
+    """The verifier's baseline (run["verifier"]) against the new: its run's stages, and each
+    verifier stage's CPU and wall in both runs with the ratio of its CPU; then the total (the
+    target's figure)."""
+    base = run["verifier"]
+    pairs = verifier_stages(run)
+    old, new = (sum(p[k]["cpu"] for p in pairs) for k in (0, 1))
+    v = VERIFIER_BASELINE
+    L = ["", f"## Independent verifier: {v} against the new", "",
+         f"The verifier's baseline is {v} (its whole check took 1 h 49 min on 2 cores), run in a clean clone of it "
+         f"(build/bench/verifier) just before this tree: `make -j{base['jobs']} {' '.join(base['goals'])}` (its "
+         f"verifier's json targets, read from its make database) on {on_cpus(base)} (this tree's "
+         f"`make -j{run['jobs']} test`: {on_cpus(run)}), HOME empty, every recipe line timed by the same "
+         f"wrapper. What those targets need was built in the same run, each a stage of its own. Its whole run: "
+         f"{clock(base['wall'])} wall, {clock(base['cpu'])} CPU.", "",
+         f"| stage of {v}'s run | recipe lines | summed wall | CPU |", "|---|---|---|---|"]
+    L += [f"| {s['name']} | {s['jobs']} | {clock(s['wall'])} | {clock(s['cpu'])} |" for s in base["stages"]]
+    L += ["", "Each stage of the verifier in both runs (its recipe's wall and CPU, from the timing logs):", "",
+          f"| stage | {v}'s CPU | new CPU | new / {v}'s | {v}'s wall | new wall |", "|---|---|---|---|---|---|"]
+    L += [f"| {b['name']} | {clock(b['cpu'])} | {clock(n['cpu'])} | {n['cpu'] / b['cpu']:.4f} | {clock(b['wall'])} | "
+          f"{clock(n['wall'])} |" for b, n in pairs]
+    L += ["", f"The verifier's CPU (both shipped corners and the kit calibration): {v}'s {clock(old)}, the new "
+          f"{clock(new)}: **{verifier_ratio(run):.4f}** of {v}'s (the target above)."]
     return L
 
 
@@ -394,17 +539,21 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=REPORT)
     ap.add_argument("--unmet", type=Path, default=unmet.PATH)
     a = ap.parse_args(argv)
-    cpus = cpus_for(a.cpus)
+    liberty_cpus, cpus = cpu_pairs(a.cpus, os.sched_getaffinity(0))
     shutil.rmtree(WORK, ignore_errors=True)
-    base_tree = clone(WORK, "baseline", engines.BASELINE)      # today's engine first, on the same CPUs
-    base = run_make(base_tree, "liberty", a.jobs, cpus) | {"liberty": liberty_jobs(base_tree)}
-    tree = clone(WORK, "tree")
-    # the commit the clone holds (HEAD when the clone was made, after today's engine ran), not
-    # HEAD when the bench started: a commit made meanwhile is the one measured
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True, text=True,
-                          check=True, stdin=subprocess.DEVNULL).stdout.strip()
-    run = run_make(tree, "test", a.jobs, cpus)
-    run |= {"liberty": liberty_jobs(tree), "tests": test_files(tree), "machine": machine(), "baseline": base}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        liberty = pool.submit(liberty_baseline, a.jobs, liberty_cpus)
+        if not alongside(liberty_cpus, cpus):
+            liberty.result()        # no CPUs of its own: today's engine first, on the same CPUs
+        verifier = verifier_baseline(a.jobs, cpus)
+        tree = clone(WORK, "tree")
+        # the commit the clone holds (HEAD when the clone was made, after the verifier's baseline
+        # ran), not HEAD when the bench started: a commit made meanwhile is the one measured
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True, text=True,
+                              check=True, stdin=subprocess.DEVNULL).stdout.strip()
+        run = run_make(tree, ["test"], a.jobs, cpus)
+        run |= {"liberty": liberty_jobs(tree), "tests": test_files(tree), "machine": machine(),
+                "baseline": liberty.result(), "verifier": verifier}
     (WORK / "runtime.json").write_text(json.dumps(run, indent=1))     # kept even if the report is refused
     a.out.write_text(report(run, head))
     unmet.write_section(a.unmet, SECTION, unmet_rows(run))

@@ -52,13 +52,15 @@ Targets of issue 12 on the synthesized block (wt333 against the kit's hs library
 ## Generated: bench
 
 Speed targets of issue 18 (the whole check on 2 cores, and the limits timed tests once held), of
-issue 19 (`.ci/run` on 2 cores) and of issue 35 (the Liberty's CPU against today's engine), from
+issue 19 (`.ci/run` on 2 cores), of issue 35 (the Liberty's CPU against today's engine) and of
+issue 36 (the independent verifier's CPU against 029cda2's), from
 `make bench` (reports/runtime.md); no test measures time. A target the committed report does not
 show yet is owed as not measured; a row carries the target and figure the committed report shows.
 
 <!-- begin generated: bench -->
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
+| 36 | independent verifier CPU, new over 029cda2's (both corners and the kit calibration) | <= 0.5000 | not measured: no `make bench` report of this tree holds it | `make bench` |
 <!-- end generated: bench -->
 
 ## Generated: libcheck
@@ -70,37 +72,37 @@ show yet is owed as not measured; a row carries the target and figure the commit
 | 21 | wt333__aoi22_1 ss_100C_1v60 delay | all 16 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__aoi22_1 A1->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.17388, found 0.19208 (states 0.17349..0.19208): more than 5% + 0.002 apart | reports/libcheck.md |
 | 21 | wt333__aoi22_1 ss_100C_1v60 pin_power | all 80 within 10% + 0.0002 of an independent simulation | 4 out; worst wt333__aoi22_1 B2 internal_power fall_power when A1&A2&B1 at 1.2: Liberty 0.0038221, found 0.0010711: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__dff_1 ss_100C_1v60 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1171, found 0.82445 (states 0.80297..0.82445): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__dffr_1 ss_100C_1v60 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.2639, found 0.28239 (states 0.26382..0.28239): more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__dffr_1 ss_100C_1v60 mpw | all 6 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dffr_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41086, found 0.53734 (states 0.51..0.53734): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__edff_1 ss_100C_1v60 constraint | all 16 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.57329, found -0.2168 (states -0.57227..-0.2168): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 ss_100C_1v60 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.2639, found 0.28242 (states 0.26382..0.28242): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 ss_100C_1v60 mpw | all 6 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dffr_1 CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41086, found 0.53734 (states 0.50805..0.53734): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__edff_1 ss_100C_1v60 constraint | all 16 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.57329, found -0.2207 (states -0.57227..-0.2207): more than 5% + 0.005 apart | reports/libcheck.md |
 | 21 | wt333__edff_1 ss_100C_1v60 mpw | all 4 within 5% + 0.005 of an independent simulation | 3 out; worst wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 1.1297, found 0.84008 (states 0.78539..0.84008): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__einv_1 ss_100C_1v60 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__einv_1 TE->Z three_state_enable cell_rise at 0.11, 0.0024: Liberty 0.22227, found 0.23648: more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__fa_1 ss_100C_1v60 transition | all 24 within 6% + 0.003 of an independent simulation | 1 out; worst wt333__fa_1 CIN->SUM combinational rise_transition at 0.11, 0.0024: Liberty 0.097606, found 0.10708 (states 0.09504..0.10708): more than 6% + 0.003 apart | reports/libcheck.md |
-| 21 | wt333__mux2_1 ss_100C_1v60 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__mux2_1 A0->X combinational cell_rise at 0.11, 0.0024: Liberty 0.28775, found 0.30673 (states 0.28774..0.30673): more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__nor2_1 ss_100C_1v60 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_1 B internal_power fall_power when A at 1.2: Liberty 0.0017248, found 0.0010505: more than 10% + 0.0002 apart | reports/libcheck.md |
-| 21 | wt333__nor2_2 ss_100C_1v60 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_2 B internal_power fall_power when A at 1.2: Liberty 0.003523, found 0.0020454: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__einv_1 ss_100C_1v60 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__einv_1 TE->Z three_state_enable cell_rise at 0.11, 0.0024: Liberty 0.22227, found 0.23647: more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__fa_1 ss_100C_1v60 transition | all 24 within 6% + 0.003 of an independent simulation | 1 out; worst wt333__fa_1 CIN->SUM combinational rise_transition at 0.11, 0.0024: Liberty 0.097606, found 0.10708 (states 0.095041..0.10708): more than 6% + 0.003 apart | reports/libcheck.md |
+| 21 | wt333__mux2_1 ss_100C_1v60 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__mux2_1 A0->X combinational cell_rise at 0.11, 0.0024: Liberty 0.28775, found 0.30673 (states 0.28775..0.30673): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__nor2_1 ss_100C_1v60 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_1 B internal_power fall_power when A at 1.2: Liberty 0.0017248, found 0.0010506: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__nor2_2 ss_100C_1v60 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_2 B internal_power fall_power when A at 1.2: Liberty 0.003523, found 0.0020456: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__nor3_1 ss_100C_1v60 pin_power | all 36 within 10% + 0.0002 of an independent simulation | 6 out; worst wt333__nor3_1 C internal_power fall_power when A&!B at 1.2: Liberty 0.0029106, found 0.0010319: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__oai21_1 ss_100C_1v60 pin_power | all 28 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__oai21_1 A1 internal_power fall_power when A2&B1 at 1.2: Liberty 0.0018081, found 0.0010668: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__oai22_1 ss_100C_1v60 pin_power | all 80 within 10% + 0.0002 of an independent simulation | 12 out; worst wt333__oai22_1 B1 internal_power fall_power when A1&A2&B2 at 1.2: Liberty 0.0018753, found 0.0010683: more than 10% + 0.0002 apart | reports/libcheck.md |
-| 21 | wt333__or2_1 ss_100C_1v60 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__or2_1 B internal_power fall_power when A at 1.2: Liberty 0.0017854, found 0.0010529: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__or2_1 ss_100C_1v60 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__or2_1 B internal_power fall_power when A at 1.2: Liberty 0.0017854, found 0.001053: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__tdc_tap ss_100C_1v60 delay | all 10 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.26414, found 0.28239 (states 0.26405..0.28239): more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__tdc_tap ss_100C_1v60 mpw | all 6 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__tdc_tap CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41207, found 0.5393 (states 0.51..0.5393): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__tdc_tap ss_100C_1v60 mpw | all 6 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__tdc_tap CLK->CLK min_pulse_width fall_constraint at 0.11: Liberty 0.41207, found 0.5393 (states 0.50805..0.5393): more than 5% + 0.005 apart | reports/libcheck.md |
 | 21 | wt333__aoi21_1 tt_025C_1v80 pin_power | all 28 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__aoi21_1 B1 internal_power fall_power when A1&A2 at 1.2: Liberty 0.0035085, found 0.0013528: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__aoi22_1 tt_025C_1v80 delay | all 16 within 5% + 0.002 of an independent simulation | 2 out; worst wt333__aoi22_1 A2->Y combinational cell_fall at 0.11, 0.0024: Liberty 0.10758, found 0.11774 (states 0.10714..0.11774): more than 5% + 0.002 apart | reports/libcheck.md |
 | 21 | wt333__aoi22_1 tt_025C_1v80 pin_power | all 80 within 10% + 0.0002 of an independent simulation | 4 out; worst wt333__aoi22_1 B2 internal_power fall_power when A1&A2&B1 at 1.2: Liberty 0.00447, found 0.0013358: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__dff_1 tt_025C_1v80 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__dff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.95924, found 0.43383 (states 0.40648..0.43383): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__dffr_1 tt_025C_1v80 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.18347, found 0.19826 (states 0.18336..0.19826): more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__dffr_1 tt_025C_1v80 mpw | all 6 within 5% + 0.005 of an independent simulation | 5 out; worst wt333__dffr_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.47094 (states 0.45531..0.47094): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__edff_1 tt_025C_1v80 constraint | all 16 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.3812, found -0.14844 (states -0.37891..-0.14844): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__edff_1 tt_025C_1v80 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.96386, found 0.44359 (states 0.39281..0.44359): more than 5% + 0.005 apart | reports/libcheck.md |
-| 21 | wt333__einv_1 tt_025C_1v80 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__einv_1 TE->Z three_state_enable cell_fall at 0.11, 0.0024: Liberty 0.080038, found 0.073501: more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__einv_1 tt_025C_1v80 pin_power | all 4 within 10% + 0.0002 of an independent simulation | 1 out; worst wt333__einv_1 A internal_power fall_power when !TE at 1.2: Liberty 0.0029593, found 0.0024919: more than 10% + 0.0002 apart | reports/libcheck.md |
-| 21 | wt333__nor2_1 tt_025C_1v80 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_1 B internal_power fall_power when A at 1.2: Liberty 0.0021085, found 0.0013106: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 tt_025C_1v80 delay | all 6 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__dffr_1 RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.18347, found 0.19828 (states 0.18336..0.19828): more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__dffr_1 tt_025C_1v80 mpw | all 6 within 5% + 0.005 of an independent simulation | 5 out; worst wt333__dffr_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.47094 (states 0.45336..0.47094): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__edff_1 tt_025C_1v80 constraint | all 16 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->DE hold_rising fall_constraint at 0.11, 0.01: Liberty -0.3812, found -0.15039 (states -0.375..-0.15039): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__edff_1 tt_025C_1v80 mpw | all 4 within 5% + 0.005 of an independent simulation | 4 out; worst wt333__edff_1 CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.96386, found 0.44164 (states 0.39281..0.44164): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__einv_1 tt_025C_1v80 delay | all 12 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__einv_1 TE->Z three_state_enable cell_fall at 0.11, 0.0024: Liberty 0.080038, found 0.073499: more than 5% + 0.002 apart | reports/libcheck.md |
+| 21 | wt333__einv_1 tt_025C_1v80 pin_power | all 4 within 10% + 0.0002 of an independent simulation | 1 out; worst wt333__einv_1 A internal_power fall_power when !TE at 1.2: Liberty 0.0029593, found 0.0024923: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__nor2_1 tt_025C_1v80 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_1 B internal_power fall_power when A at 1.2: Liberty 0.0021085, found 0.0013107: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__nor2_2 tt_025C_1v80 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__nor2_2 B internal_power fall_power when A at 1.2: Liberty 0.0041558, found 0.0025511: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__nor3_1 tt_025C_1v80 pin_power | all 36 within 10% + 0.0002 of an independent simulation | 7 out; worst wt333__nor3_1 C internal_power fall_power when A&!B at 1.2: Liberty 0.0035263, found 0.0012861: more than 10% + 0.0002 apart | reports/libcheck.md |
-| 21 | wt333__oai21_1 tt_025C_1v80 pin_power | all 28 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__oai21_1 A1 internal_power fall_power when A2&B1 at 1.2: Liberty 0.0021365, found 0.0013313: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__oai21_1 tt_025C_1v80 pin_power | all 28 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__oai21_1 A1 internal_power fall_power when A2&B1 at 1.2: Liberty 0.0021365, found 0.0013314: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__oai22_1 tt_025C_1v80 pin_power | all 80 within 10% + 0.0002 of an independent simulation | 12 out; worst wt333__oai22_1 B1 internal_power fall_power when A1&A2&B2 at 1.2: Liberty 0.0022077, found 0.0013331: more than 10% + 0.0002 apart | reports/libcheck.md |
-| 21 | wt333__or2_1 tt_025C_1v80 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__or2_1 B internal_power fall_power when A at 1.2: Liberty 0.0021084, found 0.0013135: more than 10% + 0.0002 apart | reports/libcheck.md |
+| 21 | wt333__or2_1 tt_025C_1v80 pin_power | all 8 within 10% + 0.0002 of an independent simulation | 2 out; worst wt333__or2_1 B internal_power fall_power when A at 1.2: Liberty 0.0021084, found 0.0013136: more than 10% + 0.0002 apart | reports/libcheck.md |
 | 21 | wt333__tdc_tap tt_025C_1v80 delay | all 10 within 5% + 0.002 of an independent simulation | 1 out; worst wt333__tdc_tap RESET_B->Q clear cell_fall at 0.11, 0.0024: Liberty 0.18364, found 0.19826 (states 0.18353..0.19826): more than 5% + 0.002 apart | reports/libcheck.md |
-| 21 | wt333__tdc_tap tt_025C_1v80 mpw | all 6 within 5% + 0.005 of an independent simulation | 5 out; worst wt333__tdc_tap CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.46898 (states 0.45727..0.46898): more than 5% + 0.005 apart | reports/libcheck.md |
+| 21 | wt333__tdc_tap tt_025C_1v80 mpw | all 6 within 5% + 0.005 of an independent simulation | 5 out; worst wt333__tdc_tap CLK->CLK min_pulse_width rise_constraint at 1.2: Liberty 0.97632, found 0.47094 (states 0.45531..0.47094): more than 5% + 0.005 apart | reports/libcheck.md |
 <!-- end generated: libcheck -->
