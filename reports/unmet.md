@@ -60,7 +60,6 @@ show yet is owed as not measured; a row carries the target and figure the commit
 <!-- begin generated: bench -->
 | issue | figure | target | measured | source |
 |---|---|---|---|---|
-| 36 | independent verifier CPU, new over 029cda2's (both corners and the kit calibration) | <= 0.5000 | not measured: no `make bench` report of this tree holds it | `make bench` |
 <!-- end generated: bench -->
 
 ## Generated: libcheck
