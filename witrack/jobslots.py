@@ -87,7 +87,7 @@ def flags(env: Mapping[str, str]) -> Flags:
         if m := re.fullmatch(r"-j(\d*)", w):
             if m[1]:
                 jobs = int(m[1])
-            else:       # `-j 4` as a person might write it; make itself writes -j4
+            else:       # `-j 4` as typed on a command line; make itself writes -j4
                 nxt = words[i + 1] if i + 1 < len(words) else ""
                 jobs = int(nxt) if nxt.isdigit() else 0
         elif w.startswith(_AUTH):

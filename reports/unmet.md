@@ -8,7 +8,7 @@ expected-to-fail test, no loosened limit.
 Every table of this file has the columns below, and every row of any table counts
 (witrack/unmet.py reads them). Rows that no generator writes stand in the
 first table: every target of an issue not met, and every cell, view, corner, proof or fault of the
-statement of work not built yet, so that the list is empty only when all are. A section between `<!-- begin generated: NAME -->` and `<!-- end generated: NAME -->`
+product not built yet, so that the list is empty only when all are. A section between `<!-- begin generated: NAME -->` and `<!-- end generated: NAME -->`
 is written by its generator from measured figures (never edit inside it: the next `make`
 rewrites it); the rest of the file is kept as it is.
 
@@ -21,7 +21,7 @@ rewrites it); the rest of the file is kept as it is.
 | 25 | width of wt272__edff_1 in sites | <= 24 (hd edfxtp_1) | 27 sites | cells/_flop gate matrix (34 devices); no rule forces it: a denser flop drawing is open |
 | 25 | width of wt333__dff_1 in sites | <= 17 (hs dfxtp_1) | 21 sites | retarget of wt272__dff_1 (reports/compaction.md); follows the wt272 drawing |
 | 25 | width of wt333__dffr_1 in sites | <= 23 (hs dfrtp_1) | 25 sites | retarget of wt272__dffr_1 (reports/compaction.md); follows the wt272 drawing |
-| 24 | wt333 Liberty corners committed, each passing every Liberty check | 5 (ff_n40C_1v95, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60) | 2 (tt_025C_1v80, ss_100C_1v60) | lib/; the three more corners are not built (issue 24, not started); the engine they waited for now costs 0.2497 of ee1d42a's CPU (reports/runtime.md) |
+| 24 | wt333 Liberty corners committed, each passing every Liberty check | 5 (ff_n40C_1v95, tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60) | 2 (tt_025C_1v80, ss_100C_1v60) | lib/; the three more corners are not built (issue 24, not started); the engine they waited for now costs 0.2461 of ee1d42a's CPU (reports/runtime.md) |
 | 21 | our Liberty header states the conventions its benches use | header and benches agree | the header says an output's internal_power is energy "drawn from VPWR" and leakage "VDD x VPWR current", but the benches sense VPWR + VPB on one source (the nwell; without it NAND2_1 leakage reads 250x low); the input-pin energy windows now settle net of the static current (the issue 35 row below holds what still moves) | lib/*.lib header; measured by witrack/libcheck/static.py (issue 20) |
 | 35 | input-pin internal_power independent of its energy window | an entry that does not move when its window grows past the one that settled | net of the final state's DC current, most entries hold still; where the edge leaves a node to drift to its DC level through off devices the entry grows about 2 % per doubling of the window (AOI22_1 B2 falling with A1&A2&B1 at ss_100C_1v60: 3.40 fJ over 1 ns, 4.09 fJ over 80 ns; DLY_TRIM1 T0 rising with !A: 0.82 to 1.20 fJ) | witrack/characterise/liberty/pinsweep.py; the figures from a script outside the repository that ran pinsweep.points at fixed windows on this change's code (before 4fe125b) |
 | 35 | entries the independent verifier finds out of tolerance, per Liberty file | no more than on 029cda2 (27 each) | 58 (ss_100C_1v60) and 61 (tt_025C_1v80): input-pin internal_power 32 and 34 out (0 before), every other entry type as before (ss delay 6 out, 7 before); the input-pin definition changed (each edge from the DC state of its held inputs, net of the final state's static current) while witrack/libcheck/static.py still integrates a rise-then-fall pulse with the static current in | reports/libcheck.md |
@@ -30,11 +30,11 @@ rewrites it); the rest of the file is kept as it is.
 | 22 | DCO clock of the demo block constrained at the DCO's fastest period | <= 2.33 ns (tt: 430.1 MHz at code 0, reports/dco.md) | 2.5 ns (blocks/demo/constraint.sdc) | blocks/demo/constraint.sdc |
 | 22 | wt333 transition tables within max_transition (1.2 ns) at loads within max_capacitance | 0 tables over | 26 of 150 at tt_025C_1v80, 69 of 150 at ss_100C_1v60 | lib/ (counted with witrack.liberty) |
 | 23 | gates of `make test` with a case just past the limit on each side and of each kind | every gate | markers, density, DCO monotonicity, the rule table's min rules; since issue 18 the repeatable-run checks, the ngspice deck and command checks, the one-line errors and the `make bench` targets (each 0.1 s past) | docs/faults.md |
-| 29 | wt333 lvt library (nfet_01v8_lvt / pfet_01v8_lvt under lvtn), every logic, buffer and flop cell, by the same retargeter | every logic, buffer and flop cell of wt333, signed off | 0 cells | statement of work, next release: not started |
-| 29 | views of the lvt library: LEF, Liberty at every shipped corner, Verilog with specify, datasheets | 4 views | 0 | statement of work, next release: not started |
-| 30 | wt272r: wt333 cells retargeted back to the 2.72 um template as a library, each LVS-clean against its CDL and signed off, abutting hd cells | every wt333 cell | 0 delivered (tests/test_retarget.py runs the code path back to wt272 for DRC and LVS; no library, views or sign-off) | statement of work, next release |
-| 30 | wt272 per-cell views from our own tools: Liberty at every shipped corner, Verilog with specify, datasheets | 3 views for every wt272 cell | 0 (wt272 has layout, CDL written apart from the layout, and LEF only) | statement of work: per cell, layout, CDL, LEF, Verilog, Liberty, datasheet |
-| 30 | demo block routed with ORFS on sky130hd with wt272, DRC- and LVS-clean | 1 block | 0 | statement of work, next release |
+| 29 | wt333 lvt library (nfet_01v8_lvt / pfet_01v8_lvt under lvtn), every logic, buffer and flop cell, by the same retargeter | every logic, buffer and flop cell of wt333, signed off | 0 cells | the product's next release: not started |
+| 29 | views of the lvt library: LEF, Liberty at every shipped corner, Verilog with specify, datasheets | 4 views | 0 | the product's next release: not started |
+| 30 | wt272r: wt333 cells retargeted back to the 2.72 um template as a library, each LVS-clean against its CDL and signed off, abutting hd cells | every wt333 cell | 0 delivered (tests/test_retarget.py runs the code path back to wt272 for DRC and LVS; no library, views or sign-off) | the product's next release |
+| 30 | wt272 per-cell views from our own tools: Liberty at every shipped corner, Verilog with specify, datasheets | 3 views for every wt272 cell | 0 (wt272 has layout, CDL written apart from the layout, and LEF only) | the product's views per cell: layout, CDL, LEF, Verilog, Liberty, datasheet |
+| 30 | demo block routed with ORFS on sky130hd with wt272, DRC- and LVS-clean | 1 block | 0 | the product's next release |
 
 ## Generated: synthesis
 
