@@ -242,7 +242,7 @@ def test_the_clean_copies_pass(clean):
 def _entries(clean, etype: str, pred=lambda v, f: True):
     """(stem, lib, found, verdict, found record) of a type's entries in the clean copies."""
     for stem, (lib, found, vs) in clean.items():
-        byk = {checks._found_key(f): f for f in found}
+        byk = {checks.found_key(f): f for f in found}
         for v in vs:
             if v.etype == etype and v.ok and isinstance(v.found, float):
                 f = byk[(v.cell, v.pin, v.related, v.ttype, v.when, v.kind, v.at)]

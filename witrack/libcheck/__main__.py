@@ -10,7 +10,7 @@ import json
 from pathlib import Path
 
 from witrack import cli
-from witrack.libcheck import job, model
+from witrack.libcheck import checks, job, model
 
 
 def run(args: argparse.Namespace) -> None:
@@ -29,14 +29,14 @@ def run(args: argparse.Namespace) -> None:
 def unique(found: list[dict]) -> list[dict]:
     """The found figures of all jobs, refused if two jobs found the same entry (the parts of a
     cell must split its entries, never repeat one: compare() would keep only the last)."""
-    seen: dict[tuple, dict] = {}
+    seen: set[tuple] = set()
     for f in found:
-        key = (f["cell"], f["pin"], f["related"], f["ttype"], f["when"], f["kind"], tuple(f["at"]))
+        key = checks.found_key(f)
         if key in seen:
             arc = f"{f['related']}->{f['pin']}" if f["related"] else f["pin"]
             raise model.LibcheckError(f"two jobs found {f['cell']} {arc} {f['ttype']} {f['kind']}"
                                       + (f" when {f['when']}" if f["when"] else "") + f" at {tuple(f['at'])}")
-        seen[key] = f
+        seen.add(key)
     return found
 
 

@@ -125,7 +125,8 @@ def _coords(tab: L.Table, at: tuple[int, ...]) -> tuple[float, ...]:
     return tuple(tab.index[k][i] for k, i in enumerate(at))
 
 
-def _found_key(f: dict) -> Key:
+def found_key(f: dict) -> Key:
+    """The entry a found figure is of (a Liberty entry's key, liberty_entries)."""
     return (f["cell"], f["pin"], f["related"], f["ttype"], f["when"], f["kind"], tuple(f["at"]))
 
 
@@ -154,7 +155,7 @@ def judge(etype: str, lib_v: float, f: dict) -> tuple[float | None, float | None
 
 def compare(lib: Library, found: list[dict]) -> list[Verdict]:
     """A verdict for every Liberty entry of the library's cells and every found figure."""
-    byk = {_found_key(f): f for f in found}
+    byk = {found_key(f): f for f in found}
     out: list[Verdict] = []
     cells = {f["cell"] for f in found} | set(lib.cells)
     for name in sorted(cells):

@@ -415,10 +415,8 @@ class FlopCheck:
         ff, cell = self.ff, self.cell
         seen: set[tuple[str, str, str]] = set()
         for o in cell.outputs:
-            for g in cell.timings(o):
+            for g in pin_timings(cell, o):
                 tt = ttype(g)
-                if tt in COMB_TYPES or tt.startswith("three_state"):
-                    continue                       # comb.py's and tristate.py's
                 rel = " ".join(related(g))
                 seen.add((o, tt, rel))
                 if o not in ff.outputs:
@@ -809,8 +807,8 @@ def _length(c: Corner, s: Slot) -> float:
 
 
 def pin_timings(cell: Cell, pin: str) -> list[L.Group]:
-    """The timing groups of an input pin that are this module's (not a combinational or
-    three-state arc's)."""
+    """The timing groups of a pin that are this module's (a combinational or three-state arc is
+    comb.py's or tristate.py's)."""
     return [g for g in cell.timings(pin)
             if ttype(g) not in COMB_TYPES and not ttype(g).startswith("three_state")]
 

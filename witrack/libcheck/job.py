@@ -27,7 +27,7 @@ from witrack import jobslots
 from witrack.libcheck import model
 from witrack.libcheck.bench import Found
 from witrack.libcheck.model import Cell, Library, LibcheckError
-from witrack.libcheck.spice import Deck, Netlist, Sessions
+from witrack.libcheck.spice import Deck, Netlist, Sessions, netlist
 
 ROUNDS = 8
 """Rounds a job may take (a search's stages, an unsettled edge's retries); a check still asking
@@ -73,9 +73,13 @@ class Job:
     only: tuple[str, ...] | None = None   # read only these cells of the file (a kit file)
 
     def netlist(self) -> Netlist:
-        from witrack.libcheck.spice import netlist
-        p = Path(self.netlists)
-        return netlist(p / f"{self.cell}.spice" if p.is_dir() else p, self.cell)
+        return cell_netlist(self.netlists, self.cell)
+
+
+def cell_netlist(netlists: str, cell: str) -> Netlist:
+    """A cell's subcircuit: <netlists>/<cell>.spice, or in the one file `netlists` names."""
+    p = Path(netlists)
+    return netlist(p / f"{cell}.spice" if p.is_dir() else p, cell)
 
 
 def cell_checks(lib: Library, name: str, net: Netlist) -> list[Check]:
@@ -117,7 +121,6 @@ def plan(liberty: Path, names: list[str], netlists: str, work: Path,
     lib = library(liberty, only)
     jobs = []
     for n in names:
-        probe = Job(liberty, n, 0, netlists, work, only)
-        for k, ch in enumerate(cell_checks(lib, n, probe.netlist())):
+        for k, ch in enumerate(cell_checks(lib, n, cell_netlist(netlists, n))):
             jobs.append((ch.cost, Job(liberty, n, k, netlists, work / n.split("__")[-1] / f"p{k}", only)))
     return [j for _, j in sorted(jobs, key=lambda cj: -cj[0])]

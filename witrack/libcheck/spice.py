@@ -258,7 +258,6 @@ class Session:
     given and all it printed go to <stem>.log."""
 
     def __init__(self, head: list[str], point: Point, stem: Path, title: str) -> None:
-        self.stem, self.title = stem, title
         self.sp, self.log_path = stem.with_name(stem.name + ".sp"), stem.with_name(stem.name + ".log")
         self.sp.parent.mkdir(parents=True, exist_ok=True)
         self.sp.write_text("\n".join([f"* {title}", *head, *point.lines, ".end", ""]))

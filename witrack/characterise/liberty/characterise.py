@@ -357,7 +357,8 @@ def run(cells: list[str], corners: list[str], out: Path, workroot: Path,
     if missing:
         raise ValueError(f"cells not in {LEF}: {missing}")
     plan = {(c, k): parts(c, corner_of(k)) for c in cells for k in corners}
-    weight = {Job(c, k, p, workroot): n * devices(c) for (c, k), ps in plan.items() for p, n in ps}
+    size_of = {c: devices(c) for c in cells}
+    weight = {Job(c, k, p, workroot): n * size_of[c] for (c, k), ps in plan.items() for p, n in ps}
     todo = sorted(weight, key=lambda j: (-weight[j], j.cell, j.corner, j.part))
     t0 = time.monotonic()
     where = f"{jobs_cap()} local workers" if executor is None else type(executor).__name__
